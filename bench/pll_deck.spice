@@ -1,0 +1,62 @@
+* SUPPLIES
+* Each block is fed through its own zero-volt source, so its current can be read.
+Vdd vdd 0 {vdd}
+Vdd_bias vdd_bias vdd 0
+Vdd_pfd vdd_pfd vdd 0
+Vdd_cp vdd_cp vdd 0
+Vdd_vco vdd_vco vdd 0
+Vdd_vcobuf vdd_vcobuf vdd 0
+Vdd_pre vdd_pre vdd 0
+Vdd_cnt vdd_cnt vdd 0
+Vdd_ref vdd_ref vdd 0
+Vdd_qdiv vdd_qdiv vdd 0
+Vdd_drv vdd_drv vdd 0
+Vdd_lane vdd_lane vdd 0
+Vdd_mon vdd_mon vdd 0
+
+* STATIC CONTROLS
+* Mission mode: M = 8, A = 0, monitor off, HOLD low.
+Vb0 b0 0 {vdd*bit0}
+Vb1 b1 0 {vdd*bit1}
+Vb2 b2 0 {vdd*bit2}
+Vb3 b3 0 {vdd*bit3}
+Ven_bias en_bias 0 {vdd}
+Ven_vco en_vco 0 {vdd}
+Ven_cp en_cp 0 {vdd*pump}
+Vhold hold 0 0
+Vrstn rstn 0 pwl(0 0 {treset} 0 {treset+30p} {vdd})
+Vm3 m3 0 {vdd}
+Vlow low 0 0
+
+* REFERENCE THROUGH 50 OHM
+Rref refsource ref 50
+
+* THE IP
+xpll ref b0 b1 b2 b3 en_bias en_vco en_cp hold rstn low low low m3 low low low low low
++ li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
++ testp testn fb8 clk62 vctrl
++ vdd_bias vdd_pfd vdd_cp vdd_vco vdd_vcobuf vdd_pre vdd_cnt vdd_ref vdd_qdiv vdd_drv vdd_lane vdd_mon 0 pll
+
+* LANE LOADS
+cli0 li0 0 200f
+clib0 lib0 0 200f
+clq0 lq0 0 200f
+clqb0 lqb0 0 200f
+cli1 li1 0 200f
+clib1 lib1 0 200f
+clq1 lq1 0 200f
+clqb1 lqb1 0 200f
+cli2 li2 0 200f
+clib2 lib2 0 200f
+clq2 lq2 0 200f
+clqb2 lqb2 0 200f
+cli3 li3 0 200f
+clib3 lib3 0 200f
+clq3 lq3 0 200f
+clqb3 lqb3 0 200f
+
+* LOGIC AND TEST LOADS
+cfb8 fb8 0 10f
+cclk62 clk62 0 10f
+ctestp testp 0 1p
+ctestn testn 0 1p

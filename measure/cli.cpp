@@ -1,0 +1,270 @@
+#include "measure/cli.hpp"
+
+#include "measure/figures.hpp"
+#include "measure/signal.hpp"
+#include "measure/table.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <limits>
+#include <map>
+#include <set>
+
+namespace sokmeas {
+
+namespace {
+
+class Options {
+public:
+    Options(const std::vector<std::string>& words, const std::set<std::string>& valued,
+            const std::set<std::string>& flags)
+    {
+        for (std::size_t i = 0; i < words.size(); ++i) {
+            const auto& word = words[i];
+            if (word.rfind("--", 0) != 0) {
+                positional.push_back(word);
+                continue;
+            }
+            auto name = word.substr(2);
+            if (has(name))
+                throw MeasureError(word + " is given twice");
+            if (flags.count(name))
+                flags_.insert(name);
+            else if (!valued.count(name))
+                throw MeasureError("unknown option " + word);
+            else if (i + 1 == words.size())
+                throw MeasureError(word + " needs a value");
+            else
+                values_[name] = words[++i];
+        }
+    }
+
+    bool has(const std::string& name) const { return values_.count(name) || flags_.count(name); }
+
+    std::string text(const std::string& name) const
+    {
+        auto found = values_.find(name);
+        if (found == values_.end())
+            throw MeasureError("--" + name + " is required");
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        auto value = to_number(text(name));
+        if (!value)
+            throw MeasureError("--" + name + " needs a number, not " + text(name));
+        return *value;
+    }
+
+    const std::string& file() const
+    {
+        if (positional.size() != 1)
+            throw MeasureError("one input file expected, found " + std::to_string(positional.size()));
+        return positional.front();
+    }
+
+    std::vector<std::string> positional;
+
+private:
+    std::map<std::string, std::string> values_;
+    std::set<std::string> flags_;
+};
+
+std::string print(const Figures& figures)
+{
+    std::string text;
+    for (const auto& item : figures) {
+        if (!std::isfinite(item.value))
+            throw MeasureError(item.name + " is not finite");
+        char value[32];
+        std::snprintf(value, sizeof value, "%.10g", item.value);
+        text += item.name + " = " + value + "\n";
+    }
+    return text;
+}
+
+bool is_word(const std::string& text)
+{
+    return !text.empty()
+           && std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+}
+
+// SUBCOMMANDS
+
+std::string freq_command(const Options& options)
+{
+    auto signal = options.text("signal");
+    bool differential = options.has("minus");
+    if (differential == options.has("level"))
+        throw MeasureError("give either --minus or --level");
+    double level = differential ? 0 : options.number("level");
+    double from = options.number("from");
+    double to = options.has("to") ? options.number("to") : std::numeric_limits<double>::infinity();
+
+    WaveTable table(options.file());
+    auto edges = crossings(differential ? table.difference(signal, options.text("minus")) : table.signal(signal), level,
+                           Slope::rising, from);
+    edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
+    return print(measure_freq(edges));
+}
+
+std::string edges_command(const Options& options)
+{
+    auto signal = options.text("signal");
+    double level = options.number("level");
+    double from = options.number("from");
+    auto slope = options.has("falling") ? Slope::falling : Slope::rising;
+
+    WaveTable table(options.file());
+    auto edges = crossings(table.signal(signal), level, slope, from);
+    if (edges.empty())
+        throw MeasureError("no edge after " + show(from) + " s");
+
+    std::string text;
+    for (double edge : edges) {
+        char line[48];
+        std::snprintf(line, sizeof line, "edge = %.12e\n", edge);
+        text += line;
+    }
+    return text;
+}
+
+std::string count_command(const Options& options)
+{
+    auto osc = options.text("osc");
+    auto minus = options.text("minus");
+    auto fb = options.text("fb");
+    double level = options.number("level");
+    double from = options.number("from");
+
+    WaveTable table(options.file());
+    auto osc_edges = crossings(table.difference(osc, minus), 0, Slope::rising, from);
+    auto fb_edges = crossings(table.signal(fb), level, Slope::rising, from);
+    return print(measure_count(osc_edges, fb_edges));
+}
+
+std::string settle_command(const Options& options)
+{
+    auto ref = options.text("ref");
+    auto fb = options.text("fb");
+    auto vctrl = options.text("vctrl");
+    double level = options.number("level");
+    SettleSetup setup{options.number("fref"), options.number("kvco"), options.number("window"), options.number("band")};
+
+    WaveTable table(options.file());
+    auto ref_edges = crossings(table.signal(ref), level, Slope::rising);
+    auto fb_edges = crossings(table.signal(fb), level, Slope::rising);
+    return print(measure_settle(ref_edges, fb_edges, table.signal(vctrl), setup));
+}
+
+std::string tuning_command(const Options& options)
+{
+    double vdd = options.number("vdd");
+    double target = options.number("target");
+    double landing = options.number("landing");
+    return print(measure_tuning(read_rows(options.file(), 3), vdd, target, landing));
+}
+
+std::string solve_command(const Options& options)
+{
+    double target = options.number("target");
+    return print(measure_solve(read_rows(options.file(), 2), target));
+}
+
+std::string cycles_command(const Options& options)
+{
+    if (!options.positional.empty())
+        throw MeasureError("unexpected argument " + options.positional.front());
+    auto ref = options.text("ref");
+    auto fb = options.text("fb");
+    auto vctrl = options.text("vctrl");
+    double level = options.number("level");
+    double from = options.number("from");
+
+    auto load = [&](const std::string& option) {
+        WaveTable table(options.text(option));
+        return LoopRun{table.signal(ref), table.signal(fb), table.signal(vctrl)};
+    };
+    auto base = load("base");
+    auto lead = load("lead");
+    auto lag = load("lag");
+    return print(measure_cycles(base, lead, lag, level, from));
+}
+
+std::string power_command(const Options& options)
+{
+    double vdd = options.number("vdd");
+    double from = options.number("from");
+    double to = options.number("to");
+    if (options.positional.size() < 2)
+        throw MeasureError("a file and at least one COLUMN=NAME expected");
+
+    std::vector<std::pair<std::string, std::string>> columns;
+    for (auto word = options.positional.begin() + 1; word != options.positional.end(); ++word) {
+        auto split = word->rfind('=');
+        if (split == std::string::npos || split == 0 || !is_word(word->substr(split + 1)))
+            throw MeasureError("bad supply " + *word + ", COLUMN=NAME expected");
+        auto name = word->substr(split + 1);
+        if (name == "power")
+            throw MeasureError("the supply name power is taken by the total");
+        for (const auto& column : columns)
+            if (column.second == name)
+                throw MeasureError("supply name " + name + " is given twice");
+        columns.emplace_back(word->substr(0, split), name);
+    }
+
+    WaveTable table(options.positional.front());
+    std::vector<Supply> supplies;
+    for (const auto& [column, name] : columns)
+        supplies.push_back({name, table.signal(column)});
+    return print(measure_power(supplies, vdd, from, to));
+}
+
+struct Subcommand {
+    std::set<std::string> valued;
+    std::set<std::string> flags;
+    std::function<std::string(const Options&)> action;
+};
+
+const std::map<std::string, Subcommand>& subcommands()
+{
+    static const std::map<std::string, Subcommand> table{
+        {"freq", {{"signal", "minus", "level", "from", "to"}, {}, freq_command}},
+        {"edges", {{"signal", "level", "from"}, {"falling"}, edges_command}},
+        {"count", {{"osc", "minus", "fb", "level", "from"}, {}, count_command}},
+        {"settle", {{"ref", "fb", "level", "vctrl", "fref", "kvco", "window", "band"}, {}, settle_command}},
+        {"tuning", {{"vdd", "target", "landing"}, {}, tuning_command}},
+        {"solve", {{"target"}, {}, solve_command}},
+        {"cycles", {{"base", "lead", "lag", "ref", "fb", "vctrl", "level", "from"}, {}, cycles_command}},
+        {"power", {{"vdd", "from", "to"}, {}, power_command}},
+    };
+    return table;
+}
+
+}  // namespace
+
+int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    std::string context;
+    try {
+        if (args.empty())
+            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|power ARGUMENTS");
+        auto found = subcommands().find(args.front());
+        if (found == subcommands().end())
+            throw MeasureError("unknown subcommand " + args.front());
+
+        context = args.front() + ": ";
+        Options options({args.begin() + 1, args.end()}, found->second.valued, found->second.flags);
+        out << found->second.action(options);
+        return 0;
+    } catch (const std::exception& error) {
+        err << "sokmeas: " << context << error.what() << '\n';
+        return 2;
+    }
+}
+
+}  // namespace sokmeas

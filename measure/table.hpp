@@ -1,0 +1,42 @@
+#pragma once
+
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <string_view>
+#include <vector>
+
+namespace sokmeas {
+
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Signal {
+    std::vector<double> time;
+    std::vector<double> value;
+};
+
+class WaveTable {
+public:
+    explicit WaveTable(const std::string& path);
+
+    Signal signal(const std::string& name) const;
+    Signal difference(const std::string& plus, const std::string& minus) const;
+
+private:
+    const std::vector<double>& column(const std::string& name) const;
+
+    std::string path_;
+    std::vector<std::string> names_;
+    std::vector<std::vector<double>> columns_;
+};
+
+using Rows = std::vector<std::vector<double>>;
+
+Rows read_rows(const std::string& path, std::size_t fields);
+
+std::optional<double> to_number(std::string_view text);
+std::string show(double value);
+
+}  // namespace sokmeas

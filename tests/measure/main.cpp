@@ -1,0 +1,41 @@
+#include "check.hpp"
+
+#include <exception>
+#include <iostream>
+#include <map>
+#include <string>
+
+void test_freq();
+void test_edges();
+void test_count();
+void test_settle();
+void test_cycles();
+void test_tuning();
+void test_solve();
+void test_power();
+void test_cli();
+
+int main(int argc, char** argv)
+{
+    const std::map<std::string, void (*)()> cases{
+        {"freq", test_freq},     {"edges", test_edges},   {"count", test_count},
+        {"settle", test_settle}, {"cycles", test_cycles}, {"tuning", test_tuning},
+        {"solve", test_solve},   {"power", test_power},   {"cli", test_cli},
+    };
+    if (argc != 2 || !cases.count(argv[1])) {
+        std::cerr << "usage: measure_tests freq|edges|count|settle|cycles|tuning|solve|power|cli\n";
+        return 2;
+    }
+
+    try {
+        cases.at(argv[1])();
+    } catch (const std::exception& error) {
+        std::cerr << "FAIL unexpected exception: " << error.what() << '\n';
+        return 1;
+    }
+    if (check::failures > 0) {
+        std::cerr << check::failures << " checks failed\n";
+        return 1;
+    }
+    return 0;
+}
