@@ -11,6 +11,7 @@
 * The filter starts at the control voltage of the tuning run, the oscillator from a small kick.
 .ic v(vctrl)={vstart} v(xpll.vcp)={vstart} v(xpll.xlpf.damping)={vstart}
 .ic v(xpll.outp)={vdd/2+0.05} v(xpll.outn)={vdd/2-0.05}
+.ic v(xpll.xpfd.up_set_n)={vdd} v(xpll.xpfd.dn_set_n)={vdd} v(xpll.xpfd.up_armed)={vdd} v(xpll.xpfd.dn_armed)={vdd}
 .option method=trap
 
 .control

@@ -33,6 +33,8 @@ Bfeedback fbsource 0 v = {vdd/2}*(1 + tanh(100*sin(2*pi*(time*125e6 + v(phase)/3
 Rfb fbsource fb 50
 
 .ic v(phase)=-12.06 v(vcp)={vstart} v(vctrl)={vstart} v(xlpf.damping)={vstart}
+* The PFD starts cleared, as after a reset.
+.ic v(xpfd.up_set_n)={vdd} v(xpfd.dn_set_n)={vdd} v(xpfd.up_armed)={vdd} v(xpfd.dn_armed)={vdd}
 .option method=trap
 
 .control

@@ -106,20 +106,25 @@ double figure(const Figures& figures, const std::string& name)
 
 // EDGES
 
-std::vector<Pair> pair_edges(const std::vector<double>& ref, const std::vector<double>& fb, double period, double end)
+std::vector<Pair> pair_edges(const std::vector<double>& ref, const std::vector<double>& fb, double period, double end,
+                             bool slips)
 {
     std::vector<Pair> pairs;
     if (fb.empty())
         return pairs;
 
     // An unpaired REF edge in the last half period is skipped too, because its FB edge can
-    // fall after the end of the run.
+    // fall after the end of the run. Where slips are allowed, as in an acquisition, a REF edge
+    // with no FB edge within half a period counts as an error of half a period.
     for (double time : ref) {
         double error = fb[nearest(fb, time)] - time;
         if (std::abs(error) < period / 2)
             pairs.push_back({time, error});
-        else if (time > fb.front() && time + period / 2 <= end)
-            throw MeasureError("REF edge at " + show(time) + " s has no FB edge within half a period");
+        else if (time > fb.front() && time + period / 2 <= end) {
+            if (!slips)
+                throw MeasureError("REF edge at " + show(time) + " s has no FB edge within half a period");
+            pairs.push_back({time, std::copysign(period / 2, error)});
+        }
     }
     return pairs;
 }
@@ -156,7 +161,7 @@ Figures measure_settle(const std::vector<double>& ref, const std::vector<double>
     double end = vctrl.time.back();
     double start = end - setup.window;
 
-    auto pairs = pair_edges(ref, fb, period, end);
+    auto pairs = pair_edges(ref, fb, period, end, true);
     if (pairs.size() < 10)
         throw MeasureError("10 paired REF edges needed, found " + std::to_string(pairs.size()));
 

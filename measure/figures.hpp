@@ -21,7 +21,8 @@ struct Pair {
     double error;  // FB minus REF, positive when FB is late
 };
 
-std::vector<Pair> pair_edges(const std::vector<double>& ref, const std::vector<double>& fb, double period, double end);
+std::vector<Pair> pair_edges(const std::vector<double>& ref, const std::vector<double>& fb, double period, double end,
+                             bool slips = false);
 
 struct SettleSetup {
     double fref;

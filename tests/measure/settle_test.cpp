@@ -103,9 +103,13 @@ void test_settle()
     unsettled.back() = 30e-12;
     check::fails([&] { settle_case(unsettled); }, "last error outside the band");
 
-    auto gap = error_sequence(1);
-    gap[120] = NAN;
-    check::fails([&] { settle_case(gap); }, "missing FB edge");
+    // A slipped cycle counts as half a period of error
+    auto slip = error_sequence(1);
+    slip[120] = NAN;
+    check::near(figure(settle_case(slip), "lock_us"), ref_edge(121) * 1e6, ref_period * 1e6, "slip before the window");
+    check::near(figure(settle_case(slip), "hold_error_ps"), 12, 0.01, "slip before the window: hold_error_ps");
+    slip[180] = NAN;
+    check::near(figure(settle_case(slip), "hold_error_ps"), 4000, 0.01, "slip inside the window");
 
     check::fails([] { settle_case(std::vector<double>(9, 1e-12)); }, "nine pairs");
 }

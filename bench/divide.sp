@@ -1,0 +1,26 @@
+* sokclk division bench: vco and coil driving vcobuf, qdiv, the prescaler and the counters
+.include header.spice
+.include cells.spice
+.include run.spice
+.include vco_deck.spice
+
+* COUNTERS, M = 8, A = 0
+Vm3 m3 0 {vdd}
+Vrstn rstn 0 pwl(0 0 {treset} 0 {treset+30p} {vdd})
+xcounters pre mc fb fb8 low low low m3 low low low rstn vdd 0 counters
+* PFD input and logic input
+cload_fb fb 0 10f
+cload_fb8 fb8 0 10f
+
+.ic v(outp)={vdd/2+0.05} v(outn)={vdd/2-0.05}
+.option method=trap
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+save v(outp) v(outn) v(fb)
+run
+wrdata wave.txt v(outp) v(outn) v(fb)
+.endc
+.end
