@@ -12,7 +12,9 @@ xcounters pre mc fb fb8 low low low m3 low low low rstn vdd 0 counters
 cload_fb fb 0 10f
 cload_fb8 fb8 0 10f
 
-.ic v(outp)={vdd/2+0.05} v(outn)={vdd/2-0.05}
+* The kick sits at the common mode of the running oscillator, because the varactor gates recover
+* from a common-mode step only with a time constant near 100 ns.
+.ic v(outp)={cm+0.0025} v(outn)={cm-0.0025}
 .option method=trap
 
 .control

@@ -27,7 +27,7 @@ XMtail ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=10.58 
 * The phase node holds the oscillator phase against 4.0 GHz in cycles (oscillator.spice feeds it
 * from the tuning curve of the searched code). The divider edge rises where the divided phase
 * passes a whole number, with edges of about 30 ps.
-Cport vctrl 0 {cport}
+Cport vctrl 0 {cport} $ control port of the oscillator, as measured on the vco at VDD/2
 Cphase phase 0 1n
 Bfeedback fbsource 0 v = {vdd/2}*(1 + tanh(100*sin(2*pi*(time*125e6 + v(phase)/32))))
 Rfb fbsource fb 50

@@ -9,7 +9,9 @@
 cload_pre pre 0 5f
 Vmc mc 0 0
 
-.ic v(outp)={vdd/2+0.05} v(outn)={vdd/2-0.05}
+* The kick sits at the common mode of the running oscillator, because the varactor gates recover
+* from a common-mode step only with a time constant near 100 ns.
+.ic v(outp)={cm+0.0025} v(outn)={cm-0.0025}
 .option method=trap
 
 .control

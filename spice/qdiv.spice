@@ -1,0 +1,31 @@
+.subckt qdiv CKP CKN I IB Q QB VDD VSS
+
+* MASTER AND SLAVE
+* The slave feeds back crossed, so the master opens on CKP and inverts the slave state.
+xmaster QB Q I IB CKP CKN VDD VSS qdiv_latch
+xslave I IB Q QB CKN CKP VDD VSS qdiv_latch
+
+.ends qdiv
+
+.subckt qdiv_latch D DB Q QB CLK CLKB VDD VSS
+
+* CLOCK SWITCHES
+* One switch per rail serves both halves, since only one data device conducts at a time.
+xmn_clock tail_n CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 1.6x the data device, divides up to 5 GHz at ss
+xmp_clock tail_p CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 nf=1 $ 1.6x the data pmos, pfet_01v8_lvt needs l=0.35 and gives less drive per fF
+
+* DATA PAIRS
+xmn_data_q Q DB tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ sets the loop speed with the phase driver as load
+xmp_data_q Q DB tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 nf=1 $ 2.6x the nmos, trimmed for lane duty at every corner
+xmn_data_qb QB D tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ mirror of the q side
+xmp_data_qb QB D tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 nf=1 $ mirror of the q side
+
+* KEEPERS
+* The q keeper nmos is 0.01 um wider than its mirror so that a deck with no initial
+* conditions leaves the symmetric mid-rail operating point. Mismatch dwarfs it on silicon.
+xmn_keep_q Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.43 l=0.15 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 nf=1 $ near minimum, the data pair overrides it
+xmp_keep_q Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
+xmn_keep_qb QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
+xmp_keep_qb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
+
+.ends qdiv_latch

@@ -11,3 +11,32 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **A cross-coupled pair between true and complement outputs slowed them without aligning their crossings.** It was removed, and the pass gate and driver widths were trimmed instead.
 - **The two bleeders were left at different lengths (0.45 and 0.40 um) after an edit, giving 0.35 ps of UP to DN skew.** Both are 0.42 um.
 - **With only a .nodeset, the detector started at ff with DN set and stayed on that branch.** Every deck now starts the PFD cleared with .ic on both set and armed nodes.
+
+## vco, coil and vcobuf
+
+- **A varactor drawn as one wide device (w = 30 um) had a Q below 1 in accumulation at 4 GHz, so the frequency fell as VCTRL rose.** The model's gate and well resistance grows with w/l. The varactors are now units of 2 x 0.25 um counted with the varactor's own vm parameter, with a Q of at least 5.6.
+- **A two-stage vcobuf did not swing fully at ss and 4.5 GHz (CKP 0.29 to 1.06 V).** The stage gain is near one at 125 C, and the stages' trip points differed. It now has three stages with a uniform 1:3 ratio and a fan-out near one.
+- **The tail read 1.56 to 1.60 mA in 14 ns runs.** A 1 um pass gate and a 200 fF MIM let the tail gate settle with a time constant near 25 ns. The MIM was removed and the pass gates widened to 6 um, which gives 1.50 mA.
+- **The loop gain at start-up was 2.20 at ss with the first sizing.** The pair output conductance and the varactor loss were too high. The pairs are now PMOS 96/0.18 um regular-Vt and NMOS 80/0.18 um LVT, giving 2.88.
+- **The first complete design drifted -74 MHz between -40 C at 1.89 V and 125 C at 1.71 V, so a code chosen cold needed VCTRL above the window when hot.** The large-signal capacitance of the big LVT PMOS pair moved with temperature. A regular-Vt PMOS pair at L = 0.18 um brought the drift to -32 MHz, and both directions now land inside the window (1.04 V and 0.61 V).
+- **With off plates at VDD, a bank switch saw about 2.3 V from gate to drain.** Off plates now sit at the 0.43 VDD tap. The first 8 um LSB switch gave a branch Q of 19, and doubling the switches gives about 36.
+- **Runs that started the oscillator with a kick at VDD/2 measured frequencies 10 to 40 MHz off in 14 ns.** The common mode in oscillation is about 1.0 V at tt, and the varactor gates recover from the step with a time constant near 100 ns. Every bench now calibrates the common mode first and starts the kick there.
+
+## qdiv, phase drivers and lanebuf
+
+- **A stacked latch with a separate clock device in each half did not divide at 4 GHz at ss.** The two-device stacks drove a heavy self-load. One shared clock switch per rail halved the clock load.
+- **A 4/10 um lane output stage swung only 0.26 to 1.30 V at ss.** The ss drive had been overestimated (about 320 uA/um for the NMOS). The output stage is now an LVT NMOS of 8.6 um and a PMOS of 18.5 um in four fingers, with a stronger input stage.
+- **Lane duty spread 46.2, 50.8 and 52.8 % over ss, tt and ff.** Incomplete swing at ss magnified every rise and fall imbalance. Every node now swings nearly fully at ss, and the PMOS ratios were trimmed.
+- **With the monitor on the qdiv outputs, the divider stopped at 4.7 GHz at ss.** The monitor pins load about 15 fF each. The monitor now sits on the phase driver outputs.
+- **Without initial conditions the divider sat at its symmetric mid-rail point for the whole run.** One keeper NMOS is 0.43 um instead of 0.42 um, so the divider starts within 1 ns at every corner.
+- **Stronger keepers meant to correct duty broke division at 4.7 GHz at ss,** so they were not kept.
+- **Quadrature readings of 30 and 3.1 degrees with vcobuf in the deck came from measuring before the oscillator settled,** which takes up to 12 ns at ss. The clock benches measure from 20 ns.
+
+## monitor
+
+- **The plan compared the average of I with the average of IB for duty, which cannot see a duty error shared by both phases.** With I and IB both high 46 % of the period, the two averages were 0.828008 and 0.828002 V at tt, so the reading was 50.00 %. Each of I and Q is now compared with a VDD/2 reference built from the same resistors and switch units, and the same case reads 45.95 %.
+- **A static CMOS XOR driving the averaging resistor read 9.90 degrees for an 8 degree skew at tt.** Its output (about 50 ps delay and 100 ps edges) does not settle within the 114 to 136 ps pulses, so the average is not linear in pulse width. Wider devices and an output inverter made it worse. The XORs are now pass-gate XORs driven directly by the phases.
+- **A switch on the capacitor side of the averaging resistor left TESTN 7.8 mV (about 0.4 degree) low.** Sitting at mid-rail it was only weakly on and rectified the ripple current. Every switch now sits on the phase side of the resistor, at a rail.
+- **Small enable and XOR switches gave +0.37 degree at +8 degrees at tt,** because the data edge through two pass gates in series was too slow. The enable switches are now N4/P8 and the XOR switches N2/P4, giving +0.16 degree.
+- **Reference halves made of two unit switches in series gave duty errors of -0.22 % at ss and +0.22 % at ff,** because the duty switch carried twice the current of a reference switch. The duty path now has two parallel units and each reference half one, so current density and drain voltage match.
+- **Switch units at P/N = 2 left +0.24 % of duty error at tt and +0.35 % at ff,** because rising and falling edges pass the switch unequally. The ratio is now 3, chosen from a sweep of 1.5, 2 and 3 at ss and ff.
