@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include run.spice
+.include nodeset.spice
 .include vco_deck.spice
 
 * COUNTERS, M = 8, A = 0

@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include run.spice
+.include nodeset.spice
 .include clkgen.spice
 .include pll.spice
 .include pll_deck.spice

@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include run.spice
+.include nodeset.spice
 .include vco_deck.spice
 
 * The counters are left out of the tuning runs to keep the bench within its CPU budget. They load

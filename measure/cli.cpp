@@ -195,6 +195,14 @@ std::string cycles_command(const Options& options)
     return print(measure_cycles(base, lead, lag, level, from));
 }
 
+std::string mean_command(const Options& options)
+{
+    double from = options.number("from");
+    double to = options.number("to");
+    WaveTable table(options.file());
+    return print(measure_mean(table.signal(options.text("signal")), from, to));
+}
+
 std::string power_command(const Options& options)
 {
     double vdd = options.number("vdd");
@@ -240,6 +248,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"tuning", {{"vdd", "target", "landing"}, {}, tuning_command}},
         {"solve", {{"target"}, {}, solve_command}},
         {"cycles", {{"base", "lead", "lag", "ref", "fb", "vctrl", "level", "from"}, {}, cycles_command}},
+        {"mean", {{"signal", "from", "to"}, {}, mean_command}},
         {"power", {{"vdd", "from", "to"}, {}, power_command}},
     };
     return table;
@@ -252,7 +261,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|power ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());

@@ -165,9 +165,7 @@ Figures measure_settle(const std::vector<double>& ref, const std::vector<double>
     if (pairs.size() < 10)
         throw MeasureError("10 paired REF edges needed, found " + std::to_string(pairs.size()));
 
-    // Lock time
-    if (std::abs(pairs.back().error) > setup.band)
-        throw MeasureError("the last phase error is outside the band");
+    // Lock time, left out when the last error is outside the band
     auto settled = pairs.end();
     while (settled != pairs.begin() && std::abs(std::prev(settled)->error) <= setup.band)
         --settled;
@@ -192,13 +190,15 @@ Figures measure_settle(const std::vector<double>& ref, const std::vector<double>
         throw MeasureError("the window is shorter than a reference period");
     auto ripple = tone(vctrl, end - periods * period, end, setup.fref);
 
-    return {
+    Figures figures{
         {"hold_error_ps", largest * 1e12},
         {"offset_ps", sum / count * 1e12},
-        {"lock_us", settled->ref * 1e6},
         {"spur_dbc", 20 * std::log10(setup.kvco * ripple.amplitude / (2 * setup.fref))},
         {"vctrl_v", ripple.mean},
     };
+    if (settled != pairs.end())
+        figures.push_back({"lock_us", settled->ref * 1e6});
+    return figures;
 }
 
 Figures measure_cycles(const LoopRun& base, const LoopRun& lead, const LoopRun& lag, double level, double from)
@@ -344,6 +344,11 @@ Figures measure_solve(const Rows& rows, double target)
 }
 
 // SUPPLY
+
+Figures measure_mean(const Signal& signal, double from, double to)
+{
+    return {{"mean_v", integral(slice(signal, from, to)) / (to - from)}};
+}
 
 Figures measure_power(const std::vector<Supply>& supplies, double vdd, double from, double to)
 {

@@ -49,6 +49,7 @@ Figures measure_settle(const std::vector<double>& ref, const std::vector<double>
 Figures measure_cycles(const LoopRun& base, const LoopRun& lead, const LoopRun& lag, double level, double from);
 Figures measure_tuning(const Rows& rows, double vdd, double target, double landing);
 Figures measure_solve(const Rows& rows, double target);
+Figures measure_mean(const Signal& signal, double from, double to);
 Figures measure_power(const std::vector<Supply>& supplies, double vdd, double from, double to);
 
 }  // namespace sokmeas

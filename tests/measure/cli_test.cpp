@@ -157,7 +157,10 @@ void settle()
     check::near(single(outcome, "vctrl_v"), 0.85, 1e-5, "cli vctrl_v");
 
     args[args.size() - 1] = "2e-12";
-    expect_failure(args, "settle with the last error outside the band");
+    auto open = call(args);
+    check::that(open.status == 0, "settle with the last error outside the band: status 0");
+    check::near(single(open, "hold_error_ps"), 5, 0.01, "settle with the last error outside the band: hold_error_ps");
+    check::that(open.out.find("lock_us") == std::string::npos, "settle with the last error outside the band: no lock_us");
     args[args.size() - 1] = "-1e-12";
     expect_failure(args, "settle with a negative band");
 }

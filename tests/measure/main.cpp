@@ -13,6 +13,7 @@ void test_cycles();
 void test_tuning();
 void test_solve();
 void test_power();
+void test_mean();
 void test_cli();
 
 int main(int argc, char** argv)
@@ -20,10 +21,11 @@ int main(int argc, char** argv)
     const std::map<std::string, void (*)()> cases{
         {"freq", test_freq},     {"edges", test_edges},   {"count", test_count},
         {"settle", test_settle}, {"cycles", test_cycles}, {"tuning", test_tuning},
-        {"solve", test_solve},   {"power", test_power},   {"cli", test_cli},
+        {"solve", test_solve},   {"power", test_power},   {"mean", test_mean},
+        {"cli", test_cli},
     };
     if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: measure_tests freq|edges|count|settle|cycles|tuning|solve|power|cli\n";
+        std::cerr << "usage: measure_tests freq|edges|count|settle|cycles|tuning|solve|power|mean|cli\n";
         return 2;
     }
 

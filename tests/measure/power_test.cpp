@@ -39,3 +39,18 @@ void test_power()
     check::fails([&] { measure_power(supplies, 1.8, 50e-9, 40e-9); }, "reversed window");
     check::fails([] { measure_power({}, 1.8, 10e-9, 50e-9); }, "no supply");
 }
+
+void test_mean()
+{
+    const double omega = 2 * pi * 4e9;
+    auto times = synth::sample_times(0, 20e-9, 2e-12, 6e-12);
+    auto tank = synth::sample(times, [&](double t) { return 1.01 + 0.6 * std::sin(omega * t); });
+    check::near(figure(measure_mean(tank, 7e-9, 14e-9), "mean_v"), 1.01, 1e-4, "mean over whole cycles");
+
+    auto rising = synth::sample(times, [](double t) { return 0.5 + 0.1 * t / 20e-9; });
+    check::near(figure(measure_mean(rising, 0, 10e-9), "mean_v"), 0.525, 1e-9, "mean of a ramp, early half");
+    check::near(figure(measure_mean(rising, 10e-9, 20e-9), "mean_v"), 0.575, 1e-9, "mean of a ramp, late half");
+
+    check::fails([&] { measure_mean(tank, 15e-9, 25e-9); }, "mean past the end");
+    check::fails([&] { measure_mean(tank, 14e-9, 7e-9); }, "mean over a reversed window");
+}

@@ -99,9 +99,12 @@ void test_settle()
     check::near(figure(settle_case(late), "hold_error_ps"), 12, 0.01, "FB from the fourth REF edge");
 
     // Failures
+    // Never settled: no lock time, the hold error still given
     auto unsettled = error_sequence(1);
     unsettled.back() = 30e-12;
-    check::fails([&] { settle_case(unsettled); }, "last error outside the band");
+    auto open = settle_case(unsettled);
+    check::near(figure(open, "hold_error_ps"), 30, 0.01, "last error outside the band: hold_error_ps");
+    check::fails([&] { figure(open, "lock_us"); }, "last error outside the band: no lock_us");
 
     // A slipped cycle counts as half a period of error
     auto slip = error_sequence(1);

@@ -40,3 +40,17 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Small enable and XOR switches gave +0.37 degree at +8 degrees at tt,** because the data edge through two pass gates in series was too slow. The enable switches are now N4/P8 and the XOR switches N2/P4, giving +0.16 degree.
 - **Reference halves made of two unit switches in series gave duty errors of -0.22 % at ss and +0.22 % at ff,** because the duty switch carried twice the current of a reference switch. The duty path now has two parallel units and each reference half one, so current density and drain voltage match.
 - **Switch units at P/N = 2 left +0.24 % of duty error at tt and +0.35 % at ff,** because rising and falling edges pass the switch unequally. The ratio is now 3, chosen from a sweep of 1.5, 2 and 3 at ss and ff.
+
+## bias, cp and lpf
+
+- **The bias amplifier's PMOS inputs sat in triode when they drove LVT mirror gates.** pfet_01v8 has a threshold near 1.0 V at L of 0.5 um and more, so the PMOS gate voltages were far from the expected place. The mirrors are now regular-threshold devices with the gate line near 0.6 V, and LVT devices are kept for cascodes and amplifier inputs.
+- **The bias drew 58 uA with EN low,** because the mirror gate line, clamped to VDD, fed the amplifier load through the reverse-conducting input pair. An NMOS foot switch gated by EN now sits under the load.
+- **At ss, -40 C and 1.71 V the bias amplifier tail had only 0.09 V across it, giving 2 mV of offset.** The input pair is now a wide, long LVT pair in weak inversion.
+- **A 4 um PMOS steering switch dropped 0.47 V at 200 uA and pushed the up cascode into triode** (up current -4 % mid-window and -23 % at the top). The switches are 24 um.
+- **With LVT mirror devices, the wide-swing reference cascode fell into triode at ss.** The mirror devices are regular-threshold.
+- **Multi-finger devices skewed the mirror ratios by up to 2.6 % at ss and ff,** because the kit's corner shifts are computed from the total width, not the finger width. Every ratioed device and cascode in bias and cp is a repeated single-finger unit.
+- **A single-stage dummy buffer left the dummy node 5 to 9 mV below VCP,** since its output resistance is about 1/gm while it absorbs the up and down mismatch, which gave -2.9 ps of static offset. A two-stage buffer brings the DC offset to 0.01 mV.
+- **With a 10 k nulling resistor the dummy buffer overshot by 44 %.** It is 40 k.
+- **Repeated cascode units with their full junction areas doubled the common-node capacitance and grew the offset to -3.4 ps.** The PMOS cascode units were halved to w = 4, bringing it back to about -1.2 ps.
+- **HOLD settled 1 % below VDD/2** because of the on-resistance of the divider's header. The header is w = 4.
+- **The vco's control port turned out to be 0.39 to 0.54 pF while oscillating, more than the 0.45 pF that C3 and the port share.** C3 is cut from 0.20 to 0.10 pF, which keeps the ripple at twice the oscillation frequency off VCTRL and moves the third pole from 40 MHz to about 30 to 40 MHz.
