@@ -37,6 +37,9 @@ xpll ref b0 b1 b2 b3 en_bias en_vco en_cp hold rstn low low low m3 low low low l
 + testp testn fb8 clk62 vctrl
 + vdd_bias vdd_pfd vdd_cp vdd_vco vdd_vcobuf vdd_pre vdd_cnt vdd_ref vdd_qdiv vdd_drv vdd_lane vdd_mon 0 pll
 
+* The clocks start at the rails, so the operating point does not settle on the dividers' mid-rail point.
+.nodeset v(xpll.ckp)={vdd} v(xpll.ckn)=0 v(xpll.ckpre)=0
+
 * LANE LOADS
 cli0 li0 0 200f
 clib0 lib0 0 200f

@@ -106,3 +106,47 @@ covers each fault in this project, or says that the part is not yet built.
      - Budget of about 32 minutes with those parts, fits of the searched code only, longest runs
        first, no run over 20 CPU minutes.
      - CPU time of each run in the README, from the logs of one whole CI run
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. Each held for the plan as written. The
+first was checked by simulation of the oscillator, the second by reading the logic rules, and
+the third by a short monitor simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - The bank is searched once, at start-up. A code found at -40 C and 1.89 V with lock 35 MHz
+       from the middle of its curve has little range left, and warming to 125 C at 1.71 V moves
+       the tank by more than that. The first oscillator drifted -74 MHz between those conditions,
+       so VCTRL left the window.
+     - high
+     - Regular-Vt PMOS pair at L = 0.18 um in place of the large LVT pair, whose large-signal
+       capacitance moved with temperature. The drift is now -32 MHz, and 4.0 GHz is reached at
+       1.04 V and 0.61 V after the move in either direction, with Kvco of 152 to 157 MHz/V.
+     - drift bench, rows ``drift_vctrl``, ``drift_kvco_low`` and ``drift_kvco_high``
+   * - 14
+     - When REF stops, CLK62 stops too, so watchdog flags synchronised into CLK62 never change
+       during the outage. In lock CLK62 is exactly four FB8 periods, so a toggle that flips every
+       CLK62 cycle is sampled at one level and looks like a dead reference.
+     - high
+     - The watchdog clears ``locked`` and sets ``ref_lost`` and ``lost`` asynchronously and only
+       their release is synchronised. The toggle flips every eight CLK62 cycles. The logic bench
+       reads the flags while REF is still stopped.
+     - not yet built; the rule stands in the control logic notes and in the open items
+   * - 15
+     - Duty read as the average of I against the average of IB cannot see an error shared by both
+       phases. With both at 46 %, the averages were 0.828008 and 0.828002 V at tt and the reading
+       was 50.00 %.
+     - high
+     - I and Q are each compared with a matched VDD/2 reference of the same resistors and switch
+       units. The same case reads 45.95 %.
+     - monitor netlist; the monitor bench's duty figure is not yet built

@@ -237,8 +237,12 @@ Figures measure_cycles(const LoopRun& base, const LoopRun& lead, const LoopRun& 
 
     const auto& first = cycles.front();
     const auto& last = cycles.back();
-    double lead_vctrl = (lead.vctrl.value.back() - base.vctrl.value.back()) * 1e3;
-    double lag_vctrl = (lag.vctrl.value.back() - base.vctrl.value.back()) * 1e3;
+    // VCTRL averaged over the last reference period, which holds one pump pulse and whole cycles of
+    // the oscillator's ripple on the varactor wells
+    double stop = base_ref.back();
+    auto settled = [&](const LoopRun& run) { return integral(slice(run.vctrl, stop - period, stop)) / period; };
+    double lead_vctrl = (settled(lead) - settled(base)) * 1e3;
+    double lag_vctrl = (settled(lag) - settled(base)) * 1e3;
 
     // Once the first signs are fixed, no overshoot means the last errors keep them.
     bool corrected = first.lead > 0 && first.lag < 0

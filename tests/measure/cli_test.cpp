@@ -218,7 +218,8 @@ void cycles()
     check::near(single(outcome, "drift_ps"), 0, 1e-3, "cli drift_ps");
     check::near(single(outcome, "lead_first_ps"), 30, 1e-3, "cli lead_first_ps");
     check::near(single(outcome, "lag_last_ps"), -30 * std::pow(0.7, 11), 1e-3, "cli lag_last_ps");
-    check::near(single(outcome, "lead_vctrl_mv"), 6, 1e-6, "cli lead_vctrl_mv");
+    // The 6 mV ramp averaged over the period before the last REF edge at 93 ns
+    check::near(single(outcome, "lead_vctrl_mv"), 6 * (93e-9 - 4e-9) / times.back(), 1e-3, "cli lead_vctrl_mv");
     check::near(single(outcome, "correction"), 1, 0, "cli correction");
 
     std::swap(args[4], args[6]);

@@ -183,8 +183,12 @@ void test_cycles()
     check::near(figure(figures, "lead_last_ps"), shrink(30, 0.8, 11), 1e-3, "lead_last_ps");
     check::near(figure(figures, "lag_first_ps"), shrink(-30, 0.85, 3), 1e-3, "lag_first_ps");
     check::near(figure(figures, "lag_last_ps"), shrink(-30, 0.85, 11), 1e-3, "lag_last_ps");
-    check::near(figure(figures, "lead_vctrl_mv"), 5, 1e-6, "lead_vctrl_mv");
-    check::near(figure(figures, "lag_vctrl_mv"), -4, 1e-6, "lag_vctrl_mv");
+    // Ramps to 5 mV and -4 mV at the end, averaged over the period before the last REF edge
+    const double end = runs[0].vctrl.time.back();
+    const double last_ref = 5e-9 + 11 * ref_period;
+    const double share = (last_ref - ref_period / 2) / end;
+    check::near(figure(figures, "lead_vctrl_mv"), 5 * share, 1e-3, "lead_vctrl_mv");
+    check::near(figure(figures, "lag_vctrl_mv"), -4 * share, 1e-3, "lag_vctrl_mv");
     check::near(figure(figures, "correction"), 1, 0, "correction of shrinking errors");
 
     check::near(correction({grow, lag, 5e-3, -4e-3}), -1, 0, "lead error grows");

@@ -54,3 +54,11 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Repeated cascode units with their full junction areas doubled the common-node capacitance and grew the offset to -3.4 ps.** The PMOS cascode units were halved to w = 4, bringing it back to about -1.2 ps.
 - **HOLD settled 1 % below VDD/2** because of the on-resistance of the divider's header. The header is w = 4.
 - **The vco's control port turned out to be 0.39 to 0.54 pF while oscillating, more than the 0.45 pF that C3 and the port share.** C3 is cut from 0.20 to 0.10 pF, which keeps the ripple at twice the oscillation frequency off VCTRL and moves the third pole from 40 MHz to about 30 to 40 MHz.
+
+## benches
+
+- **A tuning run of the vco deck with the counters took 40 to 70 s, so the vco bench would have taken about an hour a corner.** The counters hold about 400 transistors that the tank does not see. The tuning runs leave them out, and the two division runs carry them.
+- **A settling run of 20 us at a 5 ps maximum step did not finish in 20 minutes** (4 million time points of about 260 kit devices). The settling run holds no tank and passes nothing on, so its step is left to the error control (1 ns maximum).
+- **At ff the deck's operating point failed gmin and source stepping and fell back to a transient operating point, in which the divider rang and the run never ended.** More source steps helped the plain operating point but broke the one with the oscillator's kick held by .ic. Every run now starts from a guess: the same deck's operating point without its initial conditions, found with finer source stepping, given as .nodeset.
+- **The first settling deck stopped with a non-monotonic PWL,** because the awk that writes the oscillator's tuning curve dropped its first point. The curve now keeps every point, with both ends extended to 0 V and VDD.
+- **The settling measure stopped with an error when the last phase error was outside the 20 ps band,** which hid the hold error itself. It now gives every figure and leaves out only the lock time.
