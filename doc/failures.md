@@ -55,6 +55,16 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **HOLD settled 1 % below VDD/2** because of the on-resistance of the divider's header. The header is w = 4.
 - **The vco's control port turned out to be 0.39 to 0.54 pF while oscillating, more than the 0.45 pF that C3 and the port share.** C3 is cut from 0.20 to 0.10 pF, which keeps the ripple at twice the oscillation frequency off VCTRL and moves the third pole from 40 MHz to about 30 to 40 MHz.
 
+## prescaler and counters
+
+- **The first prescaler divided by 6 instead of 5 at ss and 4.9 GHz.** The first flop's front node was still at 0.9 V on the clock edge, because the slow path ran through the second flop's output PMOS, the state inverter and the merged NAND's pull-up. Those devices were widened and the NMOS stacks on the front nodes narrowed, which moved the ss limit from 4.8 to 5.8 GHz.
+- **The counters counted 36 instead of 32 (M = 8) and 24 instead of 19 (M = 4, A = 3) at ss and 4.8 GHz.** The prescaler's output buffer drove every flop clock directly with edges near 280 ps, and the terminal-count NOR3 with three series PMOS took about 400 ps, so the reload was missed. The counters now have their own clock buffer, and the terminal count is a NAND3 on the raw complement outputs.
+- **MC fell too late at ss and 5.3 GHz (M = 4, A = 3 gave 20).** The NOR3 and NOR2 decode was replaced by a NAND3 on the complement outputs, a NAND with RSTN and an inverter.
+- **The FB edge moved by about 10 ps from one period to the next at ss** (counts from 31.95 to 32.04), because the FB flop also drove the FB8 logic, whose load changes with its count. The FB flop now has its own clock branch and output gates, and a copy flop feeds FB8.
+- **There was no FB at all at ss and 5.5 GHz with M = 8,** because the NOR zero-detects missed the step from 4 to 3. NANDs with an inverter on the complement outputs fixed it.
+- **FB rose in 140 ps at ss into 20 fF with a 3x driver.** A 9x driver and a wider gating NAND give 61 ps.
+- **Driven through vcobuf in the vco deck, the divider counts 40 at ss at the bank's lowest frequency, and the whole deck's feedback period is near 17.7 ns at ss.** The divider's own bench, driven by clean inverters, divides by 32 at ss from 3.5 to 5.7 GHz, so the cause lies between vcobuf's CKPRE output and the prescaler input at ss. This failure is open.
+
 ## benches
 
 - **A tuning run of the vco deck with the counters took 40 to 70 s, so the vco bench would have taken about an hour a corner.** The counters hold about 400 transistors that the tank does not see. The tuning runs leave them out, and the two division runs carry them.
