@@ -37,6 +37,8 @@ Rfb fbsource fb 50
 * The PFD starts cleared, as after a reset.
 .ic v(xpfd.up_set_n)={vdd} v(xpfd.dn_set_n)={vdd} v(xpfd.up_armed)={vdd} v(xpfd.dn_armed)={vdd}
 .option method=trap
+* The phase node has no DC path without its .ic, so this deck takes no guess.
+* guess: none
 
 .control
 set wr_singlescale
