@@ -15,9 +15,46 @@ The control logic (CTRL) and the C++ loop model are not built yet; the transisto
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written netlists with estimated wire loads, no extracted layout), from the whole `signoff run` of this commit in a clean clone (`.ci/run`). The bench that made each figure is named in its row; "pending" means the row stands in `signoff/pending`.
 
-Figures marked schematic come from ngspice runs of the hand-written netlists with estimated wire loads, not from an extracted layout. No row is judged on the model yet. The rows that are not met, and the parts not built, are listed in `signoff/pending`.
+| Row | Limit | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | Bench |
+|---|---|---|---|---|---|
+| bank_low, lowest frequency | at most 3.90 GHz | 3.601 GHz | 3.477 GHz | 3.709 GHz | vco |
+| bank_high, highest frequency | at least 4.10 GHz | 4.451 GHz | 4.353 GHz | 4.524 GHz | vco |
+| bank_overlap | at least 5 MHz | 87.5 MHz | 60.5 MHz | 111.5 MHz | vco |
+| Kvco at the ends of the landing range (no row) | 128 to 172 MHz/V | 157.9 / 156.0 | 145.3 / 156.1 | 154.7 / 157.6 | vco |
+| divider_range, division errors | 0 | 0 | 2 (pending) | 0 | vco |
+| lock_settle, hold error over the last 2 us | at most 20 ps | 15.1 ps | 196 ps (pending) | 4.4 ps | settle |
+| static phase offset (stretch, 8 ps) | | -14.8 ps | -6.3 ps | -4.4 ps | settle |
+| spur | at most -40 dBc | -84.4 dBc | -77.5 dBc | -87.5 dBc | settle |
+| lock_tt_count and lock_count | 32 every cycle | 32 in all 10 cycles | no run (pending) | no run (pending) | cycles |
+| lock_tt_correction and lock_correction | 1 | 1 (lead 30.0 to 11.4 ps, lag -30.0 to -12.1 ps, VCTRL +6.7 and -6.5 mV) | no run (pending) | no run (pending) | cycles |
+| cycles_drift (own row, design-review fault 6) | within 5 ps | -39.5 ps (pending) | no run | no run | cycles |
+| power, monitor off | at most 39.5 mW | 35.0 mW | | | cycles |
+
+The settling run is a schematic run with transistor bias, PFD, pump and filter around a behavioural oscillator and divider fitted to the vco bench at the same corner; the reference cycles are on transistors alone. Random jitter and phase noise are not estimated yet, so no jitter figure is given. At ss the prescaler and counters miscount when driven through vcobuf (they divide by 32 from clean edges in their own bench), so the reference cycles cannot be placed; at ff the whole deck finds no operating point. Both stand in `signoff/pending` with the other open rows.
+
+Supply current of each block in the cycles run with no error at tt, averaged over eight reference cycles:
+
+| Block | mA | mW |
+|---|---|---|
+| lanes (16 chains into 200 fF) | 14.62 | 26.32 |
+| vco | 1.476 | 2.657 |
+| phase drivers | 1.203 | 2.165 |
+| vcobuf | 0.741 | 1.333 |
+| qdiv | 0.605 | 1.090 |
+| counters | 0.284 | 0.512 |
+| cp | 0.222 | 0.400 |
+| prescaler | 0.135 | 0.244 |
+| bias | 0.089 | 0.161 |
+| pfd | 0.064 | 0.116 |
+| refdiv | 0.007 | 0.012 |
+| monitor (off) | 0.000 | 0.000 |
+| total | | 35.01 |
+
+![Tuning curves at tt](doc/tuning_tt.png)
+
+![Lock transient at tt](doc/lock_tt.png)
 
 ## Running it
 
@@ -34,7 +71,7 @@ The project needs these tools on the machine:
 - ngspice with the SKY130 kit under `$PDK_ROOT`.
 - cmake and g++ for the measurement tool, and gnuplot for `make plots`.
 
-CI_TIMES
+The last `.ci/run` in a clean clone, with an empty HOME, took 24.8 minutes of wall time on 8 cores and 141 CPU minutes in all, and ended `SIGNOFF OPEN`. Its longest single ngspice run was the cycles run with no error at tt, about 11 minutes (wall time under full load, so at most 11 CPU minutes). The cycles bench takes about 45 CPU minutes a corner, well over its planned 8, because the whole deck holds about 1,000 kit transistors and every run that passes an edge time keeps the 5 ps step.
 
 ## Blocks
 
@@ -67,7 +104,7 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 | vco | bias, vco and coil loaded by vcobuf, qdiv and the prescaler, all 16 codes at 0.4 V, VDD/2 and VDD - 0.4 V, the searched code every 0.1 V; then the counters added at the bank's lowest and highest frequency | fmin_ghz fmax_ghz overlap_mhz kvco_low_mhz_v kvco_high_mhz_v divide_errors |
 | settle | transistor bias, pfd, cp and lpf around a behavioural oscillator and divider fitted to the vco deck's searched code, from VCTRL = VDD/2 with a 1 ns phase error, 20 us | hold_error_ps offset_ps lock_us spur_dbc |
 | cycles | the whole transistor deck: code search, VCTRL for 4.0 GHz from two tuning runs, FB edges from a run with the pump off, then ten reference cycles with REF on those edges, 30 ps early and 30 ps late | count correction drift_ps power_mw and each block's current |
-| drift | the typical process moved between -40 C at 1.89 V and 125 C at 1.71 V: the code searched at one extreme and kept at the other | vctrl_margin_v kvco_min_mhz_v kvco_max_mhz_v |
+| drift | the typical process moved between -40 C at 1.89 V and 125 C at 1.71 V: the code searched at one extreme and kept at the other (written in `bench/sokbench`, not yet declared in the configuration, listed in `signoff/pending`) | vctrl_margin_v kvco_min_mhz_v kvco_max_mhz_v |
 
 Notes on what the benches leave out:
 
