@@ -64,8 +64,8 @@ covers each fault in this project, or says that the part is not yet built.
      - high
      - One maximum step (5 ps, 50 a cycle) with interpolated crossings for every run that passes a
        voltage, table or edge time to another, and the lock voltage found in the same deck.
-     - ``cycles.drift_ps``, the baseline drift over ten cycles, held under 5 ps by the project row
-       ``cycles_drift``; the agreement run is not yet built
+     - ``cycles.drift_ps``, the baseline drift over ten cycles, judged by the project row
+       ``cycles_drift`` (unmet at -39.5 ps at tt, open); the agreement run is not yet built
    * - 7
      - At ss the bank top is about 4.27 GHz, and a heavily loaded qdiv latch or a three-high
        merged TSPC stage takes longer than the half period.
@@ -132,7 +132,8 @@ the third by a short monitor simulation.
      - Regular-Vt PMOS pair at L = 0.18 um in place of the large LVT pair, whose large-signal
        capacitance moved with temperature. The drift is now -32 MHz, and 4.0 GHz is reached at
        1.04 V and 0.61 V after the move in either direction, with Kvco of 152 to 157 MHz/V.
-     - drift bench, rows ``drift_vctrl``, ``drift_kvco_low`` and ``drift_kvco_high``
+     - oscillator runs at the typical process; the drift bench in ``bench/sokbench`` is not yet
+       in the configuration and stands in the open items
    * - 14
      - When REF stops, CLK62 stops too, so watchdog flags synchronised into CLK62 never change
        during the outage. In lock CLK62 is exactly four FB8 periods, so a toggle that flips every
