@@ -1,0 +1,38 @@
+# OSCILLATOR BANK AND DIVISION
+bench_vco() {
+    local table=$work/tuning.txt code vctrl freq
+    calibrate
+    echo "# code vctrl freq_hz" > "$table"
+
+    # Window ends and middle of every code
+    for code in $(seq 0 15); do
+        for vctrl in $vlow $vmid $vhigh; do
+            freq=$(oscillator "code${code}_$vctrl" "$code" "$vctrl")
+            echo "$code $vctrl $freq" >> "$table"
+        done
+    done
+
+    # Denser curve of the code that the search takes, for the gain where lock lands
+    code=$("$meas" tuning "$table" --vdd "$vdd" --target 4e9 --landing 35e6 | value code)
+    for vctrl in $(awk -v low=$vlow -v high=$vhigh -v middle=$vmid \
+        'BEGIN { for (v = low + 0.1; v < high - 0.05; v += 0.1) if (v - middle > 0.001 || middle - v > 0.001) printf "%.2f\n", v }'); do
+        freq=$(oscillator "code${code}_$vctrl" "$code" "$vctrl")
+        echo "$code $vctrl $freq" >> "$table"
+    done
+    "$meas" tuning "$table" --vdd "$vdd" --target 4e9 --landing 35e6
+
+    # Division by 32 at both ends of the bank
+    local errors=0 run
+    for run in "15 $vlow" "0 $vhigh"; do
+        set -- $run
+        # shellcheck disable=SC2046
+        simulate "divide_code$1" divide.sp tran=50e-9 vctrl="$2" cm="$cm" treset=5e-9 $(bits "$1")
+        "$meas" count "$work/divide_code$1/wave.txt" --osc 'v(outp)' --minus 'v(outn)' --fb 'v(fb)' \
+            --level "$vmid" --from 12e-9 > "$work/divide_code$1/count.txt"
+        if awk '$1 == "count" && $3 != 32 { bad = 1 } END { exit !bad }' "$work/divide_code$1/count.txt"; then
+            errors=$((errors + 1))
+        fi
+        [ "$(grep -c '^count' "$work/divide_code$1/count.txt")" -ge 2 ] || fail "too few feedback cycles in divide_code$1"
+    done
+    echo "divide_errors = $errors"
+}
