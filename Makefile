@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools loop test unit signoff plots clean
+.PHONY: all tools loop model test unit signoff plots clean
 
 all: loop
 
@@ -15,8 +15,11 @@ tools:
 # MAIN JOB
 # The settling run and the ten reference cycles on transistors, at one corner.
 loop: tools
-	signoff sim signoff/sokclk.toml settle --corner $(CORNER)
-	signoff sim signoff/sokclk.toml cycles --corner $(CORNER)
+	CORNER=$(CORNER) bench/mainjob settle cycles
+
+# The loop model alone, with its block runs.
+model: tools
+	CORNER=$(CORNER) bench/mainjob model
 
 # TESTS AND SIGN-OFF
 unit: tools
