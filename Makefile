@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools loop test unit signoff plots clean
+.PHONY: all tools loop test unit signoff plots clean rtl-check reset-test logic-check
 
 all: loop
 
@@ -31,6 +31,24 @@ signoff: tools
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
 
 test: unit signoff
+
+# CONTROL LOGIC
+RTL := $(wildcard rtl/*.sv)
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC := $(BUILD)/logic
+
+# Lint must be silent, and neither the generic netlist nor the mapped one may hold a latch.
+# The kit's low-power isolation cells are kept out of the mapping, as the stock flow does.
+rtl-check:
+	mkdir -p $(LOGIC)
+	verilator --lint-only -Wall --top-module ctrl $(RTL)
+	TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -p "read_slang $(RTL) --top ctrl; \
+		synth -top ctrl; select -assert-none t:\$$*latch* t:\$$_DLATCH*; \
+		dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
+		abc -liberty $(LIBERTY) -dont_use *lpflow*; \
+		select -assert-none t:*__dl* t:*latch*; \
+		tee -o $(LOGIC)/synth.stat stat -liberty $(LIBERTY)"
+	@grep -E 'cells$$|Chip area' $(LOGIC)/synth.stat
 
 # FIGURES FOR THE DATASHEET
 plots: tools
