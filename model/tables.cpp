@@ -1,0 +1,228 @@
+#include "model/tables.hpp"
+
+#include <algorithm>
+#include <charconv>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+namespace sokmodel {
+
+namespace {
+
+struct Line {
+    std::size_t number;
+    std::vector<std::string> words;
+};
+
+std::vector<Line> read_lines(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in || std::filesystem::is_directory(path))
+        throw ModelError("cannot open " + path);
+    std::vector<Line> lines;
+    std::string text;
+    std::size_t number = 0;
+    while (std::getline(in, text)) {
+        ++number;
+        auto first = text.find_first_not_of(" \t\r");
+        if (first == std::string::npos || text[first] == '#')
+            continue;
+        std::istringstream words(text);
+        Line line{number, {}};
+        for (std::string word; words >> word;)
+            line.words.push_back(word);
+        lines.push_back(line);
+    }
+    if (lines.empty())
+        throw ModelError(path + ": no data rows");
+    return lines;
+}
+
+std::string where(const std::string& path, std::size_t line)
+{
+    return path + " line " + std::to_string(line);
+}
+
+std::vector<double> numbers(const std::string& path, const Line& line, std::size_t fields)
+{
+    if (line.words.size() != fields)
+        throw ModelError(where(path, line.number) + ": " + std::to_string(line.words.size()) + " fields where "
+                         + std::to_string(fields) + " are expected");
+    std::vector<double> values;
+    for (const auto& word : line.words)
+        values.push_back(to_number(word, where(path, line.number)));
+    return values;
+}
+
+}  // namespace
+
+double to_number(const std::string& text, const std::string& where)
+{
+    double value = 0;
+    const char* end = text.data() + text.size();
+    auto [stop, error] = std::from_chars(text.data(), end, value);
+    if (error != std::errc() || stop != end || !std::isfinite(value))
+        throw ModelError(where + ": bad number " + text);
+    return value;
+}
+
+// CURVE
+
+Curve::Curve(std::vector<Point> points) : points_(std::move(points))
+{
+    if (points_.size() < 2)
+        throw ModelError("a curve needs two points");
+}
+
+int Curve::segment(double volts) const
+{
+    if (volts < points_.front().volts)
+        return -1;
+    auto above = std::upper_bound(points_.begin(), points_.end(), volts,
+                                  [](double v, const Point& point) { return v < point.volts; });
+    return static_cast<int>(above - points_.begin()) - 1;
+}
+
+double Curve::gain(int segment) const
+{
+    if (segment < 0 || segment + 1 >= static_cast<int>(points_.size()))
+        return 0;
+    const auto& a = points_[segment];
+    const auto& b = points_[segment + 1];
+    return (b.value - a.value) / (b.volts - a.volts);
+}
+
+double Curve::offset(int segment) const
+{
+    if (segment < 0)
+        return points_.front().value;
+    if (segment + 1 >= static_cast<int>(points_.size()))
+        return points_.back().value;
+    return points_[segment].value - gain(segment) * points_[segment].volts;
+}
+
+double Curve::at(double volts) const
+{
+    int index = segment(volts);
+    return offset(index) + gain(index) * volts;
+}
+
+double Curve::slope(double volts) const
+{
+    int index = segment(volts);
+    if (index + 1 >= static_cast<int>(points_.size()) && volts == points_.back().volts)
+        --index;
+    return gain(index);
+}
+
+// A pump cannot drive VCP past its rails, whatever the table holds there.
+double Pump::up_at(double vcp, double vdd) const
+{
+    return vcp >= vdd ? 0.0 : up.at(vcp);
+}
+
+double Pump::down_at(double vcp) const
+{
+    return vcp <= 0 ? 0.0 : down.at(vcp);
+}
+
+// TABLES
+
+Tuning read_tuning(const std::string& path)
+{
+    std::array<std::vector<std::pair<Point, std::size_t>>, codes> rows;
+    for (const auto& line : read_lines(path)) {
+        auto values = numbers(path, line, 3);
+        double code = values[0];
+        if (code < 0 || code >= codes || code != std::floor(code))
+            throw ModelError(where(path, line.number) + ": code " + line.words[0] + " is not 0 to 15");
+        rows[static_cast<int>(code)].push_back({{values[1], values[2]}, line.number});
+    }
+
+    Tuning tuning;
+    for (int code = 0; code < codes; ++code) {
+        auto& points = rows[code];
+        if (points.size() < 2)
+            throw ModelError(path + ": code " + std::to_string(code) + " has " + std::to_string(points.size())
+                             + " rows, two or more are needed");
+        std::stable_sort(points.begin(), points.end(),
+                         [](const auto& a, const auto& b) { return a.first.volts < b.first.volts; });
+        std::vector<Point> curve;
+        for (std::size_t i = 0; i < points.size(); ++i) {
+            const auto& [point, number] = points[i];
+            if (point.value <= 0)
+                throw ModelError(where(path, number) + ": frequency must be positive");
+            if (i > 0 && point.volts == points[i - 1].first.volts)
+                throw ModelError(where(path, number) + ": code " + std::to_string(code) + " repeats a vctrl_v");
+            if (i > 0 && point.value <= points[i - 1].first.value)
+                throw ModelError(where(path, number) + ": frequency of code " + std::to_string(code)
+                                 + " does not rise with vctrl_v");
+            curve.push_back(point);
+        }
+        tuning.code[code] = Curve(curve);
+    }
+    return tuning;
+}
+
+Pump read_pump(const std::string& path)
+{
+    std::vector<Point> up, down;
+    for (const auto& line : read_lines(path)) {
+        auto values = numbers(path, line, 3);
+        if (!up.empty() && values[0] <= up.back().volts)
+            throw ModelError(where(path, line.number) + ": vcp_v does not rise");
+        if (values[1] < 0 || values[2] < 0)
+            throw ModelError(where(path, line.number) + ": currents are magnitudes and cannot be negative");
+        up.push_back({values[0], values[1]});
+        down.push_back({values[0], values[2]});
+    }
+    if (up.size() < 2)
+        throw ModelError(path + ": one row, two or more are needed");
+    return {Curve(up), Curve(down)};
+}
+
+LoopValues read_loop(const std::string& path)
+{
+    LoopValues loop;
+    std::map<std::string, double*> fields{
+        {"fref_hz", &loop.fref_hz}, {"n", &loop.n},           {"vdd_v", &loop.vdd_v},     {"r2_ohm", &loop.r2_ohm},
+        {"c1_f", &loop.c1_f},       {"c2_f", &loop.c2_f},     {"r3_ohm", &loop.r3_ohm},   {"c3_f", &loop.c3_f},
+        {"reset_s", &loop.reset_s}, {"skew_s", &loop.skew_s}, {"hold_ohm", &loop.hold_ohm},
+    };
+    std::map<std::string, std::size_t> seen;
+    for (const auto& line : read_lines(path)) {
+        if (line.words.size() != 3 || line.words[1] != "=")
+            throw ModelError(where(path, line.number) + ": expected name = value");
+        const auto& name = line.words[0];
+        auto field = fields.find(name);
+        if (field == fields.end())
+            throw ModelError(where(path, line.number) + ": unknown name " + name);
+        if (seen.count(name))
+            throw ModelError(where(path, line.number) + ": " + name + " is given twice");
+        seen[name] = line.number;
+        *field->second = to_number(line.words[2], where(path, line.number));
+        if (name != "skew_s" && *field->second <= 0)
+            throw ModelError(where(path, line.number) + ": " + name + " must be positive");
+    }
+    for (const auto& [name, field] : fields)
+        if (!seen.count(name))
+            throw ModelError(path + ": " + name + " is missing");
+    if (loop.n != std::floor(loop.n))
+        throw ModelError(where(path, seen["n"]) + ": n must be a whole number");
+    return loop;
+}
+
+Corner read_corner(const std::string& folder)
+{
+    Corner corner;
+    corner.folder = folder;
+    corner.tuning = read_tuning(folder + "/tuning.txt");
+    corner.pump = read_pump(folder + "/pump.txt");
+    corner.loop = read_loop(folder + "/loop.txt");
+    return corner;
+}
+
+}  // namespace sokmodel
