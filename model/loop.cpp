@@ -243,7 +243,7 @@ void Loop::run_until(double end)
     if (next_reference_ == never && reference_edges_ == 0)
         next_reference_ = reference.next();
     if (sample_period > 0 && next_sample_ == never)
-        next_sample_ = sample_period * std::ceil(time_ / sample_period + 1e-9);
+        next_sample_ = sample_period * static_cast<double>(++samples_);
 
     while (time_ < end) {
         double next = std::min({end, next_reference_, reset_at_, next_sample_});
@@ -301,7 +301,7 @@ void Loop::run_until(double end)
         if (next_sample_ <= time_) {
             if (on_sample)
                 on_sample(time_);
-            next_sample_ += sample_period;
+            next_sample_ = sample_period * static_cast<double>(++samples_);
         }
     }
 }

@@ -106,6 +106,7 @@ private:
 
     double next_reference_ = never;
     double next_sample_ = never;
+    long samples_ = 0;
     long feedback_edges_ = 0, reference_edges_ = 0;
     double last_feedback_ = -never, last_reference_ = -never;
 };
