@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools loop test unit signoff plots clean rtl-check reset-test logic-check
+.PHONY: all tools loop test unit signoff plots clean rtl-check reset-test logic-check logic-fault
 
 all: loop
 
@@ -49,6 +49,23 @@ rtl-check:
 		select -assert-none t:*__dl* t:*latch*; \
 		tee -o $(LOGIC)/synth.stat stat -liberty $(LIBERTY)"
 	@grep -E 'cells$$|Chip area' $(LOGIC)/synth.stat
+
+# The count of unknown output bits is printed for signoff to judge; only a failure to build or run stops here.
+reset-test:
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $(LOGIC)/reset_test.vvp -s reset_test tests/logic/reset_test.sv $(RTL)
+	vvp -n $(LOGIC)/reset_test.vvp | tee $(LOGIC)/reset_test.log
+	@grep -q '^unknown_outputs = [0-9]*$$' $(LOGIC)/reset_test.log
+
+logic-check:
+	tests/logic/ctrl_check.sh rtl $(LOGIC)/check
+
+logic-fault:
+	rm -rf $(LOGIC)/fault
+	mkdir -p $(LOGIC)/fault
+	cp -r rtl $(LOGIC)/fault/
+	cd $(LOGIC)/fault && patch -p1 < $(CURDIR)/tests/faults/watchdog_every_cycle.patch
+	tests/logic/ctrl_check.sh $(LOGIC)/fault/rtl $(LOGIC)/fault fault
 
 # FIGURES FOR THE DATASHEET
 plots: tools

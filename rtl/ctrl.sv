@@ -246,8 +246,12 @@ module ctrl #(
 
     // REGISTER READS
     logic [1:0] state;
+    logic [7:0] count_low;
+    logic [7:0] count_high;
 
-    assign state = (phase == 2'd2 && locked) ? 2'd3 : phase;
+    assign state      = (phase == 2'd2 && locked) ? 2'd3 : phase;
+    assign count_low  = count[7:0];
+    assign count_high = {5'b00000, count[10:8]};
 
     always_comb begin
         case (addr)
@@ -255,8 +259,8 @@ module ctrl #(
             ADDR_BANK:       rdata = {4'b0000, bank};
             ADDR_DIV:        rdata = {1'b0, a, m};
             ADDR_STATUS:     rdata = {state, div_refused, cal_fail, cal_done, ref_lost, lost, locked};
-            ADDR_COUNT_LOW:  rdata = count[7:0];
-            ADDR_COUNT_HIGH: rdata = {5'b00000, count[10:8]};
+            ADDR_COUNT_LOW:  rdata = count_low;
+            ADDR_COUNT_HIGH: rdata = count_high;
             default:         rdata = 8'h00;
         endcase
     end

@@ -8,7 +8,7 @@ module lock_detect #(
     input  logic        window_done,
     input  logic [10:0] count,
     output logic        locked,
-    output logic        lose          // one cycle when lock is lost
+    output logic        lose          // the window that loses lock, combinational
 );
 
     localparam logic signed [12:0] TARGET_COUNT = 13'(TARGET);
@@ -34,31 +34,27 @@ module lock_detect #(
             first_good <= 1'b0;
             locked     <= 1'b0;
             sum        <= '0;
-            lose       <= 1'b0;
-        end else begin
-            lose <= 1'b0;
-
-            if (!enable) begin
-                first_good <= 1'b0;
-                locked     <= 1'b0;
-                sum        <= '0;
-            end else if (window_done) begin
-                if (!locked) begin
-                    first_good <= good;
-                    if (good && first_good) begin
-                        locked <= 1'b1;
-                        sum    <= '0;
-                    end
-                end else if (far) begin
-                    locked     <= 1'b0;
-                    first_good <= 1'b0;
-                    sum        <= '0;
-                    lose       <= 1'b1;
-                end else begin
-                    sum <= sum_next[1:0];
+        end else if (!enable) begin
+            first_good <= 1'b0;
+            locked     <= 1'b0;
+            sum        <= '0;
+        end else if (window_done) begin
+            if (!locked) begin
+                first_good <= good;
+                if (good && first_good) begin
+                    locked <= 1'b1;
+                    sum    <= '0;
                 end
+            end else if (far) begin
+                locked     <= 1'b0;
+                first_good <= 1'b0;
+                sum        <= '0;
+            end else begin
+                sum <= sum_next[1:0];
             end
         end
     end
+
+    assign lose = enable && window_done && locked && far;
 
 endmodule
