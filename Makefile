@@ -4,13 +4,19 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools loop test unit signoff plots clean rtl-check reset-test logic-check logic-fault
+.PHONY: all tools rebuild loop test unit signoff plots clean rtl-check reset-test logic-check logic-bench logic-fault
 
 all: loop
 
 tools:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > $(BUILD).cmake.log
 	cmake --build $(BUILD) -j 4
+
+# A copy of the tree, as a planted fault makes, cannot reuse the CMake cache, which names the
+# source folder by its path, so the cache goes and everything is built again.
+rebuild:
+	rm -rf $(BUILD)/CMakeCache.txt $(BUILD)/CMakeFiles
+	$(MAKE) tools
 
 # MAIN JOB
 # The settling run and the ten reference cycles on transistors, at one corner.
@@ -66,6 +72,10 @@ logic-fault:
 	cp -r rtl $(LOGIC)/fault/
 	cd $(LOGIC)/fault && patch -p1 < $(CURDIR)/tests/faults/watchdog_every_cycle.patch
 	tests/logic/ctrl_check.sh $(LOGIC)/fault/rtl $(LOGIC)/fault fault
+
+# The control logic closed around the loop model, and the reset test
+logic-bench: tools
+	signoff sim signoff/sokclk.toml logic --corner tt
 
 # FIGURES FOR THE DATASHEET
 plots: tools

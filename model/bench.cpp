@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <functional>
 #include <ostream>
 #include <sstream>
@@ -455,9 +456,22 @@ Failures refused_case(const Corner& corner)
 
 }  // namespace
 
-ColdStart cold_start(const Corner& corner)
+ColdStart cold_start(const Corner& corner, const std::string& trace)
 {
     Harness harness(corner);
+    std::ofstream out;
+    if (!trace.empty()) {
+        out.open(trace);
+        if (!out)
+            throw ModelError("cannot write " + trace);
+        out << "# time_s vctrl_v vcp_v freq_hz bank hold en_cp locked\n";
+        harness.loop.sample_period = 50e-9;
+        harness.loop.on_sample = [&](double time) {
+            const auto& levels = harness.levels();
+            out << time << ' ' << harness.loop.vctrl() << ' ' << harness.loop.vcp() << ' ' << harness.loop.frequency() << ' '
+                << levels.bank << ' ' << levels.hold << ' ' << levels.en_cp << ' ' << levels.locked << '\n';
+        };
+    }
     harness.power_up();
     harness.run_until([&] { return harness.levels().locked; }, harness.released + lock_limit);
     ColdStart result{harness.levels().locked, 0, harness.levels().bank, lock_limit};

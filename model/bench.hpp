@@ -14,7 +14,8 @@ struct ColdStart {
     double limit_s;
 };
 
-ColdStart cold_start(const Corner& corner);
+// With a trace path, VCTRL, VCP, the oscillator and the logic's outputs go there every 50 ns
+ColdStart cold_start(const Corner& corner, const std::string& trace = "");
 
 // Runs every case on FOLDER/tt, ss and ff; prints cases and failures, names each failure on err.
 // Returns non-zero only when the bench cannot run.

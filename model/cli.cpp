@@ -100,7 +100,7 @@ std::string step(const Options& options)
 std::string cold(const Options& options)
 {
     auto corner = read_corner(options.text("corner"));
-    auto result = cold_start(corner);
+    auto result = cold_start(corner, options.has("trace") ? options.text("trace") : "");
     if (!result.locked)
         throw ModelError("no lock within " + std::to_string(result.limit_s * 1e6) + " us of reset");
     return line("cold_lock_us", result.lock_s * 1e6) + line("code", result.code);
@@ -116,7 +116,7 @@ const std::map<std::string, Subcommand>& subcommands()
     static const std::map<std::string, Subcommand> table{
         {"linear", {{"icp", "kvco", "n", "r2", "c1", "c2", "r3", "c3", "fref", "corner"}, linear}},
         {"step", {{"corner", "code", "vstart", "step-s", "at-s", "length-s"}, step}},
-        {"cold", {{"corner"}, cold}},
+        {"cold", {{"corner", "trace"}, cold}},
     };
     return table;
 }
