@@ -225,15 +225,18 @@ void expect(Failures& failures, bool condition, const std::string& what)
         failures.push_back(what);
 }
 
+std::string hex(int value)
+{
+    std::ostringstream text;
+    text << "0x" << std::hex << value;
+    return text.str();
+}
+
 void expect_status(Harness& harness, Failures& failures, int mask, int value, const std::string& when)
 {
     int status = harness.read(status_address);
     if ((status & mask) != value)
-        failures.push_back("STATUS reads 0x" + [&] {
-            std::ostringstream text;
-            text << std::hex << status;
-            return text.str();
-        }() + " " + when);
+        failures.push_back("STATUS reads " + hex(status) + " " + when);
 }
 
 // CASES
@@ -436,11 +439,10 @@ Failures refused_case(const Corner& corner)
 
     for (int data : {0x03, 0x55}) {     // M below 4, then A equal to M
         harness.write(div_address, data);
-        std::ostringstream name;
-        name << "DIV write 0x" << std::hex << data;
-        expect(failures, harness.read(div_address) == 0x08, name.str() + " changed DIV");
-        expect(failures, harness.levels().m == 8 && harness.levels().a == 0, name.str() + " changed M or A");
-        expect_status(harness, failures, refused_bit, refused_bit, "after " + name.str() + ", div_refused expected");
+        std::string name = "DIV write " + hex(data);
+        expect(failures, harness.read(div_address) == 0x08, name + " changed DIV");
+        expect(failures, harness.levels().m == 8 && harness.levels().a == 0, name + " changed M or A");
+        expect_status(harness, failures, refused_bit, refused_bit, "after " + name + ", div_refused expected");
         harness.write(status_address, refused_bit);
         expect_status(harness, failures, refused_bit, 0, "after div_refused was cleared");
     }
