@@ -210,9 +210,9 @@ void Loop::reference_edge_now()
     last_reference_ = time_;
     if (!up_flop_) {
         up_flop_ = true;
-        changes_.push_back({time_ + up_delay_, false, true});
+        up_on_at_ = time_ + up_delay_;
         if (down_flop_)
-            reset_at_ = time_ + corner_.loop.reset_s;
+            reset_at_ = std::max(up_on_at_, down_on_at_) + corner_.loop.reset_s;
     }
     clk62_ = !clk62_;
     control_.clock(clk62_);
@@ -226,9 +226,9 @@ void Loop::feedback_edge()
     divide_ = levels_.divide();
     if (!down_flop_) {
         down_flop_ = true;
-        changes_.push_back({time_ + down_delay_, true, true});
+        down_on_at_ = time_ + down_delay_;
         if (up_flop_)
-            reset_at_ = time_ + corner_.loop.reset_s;
+            reset_at_ = std::max(up_on_at_, down_on_at_) + corner_.loop.reset_s;
     }
     if (++feedback_count_ == 4) {
         feedback_count_ = 0;
@@ -247,8 +247,10 @@ void Loop::run_until(double end)
 
     while (time_ < end) {
         double next = std::min({end, next_reference_, reset_at_, next_sample_});
-        for (const auto& change : changes_)
-            next = std::min(next, change.time);
+        if (up_flop_ && !up_)
+            next = std::min(next, up_on_at_);
+        if (down_flop_ && !down_)
+            next = std::min(next, down_on_at_);
         if (pump_running())
             next = std::min(next, time_ + pump_step);
 
@@ -280,19 +282,13 @@ void Loop::run_until(double end)
             cycles_ += cycles;
         }
 
+        if (up_flop_ && up_on_at_ <= time_)
+            up_ = true;
+        if (down_flop_ && down_on_at_ <= time_)
+            down_ = true;
         if (reset_at_ <= time_) {
             reset_at_ = never;
-            up_flop_ = down_flop_ = false;
-            changes_.push_back({time_ + up_delay_, false, false});
-            changes_.push_back({time_ + down_delay_, true, false});
-        }
-        for (std::size_t i = 0; i < changes_.size();) {
-            if (changes_[i].time <= time_) {
-                (changes_[i].down ? down_ : up_) = changes_[i].level;
-                changes_.erase(changes_.begin() + static_cast<long>(i));
-            } else {
-                ++i;
-            }
+            up_flop_ = down_flop_ = up_ = down_ = false;
         }
         if (next_reference_ <= time_) {
             next_reference_ = reference.next();

@@ -92,16 +92,12 @@ private:
     bool fb8_ = false;
     bool clk62_ = false;
 
-    // phase detector: flip-flops, then outputs delayed by the skew
+    // Phase detector: the outputs turn on the skew apart and turn off together, reset_s after
+    // the later one turned on, so reset_s is the time both are on.
     bool up_flop_ = false, down_flop_ = false;
     bool up_ = false, down_ = false;
+    double up_on_at_ = never, down_on_at_ = never;
     double reset_at_ = never;
-    struct Change {
-        double time;
-        bool down;
-        bool level;
-    };
-    std::vector<Change> changes_;
     double up_delay_ = 0, down_delay_ = 0;
 
     double next_reference_ = never;

@@ -10,16 +10,17 @@ void test_filter();
 void test_tables();
 void test_phase_step();
 void test_frequency_step();
+void test_loop();
 
 int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{
         {"linear", test_linear},         {"filter", test_filter},
         {"tables", test_tables},         {"phase_step", test_phase_step},
-        {"frequency_step", test_frequency_step},
+        {"frequency_step", test_frequency_step}, {"loop", test_loop},
     };
     if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: model_tests linear|filter|tables|phase_step|frequency_step\n";
+        std::cerr << "usage: model_tests linear|filter|tables|loop|phase_step|frequency_step\n";
         return 2;
     }
 
