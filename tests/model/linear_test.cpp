@@ -77,6 +77,18 @@ void test_linear()
     near(point.kvco_hz_v, 150e6, 1, "Kvco of the code");
     near(point.icp_a, 200e-6, 1e-12, "pump current");
 
+    // the nearest code wins from either side: 10 MHz above against 5 MHz below, then the reverse
+    for (double above : {10e6, 5e6}) {
+        double below = above == 10e6 ? 5e6 : 10e6;
+        Corner near_target = corner;
+        for (int code = 0; code < codes; ++code) {
+            double middle = code <= 5 ? 4.0e9 + above + (5 - code) * 50e6 : 4.0e9 - below - (code - 6) * 50e6;
+            near_target.tuning.code[code] = Curve({{0.4, middle - 75e6}, {1.4, middle + 75e6}});
+        }
+        that(calibrated_code(near_target) == (above < below ? 5 : 6),
+             "nearest code with " + std::to_string(above / 1e6) + " MHz above and " + std::to_string(below / 1e6) + " below");
+    }
+
     // a corner whose code ends short of the target cannot give a margin
     for (auto& curve : corner.tuning.code) {
         auto points = curve.points();
