@@ -205,6 +205,8 @@ bool lock_first(Harness& harness, Windows& windows, Failures& failures)
     harness.power_up();
     if (!harness.run_until([&] { return !harness.hold_falls.empty(); }, harness.released + lock_limit)) {
         failures.push_back("HOLD never released");
+        if (!harness.ref_lost_rises.empty())
+            failures.push_back("ref_lost set " + std::to_string(harness.ref_lost_rises.size()) + " times with REF running");
         return false;
     }
     windows.start = harness.hold_falls.front();
@@ -281,6 +283,8 @@ Failures unreachable_case(const Corner& original, double scale, int nearest)
     harness.run_until([&] { return harness.levels().cal_done; }, harness.released + lock_limit);
     if (!harness.levels().cal_done) {
         failures.push_back("the search never ended");
+        if (!harness.ref_lost_rises.empty())
+            failures.push_back("ref_lost set " + std::to_string(harness.ref_lost_rises.size()) + " times with REF running");
         return failures;
     }
     harness.run_for(6 * harness.window());
