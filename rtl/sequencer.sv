@@ -22,7 +22,7 @@ module sequencer #(
     output logic [1:0] phase           // 0 start, 1 search, 2 loop closed
 );
 
-    localparam int WAIT_BITS = $clog2(BIAS_WAIT + 1);
+    localparam int WAIT_BITS = (BIAS_WAIT > 0) ? $clog2(BIAS_WAIT + 1) : 1;
 
     typedef enum logic [1:0] {
         OFF,

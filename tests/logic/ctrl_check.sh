@@ -26,6 +26,17 @@ short_failures=$failures
 run full
 full_failures=$failures
 
+# VERILATED MODEL
+verilator --cc --exe --build -j 1 -O2 --Mdir "$out/verilator" --top-module ctrl -o verilator_check \
+    "$rtl"/*.sv tests/logic/verilator_check.cpp > "$out/verilator_build.log"
+"$out/verilator/verilator_check" > "$out/verilated.log"
+verilated_failures=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$out/verilated.log")
+if [ -z "$verilated_failures" ]; then
+    echo "verilated: no result in $out/verilated.log" >&2
+    exit 1
+fi
+grep -E '^(FAIL|cold_start_us|checks|failures)' "$out/verilated.log" | sed "s/^/verilated: /"
+
 # VERDICT
 # A planted fault must be caught in lock, with REF running, in both runs.
 if [ "$mode" = fault ]; then
@@ -35,7 +46,11 @@ if [ "$mode" = fault ]; then
             exit 1
         fi
     done
+    if ! grep -q '^FAIL lock held for ten windows' "$out/verilated.log"; then
+        echo "verilated: fault not caught" >&2
+        exit 1
+    fi
     echo "fault caught"
-elif [ "$short_failures" -ne 0 ] || [ "$full_failures" -ne 0 ]; then
+elif [ "$short_failures" -ne 0 ] || [ "$full_failures" -ne 0 ] || [ "$verilated_failures" -ne 0 ]; then
     exit 1
 fi

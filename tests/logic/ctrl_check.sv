@@ -249,7 +249,8 @@ module ctrl_check #(
         wait_locked(6.0 * WINDOW_NS, seen);
         lock_time = $realtime - start_time;
         check(seen, "lock after the search");
-        $display("cold_start_us = %0.2f", lock_time / 1000.0);
+        if (seen)
+            $display("cold_start_us = %0.2f", lock_time / 1000.0);
         read_register(4'd3, value);
         check(value[7:6] == 2'd3 && value[0] && value[3] && !value[1] && !value[2],
               "STATUS reads locked, cal_done, no loss");

@@ -137,7 +137,7 @@ module reset_test;
         #100;
         check_outputs("reset again, clk62 stopped, fb8 stopped");
 
-        $display("points = %0d", points);
+        $display("points checked: %0d", points);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

@@ -1,34 +1,82 @@
 # Control logic
 
-The control logic is not built yet. This note holds the rules that its RTL and its self-checking bench must keep, so that the cases found against the plan are not lost before the code exists.
+The control logic is the SystemVerilog in rtl/, with `ctrl` as its top module. It runs on CLK62 (REF/2, 62.5 MHz), starts the oscillator, searches the bank with VCTRL held at VDD/2, detects lock and loss of lock on a window count of FB8 edges, watches the reference from the FB8 side, and holds the registers.
+
+| File | Module | Function |
+|---|---|---|
+| rtl/ctrl.sv | ctrl | top level, FB8 edge detector, registers and flags |
+| rtl/sequencer.sv | sequencer | bias wait, oscillator and HOLD, pump, restart |
+| rtl/bank_search.sv | bank_search | binary search and final choice of the code |
+| rtl/window_counter.sv | window_counter | FB8 edges counted over a window |
+| rtl/lock_detect.sv | lock_detect | lock, running sum and loss of lock |
+| rtl/ref_watchdog.sv | ref_watchdog | reference watchdog clocked by FB8 |
+| rtl/reset_sync.sv | reset_sync | reset asserted asynchronously, released on the second edge |
+| rtl/sync_bit.sv | sync_bit | two-stage synchroniser |
 
 ## Clocks and reset
 
-The logic runs on CLK62 (REF/2, 62.5 MHz) with an asynchronous active-low reset that is released synchronously. FB8 (FB/8, 15.6 MHz in lock) is asynchronous and enters through a two-stage synchroniser and an edge detector.
+Every flop except those of the watchdog is clocked by CLK62. The reset pin is asserted asynchronously and released through a two-flop reset synchroniser, so the whole CLK62 domain is in reset while CLK62 is stopped. FB8 is asynchronous and enters through a two-stage synchroniser and an edge detector, so one FB8 rising edge is seen at most once every two CLK62 cycles.
 
-## Calibration and lock
+The FB8 domain has its own reset synchroniser, held in reset while the counters are (`div_rstn` low).
 
-- A window of 2048 CLK62 cycles counts 512 FB8 edges at exactly 4.0 GHz, so one count is 0.2 %.
-- Start-up enables the bias, waits 10 us, enables the oscillator with HOLD asserted, searches the bank, releases HOLD, enables the pump and waits for lock.
-- The bank search is a binary search on the falling count against code, then the better of the two codes around the target over four windows. Where no code brackets the target, CAL_FAIL is set, the nearest code is kept and lock is never reported.
-- Lock is two windows in a row within one count of 512. After lock a running sum of (count - 512) is kept, and loss of lock is one window three counts or more away or a running sum of magnitude 2 or more. `lost` is sticky.
+## Start-up and bank search
+
+After reset CTRL.enable is 1, and the sequence runs on its own:
+
+1. `en_bias` is set and the logic waits BIAS_WAIT cycles (10 us).
+2. `en_vco`, `div_rstn` and `hold` are set, and the bank search starts with a fresh window.
+3. The binary search tries codes 8, then 4 or 12, and so on, one window each, and keeps the largest code c whose count reaches TARGET. The count falls as the code rises.
+4. Codes c and c + 1 are counted for two windows each, and the one whose two-window sum is nearer 2 TARGET is applied.
+5. `cal_done` is set, `hold` is released, `en_cp` is set and the window restarts.
+6. `locked` is set after two windows in a row within one count of TARGET.
+
+With the default parameters this takes 10 us plus ten windows of 32.77 us, about 338 us, when the loop settles within the first window after the HOLD release. A loop that needs part of that window takes one window more (about 370 us).
+
+No code brackets the target when code 0 sums below 2 TARGET, or when the search ends on code 15 and its sum is above 2 TARGET. The logic then sets `cal_fail`, keeps code 0 or 15, closes the loop and never sets `locked`. STATUS shows state 2 in that case.
+
+Writing 1 to CTRL.restart starts again from step 2 without the bias wait. With CTRL.manual set, the code comes from the BANK register and the search is skipped, so the loop is closed directly after the bias wait or a restart, and `cal_done` stays 0. The manual bit selects the applied code at once.
+
+## Lock and loss of lock
+
+In lock, the logic keeps a running sum of (count - TARGET) from the window after lock is declared. Lock is lost when one window is three counts or more away, or when the sum reaches a magnitude of 2. `locked` then falls in the cycle after the window ends, `lost` is set at the same time and stays set, and acquisition needs two good windows again.
+
+A steady error of e Hz at 4.0 GHz adds 512 e / 4e9 counts a window, so the sum reaches 2 after about 2 x 4e9 / (512 e) windows. That is about 16 windows for 1 MHz and 4 windows for 4 MHz. An error of 12 MHz or more is usually caught within two windows.
 
 ## Reference watchdog
 
-A small counter clocked by FB8, which keeps running with the oscillator, is cleared by a toggle from the CLK62 domain. Four FB8 cycles with no clear mean the reference has stopped.
+When REF stops, CLK62 stops with it, so the watchdog is clocked by FB8, which keeps running with the oscillator. Its parts are:
 
-We found that the first version of this rule cannot work, and the RTL must keep the following instead:
+- A toggle in the CLK62 domain that flips once every eight CLK62 cycles. In lock CLK62 is exactly four FB8 periods, so a toggle that flipped every cycle would always be sampled at one level and read as a dead reference.
+- A synchroniser and edge detector for the toggle in the FB8 domain, and a counter of FB8 cycles with no toggle edge. The alarm is set when the counter reaches 4.
+- The alarm clears `locked` and sets `lost` and `ref_lost` at once, with no CLK62 edge, and holds the window counter and lock detector in reset.
+- The release passes through two CLK62 flops (`ref_stop`). The alarm is held until these flops have taken it, as seen back in the FB8 domain, so the release of `ref_stop` always falls on a CLK62 edge.
 
-- The watchdog clears `locked` and sets `ref_lost` and `lost` asynchronously. When REF stops, CLK62 stops too, so flags that are synchronised into CLK62 would never change during the outage while DN drives VCTRL to the rail. Only the release of these flags is synchronised into CLK62.
-- The clearing toggle flips once every eight CLK62 cycles. In lock CLK62 is exactly four FB8 periods, so a toggle that flips every CLK62 cycle is sampled at the same level every time and looks like a dead reference.
-- The logic bench reads the flags while REF is still stopped, not only after it returns.
+On release the window restarts and the lock detector is back in acquisition, so `locked` returns only after two good windows. `lost` and `ref_lost` stay set until they are cleared by writing 1. Because read data is combinational, STATUS can be read while CLK62 is stopped.
 
 ## Registers
 
-| Address | Register | Fields |
+Bit 7 is reserved in every register and reads 0. Unused addresses read 0.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 restart (write 1, reads 0), 2 manual bank, 4:3 MSEL | 0x01 |
+| 1 | BANK | 3:0 manual code on write, applied code on read | 0x00 |
+| 2 | DIV | 3:0 M, 6:4 A | 0x08 |
+| 3 | STATUS | 0 locked, 1 lost (W1C), 2 ref_lost (W1C), 3 cal_done, 4 cal_fail, 5 div_refused (W1C), 7:6 state | 0x00 |
+| 4 | COUNT | 7:0 of the last window count | 0x00 |
+| 5 | COUNT | 10:8 of the last window count | 0x00 |
+
+A DIV write with M below 4 or A not below M is refused. DIV keeps its value and STATUS.div_refused is set. The state field is 0 during the bias wait, 1 during the search, 2 while acquiring and 3 in lock. A flag that is set and cleared in the same cycle stays set.
+
+## Verification
+
+| Make target | What it runs | Result |
 |---|---|---|
-| 0 | CTRL | enable, restart, manual bank, MSEL[1:0] |
-| 1 | BANK | manual code; read: applied code |
-| 2 | DIV | M[3:0], A[2:0] (reset 8 and 0) |
-| 3 | STATUS | locked, lost and ref_lost (sticky, write 1 to clear), cal_done, cal_fail, state |
-| 4, 5 | COUNT | last window count |
+| rtl-check | `verilator --lint-only -Wall`, then Yosys (read_slang, synth, dfflibmap and abc on sky130_fd_sc_hd at tt) | no lint warning, no latch, 783 cells |
+| reset-test | Icarus reset test, 14 points with CLK62 and FB8 each running or stopped, every register address read | unknown_outputs = 0 |
+| logic-check | Icarus self-check with short parameters (WINDOW 512, TARGET 128, BIAS_WAIT 50) and with the real ones | 51 checks, 0 failures each; cold start 337.8 us |
+| logic-fault | the same self-check on a copy with tests/faults/watchdog_every_cycle.patch | ref_lost rises in lock with REF running |
+
+The self-check drives FB8 from a stand-in oscillator in the testbench. Each code gives 4.45 GHz less 55 MHz a step at VDD/2, and with the pump on a code that reaches 4.0 GHz within 60 MHz locks there exactly after 5 us. It is not the loop model. It covers the search, a shifted bank at both ends, `cal_fail` at both ends, lock, loss by one window and by the running sum (12, 4 and 1 MHz), a reference outage of 20 us with the flags read while CLK62 is stopped, restart, manual bank, and the DIV and STATUS registers.
+
+The reset test counts each unknown output bit once at each point, so unknown_outputs is the total number of X or Z bits seen. Its reset pin falls from X at 0.5 ns, as at power-up.
