@@ -1,5 +1,4 @@
 #!/bin/sh
-# Usage: ctrl_check.sh RTL_DIR OUT_DIR [clean|fault]
 set -eu
 
 rtl=$1

@@ -1,4 +1,3 @@
-// Cold start, lock hold and a reference outage of the Verilated ctrl, with event-driven clocks.
 #include "Vctrl.h"
 #include "verilated.h"
 
