@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools loop test unit signoff plots clean rtl-check reset-test logic-check logic-fault
+.PHONY: all tools loop test unit signoff plots clean rtl-check reset-test logic-check logic-fault logic-gates
 
 all: loop
 
@@ -47,7 +47,8 @@ rtl-check:
 		dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
 		abc -liberty $(LIBERTY) -dont_use *lpflow*; \
 		select -assert-none t:*__dl* t:*latch*; \
-		tee -o $(LOGIC)/synth.stat stat -liberty $(LIBERTY)"
+		tee -o $(LOGIC)/synth.stat stat -liberty $(LIBERTY); \
+		opt_clean; write_verilog -noattr -noexpr $(LOGIC)/ctrl_netlist.v"
 	@grep -E 'cells$$|Chip area' $(LOGIC)/synth.stat
 
 # The count of unknown output bits is printed for signoff to judge; only a failure to build or run stops here.
@@ -59,6 +60,20 @@ reset-test:
 
 logic-check:
 	tests/logic/ctrl_check.sh rtl $(LOGIC)/check
+
+# The netlist of rtl-check with the kit's functional cell models, default parameters only
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATE_SOURCES := $(LOGIC)/ctrl_netlist.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+GATE_FLAGS := -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY=\#0.01
+
+logic-gates: rtl-check
+	iverilog $(GATE_FLAGS) -o $(LOGIC)/gate_reset.vvp -s reset_test tests/logic/reset_test.sv $(GATE_SOURCES)
+	vvp -n $(LOGIC)/gate_reset.vvp | tee $(LOGIC)/gate_reset.log | tail -2
+	grep -q '^unknown_outputs = 0$$' $(LOGIC)/gate_reset.log
+	iverilog $(GATE_FLAGS) -o $(LOGIC)/gate_check.vvp -s ctrl_check tests/logic/ctrl_check.sv $(GATE_SOURCES)
+	vvp -n $(LOGIC)/gate_check.vvp > $(LOGIC)/gate_check.log
+	grep -E '^(FAIL|cold_start_us|checks|failures)' $(LOGIC)/gate_check.log
+	grep -q '^failures = 0$$' $(LOGIC)/gate_check.log
 
 logic-fault:
 	rm -rf $(LOGIC)/fault

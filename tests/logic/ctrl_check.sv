@@ -37,11 +37,16 @@ module ctrl_check #(
     logic       cal_done;
     logic       cal_fail;
 
+`ifdef GATES
+    // The synthesised netlist has the default parameters built in.
+    ctrl dut (.*);
+`else
     ctrl #(
         .WINDOW    (WINDOW),
         .TARGET    (TARGET),
         .BIAS_WAIT (BIAS_WAIT)
     ) dut (.*);
+`endif
 
     // RESULTS
     int checks = 0;
@@ -288,6 +293,15 @@ module ctrl_check #(
         check(value == 8'h29 && m == 4'd9 && a == 3'd2, "DIV write with M = 9, A = 2 taken");
         read_register(4'd3, value);
         check(value[5], "refused flag stays set through a later good write");
+        write_register(4'd2, 8'h34);
+        read_register(4'd2, value);
+        check(value == 8'h34 && m == 4'd4 && a == 3'd3, "DIV write with M = 4, A = 3 taken");
+        write_register(4'd2, 8'h44);
+        read_register(4'd2, value);
+        check(value == 8'h34, "DIV write with M = 4, A = 4 refused");
+        write_register(4'd2, 8'hFF);
+        read_register(4'd2, value);
+        check(value == 8'h7F && m == 4'd15 && a == 3'd7, "DIV write with M = 15, A = 7 taken, bit 7 ignored");
         write_register(4'd2, 8'h08);
         write_register(4'd3, 8'h20);
         write_register(4'd0, 8'h19);

@@ -25,12 +25,17 @@ module reset_test;
     logic       cal_done;
     logic       cal_fail;
 
-    // Short windows so that the oscillator is on within the run
+`ifdef GATES
+    // The synthesised netlist has the default parameters built in.
+    ctrl dut (.*);
+`else
+    // Short windows so that the loop is closed within the run
     ctrl #(
         .WINDOW    (256),
         .TARGET    (64),
         .BIAS_WAIT (20)
     ) dut (.*);
+`endif
 
     // CLOCKS
     // FB8 runs at 64.2 ns, near lock but not locked to CLK62.
@@ -113,19 +118,19 @@ module reset_test;
         #2000;
         check_outputs("released, clk62 running, fb8 running");
         #20000;
-        check_outputs("search, clk62 running, fb8 running");
+        check_outputs("running, clk62 running, fb8 running");
         clk62_run = 1'b0;
         #2000;
-        check_outputs("search, clk62 stopped, fb8 running");
+        check_outputs("running, clk62 stopped, fb8 running");
         fb8_run = 1'b0;
         #2000;
-        check_outputs("search, clk62 stopped, fb8 stopped");
+        check_outputs("running, clk62 stopped, fb8 stopped");
         clk62_run = 1'b1;
         #2000;
-        check_outputs("search, clk62 running, fb8 stopped");
+        check_outputs("running, clk62 running, fb8 stopped");
         fb8_run = 1'b1;
         #40000;
-        check_outputs("loop closed, clk62 running, fb8 running");
+        check_outputs("later, clk62 running, fb8 running");
 
         // Reset asserted again with CLK62 stopped
         clk62_run = 1'b0;

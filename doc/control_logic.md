@@ -74,8 +74,9 @@ A DIV write with M below 4 or A not below M is refused. DIV keeps its value and 
 |---|---|---|
 | rtl-check | `verilator --lint-only -Wall`, then Yosys (read_slang, synth, dfflibmap and abc on sky130_fd_sc_hd at tt) | no lint warning, no latch, 783 cells |
 | reset-test | Icarus reset test, 14 points with CLK62 and FB8 each running or stopped, every register address read | unknown_outputs = 0 |
-| logic-check | Icarus self-check with short parameters (WINDOW 512, TARGET 128, BIAS_WAIT 50) and with the real ones | 51 checks, 0 failures each; cold start 337.8 us |
-| logic-fault | the same self-check on a copy with tests/faults/watchdog_every_cycle.patch | ref_lost rises in lock with REF running |
+| logic-check | Icarus self-check with short parameters (WINDOW 512, TARGET 128, BIAS_WAIT 50) and with the real ones, and a Verilated run of cold start, lock hold and a reference outage | 54 checks in Icarus and 5 Verilated, 0 failures; cold start 337.8 us |
+| logic-gates | the reset test and the self-check on the netlist of rtl-check with the kit's functional cell models | unknown_outputs = 0, 0 failures |
+| logic-fault | the self-check and the Verilated run on a copy with tests/faults/watchdog_every_cycle.patch | ref_lost rises in lock with REF running |
 
 The self-check drives FB8 from a stand-in oscillator in the testbench. Each code gives 4.45 GHz less 55 MHz a step at VDD/2, and with the pump on a code that reaches 4.0 GHz within 60 MHz locks there exactly after 5 us. It is not the loop model. It covers the search, a shifted bank at both ends, `cal_fail` at both ends, lock, loss by one window and by the running sum (12, 4 and 1 MHz), a reference outage of 20 us with the flags read while CLK62 is stopped, restart, manual bank, and the DIV and STATUS registers.
 
