@@ -15,7 +15,7 @@ The control logic is the SystemVerilog in rtl/, with `ctrl` as its top module. I
 
 ## Clocks and reset
 
-Every flop except those of the watchdog is clocked by CLK62. The reset pin is asserted asynchronously and released through a two-flop reset synchroniser, so the whole CLK62 domain is in reset while CLK62 is stopped. FB8 is asynchronous and enters through a two-stage synchroniser and an edge detector, so one FB8 rising edge is seen at most once every two CLK62 cycles.
+Every flop is clocked by CLK62 except the FB8 side of the watchdog. The reset pin is asserted asynchronously and released through a two-flop reset synchroniser, so the whole CLK62 domain is in reset while CLK62 is stopped. FB8 is asynchronous and enters through a two-stage synchroniser and an edge detector, so at most one FB8 rising edge is counted in any two CLK62 cycles.
 
 The FB8 domain has its own reset synchroniser, held in reset while the counters are (`div_rstn` low).
 
@@ -30,7 +30,7 @@ After reset CTRL.enable is 1, and the sequence runs on its own:
 5. `cal_done` is set, `hold` is released, `en_cp` is set and the window restarts.
 6. `locked` is set after two windows in a row within one count of TARGET.
 
-With the default parameters this takes 10 us plus ten windows of 32.77 us, about 338 us, when the loop settles within the first window after the HOLD release. A loop that needs part of that window takes one window more (about 370 us).
+With the default parameters this takes 10 us plus ten windows of 32.77 us, about 338 us, when the loop settles within the first window after the HOLD release. A loop whose first window after the release is more than one count off takes one window more (about 370 us).
 
 No code brackets the target when code 0 sums below 2 TARGET, or when the search ends on code 15 and its sum is above 2 TARGET. The logic then sets `cal_fail`, keeps code 0 or 15, closes the loop and never sets `locked`. STATUS shows state 2 in that case.
 
