@@ -1,6 +1,7 @@
 #include "measure/cli.hpp"
 
 #include "measure/figures.hpp"
+#include "measure/fits.hpp"
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
 
@@ -250,6 +251,12 @@ const std::map<std::string, Subcommand>& subcommands()
         {"cycles", {{"base", "lead", "lag", "ref", "fb", "vctrl", "level", "from"}, {}, cycles_command}},
         {"mean", {{"signal", "from", "to"}, {}, mean_command}},
         {"power", {{"vdd", "from", "to"}, {}, power_command}},
+        {"pump", {{"up", "down"}, {}, pump_command<Options>}},
+        {"hold", {{}, {}, hold_command<Options>}},
+        {"port", {{"voltage", "current", "from", "step", "settle"}, {}, port_command<Options>}},
+        {"pfd", {{"up", "down", "level", "from"}, {"up-low"}, pfd_command<Options>}},
+        {"filter", {{}, {}, filter_command<Options>}},
+        {"corner", {{}, {}, corner_command<Options>}},
     };
     return table;
 }

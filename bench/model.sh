@@ -1,0 +1,148 @@
+# LOOP MODEL FROM BLOCK RUNS
+# The corner tables (tuning, pump and loop values) go to $work/tables, and the model reads them.
+
+# analyse RUN DECK ANALYSIS NAME=VALUE... runs a DC or AC deck, whose analysis line is given here.
+analyse() {
+    local run=$work/$1 deck=$decks/$2 analysis=$3 line=""
+    shift 3
+    mkdir -p "$run"
+    ln -sf "$header" "$run/header.spice"
+    ln -sf "$SIGNOFF_NETLIST" "$run/cells.spice"
+    for pair in "$@"; do
+        line+=" $pair"
+    done
+    {
+        echo "* parameters of this run"
+        [ -z "$line" ] || echo ".param$line"
+        echo "$analysis"
+    } > "$run/run.spice"
+    rm -f "$run/wave.txt"
+    if ! (cd "$run" && ngspice -b "$deck" > ngspice.log 2>&1); then
+        fail "ngspice failed in $run (see ngspice.log)"
+    fi
+    if grep -Eiq '^(error|fatal)|error:|simulation\(s\) aborted|could not find a valid modelname|unable to open' "$run/ngspice.log"; then
+        fail "ngspice reported an error in $run: $(grep -Eim1 '^(error|fatal)|error:|aborted|modelname|unable' "$run/ngspice.log")"
+    fi
+    [ -s "$run/wave.txt" ] || fail "run $run wrote no table"
+}
+
+# ngspice runs two threads unless told otherwise, and the vco deck sets no count, so each of
+# these runs gets its own setting.
+one_thread() {
+    mkdir -p "$work/$1"
+    echo "set num_threads=1" > "$work/$1/.spiceinit"
+}
+
+tuning_point() {
+    local run=tuning_code$1_$2 freq
+    one_thread "$run"
+    freq=$(oscillator "$run" "$1" "$2")
+    echo "$1 $2 $freq" >> "$work/tuning_rows.txt"
+}
+
+# The search reads the frequencies at VDD/2 that are already in the table.
+tabled() {
+    awk -v code="$1" -v vctrl="$2" '$1 == code && $2 == vctrl { print $3; found = 1 } END { exit !found }' \
+        "$work/tuning_rows.txt" || fail "no tuning row for code $1 at $2 V"
+}
+
+bench_model() {
+    local tables=$work/tables code vctrl
+    mkdir -p "$tables"
+
+    # OSCILLATOR TUNING
+    # Every code at VDD/2, and the searched code every 0.1 V. The neighbours get both window ends,
+    # and each other code the end on the side of 4.0 GHz.
+    one_thread common_mode1
+    one_thread common_mode2
+    calibrate
+    : > "$work/tuning_rows.txt"
+    for code in $(seq 0 15); do
+        tuning_point "$code" "$vmid"
+    done
+    local searched_code
+    searched_code=$(search tabled | tail -n 1)
+    for vctrl in $vlow $(awk -v low=$vlow -v high=$vhigh -v middle=$vmid \
+        'BEGIN { for (v = low + 0.1; v < high - 0.05; v += 0.1) if (v - middle > 0.001 || middle - v > 0.001) printf "%.2f\n", v }') $vhigh; do
+        tuning_point "$searched_code" "$vctrl"
+    done
+    for code in $(seq 0 15); do
+        if [ "$code" -eq $((searched_code - 1)) ] || [ "$code" -eq $((searched_code + 1)) ]; then
+            tuning_point "$code" "$vlow"
+            tuning_point "$code" "$vhigh"
+        elif [ "$code" -lt "$searched_code" ]; then
+            tuning_point "$code" "$vlow"
+        elif [ "$code" -gt "$searched_code" ]; then
+            tuning_point "$code" "$vhigh"
+        fi
+    done
+    {
+        echo "# oscillator frequency against control voltage, every code, $SIGNOFF_CORNER"
+        echo "# code vctrl_v freq_hz"
+        sort -n -k1,1 -k2,2 "$work/tuning_rows.txt"
+    } > "$tables/tuning.txt"
+
+    # CONTROL PORT WHILE OSCILLATING
+    one_thread port
+    # shellcheck disable=SC2046
+    simulate port port.sp tran=14e-9 vctrl="$vmid" vstep=0.1 tstep=9e-9 cm="$cm" $(bits "$searched_code")
+    local cport
+    cport=$("$meas" port "$work/port/wave.txt" --voltage 'v(vctrl)' --current 'i(vctrl)' --from 6e-9 --step 9e-9 \
+        --settle 1e-9 | value cport_f)
+
+    # PUMP CURRENTS
+    # The stop lies half a step past VDD - 0.4 V, so rounding cannot drop the last point.
+    local step sweep
+    step=$(calc "($vhigh-$vlow)/20")
+    sweep=".dc Vforce $vlow $(calc "$vhigh+$step/2") $step"
+    analyse pump_up pump.sp "$sweep" enable=1 hold=0 up=1 down=0
+    analyse pump_down pump.sp "$sweep" enable=1 hold=0 up=0 down=1
+    {
+        echo "# pump current magnitudes against VCP, $SIGNOFF_CORNER"
+        "$meas" pump --up "$work/pump_up/wave.txt" --down "$work/pump_down/wave.txt"
+    } > "$tables/pump.txt"
+
+    # HOLD RESISTANCE
+    # As in the bank search: pump disabled, HOLD high.
+    analyse hold pump.sp ".dc Vforce $(calc "$vmid-0.05") $(calc "$vmid+0.075") 0.05" enable=0 hold=1 up=0 down=0
+    local hold
+    hold=$("$meas" hold "$work/hold/wave.txt" | value hold_ohm)
+
+    # LOOP FILTER
+    analyse filter lpf.sp ".ac dec 20 1e3 1e9" cport="$cport"
+    "$meas" filter "$work/filter/wave.txt" > "$work/filter/fit.txt"
+
+    # PFD RESET AND SKEW
+    # Measured at the gates of the switches that steer current into VCP (UPB and DN), over the
+    # last three of four cycles.
+    one_thread pfd
+    simulate pfd pfd.sp tran=34e-9
+    "$meas" pfd "$work/pfd/wave.txt" --up 'v(upb)' --up-low --down 'v(dn)' --level "$vmid" --from 9e-9 \
+        > "$work/pfd/timing.txt"
+
+    {
+        echo "# loop values, $SIGNOFF_CORNER"
+        echo "fref_hz = 125e6"
+        echo "n = 32"
+        echo "vdd_v = $vdd"
+        for name in r2_ohm c1_f c2_f r3_ohm c3_f; do
+            echo "$name = $(value "$name" < "$work/filter/fit.txt")"
+        done
+        for name in reset_s skew_s; do
+            echo "$name = $(value "$name" < "$work/pfd/timing.txt")"
+        done
+        echo "hold_ohm = $hold"
+    } > "$tables/loop.txt"
+    "$meas" corner "$tables" > /dev/null
+
+    # FIGURES
+    echo "code = $searched_code"
+    echo "cport_f = $cport"
+    grep -v '^#' "$tables/loop.txt"
+    value fit_error_pct < "$work/filter/fit.txt" | sed 's/^/fit_error_pct = /'
+
+    local model=$root/build/sokmodel
+    [ -x "$model" ] || fail "no loop model at $model; run make first"
+    "$model" linear --corner "$tables" || fail "the loop model failed on $tables"
+    "$model" cold --corner "$tables" | grep '^cold_lock_us = ' || fail "the loop model gave no cold start"
+}
