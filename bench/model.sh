@@ -33,6 +33,27 @@ one_thread() {
     echo "set num_threads=1" > "$work/$1/.spiceinit"
 }
 
+# OPERATING POINT OF THE VCO DECK
+# The deck's own guess with source stepping finds no operating point at ff, so the guess that every
+# vco and port run starts from is made here, from the tank and varactor gates set by hand.
+seed_vco() {
+    local run=$work/vco_guess
+    mkdir -p "$run"
+    ln -sf "$header" "$run/header.spice"
+    ln -sf "$SIGNOFF_NETLIST" "$run/cells.spice"
+    ln -sf "$decks/vco_deck.spice" "$run/vco_deck.spice"
+    echo "set num_threads=1" > "$run/.spiceinit"
+    echo ".param vctrl=$vmid cm=$vmid $(bits 7)" > "$run/run.spice"
+    sed -e '/^\.ic /d' -e '/^\.control/,/^\.endc/d' -e '/^\.end$/d' \
+        -e "s|^\.include nodeset.spice$|.include $decks/vco_nodeset.spice|" "$decks/vco.sp" > "$run/guess.sp"
+    printf '.control\nop\nprint all > guess.txt\n.endc\n.end\n' >> "$run/guess.sp"
+    (cd "$run" && ngspice -b guess.sp > guess.log 2>&1) || fail "no operating point for the vco deck (see $run/guess.log)"
+    grep -q '^outp = ' "$run/guess.txt" 2>/dev/null || fail "no operating point for the vco deck (see $run/guess.log)"
+    awk '$2 == "=" && $1 !~ /#/ && $1 !~ /^@/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' "$run/guess.txt" \
+        > "$work/nodeset_vco.spice"
+    cp "$work/nodeset_vco.spice" "$work/nodeset_port.spice"
+}
+
 tuning_point() {
     local run=tuning_code$1_$2 freq
     one_thread "$run"
@@ -53,6 +74,7 @@ bench_model() {
     # OSCILLATOR TUNING
     # Every code at VDD/2, and the searched code every 0.1 V. The neighbours get both window ends,
     # and each other code the end on the side of 4.0 GHz.
+    seed_vco
     one_thread common_mode1
     one_thread common_mode2
     calibrate
