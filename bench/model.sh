@@ -158,7 +158,6 @@ bench_model() {
     "$meas" corner "$tables" > /dev/null
 
     # FIGURES
-    echo "code = $searched_code"
     echo "cport_f = $cport"
     grep -v '^#' "$tables/loop.txt"
     value fit_error_pct < "$work/filter/fit.txt" | sed 's/^/fit_error_pct = /'
