@@ -28,9 +28,13 @@ XDRIVEPP CKN second_p VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1
 XDRIVENP CKN second_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives the 15 fF divider input at 4.5 GHz
 
 * PRESCALER DRIVER
-XPREP CKPRE second_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1 $ drives the 5 fF prescaler input
-XPREN CKPRE second_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ drives the 5 fF prescaler input
-XDUMMYP dummy second_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1 $ same gate load on second_n as the prescaler driver on second_p
-XDUMMYN dummy second_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ same gate load on second_n as the prescaler driver on second_p
+* The prescaler clock is taken from CKN through two inverters, so that it reaches the rails at ss.
+* Its clocked lvt devices leak with a partial swing, and the divider then miscounts.
+XPREINP pre_mid CKN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ a third of the driver it feeds, small load on CKN
+XPREINN pre_mid CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ a third of the driver it feeds, small load on CKN
+XPREP CKPRE pre_mid VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1 $ as the CKP and CKN drivers, the prescaler clock gates are about 18 fF
+XPREN CKPRE pre_mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as the CKP and CKN drivers, the prescaler clock gates are about 18 fF
+XDUMMYP dummy CKP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ same gate load on CKP as the prescaler inverter on CKN
+XDUMMYN dummy CKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ same gate load on CKP as the prescaler inverter on CKN
 
 .ends vcobuf
