@@ -1,5 +1,6 @@
 #include "measure/cli.hpp"
 
+#include "measure/clock.hpp"
 #include "measure/figures.hpp"
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
@@ -243,6 +244,8 @@ const std::map<std::string, Subcommand>& subcommands()
     static const std::map<std::string, Subcommand> table{
         {"freq", {{"signal", "minus", "level", "from", "to"}, {}, freq_command}},
         {"edges", {{"signal", "level", "from"}, {"falling"}, edges_command}},
+        {"clock", {{"signal", "level", "from", "to"}, {}, [](const Options& o) { return clock_text(o.file(), o.text("signal"), o.number("level"), o.number("from"), o.has("to") ? o.number("to") : std::numeric_limits<double>::infinity()); }}},
+        {"divide", {{"clock", "minus", "out", "level", "ratio", "from"}, {}, [](const Options& o) { return divide_text(o.file(), o.text("clock"), o.has("minus") ? o.text("minus") : "", o.text("out"), o.number("level"), o.number("ratio"), o.number("from")); }}},
         {"count", {{"osc", "minus", "fb", "level", "from"}, {}, count_command}},
         {"settle", {{"ref", "fb", "level", "vctrl", "fref", "kvco", "window", "band"}, {}, settle_command}},
         {"tuning", {{"vdd", "target", "landing"}, {}, tuning_command}},

@@ -1,0 +1,18 @@
+#pragma once
+
+#include "measure/figures.hpp"
+#include "measure/table.hpp"
+
+#include <string>
+#include <vector>
+
+namespace sokmeas {
+
+Figures measure_clock(const Signal& clock, double level, double from, double to);
+Figures measure_divide(const std::vector<double>& clock, const std::vector<double>& out, int ratio);
+
+std::string clock_text(const std::string& file, const std::string& signal, double level, double from, double to);
+std::string divide_text(const std::string& file, const std::string& clock, const std::string& minus,
+                        const std::string& out, double level, double ratio, double from);
+
+}  // namespace sokmeas

@@ -1,0 +1,156 @@
+#include "check.hpp"
+#include "synth.hpp"
+
+#include "measure/clock.hpp"
+#include "measure/signal.hpp"
+
+#include <algorithm>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+using namespace sokmeas;
+
+namespace {
+
+struct Cycle {
+    double low;
+    double high;
+};
+
+// Clock of linear edges, one Cycle a period: the rise of each period starts at its start, the fall
+// starts at its start plus the width.
+Signal trapezoid(const std::vector<Cycle>& cycles, double period, double width, double rise, double fall)
+{
+    auto times = synth::sample_times(0, period * cycles.size(), 0.3e-12, 1.1e-12);
+    return synth::sample(times, [&](double t) {
+        std::size_t k = std::min<std::size_t>(t / period, cycles.size() - 1);
+        double from = k > 0 ? cycles[k - 1].low : cycles[k].low;
+        double into = t - k * period;
+        auto [low, high] = cycles[k];
+        if (into < rise)
+            return from + (high - from) * into / rise;
+        if (into < width)
+            return high;
+        if (into < width + fall)
+            return high + (low - high) * (into - width) / fall;
+        return low;
+    });
+}
+
+void test_clock()
+{
+    const double period = 250e-12;
+    std::vector<Cycle> even(8, {0.1, 1.7});
+
+    // Slow rise, 40 ps full, so 24 ps from 20 to 80 %; fall 20 ps full, 12 ps
+    auto slow_rise = measure_clock(trapezoid(even, period, 150e-12, 40e-12, 20e-12), 0.9, 0, 1);
+    check::near(figure(slow_rise, "swing_v"), 1.6, 1e-3, "swing");
+    check::near(figure(slow_rise, "low_v"), 0.1, 1e-3, "low");
+    check::near(figure(slow_rise, "high_v"), 1.7, 1e-3, "high");
+    check::near(figure(slow_rise, "rise_ps"), 24, 0.1, "rise");
+    check::near(figure(slow_rise, "fall_ps"), 12, 0.1, "fall");
+    check::near(figure(slow_rise, "edge_ps"), 24, 0.1, "slower edge is the rise");
+    // Mid-level crossings at 20 ps and at 160 ps: 140 of 250 ps high
+    check::near(figure(slow_rise, "duty_pct"), 56, 0.05, "duty");
+    check::near(figure(slow_rise, "freq_hz"), 4e9, 4e5, "frequency");
+
+    // Swapped edges
+    auto slow_fall = measure_clock(trapezoid(even, period, 150e-12, 20e-12, 40e-12), 0.9, 0, 1);
+    check::near(figure(slow_fall, "rise_ps"), 12, 0.1, "swapped rise");
+    check::near(figure(slow_fall, "fall_ps"), 24, 0.1, "swapped fall");
+    check::near(figure(slow_fall, "edge_ps"), 24, 0.1, "slower edge is the fall");
+    check::near(figure(slow_fall, "duty_pct"), 64, 0.05, "swapped duty");
+
+    // The weakest cycle sets the swing, early or late in the run
+    auto early = even;
+    early[2] = {0.3, 1.6};
+    auto late = even;
+    late[6] = {0.3, 1.6};
+    for (const auto& [cycles, what] : {std::pair{early, "early"}, std::pair{late, "late"}}) {
+        auto weak = measure_clock(trapezoid(cycles, period, 125e-12, 30e-12, 30e-12), 0.9, 0, 1);
+        check::near(figure(weak, "swing_v"), 1.3, 1e-3, std::string("weak cycle ") + what);
+        check::near(figure(weak, "low_v"), 0.3, 1e-3, std::string("highest low ") + what);
+        check::near(figure(weak, "high_v"), 1.6, 1e-3, std::string("lowest high ") + what);
+    }
+
+    // Window limits
+    auto window = measure_clock(trapezoid(even, period, 150e-12, 40e-12, 20e-12), 0.9, 3 * period, 6 * period);
+    check::near(figure(window, "freq_hz"), 4e9, 4e5, "windowed frequency");
+
+    // Garbled or missing input
+    check::fails([&] { measure_clock(trapezoid(even, period, 150e-12, 40e-12, 20e-12), 0.9, 6 * period, 1); },
+                 "two rising edges");
+    check::fails([&] { measure_clock(trapezoid(even, period, 150e-12, 40e-12, 20e-12), 1.8, 0, 1); }, "level above the clock");
+    auto glitch = trapezoid(even, period, 150e-12, 40e-12, 20e-12);
+    for (std::size_t i = 0; i < glitch.time.size(); ++i)
+        if (glitch.time[i] > 3 * period + 80e-12 && glitch.time[i] < 3 * period + 90e-12)
+            glitch.value[i] = 0.5;
+    check::fails([&] { measure_clock(glitch, 0.9, 0, 1); }, "glitch in the high phase");
+}
+
+void test_divide()
+{
+    std::vector<double> clock;
+    for (int k = 0; k < 200; ++k)
+        clock.push_back(1e-9 + k * 250e-12);
+    auto output = [&](const std::vector<int>& counts) {
+        std::vector<double> edges{clock[3] + 80e-12};
+        int at = 3;
+        for (int count : counts) {
+            at += count;
+            edges.push_back(clock[at] + 80e-12);
+        }
+        return edges;
+    };
+
+    auto right = measure_divide(clock, output({32, 32, 32, 32}), 32);
+    check::near(figure(right, "periods"), 4, 0, "periods");
+    check::near(figure(right, "errors"), 0, 0, "no errors");
+    check::near(figure(right, "count_min"), 32, 0, "count");
+    check::near(figure(right, "count_max"), 32, 0, "count");
+    check::near(figure(measure_divide(clock, output({32, 32, 32, 32}), 16), "errors"), 4, 0, "half the ratio");
+    check::near(figure(measure_divide(clock, output({64, 64}), 32), "errors"), 2, 0, "twice the ratio");
+
+    // A long and a short period in both orders
+    for (const auto& counts : {std::vector<int>{32, 33, 32, 31}, std::vector<int>{31, 32, 33, 32}}) {
+        auto wrong = measure_divide(clock, output(counts), 32);
+        check::near(figure(wrong, "errors"), 2, 0, "two wrong periods");
+        check::near(figure(wrong, "count_min"), 31, 0, "short period");
+        check::near(figure(wrong, "count_max"), 33, 0, "long period");
+    }
+
+    // An output edge 1 ps either side of a clock edge
+    std::vector<double> early{clock[10] - 1e-12, clock[42] - 1e-12, clock[74] - 1e-12};
+    std::vector<double> late{clock[10] + 1e-12, clock[42] + 1e-12, clock[74] + 1e-12};
+    check::near(figure(measure_divide(clock, early, 32), "errors"), 0, 0, "output just before a clock edge");
+    check::near(figure(measure_divide(clock, late, 32), "errors"), 0, 0, "output just after a clock edge");
+
+    // Garbled or missing input
+    check::fails([&] { measure_divide(clock, {2e-9, 10e-9}, 32); }, "one output period");
+    check::fails([&] { measure_divide(clock, output({32, 32}), 0); }, "zero ratio");
+    check::near(figure(measure_divide({}, output({32, 32}), 32), "errors"), 2, 0, "no clock edges");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const std::map<std::string, void (*)()> cases{{"clock", test_clock}, {"divide", test_divide}};
+    if (argc != 2 || !cases.count(argv[1])) {
+        std::cerr << "usage: clock_tests clock|divide\n";
+        return 2;
+    }
+    try {
+        cases.at(argv[1])();
+    } catch (const std::exception& error) {
+        std::cerr << "FAIL unexpected exception: " << error.what() << '\n';
+        return 1;
+    }
+    if (check::failures > 0) {
+        std::cerr << check::failures << " checks failed\n";
+        return 1;
+    }
+    return 0;
+}
