@@ -16,25 +16,31 @@ XFIRSTNN first_n in_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XRFN first_n in_n VSS sky130_fd_pr__res_high_po w=0.35 l=42.7 $ 40 kOhm, far above the inverter output resistance
 
 * GAIN STAGES
-XSECONDPP second_p first_p VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ fan-out of one keeps the gain up
-XSECONDNP second_p first_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ fan-out of one keeps the gain up
-XSECONDPN second_n first_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ fan-out of one keeps the gain up
-XSECONDNN second_n first_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ fan-out of one keeps the gain up
+XSECONDPP second_p first_p VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ fan-out of 1.5 keeps the gain up
+XSECONDNP second_p first_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ fan-out of 1.5 keeps the gain up
+XSECONDPN second_n first_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ fan-out of 1.5 keeps the gain up
+XSECONDNN second_n first_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ fan-out of 1.5 keeps the gain up
+
+* THIRD STAGES
+* A third inverter on each side gives the gain that the drivers need at 1.1 times the ss bank top.
+* Two stages left CKP at 0.2 to 1.6 V there and a prescaler clock that did not toggle.
+XTHIRDPP third_p second_p VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1 $ drives two drivers, fan-out of two
+XTHIRDNP third_p second_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives two drivers, fan-out of two
+XTHIRDPN third_n second_n VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1 $ drives two drivers, fan-out of two
+XTHIRDNN third_n second_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives two drivers, fan-out of two
 
 * CLOCK DRIVERS
-XDRIVEPN CKP second_n VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1 $ drives the 15 fF divider input at 4.5 GHz
-XDRIVENN CKP second_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives the 15 fF divider input at 4.5 GHz
-XDRIVEPP CKN second_p VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1 $ drives the 15 fF divider input at 4.5 GHz
-XDRIVENP CKN second_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives the 15 fF divider input at 4.5 GHz
+XDRIVEPP CKP third_p VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1 $ drives the 15 fF divider input at 4.5 GHz
+XDRIVENP CKP third_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives the 15 fF divider input at 4.5 GHz
+XDRIVEPN CKN third_n VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1 $ drives the 15 fF divider input at 4.5 GHz
+XDRIVENN CKN third_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives the 15 fF divider input at 4.5 GHz
 
 * PRESCALER DRIVER
-* The prescaler clock is taken from CKN through two inverters, so that it reaches the rails at ss.
-* Its clocked lvt devices leak with a partial swing, and the divider then miscounts.
-XPREINP pre_mid CKN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ a third of the driver it feeds, small load on CKN
-XPREINN pre_mid CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ a third of the driver it feeds, small load on CKN
-XPREP CKPRE pre_mid VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1 $ as the CKP and CKN drivers, the prescaler clock gates are about 18 fF
-XPREN CKPRE pre_mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as the CKP and CKN drivers, the prescaler clock gates are about 18 fF
-XDUMMYP dummy CKP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ same gate load on CKP as the prescaler inverter on CKN
-XDUMMYN dummy CKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ same gate load on CKP as the prescaler inverter on CKN
+* The prescaler's clocked lvt devices keep leaking unless its clock reaches the rails, and a short
+* low phase cuts its precharge, so this driver is as strong as the CKP and CKN drivers.
+XPREP CKPRE third_n VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1 $ as the CKN driver, for about 18 fF of prescaler clock gates
+XPREN CKPRE third_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as the CKN driver, for about 18 fF of prescaler clock gates
+XDUMMYP dummy third_p VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1 $ same gate load on third_p as the prescaler driver on third_n
+XDUMMYN dummy third_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ same gate load on third_p as the prescaler driver on third_n
 
 .ends vcobuf
