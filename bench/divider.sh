@@ -1,0 +1,61 @@
+# DIVIDER CHAIN BEHIND VCOBUF
+# tank NAME CODE VCTRL: frequency, common mode and peak amplitude of one side of the running tank.
+# Sets freq, offset and amplitude.
+tank() {
+    local run=tank_$1 wave
+    # shellcheck disable=SC2046
+    simulate "$run" vco.sp tran=14e-9 vctrl="$3" cm="$cm" $(bits "$2")
+    wave=$work/$run/wave.txt
+    freq=$("$meas" freq "$wave" --signal 'v(outp)' --minus 'v(outn)' --from 7e-9 | value freq_hz)
+    offset=$("$meas" mean "$wave" --signal 'v(outp)' --from 7e-9 --to 14e-9 | value mean_v)
+    amplitude=$(calc "$("$meas" clock "$wave" --signal 'v(outp)' --level "$offset" --from 7e-9 | value swing_v)/2")
+}
+
+# divide NAME: the divider run at freq, offset and amplitude, and its figures
+divide() {
+    local run=divider_$1 wave from=4e-9 length errors=0 figures
+    length=$(calc "$from+3.3*32/$freq")
+    simulate "$run" divider.sp tran="$length" freq="$freq" amplitude="$amplitude" offset="$offset" treset=2e-9
+    wave=$work/$run/wave.txt
+
+    figures=$("$meas" clock "$wave" --signal 'v(ckpre)' --level "$vmid" --from "$from")
+    echo "$figures" | sed "s/^/$1_ckpre_/"
+    echo "ckpre_swing_v = $(echo "$figures" | value swing_v)"
+    echo "ckpre_edge_ps = $(echo "$figures" | value edge_ps)"
+    echo "ckpre_duty_pct = $(echo "$figures" | value duty_pct)"
+    "$meas" clock "$wave" --signal 'v(ckp)' --level "$vmid" --from "$from" | sed "s/^/$1_ckp_/"
+
+    # Prescaler by 4, qdiv by 2 and the whole chain by 32 from the tank
+    figures=$("$meas" divide "$wave" --clock 'v(ckpre)' --out 'v(pre)' --level "$vmid" --ratio 4 --from "$from")
+    echo "$figures" | sed "s/^/$1_pre_/"
+    errors=$((errors + $(echo "$figures" | value errors)))
+    figures=$("$meas" divide "$wave" --clock 'v(ckp)' --out 'v(i)' --level "$vmid" --ratio 2 --from "$from")
+    echo "$figures" | sed "s/^/$1_qdiv_/"
+    errors=$((errors + $(echo "$figures" | value errors)))
+    figures=$("$meas" divide "$wave" --clock 'v(inp)' --minus 'v(inn)' --out 'v(fb)' --level "$vmid" --ratio 32 \
+        --from "$from")
+    echo "$figures" | sed "s/^/$1_fb_/"
+    errors=$((errors + $(echo "$figures" | value errors)))
+    echo "divide_errors = $errors"
+
+    "$meas" power "$wave" --vdd "$vdd" --from "$from" --to "$length" 'i(vdd_vcobuf)=vcobuf' \
+        | sed -n "s/^vcobuf_mw/$1_vcobuf_mw/p"
+}
+
+bench_divider() {
+    local freq offset amplitude
+    calibrate
+
+    # Lowest frequency of the bank
+    tank low 15 "$vlow"
+    echo "low_freq_ghz = $(calc "$freq/1e9")"
+    echo "low_amplitude_v = $amplitude"
+    divide low
+
+    # 1.1 times the highest, at the swing of the highest
+    tank high 0 "$vhigh"
+    echo "high_freq_ghz = $(calc "$freq/1e9")"
+    echo "high_amplitude_v = $amplitude"
+    freq=$(calc "1.1*$freq")
+    divide fast
+}
