@@ -14,7 +14,6 @@ Vmc mc 0 0
 * from a common-mode step only with a time constant near 100 ns.
 .ic v(outp)={cm+0.0025} v(outn)={cm-0.0025}
 .option method=trap
-* guess: .option srcsteps=100
 
 .control
 set wr_singlescale
