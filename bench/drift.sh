@@ -1,8 +1,13 @@
 # TEMPERATURE AND SUPPLY DRIFT AFTER CALIBRATION
 # The code is searched at one extreme of temperature and supply and kept while the chip moves to
 # the other one, where VCTRL must still reach 4.0 GHz inside the window with Kvco in its range.
+declare -A drift_cm drift_freq
+
+# condition NAME TEMP VDD: the corner header at that temperature and supply, and the common mode
+# of the oscillator there, found once for each condition
 condition() {
     local name=$1 temp=$2
+    state=$name
     vdd=$3
     vlow=0.4
     vmid=$(calc "$vdd/2")
@@ -11,26 +16,63 @@ condition() {
     sed -e "s/^\.temp .*/.temp $temp/" -e "s/^\.param vdd=.*/.param vdd=$vdd/" "$SIGNOFF_HEADER" > "$header"
     grep -q "^\.temp $temp\$" "$header" && grep -q "^\.param vdd=$vdd\$" "$header" \
         || fail "could not set $name conditions in the corner header"
-    calibrate
+    [ "$(grep -c '^\.temp \|^\.param vdd=' "$header")" -eq 2 ] || fail "the corner header sets temp or vdd more than once"
+    if [ -z "${drift_cm[$name]:-}" ]; then
+        calibrate_at "$name"
+        drift_cm[$name]=$cm
+    fi
+    cm=${drift_cm[$name]}
 }
 
-drift_oscillator() { oscillator "drift_${state}_code$1_$2" "$1" "$2"; }
+# The common-mode runs of each condition get folders of their own.
+calibrate_at() {
+    local pass
+    cm=$vmid
+    for pass in 1 2; do
+        # shellcheck disable=SC2046
+        simulate "drift_$1_common_mode$pass" vco.sp tran=14e-9 vctrl="$vmid" cm="$cm" $(bits 7)
+        cm=$("$meas" mean "$work/drift_$1_common_mode$pass/wave.txt" --signal 'v(outp)' --from 7e-9 --to 14e-9 | value mean_v)
+    done
+}
+
+# drift_run CODE VCTRL sets freq. The search and the curve after the move share their runs at VDD/2.
+drift_run() {
+    local key=${state}_code$1_$2
+    if [ -z "${drift_freq[$key]:-}" ]; then
+        drift_freq[$key]=$(oscillator "drift_$key" "$1" "$2")
+    fi
+    freq=${drift_freq[$key]}
+}
+
+drift_oscillator() {
+    drift_run "$1" "$2"
+    echo "$freq"
+}
+
+# at NAME: the conditions of the cold or the hot end
+at() {
+    if [ "$1" = cold ]; then condition cold -40 1.89; else condition hot 125 1.71; fi
+}
 
 bench_drift() {
-    local state code from to vctrl freq curve solved margin=10 lowest=1e9 highest=0 kvco
+    local state code from to vctrl freq curve solved margin=10 lowest=1e9 highest=0 kvco key
     for from in cold hot; do
         to=$([ $from = cold ] && echo hot || echo cold)
 
-        state=$from
-        if [ $from = cold ]; then condition cold -40 1.89; else condition hot 125 1.71; fi
-        code=$(search drift_oscillator | tail -n 1)
+        # Code searched at one end
+        at $from
+        search drift_oscillator > "$work/drift_search_$from.txt"
+        code=$(tail -n 1 "$work/drift_search_$from.txt")
+        for key in "${!searched[@]}"; do
+            drift_freq[${state}_code${key}_$vmid]=${searched[$key]}
+        done
 
-        state=$to
-        if [ $to = cold ]; then condition cold -40 1.89; else condition hot 125 1.71; fi
+        # Tuning curve of that code at the other end
+        at $to
         curve=$work/drift_${from}_to_$to.txt
         echo "# vctrl freq_hz" > "$curve"
         for vctrl in $vlow $(calc "$vlow+0.3") $vmid $(calc "$vhigh-0.3") $vhigh; do
-            freq=$(drift_oscillator "$code" "$vctrl")
+            drift_run "$code" "$vctrl"
             echo "$vctrl $freq" >> "$curve"
         done
         sort -n -k1,1 -u -o "$curve" "$curve"
@@ -49,4 +91,3 @@ bench_drift() {
     echo "kvco_min_mhz_v = $lowest"
     echo "kvco_max_mhz_v = $highest"
 }
-
