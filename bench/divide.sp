@@ -29,8 +29,8 @@ cload_fb8 fb8 0 10f
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save v(outp) v(outn) v(fb)
+save v(outp) v(outn) v(fb) v(ckpre) v(pre) v(mc)
 run
-wrdata wave.txt v(outp) v(outn) v(fb)
+wrdata wave.txt v(outp) v(outn) v(fb) v(ckpre) v(pre) v(mc)
 .endc
 .end
