@@ -83,9 +83,9 @@ bench_drift() {
         echo "${from}_to_${to}_vctrl_v = $vctrl"
         echo "${from}_to_${to}_kvco_mhz_v = $kvco"
         margin=$(awk -v m="$margin" -v v="$vctrl" -v low="$vlow" -v high="$vhigh" \
-            'BEGIN { a = v - low; b = high - v; x = a < b ? a : b; printf "%.6g", x < m ? x : m }')
-        lowest=$(awk -v a="$lowest" -v b="$kvco" 'BEGIN { printf "%.6g", b < a ? b : a }')
-        highest=$(awk -v a="$highest" -v b="$kvco" 'BEGIN { printf "%.6g", b > a ? b : a }')
+            'BEGIN { a = v - low; b = high - v; x = a < b ? a : b; printf "%.6g", (x < m ? x : m) }')
+        lowest=$(awk -v a="$lowest" -v b="$kvco" 'BEGIN { printf "%.6g", (b < a ? b : a) }')
+        highest=$(awk -v a="$highest" -v b="$kvco" 'BEGIN { printf "%.6g", (b > a ? b : a) }')
     done
     echo "vctrl_margin_v = $margin"
     echo "kvco_min_mhz_v = $lowest"
