@@ -13,7 +13,7 @@ tank() {
 
 # divide NAME: the divider run at freq, offset and amplitude, and its figures
 divide() {
-    local run=divider_$1 wave from=4e-9 length errors=0 figures
+    local run=divider_$1 wave from=4e-9 length errors=0 figures found output
     length=$(calc "$from+3.3*32/$freq")
     simulate "$run" divider.sp tran="$length" freq="$freq" amplitude="$amplitude" offset="$offset" treset=2e-9
     wave=$work/$run/wave.txt
@@ -25,17 +25,15 @@ divide() {
     echo "ckpre_duty_pct = $(echo "$figures" | value duty_pct)"
     "$meas" clock "$wave" --signal 'v(ckp)' --level "$vmid" --from "$from" | sed "s/^/$1_ckp_/"
 
-    # Prescaler by 4, qdiv by 2 and the whole chain by 32 from the tank
-    figures=$("$meas" divide "$wave" --clock 'v(ckpre)' --out 'v(pre)' --level "$vmid" --ratio 4 --from "$from")
-    echo "$figures" | sed "s/^/$1_pre_/"
-    errors=$((errors + $(echo "$figures" | value errors)))
-    figures=$("$meas" divide "$wave" --clock 'v(ckp)' --out 'v(i)' --level "$vmid" --ratio 2 --from "$from")
-    echo "$figures" | sed "s/^/$1_qdiv_/"
-    errors=$((errors + $(echo "$figures" | value errors)))
-    figures=$("$meas" divide "$wave" --clock 'v(inp)' --minus 'v(inn)' --out 'v(fb)' --level "$vmid" --ratio 32 \
-        --from "$from")
-    echo "$figures" | sed "s/^/$1_fb_/"
-    errors=$((errors + $(echo "$figures" | value errors)))
+    # Prescaler by 4, qdiv by 2 and the whole chain by 32, each counted against the tank
+    for found in pre:4 qdiv:2 fb:32; do
+        output=${found%:*}
+        [ "$output" != qdiv ] || output=i
+        figures=$("$meas" divide "$wave" --clock 'v(inp)' --minus 'v(inn)' --out "v($output)" --level "$vmid" \
+            --ratio "${found#*:}" --from "$from")
+        echo "$figures" | sed "s/^/$1_${found%:*}_/"
+        errors=$((errors + $(echo "$figures" | value errors)))
+    done
     echo "divide_errors = $errors"
 
     "$meas" power "$wave" --vdd "$vdd" --from "$from" --to "$length" 'i(vdd_vcobuf)=vcobuf' \

@@ -97,12 +97,16 @@ Figures measure_clock(const Signal& clock, double level, double from, double to)
 }
 
 // DIVISION
+// A window of C clock edges holds at least C / ratio - 2 whole output periods of a working divider,
+// wherever its edges fall. Periods short of that count as errors too, so a divider that stops or
+// skips is caught even when it leaves too few output edges to time.
 Figures measure_divide(const std::vector<double>& clock, const std::vector<double>& out, int ratio)
 {
     if (ratio < 1)
         throw MeasureError("the ratio must be a positive whole number");
-    if (out.size() < 3)
-        throw MeasureError("3 output edges needed, found " + std::to_string(out.size()));
+    auto expected = int(clock.size()) / ratio - 2;
+    if (expected < 1)
+        throw MeasureError(std::to_string(3 * ratio) + " clock edges needed, found " + std::to_string(clock.size()));
 
     double errors = 0, fewest = infinity, most = 0;
     for (std::size_t k = 1; k < out.size(); ++k) {
@@ -113,7 +117,15 @@ Figures measure_divide(const std::vector<double>& clock, const std::vector<doubl
         fewest = std::min(fewest, count);
         most = std::max(most, count);
     }
-    return {{"periods", double(out.size() - 1)}, {"errors", errors}, {"count_min", fewest}, {"count_max", most}};
+    double periods = out.size() > 1 ? out.size() - 1 : 0;
+    errors += std::max(0.0, expected - periods);
+
+    Figures figures{{"periods", periods}, {"errors", errors}};
+    if (periods > 0) {
+        figures.push_back({"count_min", fewest});
+        figures.push_back({"count_max", most});
+    }
+    return figures;
 }
 
 // COMMANDS

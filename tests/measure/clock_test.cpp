@@ -110,8 +110,10 @@ void test_divide()
     check::near(figure(right, "errors"), 0, 0, "no errors");
     check::near(figure(right, "count_min"), 32, 0, "count");
     check::near(figure(right, "count_max"), 32, 0, "count");
-    check::near(figure(measure_divide(clock, output({32, 32, 32, 32}), 16), "errors"), 4, 0, "half the ratio");
-    check::near(figure(measure_divide(clock, output({64, 64}), 32), "errors"), 2, 0, "twice the ratio");
+    // Half the ratio: 4 wrong periods and 6 of the 10 expected missing
+    check::near(figure(measure_divide(clock, output({32, 32, 32, 32}), 16), "errors"), 10, 0, "half the ratio");
+    // Twice the ratio: 2 wrong periods and 2 of the 4 expected missing
+    check::near(figure(measure_divide(clock, output({64, 64}), 32), "errors"), 4, 0, "twice the ratio");
 
     // A long and a short period in both orders
     for (const auto& counts : {std::vector<int>{32, 33, 32, 31}, std::vector<int>{31, 32, 33, 32}}) {
@@ -122,15 +124,26 @@ void test_divide()
     }
 
     // An output edge 1 ps either side of a clock edge
-    std::vector<double> early{clock[10] - 1e-12, clock[42] - 1e-12, clock[74] - 1e-12};
-    std::vector<double> late{clock[10] + 1e-12, clock[42] + 1e-12, clock[74] + 1e-12};
+    std::vector<double> early, late;
+    for (int k = 10; k < 200; k += 32) {
+        early.push_back(clock[k] - 1e-12);
+        late.push_back(clock[k] + 1e-12);
+    }
     check::near(figure(measure_divide(clock, early, 32), "errors"), 0, 0, "output just before a clock edge");
     check::near(figure(measure_divide(clock, late, 32), "errors"), 0, 0, "output just after a clock edge");
 
+    // A divider that stops: 200 clock edges hold at least 4 periods of 32
+    auto stopped = measure_divide(clock, {clock[20] + 80e-12}, 32);
+    check::near(figure(stopped, "periods"), 0, 0, "one output edge");
+    check::near(figure(stopped, "errors"), 4, 0, "periods missing after one edge");
+    check::near(figure(measure_divide(clock, {}, 32), "errors"), 4, 0, "periods missing with no output");
+    check::near(figure(measure_divide(clock, output({32, 32}), 32), "errors"), 2, 0, "two periods of four");
+    check::fails([&] { figure(stopped, "count_min"); }, "no count without a period");
+
     // Garbled or missing input
-    check::fails([&] { measure_divide(clock, {2e-9, 10e-9}, 32); }, "one output period");
     check::fails([&] { measure_divide(clock, output({32, 32}), 0); }, "zero ratio");
-    check::near(figure(measure_divide({}, output({32, 32}), 32), "errors"), 2, 0, "no clock edges");
+    check::fails([&] { measure_divide({clock.begin(), clock.begin() + 95}, output({32, 32}), 32); }, "95 clock edges");
+    check::fails([&] { measure_divide({}, output({32, 32}), 32); }, "no clock edges");
 }
 
 }  // namespace
