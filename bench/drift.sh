@@ -54,8 +54,22 @@ at() {
     if [ "$1" = cold ]; then condition cold -40 1.89; else condition hot 125 1.71; fi
 }
 
+# STARTING POINT
+# The guess is made once at the corner's own temperature and supply and serves both ends. At -40 C
+# and 1.89 V the bias stops Newton from scratch, but every run converges from this point.
+drift_guess() {
+    local run=$work/drift_guess
+    mkdir -p "$run"
+    ln -sf "$SIGNOFF_HEADER" "$run/header.spice"
+    ln -sf "$SIGNOFF_NETLIST" "$run/cells.spice"
+    ln -sf "$decks/vco_deck.spice" "$run/vco_deck.spice"
+    echo ".param vctrl=$vmid cm=$vmid $(bits 7)" > "$run/run.spice"
+    guess "$run" "$decks/vco.sp"
+}
+
 bench_drift() {
     local state code from to vctrl freq curve solved margin=10 lowest=1e9 highest=0 kvco key
+    drift_guess
     for from in cold hot; do
         to=$([ $from = cold ] && echo hot || echo cold)
 
