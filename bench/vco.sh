@@ -26,7 +26,7 @@ bench_vco() {
     for run in "15 $vlow" "0 $vhigh"; do
         set -- $run
         # shellcheck disable=SC2046
-        simulate "divide_code$1" divide.sp tran=50e-9 vctrl="$2" cm="$cm" treset=5e-9 $(bits "$1")
+        simulate "divide_code$1" divide.sp tran=38e-9 vctrl="$2" cm="$cm" treset=5e-9 $(bits "$1")
         "$meas" count "$work/divide_code$1/wave.txt" --osc 'v(outp)' --minus 'v(outn)' --fb 'v(fb)' \
             --level "$vmid" --from 12e-9 > "$work/divide_code$1/count.txt"
         if awk '$1 == "count" && $3 != 32 { bad = 1 } END { exit !bad }' "$work/divide_code$1/count.txt"; then
