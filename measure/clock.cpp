@@ -43,9 +43,10 @@ std::string print_figures(const Figures& figures)
 }  // namespace
 
 // SINGLE-ENDED CLOCK
-// Cycles run from one rising crossing of the level to the next. Each cycle sets its own 20 and 80 %
-// points from its lowest and highest value. The rising edge of the first cycle is not timed, because
-// the low phase before it may lie outside the window.
+// Cycles run from one rising crossing of the level to the next. Each edge is timed between 20 and
+// 80 % of its own excursion, from the extreme before it to the extreme after it, so that a clock
+// that barely crosses the level still gets its edges timed. The first rising edge is not timed,
+// because the low phase before it may lie outside the window.
 Figures measure_clock(const Signal& clock, double level, double from, double to)
 {
     auto rising = crossings(clock, level, Slope::rising, from);
@@ -54,8 +55,22 @@ Figures measure_clock(const Signal& clock, double level, double from, double to)
         throw MeasureError("3 rising edges needed, found " + std::to_string(rising.size()));
     auto falling = crossings(clock, level, Slope::falling, rising.front());
 
+    auto extreme = [&](double start, double stop, bool highest) {
+        auto part = slice(clock, start, stop);
+        auto found = highest ? std::max_element(part.value.begin(), part.value.end())
+                             : std::min_element(part.value.begin(), part.value.end());
+        return std::pair{part.time[found - part.value.begin()], *found};
+    };
+    auto edge = [&](std::pair<double, double> before, std::pair<double, double> after, Slope slope) {
+        double lower = before.second + 0.2 * (after.second - before.second);
+        double upper = before.second + 0.8 * (after.second - before.second);
+        double begin = last_crossing(clock, lower, slope, before.first, after.first);
+        return first_crossing(clock, upper, slope, begin, after.first) - begin;
+    };
+
     double swing = infinity, low = -infinity, high = infinity;
-    double high_time = 0, rise_sum = 0, fall_sum = 0, previous_fall = 0;
+    double high_time = 0, rise_sum = 0, fall_sum = 0;
+    std::pair<double, double> previous_low;
     for (std::size_t k = 0; k + 1 < rising.size(); ++k) {
         double start = rising[k], stop = rising[k + 1];
         auto first = std::lower_bound(falling.begin(), falling.end(), start);
@@ -65,21 +80,17 @@ Figures measure_clock(const Signal& clock, double level, double from, double to)
                                + " falling edges");
         double fall = *first;
 
-        auto cycle = slice(clock, start, stop);
-        auto [lowest, highest] = std::minmax_element(cycle.value.begin(), cycle.value.end());
-        double lower = *lowest + 0.2 * (*highest - *lowest);
-        double upper = *lowest + 0.8 * (*highest - *lowest);
-        swing = std::min(swing, *highest - *lowest);
-        low = std::max(low, *lowest);
-        high = std::min(high, *highest);
+        auto top = extreme(start, fall, true);
+        auto bottom = extreme(fall, stop, false);
+        swing = std::min(swing, top.second - bottom.second);
+        low = std::max(low, bottom.second);
+        high = std::min(high, top.second);
         high_time += fall - start;
 
-        fall_sum += first_crossing(clock, lower, Slope::falling, fall, stop)
-                    - last_crossing(clock, upper, Slope::falling, start, fall);
+        fall_sum += edge(top, bottom, Slope::falling);
         if (k > 0)
-            rise_sum += first_crossing(clock, upper, Slope::rising, start, fall)
-                        - last_crossing(clock, lower, Slope::rising, previous_fall, start);
-        previous_fall = fall;
+            rise_sum += edge(previous_low, top, Slope::rising);
+        previous_low = bottom;
     }
 
     double cycles = rising.size() - 1;

@@ -79,15 +79,26 @@ void test_clock()
     auto window = measure_clock(trapezoid(even, period, 150e-12, 40e-12, 20e-12), 0.9, 3 * period, 6 * period);
     check::near(figure(window, "freq_hz"), 4e9, 4e5, "windowed frequency");
 
-    // Garbled or missing input
-    check::fails([&] { measure_clock(trapezoid(even, period, 150e-12, 40e-12, 20e-12), 0.9, 6 * period, 1); },
-                 "two rising edges");
-    check::fails([&] { measure_clock(trapezoid(even, period, 150e-12, 40e-12, 20e-12), 1.8, 0, 1); }, "level above the clock");
+    // A dip to 0.5 V in the high phase is an extra cycle of 1.2 V
     auto glitch = trapezoid(even, period, 150e-12, 40e-12, 20e-12);
     for (std::size_t i = 0; i < glitch.time.size(); ++i)
         if (glitch.time[i] > 3 * period + 80e-12 && glitch.time[i] < 3 * period + 90e-12)
             glitch.value[i] = 0.5;
-    check::fails([&] { measure_clock(glitch, 0.9, 0, 1); }, "glitch in the high phase");
+    auto glitched = measure_clock(glitch, 0.9, 0, 1);
+    check::near(figure(glitched, "swing_v"), 1.2, 1e-3, "glitch swing");
+    check::near(figure(glitched, "low_v"), 0.5, 1e-3, "glitch low");
+
+    // A clock that barely crosses the level still gets its edges timed
+    std::vector<Cycle> shallow(8, {0.8, 1.7});
+    auto barely = measure_clock(trapezoid(shallow, period, 150e-12, 40e-12, 20e-12), 0.9, 0, 1);
+    check::near(figure(barely, "swing_v"), 0.9, 1e-3, "shallow swing");
+    check::near(figure(barely, "rise_ps"), 24, 0.1, "shallow rise");
+    check::near(figure(barely, "fall_ps"), 12, 0.1, "shallow fall");
+
+    // Garbled or missing input
+    check::fails([&] { measure_clock(trapezoid(even, period, 150e-12, 40e-12, 20e-12), 0.9, 6 * period, 1); },
+                 "two rising edges");
+    check::fails([&] { measure_clock(trapezoid(even, period, 150e-12, 40e-12, 20e-12), 1.8, 0, 1); }, "level above the clock");
 }
 
 void test_divide()
