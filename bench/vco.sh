@@ -22,6 +22,9 @@ bench_vco() {
     "$meas" tuning "$table" --vdd "$vdd" --target 4e9 --landing 35e6
 
     # Division by 32 at both ends of the bank
+    # The division deck starts from the operating point of the tuning deck. Its own guess at ff
+    # falls back to a transient operating point that never settles.
+    cp "$work/nodeset_vco.spice" "$work/nodeset_divide.spice"
     local errors=0 run
     for run in "15 $vlow" "0 $vhigh"; do
         set -- $run
