@@ -18,13 +18,6 @@ cload_fb8 fb8 0 10f
 .ic v(outp)={cm+0.0025} v(outn)={cm-0.0025}
 .option method=trap
 
-* The guess starts the tank and the varactor gates at their bias. Without it, Newton at ff drives the
-* AC-coupled gates out and falls back to a transient operating point that rings without end.
-* guess: .nodeset v(outp)={cm} v(outn)={cm}
-* guess: .nodeset v(xvco.gate1_p)={vdd*64.5/150} v(xvco.gate1_n)={vdd*64.5/150} v(xvco.bias_low)={vdd*64.5/150}
-* guess: .nodeset v(xvco.gate2_p)={vdd*105/150} v(xvco.gate2_n)={vdd*105/150} v(xvco.bias_middle)={vdd*105/150}
-* guess: .nodeset v(xvco.gate3_p)={vdd*142.5/150} v(xvco.gate3_n)={vdd*142.5/150} v(xvco.bias_high)={vdd*142.5/150}
-
 .control
 set wr_singlescale
 set wr_vecnames
