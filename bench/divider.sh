@@ -13,7 +13,7 @@ tank() {
 
 # divide NAME: the divider run at freq, offset and amplitude, and its figures
 divide() {
-    local run=divider_$1 wave from=4e-9 length errors=0 figures found output
+    local run=divider_$1 wave from=4e-9 length errors=0 figures pair output
     length=$(calc "$from+3.3*32/$freq")
     simulate "$run" divider.sp tran="$length" freq="$freq" amplitude="$amplitude" offset="$offset" treset=2e-9
     wave=$work/$run/wave.txt
@@ -26,12 +26,12 @@ divide() {
     "$meas" clock "$wave" --signal 'v(ckp)' --level "$vmid" --from "$from" | sed "s/^/$1_ckp_/"
 
     # Prescaler by 4, qdiv by 2 and the whole chain by 32, each counted against the tank
-    for found in pre:4 qdiv:2 fb:32; do
-        output=${found%:*}
+    for pair in pre:4 qdiv:2 fb:32; do
+        output=${pair%:*}
         [ "$output" != qdiv ] || output=i
         figures=$("$meas" divide "$wave" --clock 'v(inp)' --minus 'v(inn)' --out "v($output)" --level "$vmid" \
-            --ratio "${found#*:}" --from "$from")
-        echo "$figures" | sed "s/^/$1_${found%:*}_/"
+            --ratio "${pair#*:}" --from "$from")
+        echo "$figures" | sed "s/^/$1_${pair%:*}_/"
         errors=$((errors + $(echo "$figures" | value errors)))
     done
     echo "divide_errors = $errors"
