@@ -17,14 +17,13 @@ cload_fb8 fb8 0 10f
 * from a common-mode step only with a time constant near 100 ns.
 .ic v(outp)={cm+0.0025} v(outn)={cm-0.0025}
 .option method=trap
-* guess: .option srcsteps=100
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save v(outp) v(outn) v(fb)
+save v(outp) v(outn) v(fb) v(ckpre) v(pre) v(mc)
 run
-wrdata wave.txt v(outp) v(outn) v(fb)
+wrdata wave.txt v(outp) v(outn) v(fb) v(ckpre) v(pre) v(mc)
 .endc
 .end
