@@ -15,19 +15,64 @@ bench_settle() {
     solved=$("$meas" solve "$curve" --target 4e9)
     kvco=$(echo "$solved" | value kvco_hz_v)
 
-    # The oscillator is a phase integrator against 4.0 GHz, so its state stays small over 20 us.
+    # Divider
+    local divider
+    divider=$(awk '!/^#/ { printf " %s %.10g", $1, $2 / 32 }' "$curve")
+    write_divider() {
+        awk -v pairs="$divider" 'BEGIN {
+            n = split(pairs, word, " ")
+            printf ".model divider_osc d_osc(cntl_array=["
+            for (k = 1; k <= n; k += 2) printf " %s", word[k]
+            printf " ] freq_array=["
+            for (k = 2; k <= n; k += 2) printf " %s", word[k]
+            printf " ] duty_cycle=0.5 init_phase={divider_phase} rise_delay=1e-12 fall_delay=1e-12)\n"
+        }' > "$1/divider.spice"
+    }
+
+    # ACQUISITION
+    # The divider fires 1 ns after the first REF edge (2.015 ns). Its phase counts from the rising
+    # event at half a cycle.
+    local start_freq start_phase period=8e-9 stop=4.8e-6
+    start_freq=$(awk -v pairs="$divider" -v v="$vmid" 'BEGIN {
+        n = split(pairs, word, " ")
+        for (k = 1; k <= n; k += 2) if (word[k] + 0 == v + 0) print word[k + 1] }')
+    [ -n "$start_freq" ] || fail "the tuning curve has no row at $vmid V"
+    start_phase=$(calc "360*(0.5 - $start_freq*3.015e-9)")
     mkdir -p "$work/settle"
-    awk -v vdd="$vdd" 'BEGIN { n = 0 } !/^#/ { v[n] = $1; f[n] = $2; n++ }
+    write_divider "$work/settle"
+    simulate settle settle.sp tran=$stop step=1n divider_phase="$start_phase" \
+        vcp="$vmid" vctrl="$vmid" damping="$vmid" cport=0.47p
+    local settled
+    settled=$("$meas" settle "$work/settle/wave.txt" --ref 'v(ref)' --fb 'v(fb)' --level "$vmid" \
+        --vctrl 'v(vctrl)' --fref 125e6 --kvco "$kvco" --window 2e-6 --band 20e-12)
+    # The offset and spur of this run are kept under other names, because the fine run gives them.
+    echo "$settled" | awk '$1 == "hold_error_ps" || $1 == "lock_us" { print; next } { print "hold_" $0 }'
+
+    # STATE AT THE END
+    # The run ends on a whole reference period, 2 ns before a REF edge, so the next run can start
+    # there. The divider phase follows from its last rising event, which is the bridge's half-way
+    # point less half the 100 ps ramp and the 1 ps event delay.
+    local last events phase_now
+    last=$(tail -n 1 "$work/settle/wave.txt")
+    events=$("$meas" edges "$work/settle/wave.txt" --signal 'v(divided)' --level "$vmid" \
+        --from "$(calc "$stop - 4*$period")" | awk '{ print $3 }' | tail -n 2)
+    [ "$(echo "$events" | wc -l)" -eq 2 ] || fail "the acquisition run has no divider edges near its end"
+    phase_now=$(echo "$events" | awk -v stop="$stop" '
+        NR == 1 { first = $1 } NR == 2 { last = $1 }
         END {
-            printf "Bphase 0 phase i = 1e-9*pwl(v(vctrl)"
-            printf ", %.6g, %.9g", 0, f[0] - v[0] * (f[1] - f[0]) / (v[1] - v[0]) - 4e9
-            for (k = 0; k < n; k++) printf ", %.6g, %.9g", v[k], f[k] - 4e9
-            printf ", %.6g, %.9g)\n", vdd, f[n-1] + (vdd - v[n-1]) * (f[n-1] - f[n-2]) / (v[n-1] - v[n-2]) - 4e9
-        }' "$curve" > "$work/settle/oscillator.spice"
-    # The settling run feeds no other run and holds no tank, so its step is left to the error
-    # control of the pump edges.
-    simulate settle settle.sp tran=20e-6 step=1n vstart="$vmid" cport=0.47p
-    "$meas" settle "$work/settle/wave.txt" --ref 'v(ref)' --fb 'v(fb)' --level "$vmid" --vctrl 'v(vctrl)' \
-        --fref 125e6 --kvco "$kvco" --window 2e-6 --band 20e-12
+            event = last - 50e-12 - 1e-12
+            cycles = 0.5 + (stop - event) / (last - first)
+            printf "%.9g", 360 * (cycles - int(cycles))
+        }')
+
+    # LOCK
+    # 42 reference periods at 5 ps. The first two settle the restart and are not measured.
+    mkdir -p "$work/lock"
+    write_divider "$work/lock"
+    # shellcheck disable=SC2046
+    simulate lock settle.sp tran=$(calc "42*$period") step=5p divider_phase="$phase_now" \
+        $(echo "$last" | awk '{ printf "vctrl=%s vcp=%s damping=%s", $4, $6, $7 }') cport=0.47p
+    "$meas" lock "$work/lock/wave.txt" --ref 'v(ref)' --fb 'v(fb)' --up 'v(up)' --dn 'v(dn)' \
+        --current 'i(vpump)' --vctrl 'v(vctrl)' --level "$vmid" --from 18e-9 --fref 125e6 --kvco "$kvco"
     echo "code = $code"
 }

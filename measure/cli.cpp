@@ -1,6 +1,7 @@
 #include "measure/cli.hpp"
 
 #include "measure/figures.hpp"
+#include "measure/lock.hpp"
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
 
@@ -250,6 +251,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"cycles", {{"base", "lead", "lag", "ref", "fb", "vctrl", "level", "from"}, {}, cycles_command}},
         {"mean", {{"signal", "from", "to"}, {}, mean_command}},
         {"power", {{"vdd", "from", "to"}, {}, power_command}},
+        {"lock", {lock_options(), {}, [](const Options& o) { return print(lock_command(o.file(), [&](const std::string& name) { return o.text(name); })); }}},
     };
     return table;
 }

@@ -9,6 +9,7 @@ void test_freq();
 void test_edges();
 void test_count();
 void test_settle();
+void test_lock();
 void test_cycles();
 void test_tuning();
 void test_solve();
@@ -20,12 +21,12 @@ int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{
         {"freq", test_freq},     {"edges", test_edges},   {"count", test_count},
-        {"settle", test_settle}, {"cycles", test_cycles}, {"tuning", test_tuning},
+        {"settle", test_settle}, {"lock", test_lock}, {"cycles", test_cycles}, {"tuning", test_tuning},
         {"solve", test_solve},   {"power", test_power},   {"mean", test_mean},
         {"cli", test_cli},
     };
     if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: measure_tests freq|edges|count|settle|cycles|tuning|solve|power|mean|cli\n";
+        std::cerr << "usage: measure_tests freq|edges|count|settle|lock|cycles|tuning|solve|power|mean|cli\n";
         return 2;
     }
 
