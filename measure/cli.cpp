@@ -3,6 +3,7 @@
 #include "measure/figures.hpp"
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
+#include "measure/tank.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -232,6 +233,13 @@ std::string power_command(const Options& options)
     return print(measure_power(supplies, vdd, from, to));
 }
 
+std::string tank_command(const Options& options)
+{
+    WaveTable table(options.file());
+    return print(measure_tank(table.signal(options.text("plus")), table.signal(options.text("minus")),
+                              options.number("from"), options.number("to")));
+}
+
 struct Subcommand {
     std::set<std::string> valued;
     std::set<std::string> flags;
@@ -250,6 +258,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"cycles", {{"base", "lead", "lag", "ref", "fb", "vctrl", "level", "from"}, {}, cycles_command}},
         {"mean", {{"signal", "from", "to"}, {}, mean_command}},
         {"power", {{"vdd", "from", "to"}, {}, power_command}},
+        {"tank", {{"plus", "minus", "from", "to"}, {}, tank_command}},
     };
     return table;
 }
@@ -261,7 +270,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power|tank ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());

@@ -35,6 +35,22 @@ XMPG cascode_p_run stop cascode_p VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 XMPO cascode_p_run run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ minimum size, turns the PMOS cascodes off
 XMRO up_gate run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ minimum size, turns the up mirror off
 
+* STEERING GATES
+* UP and DN pass to the switch gates through transmission gates, so that a stopped pump keeps both sources on the
+* dummy whatever the PFD does. All four paths have the same structure, which keeps the PFD's UP against DN skew.
+XMGOUN upb_gated run UPB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ the up switches are four times the down switches, and so are their gates
+XMGOUP upb_gated stop UPB VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ twice the nmos for an even on resistance
+XMGOUC upb_gated run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ holds the output up switch off, static
+XMGDUN up_gated run UP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ same as the output up path
+XMGDUP up_gated stop UP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ same as the output up path
+XMGDUC up_gated stop VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ holds the dummy up switch on, static
+XMGODN dn_gated run DN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ an RC of the switch gate near that of the up paths
+XMGODP dn_gated stop DN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the nmos for an even on resistance
+XMGODC dn_gated stop VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ holds the output down switch off, static
+XMGDDN dnb_gated run DNB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ same as the output down path
+XMGDDP dnb_gated stop DNB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as the output down path
+XMGDDC dnb_gated run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ holds the dummy down switch on, static
+
 * DOWN SOURCE
 * forty units for ten times the reference
 XMDN1 down_mid IBCP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
@@ -208,10 +224,10 @@ XMUPC39 up_common cascode_p_run up_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 XMUPC40 up_common cascode_p_run up_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * STEERING
-XMUO VCP UPB up_common VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ drops about 40 mV at VDD - 0.4 V
-XMUD dummy UP up_common VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ same as the output switch
-XMDO VCP DN down_common VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ drops about 35 mV at 0.4 V
-XMDD dummy DNB down_common VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ same as the output switch
+XMUO VCP upb_gated up_common VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ drops about 40 mV at VDD - 0.4 V
+XMUD dummy up_gated up_common VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ same as the output switch
+XMDO VCP dn_gated down_common VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ drops about 35 mV at 0.4 V
+XMDD dummy dnb_gated down_common VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ same as the output switch
 
 * DUMMY BUFFER
 * The dummy must sink or source the up and down mismatch while both sources are steered to it.

@@ -15,6 +15,7 @@ void test_solve();
 void test_power();
 void test_mean();
 void test_cli();
+void test_tank();
 
 int main(int argc, char** argv)
 {
@@ -22,10 +23,10 @@ int main(int argc, char** argv)
         {"freq", test_freq},     {"edges", test_edges},   {"count", test_count},
         {"settle", test_settle}, {"cycles", test_cycles}, {"tuning", test_tuning},
         {"solve", test_solve},   {"power", test_power},   {"mean", test_mean},
-        {"cli", test_cli},
+        {"cli", test_cli},       {"tank", test_tank},
     };
     if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: measure_tests freq|edges|count|settle|cycles|tuning|solve|power|mean|cli\n";
+        std::cerr << "usage: measure_tests freq|edges|count|settle|cycles|tuning|solve|power|mean|cli|tank\n";
         return 2;
     }
 
