@@ -30,14 +30,15 @@ bench_settle() {
     }
 
     # ACQUISITION
-    # The divider fires 1 ns after the first REF edge (2.015 ns). Its phase counts from the rising
-    # event at half a cycle.
-    local start_freq start_phase period=8e-9 stop=4.8e-6
+    # The divider fires 0.85 ns after the first REF edge (2.015 ns), and FB follows about 0.15 ns
+    # later through the bridge ramp and the inverters. Its phase counts from the rising event at half
+    # a cycle.
+    local start_freq start_phase period=8e-9 stop=3.2e-6
     start_freq=$(awk -v pairs="$divider" -v v="$vmid" 'BEGIN {
         n = split(pairs, word, " ")
         for (k = 1; k <= n; k += 2) if (word[k] + 0 == v + 0) print word[k + 1] }')
     [ -n "$start_freq" ] || fail "the tuning curve has no row at $vmid V"
-    start_phase=$(calc "360*(0.5 - $start_freq*3.015e-9)")
+    start_phase=$(calc "360*(0.5 - $start_freq*2.865e-9)")
     mkdir -p "$work/settle"
     write_divider "$work/settle"
     simulate settle settle.sp tran=$stop step=1n divider_phase="$start_phase" \
@@ -72,7 +73,8 @@ bench_settle() {
     # shellcheck disable=SC2046
     simulate lock settle.sp tran=$(calc "42*$period") step=5p divider_phase="$phase_now" \
         $(echo "$last" | awk '{ printf "vctrl=%s vcp=%s damping=%s", $4, $6, $7 }') cport=0.47p
-    "$meas" lock "$work/lock/wave.txt" --ref 'v(ref)' --fb 'v(fb)' --up 'v(up)' --dn 'v(dn)' \
-        --current 'i(vpump)' --vctrl 'v(vctrl)' --level "$vmid" --from 18e-9 --fref 125e6 --kvco "$kvco"
+    "$meas" lock "$work/lock/wave.txt" --ref 'v(ref)' --fb 'v(fb)' --up 'v(up)' --upb 'v(upb)' \
+        --dn 'v(dn)' --dnb 'v(dnb)' --current 'i(vpump)' --vctrl 'v(vctrl)' --level "$vmid" --from 18e-9 \
+        --fref 125e6 --kvco "$kvco"
     echo "code = $code"
 }

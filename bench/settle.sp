@@ -51,10 +51,10 @@ Cwire fb 0 8f $ wire from the counters to the pfd, as in the pll level
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save v(ref) v(fb) v(vctrl) v(divided) v(vcp) v(xlpf.damping) v(up) v(dn) i(vpump)
+save v(ref) v(fb) v(vctrl) v(divided) v(vcp) v(xlpf.damping) v(up) v(dn) i(vpump) v(upb) v(dnb)
 set num_threads=1
 run
-wrdata wave.txt v(ref) v(fb) v(vctrl) v(divided) v(vcp) v(xlpf.damping) v(up) v(dn) i(vpump)
-rusage totcputime
+wrdata wave.txt v(ref) v(fb) v(vctrl) v(divided) v(vcp) v(xlpf.damping) v(up) v(dn) i(vpump) v(upb) v(dnb)
+rusage all
 .endc
 .end

@@ -47,6 +47,16 @@ std::pair<double, double> split_integral(const Signal& signal)
     return {positive, negative};
 }
 
+Signal difference(const Signal& plus, const Signal& minus)
+{
+    if (plus.time != minus.time)
+        throw MeasureError("complementary signals on different time grids");
+    Signal result = plus;
+    for (std::size_t i = 0; i < result.value.size(); ++i)
+        result.value[i] -= minus.value[i];
+    return result;
+}
+
 double mean(const std::vector<double>& values)
 {
     double sum = 0;
@@ -67,13 +77,16 @@ Figures measure_lock(const LockRun& run, const LockSetup& setup)
 
     auto ref = crossings(run.ref, setup.level, Slope::rising, setup.from);
     auto fb = crossings(run.fb, setup.level, Slope::rising);
-    auto up_rising = crossings(run.up, setup.level, Slope::rising);
-    auto up_falling = crossings(run.up, setup.level, Slope::falling);
-    auto dn_rising = crossings(run.dn, setup.level, Slope::rising);
-    auto dn_falling = crossings(run.dn, setup.level, Slope::falling);
+    // The pump switches change over where each output meets its complement.
+    auto up_pair = difference(run.up, run.upb);
+    auto dn_pair = difference(run.dn, run.dnb);
+    auto up_rising = crossings(up_pair, 0, Slope::rising);
+    auto up_falling = crossings(up_pair, 0, Slope::falling);
+    auto dn_rising = crossings(dn_pair, 0, Slope::rising);
+    auto dn_falling = crossings(dn_pair, 0, Slope::falling);
 
     // Each cycle is the reference period centred on its REF edge.
-    std::vector<double> offset, up_width, down_width, skew, up_charge, down_charge;
+    std::vector<double> offset, up_width, down_width, skew, set_skew, up_charge, down_charge;
     double first = 0;
     for (double edge : ref) {
         double start = edge - period / 2;
@@ -94,6 +107,7 @@ Figures measure_lock(const LockRun& run, const LockSetup& setup)
         up_width.push_back(up.fall - up.rise);
         down_width.push_back(dn.fall - dn.rise);
         skew.push_back(up.fall - dn.fall);
+        set_skew.push_back((up.rise - edge) - (dn.rise - *fb_edge));
         up_charge.push_back(into);
         down_charge.push_back(out_of);
     }
@@ -109,6 +123,7 @@ Figures measure_lock(const LockRun& run, const LockSetup& setup)
         {"up_width_ps", mean(up_width) * 1e12},
         {"down_width_ps", mean(down_width) * 1e12},
         {"skew_ps", mean(skew) * 1e12},
+        {"set_skew_ps", mean(set_skew) * 1e12},
         {"up_charge_fc", mean(up_charge) * 1e15},
         {"down_charge_fc", mean(down_charge) * 1e15},
         {"net_charge_fc", (mean(up_charge) + mean(down_charge)) * 1e15},
@@ -120,8 +135,8 @@ Figures measure_lock(const LockRun& run, const LockSetup& setup)
 
 const std::set<std::string>& lock_options()
 {
-    static const std::set<std::string> names{"ref", "fb", "up", "dn", "current", "vctrl", "level", "from", "fref",
-                                             "kvco"};
+    static const std::set<std::string> names{"ref",  "fb",    "up",    "upb",  "dn",   "dnb",
+                                             "current", "vctrl", "level", "from", "fref", "kvco"};
     return names;
 }
 
@@ -136,8 +151,9 @@ Figures lock_command(const std::string& file, const std::function<std::string(co
     LockSetup setup{number("level"), number("from"), number("fref"), number("kvco")};
 
     WaveTable table(file);
-    LockRun run{table.signal(option("ref")), table.signal(option("fb")),      table.signal(option("up")),
-                table.signal(option("dn")),  table.signal(option("current")), table.signal(option("vctrl"))};
+    LockRun run{table.signal(option("ref")), table.signal(option("fb")),  table.signal(option("up")),
+                table.signal(option("upb")), table.signal(option("dn")),  table.signal(option("dnb")),
+                table.signal(option("current")), table.signal(option("vctrl"))};
     return measure_lock(run, setup);
 }
 

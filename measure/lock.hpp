@@ -13,7 +13,9 @@ struct LockRun {
     Signal ref;
     Signal fb;
     Signal up;
+    Signal upb;
     Signal dn;
+    Signal dnb;
     Signal current;  // pump output into the filter
     Signal vctrl;
 };

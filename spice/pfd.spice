@@ -1,4 +1,4 @@
-.subckt pfd_half clock reset armed set_n out outb vdd vss
+.subckt pfd_half clock reset armed set_n out outb vdd vss drive=1 pu=1 pn=1
 * ARMING LATCH
 XMP1 arm_stack clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair recharges armed well inside the low clock phase
 XMP2 armed reset arm_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MP1
@@ -18,28 +18,35 @@ XMP7 set_keep set_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMN7 set_keep set_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper sense, settles inside the reset pulse
 
 * BUFFER
-XMP8 state set_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice minimum, the output path settles before a reset can start
-XMN8 state set_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice minimum, the output path settles before a reset can start
-XMP9 state_n state vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both branches of the split
-XMN9 state_n state vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both branches of the split
+XMP8 state set_n vdd vdd sky130_fd_pr__pfet_01v8 w={2*drive} l=0.15 ad={0.58*drive} as={0.58*drive} pd={4*drive+0.58} ps={4*drive+0.58} $ twice minimum, the output path settles before a reset can start
+XMN8 state set_n vss vss sky130_fd_pr__nfet_01v8 w={1*drive} l=0.15 ad={0.29*drive} as={0.29*drive} pd={2*drive+0.58} ps={2*drive+0.58} $ twice minimum, the output path settles before a reset can start
+XMP9 state_n state vdd vdd sky130_fd_pr__pfet_01v8 w={4*drive} l=0.15 ad={1.16*drive} as={1.16*drive} pd={8*drive+0.58} ps={8*drive+0.58} $ drives both branches of the split
+XMN9 state_n state vss vss sky130_fd_pr__nfet_01v8 w={2*drive} l=0.15 ad={0.58*drive} as={0.58*drive} pd={4*drive+0.58} ps={4*drive+0.58} $ drives both branches of the split
 
 * COMPLEMENT SPLIT
-XMN10 state_n vdd to_out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um puts the out rise on the outb fall
-XMP10 state_n vss to_out vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.9 um puts the out fall on the outb rise
-XMP11 to_outb state_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverting branch, about the pass gate delay
-XMN11 to_outb state_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverting branch, about the pass gate delay
+XMN10 state_n vdd to_out vss sky130_fd_pr__nfet_01v8 w={0.84*drive} l=0.15 ad={0.2436*drive} as={0.2436*drive} pd={1.68*drive+0.58} ps={1.68*drive+0.58} $ 0.84 um puts the out rise on the outb fall
+XMP10 state_n vss to_out vdd sky130_fd_pr__pfet_01v8 w={0.9*drive} l=0.15 ad={0.261*drive} as={0.261*drive} pd={1.8*drive+0.58} ps={1.8*drive+0.58} $ 0.9 um puts the out fall on the outb rise
+XMP11 to_outb state_n vdd vdd sky130_fd_pr__pfet_01v8 w={2*drive} l=0.15 ad={0.58*drive} as={0.58*drive} pd={4*drive+0.58} ps={4*drive+0.58} $ inverting branch, about the pass gate delay
+XMN11 to_outb state_n vss vss sky130_fd_pr__nfet_01v8 w={1*drive} l=0.15 ad={0.29*drive} as={0.29*drive} pd={2*drive+0.58} ps={2*drive+0.58} $ inverting branch, about the pass gate delay
 
 * OUTPUT DRIVERS
-XMP12 out to_out vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 um trims the out rise onto the outb fall
-XMN12 out to_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF switch gate in about 20 ps
-XMP13 outb to_outb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 fF switch gate in about 20 ps
-XMN13 outb to_outb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF switch gate in about 20 ps
+* Each pair must cross where both of its pump switches conduct, so that the pump's common node
+* never floats. The up half drives pmos switches and falls fast (pn), the down half drives nmos
+* switches and rises fast (pu).
+XMP12 out to_out vdd vdd sky130_fd_pr__pfet_01v8 w={2.2*drive*pu} l=0.15 ad={0.638*drive*pu} as={0.638*drive*pu} pd={4.4*drive*pu+0.58} ps={4.4*drive*pu+0.58} $ 2.2 um unit, scaled with the load and the crossing
+XMN12 out to_out vss vss sky130_fd_pr__nfet_01v8 w={2*drive*pn} l=0.15 ad={0.58*drive*pn} as={0.58*drive*pn} pd={4*drive*pn+0.58} ps={4*drive*pn+0.58} $ 2 um unit, 10 fF switch gate in about 20 ps
+XMP13 outb to_outb vdd vdd sky130_fd_pr__pfet_01v8 w={4*drive*pu} l=0.15 ad={1.16*drive*pu} as={1.16*drive*pu} pd={8*drive*pu+0.58} ps={8*drive*pu+0.58} $ 4 um unit, 10 fF switch gate in about 20 ps
+XMN13 outb to_outb vss vss sky130_fd_pr__nfet_01v8 w={2*drive*pn} l=0.15 ad={0.58*drive*pn} as={0.58*drive*pn} pd={4*drive*pn+0.58} ps={4*drive*pn+0.58} $ 2 um unit, 10 fF switch gate in about 20 ps
 .ends pfd_half
 
 .subckt pfd REF FB UP UPB DN DNB VDD VSS
 * FLIP-FLOPS
-Xup REF reset up_armed up_set_n UP UPB VDD VSS pfd_half
-Xdn FB reset dn_armed dn_set_n DN DNB VDD VSS pfd_half
+* The up switches and their gates are four times the down ones, so the up half drives four times
+* harder from its buffer on. Its larger buffer gate on up_set_n is partly matched on dn_set_n.
+Xup REF reset up_armed up_set_n UP UPB VDD VSS pfd_half drive=4 pu=0.5 pn=2
+Xdn FB reset dn_armed dn_set_n DN DNB VDD VSS pfd_half drive=1 pu=2 pn=0.5
+XMLP VDD dn_set_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate load of the up half buffer that dn_set_n lacks, trimmed for equal UP and DN delays
+XMLN VSS dn_set_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMLP
 
 * RESET GATE AND DELAY
 * The bleeders fight the pull-up stacks until armed falls, and this sets the reset delay.

@@ -41,7 +41,8 @@ double level(double time, const std::vector<Pulse>& pulses)
 }
 
 // REF every 8 ns from 6 ns. UP and DN rise 50 ps after REF and FB and fall 250 ps after the later
-// of the two, UP later by the skew. The pump gives +-200 uA where one of them is high.
+// of the two, UP later by the skew. The pump gives +-200 uA where one of them is high. UPB trails
+// UP by 10 ps and DNB leads DN by 6 ps, so the pairs cross 5 ps later and 3 ps earlier.
 LockRun lock_run(const Case& spec)
 {
     std::vector<double> ref_rising, fb_rising;
@@ -56,12 +57,25 @@ LockRun lock_run(const Case& spec)
             dn.push_back({ref + spec.offset + 50e-12, reset});
     }
 
+    auto shifted = [](const std::vector<Pulse>& pulses, double shift) {
+        auto result = pulses;
+        for (auto& pulse : result) {
+            pulse.rise += shift;
+            pulse.fall += shift;
+        }
+        return result;
+    };
+    auto upb = shifted(up, 10e-12);
+    auto dnb = shifted(dn, -6e-12);
+
     auto times = synth::sample_times(0, 6e-9 + spec.cycles * ref_period, 1e-12, 3e-12);
     return {
         synth::sample(times, [&](double t) { return 1.8 * synth::clock(t, ref_rising, 4e-9, 30e-12); }),
         synth::sample(times, [&](double t) { return 1.8 * synth::clock(t, fb_rising, 4e-9, 30e-12); }),
         synth::sample(times, [&](double t) { return 1.8 * level(t, up); }),
+        synth::sample(times, [&](double t) { return 1.8 * (1 - level(t, upb)); }),
         synth::sample(times, [&](double t) { return 1.8 * level(t, dn); }),
+        synth::sample(times, [&](double t) { return 1.8 * (1 - level(t, dnb)); }),
         synth::sample(times, [&](double t) { return pump * (level(t, up) - level(t, dn)); }),
         synth::sample(times, [&](double t) { return 0.85 + spec.ripple * std::sin(2 * pi * 125e6 * t + 0.3); }),
     };
@@ -77,7 +91,8 @@ void check_case(const Case& spec, const std::string& what)
     auto figures = lock_case(spec);
     double late = std::max(0.0, spec.offset);
     check::near(figure(figures, "offset_ps"), spec.offset * 1e12, 0.01, what + ": offset_ps");
-    check::near(figure(figures, "skew_ps"), spec.skew * 1e12, 0.01, what + ": skew_ps");
+    check::near(figure(figures, "skew_ps"), (spec.skew + 8e-12) * 1e12, 0.01, what + ": skew_ps");
+    check::near(figure(figures, "set_skew_ps"), 8, 0.01, what + ": set_skew_ps");
     check::near(figure(figures, "up_width_ps"), (late + 200e-12 + spec.skew) * 1e12, 0.01, what + ": up_width_ps");
     check::near(figure(figures, "down_width_ps"), (late - spec.offset + 200e-12) * 1e12, 0.01,
                 what + ": down_width_ps");
@@ -111,12 +126,13 @@ void test_lock()
 
     // Through the command line
     auto run = lock_run({-14e-12, 5e-12});
-    synth::write_table("lock_wave.txt", {"v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vpump)", "v(vctrl)"},
-                       {run.ref, run.fb, run.up, run.dn, run.current, run.vctrl});
-    std::vector<std::string> args{"lock",  "lock_wave.txt", "--ref",     "v(ref)",  "--fb",    "v(fb)",
-                                  "--up",  "v(up)",         "--dn",      "v(dn)",   "--current", "i(vpump)",
-                                  "--vctrl", "v(vctrl)",    "--level",   "0.9",     "--from",  "4e-9",
-                                  "--fref", "125e6",        "--kvco",    "150e6"};
+    synth::write_table("lock_wave.txt", {"v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vpump)", "v(vctrl)"},
+                       {run.ref, run.fb, run.up, run.upb, run.dn, run.dnb, run.current, run.vctrl});
+    std::vector<std::string> args{"lock",    "lock_wave.txt", "--ref",   "v(ref)",   "--fb",      "v(fb)",
+                                  "--up",    "v(up)",         "--upb",   "v(upb)",   "--dn",      "v(dn)",
+                                  "--dnb",   "v(dnb)",        "--current", "i(vpump)", "--vctrl", "v(vctrl)",
+                                  "--level", "0.9",           "--from",  "4e-9",     "--fref",    "125e6",
+                                  "--kvco",  "150e6"};
     std::ostringstream out, err;
     check::that(sokmeas::run(args, out, err) == 0, "lock command: status 0, message " + err.str());
     check::that(out.str().find("offset_ps = -14") != std::string::npos, "lock command prints offset_ps = -14");
