@@ -33,7 +33,7 @@ bench_settle() {
     # The divider fires 0.85 ns after the first REF edge (2.015 ns), and FB follows about 0.15 ns
     # later through the bridge ramp and the inverters. Its phase counts from the rising event at half
     # a cycle.
-    local start_freq start_phase period=8e-9 stop=3.2e-6
+    local start_freq start_phase period=8e-9 stop=4e-6
     start_freq=$(awk -v pairs="$divider" -v v="$vmid" 'BEGIN {
         n = split(pairs, word, " ")
         for (k = 1; k <= n; k += 2) if (word[k] + 0 == v + 0) print word[k + 1] }')

@@ -30,9 +30,9 @@ XMP11 to_outb state_n vdd vdd sky130_fd_pr__pfet_01v8 w={2*drive} l=0.15 ad={0.5
 XMN11 to_outb state_n vss vss sky130_fd_pr__nfet_01v8 w={1*drive} l=0.15 ad={0.29*drive} as={0.29*drive} pd={2*drive+0.58} ps={2*drive+0.58} $ inverting branch, about the pass gate delay
 
 * OUTPUT DRIVERS
-* Each pair must cross where both of its pump switches conduct, so that the pump's common node
-* never floats. The up half drives pmos switches and falls fast (pn), the down half drives nmos
-* switches and rises fast (pu).
+* Each output pair crosses toward the level at which both of its pump switches conduct, which keeps
+* the pump's common node from floating at the changeover. The up half drives pmos switches and
+* falls fast (pn), the down half drives nmos switches and rises fast (pu).
 XMP12 out to_out vdd vdd sky130_fd_pr__pfet_01v8 w={2.2*drive*pu} l=0.15 ad={0.638*drive*pu} as={0.638*drive*pu} pd={4.4*drive*pu+0.58} ps={4.4*drive*pu+0.58} $ 2.2 um unit, scaled with the load and the crossing
 XMN12 out to_out vss vss sky130_fd_pr__nfet_01v8 w={2*drive*pn} l=0.15 ad={0.58*drive*pn} as={0.58*drive*pn} pd={4*drive*pn+0.58} ps={4*drive*pn+0.58} $ 2 um unit, 10 fF switch gate in about 20 ps
 XMP13 outb to_outb vdd vdd sky130_fd_pr__pfet_01v8 w={4*drive*pu} l=0.15 ad={1.16*drive*pu} as={1.16*drive*pu} pd={8*drive*pu+0.58} ps={8*drive*pu+0.58} $ 4 um unit, 10 fF switch gate in about 20 ps
@@ -43,9 +43,11 @@ XMN13 outb to_outb vss vss sky130_fd_pr__nfet_01v8 w={2*drive*pn} l=0.15 ad={0.5
 * FLIP-FLOPS
 * The up switches and their gates are four times the down ones, so the up half drives four times
 * harder from its buffer on. Its larger buffer gate on up_set_n is partly matched on dn_set_n.
+* The down half's sizes were trimmed for pump charge balance at tt and for the least UP against DN
+* skew over the three corners.
 Xup REF reset up_armed up_set_n UP UPB VDD VSS pfd_half drive=4 pu=0.5 pn=2
-Xdn FB reset dn_armed dn_set_n DN DNB VDD VSS pfd_half drive=1 pu=2 pn=0.5
-XMLP VDD dn_set_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate load of the up half buffer that dn_set_n lacks, trimmed for equal UP and DN delays
+Xdn FB reset dn_armed dn_set_n DN DNB VDD VSS pfd_half drive=1.1 pu=1.8 pn=0.55
+XMLP VDD dn_set_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the extra buffer gate of the up half
 XMLN VSS dn_set_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMLP
 
 * RESET GATE AND DELAY
