@@ -3,8 +3,10 @@
 #include "measure/clock.hpp"
 #include "measure/figures.hpp"
 #include "measure/fits.hpp"
+#include "measure/lock.hpp"
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
+#include "measure/tank.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -234,6 +236,13 @@ std::string power_command(const Options& options)
     return print(measure_power(supplies, vdd, from, to));
 }
 
+std::string tank_command(const Options& options)
+{
+    WaveTable table(options.file());
+    return print(measure_tank(table.signal(options.text("plus")), table.signal(options.text("minus")),
+                              options.number("from"), options.number("to")));
+}
+
 struct Subcommand {
     std::set<std::string> valued;
     std::set<std::string> flags;
@@ -260,6 +269,8 @@ const std::map<std::string, Subcommand>& subcommands()
         {"pfd", {{"up", "down", "level", "from"}, {"up-low"}, pfd_command<Options>}},
         {"filter", {{}, {}, filter_command<Options>}},
         {"corner", {{}, {}, corner_command<Options>}},
+        {"lock", {lock_options(), {}, [](const Options& o) { return print(lock_command(o.file(), [&](const std::string& name) { return o.text(name); })); }}},
+        {"tank", {{"plus", "minus", "from", "to"}, {}, tank_command}},
     };
     return table;
 }
@@ -271,7 +282,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power|tank ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());
