@@ -3,6 +3,7 @@
 #include "measure/figures.hpp"
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
+#include "measure/response.hpp"
 #include "measure/tank.hpp"
 
 #include <algorithm>
@@ -240,6 +241,43 @@ std::string tank_command(const Options& options)
                               options.number("from"), options.number("to")));
 }
 
+std::string phase_command(const Options& options)
+{
+    WaveTable table(options.file());
+    return print(measure_phase(table.signal(options.text("plus")), table.signal(options.text("minus")),
+                               table.signal(options.text("signal")), options.number("from"), options.number("to")));
+}
+
+std::string response_command(const Options& options)
+{
+    if (!options.positional.empty())
+        throw MeasureError("unexpected argument " + options.positional.front());
+    double level = options.number("level");
+    auto index = options.number("index");
+    if (index != std::floor(index) || index < 0)
+        throw MeasureError("--index must be a whole number from 0");
+
+    // The model prints one row for each reference period from its time zero, where its REF edge 0 lies.
+    std::vector<double> model;
+    if (options.has("model")) {
+        auto rows = read_rows(options.text("model"), 3);
+        for (std::size_t k = std::size_t(index); k < rows.size(); ++k)
+            model.push_back(rows[k][2] - rows[k][1]);
+        if (model.empty())
+            throw MeasureError("the model has no period after REF edge " + show(index));
+    }
+
+    WaveTable base(options.text("base"));
+    WaveTable step(options.text("step"));
+    StepRuns runs{base.signal(options.text("ref")), base.signal(options.text("vctrl")),
+                  step.signal(options.text("vctrl"))};
+    auto transistors = step_response(runs, level, int(index));
+    auto edges = crossings(runs.base_ref, level, Slope::rising);
+    double period = (edges.back() - edges.front()) / double(edges.size() - 1);
+
+    return print(measure_response(transistors, model, period));
+}
+
 struct Subcommand {
     std::set<std::string> valued;
     std::set<std::string> flags;
@@ -259,6 +297,8 @@ const std::map<std::string, Subcommand>& subcommands()
         {"mean", {{"signal", "from", "to"}, {}, mean_command}},
         {"power", {{"vdd", "from", "to"}, {}, power_command}},
         {"tank", {{"plus", "minus", "from", "to"}, {}, tank_command}},
+        {"phase", {{"plus", "minus", "signal", "from", "to"}, {}, phase_command}},
+        {"response", {{"base", "step", "model", "ref", "vctrl", "level", "index"}, {}, response_command}},
     };
     return table;
 }
@@ -270,7 +310,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power|tank ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power|tank|phase|response ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());

@@ -16,6 +16,7 @@ void test_power();
 void test_mean();
 void test_cli();
 void test_tank();
+void test_response();
 
 int main(int argc, char** argv)
 {
@@ -23,10 +24,10 @@ int main(int argc, char** argv)
         {"freq", test_freq},     {"edges", test_edges},   {"count", test_count},
         {"settle", test_settle}, {"cycles", test_cycles}, {"tuning", test_tuning},
         {"solve", test_solve},   {"power", test_power},   {"mean", test_mean},
-        {"cli", test_cli},       {"tank", test_tank},
+        {"cli", test_cli},       {"tank", test_tank},     {"response", test_response},
     };
     if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: measure_tests freq|edges|count|settle|cycles|tuning|solve|power|mean|cli|tank\n";
+        std::cerr << "usage: measure_tests freq|edges|count|settle|cycles|tuning|solve|power|mean|cli|tank|response\n";
         return 2;
     }
 

@@ -33,7 +33,17 @@ void test_tank()
     check::near(figure(swapped, "swing_v"), 0.5, 2e-3, "half the swing, sides swapped");
     check::near(figure(swapped, "common_mode_v"), 1.05, 1e-3, "common mode, sides swapped");
 
+    // A signal at the falling crossings of a balanced tank: 0.1 V of cos at its phase reads -0.1 V there, +0.1 V at the
+    // rising ones
+    auto follower = synth::sample(times, [=](double t) { return 0.5 + 0.1 * std::cos(2 * pi * 4e9 * t + 0.3); });
+    auto balanced_plus = side(1.0, 0.5, 1);
+    auto balanced_minus = side(1.0, 0.5, -1);
+    auto sampled = measure_phase(balanced_plus, balanced_minus, follower, 2 * period, 38 * period);
+    check::near(figure(sampled, "phase_v"), 0.4, 1e-3, "value at the falling crossings");
+    check::near(figure(sampled, "mean_v"), 0.5, 1e-3, "mean over whole cycles");
+
     // Failures
+    check::fails([&] { measure_phase(plus, minus, follower, 2 * period, 3 * period); }, "phase over one cycle");
     check::fails([&] { measure_tank(plus, minus, 2 * period, 3 * period); }, "window of one cycle");
     check::fails([&] { measure_tank(plus, minus, 3 * period, 2 * period); }, "window backwards");
     auto other = plus;
