@@ -48,8 +48,11 @@ simulate() {
         echo ".tran 5p $stop 0 $step"
     } > "$run/run.spice"
     rm -f "$run/wave.txt" "$run/wave.raw"
-    guess "$run" "$deck"
-    if ! (cd "$run" && ngspice -b "$deck" > ngspice.log 2>&1); then
+    if grep -q '^\.include nodeset.spice$' "$deck"; then
+        guess "$run" "$deck"
+    fi
+    local TIMEFORMAT='%U %S'
+    if ! { time (cd "$run" && ngspice -b "$deck" > ngspice.log 2>&1); } 2> "$run/cpu.txt"; then
         fail "ngspice failed in $run (see ngspice.log)"
     fi
     if grep -Eiq '^(error|fatal)|error:|timestep too small|simulation\(s\) aborted|could not find a valid modelname|unable to open' "$run/ngspice.log"; then
@@ -59,6 +62,21 @@ simulate() {
     if grep -q "Transient op started" "$run/ngspice.log"; then
         fail "run $run found its operating point only by a short transient, so it would start unsettled"
     fi
+}
+
+# CPU TIME
+# Minutes of every ngspice run of this bench on stderr, the total and the longest as figures.
+cpu_figures() {
+    local file total=0 longest=0 minutes
+    for file in "$work"/*/cpu.txt; do
+        [ -s "$file" ] || fail "no CPU time in $file"
+        minutes=$(awk '{ printf "%.3f", ($1 + $2) / 60 }' "$file")
+        echo "cpu: $(basename "$(dirname "$file")") $minutes min" >&2
+        total=$(calc "$total+$minutes")
+        longest=$(awk -v a="$longest" -v b="$minutes" 'BEGIN { print (b > a) ? b : a }')
+    done
+    echo "cpu_min = $total"
+    echo "longest_run_cpu_min = $longest"
 }
 
 # STARTING GUESS
@@ -139,3 +157,172 @@ search() {
 
 # The searched code at this corner's VDD/2, as the calibration takes it.
 bank_oscillator() { oscillator "search_code$1_$2" "$1" "$2"; }
+
+# WHOLE DECK STARTED IN LOCK
+# The whole deck finds its operating point from the design values in pll_deck.spice, with no guess
+# run. Its oscillator starts at the running state, as two free runs of the same deck measure it at
+# the falling zero crossing of the tank, where pll_deck.spice puts the coil current. A state file
+# holds one "name value" line for each quantity:
+#   cm, swing           common mode and differential peak of the tank
+#   vctrl_ripple        VCTRL at the crossing less its mean
+#   gate1_p ... gate3_n varactor gate below its tap at the start, so that its mean sits on the tap
+#   tail mirror ibvco in_p in_n   slow nodes of the tail and of vcobuf, absolute
+tank_sides=(--plus 'v(xpll.outp)' --minus 'v(xpll.outn)')
+treset=0.3e-9
+gates="gate1_p gate1_n gate2_p gate2_n gate3_p gate3_n"
+
+state_value() {
+    awk -v name="$1" '$1 == name { print $2; found = 1 } END { if (!found) exit 1 }' "$2" \
+        || fail "no $1 in the oscillator state $2"
+}
+
+# start_lines STATE > start.spice
+start_lines() {
+    awk '
+        BEGIN {
+            node["tail"] = "xpll.xvco.tail"; node["mirror"] = "xpll.xvco.mirror"; node["ibvco"] = "xpll.ibvco"
+            node["in_p"] = "xpll.xvcobuf.in_p"; node["in_n"] = "xpll.xvcobuf.in_n"
+            tap["gate1_p"] = tap["gate1_n"] = "tap_low"
+            tap["gate2_p"] = tap["gate2_n"] = "tap_middle"
+            tap["gate3_p"] = tap["gate3_n"] = "tap_high"
+        }
+        $1 in node { printf ".ic v(%s)=%s\n", node[$1], $2 }
+        $1 in tap { printf ".ic v(xpll.xvco.%s)={%s-(%s)}\n", $1, tap[$1], $2 }' "$1"
+}
+
+# lock_run RUN STATE VSTART LENGTH PUMP REFERENCE: the whole deck from the state, VCTRL at VSTART,
+# REFERENCE holding the REF source
+lock_run() {
+    local run=$1 state=$2 vstart=$3 length=$4 pump=$5 reference=$6
+    mkdir -p "$work/$run"
+    cp "$reference" "$work/$run/reference.spice"
+    start_lines "$state" > "$work/$run/start.spice"
+    # shellcheck disable=SC2046
+    simulate "$run" cycles.sp tran="$length" vstart="$vstart" pump="$pump" treset=$treset \
+        cm="$(state_value cm "$state")" swing="$(state_value swing "$state")" \
+        ripple="$(state_value vctrl_ripple "$state")" $(bits "$code")
+}
+
+# measure_state RUN OLDSTATE > STATE: the state of a free run of 6 ns that started from OLDSTATE
+measure_state() {
+    local wave=$work/$1/wave.txt old=$2 tank gate tap error
+    local late=(--from 2e-9 --to 6e-9) early=(--from 1e-9 --to 3e-9)
+    tank=$("$meas" tank "$wave" "${tank_sides[@]}" "${late[@]}")
+    echo "freq $(value freq_hz <<< "$tank")"
+    echo "cm $(value common_mode_v <<< "$tank")"
+    echo "swing $(value swing_v <<< "$tank")"
+    at_crossing() { "$meas" phase "$wave" "${tank_sides[@]}" "${late[@]}" --signal "$1"; }
+    local vctrl mirror
+    vctrl=$(at_crossing 'v(vctrl)')
+    echo "vctrl $(value mean_v <<< "$vctrl")"
+    echo "vctrl_ripple $(calc "$(value phase_v <<< "$vctrl")-$(value mean_v <<< "$vctrl")")"
+
+    # The gates relax over about 60 ns, so their error is read in the first cycles.
+    for gate in $gates; do
+        case $gate in
+            gate1*) tap=bias_low ;;
+            gate2*) tap=bias_middle ;;
+            gate3*) tap=bias_high ;;
+        esac
+        error=$(calc "$("$meas" mean "$wave" --signal "v(xpll.xvco.$gate)" "${early[@]}" | value mean_v) \
+            - $("$meas" mean "$wave" --signal "v(xpll.xvco.$tap)" "${early[@]}" | value mean_v)")
+        echo "$gate $(calc "$(state_value "$gate" "$old")+$error")"
+    done
+
+    # The tail mirror recovers from a start away from its running state over about 10 ns, so it
+    # starts at its operating point less the ripple that the tail couples onto it.
+    echo "tail $(at_crossing 'v(xpll.xvco.tail)' | value phase_v)"
+    mirror=$(at_crossing 'v(xpll.xvco.mirror)')
+    echo "ibvco $("$meas" mean "$wave" --signal 'v(xpll.ibvco)' --from 0 --to 5e-12 | value mean_v)"
+    echo "mirror $(calc "$("$meas" mean "$wave" --signal 'v(xpll.ibvco)' --from 0 --to 5e-12 | value mean_v) \
+        + $(value phase_v <<< "$mirror") - $(value mean_v <<< "$mirror")")"
+    echo "in_p $(at_crossing 'v(xpll.xvcobuf.in_p)' | value phase_v)"
+    echo "in_n $(at_crossing 'v(xpll.xvcobuf.in_n)' | value phase_v)"
+}
+
+# interpolate A B V > STATE: both states taken linearly to VCTRL = V
+interpolate() {
+    awk -v target="$3" '
+        FNR == NR { a[$1] = $2; next }
+        { b[$1] = $2; order[++n] = $1 }
+        END {
+            share = (target - a["vctrl"]) / (b["vctrl"] - a["vctrl"])
+            for (k = 1; k <= n; k++) printf "%s %.9g\n", order[k], a[order[k]] + share * (b[order[k]] - a[order[k]])
+        }' "$1" "$2"
+}
+
+# lock_start: the searched code, the control voltage for 4.0 GHz and the oscillator state there
+# (code, vstart and $work/state.txt), from the bank search and two free runs of the whole deck
+lock_start() {
+    calibrate
+    code=$(search bank_oscillator | tail -n 1)
+    local rough=$work/state_rough.txt quiet=$work/quiet.spice gate run jobs=()
+    echo "Vrefsource refsource 0 0" > "$quiet"
+
+    # First start: the tank of the vco deck, gates on their taps, slow nodes at their operating point
+    {
+        "$meas" tank "$work/search_code${code}_$vmid/wave.txt" --plus 'v(outp)' --minus 'v(outn)' --from 7e-9 --to 14e-9 \
+            | awk '$1 == "swing_v" { print "swing", $3 }'
+        echo "cm $cm"
+        echo "vctrl_ripple 0"
+        for gate in $gates; do echo "$gate 0"; done
+    } > "$rough"
+
+    for run in "tune_low $vmid" "tune_high $(calc "$vmid+0.1")"; do
+        set -- $run
+        lock_run "$1" "$rough" "$2" 6e-9 0 "$quiet" &
+        jobs+=($!)
+    done
+    for run in "${jobs[@]}"; do
+        wait "$run" || fail "a tuning run failed"
+    done
+    measure_state tune_low "$rough" > "$work/state_low.txt"
+    measure_state tune_high "$rough" > "$work/state_high.txt"
+
+    echo "# vctrl freq_hz" > "$work/lock.txt"
+    for run in low high; do
+        echo "$(state_value vctrl "$work/state_$run.txt") $(state_value freq "$work/state_$run.txt")" >> "$work/lock.txt"
+    done
+    vstart=$("$meas" solve "$work/lock.txt" --target 4e9 | value vctrl_v)
+    interpolate "$work/state_low.txt" "$work/state_high.txt" "$vstart" > "$work/state.txt"
+}
+
+# reference FIRST PERIOD SHIFT COUNT [STEPINDEX STEP] > reference.spice: COUNT REF rising edges from
+# FIRST + SHIFT, PERIOD apart, with 30 ps edges; edges from STEPINDEX on (counted from 0) are STEP later
+reference() {
+    awk -v first="$1" -v period="$2" -v shift="$3" -v count="$4" -v from="${5:-1e9}" -v step="${6:-0}" -v vdd="$vdd" '
+        BEGIN {
+            print "Vrefsource refsource 0 pwl(0 0"
+            for (k = 0; k < count; k++) {
+                t = first + shift + k * period + (k >= from ? step : 0)
+                printf "+ %.12e 0 %.12e %.6g %.12e %.6g %.12e 0\n", t - 15e-12, t + 15e-12, vdd, t + period / 2 - 15e-12, vdd, t + period / 2 + 15e-12
+            }
+            print "+ )"
+        }'
+}
+
+# place_reference: a free run of the deck from the lock start with the pump off. Its first feedback
+# edge and 32 periods of its oscillator place REF (sets first, period and freq). The oscillator
+# holds its frequency from the first nanosecond, so the later feedback edges follow the same period.
+place_reference() {
+    local wave=$work/placement/wave.txt
+    lock_run placement "$work/state.txt" "$vstart" "$placement_length" 0 "$work/quiet.spice"
+    first=$("$meas" edges "$wave" --signal 'v(xpll.fb)' --level "$vmid" --from "$treset" | value edge | head -n 1)
+    freq=$("$meas" tank "$wave" "${tank_sides[@]}" --from 1e-9 --to "$placement_length" | value freq_hz)
+    period=$(calc "32/$freq")
+}
+placement_length=18e-9
+
+# start_figures RUN: VCTRL at the start of a run in lock against the placement run. Its step in the first
+# nanoseconds, its drift over the placement run, and how far RUN strays from the placement run before the
+# first REF edge.
+start_figures() {
+    local placement=$work/placement/wave.txt start placed followed
+    mean_vctrl() { "$meas" mean "$1" --signal 'v(vctrl)' --from "$2" --to "$3" | value mean_v; }
+    start=$(mean_vctrl "$placement" 0.25e-9 2.25e-9)
+    placed=$(mean_vctrl "$placement" 0.25e-9 "$first")
+    followed=$(mean_vctrl "$work/$1/wave.txt" 0.25e-9 "$first")
+    echo "vctrl_start_mv = $(calc "($start-$vstart)*1e3")"
+    echo "vctrl_placement_drift_mv = $(calc "($(mean_vctrl "$placement" "$(calc "$placement_length-2e-9")" "$placement_length")-$start)*1e3")"
+    echo "vctrl_follow_mv = $(calc "($followed-$placed)*1e3")"
+}

@@ -37,8 +37,28 @@ xpll ref b0 b1 b2 b3 en_bias en_vco en_cp hold rstn low low low m3 low low low l
 + testp testn fb8 clk62 vctrl
 + vdd_bias vdd_pfd vdd_cp vdd_vco vdd_vcobuf vdd_pre vdd_cnt vdd_ref vdd_qdiv vdd_drv vdd_lane vdd_mon 0 pll
 
-* The clocks start at the rails, so the operating point does not settle on the dividers' mid-rail point.
-.nodeset v(xpll.ckp)={vdd} v(xpll.ckn)=0 v(xpll.ckpre)=0
+* OPERATING POINT
+* Newton alone drives the AC-coupled varactor gates far out at ff, where the varactor model overflows.
+* The tank, the varactor gates and the bank plates are seeded at their levels in the running oscillator.
+* The taps are the fractions of VDD that the resistor string in the vco sets.
+.param tap_high={vdd*142.5/150} tap_middle={vdd*105/150} tap_low={vdd*64.5/150}
+.nodeset v(xpll.outp)={cm} v(xpll.outn)={cm}
+.nodeset v(xpll.xvco.bias_high)={tap_high} v(xpll.xvco.bias_middle)={tap_middle} v(xpll.xvco.bias_low)={tap_low}
+.nodeset v(xpll.xvco.gate1_p)={tap_low} v(xpll.xvco.gate1_n)={tap_low}
+.nodeset v(xpll.xvco.gate2_p)={tap_middle} v(xpll.xvco.gate2_n)={tap_middle}
+.nodeset v(xpll.xvco.gate3_p)={tap_high} v(xpll.xvco.gate3_n)={tap_high}
+.nodeset v(xpll.xvco.plate_bias0)={tap_low*(1-bit0)} v(xpll.xvco.plate0_p)={tap_low*(1-bit0)} v(xpll.xvco.plate0_n)={tap_low*(1-bit0)}
+.nodeset v(xpll.xvco.plate_bias1)={tap_low*(1-bit1)} v(xpll.xvco.plate1_p)={tap_low*(1-bit1)} v(xpll.xvco.plate1_n)={tap_low*(1-bit1)}
+.nodeset v(xpll.xvco.plate_bias2)={tap_low*(1-bit2)} v(xpll.xvco.plate2_p)={tap_low*(1-bit2)} v(xpll.xvco.plate2_n)={tap_low*(1-bit2)}
+.nodeset v(xpll.xvco.plate_bias3)={tap_low*(1-bit3)} v(xpll.xvco.plate3_p)={tap_low*(1-bit3)} v(xpll.xvco.plate3_n)={tap_low*(1-bit3)}
+
+* START IN THE RUNNING STATE
+* The tank starts at a zero crossing of its running swing, with the coil carrying its peak current.
+* Held apart by .ic, the two sides drive that current through the coil's 4.67 ohm in the operating point.
+.param coil_current={swing/(2*3.14159265*4e9*2e-9)}
+.ic v(xpll.outp)={cm+coil_current*4.67/2} v(xpll.outn)={cm-coil_current*4.67/2}
+.ic v(xpll.xpfd.up_set_n)={vdd} v(xpll.xpfd.dn_set_n)={vdd} v(xpll.xpfd.up_armed)={vdd} v(xpll.xpfd.dn_armed)={vdd}
+.ic v(xpll.xclkgen.qdiv_i)={vdd} v(xpll.xclkgen.qdiv_ib)=0 v(xpll.xclkgen.qdiv_q)={vdd} v(xpll.xclkgen.qdiv_qb)=0
 
 * LANE LOADS
 cli0 li0 0 200f
