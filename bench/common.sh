@@ -326,3 +326,31 @@ start_figures() {
     echo "vctrl_placement_drift_mv = $(calc "($(mean_vctrl "$placement" "$(calc "$placement_length-2e-9")" "$placement_length")-$start)*1e3")"
     echo "vctrl_follow_mv = $(calc "($followed-$placed)*1e3")"
 }
+
+# STATIC PHASE OFFSET
+# pump_offset: the FB minus REF error at which the pump, at VSTART, puts no net charge on the filter in a
+# period (sets offset). REF and FB come from 50 ohm sources, FB with the 20 to 80 % rise of the feedback
+# edge in the placement run, and FB is off REF by 0, 20 and -20 ps in turn.
+pump_offset() {
+    local rise errors="0 0 20e-12 -20e-12 0 20e-12 -20e-12 0" run=$work/offset
+    fb_crossing() {
+        "$meas" edges "$work/placement/wave.txt" --signal 'v(xpll.fb)' --level "$(calc "$1*$vdd")" --from "$treset" \
+            | value edge | head -n 1
+    }
+    rise=$(calc "($(fb_crossing 0.8)-$(fb_crossing 0.2))/0.6")
+    mkdir -p "$run"
+    awk -v errors="$errors" -v period="$period" -v rise="$rise" -v vdd="$vdd" '
+        function clock(name, shift,   k, t) {
+            printf "V%ssource %ssource 0 pwl(0 0\n", name, name
+            for (k = 1; k <= n; k++) {
+                t = 4e-9 + (k - 1) * period + (shift ? error[k] : 0)
+                edge = shift ? rise : 30e-12
+                printf "+ %.12e 0 %.12e %.6g %.12e %.6g %.12e 0\n", t - edge / 2, t + edge / 2, vdd, t + period / 2 - 15e-12, vdd, t + period / 2 + 15e-12
+            }
+            print "+ )"
+        }
+        BEGIN { n = split(errors, error, " "); clock("ref", 0); clock("fb", 1) }' > "$run/clocks.spice"
+    simulate offset offset.sp tran="$(calc "4e-9+8*$period")" step=10p vstart="$vstart"
+    offset=$("$meas" offset "$run/wave.txt" --ref 'v(ref)' --fb 'v(fb)' --current 'i(vpump)' --level "$vmid" | value offset_ps)
+    offset=$(calc "$offset*1e-12")
+}

@@ -1,15 +1,17 @@
 # REFERENCE CYCLES ON TRANSISTORS
 bench_cycles() {
-    local code vstart first period freq
+    local code vstart first period freq offset
     lock_start
     place_reference
+    pump_offset
 
-    # Ten reference cycles with no error, with a 30 ps lead and with a 30 ps lag, side by side
+    # Ten reference cycles with no error, with a 30 ps lead and with a 30 ps lag, side by side. REF sits off the
+    # feedback edges by the static phase offset, so the run with no error starts where the loop rests.
     local run jobs=() stop
     stop=$(calc "$first+10*$period+0.6e-9")
     for run in "base 0" "lead -30e-12" "lag 30e-12"; do
         set -- $run
-        reference "$first" "$period" "$2" 11 > "$work/reference_$1.spice"
+        reference "$(calc "$first-$offset")" "$period" "$2" 11 > "$work/reference_$1.spice"
         lock_run "$1" "$work/state.txt" "$vstart" "$stop" 1 "$work/reference_$1.spice" &
         jobs+=($!)
     done
@@ -33,5 +35,6 @@ bench_cycles() {
     echo "code = $code"
     echo "vctrl_v = $vstart"
     echo "placement_freq_hz = $freq"
+    echo "pump_offset_ps = $(calc "$offset*1e12")"
     cpu_figures
 }

@@ -4,6 +4,7 @@
 #include "measure/figures.hpp"
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
+#include "measure/offset.hpp"
 #include "measure/response.hpp"
 #include "measure/tank.hpp"
 
@@ -279,6 +280,15 @@ std::string response_command(const Options& options)
     return print(measure_response(transistors, model, period));
 }
 
+std::string offset_command(const Options& options)
+{
+    double level = options.number("level");
+    WaveTable table(options.file());
+    return print(measure_offset(crossings(table.signal(options.text("ref")), level, Slope::rising),
+                                crossings(table.signal(options.text("fb")), level, Slope::rising),
+                                table.signal(options.text("current"))));
+}
+
 struct Subcommand {
     std::set<std::string> valued;
     std::set<std::string> flags;
@@ -302,6 +312,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"tank", {{"plus", "minus", "from", "to"}, {}, tank_command}},
         {"phase", {{"plus", "minus", "signal", "from", "to"}, {}, phase_command}},
         {"response", {{"base", "step", "model", "ref", "vctrl", "level", "index"}, {}, response_command}},
+        {"offset", {{"ref", "fb", "current", "level"}, {}, offset_command}},
     };
     return table;
 }
@@ -313,7 +324,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power|tank|phase|response ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());

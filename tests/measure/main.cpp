@@ -17,6 +17,7 @@ void test_mean();
 void test_cli();
 void test_tank();
 void test_response();
+void test_offset();
 
 int main(int argc, char** argv)
 {
@@ -25,9 +26,10 @@ int main(int argc, char** argv)
         {"settle", test_settle}, {"cycles", test_cycles}, {"tuning", test_tuning},
         {"solve", test_solve},   {"power", test_power},   {"mean", test_mean},
         {"cli", test_cli},       {"tank", test_tank},     {"response", test_response},
+        {"offset", test_offset},
     };
     if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: measure_tests freq|edges|count|settle|cycles|tuning|solve|power|mean|cli|tank|response\n";
+        std::cerr << "usage: measure_tests freq|edges|count|settle|cycles|tuning|solve|power|mean|cli|tank|response|offset\n";
         return 2;
     }
 
