@@ -2,6 +2,7 @@
 
 #include "measure/clock.hpp"
 #include "measure/figures.hpp"
+#include "measure/fits.hpp"
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
 #include "measure/offset.hpp"
@@ -313,6 +314,12 @@ const std::map<std::string, Subcommand>& subcommands()
         {"phase", {{"plus", "minus", "signal", "from", "to"}, {}, phase_command}},
         {"response", {{"base", "step", "model", "ref", "vctrl", "level", "index"}, {}, response_command}},
         {"offset", {{"ref", "fb", "current", "level"}, {}, offset_command}},
+        {"pump", {{"up", "down"}, {}, pump_command<Options>}},
+        {"hold", {{}, {}, hold_command<Options>}},
+        {"port", {{"voltage", "current", "from", "step", "settle"}, {}, port_command<Options>}},
+        {"pfd", {{"up", "down", "level", "from"}, {"up-low"}, pfd_command<Options>}},
+        {"filter", {{}, {}, filter_command<Options>}},
+        {"corner", {{}, {}, corner_command<Options>}},
     };
     return table;
 }
