@@ -17,9 +17,11 @@ bench_agree() {
     lock_start
     place_reference
     pump_offset
+    local ref_first
+    ref_first=$(calc "$first-($offset)")
     stop=$(calc "$first+($edges-1)*$period+0.3e-9")
-    reference "$(calc "$first-$offset")" "$period" 0 "$edges" > "$work/reference_base.spice"
-    reference "$(calc "$first-$offset")" "$period" 0 "$edges" "$index" "$step" > "$work/reference_step.spice"
+    reference "$ref_first" "$period" 0 "$edges" > "$work/reference_base.spice"
+    reference "$ref_first" "$period" 0 "$edges" "$index" "$step" > "$work/reference_step.spice"
     for run in base step; do
         lock_run "$run" "$work/state.txt" "$vstart" "$stop" 1 "$work/reference_$run.spice" &
         jobs+=($!)

@@ -14,7 +14,10 @@ command -v ngspice >/dev/null || fail "ngspice is not installed"
 vdd=$SIGNOFF_VDD
 work=$SIGNOFF_DIR
 header=$SIGNOFF_HEADER
-calc() { awk "BEGIN { printf \"%.6g\", $* }"; }
+# A failed calculation stops the whole bench, even inside a command substitution.
+calc() {
+    awk "BEGIN { printf \"%.6g\", $* }" || { echo "sokbench: cannot compute $*" >&2; kill -TERM $$; exit 1; }
+}
 vlow=0.4
 vmid=$(calc "$vdd/2")
 vhigh=$(calc "$vdd-0.4")
@@ -303,12 +306,12 @@ reference() {
 
 # place_reference: a free run of the deck from the lock start with the pump off. Its first feedback
 # edge and 32 periods of its oscillator place REF (sets first, period and freq). The oscillator
-# holds its frequency from the first nanosecond, so the later feedback edges follow the same period.
+# settles on its frequency within about 2 ns, so the later feedback edges follow its period from there.
 place_reference() {
     local wave=$work/placement/wave.txt
     lock_run placement "$work/state.txt" "$vstart" "$placement_length" 0 "$work/quiet.spice"
     first=$("$meas" edges "$wave" --signal 'v(xpll.fb)' --level "$vmid" --from "$treset" | value edge | head -n 1)
-    freq=$("$meas" tank "$wave" "${tank_sides[@]}" --from 1e-9 --to "$placement_length" | value freq_hz)
+    freq=$("$meas" tank "$wave" "${tank_sides[@]}" --from 3e-9 --to "$placement_length" | value freq_hz)
     period=$(calc "32/$freq")
 }
 placement_length=18e-9

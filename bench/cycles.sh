@@ -4,6 +4,8 @@ bench_cycles() {
     lock_start
     place_reference
     pump_offset
+    local ref_first
+    ref_first=$(calc "$first-($offset)")
 
     # Ten reference cycles with no error, with a 30 ps lead and with a 30 ps lag, side by side. REF sits off the
     # feedback edges by the static phase offset, so the run with no error starts where the loop rests.
@@ -11,7 +13,7 @@ bench_cycles() {
     stop=$(calc "$first+10*$period+0.6e-9")
     for run in "base 0" "lead -30e-12" "lag 30e-12"; do
         set -- $run
-        reference "$(calc "$first-$offset")" "$period" "$2" 11 > "$work/reference_$1.spice"
+        reference "$ref_first" "$period" "$2" 11 > "$work/reference_$1.spice"
         lock_run "$1" "$work/state.txt" "$vstart" "$stop" 1 "$work/reference_$1.spice" &
         jobs+=($!)
     done
