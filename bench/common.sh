@@ -58,8 +58,16 @@ simulate() {
     if ! { time (cd "$run" && ngspice -b "$deck" > ngspice.log 2>&1); } 2> "$run/cpu.txt"; then
         fail "ngspice failed in $run (see ngspice.log)"
     fi
-    if grep -Eiq '^(error|fatal)|error:|timestep too small|simulation\(s\) aborted|could not find a valid modelname|unable to open' "$run/ngspice.log"; then
-        fail "ngspice reported an error in $run: $(grep -Eim1 '^(error|fatal)|error:|timestep too small|aborted|modelname|unable' "$run/ngspice.log")"
+    # At ff, Newton and dynamic gmin stepping in the whole deck's operating point visit points where the
+    # varactor model's cosh overflows, and ngspice reports each one before gmin stepping converges. Those
+    # reports are let pass only ahead of the transient and only when the operating point was found.
+    awk -v found="$(grep -c 'gmin stepping completed' "$run/ngspice.log")" '
+        /Initial Transient Solution/ { started = 1 }
+        !started && found > 0 && /out of range for cosh/ { skip = 1; next }
+        skip && /^ *in line / { skip = 0; next }
+        { skip = 0; print }' "$run/ngspice.log" > "$run/ngspice_checked.log"
+    if grep -Eiq '^(error|fatal)|error:|timestep too small|simulation\(s\) aborted|could not find a valid modelname|unable to open' "$run/ngspice_checked.log"; then
+        fail "ngspice reported an error in $run: $(grep -Eim1 '^(error|fatal)|error:|timestep too small|aborted|modelname|unable' "$run/ngspice_checked.log")"
     fi
     [ -s "$run/wave.txt" ] || [ -s "$run/wave.raw" ] || fail "run $run wrote no waveform"
     if grep -q "Transient op started" "$run/ngspice.log"; then
