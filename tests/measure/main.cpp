@@ -17,6 +17,8 @@ void test_power();
 void test_mean();
 void test_cli();
 void test_tank();
+void test_response();
+void test_offset();
 
 int main(int argc, char** argv)
 {
@@ -24,10 +26,11 @@ int main(int argc, char** argv)
         {"freq", test_freq},     {"edges", test_edges},   {"count", test_count},
         {"settle", test_settle}, {"lock", test_lock}, {"cycles", test_cycles}, {"tuning", test_tuning},
         {"solve", test_solve},   {"power", test_power},   {"mean", test_mean},
-        {"cli", test_cli},       {"tank", test_tank},
+        {"cli", test_cli},       {"tank", test_tank},     {"response", test_response},
+        {"offset", test_offset},
     };
     if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: measure_tests freq|edges|count|settle|lock|cycles|tuning|solve|power|mean|cli|tank\n";
+        std::cerr << "usage: measure_tests freq|edges|count|settle|lock|cycles|tuning|solve|power|mean|cli|tank|response|offset\n";
         return 2;
     }
 
