@@ -63,7 +63,9 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The FB edge moved by about 10 ps from one period to the next at ss** (counts from 31.95 to 32.04), because the FB flop also drove the FB8 logic, whose load changes with its count. The FB flop now has its own clock branch and output gates, and a copy flop feeds FB8.
 - **There was no FB at all at ss and 5.5 GHz with M = 8,** because the NOR zero-detects missed the step from 4 to 3. NANDs with an inverter on the complement outputs fixed it.
 - **FB rose in 140 ps at ss into 20 fF with a 3x driver.** A 9x driver and a wider gating NAND give 61 ps.
-- **Driven through vcobuf in the vco deck, the divider counts 40 at ss at the bank's lowest frequency, and the whole deck's feedback period is near 17.7 ns at ss.** The divider's own bench, driven by clean inverters, divides by 32 at ss from 3.5 to 5.7 GHz, so the cause lies between vcobuf's CKPRE output and the prescaler input at ss. This failure is open.
+- **Driven through vcobuf, the divider counted 40 at ss at the bank's lowest frequency, and the whole deck's feedback period was near 17.7 ns at ss.** A 1.8/0.6 um prescaler driver on the second vcobuf stage could not drive about 18 fF of TSPC clock gates, and the two-stage chain had too little gain at 125 C. CKPRE swung only 0.44 to 1.65 V with a 64 % duty, the prescaler's clocked LVT devices never turned off, and it divided by 5 in every cycle. vcobuf now has a third inverter stage on each side and a prescaler driver as strong as the CKN driver, with an equal dummy on the other side. The divider bench gives CKPRE 1.81 V of swing and 51.7 % duty at 3.48 GHz at ss, and no division error at any corner.
+- **The first repair took CKPRE from CKN through two small inverters.** It reached the rails at 3.48 GHz but gave 44.9 % duty, and at 4.79 GHz at ss it did not toggle, because CKN itself swung only 0.22 to 1.60 V there. One step of inverter ratio moved the tt duty from 43.7 to 58.7 %. The third stage replaced it.
+- **vcobuf now draws about 1.7 mW at 4 GHz at tt, over its 1.2 mW budget.** Without the third stage it does not work at 1.1 times the ss bank top. The deck stays under its power limit.
 
 ## benches
 
@@ -72,3 +74,17 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **At ff the deck's operating point failed gmin and source stepping and fell back to a transient operating point, in which the divider rang and the run never ended.** More source steps helped the plain operating point but broke the one with the oscillator's kick held by .ic. Every run now starts from a guess: the same deck's operating point without its initial conditions, found with finer source stepping, given as .nodeset.
 - **The first settling deck stopped with a non-monotonic PWL,** because the awk that writes the oscillator's tuning curve dropped its first point. The curve now keeps every point, with both ends extended to 0 V and VDD.
 - **The settling measure stopped with an error when the last phase error was outside the 20 ps band,** which hid the hold error itself. It now gives every figure and leaves out only the lock time.
+- **The oscillator deck's guess hung at ff.** Source stepping with 100 steps fell back to a transient operating point that ran for minutes or never settled. The guess now ties every node to ground through 1 GOhm (rshunt) and sets the tank and the varactor gates by .nodeset, and it converges in about 3 s at every corner. The division runs start from the tuning deck's operating point.
+- **The drift bench found no operating point at -40 C and 1.89 V.** The bias stopped Newton from the guess made at the corner's own conditions and reused cold. Each condition now gets its own guess.
+- **An awk line of the drift bench redirected its output to a file named 0**, because a bare `>` inside printf is a redirection in awk. The conditional is in parentheses.
+- **The model bench wrote its own .spiceinit into each run folder to hold ngspice to one thread.** That file took the place of the one the sign-off command provides, which already holds one thread and also sets the kit's compatibility mode and switches off the model parameter check. Without them one bias device (XMKP, l = 20 um) failed the check at ss, and it looked like a kit fault. The bench now keeps the sign-off's settings, and the tables were made again.
+
+## control logic and model
+
+- **read_slang does not build a flop with both an asynchronous set and reset.** The watchdog's flags are instead combined with an alarm that is held until the CLK62 side has taken it, so `ref_stop` always releases on a CLK62 edge.
+- **The first self-check saw `lost` one cycle after `locked` fell**, because the loss pulse was registered. The loss condition is now combinational.
+- **abc mapped parts of the logic onto the kit's isolation cells** (lpflow). They are kept out of the mapping, as the stock flow does.
+- **Cold start takes 337.8 us in the model, not the planned 370 us.** The first window after HOLD is released already counts within one of 512, so lock takes 10 us plus ten windows. The plan's eleven windows is the worst case.
+- **VCP goes to the rail for about 0.4 us when HOLD is released.** The PFD restarts at an arbitrary phase, and with R2 of 13.6 k an average of about 100 uA reaches the rail. It settles within 3 us, inside the first window, and no count is lost.
+- **A burst of ten cycle slips is not always flagged.** Ten slips are 1.25 FB8 counts, so the running sum reaches 2 only when they straddle two windows, about one phase in four. Sixteen slips are always caught. The logic bench checks the logic against the lock rule applied to the counts that it reports.
+- **One count of the running sum does not resolve 1 MHz in eight windows as planned.** 1 MHz at 4.0 GHz is 0.128 counts a window, so the sum reaches 2 after about 16 windows (12 in the self-check). Eight windows hold for 2 MHz.
