@@ -224,12 +224,12 @@ XMUPC39 up_common cascode_p_run up_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 XMUPC40 up_common cascode_p_run up_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * STEERING
-* The up switches sit in their own n-well tied to up_common. Without body effect their changeover
-* moves toward mid-rail and matches that of the nmos pair, which removes most of the static offset.
+* The up switches sit in their own n-well tied to up_common, and the down switches are low-threshold
+* devices. Both changeovers move toward mid-rail and match, which removes most of the static offset.
 XMUO VCP upb_gated up_common up_common sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ drops about 40 mV at VDD - 0.4 V
 XMUD dummy up_gated up_common up_common sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ same as the output switch
-XMDO VCP dn_gated down_common VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ drops about 35 mV at 0.4 V
-XMDD dummy dnb_gated down_common VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ same as the output switch
+XMDO VCP dn_gated down_common VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ low threshold, see above
+XMDD dummy dnb_gated down_common VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ same as the output switch
 
 * DUMMY BUFFER
 * The dummy must sink or source the up and down mismatch while both sources are steered to it.
