@@ -67,7 +67,8 @@ bench_settle() {
         }')
 
     # LOCK
-    # 42 reference periods at 5 ps. The first two settle the restart and are not measured.
+    # 42 reference periods at 5 ps, measured from the third REF edge. The restart from the end state
+    # moves FB by 1 to 3 ps, which settles within about 200 ns and is part of the mean.
     mkdir -p "$work/lock"
     write_divider "$work/lock"
     # shellcheck disable=SC2046
