@@ -1,8 +1,8 @@
 # CONTROL LOGIC AROUND THE LOOP MODEL
-# The model bench does not leave corner tables in the tree yet, so the cases run on the
-# synthetic tables of tests/cases/model/synthetic (tt, ss and ff from the plan's numbers).
+# The cases run on the corner tables that make model-tables keeps in tests/cases/model (schematic
+# block runs of the model bench at tt, ss and ff).
 bench_logic() {
-    local model=$root/build/sokmodel tables=$root/tests/cases/model/synthetic figures
+    local model=$root/build/sokmodel tables=$root/tests/cases/model figures
     [ -x "$model" ] || fail "no loop model at $model; run make first"
     echo "logic bench on the tables in $tables" >&2
 
