@@ -6,7 +6,7 @@ source "$decks/model.sh"
 
 bench_agree() {
     local code vstart first period freq offset
-    local step=100e-12 index=1 edges=10 stop run jobs=()
+    local step=100e-12 index=1 edges=9 stop run jobs=()
 
     # Corner tables, with the model bench's own figures kept apart
     bench_model > "$work/model_figures.txt"

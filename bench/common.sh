@@ -295,7 +295,15 @@ lock_start() {
         echo "$(state_value vctrl "$work/state_$run.txt") $(state_value freq "$work/state_$run.txt")" >> "$work/lock.txt"
     done
     vstart=$("$meas" solve "$work/lock.txt" --target 4e9 | value vctrl_v)
-    interpolate "$work/state_low.txt" "$work/state_high.txt" "$vstart" > "$work/state.txt"
+    interpolate "$work/state_low.txt" "$work/state_high.txt" "$vstart" > "$work/state_interpolated.txt"
+
+    # The VCTRL ripple was read in runs that did not start on it, so a short run from the new state
+    # checks the mean of VCTRL over its first cycles and moves the start of VCTRL once by the error.
+    local error
+    lock_run start_check "$work/state_interpolated.txt" "$vstart" 1.5e-9 0 "$quiet"
+    error=$(calc "$("$meas" mean "$work/start_check/wave.txt" --signal 'v(vctrl)' --from 0.25e-9 --to 1.25e-9 | value mean_v)-$vstart")
+    awk -v error="$error" '$1 == "vctrl_ripple" { $2 = $2 - error } { print }' "$work/state_interpolated.txt" > "$work/state.txt"
+    echo "start_check_mv = $(calc "$error*1e3")"
 }
 
 # reference FIRST PERIOD SHIFT COUNT [STEPINDEX STEP] > reference.spice: COUNT REF rising edges from
