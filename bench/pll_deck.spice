@@ -58,7 +58,6 @@ xpll ref b0 b1 b2 b3 en_bias en_vco en_cp hold rstn low low low m3 low low low l
 .param coil_current={swing/(2*3.14159265*4e9*2e-9)}
 .ic v(xpll.outp)={cm+coil_current*4.67/2} v(xpll.outn)={cm-coil_current*4.67/2}
 .ic v(xpll.xpfd.up_set_n)={vdd} v(xpll.xpfd.dn_set_n)={vdd} v(xpll.xpfd.up_armed)={vdd} v(xpll.xpfd.dn_armed)={vdd}
-.ic v(xpll.xclkgen.qdiv_i)={vdd} v(xpll.xclkgen.qdiv_ib)=0 v(xpll.xclkgen.qdiv_q)={vdd} v(xpll.xclkgen.qdiv_qb)=0
 
 * LANE LOADS
 cli0 li0 0 200f
