@@ -33,8 +33,8 @@ covers each fault in this project, or says that the part is not yet built.
      - V_REF/R_B bias with V_REF held within 8 %, Icp R2 within 10 %, Kvco held within 128 to
        172 MHz/V wherever lock can land (split varactors on offset biases), final code chosen over
        four windows.
-     - ``vco.kvco_low_mhz_v`` and ``vco.kvco_high_mhz_v`` at every corner; ``model.bw_mhz``
-       not yet built
+     - ``vco.kvco_low_mhz_v`` and ``vco.kvco_high_mhz_v`` at every corner; ``model.bw_mhz`` at
+       every corner (row ``bandwidth``)
    * - 3
      - Because Icp follows 1/R_B, the crossing stays put while the zero and poles move with R C.
        Fast transistors with high passives and the 4 ns sampling delay leave 50 to 56 degrees.
@@ -42,21 +42,26 @@ covers each fault in this project, or says that the part is not yet built.
      - Filter resized for R C from x0.73 to x1.33 and loop gain from x0.77 to x1.27 with the
        sampling delay counted: C2 47.6 pF, C1 0.73 pF, R2 13.6 k, third pole at 40 MHz,
        res_high_po for its small temperature coefficient.
-     - ``model.pm_deg`` not yet built; the lpf values are in the netlist
+     - ``model.pm_deg`` at every corner (row ``phase_margin``), from filter values fitted to an
+       AC run of lpf at each corner; the crossing runs are not run yet
    * - 4
      - One count of the lock detector is 7.8 MHz, so a loop 4 MHz short with VCTRL at its rail
        stays "locked" while the PFD slips a cycle every 8 us.
      - high
      - After lock, a running sum of (count - 512) with loss of lock at a magnitude of 2, which
        resolves 1 MHz in eight windows.
-     - not yet built (logic bench cases with the tuning table moved 4 MHz and 12 MHz out of reach)
+     - logic bench cases with the tuning table moved 4 MHz and 12 MHz beyond reach after lock, and
+       a burst of ten slips (``logic.failures``); ``make logic-check`` with errors of 31, 12, 4 and
+       1 MHz. The running sum resolves 1 MHz in about 16 windows, not eight (0.128 counts a
+       window); eight windows hold for 2 MHz
    * - 5
      - When REF stops, the logic clocked by REF/2 freezes with ``locked`` high while DN drives
        VCTRL to the rail.
      - high
      - A watchdog clocked by FB8 clears ``locked`` and sets ``ref_lost`` and ``lost`` after four
        FB8 cycles with no reference.
-     - not yet built; see case 14 for a fault in this fix
+     - logic bench case with REF stopped for 20 us after lock; reset test with CLK62 and FB8
+       stopped (``logic.unknown_outputs``)
    * - 6
      - Trap slows an LC tank by 0.13 % at 50 steps a cycle and 0.008 % at 200. A lock voltage found
        at one step and used at the other starts the run about 5 MHz off, which turns a 30 ps lead
@@ -65,7 +70,7 @@ covers each fault in this project, or says that the part is not yet built.
      - One maximum step (5 ps, 50 a cycle) with interpolated crossings for every run that passes a
        voltage, table or edge time to another, and the lock voltage found in the same deck.
      - ``cycles.drift_ps``, the baseline drift over ten cycles, judged by the project row
-       ``cycles_drift`` (unmet at -39.5 ps at tt, open); the agreement run is not yet built
+       ``cycles_drift`` at every corner; ``agree.step_error_pct`` against a run with no step
    * - 7
      - At ss the bank top is about 4.27 GHz, and a heavily loaded qdiv latch or a three-high
        merged TSPC stage takes longer than the half period.
@@ -132,8 +137,8 @@ the third by a short monitor simulation.
      - Regular-Vt PMOS pair at L = 0.18 um in place of the large LVT pair, whose large-signal
        capacitance moved with temperature. The drift is now -32 MHz, and 4.0 GHz is reached at
        1.04 V and 0.61 V after the move in either direction, with Kvco of 152 to 157 MHz/V.
-     - oscillator runs at the typical process; the drift bench in ``bench/sokbench`` is not yet
-       in the configuration and stands in the open items
+     - drift bench at every corner's process (rows ``drift_vctrl``, ``drift_kvco_low`` and
+       ``drift_kvco_high``)
    * - 14
      - When REF stops, CLK62 stops too, so watchdog flags synchronised into CLK62 never change
        during the outage. In lock CLK62 is exactly four FB8 periods, so a toggle that flips every
@@ -142,7 +147,8 @@ the third by a short monitor simulation.
      - The watchdog clears ``locked`` and sets ``ref_lost`` and ``lost`` asynchronously and only
        their release is synchronised. The toggle flips every eight CLK62 cycles. The logic bench
        reads the flags while REF is still stopped.
-     - not yet built; the rule stands in the control logic notes and in the open items
+     - ``rtl/ref_watchdog.sv``; logic bench case with REF stopped for 20 us, flags read while it
+       is stopped; planted fault ``watchdog_every_cycle``
    * - 15
      - Duty read as the average of I against the average of IB cannot see an error shared by both
        phases. With both at 46 %, the averages were 0.828008 and 0.828002 V at tt and the reading
@@ -150,4 +156,137 @@ the third by a short monitor simulation.
      - high
      - I and Q are each compared with a matched VDD/2 reference of the same resistors and switch
        units. The same case reads 45.95 %.
-     - monitor netlist; the monitor bench's duty figure is not yet built
+     - monitor netlist; the monitor bench's duty figure is not yet built (comes with the monitor
+       bench)
+
+Review of the first loop on transistors
+---------------------------------------
+
+The first landing was read as a designer reads it: the netlists, the whole sign-off run of a clean
+clone, the settle and cycles waveforms at tt and ss, and one DC run of cp alone at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The behavioural divider of the settling run made no breakpoints, and with a 1 ns maximum
+       step the simulator crossed FB edges in one step. At ss FB rose from 0 to 0.995 V in one
+       0.82 ns step and was read as -131 ps. Every ss hold-error spike and the tt glitches that
+       held lock_us at 8.9 us came from this.
+     - high
+     - The settling run's divider is an event-driven oscillator at the divided frequency, fitted to
+       the corner's tuning curve, whose edges are breakpoints. Two kit inverters sized like the
+       counters' FB driver drive the PFD. The run is 4 us long. Against a 5 ps run at tt, the hold
+       error, offset and spur moved by 0.7 %, 2.6 % and 0.11 dB.
+     - ``settle.hold_error_ps`` at every corner (row ``lock_settle``)
+   * - 17
+     - Behind vcobuf the divider chain miscounted at ss (FB every 71 to 72 cycles in the whole
+       deck, 40 at the bank's bottom), though it divides by 32 from clean edges. CKPRE swung only
+       0.44 to 1.65 V with a 64 % duty at 3.48 GHz, and the prescaler divided by 5 every cycle.
+     - high
+     - A third inverter stage on each side of vcobuf and a prescaler driver as strong as the CKN
+       driver. At 3.48 GHz at ss CKPRE now swings 1.81 V with a 51.7 % duty.
+     - divider bench (rows ``prescaler_division``, ``prescaler_clock_swing``,
+       ``prescaler_clock_duty``, ``prescaler_clock_edge``); ``vco.divide_errors``
+       (``divider_range``); ``cycles.count`` at ss; planted fault ``prescaler_driver_third``
+   * - 18
+     - The whole deck found no operating point at ff, where Newton drove the AC-coupled varactor
+       gates out until the varactor model overflowed. The guess run that found one at tt and ss
+       cost 3 CPU minutes a corner.
+     - high
+     - Every whole-deck run starts from a hand-written .nodeset of the tank, the varactor gates at
+       their tap voltages and the clock nodes at the rails, with no guess run. The oscillator
+       deck's guess ties every node to ground through 1 GOhm and sets the tank by .nodeset.
+     - ``cycles`` and ``agree`` at ff
+   * - 19
+     - The settling run held -14.8 ps of static offset at tt against the planned 8 ps, while a DC
+       run of cp alone matched up and down within 0.4 %.
+     - medium
+     - The up half of the PFD drives four times harder, because the up switches are four times the
+       down ones, and each output pair crosses toward the level at which both of its switches
+       conduct. The up switches sit in their own well and the down switches are low-threshold.
+       The offset is -0.8, -2.1 and -4.5 ps at tt, ss and ff.
+     - ``settle.offset_ps`` (row ``offset_goal``) from the fine-step lock run of the settle bench,
+       which also prints the up and down charge and the UP against DN skew
+   * - 20
+     - With EN low the pump still steered VCP onto its idle node on every DN edge. In the pump-off
+       placement run DN stayed set and VCTRL fell 46 mV in 7 ns. Calibration holds the pump while
+       the PFD runs, so this was a product fault.
+     - high
+     - UP and DN pass to the steering switches through transmission gates, which hold both
+       sources on the dummy node while EN is low or HOLD is high.
+     - gating bench (VCTRL with the pump stopped by EN and by HOLD while the PFD runs);
+       ``cycles.drift_ps``
+   * - 21
+     - Every whole-deck run started with VCTRL 86 mV above its initial value within 0.1 ns,
+       because the oscillator was kicked at VDD/2 rather than at its running common mode. With
+       case 20 this was the -39.5 ps drift of the run with no error.
+     - high
+     - The oscillator starts at its running common mode and amplitude, found in the same deck, and
+       REF is placed on the feedback edges of a short placement run whose VCTRL follows the run
+       with no error, offset by the pump's static phase offset.
+     - ``cycles.drift_ps`` within 5 ps at every corner (row ``cycles_drift``)
+   * - 22
+     - The phase drivers sat in the clkgen level, so a level held devices that no drawn cell would
+       contain, and one qdiv keeper was 0.43 um against 0.42 um as a simulation aid.
+     - medium
+     - The drivers move into the qdiv cell and the latch becomes symmetric, started by .ic in the
+       decks.
+     - not yet built (comes with the layout of qdiv)
+
+Review of the plan for logic, model, corners and layout
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - The cycles bench at 42 CPU minutes a corner and an agreement bench started the same way
+       would have filled the whole CPU budget before the other benches ran.
+     - high
+     - A budget table of about 425 CPU minutes and under 60 minutes wall on 8 cores, with no
+       guess runs, short placement runs and agreement runs of about 100 ns.
+     - CPU minutes of each bench from one whole CI run, in the README
+   * - 24
+     - After a phase step the output phase peaks about 320 ns later, a run of about 37 CPU
+       minutes, past the 20 allowed.
+     - high
+     - The response is VCTRL averaged over each reference period, which peaks about 40 ns after
+       the step, so runs of about 100 ns suffice. The baseline drift is held by the cycles run.
+     - ``agree.step_error_pct`` (row ``model_agreement``)
+   * - 25
+     - The watchdog's flags were still synchronised into the stopped CLK62, its toggle flipped
+       every cycle, the model ran the logic on CLK62 edges only, the lock state machine stayed in
+       lock after the flags cleared, and STATUS could not be read without CLK62.
+     - high
+     - Asynchronous clear with synchronised release, a toggle every eight CLK62 cycles, FB8 edges
+       as model events, acquisition again on release, combinational read data and the flags as
+       outputs.
+     - ``rtl/ref_watchdog.sv``; logic bench case with REF stopped, flags read through the register
+       bus and the outputs while it is stopped; ``make logic-check``; planted fault
+       ``watchdog_every_cycle``
+   * - 26
+     - Nothing measured the speed of the drawn qdiv. The schematic divides to about 5.0 GHz at ss,
+       so the 1.1 times target leaves 4 % for extraction.
+     - medium
+     - The clkpath bench also sweeps the extracted qdiv for its highest clock, with an own row of
+       4.4 GHz at every corner.
+     - not yet built (comes with the layout of qdiv)
+   * - 27
+     - With four comparison windows for each code and a window that ran through the HOLD release,
+       cold start took 502 us against 500 us.
+     - medium
+     - Four comparison windows in all, and the window restarts at HOLD release (about 370 us).
+     - ``model.cold_lock_us`` at every corner (row ``cold_start``)
