@@ -117,4 +117,4 @@ Notes on what the benches leave out:
 - `doc/design_review.rst`: the faults found in the plan, with the test or run that covers each.
 - `doc/failures.md`: the design failures met while the blocks were built, with cause and fix.
 - `doc/control_logic.md`: the control logic, its registers and its checks.
-- `doc/tuning_tt.png` and `doc/lock_tt.png`: tuning curves and the lock transient at tt, drawn by `make plots` (`bench/plots`).
+- `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/step_tt.png`: tuning curves, the lock transient and the phase-step response of the model over the transistor deck at tt, drawn by `make plots` (`bench/plots`) from a whole run.

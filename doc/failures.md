@@ -55,6 +55,11 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **HOLD settled 1 % below VDD/2** because of the on-resistance of the divider's header. The header is w = 4.
 - **The vco's control port turned out to be 0.39 to 0.54 pF while oscillating, more than the 0.45 pF that C3 and the port share.** C3 is cut from 0.20 to 0.10 pF, which keeps the ripple at twice the oscillation frequency off VCTRL and moves the third pole from 40 MHz to about 30 to 40 MHz.
 
+- **The pump disabled by EN still switched VCP on every DN edge.** In the pump-off placement run DN stayed set after the first FB edge and VCTRL fell 46 mV in 7 ns (112 mV in 72 ns in a gating deck at tt), because the steering switches were not gated. UP and DN now reach the four switch gates through transmission gates, with clamps that hold both sources on the dummy node while EN is low or HOLD is high. VCTRL then moves 0.02 mV or less in 40 ns with EN low while the PFD runs.
+- **The settled static offset was -21 ps at tt in a 5 ps run, with UP 40 to 60 ps late once the pump gating was in.** Three things added up. Each switch pair changed over at mid-rail, where both switches are off, so the common nodes floated and then dumped their charge. The up switches and their gates load UP and UPB four times more than the down ones load DN and DNB, yet both PFD halves were equal. The PMOS and NMOS switches change over at different gate levels. The up half of the PFD now drives four times harder, each output pair crosses toward the level at which both of its switches conduct, the up switches sit in their own n-well tied to up_common, and the down switches are low-threshold. The offset is -0.8, -2.1 and -4.5 ps at tt, ss and ff (three attempts, the first two missed at ff with -9.05 and -8.6 ps).
+- **The UP against DN skew stays above the planned 3 ps** (4.1 ps at tt and -6.7 ps at ss at the reset edge), and the up pulse is 253 ps at ss. The offset is now held by charge balance rather than by matched timing. This is open.
+- **After EN rises, the pump's up mirror gate recharges from 5 uA for 25 ns to over 100 ns,** and DN pulses move VCTRL through the unbiased dummy in that time. This is open.
+
 ## prescaler and counters
 
 - **The first prescaler divided by 6 instead of 5 at ss and 4.9 GHz.** The first flop's front node was still at 0.9 V on the clock edge, because the slow path ran through the second flop's output PMOS, the state inverter and the merged NAND's pull-up. Those devices were widened and the NMOS stacks on the front nodes narrowed, which moved the ss limit from 4.8 to 5.8 GHz.
@@ -71,6 +76,15 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 
 - **A tuning run of the vco deck with the counters took 40 to 70 s, so the vco bench would have taken about an hour a corner.** The counters hold about 400 transistors that the tank does not see. The tuning runs leave them out, and the two division runs carry them.
 - **A settling run of 20 us at a 5 ps maximum step did not finish in 20 minutes** (4 million time points of about 260 kit devices). The settling run holds no tank and passes nothing on, so its step is left to the error control (1 ns maximum).
+- **With that 1 ns maximum step the settling run jumped over FB edges.** Its behavioural divider made no breakpoints, so at ss FB rose from 0 to 0.995 V in one 0.82 ns step and was read as -131 ps. Every ss hold-error spike and the tt glitches that held lock_us at 8.9 us were this. A slow behavioural edge sharpened by two kit inverters did not cure it, because the step control still took a 595 ps step across a whole edge. The divider is now an XSPICE oscillator at the divided frequency, whose edges are events, turned into a ramp that ends on a breakpoint and driven into the PFD by kit inverters. A 5 ps run at tt moved the hold error, offset and spur by 0.7 %, 2.6 % and 0.11 dB.
+- **The settled offset depended on the step control** (-37 ps with a truncation tolerance of 7 against -21 ps at 5 ps, before the pump repair). ngspice lowers the tolerance to 1 when XSPICE devices are present, and the bench keeps that.
+- **At ss a 3.2 us settling run still had acquisition inside its hold window (306 ps).** VCTRL ramps for 1.4 us before lock there. The run is 4 us.
+- **The fine-step lock run restarts from the settled state and kicks FB by 1 to 3 ps,** settling within about 200 ns. That transient is inside the mean of its 40 cycles.
+- **Every whole-deck run started with VCTRL jumping (86 mV in 0.1 ns at first, about 17 mV later) and the oscillator drifting 7 MHz over 14 ns.** The oscillator was kicked at VDD/2, and the tail, the varactor gates and the VCTRL ripple started away from their running state. The deck now starts the tank at a zero crossing with the coil at its peak current, with the common mode, varactor gates, tail, mirror and vcobuf inputs measured in two 6 ns free runs of the same deck, and a 1.5 ns check run corrects the VCTRL start once.
+- **With that start the run with no error still drifted -17.6 ps at tt.** This was the loop walking to the pump's static offset (about -18 ps before the pump repair). REF is now placed on the FB edges of the placement run less the static offset that a short pfd, cp and lpf run measures.
+- **Held by .ic, the qdiv latches stuck half-way at ss,** so the lanes drew almost nothing and the deck read 5.5 mW. The latches now start from the operating point.
+- **The whole-deck operating point at ff overflowed the varactor model's cosh.** Newton pushed the AC-coupled varactor gates far out. The deck now starts from a hand-written .nodeset of the tank, taps, gates and plates, and gmin stepping converges. ngspice reports the overflows during gmin stepping, so the bench lets those reports pass only before the transient starts and only when gmin stepping completes.
+- **The run with no error drifts -9.35 ps over ten cycles at ff with VCTRL flat** (-12.77 ps before the start check). The oscillator speeds up by about 0.7 MHz over 60 ns, from a slow state that the start does not set (varactor gates with a time constant near 60 ns, or the off bank plates). With the repaired pump and PFD the whole run gives -6.25 ps at tt, -2.56 ps at ss and -9.62 ps at ff. This is open.
 - **At ff the deck's operating point failed gmin and source stepping and fell back to a transient operating point, in which the divider rang and the run never ended.** More source steps helped the plain operating point but broke the one with the oscillator's kick held by .ic. Every run now starts from a guess: the same deck's operating point without its initial conditions, found with finer source stepping, given as .nodeset.
 - **The first settling deck stopped with a non-monotonic PWL,** because the awk that writes the oscillator's tuning curve dropped its first point. The curve now keeps every point, with both ends extended to 0 V and VDD.
 - **The settling measure stopped with an error when the last phase error was outside the 20 ps band,** which hid the hold error itself. It now gives every figure and leaves out only the lock time.
