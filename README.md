@@ -15,21 +15,69 @@ The control logic (CTRL, SystemVerilog in `rtl/`) starts the IP, searches the ba
 
 ## Results
 
-Every figure below is from the whole `signoff run` of this commit in a clean clone (`.ci/run`), at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads, "model" is the loop model on block runs of the same corner. No layout is extracted yet. "pending" means the row stands in `signoff/pending`.
+Every figure below is from the whole `signoff run` of commit c3eb159 in a clean clone (`.ci/run`, empty HOME); the commits after it change only `signoff/pending`, the documents and the plot generator. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads, "model" is the loop model on block runs of the same corner. No layout is extracted yet. "pending" means the row stands in `signoff/pending`.
 
-@RESULTS@
+| Row | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| bank_low, lowest frequency of the bank | at most 3.90 GHz | 3.601 GHz | 3.477 GHz | 3.709 GHz | vco | schematic |
+| bank_high, highest frequency of the bank | at least 4.10 GHz | 4.451 GHz | 4.353 GHz | 4.524 GHz | vco | schematic |
+| bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 87.52 MHz | 60.54 MHz | 111.5 MHz | vco | schematic |
+| divider_range, division errors at both ends of the bank | 0 | 0 | 0 | 0 | vco | schematic |
+| prescaler_division, division errors, lowest and 1.1 times highest frequency (own row) | 0 | 0 periods | 0 periods | 0 periods | divider | schematic |
+| prescaler_clock_swing, CKPRE swing (own row) | at least 1.5 V | 1.927 V | 1.706 V | 2.036 V | divider | schematic |
+| prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.09 % | 53.21 % | 51.15 % | divider | schematic |
+| prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 33.5 ps | 38.21 ps | 27.66 ps | divider | schematic |
+| drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.3179 V | 0.3192 V | 0.3121 V | drift | schematic |
+| drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 147.6 MHz/V | 129.7 MHz/V | 160.3 MHz/V | drift | schematic |
+| drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 149.1 MHz/V | 144.5 MHz/V | 168.1 MHz/V | drift | schematic |
+| lock_settle, hold error over the last 2 us | at most 20 ps | 2.465 ps | 3.185 ps | 6.395 ps | settle | schematic |
+| offset_goal, static phase offset (stretch) | -8 to 8 ps | -0.8242 ps | -2.098 ps | -4.527 ps | settle | schematic |
+| lock_time_goal, lock time (stretch) | at most 5 us | 0.914 us | 1.73 us | 1.202 us | settle | schematic |
+| spur, reference spur | at most -40 dBc | -86.03 dBc | -86.93 dBc | -84.82 dBc | settle | schematic |
+| lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 | 32 | 32 | cycles | schematic |
+| lock_correction, correction of a 30 ps lead and lag | 1 | 1 | 1 | 1 | cycles | schematic |
+| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -6.246 ps | -2.562 ps | -9.622 ps | cycles | schematic |
+| power, monitor off (tt only) | at most 39.5 mW | 35.66 mW |  |  | cycles | schematic |
+| bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.86 MHz | 1.86 MHz | 2.045 MHz | model | model |
+| phase_margin, phase margin | at least 55 deg | 65.04 deg | 64.14 deg | 64.22 deg | model | model |
+| cold_start, reset to lock | at most 500 us | 337.8 us | 337.8 us | 337.8 us | model | model |
+| model_agreement, model against transistors, phase step | at most 20 % | 14.46 % | 16.35 % | 15.25 % | agree | model and schematic |
+| logic_bench, failed checks of the logic bench | 0 | 0 |  |  | logic | model |
+| logic_cases, cases of the logic bench | at least 5 | 16 |  |  | logic | model |
+| logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic | Icarus |
+| jitter, integrated jitter at ss (pending) | at most 2.0 ps |  |  |  | model | not estimated |
+
+Other figures of the same run: Kvco at both ends of the landing range is 145 to 158 MHz/V (vco bench, schematic); the model takes code 7, 5 and 9 at tt, ss and ff, with Kvco of 143.8, 146.8 and 157.1 MHz/V and a pump of 200, 166 and 240 uA (model bench, schematic block runs). In the settle bench's lock run the up and down charges per cycle are 8.5 and -8.5 fC at tt, and the UP against DN skew at the reset edge is 4.1 ps at tt and -6.7 ps at ss (schematic). The cycles runs bring a 30 ps lead to 8.6 to 9.8 ps and a 30 ps lag to -11.8 to -13.2 ps over ten cycles.
 
 The settling run is a schematic run with transistor bias, PFD, pump and filter around an event-driven oscillator and divider fitted to the vco deck at the same corner. The reference cycles and the agreement runs are on transistors alone. Random jitter and phase noise are not estimated yet, so no jitter figure is given.
 
 Supply power of each block in the cycles run with no error at tt (schematic), averaged over eight reference cycles:
 
-@POWER@
+| Block | mA | mW |
+|---|---|---|
+| lanes (16 chains into 200 fF) | 14.61 | 26.30 |
+| vco | 1.475 | 2.654 |
+| phase drivers | 1.201 | 2.162 |
+| vcobuf | 1.051 | 1.892 |
+| qdiv | 0.604 | 1.088 |
+| counters | 0.282 | 0.508 |
+| cp | 0.222 | 0.400 |
+| prescaler | 0.150 | 0.271 |
+| pfd | 0.117 | 0.211 |
+| bias | 0.089 | 0.161 |
+| refdiv | 0.007 | 0.012 |
+| monitor (off) | 0.000 | 0.000 |
+| total | | 35.66 |
+
+vcobuf is over its 1.2 mW budget because of the third stage that the prescaler clock needs at ss. The deck stays within its limit.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-@STEPPLOT@
+![Phase-step response at tt, model over transistors](doc/step_tt.png)
+
+The plots are drawn by `make plots` (`bench/plots`) from the whole run named above. The step plot is VCTRL averaged over each reference period, with a 100 ps REF step less the run with no step: the whole transistor deck (schematic) against the loop model on the same corner's block runs.
 
 ## Running it
 
@@ -37,7 +85,7 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: builds the measurement tool and the model, then runs the settling run and the ten reference cycles on transistors at tt (`CORNER=ss` or `ff` for another). It shows each run as it starts and each figure as it comes, and ends with the rows met and missed. It exits non-zero only when a run fails. @MAKETIME@ |
+| `make` | the main job: builds the measurement tool and the model, then runs the settling run and the ten reference cycles on transistors at tt (`CORNER=ss` or `ff` for another). It shows each run as it starts and each figure as it comes, and ends with the rows met and missed. It exits non-zero only when a run fails. At tt the settling run takes about 14 CPU minutes and the reference cycles about 40, three runs side by side, so `make` takes about 35 minutes on an idle machine with 4 cores or more. |
 | `make model` | the loop model alone at tt, with its block runs (about 8 CPU minutes) |
 | `make test` | builds, runs the ctest tests of the measurement tool and the model, then `signoff run` whole on every configuration in `signoff/`, and prints the open items; `.ci/run` installs what it needs and calls this |
 
@@ -50,7 +98,20 @@ The project needs these tools on the machine:
 - Verilator, Icarus Verilog and Yosys with read_slang for the logic.
 - cmake and g++ for the measurement tool and the model, and gnuplot for `make plots`.
 
-@CITIME@
+The whole `signoff run` of this landing in a clean clone took 50.8 minutes for its rows on 8 cores, with about 335 CPU minutes of ngspice, and the three planted faults run after it (about 30 CPU minutes more). That is over the 60 minutes of wall time that the budget table plans for the whole CI run, and under the 120 minutes that CI allows. CPU minutes of each bench, summed over its ngspice runs (longest run in brackets):
+
+| Bench | tt | ss | ff | Plan a corner |
+|---|---|---|---|---|
+| vco | 13.9 (2.2) | 12.2 (2.0) | 13.3 (2.0) | 12 |
+| settle | 14.4 (6.8) | 13.3 (6.9) | 17.1 (9.1) | 10 |
+| divider | 2.4 (0.9) | 2.1 (0.8) | 2.6 (1.1) | 10 with drift and monitor |
+| drift | 3.3 (0.2) | 3.3 (0.2) | 3.6 (0.2) | |
+| model | 5.5 (0.5) | 5.1 (0.4) | 8.9 (0.7) | 8 |
+| cycles | 39.3 (11.0) | 35.3 (10.0) | 42.1 (11.7) | 38 |
+| agree (with the model bench's block runs) | 33.0 (9.3) | 30.8 (9.4) | 33.8 (9.5) | 30 |
+| logic (no corners) | under 0.2 | | | |
+
+The cycles and agree benches are 64 % of it. Each of their whole-deck runs takes about 0.13 CPU minutes a simulated nanosecond, so their three and two runs of 73 to 90 ns set the wall time. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
 
 ## Blocks
 
