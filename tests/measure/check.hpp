@@ -3,7 +3,9 @@
 #include "measure/table.hpp"
 
 #include <cmath>
+#include <exception>
 #include <iostream>
+#include <map>
 #include <string>
 
 namespace check {
@@ -36,6 +38,26 @@ void fails(Action action, const std::string& what)
         return;
     }
     that(false, what + " did not fail");
+}
+
+// Runs the case named on the command line; non-zero when a check fails or the name is unknown.
+inline int run(int argc, char** argv, const std::map<std::string, void (*)()>& cases, const std::string& usage)
+{
+    if (argc != 2 || !cases.count(argv[1])) {
+        std::cerr << "usage: " << usage << '\n';
+        return 2;
+    }
+    try {
+        cases.at(argv[1])();
+    } catch (const std::exception& error) {
+        std::cerr << "FAIL unexpected exception: " << error.what() << '\n';
+        return 1;
+    }
+    if (failures > 0) {
+        std::cerr << failures << " checks failed\n";
+        return 1;
+    }
+    return 0;
 }
 
 }  // namespace check

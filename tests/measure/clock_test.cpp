@@ -162,19 +162,5 @@ void test_divide()
 int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{{"clock", test_clock}, {"divide", test_divide}};
-    if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: clock_tests clock|divide\n";
-        return 2;
-    }
-    try {
-        cases.at(argv[1])();
-    } catch (const std::exception& error) {
-        std::cerr << "FAIL unexpected exception: " << error.what() << '\n';
-        return 1;
-    }
-    if (check::failures > 0) {
-        std::cerr << check::failures << " checks failed\n";
-        return 1;
-    }
-    return 0;
+    return check::run(argc, argv, cases, "clock_tests clock|divide");
 }

@@ -265,19 +265,5 @@ int main(int argc, char** argv)
         {"pump", test_pump}, {"hold", test_hold},     {"port", test_port},
         {"pfd", test_pfd},   {"filter", test_filter}, {"corner", test_corner},
     };
-    if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: fits_tests pump|hold|port|pfd|filter|corner\n";
-        return 2;
-    }
-    try {
-        cases.at(argv[1])();
-    } catch (const std::exception& error) {
-        std::cerr << "FAIL unexpected exception: " << error.what() << '\n';
-        return 1;
-    }
-    if (check::failures > 0) {
-        std::cerr << check::failures << " checks failed\n";
-        return 1;
-    }
-    return 0;
+    return check::run(argc, argv, cases, "fits_tests pump|hold|port|pfd|filter|corner");
 }

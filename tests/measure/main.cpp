@@ -29,20 +29,5 @@ int main(int argc, char** argv)
         {"cli", test_cli},       {"tank", test_tank},     {"response", test_response},
         {"offset", test_offset},
     };
-    if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: measure_tests freq|edges|count|settle|lock|cycles|tuning|solve|power|mean|cli|tank|response|offset\n";
-        return 2;
-    }
-
-    try {
-        cases.at(argv[1])();
-    } catch (const std::exception& error) {
-        std::cerr << "FAIL unexpected exception: " << error.what() << '\n';
-        return 1;
-    }
-    if (check::failures > 0) {
-        std::cerr << check::failures << " checks failed\n";
-        return 1;
-    }
-    return 0;
+    return check::run(argc, argv, cases, "measure_tests freq|edges|count|settle|lock|cycles|tuning|solve|power|mean|cli|tank|response|offset");
 }
