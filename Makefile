@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools rebuild loop model test unit signoff plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables
+.PHONY: all tools rebuild loop model test unit signoff layout plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables
 
 all: loop
 
@@ -27,11 +27,23 @@ loop: tools
 model: tools
 	CORNER=$(CORNER) bench/mainjob model
 
+# LAYOUT
+# Each drawn cell is written by its own klayout.db script.
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.py)))
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+layout: $(LAYOUT_GDS)
+
+$(BUILD)/layout/%.gds: layout/%.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) $< $@
+
 # TESTS AND SIGN-OFF
 unit: tools
 	ctest --test-dir $(BUILD) --output-on-failure
 
-signoff: tools
+signoff: tools layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
