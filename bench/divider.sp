@@ -26,15 +26,17 @@ xcounters pre mc fb fb8 low low low m3 low low low rstn vdd 0 counters
 xqdiv ckp ckn i ib q qb vdd 0 qdiv
 
 * LOADS
-* Phase driver inputs with their wiring, PFD and logic inputs
-cload_i i 0 8f
-cload_ib ib 0 8f
-cload_q q 0 8f
-cload_qb qb 0 8f
+* Each driven phase carries four lane inputs, the monitor and 150 um of wire
+cload_i i 0 75f
+cload_ib ib 0 75f
+cload_q q 0 75f
+cload_qb qb 0 75f
+
+* PFD and logic inputs
 cload_fb fb 0 10f
 cload_fb8 fb8 0 10f
 
-.ic v(i)=0 v(ib)={vdd} v(q)=0 v(qb)={vdd}
+.ic v(xqdiv.master_p)={vdd} v(xqdiv.master_n)=0 v(xqdiv.slave_p)={vdd} v(xqdiv.slave_n)=0
 .option method=trap
 
 .control

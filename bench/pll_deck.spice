@@ -10,7 +10,6 @@ Vdd_pre vdd_pre vdd 0
 Vdd_cnt vdd_cnt vdd 0
 Vdd_ref vdd_ref vdd 0
 Vdd_qdiv vdd_qdiv vdd 0
-Vdd_drv vdd_drv vdd 0
 Vdd_lane vdd_lane vdd 0
 Vdd_mon vdd_mon vdd 0
 
@@ -35,7 +34,7 @@ Rref refsource ref 50
 xpll ref b0 b1 b2 b3 en_bias en_vco en_cp hold rstn low low low m3 low low low low low
 + li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
 + testp testn fb8 clk62 vctrl
-+ vdd_bias vdd_pfd vdd_cp vdd_vco vdd_vcobuf vdd_pre vdd_cnt vdd_ref vdd_qdiv vdd_drv vdd_lane vdd_mon 0 pll
++ vdd_bias vdd_pfd vdd_cp vdd_vco vdd_vcobuf vdd_pre vdd_cnt vdd_ref vdd_qdiv vdd_lane vdd_mon 0 pll
 
 * OPERATING POINT
 * Newton alone drives the AC-coupled varactor gates far out at ff, where the varactor model overflows.
@@ -57,6 +56,7 @@ xpll ref b0 b1 b2 b3 en_bias en_vco en_cp hold rstn low low low m3 low low low l
 * Held apart by .ic, the two sides drive that current through the coil's 4.67 ohm in the operating point.
 .param coil_current={swing/(2*3.14159265*4e9*2e-9)}
 .ic v(xpll.outp)={cm+coil_current*4.67/2} v(xpll.outn)={cm-coil_current*4.67/2}
+.ic v(xpll.xclkgen.xqdiv.master_p)={vdd} v(xpll.xclkgen.xqdiv.master_n)=0 v(xpll.xclkgen.xqdiv.slave_p)={vdd} v(xpll.xclkgen.xqdiv.slave_n)=0
 .ic v(xpll.xpfd.up_set_n)={vdd} v(xpll.xpfd.dn_set_n)={vdd} v(xpll.xpfd.up_armed)={vdd} v(xpll.xpfd.dn_armed)={vdd}
 
 * LANE LOADS

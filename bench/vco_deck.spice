@@ -23,8 +23,12 @@ xprescaler ckpre mc pre vdd 0 prescaler
 xqdiv ckp ckn i ib q qb vdd 0 qdiv
 
 * LOADS
-* Phase driver inputs with their wiring
-cload_i i 0 8f
-cload_ib ib 0 8f
-cload_q q 0 8f
-cload_qb qb 0 8f
+* Each driven phase carries four lane inputs, the monitor and 150 um of wire
+cload_i i 0 75f
+cload_ib ib 0 75f
+cload_q q 0 75f
+cload_qb qb 0 75f
+
+* DIVIDER START
+* The qdiv latches are symmetric, so they start from a set state.
+.ic v(xqdiv.master_p)={vdd} v(xqdiv.master_n)=0 v(xqdiv.slave_p)={vdd} v(xqdiv.slave_n)=0

@@ -1,7 +1,7 @@
 .subckt pll REF B0 B1 B2 B3 EN_BIAS EN_VCO EN_CP HOLD RSTN M0 M1 M2 M3 A0 A1 A2 MSEL0 MSEL1
 + LI0 LIB0 LQ0 LQB0 LI1 LIB1 LQ1 LQB1 LI2 LIB2 LQ2 LQB2 LI3 LIB3 LQ3 LQB3
 + TESTP TESTN FB8 CLK62 VCTRL
-+ VDD_BIAS VDD_PFD VDD_CP VDD_VCO VDD_VCOBUF VDD_PRE VDD_CNT VDD_REF VDD_QDIV VDD_DRV VDD_LANE VDD_MON VSS
++ VDD_BIAS VDD_PFD VDD_CP VDD_VCO VDD_VCOBUF VDD_PRE VDD_CNT VDD_REF VDD_QDIV VDD_LANE VDD_MON VSS
 
 * REFERENCE PATH
 xrefdiv REF CLK62 VDD_REF VSS refdiv
@@ -23,7 +23,7 @@ xcounters PRE MC FB FB8 M0 M1 M2 M3 A0 A1 A2 RSTN VDD_CNT VSS counters
 
 * CLOCK OUTPUTS
 xclkgen CKP CKN LI0 LIB0 LQ0 LQB0 LI1 LIB1 LQ1 LQB1 LI2 LIB2 LQ2 LQB2 LI3 LIB3 LQ3 LQB3
-+ MSEL0 MSEL1 TESTP TESTN VDD_QDIV VDD_DRV VDD_LANE VDD_MON VSS clkgen
++ MSEL0 MSEL1 TESTP TESTN VDD_QDIV VDD_LANE VDD_MON VSS clkgen
 
 * ESTIMATED WIRING
 * Routes are taken at 0.15 fF/um over the floorplan distances until the blocks are drawn.

@@ -2,8 +2,15 @@
 
 * MASTER AND SLAVE
 * The slave feeds back crossed, so the master opens on CKP and inverts the slave state.
-xmaster QB Q I IB CKP CKN VDD VSS qdiv_latch
-xslave I IB Q QB CKN CKP VDD VSS qdiv_latch
+xmaster slave_n slave_p master_p master_n CKP CKN VDD VSS qdiv_latch
+xslave master_p master_n slave_p slave_n CKN CKP VDD VSS qdiv_latch
+
+* PHASE DRIVERS
+* Each driver inverts, so it takes the opposite latch output of the phase it carries.
+xdriver_i master_n I VDD VSS qdiv_driver
+xdriver_ib master_p IB VDD VSS qdiv_driver
+xdriver_q slave_n Q VDD VSS qdiv_driver
+xdriver_qb slave_p QB VDD VSS qdiv_driver
 
 .ends qdiv
 
@@ -21,11 +28,15 @@ xmn_data_qb QB D tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as
 xmp_data_qb QB D tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 nf=1 $ mirror of the q side
 
 * KEEPERS
-* The q keeper nmos is 0.01 um wider than its mirror so that a deck with no initial
-* conditions leaves the symmetric mid-rail operating point. Mismatch dwarfs it on silicon.
-xmn_keep_q Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.43 l=0.15 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 nf=1 $ near minimum, the data pair overrides it
+* The latch is symmetric, so every deck starts it with .ic on the latch nets of qdiv.
+xmn_keep_q Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
 xmp_keep_q Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
 xmn_keep_qb QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
 xmp_keep_qb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
 
 .ends qdiv_latch
+
+.subckt qdiv_driver IN OUT VDD VSS
+xmn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 80 fF of lanes, wire and monitor, near full swing at ss
+xmp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 nf=1 $ 2.2x the nmos, as in the lanes
+.ends qdiv_driver
