@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools rebuild loop model test unit signoff layout plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables
+.PHONY: all tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables
 
 all: loop
 
@@ -38,6 +38,10 @@ layout: $(LAYOUT_GDS)
 $(BUILD)/layout/%.gds: layout/%.py
 	mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) $< $@
+
+# The figures doc/layout_CELL.png
+layout-png: layout
+	@for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) bench/layout_png.py $$cell || exit 1; done
 
 # TESTS AND SIGN-OFF
 unit: tools

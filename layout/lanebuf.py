@@ -86,7 +86,10 @@ def cuts(cell, layer, left, bottom, right, top, size, space):
 def label(cell, metal, pin, text, left, bottom, right, top):
     box(cell, pin, left, bottom, right, top)
     position = db.Trans(db.Vector((left + right) // 2, (bottom + top) // 2))
-    cell.shapes(layout.layer(*metal)).insert(db.Text(text, position))
+    name = db.Text(text, position)
+    name.halign = db.Text.HAlignCenter
+    name.valign = db.Text.VAlignCenter
+    cell.shapes(layout.layer(*metal)).insert(name)
 
 
 def contact_strip(cell, center, bottom, top, metal_bottom, metal_top):
@@ -190,7 +193,7 @@ def rails(cell):
     cuts(cell, LICON, 300, VSS_TAP[0] + 105, WIDTH - 300, VSS_TAP[1] - 105, CUT, CUT)
     box(cell, LI, 220, VSS_TAP[0] + 20, WIDTH - 220, VSS_TAP[1] - 20)
     cuts(cell, MCON, 300, VSS_TAP[0] + 105, WIDTH - 300, VSS_TAP[1] - 105, CUT, 190)
-    label(cell, MET1_LABEL, MET1_PIN, "VSS", 0, 0, 1000, RAIL)
+    label(cell, MET1_LABEL, MET1_PIN, "VSS", 5000, 0, 6000, RAIL)
 
     # VDD rail over the well tap
     box(cell, MET1, 0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
@@ -199,7 +202,7 @@ def rails(cell):
     cuts(cell, LICON, 300, VDD_TAP[0] + 105, WIDTH - 300, VDD_TAP[1] - 105, CUT, CUT)
     box(cell, LI, 220, VDD_TAP[0] + 20, WIDTH - 220, VDD_TAP[1] - 20)
     cuts(cell, MCON, 300, VDD_TAP[0] + 105, WIDTH - 300, VDD_TAP[1] - 105, CUT, 190)
-    label(cell, MET1_LABEL, MET1_PIN, "VDD", 0, VDD_RAIL[0], 1000, VDD_RAIL[1])
+    label(cell, MET1_LABEL, MET1_PIN, "VDD", 2000, VDD_RAIL[0], 3000, VDD_RAIL[1])
 
     # wells and implants of the device rows
     box(cell, NWELL, 0, P_BOTTOM - 180, WIDTH, HEIGHT)
