@@ -52,8 +52,8 @@ VDD_TAP = (8950, 9370)
 HEIGHT = VDD_RAIL[1]
 
 # COLUMNS
-# The output stage sits 1.45 um from the input stage, clear of the diffusion spacing and of
-# the 0.36 um that keeps the regular input nfet away from the lvt implant.
+# The output stage starts 1.45 um from the input stage, which leaves the lvt implant 0.64 um from
+# the regular input nfet (0.36 um needed) and room for the middle node's contacts in the gap.
 OUTPUT_START = 1450
 CHAIN_PITCH = 4900
 MARGIN = 400
@@ -106,11 +106,12 @@ def contact_strip(cell, center, bottom, top, metal_bottom, metal_top):
     cuts(cell, MCON, left, low, left + CUT, high, CUT, 190)
 
 
-def stage(cell, x, fingers, n_width, p_width, strap_nets):
+def stage(cell, x, fingers, n_width, p_width, straps):
     """One inverter: fingers of poly across an nfet and a pfet row sharing source and drain strips.
 
-    strap_nets names each strip from left to right: "vss" straps run down into the VSS rail on
-    the nfet side and up into the VDD rail on the pfet side, "out" straps run through the gap."""
+    straps names each strip from left to right: "rail" straps run down into the VSS rail on the
+    nfet side and up into the VDD rail on the pfet side, "drain" straps run on into the gap
+    between the two rows."""
     right = x + fingers * PITCH + SD
     n_top = N_BOTTOM + n_width
     p_top = P_BOTTOM + p_width
@@ -120,9 +121,9 @@ def stage(cell, x, fingers, n_width, p_width, strap_nets):
         gate = x + SD + finger * PITCH
         box(cell, POLY, gate, N_BOTTOM - 130, gate + GATE, p_top + 130)
 
-    for strip, net in enumerate(strap_nets):
+    for strip, kind in enumerate(straps):
         center = x + strip * PITCH + SD // 2
-        if net == "vss":
+        if kind == "rail":
             contact_strip(cell, center, N_BOTTOM, n_top, 0, N_STRAP_TOP)
             contact_strip(cell, center, P_BOTTOM, p_top, P_STRAP_BOTTOM, VDD_RAIL[0] + 200)
         else:
@@ -133,7 +134,7 @@ def stage(cell, x, fingers, n_width, p_width, strap_nets):
 
 def chain(cell, x, input_name, output_name):
     # INPUT STAGE
-    stage(cell, x, 1, INPUT_N, INPUT_P, ["vss", "out"])
+    stage(cell, x, 1, INPUT_N, INPUT_P, ["rail", "drain"])
     middle = x + PITCH + SD // 2
 
     # input pad on the poly, to the left of the gate so that it stays clear of the middle strap
@@ -149,7 +150,7 @@ def chain(cell, x, input_name, output_name):
 
     # OUTPUT STAGE
     start = x + OUTPUT_START
-    right = stage(cell, start, 4, OUTPUT_N, OUTPUT_P, ["vss", "out", "vss", "out", "vss"])
+    right = stage(cell, start, 4, OUTPUT_N, OUTPUT_P, ["rail", "drain", "rail", "drain", "rail"])
     box(cell, LVTN, start - 180, N_BOTTOM - 180, right + 180, N_BOTTOM + OUTPUT_N + 180)
 
     # gate bar joining the four fingers, contacted between every pair and at both ends
@@ -193,6 +194,7 @@ def rails(cell):
     cuts(cell, LICON, 300, VSS_TAP[0] + 105, WIDTH - 300, VSS_TAP[1] - 105, CUT, CUT)
     box(cell, LI, 220, VSS_TAP[0] + 20, WIDTH - 220, VSS_TAP[1] - 20)
     cuts(cell, MCON, 300, VSS_TAP[0] + 105, WIDTH - 300, VSS_TAP[1] - 105, CUT, 190)
+    # rail pins sit between the phase stubs, apart from their labels
     label(cell, MET1_LABEL, MET1_PIN, "VSS", 5000, 0, 6000, RAIL)
 
     # VDD rail over the well tap
