@@ -17,6 +17,8 @@ VIA = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -186,6 +188,20 @@ def chain(cell, x, input_name, output_name):
     label(cell, MET2_LABEL, MET2_PIN, output_name, stub - 300, 0, stub + 300, 500)
 
 
+def met3_rail(cell, bottom, top, stubs):
+    """Met3 over a met1 rail, joined through met2 pads in the room that the met2 stubs leave."""
+    box(cell, MET3, 0, bottom, WIDTH, top)
+    edges = [0] + [edge for stub in sorted(stubs) for edge in stub] + [WIDTH]
+    for left, right in zip(edges[0::2], edges[1::2]):
+        left, right = left + 140, right - 140
+        if right - left < 1000:
+            continue
+        middle = snap((left + right) // 2)
+        box(cell, MET2, left, bottom, right, top)
+        cuts(cell, VIA, left + 85, bottom + 85, middle - 100, top - 85, VIA_CUT, 170)
+        cuts(cell, VIA2, middle + 100, bottom + 85, right - 85, top - 85, 200, 200)
+
+
 def rails(cell):
     # VSS rail over the substrate tap
     box(cell, MET1, 0, 0, WIDTH, RAIL)
@@ -205,6 +221,12 @@ def rails(cell):
     box(cell, LI, 220, VDD_TAP[0] + 20, WIDTH - 220, VDD_TAP[1] - 20)
     cuts(cell, MCON, 300, VDD_TAP[0] + 105, WIDTH - 300, VDD_TAP[1] - 105, CUT, 190)
     label(cell, MET1_LABEL, MET1_PIN, "VDD", 2000, VDD_RAIL[0], 3000, VDD_RAIL[1])
+
+    # Met3 over both rails quarters their resistance and gives the level above a place to connect.
+    chains = [MARGIN + index * CHAIN_PITCH for index in range(len(PHASES))]
+    output_stub = OUTPUT_START + 2 * PITCH + SD // 2
+    met3_rail(cell, 0, RAIL, [(x + output_stub - 300, x + output_stub + 300) for x in chains])
+    met3_rail(cell, VDD_RAIL[0], VDD_RAIL[1], [(x + 85, x + 585) for x in chains])
 
     # wells and implants of the device rows
     box(cell, NWELL, 0, P_BOTTOM - 180, WIDTH, HEIGHT)
