@@ -12,9 +12,9 @@ png = os.path.join(root, "doc", "layout_" + cell + ".png")
 if not os.path.isfile(gds):
     sys.exit("layout_png: no layout at " + gds + "; run make layout first")
 
-# Port labels stay; pins, markers and implants would only clutter the picture.
+# Port labels stay; pins, markers, implants and the layers above met2 would only hide the devices.
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
-         (69, 20), (69, 44), (70, 20), (125, 44), (68, 5), (69, 5)}
+         (69, 20), (125, 44), (68, 5), (69, 5)}
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
