@@ -58,7 +58,7 @@ HEIGHT = VDD_RAIL[1]
 # the regular input nfet (0.36 um needed) and room for the middle node's contacts in the gap.
 OUTPUT_START = 1450
 CHAIN_PITCH = 4900
-MARGIN = 400
+MARGIN = 700
 PHASES = [("I", "LI"), ("Q", "LQ"), ("IB", "LIB"), ("QB", "LQB")]  # in phase order, 90 degrees apart
 WIDTH = 2 * MARGIN + 3 * CHAIN_PITCH + OUTPUT_START + 5 * SD + 4 * GATE
 
@@ -202,6 +202,12 @@ def met3_rail(cell, bottom, top, stubs):
         cuts(cell, VIA2, middle + 100, bottom + 85, right - 85, top - 85, 200, 200)
 
 
+def shield(cell, x):
+    """VDD met2 line to the left of a chain's input stub, tied to the met1 rail."""
+    box(cell, MET2, x - 570, RAIL + 140, x - 250, HEIGHT)
+    cuts(cell, VIA, x - 570 + 85, VDD_RAIL[0] + 85, x - 250 - 85, VDD_RAIL[1] - 85, VIA_CUT, 170)
+
+
 def rails(cell):
     # VSS rail over the substrate tap
     box(cell, MET1, 0, 0, WIDTH, RAIL)
@@ -226,7 +232,8 @@ def rails(cell):
     chains = [MARGIN + index * CHAIN_PITCH for index in range(len(PHASES))]
     output_stub = OUTPUT_START + 2 * PITCH + SD // 2
     met3_rail(cell, 0, RAIL, [(x + output_stub - 300, x + output_stub + 300) for x in chains])
-    met3_rail(cell, VDD_RAIL[0], VDD_RAIL[1], [(x + 85, x + 585) for x in chains])
+    shields = [(x - 570, x - 250) for x in chains + [chains[-1] + CHAIN_PITCH]]
+    met3_rail(cell, VDD_RAIL[0], VDD_RAIL[1], [(x + 85, x + 585) for x in chains] + shields)
 
     # wells and implants of the device rows
     box(cell, NWELL, 0, P_BOTTOM - 180, WIDTH, HEIGHT)
@@ -240,4 +247,10 @@ top = layout.create_cell("lanebuf")
 rails(top)
 for index, (input_name, output_name) in enumerate(PHASES):
     chain(top, MARGIN + index * CHAIN_PITCH, input_name, output_name)
+
+# Each input stub had 0.2 fF to the output of the chain on its left, which switches with the
+# next phase, and the first chain had none, so every chain gets a grounded line on its left and
+# the last one on its right too.
+for index in range(len(PHASES) + 1):
+    shield(top, MARGIN + index * CHAIN_PITCH)
 layout.write(sys.argv[1])
