@@ -249,7 +249,7 @@ for index, (input_name, output_name) in enumerate(PHASES):
     chain(top, MARGIN + index * CHAIN_PITCH, input_name, output_name)
 
 # Each input stub had 0.2 fF to the output of the chain on its left, which switches with the
-# next phase, and the first chain had none, so every chain gets a grounded line on its left and
+# next phase, and the first chain had none, so every chain gets a quiet VDD line on its left and
 # the last one on its right too.
 for index in range(len(PHASES) + 1):
     shield(top, MARGIN + index * CHAIN_PITCH)
