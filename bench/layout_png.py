@@ -11,6 +11,9 @@ gds = os.path.join(root, "build", "layout", cell + ".gds")
 png = os.path.join(root, "doc", "layout_" + cell + ".png")
 if not os.path.isfile(gds):
     sys.exit("layout_png: no layout at " + gds + "; run make layout first")
+colours = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+if not os.path.isfile(colours):
+    sys.exit("layout_png: no layer colours at " + colours + "; is PDK_ROOT set?")
 
 # Port labels stay; pins, markers, implants and the layers above met2 would only hide the devices.
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
@@ -24,7 +27,7 @@ view.set_config("default-text-size", "0.6")
 view.set_config("text-font", "3")
 view.set_config("text-color", "#000000")
 view.load_layout(gds, True)
-view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp"))
+view.load_layer_props(colours)
 
 layout = view.active_cellview().layout()
 for properties in view.each_layer():
