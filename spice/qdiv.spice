@@ -18,14 +18,14 @@ xdriver_qb slave_p QB VDD VSS qdiv_driver
 
 * CLOCK SWITCHES
 * One switch per rail serves both halves, since only one data device conducts at a time.
-xmn_clock tail_n CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 1.6x the data device, divides up to 5 GHz at ss
-xmp_clock tail_p CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 nf=1 $ 1.6x the data pmos, pfet_01v8_lvt needs l=0.35 and gives less drive per fF
+xmn_clock tail_n CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 1.6x the data device, divides up to 5 GHz at ss; two fingers for the 2 um nmos row
+xmp_clock tail_p CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=1.5225 as=2.28375 pd=11.66 ps=17.49 nf=4 $ 1.6x the data pmos, pfet_01v8_lvt needs l=0.35 and gives less drive per fF; four fingers fit the 3.3 um pmos row
 
 * DATA PAIRS
-xmn_data_q Q DB tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ sets the loop speed with the phase driver as load
-xmp_data_q Q DB tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 nf=1 $ 2.6x the nmos, trimmed for lane duty at every corner
-xmn_data_qb QB D tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ mirror of the q side
-xmp_data_qb QB D tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 nf=1 $ mirror of the q side
+xmn_data_q Q DB tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.3625 as=0.725 pd=3.08 ps=6.16 nf=2 $ sets the loop speed with the phase driver as load; two fingers share one drain
+xmp_data_q Q DB tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.914 pd=7.18 ps=14.36 nf=2 $ 2.6x the nmos, trimmed for lane duty at every corner; two fingers share one drain
+xmn_data_qb QB D tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.3625 as=0.725 pd=3.08 ps=6.16 nf=2 $ mirror of the q side
+xmp_data_qb QB D tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.914 pd=7.18 ps=14.36 nf=2 $ mirror of the q side
 
 * KEEPERS
 * The latch is symmetric, so every deck starts it with .ic on the latch nets of qdiv.
@@ -37,6 +37,6 @@ xmp_keep_qb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 .ends qdiv_latch
 
 .subckt qdiv_driver IN OUT VDD VSS
-xmn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 80 fF of lanes, wire and monitor, near full swing at ss
-xmp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 nf=1 $ 2.2x the nmos, as in the lanes
+xmn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ about 80 fF of lanes, wire and monitor, near full swing at ss; two fingers
+xmp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=1.276 as=1.914 pd=9.96 ps=14.94 nf=4 $ 2.2x the nmos, as in the lanes; four fingers
 .ends qdiv_driver
