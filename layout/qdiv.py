@@ -1,4 +1,4 @@
-"""Draws qdiv: two latches mirrored about the clock pair, a phase driver pair on each side."""
+"""Draws qdiv: two latches mirrored about their clock switches, a phase driver pair on each side."""
 
 import sys
 
@@ -21,34 +21,36 @@ MET1_LABEL = (68, 5)
 MET1_PIN = (68, 16)
 VIA1 = (68, 44)
 MET2 = (69, 20)
-MET2_LABEL = (69, 5)
-MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
 
 # Gate pitch: a 0.17 um contact between two gates 0.055 um away on each side
 PITCH = 0.46
 GATE_L = 0.15
-SLOTS = 54  # the right half is the left half mirrored about slot 27
-X0 = 1.5
+SLOTS = 58  # the right half is the left half mirrored about slot 29
+X0 = 1.0
 
 # ROWS (um)
 VSS_RAIL = (0.0, 0.8)
 PTAP = (0.2, 0.61)
 N_TOP = 3.0  # every nmos diffusion ends here, on the channel side
 N_PAD = 3.45
-TRACK_Y = 4.05
-TRACK_PITCH = 0.7  # 0.4 um gaps keep the coupling between latch nets small
-P_PAD = 9.55
-P_BOTTOM = 10.0
-NTAP = (13.7, 14.11)
-VDD_RAIL = (13.5, 14.3)
+TRACK_Y = 3.95
+TRACK_PITCH = 0.6
+P_PAD = 6.25
+P_BOTTOM = P_PAD + 0.45
+NTAP = (P_BOTTOM + 3.7, P_BOTTOM + 4.11)
+VDD_RAIL = (P_BOTTOM + 3.5, P_BOTTOM + 4.3)
 N_TAIL_Y = 2.4
-P_TAIL_Y = 10.65
-P_DRAIN_Y = 11.1
+P_TAIL_Y = P_BOTTOM + 0.75
+P_DRAIN_Y = P_BOTTOM + 1.1
 
-# Tracks from the bottom. The latch nets alternate master and slave so that a net's
-# neighbours stand still while it switches, and shields give the outer two the same
-# neighbours as the inner two.
-TRACKS = ["CKP", "VSS", "master_n", "slave_p", "master_p", "slave_n", "VDD", "CKN"]
+# Latch nets from the bottom of the channel. Master and slave alternate, so a net's
+# neighbours stand still while it switches, and the two outputs of one latch, which
+# switch together in opposite directions, never lie side by side.
+TRACKS = ["master_n", "slave_p", "master_p", "slave_n"]
 
 
 def track_y(net):
@@ -92,6 +94,7 @@ class Half:
 
     def __init__(self, mirrored):
         self.mirrored = mirrored
+        self.sign = -1 if mirrored else 1
 
     def x(self, slot):
         return X0 + PITCH * (SLOTS - slot if self.mirrored else slot)
@@ -101,17 +104,13 @@ class Half:
     def strip(self, first, fingers, nmos, height):
         """Diffusion with its source and drain contacts; returns its y range."""
         y1, y2 = (N_TOP - height, N_TOP) if nmos else (P_BOTTOM, P_BOTTOM + height)
-        box(DIFF, self.x(first) - 0.145 * self.sign(), y1,
-            self.x(first + fingers) + 0.145 * self.sign(), y2)
+        box(DIFF, self.x(first) - 0.145 * self.sign, y1, self.x(first + fingers) + 0.145 * self.sign, y2)
         for slot in range(first, first + fingers + 1):
             x = self.x(slot)
             box(LI, x - 0.135, y1, x + 0.135, y2)
             for y in spread(y1 + 0.08, y2 - 0.08, 0.17, 0.34):
                 square(LICON, x, y, 0.17)
         return y1, y2
-
-    def sign(self):
-        return -1 if self.mirrored else 1
 
     def gate(self, fingers, pad, nmos, diffusion):
         """Poly fingers joined by a bar in the channel, with a contact up to met1 at slot pad."""
@@ -139,16 +138,16 @@ class Half:
         for y in vias:
             square(VIA1, x, y, 0.15)
 
-    def pad_column(self, slot, net, nmos_pad=True, pmos_pad=True):
-        """Column from a gate contact (or both) to the net's track."""
-        y = track_y(net)
-        low = N_PAD - 0.145 if nmos_pad else y - 0.16
-        high = P_PAD + 0.145 if pmos_pad else y + 0.16
-        self.column(slot, low, high, vias=[y])
+    def pad_column(self, slot, net):
+        """Column between the two gate contacts of a net, tapped onto the net's track."""
+        self.column(slot, N_PAD - 0.145, P_PAD + 0.145, vias=[track_y(net)])
 
-    def drain_column(self, slot, net, ndiff, pdiff, strap=None):
-        vias = [track_y(net)] + ([strap] if strap else [])
-        self.column(slot, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], vias=vias)
+    def drain_column(self, slot, net, ndiff, pdiff):
+        """Drains of a latch net: met1 only across the channel, the li strips carry the current
+        along the fingers, which keeps the latch nets away from the tail and rail columns."""
+        near_n = (ndiff[1] - 0.4, ndiff[1])
+        near_p = (pdiff[0], pdiff[0] + 0.4)
+        self.column(slot, near_n[0], near_p[1], contacts=[near_n, near_p], vias=[track_y(net)])
 
     def rail_columns(self, slots, ndiff=None, pdiff=None):
         for slot in slots:
@@ -158,38 +157,46 @@ class Half:
                 self.column(slot, pdiff[0], sum(VDD_RAIL) / 2, contacts=[pdiff])
 
     def strap(self, first, last, y):
-        box(MET2, self.x(first) - 0.16 * self.sign(), y - 0.15, self.x(last) + 0.16 * self.sign(), y + 0.15)
+        box(MET2, self.x(first) - 0.16 * self.sign, y - 0.15, self.x(last) + 0.16 * self.sign, y + 0.15)
+
+    def clock_stack(self, slot, y):
+        """met1 to met3 at a clock contact."""
+        x = self.x(slot)
+        box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        square(VIA1, x, y, 0.15)
+        square(MET2, x, y, 0.37)
+        square(VIA2, x, y, 0.2)
 
     # CIRCUITS
 
     def driver(self, v, net_in, net_out):
-        """Phase driver: nmos 2 x 2.0 um, pmos 4 x 2.2 um, input contacted at slot v + 2."""
-        ndiff = self.strip(v, 2, True, 2.0)
+        """Phase driver: pmos 4 x 2.2 um on slots v to v + 4, nmos 2 x 2.0 um on v + 2 to v + 4.
+        The input is contacted at v + 1 and the output column is v + 3, so the two are a slot apart."""
+        ndiff = self.strip(v + 2, 2, True, 2.0)
         pdiff = self.strip(v, 4, False, 2.2)
-        self.gate([v + 0.5, v + 1.5], v + 2, True, ndiff)
-        self.gate([v + 0.5, v + 1.5, v + 2.5, v + 3.5], v + 2, False, pdiff)
-        self.rail_columns([v, v + 2], ndiff=ndiff)
+        self.gate([v + 2.5, v + 3.5], v + 1, True, ndiff)
+        self.gate([v + 0.5, v + 1.5, v + 2.5, v + 3.5], v + 1, False, pdiff)
+        self.rail_columns([v + 2, v + 4], ndiff=ndiff)
         self.rail_columns([v, v + 2, v + 4], pdiff=pdiff)
-        self.pad_column(v + 2, net_in)
-        self.column(v + 1, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], vias=[P_DRAIN_Y])
-        self.column(v + 3, pdiff[0], pdiff[1], contacts=[pdiff], vias=[P_DRAIN_Y])
+        self.pad_column(v + 1, net_in)
+        self.column(v + 1, pdiff[0], pdiff[1], contacts=[pdiff], vias=[P_DRAIN_Y])
+        self.column(v + 3, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], vias=[P_DRAIN_Y])
         self.strap(v + 1, v + 3, P_DRAIN_Y)
-        x = self.x(v + 1)
-        label(MET1_LABEL, MET1_PIN, net_out, x, (N_PAD + TRACK_Y) / 2)
+        label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 3), (N_TOP + N_PAD) / 2)
 
-    def latch(self, k, d, c, q, qb, data, data_b, clock, clock_b):
+    def latch(self, k, d, c, q, qb, data, data_b):
         """Keepers from slot k, data pair from d, clock switches from c (the centre is c + 4)."""
-        # keepers, one strip each side, sharing the rail contact
+        # keepers, contacted two slots out so that no Q column lies beside a QB column
         ndiff = self.strip(k, 2, True, 0.42)
         pdiff = self.strip(k, 2, False, 1.26)
         for nmos, diffusion in ((True, ndiff), (False, pdiff)):
-            self.gate([k + 0.5], k - 1, nmos, diffusion)
-            self.gate([k + 1.5], k + 3, nmos, diffusion)
+            self.gate([k + 0.5], k - 2, nmos, diffusion)
+            self.gate([k + 1.5], k + 4, nmos, diffusion)
         self.rail_columns([k + 1], ndiff=ndiff, pdiff=pdiff)
         self.drain_column(k, q, ndiff, pdiff)
         self.drain_column(k + 2, qb, ndiff, pdiff)
-        self.pad_column(k - 1, qb)
-        self.pad_column(k + 3, q)
+        self.pad_column(k - 2, qb)
+        self.pad_column(k + 4, q)
 
         # data pair: tail, Q, tail, QB, tail
         ndiff = self.strip(d, 4, True, 1.25)
@@ -205,13 +212,11 @@ class Half:
             self.column(slot, ndiff[0], ndiff[1], contacts=[ndiff], vias=[N_TAIL_Y])
             self.column(slot, pdiff[0], pdiff[1], contacts=[pdiff], vias=[P_TAIL_Y])
 
-        # clock switches; the diffusions run on into the other half and share the centre rail contact
+        # clock switches; their diffusions run on into the other half and share the centre rail contact
         ndiff = (N_TOP - 2.0, N_TOP)
         pdiff = (P_BOTTOM, P_BOTTOM + 2.625)
         self.gate([c + 2.5, c + 3.5], c + 3, True, ndiff)
         self.gate([c + 0.5, c + 1.5, c + 2.5, c + 3.5], c + 2, False, pdiff)
-        self.pad_column(c + 3, clock, pmos_pad=False)
-        self.pad_column(c + 2, clock_b, nmos_pad=False)
         self.rail_columns([c + 2], ndiff=ndiff)
         self.rail_columns([c, c + 2], pdiff=pdiff)
         self.column(c + 3, ndiff[0], ndiff[1], contacts=[ndiff], vias=[N_TAIL_Y])
@@ -222,17 +227,17 @@ class Half:
 
 
 # PLACEMENT (slots of the left half)
-DRIVER_OUTER, DRIVER_INNER, KEEPERS, DATA, CLOCK = 0, 6, 12, 17, 23
+DRIVER_OUTER, DRIVER_INNER, KEEPERS, DATA, CLOCK = 0, 6, 13, 19, 25
 CENTRE = CLOCK + 4
 
 left = Half(False)
 right = Half(True)
 left.driver(DRIVER_OUTER, "master_p", "IB")
 left.driver(DRIVER_INNER, "master_n", "I")
-left.latch(KEEPERS, DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p", "CKP", "CKN")
+left.latch(KEEPERS, DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
 right.driver(DRIVER_OUTER, "slave_p", "QB")
 right.driver(DRIVER_INNER, "slave_n", "Q")
-right.latch(KEEPERS, DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", "CKN", "CKP")
+right.latch(KEEPERS, DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n")
 
 # CLOCK SWITCH DIFFUSIONS, shared by both halves at the centre
 centre = left.x(CENTRE)
@@ -240,25 +245,30 @@ ndiff = left.strip(CLOCK + 2, 4, True, 2.0)
 pdiff = left.strip(CLOCK, 8, False, 2.625)
 left.rail_columns([CENTRE], ndiff=ndiff, pdiff=pdiff)
 
-# TRACKS
-# The four latch nets run the same length, from the outer drivers' inputs across.
-west, east = left.x(DRIVER_OUTER + 1.5), right.x(DRIVER_OUTER + 1.5)
-for net in ("master_n", "slave_p", "master_p", "slave_n"):
-    box(MET2, west, track_y(net) - 0.15, east, track_y(net) + 0.15)
-for net in ("CKP", "CKN"):
-    box(MET2, left.x(CLOCK + 1.5), track_y(net) - 0.15, right.x(CLOCK + 1.5), track_y(net) + 0.15)
-    label(MET2_LABEL, MET2_PIN, net, centre, track_y(net))
+# CLOCKS
+# Each clock runs on met3 along the gate contact row of its nearer switch. The slave's two
+# contacts reach across the channel, so each latch track is crossed once by either clock.
+master_n_clock, master_p_clock = CLOCK + 3, CLOCK + 2
+left.clock_stack(master_n_clock, N_PAD)
+left.clock_stack(master_p_clock, P_PAD)
+right.column(master_n_clock, N_PAD - 0.145, P_PAD + 0.16)
+right.column(master_p_clock, N_PAD - 0.16, P_PAD + 0.145)
+right.clock_stack(master_n_clock, P_PAD)
+right.clock_stack(master_p_clock, N_PAD)
+for net, y, first, last in (("CKP", N_PAD, master_n_clock, master_p_clock),
+                            ("CKN", P_PAD, master_p_clock, master_n_clock)):
+    box(MET3, left.x(first) - 0.2, y - 0.2, right.x(last) + 0.2, y + 0.2)
+    label(MET3_LABEL, MET3_PIN, net, (left.x(first) + right.x(last)) / 2, y)
 
-# Shields, tied to the rails beyond the drivers at both ends
-west, east = left.x(-2), right.x(-2)
-for net, rail in (("VSS", VSS_RAIL), ("VDD", VDD_RAIL)):
+# LATCH TRACKS
+# Every latch net runs the same length: from the outer driver's input to the far data
+# contact of the other latch.
+for net, half in (("master_n", left), ("master_p", left), ("slave_n", right), ("slave_p", right)):
     y = track_y(net)
-    box(MET2, west - 0.16, y - 0.15, east + 0.16, y + 0.15)
-    for half in (left, right):
-        half.column(-2, min(y - 0.16, sum(rail) / 2), max(y + 0.16, sum(rail) / 2), vias=[y])
+    box(MET2, half.x(DRIVER_OUTER + 0.5), y - 0.15, half.x(SLOTS - DATA + 0.5), y + 0.15)
 
 # RAILS, TAPS AND WELLS
-west, east = left.x(-3), right.x(-3)
+west, east = left.x(-1.5), right.x(-1.5)
 box(MET1, west, VSS_RAIL[0], east, VSS_RAIL[1])
 box(MET1, west, VDD_RAIL[0], east, VDD_RAIL[1])
 label(MET1_LABEL, MET1_PIN, "VSS", centre, sum(VSS_RAIL) / 2)
@@ -267,7 +277,7 @@ for (y1, y2), implant in ((PTAP, PSDM), (NTAP, NSDM)):
     box(TAP, west + 0.3, y1, east - 0.3, y2)
     box(implant, west + 0.175, y1 - 0.125, east - 0.175, y2 + 0.125)
     box(LI, west + 0.25, y1 - 0.05, east - 0.25, y2 + 0.05)
-    for slot in range(-2, SLOTS + 3):
+    for slot in range(SLOTS + 1):
         square(LICON, left.x(slot), (y1 + y2) / 2, 0.17)
         square(MCON, left.x(slot), (y1 + y2) / 2, 0.17)
 box(NWELL, west, P_PAD + 0.15, east, NTAP[1] + 0.3)
