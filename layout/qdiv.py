@@ -57,6 +57,8 @@ def track_y(net):
     return TRACK_Y + TRACK_PITCH * TRACKS.index(net)
 
 
+TAPS = {}  # x of every tap onto each latch track
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("qdiv")
@@ -107,7 +109,7 @@ class Half:
         box(DIFF, self.x(first) - 0.145 * self.sign, y1, self.x(first + fingers) + 0.145 * self.sign, y2)
         for slot in range(first, first + fingers + 1):
             x = self.x(slot)
-            box(LI, x - 0.135, y1, x + 0.135, y2)
+            box(LI, x - 0.085, y1, x + 0.085, y2)
             for y in spread(y1 + 0.08, y2 - 0.08, 0.17, 0.34):
                 square(LICON, x, y, 0.17)
         return y1, y2
@@ -128,26 +130,34 @@ class Half:
 
     # WIRES
 
-    def column(self, slot, y1, y2, contacts=(), vias=()):
-        """A met1 column; contacts are diffusion ranges to strap with mcons, vias are met2 crossings."""
+    def column(self, slot, y1, y2, contacts=(), vias=(), narrow=False):
+        """A met1 column; contacts are diffusion ranges to strap with mcons, vias are met2 crossings.
+        A narrow column is minimum width between its contacts, to cut what it adds to a latch net."""
         x = self.x(slot)
-        box(MET1, x - 0.13, y1, x + 0.13, y2)
+        box(MET1, x - (0.07 if narrow else 0.13), y1, x + (0.07 if narrow else 0.13), y2)
         for low, high in contacts:
+            box(MET1, x - 0.13, low, x + 0.13, high)
             for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
                 square(MCON, x, y, 0.17)
         for y in vias:
+            box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
             square(VIA1, x, y, 0.15)
+            box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
     def pad_column(self, slot, net):
         """Column between the two gate contacts of a net, tapped onto the net's track."""
-        self.column(slot, N_PAD - 0.145, P_PAD + 0.145, vias=[track_y(net)])
+        TAPS.setdefault(net, []).append(self.x(slot))
+        self.column(slot, N_PAD - 0.145, P_PAD + 0.145, contacts=[(N_PAD - 0.145, N_PAD + 0.145)],
+                    vias=[track_y(net)], narrow=True)
+        box(MET1, self.x(slot) - 0.13, P_PAD - 0.145, self.x(slot) + 0.13, P_PAD + 0.145)
 
     def drain_column(self, slot, net, ndiff, pdiff):
         """Drains of a latch net: met1 only across the channel, the li strips carry the current
         along the fingers, which keeps the latch nets away from the tail and rail columns."""
+        TAPS.setdefault(net, []).append(self.x(slot))
         near_n = (ndiff[1] - 0.4, ndiff[1])
         near_p = (pdiff[0], pdiff[0] + 0.4)
-        self.column(slot, near_n[0], near_p[1], contacts=[near_n, near_p], vias=[track_y(net)])
+        self.column(slot, near_n[0], near_p[1], contacts=[near_n, near_p], vias=[track_y(net)], narrow=True)
 
     def rail_columns(self, slots, ndiff=None, pdiff=None):
         for slot in slots:
@@ -184,8 +194,9 @@ class Half:
         self.strap(v + 1, v + 3, P_DRAIN_Y)
         label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 3), (N_TOP + N_PAD) / 2)
 
-    def latch(self, k, d, c, q, qb, data, data_b):
-        """Keepers from slot k, data pair from d, clock switches from c (the centre is c + 4)."""
+    def latch(self, k, d, c, q, qb, data, data_b, flip=False):
+        """Keepers from slot k, data pair from d, clock switches from c (the centre is c + 4).
+        A flipped data pair has its QB side outermost."""
         # keepers, contacted two slots out so that no Q column lies beside a QB column
         ndiff = self.strip(k, 2, True, 0.42)
         pdiff = self.strip(k, 2, False, 1.26)
@@ -201,13 +212,14 @@ class Half:
         # data pair: tail, Q, tail, QB, tail
         ndiff = self.strip(d, 4, True, 1.25)
         pdiff = self.strip(d, 4, False, 3.3)
+        inner, outer = (d + 4, d) if flip else (d, d + 4)
         for nmos, diffusion in ((True, ndiff), (False, pdiff)):
             self.gate([d + 0.5, d + 1.5], d, nmos, diffusion)
             self.gate([d + 2.5, d + 3.5], d + 4, nmos, diffusion)
-        self.drain_column(d + 1, q, ndiff, pdiff)
-        self.drain_column(d + 3, qb, ndiff, pdiff)
-        self.pad_column(d, data_b)
-        self.pad_column(d + 4, data)
+        self.drain_column((inner + d + 2) // 2, q, ndiff, pdiff)
+        self.drain_column((outer + d + 2) // 2, qb, ndiff, pdiff)
+        self.pad_column(inner, data_b)
+        self.pad_column(outer, data)
         for slot in (d, d + 2, d + 4):
             self.column(slot, ndiff[0], ndiff[1], contacts=[ndiff], vias=[N_TAIL_Y])
             self.column(slot, pdiff[0], pdiff[1], contacts=[pdiff], vias=[P_TAIL_Y])
@@ -232,12 +244,12 @@ CENTRE = CLOCK + 4
 
 left = Half(False)
 right = Half(True)
-left.driver(DRIVER_OUTER, "master_p", "IB")
-left.driver(DRIVER_INNER, "master_n", "I")
+left.driver(DRIVER_OUTER, "master_n", "I")
+left.driver(DRIVER_INNER, "master_p", "IB")
 left.latch(KEEPERS, DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
-right.driver(DRIVER_OUTER, "slave_p", "QB")
-right.driver(DRIVER_INNER, "slave_n", "Q")
-right.latch(KEEPERS, DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n")
+right.driver(DRIVER_OUTER, "slave_n", "Q")
+right.driver(DRIVER_INNER, "slave_p", "QB")
+right.latch(KEEPERS, DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", flip=True)
 
 # CLOCK SWITCH DIFFUSIONS, shared by both halves at the centre
 centre = left.x(CENTRE)
@@ -261,11 +273,17 @@ for net, y, first, last in (("CKP", N_PAD, master_n_clock, master_p_clock),
     label(MET3_LABEL, MET3_PIN, net, (left.x(first) + right.x(last)) / 2, y)
 
 # LATCH TRACKS
-# Every latch net runs the same length: from the outer driver's input to the far data
-# contact of the other latch.
-for net, half in (("master_n", left), ("master_p", left), ("slave_n", right), ("slave_p", right)):
-    y = track_y(net)
-    box(MET2, half.x(DRIVER_OUTER + 0.5), y - 0.15, half.x(SLOTS - DATA + 0.5), y + 0.15)
+# A latch track is crossed by every column in its span, so it is minimum width between taps
+# and ends at its outermost taps. The slave's data pair is flipped and the driver order set so
+# that the four spans differ by a slot, and the shorter two are drawn out at their outer end.
+length = max(max(xs) - min(xs) for xs in TAPS.values())
+for net, xs in TAPS.items():
+    first, last = min(xs), max(xs)
+    if abs(first - centre) > abs(last - centre):
+        first = last - length
+    else:
+        last = first + length
+    box(MET2, first - 0.16, track_y(net) - 0.07, last + 0.16, track_y(net) + 0.07)
 
 # RAILS, TAPS AND WELLS
 west, east = left.x(-1.5), right.x(-1.5)
