@@ -29,18 +29,18 @@ MET3_PIN = (70, 16)
 # Gate pitch: a 0.17 um contact between two gates 0.055 um away on each side
 PITCH = 0.46
 GATE_L = 0.15
-SLOTS = 58  # the right half is the left half mirrored about slot 29
+SLOTS = 56  # the right half is the left half mirrored about slot 28
 X0 = 1.0
 
 # ROWS (um)
 VSS_RAIL = (0.0, 0.8)
 PTAP = (0.2, 0.61)
 N_TOP = 3.0  # every nmos diffusion ends here, on the channel side
-N_PAD = 3.45
-TRACK_Y = 3.95
-TRACK_PITCH = 0.6
-P_PAD = 6.25
-P_BOTTOM = P_PAD + 0.45
+N_PAD = N_TOP + 0.3  # the closest a poly contact may come to diffusion
+TRACK_Y = N_PAD + 0.46
+TRACK_PITCH = 0.5
+P_PAD = N_PAD + 2.42
+P_BOTTOM = P_PAD + 0.33  # poly contacts keep 0.235 um from p diffusion
 NTAP = (P_BOTTOM + 3.7, P_BOTTOM + 4.11)
 VDD_RAIL = (P_BOTTOM + 3.5, P_BOTTOM + 4.3)
 N_TAIL_Y = 2.4
@@ -87,8 +87,8 @@ def square(layer, x, y, size):
 def spread(low, high, size, pitch):
     """Centres of as many cuts of one size as fit between low and high, on the 5 nm grid."""
     count = int((high - low - size) / pitch + 1e-6) + 1
-    first = (low + high) / 2 - (count - 1) * pitch / 2
-    return [round((first + i * pitch) * 200) / 200 for i in range(count)]
+    first = round(((low + high) / 2 - (count - 1) * pitch / 2) * 200)
+    return [(first + i * round(pitch * 200)) / 200 for i in range(count)]
 
 
 class Half:
@@ -114,13 +114,15 @@ class Half:
                 square(LICON, x, y, 0.17)
         return y1, y2
 
-    def gate(self, fingers, pad, nmos, diffusion):
-        """Poly fingers joined by a bar in the channel, with a contact up to met1 at slot pad."""
+    def gate(self, fingers, pad, nmos, diffusion, more=()):
+        """Poly fingers joined by a bar in the channel, with a contact up to met1 at slot pad.
+        More are (slot, diffusion) of fingers of another strip on the same bar."""
         row = N_PAD if nmos else P_PAD
-        outer = diffusion[0] - 0.15 if nmos else diffusion[1] + 0.15
-        for slot in fingers:
+        for slot, strip in [(f, diffusion) for f in fingers] + list(more):
+            outer = strip[0] - 0.15 if nmos else strip[1] + 0.15
             x = self.x(slot)
             box(POLY, x - GATE_L / 2, outer, x + GATE_L / 2, row)
+        fingers = list(fingers) + [f for f, _ in more]
         ends = [self.x(s) - GATE_L / 2 for s in fingers] + [self.x(s) + GATE_L / 2 for s in fingers]
         x = self.x(pad)
         box(POLY, min(ends + [x - 0.135]), row - 0.165, max(ends + [x + 0.135]), row + 0.165)
@@ -179,36 +181,29 @@ class Half:
 
     # CIRCUITS
 
-    def driver(self, v, net_in, net_out):
+    def driver(self, v, net_in, net_out, kept):
         """Phase driver: pmos 4 x 2.2 um on slots v to v + 4, nmos 2 x 2.0 um on v + 2 to v + 4.
-        The input is contacted at v + 1 and the output column is v + 3, so the two are a slot apart."""
+        The input is contacted at v + 1 and the output column is v + 3, so the two are a slot apart.
+        The latch keeper whose gate is this input shares the gate bar, from v + 6, draining net kept."""
         ndiff = self.strip(v + 2, 2, True, 2.0)
         pdiff = self.strip(v, 4, False, 2.2)
-        self.gate([v + 2.5, v + 3.5], v + 1, True, ndiff)
-        self.gate([v + 0.5, v + 1.5, v + 2.5, v + 3.5], v + 1, False, pdiff)
+        nkeep = self.strip(v + 6, 1, True, 0.42)
+        pkeep = self.strip(v + 6, 1, False, 1.26)
+        self.gate([v + 2.5, v + 3.5], v + 1, True, ndiff, more=[(v + 6.5, nkeep)])
+        self.gate([v + 0.5, v + 1.5, v + 2.5, v + 3.5], v + 1, False, pdiff, more=[(v + 6.5, pkeep)])
         self.rail_columns([v + 2, v + 4], ndiff=ndiff)
         self.rail_columns([v, v + 2, v + 4], pdiff=pdiff)
+        self.rail_columns([v + 6], ndiff=nkeep, pdiff=pkeep)
         self.pad_column(v + 1, net_in)
+        self.drain_column(v + 7, kept, nkeep, pkeep)
         self.column(v + 1, pdiff[0], pdiff[1], contacts=[pdiff], vias=[P_DRAIN_Y])
         self.column(v + 3, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], vias=[P_DRAIN_Y])
         self.strap(v + 1, v + 3, P_DRAIN_Y)
         label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 3), (N_TOP + N_PAD) / 2)
 
-    def latch(self, k, d, c, q, qb, data, data_b, flip=False):
-        """Keepers from slot k, data pair from d, clock switches from c (the centre is c + 4).
+    def latch(self, d, c, q, qb, data, data_b, flip=False):
+        """Data pair from slot d, clock switches from c (the centre is c + 4).
         A flipped data pair has its QB side outermost."""
-        # keepers, contacted two slots out so that no Q column lies beside a QB column
-        ndiff = self.strip(k, 2, True, 0.42)
-        pdiff = self.strip(k, 2, False, 1.26)
-        for nmos, diffusion in ((True, ndiff), (False, pdiff)):
-            self.gate([k + 0.5], k - 2, nmos, diffusion)
-            self.gate([k + 1.5], k + 4, nmos, diffusion)
-        self.rail_columns([k + 1], ndiff=ndiff, pdiff=pdiff)
-        self.drain_column(k, q, ndiff, pdiff)
-        self.drain_column(k + 2, qb, ndiff, pdiff)
-        self.pad_column(k - 2, qb)
-        self.pad_column(k + 4, q)
-
         # data pair: tail, Q, tail, QB, tail
         ndiff = self.strip(d, 4, True, 1.25)
         pdiff = self.strip(d, 4, False, 3.3)
@@ -239,17 +234,17 @@ class Half:
 
 
 # PLACEMENT (slots of the left half)
-DRIVER_OUTER, DRIVER_INNER, KEEPERS, DATA, CLOCK = 0, 6, 13, 19, 25
+DRIVER_OUTER, DRIVER_INNER, DATA, CLOCK = 0, 9, 18, 24
 CENTRE = CLOCK + 4
 
 left = Half(False)
 right = Half(True)
-left.driver(DRIVER_OUTER, "master_n", "I")
-left.driver(DRIVER_INNER, "master_p", "IB")
-left.latch(KEEPERS, DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
-right.driver(DRIVER_OUTER, "slave_n", "Q")
-right.driver(DRIVER_INNER, "slave_p", "QB")
-right.latch(KEEPERS, DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", flip=True)
+left.driver(DRIVER_OUTER, "master_n", "I", "master_p")
+left.driver(DRIVER_INNER, "master_p", "IB", "master_n")
+left.latch(DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
+right.driver(DRIVER_OUTER, "slave_n", "Q", "slave_p")
+right.driver(DRIVER_INNER, "slave_p", "QB", "slave_n")
+right.latch(DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", flip=True)
 
 # CLOCK SWITCH DIFFUSIONS, shared by both halves at the centre
 centre = left.x(CENTRE)
@@ -298,7 +293,7 @@ for (y1, y2), implant in ((PTAP, PSDM), (NTAP, NSDM)):
     for slot in range(SLOTS + 1):
         square(LICON, left.x(slot), (y1 + y2) / 2, 0.17)
         square(MCON, left.x(slot), (y1 + y2) / 2, 0.17)
-box(NWELL, west, P_PAD + 0.15, east, NTAP[1] + 0.3)
+box(NWELL, west, P_BOTTOM - 0.2, east, NTAP[1] + 0.3)
 
 # Implants over the device rows; the lvt nmos are the data pairs and the clock switches.
 inner_west, inner_east = left.x(0) - 0.27, right.x(0) + 0.27
