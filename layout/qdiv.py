@@ -29,7 +29,7 @@ MET3_PIN = (70, 16)
 # Gate pitch: a 0.17 um contact between two gates 0.055 um away on each side
 PITCH = 0.46
 GATE_L = 0.15
-SLOTS = 56  # the right half is the left half mirrored about slot 28
+SLOTS = 48  # the right half is the left half mirrored about slot 24
 X0 = 1.0
 
 # ROWS (um)
@@ -41,11 +41,11 @@ TRACK_Y = N_PAD + 0.46
 TRACK_PITCH = 0.5
 P_PAD = N_PAD + 2.42
 P_BOTTOM = P_PAD + 0.33  # poly contacts keep 0.235 um from p diffusion
-NTAP = (P_BOTTOM + 3.7, P_BOTTOM + 4.11)
-VDD_RAIL = (P_BOTTOM + 3.5, P_BOTTOM + 4.3)
+P_HEIGHT = 4.4  # the drivers' pmos fingers, the tallest
+NTAP = (P_BOTTOM + P_HEIGHT + 0.4, P_BOTTOM + P_HEIGHT + 0.81)
+VDD_RAIL = (P_BOTTOM + P_HEIGHT + 0.2, P_BOTTOM + P_HEIGHT + 1.0)
 N_TAIL_Y = 2.4
 P_TAIL_Y = P_BOTTOM + 0.75
-P_DRAIN_Y = P_BOTTOM + 1.1
 
 # Latch nets from the bottom of the channel. Master and slave alternate, so a net's
 # neighbours stand still while it switches, and the two outputs of one latch, which
@@ -182,24 +182,21 @@ class Half:
     # CIRCUITS
 
     def driver(self, v, net_in, net_out, kept):
-        """Phase driver: pmos 4 x 2.2 um on slots v to v + 4, nmos 2 x 2.0 um on v + 2 to v + 4.
-        The input is contacted at v + 1 and the output column is v + 3, so the two are a slot apart.
-        The latch keeper whose gate is this input shares the gate bar, from v + 6, draining net kept."""
-        ndiff = self.strip(v + 2, 2, True, 2.0)
-        pdiff = self.strip(v, 4, False, 2.2)
-        nkeep = self.strip(v + 6, 1, True, 0.42)
-        pkeep = self.strip(v + 6, 1, False, 1.26)
-        self.gate([v + 2.5, v + 3.5], v + 1, True, ndiff, more=[(v + 6.5, nkeep)])
-        self.gate([v + 0.5, v + 1.5, v + 2.5, v + 3.5], v + 1, False, pdiff, more=[(v + 6.5, pkeep)])
-        self.rail_columns([v + 2, v + 4], ndiff=ndiff)
-        self.rail_columns([v, v + 2, v + 4], pdiff=pdiff)
-        self.rail_columns([v + 6], ndiff=nkeep, pdiff=pkeep)
-        self.pad_column(v + 1, net_in)
-        self.drain_column(v + 7, kept, nkeep, pkeep)
-        self.column(v + 1, pdiff[0], pdiff[1], contacts=[pdiff], vias=[P_DRAIN_Y])
-        self.column(v + 3, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], vias=[P_DRAIN_Y])
-        self.strap(v + 1, v + 3, P_DRAIN_Y)
-        label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 3), (N_TOP + N_PAD) / 2)
+        """Phase driver: pmos 2 x 4.4 um and nmos 2 x 2.0 um on slots v to v + 2, output column
+        v + 1, input contacted at v + 3 so that the two columns are two slots apart. The latch
+        keeper whose gate is this input shares the gate bar, on v + 4 and v + 5, draining net kept."""
+        ndiff = self.strip(v, 2, True, 2.0)
+        pdiff = self.strip(v, 2, False, P_HEIGHT)
+        nkeep = self.strip(v + 4, 1, True, 0.42)
+        pkeep = self.strip(v + 4, 1, False, 1.26)
+        for nmos, diffusion, keeper in ((True, ndiff, nkeep), (False, pdiff, pkeep)):
+            self.gate([v + 0.5, v + 1.5], v + 3, nmos, diffusion, more=[(v + 4.5, keeper)])
+        self.rail_columns([v, v + 2], ndiff=ndiff, pdiff=pdiff)
+        self.rail_columns([v + 4], ndiff=nkeep, pdiff=pkeep)
+        self.pad_column(v + 3, net_in)
+        self.drain_column(v + 5, kept, nkeep, pkeep)
+        self.column(v + 1, ndiff[0], pdiff[1], contacts=[ndiff, pdiff])
+        label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 1), (N_TOP + N_PAD) / 2)
 
     def latch(self, d, c, q, qb, data, data_b, flip=False):
         """Data pair from slot d, clock switches from c (the centre is c + 4).
@@ -234,7 +231,7 @@ class Half:
 
 
 # PLACEMENT (slots of the left half)
-DRIVER_OUTER, DRIVER_INNER, DATA, CLOCK = 0, 9, 18, 24
+DRIVER_OUTER, DRIVER_INNER, DATA, CLOCK = 0, 7, 14, 20
 CENTRE = CLOCK + 4
 
 left = Half(False)
@@ -298,7 +295,7 @@ box(NWELL, west, P_BOTTOM - 0.2, east, NTAP[1] + 0.3)
 # Implants over the device rows; the lvt nmos are the data pairs and the clock switches.
 inner_west, inner_east = left.x(0) - 0.27, right.x(0) + 0.27
 box(NSDM, inner_west, N_TOP - 2.125, inner_east, N_TOP + 0.125)
-box(PSDM, inner_west, P_BOTTOM - 0.125, inner_east, P_BOTTOM + 3.425)
+box(PSDM, inner_west, P_BOTTOM - 0.125, inner_east, P_BOTTOM + P_HEIGHT + 0.125)
 box(LVTN, left.x(DATA) - 0.345, N_TOP - 2.2, right.x(DATA) + 0.345, N_TOP + 0.2)
 box(NPC, inner_west, N_PAD - 0.185, inner_east, N_PAD + 0.185)
 box(NPC, inner_west, P_PAD - 0.185, inner_east, P_PAD + 0.185)

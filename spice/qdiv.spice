@@ -38,5 +38,5 @@ xmp_keep_qb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 
 .subckt qdiv_driver IN OUT VDD VSS
 xmn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ about 80 fF of lanes, wire and monitor, near full swing at ss; two fingers
-xmp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=1.276 as=1.914 pd=9.96 ps=14.94 nf=4 $ 2.2x the nmos, as in the lanes; four fingers
+xmp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=1.276 as=2.552 pd=9.38 ps=18.76 nf=2 $ 2.2x the nmos, as in the lanes; two fingers keep the drawn driver narrow
 .ends qdiv_driver
