@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools rebuild loop model test unit signoff layout plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables
+.PHONY: all tools rebuild loop model test unit signoff layout layout-figures plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables
 
 all: loop
 
@@ -38,6 +38,12 @@ layout: $(LAYOUT_GDS)
 $(BUILD)/layout/%.gds: layout/%.py
 	mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) $< $@
+
+# A picture of each drawn cell for the documents, from its script in layout/figure/.
+layout-figures: $(patsubst layout/figure/%.py,doc/layout_%.png,$(wildcard layout/figure/*.py))
+
+doc/layout_%.png: layout/figure/%.py $(BUILD)/layout/%.gds
+	$(PYTHON_EXE) $< $(BUILD)/layout/$*.gds $@
 
 # TESTS AND SIGN-OFF
 unit: tools
