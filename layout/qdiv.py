@@ -1,5 +1,3 @@
-"""Draws qdiv: two latches mirrored about their clock switches, a phase driver pair on each side."""
-
 import sys
 
 import klayout.db as db
@@ -104,7 +102,7 @@ class Half:
     # DEVICES
 
     def strip(self, first, fingers, nmos, height):
-        """Diffusion with its source and drain contacts; returns its y range."""
+        """Diffusion with its source and drain contacts, returning its y range."""
         y1, y2 = (N_TOP - height, N_TOP) if nmos else (P_BOTTOM, P_BOTTOM + height)
         box(DIFF, self.x(first) - 0.145 * self.sign, y1, self.x(first + fingers) + 0.145 * self.sign, y2)
         for slot in range(first, first + fingers + 1):
@@ -133,8 +131,8 @@ class Half:
     # WIRES
 
     def column(self, slot, y1, y2, contacts=(), vias=(), narrow=False):
-        """A met1 column; contacts are diffusion ranges to strap with mcons, vias are met2 crossings.
-        A narrow column is minimum width between its contacts, to cut what it adds to a latch net."""
+        """Contacts are diffusion ranges to strap with mcons, vias the met2 taps. A narrow column
+        is minimum width between them, to cut what it adds to a latch net."""
         x = self.x(slot)
         box(MET1, x - (0.07 if narrow else 0.13), y1, x + (0.07 if narrow else 0.13), y2)
         for low, high in contacts:
@@ -147,15 +145,14 @@ class Half:
             box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
     def pad_column(self, slot, net):
-        """Column between the two gate contacts of a net, tapped onto the net's track."""
         TAPS.setdefault(net, []).append(self.x(slot))
         self.column(slot, N_PAD - 0.145, P_PAD + 0.145, contacts=[(N_PAD - 0.145, N_PAD + 0.145)],
                     vias=[track_y(net)], narrow=True)
         box(MET1, self.x(slot) - 0.13, P_PAD - 0.145, self.x(slot) + 0.13, P_PAD + 0.145)
 
     def drain_column(self, slot, net, ndiff, pdiff):
-        """Drains of a latch net: met1 only across the channel, the li strips carry the current
-        along the fingers, which keeps the latch nets away from the tail and rail columns."""
+        """The li strips carry the drain current along the fingers and met1 stays in the channel,
+        away from the tail and rail columns."""
         TAPS.setdefault(net, []).append(self.x(slot))
         near_n = (ndiff[1] - 0.4, ndiff[1])
         near_p = (pdiff[0], pdiff[0] + 0.4)
@@ -172,7 +169,6 @@ class Half:
         box(MET2, self.x(first) - 0.16 * self.sign, y - 0.15, self.x(last) + 0.16 * self.sign, y + 0.15)
 
     def clock_stack(self, slot, y):
-        """met1 to met3 at a clock contact."""
         x = self.x(slot)
         box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
         square(VIA1, x, y, 0.15)
@@ -182,9 +178,8 @@ class Half:
     # CIRCUITS
 
     def driver(self, v, net_in, net_out, kept):
-        """Phase driver: pmos 2 x 4.4 um and nmos 2 x 2.0 um on slots v to v + 2, output column
-        v + 1, input contacted at v + 3 so that the two columns are two slots apart. The latch
-        keeper whose gate is this input shares the gate bar, on v + 4 and v + 5, draining net kept."""
+        """The input is contacted two slots from the output column. The latch keeper whose gate
+        is this input sits on the same gate bar, on slots v + 4 and v + 5, draining net kept."""
         ndiff = self.strip(v, 2, True, 2.0)
         pdiff = self.strip(v, 2, False, P_HEIGHT)
         nkeep = self.strip(v + 4, 1, True, 0.42)
@@ -199,8 +194,7 @@ class Half:
         label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 1), (N_TOP + N_PAD) / 2)
 
     def latch(self, d, c, q, qb, data, data_b, flip=False):
-        """Data pair from slot d, clock switches from c (the centre is c + 4).
-        A flipped data pair has its QB side outermost."""
+        """A flipped data pair has its QB side outermost."""
         # data pair: tail, Q, tail, QB, tail
         ndiff = self.strip(d, 4, True, 1.25)
         pdiff = self.strip(d, 4, False, 3.3)
@@ -266,8 +260,8 @@ for net, y, first, last in (("CKP", N_PAD, master_n_clock, master_p_clock),
 
 # LATCH TRACKS
 # A latch track is crossed by every column in its span, so it is minimum width between taps
-# and ends at its outermost taps. The slave's data pair is flipped and the driver order set so
-# that the four spans differ by a slot, and the shorter two are drawn out at their outer end.
+# and ends at its outermost taps. The slave's data pair is flipped and the drivers ordered so
+# that the four spans differ by two slots, and the shorter two are drawn out at their outer end.
 length = max(max(xs) - min(xs) for xs in TAPS.values())
 for net, xs in TAPS.items():
     first, last = min(xs), max(xs)

@@ -19,7 +19,7 @@ xdriver_qb slave_p QB VDD VSS qdiv_driver
 * CLOCK SWITCHES
 * One switch per rail serves both halves, since only one data device conducts at a time.
 xmn_clock tail_n CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 1.6x the data device, divides up to 5 GHz at ss; two fingers for the 2 um nmos row
-xmp_clock tail_p CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=1.5225 as=2.28375 pd=11.66 ps=17.49 nf=4 $ 1.6x the data pmos, pfet_01v8_lvt needs l=0.35 and gives less drive per fF; four fingers fit the 3.3 um pmos row
+xmp_clock tail_p CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=1.5225 as=2.28375 pd=11.66 ps=17.49 nf=4 $ 1.6x the data pmos, pfet_01v8_lvt needs l=0.35 and gives less drive per fF; four 2.625 um fingers in the pmos row
 
 * DATA PAIRS
 xmn_data_q Q DB tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.3625 as=0.725 pd=3.08 ps=6.16 nf=2 $ sets the loop speed with the phase driver as load; two fingers share one drain
