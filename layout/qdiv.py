@@ -190,7 +190,7 @@ class Half:
         self.rail_columns([v + 4], ndiff=nkeep, pdiff=pkeep)
         self.pad_column(v + 3, net_in)
         self.drain_column(v + 5, kept, nkeep, pkeep)
-        self.column(v + 1, ndiff[0], pdiff[1], contacts=[ndiff, pdiff])
+        self.column(v + 1, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
         label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 1), (N_TOP + N_PAD) / 2)
 
     def latch(self, d, c, q, qb, data, data_b, flip=False):
@@ -249,8 +249,8 @@ left.rail_columns([CENTRE], ndiff=ndiff, pdiff=pdiff)
 master_n_clock, master_p_clock = CLOCK + 3, CLOCK + 2
 left.clock_stack(master_n_clock, N_PAD)
 left.clock_stack(master_p_clock, P_PAD)
-right.column(master_n_clock, N_PAD - 0.145, P_PAD + 0.16)
-right.column(master_p_clock, N_PAD - 0.16, P_PAD + 0.145)
+right.column(master_n_clock, N_PAD - 0.145, P_PAD + 0.16, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
+right.column(master_p_clock, N_PAD - 0.16, P_PAD + 0.145, contacts=[(P_PAD - 0.145, P_PAD + 0.145)], narrow=True)
 right.clock_stack(master_n_clock, P_PAD)
 right.clock_stack(master_p_clock, N_PAD)
 for net, y, first, last in (("CKP", N_PAD, master_n_clock, master_p_clock),
