@@ -7,6 +7,7 @@
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
 #include "measure/offset.hpp"
+#include "measure/quad.hpp"
 #include "measure/response.hpp"
 #include "measure/tank.hpp"
 
@@ -35,7 +36,7 @@ public:
                 continue;
             }
             auto name = word.substr(2);
-            if (has(name))
+            if (has(name) && !repeatable.count(name))
                 throw MeasureError(word + " is given twice");
             if (flags.count(name))
                 flags_.insert(name);
@@ -44,13 +45,21 @@ public:
             else if (i + 1 == words.size())
                 throw MeasureError(word + " needs a value");
             else
-                values_[name] = words[++i];
+                values_[name].push_back(words[++i]);
         }
     }
 
     bool has(const std::string& name) const { return values_.count(name) || flags_.count(name); }
 
     std::string text(const std::string& name) const
+    {
+        auto found = values_.find(name);
+        if (found == values_.end())
+            throw MeasureError("--" + name + " is required");
+        return found->second.front();
+    }
+
+    const std::vector<std::string>& texts(const std::string& name) const
     {
         auto found = values_.find(name);
         if (found == values_.end())
@@ -76,7 +85,9 @@ public:
     std::vector<std::string> positional;
 
 private:
-    std::map<std::string, std::string> values_;
+    inline static const std::set<std::string> repeatable{"lane"};
+
+    std::map<std::string, std::vector<std::string>> values_;
     std::set<std::string> flags_;
 };
 
@@ -315,6 +326,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"phase", {{"plus", "minus", "signal", "from", "to"}, {}, phase_command}},
         {"response", {{"base", "step", "model", "ref", "vctrl", "level", "index"}, {}, response_command}},
         {"offset", {{"ref", "fb", "current", "level"}, {}, offset_command}},
+        {"quad", {{"vdd", "from", "to", "lane"}, {}, [](const Options& o) { return quad_text(o.file(), o.texts("lane"), o.number("vdd"), o.number("from"), o.number("to")); }}},
         {"pump", {{"up", "down"}, {}, pump_command<Options>}},
         {"hold", {{}, {}, hold_command<Options>}},
         {"port", {{"voltage", "current", "from", "step", "settle"}, {}, port_command<Options>}},
@@ -333,7 +345,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|quad ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());

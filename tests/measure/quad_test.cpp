@@ -1,0 +1,208 @@
+#include "check.hpp"
+#include "synth.hpp"
+
+#include "measure/cli.hpp"
+#include "measure/quad.hpp"
+
+#include <array>
+#include <cstdio>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace sokmeas;
+
+namespace {
+
+constexpr double period = 500e-12;  // 2 GHz output
+constexpr double vdd = 1.8;
+constexpr double degree = period / 360;
+
+struct Phase {
+    double skew = 0;      // degrees, positive when late
+    double duty = 50;     // %
+};
+
+using Setup = std::array<Phase, 4>;
+
+const std::vector<double>& grid()
+{
+    static const auto times = synth::sample_times(0, 10 * period, 0.3e-12, 1.1e-12);
+    return times;
+}
+
+Lane lane(const Setup& setup)
+{
+    Lane signals;
+    for (int phase = 0; phase < 4; ++phase) {
+        std::vector<double> rising;
+        for (int k = -1; k < 11; ++k)
+            rising.push_back(100e-12 + k * period + (phase * 90 + setup[phase].skew) * degree);
+        double width = period * setup[phase].duty / 100;
+        signals[phase] = synth::sample(grid(), [&](double t) { return vdd * synth::clock(t, rising, width, 25e-12); });
+    }
+    return signals;
+}
+
+double run(const std::vector<Lane>& lanes, const std::string& name, double from = 0.2e-9, double to = 4.9e-9)
+{
+    return figure(measure_quad(lanes, vdd, from, to), name);
+}
+
+void test_quad()
+{
+    // Q late by 2 degrees and IB by 0.5: spacings +2, -1.5, -0.5, 0
+    Setup late{};
+    late[1].skew = 2;
+    late[2].skew = 0.5;
+    auto lagging = measure_quad({lane(late)}, vdd, 0.2e-9, 4.9e-9);
+    check::near(figure(lagging, "quad_error_deg"), 2, 0.02, "Q late");
+    check::near(figure(lagging, "quad_spread_deg"), 3.5, 0.03, "Q late spread");
+    check::near(figure(lagging, "duty_pct"), 50, 0.02, "even duty");
+    check::near(figure(lagging, "quad_periods"), 8, 0, "periods in the window");
+
+    Setup early{};
+    early[1].skew = -2;
+    early[2].skew = -0.5;
+    check::near(run({lane(early)}, "quad_error_deg"), -2, 0.02, "Q early");
+
+    // The last spacing, QB to the next I
+    Setup last{};
+    last[3].skew = -1.2;
+    check::near(run({lane(last)}, "quad_error_deg"), 1.2, 0.02, "QB early widens QB to I");
+
+    // Q and QB swapped: every spacing is 270 degrees
+    Setup swapped{};
+    swapped[1].skew = 180;
+    swapped[3].skew = -180;
+    check::near(run({lane(swapped)}, "quad_error_deg"), 180, 0.02, "Q and QB swapped");
+
+    // Two lanes with unequal errors, in both orders (IB moves too, so no two spacings tie)
+    Setup small{};
+    small[1].skew = 1;
+    small[2].skew = 0.5;
+    Setup large{};
+    large[1].skew = -2.5;
+    large[2].skew = -0.5;
+    check::near(run({lane(small), lane(large)}, "quad_error_deg"), -2.5, 0.02, "worst lane second");
+    check::near(run({lane(large), lane(small)}, "quad_error_deg"), -2.5, 0.02, "worst lane first");
+    large[1].skew = 2.5;
+    large[2].skew = 0.5;
+    check::near(run({lane(small), lane(large)}, "quad_error_deg"), 2.5, 0.02, "worst lane positive");
+
+    // A single skewed period in the middle of the window is not averaged away
+    auto one_off = lane(Setup{});
+    Setup skewed{};
+    skewed[1].skew = 3;
+    skewed[2].skew = 1;
+    auto other = lane(skewed);
+    for (std::size_t i = 0; i < grid().size(); ++i)
+        if (grid()[i] > 5 * period && grid()[i] < 6 * period) {
+            one_off[1].value[i] = other[1].value[i];
+            one_off[2].value[i] = other[2].value[i];
+        }
+    check::near(run({one_off}, "quad_error_deg"), 3, 0.02, "one skewed period");
+}
+
+void test_duty()
+{
+    // 47 % on one output and 52 % on another, in both orders and across lanes
+    Setup low_first{};
+    low_first[0].duty = 47;
+    low_first[3].duty = 52;
+    Setup high_first{};
+    high_first[0].duty = 52;
+    high_first[3].duty = 47;
+    check::near(run({lane(low_first)}, "duty_pct"), 47, 0.02, "47 then 52");
+    check::near(run({lane(high_first)}, "duty_pct"), 47, 0.02, "52 then 47");
+
+    Setup high{};
+    high[2].duty = 53;
+    Setup low{};
+    low[1].duty = 48;
+    check::near(run({lane(low), lane(high)}, "duty_pct"), 53, 0.02, "53 in the second lane");
+    check::near(run({lane(high), lane(low)}, "duty_pct"), 53, 0.02, "53 in the first lane");
+
+    // Duty does not move the rising edges
+    check::near(run({lane(high)}, "quad_error_deg"), 0, 0.02, "duty leaves quadrature alone");
+}
+
+void test_failures()
+{
+    auto good = lane(Setup{});
+    check::fails([&] { measure_quad({}, vdd, 0.2e-9, 4.9e-9); }, "no lane");
+    check::fails([&] { measure_quad({good}, vdd, 0.2e-9, 0.2e-9 + 1.5 * period); }, "one and a half periods");
+    check::fails([&] { measure_quad({good}, vdd, 4.9e-9, 0.2e-9); }, "window backwards");
+    check::fails([&] { measure_quad({good}, 4, 0.2e-9, 4.9e-9); }, "level above the outputs");
+
+    auto stopped = good;
+    for (auto& value : stopped[2].value)
+        value = 0;
+    check::fails([&] { measure_quad({good, stopped}, vdd, 0.2e-9, 4.9e-9); }, "IB stopped in the second lane");
+
+    // A glitch is a short period, so a figure far from quadrature and not a failure
+    auto glitch = good;
+    for (std::size_t i = 0; i < grid().size(); ++i)
+        if (grid()[i] > 3 * period + 150e-12 && grid()[i] < 3 * period + 160e-12)
+            glitch[0].value[i] = 0;
+    check::that(run({glitch}, "quad_error_deg") > 90, "glitch in the high phase of I");
+}
+
+std::pair<int, std::string> call(const std::vector<std::string>& args)
+{
+    std::ostringstream out, err;
+    int status = sokmeas::run(args, out, err);
+    return {status, out.str() + err.str()};
+}
+
+void test_command()
+{
+    Setup late{};
+    late[1].skew = 2;
+    late[2].skew = 0.5;
+    Setup even{};
+    auto first = lane(even);
+    auto second = lane(late);
+    std::string path = "quad_command.txt";
+    synth::write_table(path, {"v(i0)", "v(q0)", "v(ib0)", "v(qb0)", "v(i1)", "v(q1)", "v(ib1)", "v(qb1)"},
+                       {first[0], first[1], first[2], first[3], second[0], second[1], second[2], second[3]});
+
+    std::vector<std::string> base{"quad", path, "--vdd", "1.8", "--from", "0.2e-9", "--to", "4.9e-9"};
+    auto with = [&](std::vector<std::string> lanes) {
+        auto args = base;
+        for (auto& item : lanes) {
+            args.push_back("--lane");
+            args.push_back(item);
+        }
+        return call(args);
+    };
+
+    auto [status, text] = with({"v(i0),v(q0),v(ib0),v(qb0)", "v(i1),v(q1),v(ib1),v(qb1)"});
+    check::that(status == 0, "two lanes: " + text);
+    double error = NAN;
+    std::sscanf(text.c_str(), "quad_error_deg = %lf", &error);
+    check::near(error, 2, 0.02, "second lane read");
+
+    // Phases given out of order are measured as given
+    auto [reorder_status, reordered] = with({"v(i1),v(ib1),v(q1),v(qb1)"});
+    std::sscanf(reordered.c_str(), "quad_error_deg = %lf", &error);
+    check::that(reorder_status == 0, "reordered lane runs");
+    check::that(std::abs(error) > 80, "IB and Q swapped is far from quadrature");
+
+    check::that(with({}).first == 2, "no lane");
+    check::that(with({"v(i0),v(q0),v(ib0)"}).first == 2, "three columns");
+    check::that(with({"v(i0),v(q0),v(ib0),v(qb0),v(i1)"}).first == 2, "five columns");
+    check::that(with({"v(i0),,v(ib0),v(qb0)"}).first == 2, "empty column");
+    check::that(with({"v(i0),v(q0),v(ib0),v(qb9)"}).first == 2, "missing column");
+    std::remove(path.c_str());
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const std::map<std::string, void (*)()> cases{
+        {"quad", test_quad}, {"duty", test_duty}, {"failures", test_failures}, {"command", test_command}};
+    return check::run(argc, argv, cases, "quad_tests quad|duty|failures|command");
+}
