@@ -1,40 +1,127 @@
 # QUADRATURE AND DUTY OF THE LANE OUTPUTS
 # The clocks come from the oscillator at the searched code through vcobuf, so the CKP duty and the
-# CKP to CKN skew (and their mismatch) reach the lanes as in the chip.
+# CKP to CKN skew, with their mismatch, reach the lanes as in the chip. Every run is the quad deck
+# itself, started at the running state of the tank, so the search, the control voltage and the
+# measured run share one deck and one step. The vco deck is not used because its operating point
+# at ff falls back to a transient operating point with the symmetric qdiv latch.
 
-quad_length=${QUAD_LENGTH:-12e-9}
-quad_from=${QUAD_FROM:-6e-9}
+# TANK RUNS
+# Short runs measure the tank from 2 ns on, after the start.
+tank_length=6e-9
+tank_from=2e-9
+
+# The input bias of vcobuf leaves its operating point with a time constant of about 0.5 ns at ss
+# and moves the CKP duty as it goes, so the window of eight output periods begins at 5 ns.
+quad_from=5e-9
+quad_to=9.1e-9
+
+lane_outputs=()
+for lane in 0 1 2 3; do
+    lane_outputs+=(--lane "v(li$lane),v(lq$lane),v(lib$lane),v(lqb$lane)")
+done
+driven_phases=(--lane 'v(xclkgen.phase_i),v(xclkgen.phase_q),v(xclkgen.phase_ib),v(xclkgen.phase_qb)')
+
+# quad_run RUN CODE VCTRL LENGTH: the quad deck from the tank state in cm and swing
+quad_run() {
+    # shellcheck disable=SC2046
+    simulate "$1" quad.sp tran="$4" vctrl="$3" cm="$cm" swing="$swing" $(bits "$2")
+}
+
+# tank_state RUN: frequency, common mode and differential peak of the tank in a short run
+tank_state() {
+    "$meas" tank "$work/$1/wave.txt" --plus 'v(outp)' --minus 'v(outn)' --from "$tank_from" --to "$tank_length"
+}
+
+# COMMON MODE AND SWING
+# Two runs at code 7 and VDD/2, each started at the state that the one before found. The second one
+# is also the first step of the search.
+declare -A searched
+quad_calibrate() {
+    local pass state
+    cm=$vmid
+    swing=1
+    for pass in 1 2; do
+        quad_run "common_mode$pass" 7 "$vmid" "$tank_length"
+        state=$(tank_state "common_mode$pass")
+        cm=$(value common_mode_v <<< "$state")
+        swing=$(value swing_v <<< "$state")
+    done
+    searched=([7]=$(value freq_hz <<< "$state"))
+}
+
+bank_tank() {
+    quad_run "search_code$1" "$1" "$vmid" "$tank_length"
+    tank_state "search_code$1" | value freq_hz
+}
+
+# walk_search: the code whose frequency at VDD/2 is nearest 4.0 GHz, walked from code 7 one code at
+# a time, which takes one to three more runs where the binary search takes six. Frequency falls as
+# the code rises.
+walk_search() {
+    local code=7 step
+    step=$(awk -v f="${searched[$code]}" 'BEGIN { print (f > 4e9) ? 1 : -1 }')
+    while [ $((code + step)) -ge 0 ] && [ $((code + step)) -le 15 ]; do
+        code=$((code + step))
+        searched[$code]=$(bank_tank "$code")
+        if awk -v f="${searched[$code]}" -v step="$step" 'BEGIN { exit !(step > 0 ? f <= 4e9 : f >= 4e9) }'; then
+            awk -v a="${searched[$((code - step))]}" -v b="${searched[$code]}" -v last=$((code - step)) -v code=$code \
+                'BEGIN { da = a - 4e9; db = b - 4e9; print (da * da <= db * db) ? last : code }'
+            return
+        fi
+    done
+    echo "$code"
+}
+
+# quad_vctrl CODE: the control voltage for 4.0 GHz at CODE, from its run at VDD/2 and one more run
+# 0.1 V toward 4.0 GHz. VDD/2 is kept when it lies within 3 MHz of 4.0 GHz.
+quad_vctrl() {
+    local code=$1 freq=${searched[$1]} side table=$work/tuning.txt run
+    if awk -v f="$freq" 'BEGIN { exit !(f - 4e9 < 3e6 && 4e9 - f < 3e6) }'; then
+        echo "$vmid"
+        return
+    fi
+    side=$(awk -v f="$freq" -v v="$vmid" 'BEGIN { printf "%.6g", (f < 4e9) ? v + 0.1 : v - 0.1 }')
+    run=tune_code${code}_$side
+    quad_run "$run" "$code" "$side" "$tank_length"
+    {
+        echo "# vctrl freq_hz"
+        echo "$vmid $freq"
+        echo "$side $(tank_state "$run" | value freq_hz)"
+    } > "$table"
+    sort -n -k1,1 -o "$table" "$table"
+    "$meas" solve "$table" --target 4e9 | value vctrl_v
+}
 
 bench_quad() {
-    local code vctrl tank swing wave
-    calibrate
-    search bank_oscillator > "$work/quad_search.txt"
-    code=$(tail -n 1 "$work/quad_search.txt")
+    local cm swing code vctrl wave=$work/quad/wave.txt
+    quad_calibrate
 
-    # Control voltage for 4.0 GHz at that code
-    local side table=$work/quad_tuning.txt
-    echo "# vctrl freq_hz" > "$table"
-    echo "$vmid ${searched[$code]}" >> "$table"
-    if awk -v f="${searched[$code]}" 'BEGIN { exit !(f - 4e9 < 3e6 && 4e9 - f < 3e6) }'; then
-        vctrl=$vmid
-    else
-        side=$(awk -v f="${searched[$code]}" -v v="$vmid" 'BEGIN { printf "%.6g", (f < 4e9) ? v + 0.1 : v - 0.1 }')
-        echo "$side $(oscillator "quad_code${code}_$side" "$code" "$side")" >> "$table"
-        sort -n -k1,1 -o "$table" "$table"
-        vctrl=$("$meas" solve "$table" --target 4e9 | value vctrl_v)
+    # The search runs must not be in a command substitution, which would lose their frequencies.
+    walk_search > "$work/search.txt"
+    code=$(tail -n 1 "$work/search.txt")
+    vctrl=$(quad_vctrl "$code")
+    if [ "$code" != 7 ]; then
+        swing=$(tank_state "search_code$code" | value swing_v)
     fi
+    quad_run quad "$code" "$vctrl" "$quad_to"
 
-    # Tank state of the searched code
-    tank=$("$meas" tank "$work/search_code${code}_$vmid/wave.txt" --plus 'v(outp)' --minus 'v(outn)' --from 7e-9 --to 14e-9)
-    swing=$(value swing_v <<< "$tank")
+    # Lane outputs
+    "$meas" quad "$wave" --vdd "$vdd" --from "$quad_from" --to "$quad_to" "${lane_outputs[@]}"
 
-    # shellcheck disable=SC2046
-    simulate quad quad.sp tran="$quad_length" vctrl="$vctrl" cm="$cm" swing="$swing" $(bits "$code")
-    wave=$work/quad/wave.txt
-    "$meas" freq "$wave" --signal 'v(outp)' --minus 'v(outn)' --from "$quad_from" | sed 's/^/osc_/'
-    "$meas" clock "$wave" --signal 'v(ckp)' --level "$vmid" --from "$quad_from" | sed 's/^/ckp_/'
-    "$meas" clock "$wave" --signal 'v(ckn)' --level "$vmid" --from "$quad_from" | sed 's/^/ckn_/'
+    # Upstream of the lanes, to place an error
+    "$meas" quad "$wave" --vdd "$vdd" --from "$quad_from" --to "$quad_to" "${driven_phases[@]}" | sed 's/^/phase_/'
+    "$meas" clock "$wave" --signal 'v(ckp)' --level "$vmid" --from "$quad_from" --to "$quad_to" \
+        | sed -n 's/^\(duty_pct\|swing_v\|edge_ps\) /ckp_\1 /p'
+    "$meas" clock "$wave" --signal 'v(ckn)' --level "$vmid" --from "$quad_from" --to "$quad_to" \
+        | sed -n 's/^\(duty_pct\|swing_v\|edge_ps\) /ckn_\1 /p'
+    "$meas" clock "$wave" --signal 'v(li0)' --level "$vmid" --from "$quad_from" --to "$quad_to" \
+        | sed -n 's/^\(swing_v\|edge_ps\) /lane_\1 /p'
+    "$meas" freq "$wave" --signal 'v(outp)' --minus 'v(outn)' --from "$quad_from" | sed 's/^freq_hz /osc_freq_hz /'
+    "$meas" power "$wave" --vdd "$vdd" --from "$quad_from" --to "$quad_to" \
+        'i(vdd_vcobuf)=vcobuf' 'i(vdd_qdiv)=qdiv' 'i(vdd_lane)=lanes' 'i(vdd_mon)=monitor'
+
     echo "code = $code"
     echo "vctrl_v = $vctrl"
+    echo "search_freq_hz = ${searched[$code]}"
     cpu_figures
 }
