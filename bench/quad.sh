@@ -2,8 +2,8 @@
 # The clocks come from the oscillator at the searched code through vcobuf, so the CKP duty and the
 # CKP to CKN skew, with their mismatch, reach the lanes as in the chip. Every run is the quad deck
 # itself, started at the running state of the tank, so the search, the control voltage and the
-# measured run share one deck and one step. The vco deck is not used because its operating point
-# at ff falls back to a transient operating point with the symmetric qdiv latch.
+# measured run share one deck and one step. The vco deck is not used because at ff its operating
+# point, with or without the guess run, now falls back to a transient operating point that does not end.
 
 # TANK RUNS
 # Short runs measure the tank from 2 ns on, after the start.
