@@ -56,6 +56,10 @@ xpll ref b0 b1 b2 b3 en_bias en_vco en_cp hold rstn low low low m3 low low low l
 * Held apart by .ic, the two sides drive that current through the coil's 4.67 ohm in the operating point.
 .param coil_current={swing/(2*3.14159265*4e9*2e-9)}
 .ic v(xpll.outp)={cm+coil_current*4.67/2} v(xpll.outn)={cm-coil_current*4.67/2}
+* OUTP falls through that crossing, so vcobuf starts as after half a period of OUTP high, with CKP
+* high and CKN low. Left at its operating point, vcobuf rests with both clocks high, which pulls both
+* sides of each qdiv latch low alike, and the symmetric latches may never part.
+.ic v(xpll.xvcobuf.second_p)={vdd} v(xpll.xvcobuf.third_p)=0 v(xpll.xvcobuf.second_n)=0 v(xpll.xvcobuf.third_n)={vdd}
 .ic v(xpll.xclkgen.xqdiv.master_p)={vdd} v(xpll.xclkgen.xqdiv.master_n)=0 v(xpll.xclkgen.xqdiv.slave_p)={vdd} v(xpll.xclkgen.xqdiv.slave_n)=0
 .ic v(xpll.xpfd.up_set_n)={vdd} v(xpll.xpfd.dn_set_n)={vdd} v(xpll.xpfd.up_armed)={vdd} v(xpll.xpfd.dn_armed)={vdd}
 
