@@ -304,6 +304,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"edges", {{"signal", "level", "from"}, {"falling"}, edges_command}},
         {"clock", {{"signal", "level", "from", "to"}, {}, [](const Options& o) { return clock_text(o.file(), o.text("signal"), o.number("level"), o.number("from"), o.has("to") ? o.number("to") : std::numeric_limits<double>::infinity()); }}},
         {"divide", {{"clock", "minus", "out", "level", "ratio", "from"}, {}, [](const Options& o) { return divide_text(o.file(), o.text("clock"), o.has("minus") ? o.text("minus") : "", o.text("out"), o.number("level"), o.number("ratio"), o.number("from")); }}},
+        {"lag", {{"first", "second", "level", "from", "to"}, {}, [](const Options& o) { return lag_text(o.file(), o.text("first"), o.text("second"), o.number("level"), o.number("from"), o.has("to") ? o.number("to") : std::numeric_limits<double>::infinity()); }}},
         {"count", {{"osc", "minus", "fb", "level", "from"}, {}, count_command}},
         {"settle", {{"ref", "fb", "level", "vctrl", "fref", "kvco", "window", "band"}, {}, settle_command}},
         {"tuning", {{"vdd", "target", "landing"}, {}, tuning_command}},
@@ -333,7 +334,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());

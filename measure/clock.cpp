@@ -139,6 +139,29 @@ Figures measure_divide(const std::vector<double>& clock, const std::vector<doubl
     return figures;
 }
 
+// LAG OF ONE CLOCK BEHIND ANOTHER
+// Each rising edge of the second clock is taken against the last rising edge of the first before it,
+// in degrees of the first clock's mean period, and the lags are averaged.
+Figures measure_lag(const std::vector<double>& first, const std::vector<double>& second)
+{
+    if (first.size() < 3)
+        throw MeasureError("3 rising edges of the first clock needed, found " + std::to_string(first.size()));
+    double period = (first.back() - first.front()) / double(first.size() - 1);
+
+    double sum = 0;
+    int count = 0;
+    for (double edge : second) {
+        auto after = std::upper_bound(first.begin(), first.end(), edge);
+        if (after == first.begin() || after == first.end())
+            continue;
+        sum += (edge - *(after - 1)) / period * 360;
+        ++count;
+    }
+    if (count < 2)
+        throw MeasureError("2 rising edges of the second clock within the first needed, found " + std::to_string(count));
+    return {{"lag_deg", sum / count}, {"freq_hz", 1 / period}};
+}
+
 // COMMANDS
 std::string clock_text(const std::string& file, const std::string& signal, double level, double from, double to)
 {
@@ -156,6 +179,18 @@ std::string divide_text(const std::string& file, const std::string& clock, const
                                      : crossings(table.difference(clock, minus), 0, Slope::rising, from);
     auto out_edges = crossings(table.signal(out), level, Slope::rising, from);
     return print_figures(measure_divide(clock_edges, out_edges, int(ratio)));
+}
+
+std::string lag_text(const std::string& file, const std::string& first, const std::string& second, double level,
+                     double from, double to)
+{
+    WaveTable table(file);
+    auto within = [&](const std::string& signal) {
+        auto edges = crossings(table.signal(signal), level, Slope::rising, from);
+        edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
+        return edges;
+    };
+    return print_figures(measure_lag(within(first), within(second)));
 }
 
 }  // namespace sokmeas

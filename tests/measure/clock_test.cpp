@@ -157,10 +157,54 @@ void test_divide()
     check::fails([&] { measure_divide({}, output({32, 32}), 32); }, "no clock edges");
 }
 
+void test_lag()
+{
+    const double period = 500e-12;
+    std::vector<double> first, second;
+    for (int k = 0; k < 21; ++k)
+        first.push_back(1e-9 + k * period);
+    for (int k = 0; k < 20; ++k)
+        second.push_back(1e-9 + k * period + 136.1e-12);
+
+    // Q 8 degrees late on a quarter period
+    auto late = measure_lag(first, second);
+    check::near(figure(late, "lag_deg"), 97.992, 1e-6, "lag of 136.1 ps");
+    check::near(figure(late, "freq_hz"), 2e9, 1, "period of the first clock");
+
+    // Swapped clocks: the first now lags by the rest of the period
+    check::near(figure(measure_lag(second, first), "lag_deg"), 262.008, 1e-6, "swapped clocks");
+
+    // Twice the rate of the first clock halves the period it is measured in
+    std::vector<double> doubled;
+    for (int k = 0; k < 42; ++k)
+        doubled.push_back(1e-9 + k * period / 2);
+    check::near(figure(measure_lag(doubled, second), "lag_deg"), 195.984, 1e-6, "first clock at twice the rate");
+
+    // Lags that alternate around 90 degrees average to it, in either order
+    std::vector<double> jittered = second, reversed = second;
+    for (std::size_t k = 0; k < second.size(); ++k) {
+        jittered[k] = first[k] + (k % 2 ? 130e-12 : 120e-12);
+        reversed[k] = first[k] + (k % 2 ? 120e-12 : 130e-12);
+    }
+    check::near(figure(measure_lag(first, jittered), "lag_deg"), 90, 1e-6, "alternating lags");
+    check::near(figure(measure_lag(first, reversed), "lag_deg"), 90, 1e-6, "alternating lags reversed");
+
+    // Edges of the second clock outside the first are left out
+    auto outside = second;
+    outside.insert(outside.begin(), 0.5e-9);
+    outside.push_back(20e-9);
+    check::near(figure(measure_lag(first, outside), "lag_deg"), 97.992, 1e-6, "edges outside the first clock");
+
+    // Garbled or missing input
+    check::fails([&] { measure_lag({first.begin(), first.begin() + 2}, second); }, "two edges of the first clock");
+    check::fails([&] { measure_lag(first, {}); }, "no edge of the second clock");
+    check::fails([&] { measure_lag(first, {second.back() + 1e-9}); }, "second clock after the first");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
-    const std::map<std::string, void (*)()> cases{{"clock", test_clock}, {"divide", test_divide}};
-    return check::run(argc, argv, cases, "clock_tests clock|divide");
+    const std::map<std::string, void (*)()> cases{{"clock", test_clock}, {"divide", test_divide}, {"lag", test_lag}};
+    return check::run(argc, argv, cases, "clock_tests clock|divide|lag");
 }
