@@ -1,6 +1,6 @@
 # QUADRATURE AND DUTY MONITOR
 # A user reads the monitor by the ideal transfer of its averages, the same at every corner:
-#   quadrature (MSEL = 01)  skew of Q behind I = 90 deg x (TESTP - TESTN) / VDD
+#   quadrature (MSEL = 01)  skew of Q behind I = 180 deg x (TESTP - TESTN) / VDD
 #   duty (MSEL = 10 for I, 11 for Q)  duty = 50 % + 100 % x (TESTP - TESTN) / VDD
 # Each figure is held against the skew or duty of the phases at the monitor's own pins.
 monitor_length=150e-9
@@ -56,13 +56,13 @@ bench_monitor() {
         phase_figures "$run"
 
         truth=$(pin_skew "$run" "$monitor_length")
-        reading=$(calc "90*($(difference "$run" "$monitor_length"))/$vdd")
+        reading=$(calc "180*($(difference "$run" "$monitor_length"))/$vdd")
         echo "${run}_pin_skew_deg = $truth"
         echo "${run}_reading_deg = $reading"
         echo "${run}_error_deg = $(calc "($reading)-($truth)")"
         errors+="$(calc "($reading)-($truth)")"$'\n'
         if [ "$skew" = 8 ]; then
-            late=$(calc "90*($(difference "$run" "$length"))/$vdd")
+            late=$(calc "180*($(difference "$run" "$length"))/$vdd")
             settled=$(calc "($late)-($reading)")
         fi
     done

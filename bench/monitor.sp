@@ -53,8 +53,8 @@ xmonitor i ib q qb msel0 msel1 testp testn vdd_mon 0 monitor
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save v(i) v(ib) v(q) v(qb) v(testp) v(testn) i(vdd_mon)
+save v(i) v(ib) v(q) v(qb) v(testp) v(testn) i(vdd_mon) v(xmonitor.sharp_i) v(xmonitor.sharp_q) v(xmonitor.product_q_i) v(xmonitor.product_qb_ib) v(xmonitor.product_i_qb) v(xmonitor.product_ib_q) v(xmonitor.i_switched)
 run
-wrdata wave.txt v(i) v(ib) v(q) v(qb) v(testp) v(testn) i(vdd_mon)
+wrdata wave.txt v(i) v(ib) v(q) v(qb) v(testp) v(testn) i(vdd_mon) v(xmonitor.sharp_i) v(xmonitor.sharp_q) v(xmonitor.product_q_i) v(xmonitor.product_qb_ib) v(xmonitor.product_i_qb) v(xmonitor.product_ib_q) v(xmonitor.i_switched)
 .endc
 .end
