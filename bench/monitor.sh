@@ -85,5 +85,12 @@ bench_monitor() {
     done
     echo "duty_error_pct = $(printf '%s' "$errors" | largest)"
 
+    # Supply of the monitor, on in the quadrature run with no skew and off with MSEL = 00
+    "$meas" power "$work/quad_0/wave.txt" --vdd "$vdd" --from "$(calc "$monitor_length-$monitor_window")" \
+        --to "$monitor_length" 'i(vdd_mon)=quadrature' | sed -n 's/^quadrature_mw/quadrature_mw/p'
+    monitor_run off 00 0 0.5 0.5 20e-9
+    "$meas" power "$work/off/wave.txt" --vdd "$vdd" --from 10e-9 --to 20e-9 'i(vdd_mon)=off' \
+        | awk '$1 == "off_mw" { print "off_uw = " $3 * 1000 }'
+
     cpu_figures
 }
