@@ -43,10 +43,11 @@ XDEC29 monitor_on monitor_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 XDEC30 monitor_on monitor_off VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos for a centred threshold
 
 * PHASE BUFFERS
-* The phase drivers give edges near 100 ps, and the XOR pulses are only 114 to 136 ps
-* wide, so XORs driven straight from the phases never reach a rail and the reading
-* grows faster than the skew. Each phase is squared by a NAND gated by monitor_on and
-* an inverter, which also keep everything behind them still in mission mode.
+* The phase drivers give 20 to 80 % edges of 70 to 100 ps, and the products below are
+* only 114 to 136 ps wide, so gates driven straight from the phases never reach a rail
+* and the reading grows faster than the skew. Each phase is squared by a NAND gated by
+* monitor_on and an inverter, which also keep everything behind them still in mission
+* mode. The NAND threshold sets the duty reading, so its pmos is sized for it.
 XBUF1 i_b I i_stack VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ stacked, as strong as the pmos
 XBUF2 i_stack monitor_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ same as the phase nmos
 XBUF3 i_b I VDD VDD sky130_fd_pr__pfet_01v8 w=6.2 l=0.15 ad=1.798 as=1.798 pd=12.98 ps=12.98 nf=1 $ threshold near VDD/2, centres the duty error between ss and ff
