@@ -47,13 +47,26 @@ layout-png: layout
 unit: tools
 	ctest --test-dir $(BUILD) --output-on-failure
 
+# The configurations run side by side, each with its own log, so that the short clkgen run fills
+# cores that the long sokclk run leaves idle near its end. Each log is printed when its run ends.
 signoff: tools layout
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "open items (signoff/pending):"
-	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+	@mkdir -p $(BUILD)
+	@status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config (log in $(BUILD)/signoff_$$name.log)"; \
+		signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1 & \
+		eval "pid_$$name=$$!"; \
+	done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		eval "wait \$$pid_$$name" || status=1; \
+		echo "==== signoff run $$config"; \
+		cat $(BUILD)/signoff_$$name.log; \
+	done; \
+	echo "open items (signoff/pending):"; \
+	grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
+	exit $$status
 
 test: unit signoff
 
