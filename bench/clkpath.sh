@@ -30,42 +30,62 @@ quadrature() {
 # 43007a1 in /work/ci2)
 declare -A bank_top_ghz=([tt]=4.450594344 [ss]=4.353034169 [ff]=4.523573538)
 
-# divides MHZ: whether all four driven phases divide the clock by two in every period of a short run.
-# The run is 1 ns to leave the start and 24 clock periods counted.
-divides() {
-    local run=speed_$1 freq from=1e-9 length phase errors=0
+# divide_at MHZ: whether all four driven phases divide the clock by two in every period of a short run
+# (sets divided to 1 or 0). The run is 1 ns to leave the start and 24 clock periods counted. It is
+# never called as a condition, so that a failed run still stops the bench.
+divide_at() {
+    local run=speed_$1 freq from=1e-9 length phase errors=0 figures
     freq=$(calc "$1*1e6")
     length=$(calc "$from+24/$freq")
     clock_run "$run" "$freq" "$length"
     for phase in i q ib qb; do
-        errors=$((errors + $("$meas" divide "$work/$run/wave.txt" --clock 'v(ckp)' --minus 'v(ckn)' \
-            --out "v(xclkgen.phase_$phase)" --level "$vmid" --ratio 2 --from "$from" | value errors)))
+        figures=$("$meas" divide "$work/$run/wave.txt" --clock 'v(ckp)' --minus 'v(ckn)' \
+            --out "v(xclkgen.phase_$phase)" --level "$vmid" --ratio 2 --from "$from")
+        errors=$((errors + $(value errors <<< "$figures")))
     done
     echo "$1 $errors" >> "$work/speed.txt"
-    [ "$errors" -eq 0 ]
+    divided=$((errors == 0))
 }
 
-# The clock rises from 4.0 GHz in steps of 100 MHz until qdiv first fails, so the figure is the top of
-# the range that divides from 4.0 GHz up. A qdiv that fails at 4.0 GHz is followed down instead.
+# The clock rises from 4.0 GHz until qdiv first fails, in steps of 100 MHz up to 5.0 GHz, which holds
+# 1.1 times the bank top at every corner, and of 400 MHz above, the last of them followed by steps of
+# 100 MHz from the last pass. The figure is the top of the range that divides on that grid. A qdiv
+# that fails at 4.0 GHz is followed down instead. At 10 GHz the search stops and prints
+# speed_capped = 1, because the 30 ps source edges take half the clock period there.
 speed() {
-    local mhz=4000 top ratio
+    local mhz=4000 next step=100 top capped=0 divided
     [ -n "${bank_top_ghz[$SIGNOFF_CORNER]:-}" ] || fail "no bank top for corner $SIGNOFF_CORNER"
     echo "# clock_mhz errors" > "$work/speed.txt"
-    if divides $mhz; then
-        while [ $mhz -lt 8000 ] && divides $((mhz + 100)); do
-            mhz=$((mhz + 100))
+    divide_at $mhz
+    if [ $divided -eq 1 ]; then
+        while [ $mhz -lt 10000 ]; do
+            step=$((mhz < 5000 ? 100 : 400))
+            next=$((mhz + step > 10000 ? 10000 : mhz + step))
+            divide_at $next
+            [ $divided -eq 1 ] || break
+            mhz=$next
         done
+        [ $mhz -lt 10000 ] || capped=1
+        if [ $step -gt 100 ] && [ $capped -eq 0 ]; then
+            while [ $((mhz + 100)) -lt $next ]; do
+                divide_at $((mhz + 100))
+                [ $divided -eq 1 ] || break
+                mhz=$((mhz + 100))
+            done
+        fi
     else
-        while [ $mhz -gt 2000 ] && ! divides $((mhz - 100)); do
+        while [ $mhz -gt 2000 ]; do
             mhz=$((mhz - 100))
+            divide_at $mhz
+            [ $divided -eq 0 ] || break
         done
-        mhz=$((mhz - 100))
-        [ $mhz -ge 2000 ] || fail "qdiv divides at no clock from 2.0 to 4.0 GHz"
+        [ $divided -eq 1 ] || fail "qdiv divides at no clock from 2.0 to 4.0 GHz"
     fi
     top=${bank_top_ghz[$SIGNOFF_CORNER]}
     echo "qdiv_fmax_ghz = $(calc "$mhz/1000")"
     echo "qdiv_fmax_ratio = $(calc "$mhz/1000/(1.1*$top)")"
     echo "bank_top_ghz = $top"
+    echo "speed_capped = $capped"
     echo "speed_runs = $(($(wc -l < "$work/speed.txt") - 1))"
 }
 
