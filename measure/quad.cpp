@@ -119,21 +119,16 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
 std::string quad_text(const std::string& file, const std::vector<std::string>& lanes, double vdd, double from,
                       double to)
 {
-    std::vector<std::array<std::string, 4>> names;
+    std::vector<std::vector<std::string>> names;
     for (const auto& lane : lanes) {
-        std::array<std::string, 4> phases;
-        std::size_t count = 0, start = 0;
-        while (true) {
-            auto stop = lane.find(',', start);
-            auto name = lane.substr(start, stop == std::string::npos ? std::string::npos : stop - start);
-            if (name.empty() || count == 4)
-                throw MeasureError("bad lane " + lane + ", four columns I,Q,IB,QB expected");
-            phases[count++] = name;
-            if (stop == std::string::npos)
-                break;
+        std::vector<std::string> phases;
+        std::size_t start = 0, stop = 0;
+        do {
+            stop = lane.find(',', start);
+            phases.push_back(lane.substr(start, stop == std::string::npos ? std::string::npos : stop - start));
             start = stop + 1;
-        }
-        if (count != 4)
+        } while (stop != std::string::npos);
+        if (phases.size() != 4 || std::count(phases.begin(), phases.end(), "") > 0)
             throw MeasureError("bad lane " + lane + ", four columns I,Q,IB,QB expected");
         names.push_back(phases);
     }

@@ -20,8 +20,8 @@ constexpr double vdd = 1.8;
 constexpr double degree = period / 360;
 
 struct Phase {
-    double skew = 0;      // degrees, positive when late
-    double duty = 50;     // %
+    double skew = 0;   // degrees, positive when late
+    double duty = 50;  // %
 };
 
 using Setup = std::array<Phase, 4>;
@@ -103,6 +103,13 @@ void test_quad()
             one_off[2].value[i] = other[2].value[i];
         }
     check::near(run({one_off}, "quad_error_deg"), 3, 0.02, "one skewed period");
+
+    // A glitch is a short period, so a figure far from quadrature and not a failure
+    auto glitch = lane(Setup{});
+    for (std::size_t i = 0; i < grid().size(); ++i)
+        if (grid()[i] > 3 * period + 150e-12 && grid()[i] < 3 * period + 160e-12)
+            glitch[0].value[i] = 0;
+    check::that(run({glitch}, "quad_error_deg") > 90, "glitch in the high phase of I");
 }
 
 void test_duty()
@@ -140,13 +147,6 @@ void test_failures()
     for (auto& value : stopped[2].value)
         value = 0;
     check::fails([&] { measure_quad({good, stopped}, vdd, 0.2e-9, 4.9e-9); }, "IB stopped in the second lane");
-
-    // A glitch is a short period, so a figure far from quadrature and not a failure
-    auto glitch = good;
-    for (std::size_t i = 0; i < grid().size(); ++i)
-        if (grid()[i] > 3 * period + 150e-12 && grid()[i] < 3 * period + 160e-12)
-            glitch[0].value[i] = 0;
-    check::that(run({glitch}, "quad_error_deg") > 90, "glitch in the high phase of I");
 }
 
 std::pair<int, std::string> call(const std::vector<std::string>& args)
