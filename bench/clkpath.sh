@@ -12,11 +12,25 @@ clock_run() {
     simulate "$1" clkpath.sp tran="$3" freq="$2"
 }
 
+# phase_errors RUN FROM: periods of the four driven phases that are not two clock periods long
+phase_errors() {
+    local phase figures count errors=0
+    for phase in i q ib qb; do
+        figures=$("$meas" divide "$work/$1/wave.txt" --clock 'v(ckp)' --minus 'v(ckn)' \
+            --out "v(xclkgen.phase_$phase)" --level "$vmid" --ratio 2 --from "$2")
+        count=$(value errors <<< "$figures")
+        errors=$((errors + count))
+    done
+    echo $errors
+}
+
 # QUADRATURE AT 4.0 GHZ
 # Three nanoseconds let the latch and the lanes leave their start, then nine output periods are measured.
 quadrature() {
-    local wave=$work/quad/wave.txt from=3e-9 to=7.5e-9
+    local wave=$work/quad/wave.txt from=3e-9 to=7.5e-9 errors
     clock_run quad 4e9 "$to"
+    errors=$(phase_errors quad "$from")
+    echo "divide_errors = $errors"
     "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${lanes[@]}"
     "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${phases[@]}" | sed 's/^/phase_/'
     "$meas" clock "$wave" --signal 'v(li0)' --level "$vmid" --from "$from" --to "$to" \
@@ -34,15 +48,11 @@ declare -A bank_top_ghz=([tt]=4.450594344 [ss]=4.353034169 [ff]=4.523573538)
 # (sets divided to 1 or 0). The run is 1 ns to leave the start and 24 clock periods counted. It is
 # never called as a condition, so that a failed run still stops the bench.
 divide_at() {
-    local run=speed_$1 freq from=1e-9 length phase errors=0 figures
+    local run=speed_$1 freq from=1e-9 length errors
     freq=$(calc "$1*1e6")
     length=$(calc "$from+24/$freq")
     clock_run "$run" "$freq" "$length"
-    for phase in i q ib qb; do
-        figures=$("$meas" divide "$work/$run/wave.txt" --clock 'v(ckp)' --minus 'v(ckn)' \
-            --out "v(xclkgen.phase_$phase)" --level "$vmid" --ratio 2 --from "$from")
-        errors=$((errors + $(value errors <<< "$figures")))
-    done
+    errors=$(phase_errors "$run" "$from")
     echo "$1 $errors" >> "$work/speed.txt"
     divided=$((errors == 0))
 }
