@@ -26,7 +26,7 @@ double next_edge(const std::vector<double>& edges, double after)
     return found == edges.end() ? NAN : *found;
 }
 
-// Keeps the value of larger magnitude; the first one seen wins a tie.
+// Keeps the value further from the centre; the first one seen wins a tie.
 void keep_worst(double& worst, double value, double centre)
 {
     if (std::isnan(worst) || std::abs(value - centre) > std::abs(worst - centre))
