@@ -25,12 +25,16 @@ phase_errors() {
 }
 
 # QUADRATURE AT 4.0 GHZ
-# Three nanoseconds let the latch and the lanes leave their start, then nine output periods are measured.
+# Nine output periods are measured after 8 ns. The drawn qdiv at ss has been seen to leave about 0.7
+# of its phase error from one output period to the next after the start, 23 degrees at 3 ns and 3 at
+# 7 ns, so the same figure from 3 ns on is printed apart as start_quad_error_deg.
 quadrature() {
-    local wave=$work/quad/wave.txt from=3e-9 to=7.5e-9 errors
+    local wave=$work/quad/wave.txt from=8e-9 to=12.5e-9 errors
     clock_run quad 4e9 "$to"
-    errors=$(phase_errors quad "$from")
+    errors=$(phase_errors quad 3e-9)
     echo "divide_errors = $errors"
+    "$meas" quad "$wave" --vdd "$vdd" --from 3e-9 --to "$from" "${lanes[@]}" \
+        | sed -n 's/^quad_error_deg /start_quad_error_deg /p'
     "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${lanes[@]}"
     "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${phases[@]}" | sed 's/^/phase_/'
     "$meas" clock "$wave" --signal 'v(li0)' --level "$vmid" --from "$from" --to "$to" \
