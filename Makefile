@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables
+.PHONY: all tools rebuild loop model test unit signoff layout layout-png layout-figures plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables
 
 all: loop
 
@@ -42,6 +42,12 @@ $(BUILD)/layout/%.gds: layout/%.py
 # The figures doc/layout_CELL.png
 layout-png: layout
 	@for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) bench/layout_png.py $$cell || exit 1; done
+
+# A picture of each drawn cell for the documents, from its script in layout/figure/.
+layout-figures: $(patsubst layout/figure/%.py,doc/layout_%.png,$(wildcard layout/figure/*.py))
+
+doc/layout_%.png: layout/figure/%.py $(BUILD)/layout/%.gds
+	$(PYTHON_EXE) $< $(BUILD)/layout/$*.gds $@
 
 # TESTS AND SIGN-OFF
 unit: tools

@@ -1,5 +1,3 @@
-"""Draws qdiv: two latches mirrored about their clock switches, a phase driver pair on each side."""
-
 import sys
 
 import klayout.db as db
@@ -29,7 +27,7 @@ MET3_PIN = (70, 16)
 # Gate pitch: a 0.17 um contact between two gates 0.055 um away on each side
 PITCH = 0.46
 GATE_L = 0.15
-SLOTS = 56  # the right half is the left half mirrored about slot 28
+SLOTS = 48  # the right half is the left half mirrored about slot 24
 X0 = 1.0
 
 # ROWS (um)
@@ -41,11 +39,11 @@ TRACK_Y = N_PAD + 0.46
 TRACK_PITCH = 0.5
 P_PAD = N_PAD + 2.42
 P_BOTTOM = P_PAD + 0.33  # poly contacts keep 0.235 um from p diffusion
-NTAP = (P_BOTTOM + 3.7, P_BOTTOM + 4.11)
-VDD_RAIL = (P_BOTTOM + 3.5, P_BOTTOM + 4.3)
+P_HEIGHT = 4.4  # the drivers' pmos fingers, the tallest
+NTAP = (P_BOTTOM + P_HEIGHT + 0.4, P_BOTTOM + P_HEIGHT + 0.81)
+VDD_RAIL = (P_BOTTOM + P_HEIGHT + 0.2, P_BOTTOM + P_HEIGHT + 1.0)
 N_TAIL_Y = 2.4
 P_TAIL_Y = P_BOTTOM + 0.75
-P_DRAIN_Y = P_BOTTOM + 1.1
 
 # Latch nets from the bottom of the channel. Master and slave alternate, so a net's
 # neighbours stand still while it switches, and the two outputs of one latch, which
@@ -104,7 +102,7 @@ class Half:
     # DEVICES
 
     def strip(self, first, fingers, nmos, height):
-        """Diffusion with its source and drain contacts; returns its y range."""
+        """Diffusion with its source and drain contacts, returning its y range."""
         y1, y2 = (N_TOP - height, N_TOP) if nmos else (P_BOTTOM, P_BOTTOM + height)
         box(DIFF, self.x(first) - 0.145 * self.sign, y1, self.x(first + fingers) + 0.145 * self.sign, y2)
         for slot in range(first, first + fingers + 1):
@@ -133,8 +131,8 @@ class Half:
     # WIRES
 
     def column(self, slot, y1, y2, contacts=(), vias=(), narrow=False):
-        """A met1 column; contacts are diffusion ranges to strap with mcons, vias are met2 crossings.
-        A narrow column is minimum width between its contacts, to cut what it adds to a latch net."""
+        """Contacts are diffusion ranges to strap with mcons, vias the met2 taps. A narrow column
+        is minimum width between them, to cut what it adds to a latch net."""
         x = self.x(slot)
         box(MET1, x - (0.07 if narrow else 0.13), y1, x + (0.07 if narrow else 0.13), y2)
         for low, high in contacts:
@@ -147,15 +145,14 @@ class Half:
             box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
     def pad_column(self, slot, net):
-        """Column between the two gate contacts of a net, tapped onto the net's track."""
         TAPS.setdefault(net, []).append(self.x(slot))
         self.column(slot, N_PAD - 0.145, P_PAD + 0.145, contacts=[(N_PAD - 0.145, N_PAD + 0.145)],
                     vias=[track_y(net)], narrow=True)
         box(MET1, self.x(slot) - 0.13, P_PAD - 0.145, self.x(slot) + 0.13, P_PAD + 0.145)
 
     def drain_column(self, slot, net, ndiff, pdiff):
-        """Drains of a latch net: met1 only across the channel, the li strips carry the current
-        along the fingers, which keeps the latch nets away from the tail and rail columns."""
+        """The li strips carry the drain current along the fingers and met1 stays in the channel,
+        away from the tail and rail columns."""
         TAPS.setdefault(net, []).append(self.x(slot))
         near_n = (ndiff[1] - 0.4, ndiff[1])
         near_p = (pdiff[0], pdiff[0] + 0.4)
@@ -172,7 +169,6 @@ class Half:
         box(MET2, self.x(first) - 0.16 * self.sign, y - 0.15, self.x(last) + 0.16 * self.sign, y + 0.15)
 
     def clock_stack(self, slot, y):
-        """met1 to met3 at a clock contact."""
         x = self.x(slot)
         box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
         square(VIA1, x, y, 0.15)
@@ -182,28 +178,23 @@ class Half:
     # CIRCUITS
 
     def driver(self, v, net_in, net_out, kept):
-        """Phase driver: pmos 4 x 2.2 um on slots v to v + 4, nmos 2 x 2.0 um on v + 2 to v + 4.
-        The input is contacted at v + 1 and the output column is v + 3, so the two are a slot apart.
-        The latch keeper whose gate is this input shares the gate bar, from v + 6, draining net kept."""
-        ndiff = self.strip(v + 2, 2, True, 2.0)
-        pdiff = self.strip(v, 4, False, 2.2)
-        nkeep = self.strip(v + 6, 1, True, 0.42)
-        pkeep = self.strip(v + 6, 1, False, 1.26)
-        self.gate([v + 2.5, v + 3.5], v + 1, True, ndiff, more=[(v + 6.5, nkeep)])
-        self.gate([v + 0.5, v + 1.5, v + 2.5, v + 3.5], v + 1, False, pdiff, more=[(v + 6.5, pkeep)])
-        self.rail_columns([v + 2, v + 4], ndiff=ndiff)
-        self.rail_columns([v, v + 2, v + 4], pdiff=pdiff)
-        self.rail_columns([v + 6], ndiff=nkeep, pdiff=pkeep)
-        self.pad_column(v + 1, net_in)
-        self.drain_column(v + 7, kept, nkeep, pkeep)
-        self.column(v + 1, pdiff[0], pdiff[1], contacts=[pdiff], vias=[P_DRAIN_Y])
-        self.column(v + 3, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], vias=[P_DRAIN_Y])
-        self.strap(v + 1, v + 3, P_DRAIN_Y)
-        label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 3), (N_TOP + N_PAD) / 2)
+        """The input is contacted two slots from the output column. The latch keeper whose gate
+        is this input sits on the same gate bar, on slots v + 4 and v + 5, draining net kept."""
+        ndiff = self.strip(v, 2, True, 2.0)
+        pdiff = self.strip(v, 2, False, P_HEIGHT)
+        nkeep = self.strip(v + 4, 1, True, 0.42)
+        pkeep = self.strip(v + 4, 1, False, 1.26)
+        for nmos, diffusion, keeper in ((True, ndiff, nkeep), (False, pdiff, pkeep)):
+            self.gate([v + 0.5, v + 1.5], v + 3, nmos, diffusion, more=[(v + 4.5, keeper)])
+        self.rail_columns([v, v + 2], ndiff=ndiff, pdiff=pdiff)
+        self.rail_columns([v + 4], ndiff=nkeep, pdiff=pkeep)
+        self.pad_column(v + 3, net_in)
+        self.drain_column(v + 5, kept, nkeep, pkeep)
+        self.column(v + 1, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
+        label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 1), (N_TOP + N_PAD) / 2)
 
     def latch(self, d, c, q, qb, data, data_b, flip=False):
-        """Data pair from slot d, clock switches from c (the centre is c + 4).
-        A flipped data pair has its QB side outermost."""
+        """A flipped data pair has its QB side outermost."""
         # data pair: tail, Q, tail, QB, tail
         ndiff = self.strip(d, 4, True, 1.25)
         pdiff = self.strip(d, 4, False, 3.3)
@@ -234,7 +225,7 @@ class Half:
 
 
 # PLACEMENT (slots of the left half)
-DRIVER_OUTER, DRIVER_INNER, DATA, CLOCK = 0, 9, 18, 24
+DRIVER_OUTER, DRIVER_INNER, DATA, CLOCK = 0, 7, 14, 20
 CENTRE = CLOCK + 4
 
 left = Half(False)
@@ -258,8 +249,8 @@ left.rail_columns([CENTRE], ndiff=ndiff, pdiff=pdiff)
 master_n_clock, master_p_clock = CLOCK + 3, CLOCK + 2
 left.clock_stack(master_n_clock, N_PAD)
 left.clock_stack(master_p_clock, P_PAD)
-right.column(master_n_clock, N_PAD - 0.145, P_PAD + 0.16)
-right.column(master_p_clock, N_PAD - 0.16, P_PAD + 0.145)
+right.column(master_n_clock, N_PAD - 0.145, P_PAD + 0.16, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
+right.column(master_p_clock, N_PAD - 0.16, P_PAD + 0.145, contacts=[(P_PAD - 0.145, P_PAD + 0.145)], narrow=True)
 right.clock_stack(master_n_clock, P_PAD)
 right.clock_stack(master_p_clock, N_PAD)
 for net, y, first, last in (("CKP", N_PAD, master_n_clock, master_p_clock),
@@ -269,8 +260,8 @@ for net, y, first, last in (("CKP", N_PAD, master_n_clock, master_p_clock),
 
 # LATCH TRACKS
 # A latch track is crossed by every column in its span, so it is minimum width between taps
-# and ends at its outermost taps. The slave's data pair is flipped and the driver order set so
-# that the four spans differ by a slot, and the shorter two are drawn out at their outer end.
+# and ends at its outermost taps. The slave's data pair is flipped and the drivers ordered so
+# that the four spans differ by two slots, and the shorter two are drawn out at their outer end.
 length = max(max(xs) - min(xs) for xs in TAPS.values())
 for net, xs in TAPS.items():
     first, last = min(xs), max(xs)
@@ -298,7 +289,7 @@ box(NWELL, west, P_BOTTOM - 0.2, east, NTAP[1] + 0.3)
 # Implants over the device rows; the lvt nmos are the data pairs and the clock switches.
 inner_west, inner_east = left.x(0) - 0.27, right.x(0) + 0.27
 box(NSDM, inner_west, N_TOP - 2.125, inner_east, N_TOP + 0.125)
-box(PSDM, inner_west, P_BOTTOM - 0.125, inner_east, P_BOTTOM + 3.425)
+box(PSDM, inner_west, P_BOTTOM - 0.125, inner_east, P_BOTTOM + P_HEIGHT + 0.125)
 box(LVTN, left.x(DATA) - 0.345, N_TOP - 2.2, right.x(DATA) + 0.345, N_TOP + 0.2)
 box(NPC, inner_west, N_PAD - 0.185, inner_east, N_PAD + 0.185)
 box(NPC, inner_west, P_PAD - 0.185, inner_east, P_PAD + 0.185)
