@@ -27,7 +27,7 @@ MET3_PIN = (70, 16)
 # Gate pitch: a 0.17 um contact between two gates 0.055 um away on each side
 PITCH = 0.46
 GATE_L = 0.15
-SLOTS = 48  # the right half is the left half mirrored about slot 24
+SLOTS = 60  # the right half is the left half mirrored about slot 30
 X0 = 1.0
 
 # ROWS (um)
@@ -178,20 +178,34 @@ class Half:
     # CIRCUITS
 
     def driver(self, v, net_in, net_out, kept):
-        """The input is contacted two slots from the output column. The latch keeper whose gate
-        is this input sits on the same gate bar, on slots v + 4 and v + 5, draining net kept."""
+        """The output stage is contacted at v + 3 and fed from the first stage's drain beside it.
+        The latch keeper whose gate is the latch net sits on the first stage's gate bar, which is
+        contacted between them at v + 6, and drains net kept."""
         ndiff = self.strip(v, 2, True, 2.0)
         pdiff = self.strip(v, 2, False, P_HEIGHT)
-        nkeep = self.strip(v + 4, 1, True, 0.42)
-        pkeep = self.strip(v + 4, 1, False, 1.26)
-        for nmos, diffusion, keeper in ((True, ndiff, nkeep), (False, pdiff, pkeep)):
-            self.gate([v + 0.5, v + 1.5], v + 3, nmos, diffusion, more=[(v + 4.5, keeper)])
+        nfirst = self.strip(v + 4, 1, True, 1.0)
+        pfirst = self.strip(v + 4, 1, False, 2.2)
+        nkeep = self.strip(v + 7, 1, True, 0.42)
+        pkeep = self.strip(v + 7, 1, False, 1.26)
+        for nmos, diffusion, first, keeper in ((True, ndiff, nfirst, nkeep), (False, pdiff, pfirst, pkeep)):
+            self.gate([v + 0.5, v + 1.5], v + 3, nmos, diffusion)
+            self.gate([v + 4.5], v + 6, nmos, first, more=[(v + 7.5, keeper)])
         self.rail_columns([v, v + 2], ndiff=ndiff, pdiff=pdiff)
-        self.rail_columns([v + 4], ndiff=nkeep, pdiff=pkeep)
-        self.pad_column(v + 3, net_in)
-        self.drain_column(v + 5, kept, nkeep, pkeep)
+        self.rail_columns([v + 5], ndiff=nfirst, pdiff=pfirst)
+        self.rail_columns([v + 8], ndiff=nkeep, pdiff=pkeep)
         self.column(v + 1, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
         label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 1), (N_TOP + N_PAD) / 2)
+
+        # first stage output to the output stage's gates, joined on the gate contact row
+        self.column(v + 3, N_PAD - 0.145, P_PAD + 0.145, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
+        box(MET1, self.x(v + 3) - 0.13, P_PAD - 0.145, self.x(v + 3) + 0.13, P_PAD + 0.145)
+        near_n = (nfirst[1] - 0.4, nfirst[1])
+        near_p = (pfirst[0], pfirst[0] + 0.4)
+        self.column(v + 4, near_n[0], near_p[1], contacts=[near_n, near_p], narrow=True)
+        box(MET1, self.x(v + 3) - 0.13 * self.sign, N_PAD - 0.145, self.x(v + 4) + 0.13 * self.sign, N_PAD + 0.145)
+
+        self.pad_column(v + 6, net_in)
+        self.drain_column(v + 7, kept, nkeep, pkeep)
 
     def latch(self, d, c, q, qb, data, data_b, flip=False):
         """A flipped data pair has its QB side outermost."""
@@ -225,16 +239,16 @@ class Half:
 
 
 # PLACEMENT (slots of the left half)
-DRIVER_OUTER, DRIVER_INNER, DATA, CLOCK = 0, 7, 14, 20
+DRIVER_OUTER, DRIVER_INNER, DATA, CLOCK = 0, 10, 20, 26
 CENTRE = CLOCK + 4
 
 left = Half(False)
 right = Half(True)
-left.driver(DRIVER_OUTER, "master_n", "I", "master_p")
-left.driver(DRIVER_INNER, "master_p", "IB", "master_n")
+left.driver(DRIVER_OUTER, "master_p", "I", "master_n")
+left.driver(DRIVER_INNER, "master_n", "IB", "master_p")
 left.latch(DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
-right.driver(DRIVER_OUTER, "slave_n", "Q", "slave_p")
-right.driver(DRIVER_INNER, "slave_p", "QB", "slave_n")
+right.driver(DRIVER_OUTER, "slave_p", "Q", "slave_n")
+right.driver(DRIVER_INNER, "slave_n", "QB", "slave_p")
 right.latch(DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", flip=True)
 
 # CLOCK SWITCH DIFFUSIONS, shared by both halves at the centre

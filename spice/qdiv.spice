@@ -6,11 +6,11 @@ xmaster slave_n slave_p master_p master_n CKP CKN VDD VSS qdiv_latch
 xslave master_p master_n slave_p slave_n CKN CKP VDD VSS qdiv_latch
 
 * PHASE DRIVERS
-* Each driver inverts, so it takes the opposite latch output of the phase it carries.
-xdriver_i master_n I VDD VSS qdiv_driver
-xdriver_ib master_p IB VDD VSS qdiv_driver
-xdriver_q slave_n Q VDD VSS qdiv_driver
-xdriver_qb slave_p QB VDD VSS qdiv_driver
+* Each driver has two stages and keeps the polarity, so it takes the latch output of its own phase.
+xdriver_i master_p I VDD VSS qdiv_driver
+xdriver_ib master_n IB VDD VSS qdiv_driver
+xdriver_q slave_p Q VDD VSS qdiv_driver
+xdriver_qb slave_n QB VDD VSS qdiv_driver
 
 .ends qdiv
 
@@ -37,6 +37,8 @@ xmp_keep_qb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 .ends qdiv_latch
 
 .subckt qdiv_driver IN OUT VDD VSS
-xmn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ about 80 fF of lanes, wire and monitor, near full swing at ss; two fingers
-xmp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=1.276 as=2.552 pd=9.38 ps=18.76 nf=2 $ 2.2x the nmos, as in the lanes; two fingers keep the drawn driver narrow
+xmn_first mid IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ a quarter of the output nmos, fan-out 4, so the latch net sees 3.2 um of gate instead of 12.8
+xmp_first mid IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1 $ 2.2x the nmos, as in the output stage
+xmn OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ about 80 fF of lanes, wire and monitor, near full swing at ss; two fingers
+xmp OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=1.276 as=2.552 pd=9.38 ps=18.76 nf=2 $ 2.2x the nmos, as in the lanes; two fingers keep the drawn driver narrow
 .ends qdiv_driver
