@@ -183,8 +183,8 @@ class Half:
         contacted between them at v + 6, and drains net kept."""
         ndiff = self.strip(v, 2, True, 2.0)
         pdiff = self.strip(v, 2, False, P_HEIGHT)
-        nfirst = self.strip(v + 4, 1, True, 1.0)
-        pfirst = self.strip(v + 4, 1, False, 2.2)
+        nfirst = self.strip(v + 4, 1, True, 1.24)
+        pfirst = self.strip(v + 4, 1, False, 1.98)
         nkeep = self.strip(v + 7, 1, True, 0.42)
         pkeep = self.strip(v + 7, 1, False, 1.26)
         for nmos, diffusion, first, keeper in ((True, ndiff, nfirst, nkeep), (False, pdiff, pfirst, pkeep)):
