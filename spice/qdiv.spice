@@ -23,7 +23,7 @@ xmp_clock tail_p CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=1.5225 as
 
 * DATA PAIRS
 xmn_data_q Q DB tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.3625 as=0.725 pd=3.08 ps=6.16 nf=2 $ sets the loop speed with the phase driver as load; two fingers share one drain
-xmp_data_q Q DB tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.914 pd=7.18 ps=14.36 nf=2 $ 2.6x the nmos, trimmed for lane duty at every corner; two fingers share one drain
+xmp_data_q Q DB tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.914 pd=7.18 ps=14.36 nf=2 $ 2.6x the nmos, which leaves the latch nets near 46 % high, made up by the drivers' first stage; two fingers share one drain
 xmn_data_qb QB D tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.3625 as=0.725 pd=3.08 ps=6.16 nf=2 $ mirror of the q side
 xmp_data_qb QB D tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.914 pd=7.18 ps=14.36 nf=2 $ mirror of the q side
 
