@@ -38,7 +38,7 @@ xmp_keep_qb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 
 .subckt qdiv_driver IN OUT VDD VSS
 xmn_first mid IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 nf=1 $ with the pmos a quarter of the output stage's gate (fan-out 4), so each latch net sees 3.2 um of driver gate instead of 12.8
-xmp_first mid IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 nf=1 $ 1.6x the nmos, skewed so that the latch nets' 46 % high time gives 50 % at the lanes at ss, tt and ff
+xmp_first mid IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 nf=1 $ 1.6x the nmos, skewed so that the latch nets' 46 % high time comes out at 49 to 51 % on the drawn lanes at ss, tt and ff
 xmn OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ about 80 fF of lanes, wire and monitor, near full swing at ss; two fingers
 xmp OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=1.276 as=2.552 pd=9.38 ps=18.76 nf=2 $ 2.2x the nmos, as in the lanes; two fingers keep the drawn driver narrow
 .ends qdiv_driver
