@@ -12,11 +12,29 @@ clock_run() {
     simulate "$1" clkpath.sp tran="$3" freq="$2"
 }
 
+# phase_errors RUN FROM: periods of the four driven phases that are not two clock periods long
+phase_errors() {
+    local phase figures count errors=0
+    for phase in i q ib qb; do
+        figures=$("$meas" divide "$work/$1/wave.txt" --clock 'v(ckp)' --minus 'v(ckn)' \
+            --out "v(xclkgen.phase_$phase)" --level "$vmid" --ratio 2 --from "$2")
+        count=$(value errors <<< "$figures")
+        errors=$((errors + count))
+    done
+    echo $errors
+}
+
 # QUADRATURE AT 4.0 GHZ
-# Three nanoseconds let the latch and the lanes leave their start, then nine output periods are measured.
+# Nine output periods are measured after 8 ns. The drawn qdiv at ss has been seen to leave about 0.7
+# of its phase error from one output period to the next after the start, 23 degrees at 3 ns and 3 at
+# 7 ns, so the same figure from 3 ns on is printed apart as start_quad_error_deg.
 quadrature() {
-    local wave=$work/quad/wave.txt from=3e-9 to=7.5e-9
+    local wave=$work/quad/wave.txt from=8e-9 to=12.5e-9 errors
     clock_run quad 4e9 "$to"
+    errors=$(phase_errors quad 3e-9)
+    echo "divide_errors = $errors"
+    "$meas" quad "$wave" --vdd "$vdd" --from 3e-9 --to "$from" "${lanes[@]}" \
+        | sed -n 's/^quad_error_deg /start_quad_error_deg /p'
     "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${lanes[@]}"
     "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${phases[@]}" | sed 's/^/phase_/'
     "$meas" clock "$wave" --signal 'v(li0)' --level "$vmid" --from "$from" --to "$to" \
@@ -30,42 +48,58 @@ quadrature() {
 # 43007a1 in /work/ci2)
 declare -A bank_top_ghz=([tt]=4.450594344 [ss]=4.353034169 [ff]=4.523573538)
 
-# divides MHZ: whether all four driven phases divide the clock by two in every period of a short run.
-# The run is 1 ns to leave the start and 24 clock periods counted.
-divides() {
-    local run=speed_$1 freq from=1e-9 length phase errors=0
+# divide_at MHZ: whether all four driven phases divide the clock by two in every period of a short run
+# (sets divided to 1 or 0). The run is 1 ns to leave the start and 24 clock periods counted. It is
+# never called as a condition, so that a failed run still stops the bench.
+divide_at() {
+    local run=speed_$1 freq from=1e-9 length errors
     freq=$(calc "$1*1e6")
     length=$(calc "$from+24/$freq")
     clock_run "$run" "$freq" "$length"
-    for phase in i q ib qb; do
-        errors=$((errors + $("$meas" divide "$work/$run/wave.txt" --clock 'v(ckp)' --minus 'v(ckn)' \
-            --out "v(xclkgen.phase_$phase)" --level "$vmid" --ratio 2 --from "$from" | value errors)))
-    done
+    errors=$(phase_errors "$run" "$from")
     echo "$1 $errors" >> "$work/speed.txt"
-    [ "$errors" -eq 0 ]
+    divided=$((errors == 0))
 }
 
-# The clock rises from 4.0 GHz in steps of 100 MHz until qdiv first fails, so the figure is the top of
-# the range that divides from 4.0 GHz up. A qdiv that fails at 4.0 GHz is followed down instead.
+# The clock rises from 4.0 GHz until qdiv first fails, in steps of 100 MHz up to 5.0 GHz, which holds
+# 1.1 times the bank top at every corner, and of 400 MHz above, the last of them followed by steps of
+# 100 MHz from the last pass. The figure is the top of the range that divides on that grid. A qdiv
+# that fails at 4.0 GHz is followed down instead. At 10 GHz the search stops and prints
+# speed_capped = 1, because the 30 ps source edges take half the clock period there.
 speed() {
-    local mhz=4000 top ratio
+    local mhz=4000 next step=100 top capped=0 divided
     [ -n "${bank_top_ghz[$SIGNOFF_CORNER]:-}" ] || fail "no bank top for corner $SIGNOFF_CORNER"
     echo "# clock_mhz errors" > "$work/speed.txt"
-    if divides $mhz; then
-        while [ $mhz -lt 8000 ] && divides $((mhz + 100)); do
-            mhz=$((mhz + 100))
+    divide_at $mhz
+    if [ $divided -eq 1 ]; then
+        while [ $mhz -lt 10000 ]; do
+            step=$((mhz < 5000 ? 100 : 400))
+            next=$((mhz + step > 10000 ? 10000 : mhz + step))
+            divide_at $next
+            [ $divided -eq 1 ] || break
+            mhz=$next
         done
+        [ $mhz -lt 10000 ] || capped=1
+        if [ $step -gt 100 ] && [ $capped -eq 0 ]; then
+            while [ $((mhz + 100)) -lt $next ]; do
+                divide_at $((mhz + 100))
+                [ $divided -eq 1 ] || break
+                mhz=$((mhz + 100))
+            done
+        fi
     else
-        while [ $mhz -gt 2000 ] && ! divides $((mhz - 100)); do
+        while [ $mhz -gt 2000 ]; do
             mhz=$((mhz - 100))
+            divide_at $mhz
+            [ $divided -eq 0 ] || break
         done
-        mhz=$((mhz - 100))
-        [ $mhz -ge 2000 ] || fail "qdiv divides at no clock from 2.0 to 4.0 GHz"
+        [ $divided -eq 1 ] || fail "qdiv divides at no clock from 2.0 to 4.0 GHz"
     fi
     top=${bank_top_ghz[$SIGNOFF_CORNER]}
     echo "qdiv_fmax_ghz = $(calc "$mhz/1000")"
     echo "qdiv_fmax_ratio = $(calc "$mhz/1000/(1.1*$top)")"
     echo "bank_top_ghz = $top"
+    echo "speed_capped = $capped"
     echo "speed_runs = $(($(wc -l < "$work/speed.txt") - 1))"
 }
 
