@@ -44,8 +44,8 @@ quadrature() {
 }
 
 # SPEED OF QDIV
-# Highest oscillator frequency of the bank at each corner (fmax_ghz of the vco bench, whole run of
-# 43007a1 in /work/ci2)
+# Highest oscillator frequency of the bank at each corner, fmax_ghz of the vco bench in the whole
+# sign-off run of 43007a1
 declare -A bank_top_ghz=([tt]=4.450594344 [ss]=4.353034169 [ff]=4.523573538)
 
 # divide_at MHZ: whether all four driven phases divide the clock by two in every period of a short run
