@@ -78,19 +78,25 @@ covers each fault in this project, or says that the part is not yet built.
      - Phase drivers so that each latch sees a fanout of about two, LVT devices in clocked stages,
        division checked at the bank's ends at each corner and designed for 1.1 times the top.
      - ``vco.divide_errors`` at the lowest and highest bank frequency at every corner
-       (row ``divider_range``)
+       (row ``divider_range``); ``divider.divide_errors`` at 1.1 times the top (row
+       ``prescaler_division``); ``clkpath.qdiv_fmax_ghz`` on the extracted qdiv (row
+       ``qdiv_speed`` of the clkgen configuration)
    * - 8
      - With I on pin A of both XOR(I,Q) and XOR(I,QB), the reading carries the gate's own A to B
        arc difference, -3.6 to -7.3 degrees for a kit-like XOR.
      - high
      - XOR(I,Q) against XOR(QB,I), the leading phase on the same pin in both gates.
-     - monitor bench not yet built; the pairing is in the monitor netlist
+     - ``monitor.error_deg`` over skews of -8 to +8 degrees at every corner (row ``monitor``).
+       The monitor now takes four NAND products, each with the leading phase on the top input.
+       No planted fault swaps the inputs back.
    * - 9
      - The Q against I spacing carries the CKP duty and the CKP to CKN skew, which a quadrature
        bench driven by ideal clocks never sees.
      - medium
      - The quadrature bench runs the oscillator at its locked code and vcobuf ahead of clkgen.
-     - quad bench not yet built
+     - ``quad.quad_error_deg`` and ``quad.duty_pct`` from the oscillator at its searched code
+       through vcobuf and the extracted clkgen cells (rows ``quadrature``, ``duty``,
+       ``quadrature_corners`` and ``duty_corners``)
    * - 10
      - Counted between reference edges, a correct loop reads 31 or 33 when an oscillator edge lies
        in the few picoseconds that the correction sweeps.
@@ -156,8 +162,8 @@ the third by a short monitor simulation.
      - high
      - I and Q are each compared with a matched VDD/2 reference of the same resistors and switch
        units. The same case reads 45.95 %.
-     - monitor netlist; the monitor bench's duty figure is not yet built (comes with the monitor
-       bench)
+     - ``monitor.duty_error_pct`` with I and IB both at 46 % and both at 54 % (own row
+       ``monitor_duty``, unmet and pending)
 
 Review of the first loop on transistors
 ---------------------------------------
@@ -238,7 +244,8 @@ clone, the settle and cycles waveforms at tt and ss, and one DC run of cp alone 
      - medium
      - The drivers move into the qdiv cell and the latch becomes symmetric, started by .ic in the
        decks.
-     - not yet built (comes with the layout of qdiv)
+     - ``spice/qdiv.spice`` and ``layout/qdiv.py`` (the drivers are drawn in the cell, LVS
+       matched); every deck starts the latch nets with .ic
 
 Review of the plan for logic, model, corners and layout
 -------------------------------------------------------
@@ -283,7 +290,9 @@ Review of the plan for logic, model, corners and layout
      - medium
      - The clkpath bench also sweeps the extracted qdiv for its highest clock, with an own row of
        4.4 GHz at every corner.
-     - not yet built (comes with the layout of qdiv)
+     - ``clkpath.qdiv_fmax_ghz`` (row ``qdiv_speed``, 4.4 GHz, and the stretch row
+       ``qdiv_speed_margin``). On the first draw the extracted qdiv stopped at 4.0 GHz at ss, so
+       the phase drivers became two stages with a quarter-size first stage on each latch net.
    * - 27
      - With four comparison windows for each code and a window that ran through the HOLD release,
        cold start took 502 us against 500 us.

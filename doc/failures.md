@@ -28,8 +28,14 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **A 4/10 um lane output stage swung only 0.26 to 1.30 V at ss.** The ss drive had been overestimated (about 320 uA/um for the NMOS). The output stage is now an LVT NMOS of 8.6 um and a PMOS of 18.5 um in four fingers, with a stronger input stage.
 - **Lane duty spread 46.2, 50.8 and 52.8 % over ss, tt and ff.** Incomplete swing at ss magnified every rise and fall imbalance. Every node now swings nearly fully at ss, and the PMOS ratios were trimmed.
 - **With the monitor on the qdiv outputs, the divider stopped at 4.7 GHz at ss.** The monitor pins load about 15 fF each. The monitor now sits on the phase driver outputs.
-- **Without initial conditions the divider sat at its symmetric mid-rail point for the whole run.** One keeper NMOS is 0.43 um instead of 0.42 um, so the divider starts within 1 ns at every corner.
+- **Without initial conditions the divider sat at its symmetric mid-rail point for the whole run.** One keeper NMOS was made 0.43 um instead of 0.42 um as a simulation aid. The latch is symmetric again now, and every deck starts the four latch nets with .ic.
 - **Stronger keepers meant to correct duty broke division at 4.7 GHz at ss,** so they were not kept.
+- **With both clocks high at the start, both sides of each latch were pulled low alike and the divider never divided.** At its operating point vcobuf rests with CKP and CKN both near 1.77 V, and the shared clock switch then drives both halves of the symmetric latch alike. The decks now also start vcobuf's last stages by .ic with CKP and CKN apart, as the tank's starting crossing has them.
+- **The first drawn lanebuf had 2,432 off-grid errors on licon, li and mcon.** Contact rows were centred by integer halving and landed on 1 nm steps. Every cut is now snapped to the 5 nm grid.
+- **Each lane input stub coupled 0.20 fF to the output of the chain on its left, which switches with the next phase, and the first chain had no neighbour.** A VDD met2 line beside every input stub brings the coupling to 0.02 fF and the four inputs within 0.011 fF of each other.
+- **The first drawn qdiv added 16 fF to each latch net and divided only to 3.0 to 3.5 GHz at ss.** Eight full-width met2 tracks with shields, wide met1 columns across them and separate keepers made the load. The clocks moved to met3 at the gate rows, the four latch tracks became minimum width and trimmed to their taps, and the keepers share the drivers' gate bars (7.2 fF a net, 3.9 GHz at ss).
+- **The extracted qdiv still fell into a common-mode state at 4.0 GHz at ss** (master nets both near 0.3 V, slave nets both near 1.4 V). Each latch net carried the 4/8.8 um phase driver gate, about 16 fF with Miller, on top of its wiring. The phase drivers are now two stages with a quarter-size first stage, and the extracted qdiv divides to 5.0 GHz at ss.
+- **After that change the lane duty fell to 33 % at ss.** The drivers no longer invert, so the latch nets' 46 % high time reached the phases, and the lanes at ss roughly double a phase duty error. The first driver stage is skewed (nmos 1.24 um, pmos 1.98 um), which brings the extracted lanes to 48.8 to 51.1 % in the clkpath bench.
 - **Quadrature readings of 30 and 3.1 degrees with vcobuf in the deck came from measuring before the oscillator settled,** which takes up to 12 ns at ss. The clock benches measure from 20 ns.
 
 ## monitor
@@ -40,6 +46,9 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Small enable and XOR switches gave +0.37 degree at +8 degrees at tt,** because the data edge through two pass gates in series was too slow. The enable switches are now N4/P8 and the XOR switches N2/P4, giving +0.16 degree.
 - **Reference halves made of two unit switches in series gave duty errors of -0.22 % at ss and +0.22 % at ff,** because the duty switch carried twice the current of a reference switch. The duty path now has two parallel units and each reference half one, so current density and drain voltage match.
 - **Switch units at P/N = 2 left +0.24 % of duty error at tt and +0.35 % at ff,** because rising and falling edges pass the switch unequally. The ratio is now 3, chosen from a sweep of 1.5, 2 and 3 at ss and ff.
+- **Driven by phase drivers with 70 to 100 ps edges, the pass-gate XORs read -14.6 degrees for -8 at tt, and the duty readings were 2.0 to 2.3 % low.** The 114 to 136 ps XOR pulses never reached a rail, and the pass gates tied the phases together at each select change. Each phase is now squared by a NAND gated by the monitor enable and an inverter.
+- **Buffered phases into the same XORs still read 10.1 degrees for 8 at tt.** Each XOR output had to settle within its pulse, so wide pulses grew wider. The two XORs are now four tri-state NANDs (I.QB and IB.Q against Q.I and QB.IB), each low for a quarter period with three quarters to recover, giving 0.21, 0.55 and 0.08 degrees at tt, ss and ff.
+- **The duty reading follows the first buffer stage's threshold against the phases' slow edges.** The error moves by about 1.35 % for each um of that stage's pmos at tt, and ss reads about 2.5 % lower than ff. With the pmos at 6.2 um the error is +0.89, -1.22 and +1.41 % against the 0.5 % of the own row. This is open.
 
 ## bias, cp and lpf
 
