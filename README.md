@@ -1,6 +1,6 @@
 # sokclk
 
-sokclk is a 4.0 GHz integer-N LC charge-pump PLL on SKY130 that gives four-phase 2.0 GHz clocks (I, Q, IB, QB) to four 4 Gb/s half-rate SerDes receive lanes. It multiplies a 125 MHz reference by 32, runs from one 1.8 V supply (1.71 to 1.89 V) from -40 to 125 C, and carries a monitor that reports quadrature error and duty cycle as differential DC voltages on a test pair. Every block is a hand-written transistor subcircuit on the kit's devices; only the coil is a pi model, kept outside the drawn cells.
+sokclk is a 4.0 GHz integer-N LC charge-pump PLL on SKY130 that gives four-phase 2.0 GHz clocks (I, Q, IB, QB) to four 4 Gb/s half-rate SerDes receive lanes. It multiplies a 125 MHz reference by 32, runs from one 1.8 V supply (1.71 to 1.89 V) from -40 to 125 C, and carries a monitor that reports quadrature error and duty cycle as differential DC voltages on a test pair. Every block is a hand-written transistor subcircuit on the kit's devices; only the coil is a pi model, kept outside the drawn cells. The clock path cells qdiv and lanebuf are drawn, and every bench simulates their extracted netlists.
 
 ```
  REF 125M ─┬──────────────► PFD ─UP/DN─► CP ─► LPF (R2 C2 C1, R3 C3) ─VCTRL─► VCO ◄─► coil (pi, Q 10)
@@ -115,7 +115,7 @@ The cycles and agree benches are 64 % of it. Each of their whole-deck runs takes
 
 ## Blocks
 
-Each block is one subcircuit in `spice/`, with the reason for each device size beside it. `spice/clkgen.spice` (qdiv, four phase drivers, four lanes, monitor) and `spice/pll.spice` (the whole IP, each block on its own supply pin so that its current can be read) are levels that the decks include.
+Each block is one subcircuit in `spice/`, with the reason for each device size beside it. `spice/clkgen.spice` (qdiv with its phase drivers, four lanes, monitor, and the estimated wires between them) and `spice/pll.spice` (the whole IP, each block on its own supply pin so that its current can be read) are levels that the decks include.
 
 | Block | Function | Ports |
 |---|---|---|
@@ -129,11 +129,26 @@ Each block is one subcircuit in `spice/`, with the reason for each device size b
 | prescaler | 4/5 dual-modulus prescaler of TSPC flip-flops with the modulus gating merged into the latch | CK MC OUT VDD VSS |
 | counters | pulse-swallow counters at 1 GHz, N = 4M + A, FB and FB8 = FB/8 | CK MC FB FB8 M0 M1 M2 M3 A0 A1 A2 RSTN VDD VSS |
 | refdiv | toggle flip-flop, CLK62 = REF/2 | REF CLK62 VDD VSS |
-| qdiv | master-slave divide-by-two of two C2MOS latches in a ring | CKP CKN I IB Q QB VDD VSS |
+| qdiv | master-slave divide-by-two of two symmetric latches in a ring, with a shared clock switch on each rail, and four two-stage phase drivers whose quarter-size first stage keeps the latch nets light | CKP CKN I IB Q QB VDD VSS |
 | lanebuf | one lane: four two-stage inverter chains into 200 fF | I IB Q QB LI LIB LQ LQB VDD VSS |
-| monitor | pass-gate XOR(I,Q) against XOR(QB,I) for quadrature, I and Q each against a matched VDD/2 reference for duty, powered down at MSEL = 00 | I IB Q QB MSEL0 MSEL1 TESTP TESTN VDD VSS |
+| monitor | each phase squared by a gated NAND and an inverter; four tri-state NAND products (I.QB and IB.Q against Q.I and QB.IB) averaged by RC filters for quadrature; I and Q through tri-state inverter units against a matched VDD/2 reference for duty; powered down at MSEL = 00 | I IB Q QB MSEL0 MSEL1 TESTP TESTN VDD VSS |
 
 The prescaler uses the D-latch that merges the OR gate of the 4/5 loop into the first stage of a TSPC flip-flop (Xu Yong et al., "Design of Down Scalers in Mixed-Signal GHz Frequency Synthesizer", Chinese Journal of Semiconductors, 2005, section 3), which saves a gate delay in the 4 GHz loop.
+
+## Layout
+
+qdiv and lanebuf are drawn by one short klayout.db script each (`layout/qdiv.py`, `layout/lanebuf.py`), which `make layout` runs into `build/layout/`. Each script places its own devices and wires, ties its wells and substrate inside the cell and labels every port on metal. signoff checks both with the kit's KLayout deck and Magic's full rules, matches them with netgen and extracts them with capacitance only. The other blocks are not drawn, so the wires between blocks in `spice/clkgen.spice` and `spice/pll.spice` stay estimated.
+
+| Cell | Area | Extracted wiring | Layout |
+|---|---|---|---|
+| qdiv | 335 um2 | 73.2 fF | two latches mirrored about their shared clock switches, the latch nets on four equal minimum-width tracks, clocks on met3 at the gate rows, a phase driver at each end |
+| lanebuf | 198.1 um2 | 67.6 fF | four identical two-stage chains at a 4.9 um pitch in the order I, Q, IB, QB, outputs on 0.6 um met2, a VDD met2 line beside each input stub so that the four inputs load alike within 0.011 fF |
+
+![qdiv layout](doc/layout_qdiv.png)
+
+![lanebuf layout](doc/layout_lanebuf.png)
+
+`make layout-png` draws the two figures (`bench/layout_png.py`) from the built layouts.
 
 ## Control logic and model
 
@@ -165,6 +180,9 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 | model | block runs at the corner (tuning of every code, control port, pump DC curves, HOLD resistance, AC fit of lpf, PFD reset and skew), then the model | bw_mhz pm_deg cold_lock_us and the loop values |
 | agree | the model bench's block runs, then the whole deck started in lock as in cycles, with and without a 100 ps REF step, VCTRL averaged over each reference period against the model's response | step_error_pct |
 | logic | the logic bench around the model and the Icarus reset test | failures cases unknown_outputs |
+| quad | bias, vco, coil, vcobuf and the prescaler, then clkgen (extracted qdiv and lanebuf, the monitor off) with 200 fF on each of the sixteen outputs; the code nearest 4.0 GHz from short runs in the same deck, VCTRL solved for 4.0 GHz, eight output periods measured after 5 ns; the corners and 20 fixed-seed mismatch samples at tt | quad_error_deg duty_pct, and the same on the driven phases |
+| monitor | the monitor fed by four phases through inverters like the phase drivers, Q and QB skewed by -8, -4, 0, 4 and 8 degrees, then I and IB both at 46 % and both at 54 % read through the duty selections | error_deg duty_error_pct |
+| clkpath (clkgen configuration) | extracted qdiv and lanebuf in clkgen, clocked at 4.0 GHz through kit inverters, 200 fF loads, no mismatch; then the clock raised until the extracted qdiv no longer divides by two | quad_error_deg qdiv_fmax_ghz qdiv_fmax_ratio |
 
 Notes on what the benches leave out:
 
