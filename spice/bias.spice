@@ -22,15 +22,7 @@ XMAC core_a cascode_p core_a_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.
 XMB core_b_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 5 uA unit
 XMBC core_b cascode_p core_b_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ unit cascode
 XQA VSS VSS core_a sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit, centre of a 3 x 3 array
-* eight units against one for the PTAT difference
-XQB1 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB2 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB3 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB4 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB5 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB6 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB7 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQB8 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 mult=8 $ eight units against one for the PTAT difference
 XR0 core_b emitter VSS sky130_fd_pr__res_high_po w=1.41 l=112 $ 26 k, sets the PTAT share for a flat reference
 * R1 of 238 k per side in four segments, the same width as the loop filter R2 so both follow one corner
 XRA1 core_a string_a1 VSS sky130_fd_pr__res_high_po w=1.41 l=257.5
@@ -60,35 +52,10 @@ XMSN cascode_p sense VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 XMCD cascode_p cascode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak diode, leaves about 0.33 V on the unit sources
 
 * OUTPUTS
-* four units and their cascodes give 20 uA at IBCP
-XMO1 ibcp_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMO2 ibcp_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMO3 ibcp_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMO4 ibcp_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMOC1 IBCP cascode_p ibcp_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOC2 IBCP cascode_p ibcp_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOC3 IBCP cascode_p ibcp_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOC4 IBCP cascode_p ibcp_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-* ten units and their cascodes give 50 uA at IBVCO
-XMV1 ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMV2 ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMV3 ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMV4 ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMV5 ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMV6 ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMV7 ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMV8 ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMV9 ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMV10 ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMVC1 IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVC2 IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVC3 IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVC4 IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVC5 IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVC6 IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVC7 IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVC8 IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVC9 IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVC10 IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* Units are repeated by the kit's multiplier m, and mult gives the kit's mismatch of the m units together.
+XMCP ibcp_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=4 mult=4 $ four units give 20 uA at IBCP
+XMCPC IBCP cascode_p ibcp_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=4 mult=4 $ four cascode units
+XMVCO ibvco_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=10 mult=10 $ ten units give 50 uA at IBVCO
+XMVCOC IBVCO cascode_p ibvco_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=10 mult=10 $ ten cascode units
 
 .ends bias
