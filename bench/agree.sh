@@ -14,7 +14,8 @@ bench_agree() {
     [ -x "$model" ] || fail "no loop model at $model; run make first"
 
     # Transistors
-    lock_start
+    # The model's block runs already hold the calibration and the bank search of this deck, run for run.
+    lock_start "$model_code" "tuning_code${model_code}_$vmid"
     place_reference
     pump_offset
     local ref_first

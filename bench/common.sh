@@ -262,17 +262,26 @@ interpolate() {
         }' "$1" "$2"
 }
 
-# lock_start: the searched code, the control voltage for 4.0 GHz and the oscillator state there
-# (code, vstart and $work/state.txt), from the bank search and two free runs of the whole deck
+# lock_start [CODE RUN]: the searched code, the control voltage for 4.0 GHz and the oscillator state there
+# (code, vstart and $work/state.txt), from the bank search and two free runs of the whole deck. A bench
+# that has calibrated and searched the bank in its own block runs names the code and its vco run at VDD/2.
 lock_start() {
-    calibrate
-    code=$(search bank_oscillator | tail -n 1)
+    local tank_run
+    if [ $# -eq 2 ]; then
+        [ -n "$cm" ] || fail "the oscillator common mode is not calibrated"
+        code=$1 tank_run=$2
+    else
+        calibrate
+        code=$(search bank_oscillator | tail -n 1)
+        tank_run=search_code${code}_$vmid
+    fi
+    [ -s "$work/$tank_run/wave.txt" ] || fail "no vco run $tank_run for the lock start"
     local rough=$work/state_rough.txt quiet=$work/quiet.spice gate run jobs=()
     echo "Vrefsource refsource 0 0" > "$quiet"
 
     # First start: the tank of the vco deck, gates on their taps, slow nodes at their operating point
     {
-        "$meas" tank "$work/search_code${code}_$vmid/wave.txt" --plus 'v(outp)' --minus 'v(outn)' --from 7e-9 --to 14e-9 \
+        "$meas" tank "$work/$tank_run/wave.txt" --plus 'v(outp)' --minus 'v(outn)' --from 7e-9 --to 14e-9 \
             | awk '$1 == "swing_v" { print "swing", $3 }'
         echo "cm $cm"
         echo "vctrl_ripple 0"

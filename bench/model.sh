@@ -73,6 +73,7 @@ bench_model() {
     done
     local searched_code
     searched_code=$(search tabled | tail -n 1)
+    model_code=$searched_code
     for vctrl in $vlow $(awk -v low=$vlow -v high=$vhigh -v middle=$vmid \
         'BEGIN { for (v = low + 0.1; v < high - 0.05; v += 0.1) if (v - middle > 0.001 || middle - v > 0.001) printf "%.2f\n", v }') $vhigh; do
         tuning_point "$searched_code" "$vctrl"
