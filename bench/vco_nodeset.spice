@@ -5,3 +5,7 @@
 .nodeset v(xvco.gate1_p)={0.43*vdd} v(xvco.gate1_n)={0.43*vdd}
 .nodeset v(xvco.gate2_p)={0.7*vdd} v(xvco.gate2_n)={0.7*vdd}
 .nodeset v(xvco.gate3_p)={0.95*vdd} v(xvco.gate3_n)={0.95*vdd}
+* The qdiv latches as the transient starts them, and every node tied to ground through 1 GOhm. With the
+* symmetric latches free, the guess at ff falls back to a transient operating point.
+.nodeset v(xqdiv.master_p)={vdd} v(xqdiv.master_n)=0 v(xqdiv.slave_p)={vdd} v(xqdiv.slave_n)=0
+.option rshunt=1e9
