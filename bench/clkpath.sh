@@ -13,10 +13,17 @@ clock_run() {
 }
 
 # phase_errors RUN FROM: periods of the four driven phases that are not two clock periods long
+# Each phase is counted against the clock edges that move it (CKP rising for I and IB, CKN rising for
+# Q and QB). Counted against the other edges, a phase whose delay is near half a clock period drifts
+# across them as it settles and shows a false error, as QB did at 4.6 GHz at tt.
 phase_errors() {
-    local phase figures count errors=0
+    local phase figures count errors=0 clock
     for phase in i q ib qb; do
-        figures=$("$meas" divide "$work/$1/wave.txt" --clock 'v(ckp)' --minus 'v(ckn)' \
+        case $phase in
+            i | ib) clock=(--clock 'v(ckp)' --minus 'v(ckn)') ;;
+            *) clock=(--clock 'v(ckn)' --minus 'v(ckp)') ;;
+        esac
+        figures=$("$meas" divide "$work/$1/wave.txt" "${clock[@]}" \
             --out "v(xclkgen.phase_$phase)" --level "$vmid" --ratio 2 --from "$2")
         count=$(value errors <<< "$figures")
         errors=$((errors + count))
