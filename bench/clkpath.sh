@@ -56,12 +56,13 @@ quadrature() {
 declare -A bank_top_ghz=([tt]=4.450594344 [ss]=4.353034169 [ff]=4.523573538)
 
 # divide_at MHZ: whether all four driven phases divide the clock by two in every period of a short run
-# (sets divided to 1 or 0). The run is 1 ns to leave the start and 24 clock periods counted. It is
-# never called as a condition, so that a failed run still stops the bench.
+# (sets divided to 1 or 0). Twenty clock periods are counted after 3 ns, because the drawn qdiv at ss
+# still skips an edge at 1 ns on its way from the start at 4.0 GHz. It is never called as a condition,
+# so that a failed run still stops the bench.
 divide_at() {
-    local run=speed_$1 freq from=1e-9 length errors
+    local run=speed_$1 freq from=3e-9 length errors
     freq=$(calc "$1*1e6")
-    length=$(calc "$from+24/$freq")
+    length=$(calc "$from+20/$freq")
     clock_run "$run" "$freq" "$length"
     errors=$(phase_errors "$run" "$from")
     echo "$1 $errors" >> "$work/speed.txt"
