@@ -1,9 +1,4 @@
 # DRAWN CLOCK PATH
-lanes=()
-for lane in 0 1 2 3; do
-    lanes+=(--lane "v(li$lane),v(lq$lane),v(lib$lane),v(lqb$lane)")
-done
-phases=(--lane 'v(xclkgen.phase_i),v(xclkgen.phase_q),v(xclkgen.phase_ib),v(xclkgen.phase_qb)')
 
 # clock_run RUN FREQ LENGTH: the clkgen deck at one clock
 clock_run() {
@@ -40,10 +35,10 @@ quadrature() {
     clock_run quad 4e9 "$to"
     errors=$(phase_errors quad 3e-9)
     echo "divide_errors = $errors"
-    "$meas" quad "$wave" --vdd "$vdd" --from 3e-9 --to "$from" "${lanes[@]}" \
+    "$meas" quad "$wave" --vdd "$vdd" --from 3e-9 --to "$from" "${lane_outputs[@]}" \
         | sed -n 's/^quad_error_deg /start_quad_error_deg /p'
-    "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${lanes[@]}"
-    "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${phases[@]}" | sed 's/^/phase_/'
+    "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${lane_outputs[@]}"
+    "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${driven_phases[@]}" | sed 's/^/phase_/'
     "$meas" clock "$wave" --signal 'v(li0)' --level "$vmid" --from "$from" --to "$to" \
         | sed -n 's/^\(swing_v\|edge_ps\) /lane_\1 /p'
     "$meas" power "$wave" --vdd "$vdd" --from "$from" --to "$to" 'i(vdd_qdiv)=qdiv' 'i(vdd_lane)=lane' \

@@ -18,6 +18,14 @@ header=$SIGNOFF_HEADER
 calc() {
     awk "BEGIN { printf \"%.6g\", $* }" || { echo "sokbench: cannot compute $*" >&2; kill -TERM $$; exit 1; }
 }
+# LANE OUTPUTS AND DRIVEN PHASES OF CLKGEN
+# Phases in the order I, Q, IB, QB, as sokmeas quad takes them.
+lane_outputs=()
+for lane in 0 1 2 3; do
+    lane_outputs+=(--lane "v(li$lane),v(lq$lane),v(lib$lane),v(lqb$lane)")
+done
+driven_phases=(--lane 'v(xclkgen.phase_i),v(xclkgen.phase_q),v(xclkgen.phase_ib),v(xclkgen.phase_qb)')
+
 vlow=0.4
 vmid=$(calc "$vdd/2")
 vhigh=$(calc "$vdd-0.4")

@@ -15,12 +15,6 @@ tank_from=2e-9
 quad_from=5e-9
 quad_to=9.1e-9
 
-lane_outputs=()
-for lane in 0 1 2 3; do
-    lane_outputs+=(--lane "v(li$lane),v(lq$lane),v(lib$lane),v(lqb$lane)")
-done
-driven_phases=(--lane 'v(xclkgen.phase_i),v(xclkgen.phase_q),v(xclkgen.phase_ib),v(xclkgen.phase_qb)')
-
 # quad_run RUN CODE VCTRL LENGTH: the quad deck from the tank state in cm and swing
 quad_run() {
     # shellcheck disable=SC2046

@@ -15,7 +15,7 @@ Vmc mc 0 0
 .ic v(outp)={cm+0.0025} v(outn)={cm-0.0025}
 .option method=trap
 
-* The guess starts the tank and the varactor gates at their bias and the qdiv latches in the state
+* The guess starts the tank, the varactor gates and the bank plates at their bias and the qdiv latches in the state
 * that the transient starts from, and ties every node to ground through 1 GOhm. Without them, Newton at
 * ff drives the AC-coupled gates out or stalls on the vcobuf stages or the symmetric latches held at
 * their trip points, and falls back to a transient operating point that rings without end.
@@ -25,6 +25,10 @@ Vmc mc 0 0
 * guess: .nodeset v(xvco.gate1_p)={vdd*64.5/150} v(xvco.gate1_n)={vdd*64.5/150} v(xvco.bias_low)={vdd*64.5/150}
 * guess: .nodeset v(xvco.gate2_p)={vdd*105/150} v(xvco.gate2_n)={vdd*105/150} v(xvco.bias_middle)={vdd*105/150}
 * guess: .nodeset v(xvco.gate3_p)={vdd*142.5/150} v(xvco.gate3_n)={vdd*142.5/150} v(xvco.bias_high)={vdd*142.5/150}
+* guess: .nodeset v(xvco.plate_bias0)={vdd*64.5/150*(1-bit0)} v(xvco.plate0_p)={vdd*64.5/150*(1-bit0)} v(xvco.plate0_n)={vdd*64.5/150*(1-bit0)}
+* guess: .nodeset v(xvco.plate_bias1)={vdd*64.5/150*(1-bit1)} v(xvco.plate1_p)={vdd*64.5/150*(1-bit1)} v(xvco.plate1_n)={vdd*64.5/150*(1-bit1)}
+* guess: .nodeset v(xvco.plate_bias2)={vdd*64.5/150*(1-bit2)} v(xvco.plate2_p)={vdd*64.5/150*(1-bit2)} v(xvco.plate2_n)={vdd*64.5/150*(1-bit2)}
+* guess: .nodeset v(xvco.plate_bias3)={vdd*64.5/150*(1-bit3)} v(xvco.plate3_p)={vdd*64.5/150*(1-bit3)} v(xvco.plate3_n)={vdd*64.5/150*(1-bit3)}
 
 .control
 set wr_singlescale
