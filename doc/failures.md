@@ -37,6 +37,8 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The extracted qdiv still fell into a common-mode state at 4.0 GHz at ss** (master nets both near 0.3 V, slave nets both near 1.4 V). Each latch net carried the 4/8.8 um phase driver gate, about 16 fF with Miller, on top of its wiring. The phase drivers are now two stages with a quarter-size first stage, and the extracted qdiv divides to 5.0 GHz at ss.
 - **After that change the lane duty fell to 33 % at ss.** The drivers no longer invert, so the latch nets' 46 % high time reached the phases, and the lanes at ss roughly double a phase duty error. The first driver stage is skewed (nmos 1.24 um, pmos 1.98 um), which brings the extracted lanes to 48.8 to 51.1 % in the clkpath bench.
 - **Quadrature readings of 30 and 3.1 degrees with vcobuf in the deck came from measuring before the oscillator settled,** which takes up to 12 ns at ss. The clock benches measure from 20 ns.
+- **Under mismatch the lane quadrature reaches -9.66 degrees and the duty 45.67 % at tt.** vcobuf (its coupling capacitors and first two stages), qdiv and the lanebuf input stage each reach 5 to 8 degrees alone, because the edges after qdiv take 150 to 200 ps and every 10 mV of trip offset costs 1.2 to 1.5 ps. Wider vcobuf stages, cross-coupling between its two paths and a self-biased second stage did not bring it within 3 degrees. This is open.
+- **At ss the extracted clock path reads 4.49 degrees and 53.89 % behind the real vcobuf**, against 2.26 degrees behind the clkpath bench's inverters. vcobuf gives CKP a duty of 52.0 % and 1.58 V of swing at ss. Stronger vcobuf drivers moved CKP towards 50 % but the lanes further out (58.1 %), because the qdiv driver skew was trimmed against the old CKP duty. This is open.
 
 ## monitor
 
@@ -100,6 +102,9 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The oscillator deck's guess hung at ff.** Source stepping with 100 steps fell back to a transient operating point that ran for minutes or never settled. The guess now ties every node to ground through 1 GOhm (rshunt) and sets the tank and the varactor gates by .nodeset, and it converges in about 3 s at every corner. The division runs start from the tuning deck's operating point.
 - **The drift bench found no operating point at -40 C and 1.89 V.** The bias stopped Newton from the guess made at the corner's own conditions and reused cold. Each condition now gets its own guess.
 - **An awk line of the drift bench redirected its output to a file named 0**, because a bare `>` inside printf is a redirection in awk. The conditional is in parentheses.
+- **After the qdiv change the oscillator deck's guess at ff fell into a transient operating point again** and ran for over 15 CPU minutes in the vco, divider and model benches. The symmetric qdiv latches were left free in the guess, and Newton overflowed the varactor model's cosh. The guess now seeds the latch nets and the bank plates, as the whole deck does, and converges by source stepping in seconds.
+- **The settle bench's hold error and lock time move by about 0.3 ps and one reference cycle when a netlist changes only at roundoff level** (the pump's repeated units made one device with its multiplier). The 1 ns acquisition run then takes another step sequence and carries 1 to 1.5 ps of step noise a cycle. The lock run's offset and charges agree to eight digits, so this is noise of the acquisition run and is left as it is.
+- **The quadrature at the start of the extracted clock path at ss read 22.8 degrees at 3 ns and 3.2 at 7 ns.** The drawn qdiv leaves its start slowly at ss, so the clkpath bench measures from 8 ns and counts its speed runs from 3 ns.
 - **The model bench wrote its own .spiceinit into each run folder to hold ngspice to one thread.** That file took the place of the one the sign-off command provides, which already holds one thread and also sets the kit's compatibility mode and switches off the model parameter check. Without them one bias device (XMKP, l = 20 um) failed the check at ss, and it looked like a kit fault. The bench now keeps the sign-off's settings, and the tables were made again.
 
 ## control logic and model
