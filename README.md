@@ -87,15 +87,16 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make` | the main job: builds the measurement tool and the model, then runs the settling run and the ten reference cycles on transistors at tt (`CORNER=ss` or `ff` for another). It shows each run as it starts and each figure as it comes, and ends with the rows met and missed. It exits non-zero only when a run fails. At tt the settling run takes about 14 CPU minutes and the reference cycles about 40, three runs side by side, so `make` takes about 35 minutes on an idle machine with 4 cores or more. |
 | `make model` | the loop model alone at tt, with its block runs (about 8 CPU minutes) |
-| `make test` | builds, runs the ctest tests of the measurement tool and the model, then `signoff run` whole on every configuration in `signoff/`, and prints the open items; `.ci/run` installs what it needs and calls this |
+| `make test` | builds the tools and the two drawn layouts, runs the ctest tests of the measurement tool and the model, then `signoff run` whole on both configurations in `signoff/` side by side (`sokclk.toml`, the whole IP, and `clkgen.toml`, the drawn clock path), and prints the open items; `.ci/run` installs what it needs and calls this |
 
-Other targets: `make rtl-check` (Verilator lint and Yosys synthesis of the logic to sky130_fd_sc_hd cells), `make reset-test` (Icarus reset test), `make logic-check` (self-check of the logic in Icarus and Verilator), `make logic-gates` (the same on the synthesised netlist), `make logic-fault` (the self-check with the watchdog fault), `make logic-bench` (the logic bench through signoff), `make model-tables` (the model bench at the three corners, whose tables the logic bench reads), and `make plots`.
+Other targets: `make layout` (the GDS of qdiv and lanebuf in `build/layout/`), `make layout-png` (their figures), `make rtl-check` (Verilator lint and Yosys synthesis of the logic to sky130_fd_sc_hd cells), `make reset-test` (Icarus reset test), `make logic-check` (self-check of the logic in Icarus and Verilator), `make logic-gates` (the same on the synthesised netlist), `make logic-fault` (the self-check with the watchdog fault), `make logic-bench` (the logic bench through signoff), `make model-tables` (the model bench at the three corners, whose tables the logic bench reads), and `make plots`.
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command, which runs the benches at the corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`.
 - ngspice with the SKY130 kit under `$PDK_ROOT`.
 - Verilator, Icarus Verilog and Yosys with read_slang for the logic.
+- Python with the klayout module (`$PYTHON_EXE`) for the layout scripts, and Magic and netgen, which signoff uses for DRC, LVS and extraction.
 - cmake and g++ for the measurement tool and the model, and gnuplot for `make plots`.
 
 The whole `signoff run` of this landing in a clean clone took 50.8 minutes for its rows on 8 cores, with about 335 CPU minutes of ngspice, and the three planted faults run after it (about 30 CPU minutes more). That is over the 60 minutes of wall time that the budget table plans for the whole CI run, and under the 120 minutes that CI allows. CPU minutes of each bench, summed over its ngspice runs (longest run in brackets):
