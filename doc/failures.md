@@ -37,7 +37,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The extracted qdiv still fell into a common-mode state at 4.0 GHz at ss** (master nets both near 0.3 V, slave nets both near 1.4 V). Each latch net carried the 4/8.8 um phase driver gate, about 16 fF with Miller, on top of its wiring. The phase drivers are now two stages with a quarter-size first stage, and the extracted qdiv divides to 5.0 GHz at ss.
 - **After that change the lane duty fell to 33 % at ss.** The drivers no longer invert, so the latch nets' 46 % high time reached the phases, and the lanes at ss roughly double a phase duty error. The first driver stage is skewed (nmos 1.24 um, pmos 1.98 um), which brings the extracted lanes to 48.8 to 51.1 % in the clkpath bench.
 - **Quadrature readings of 30 and 3.1 degrees with vcobuf in the deck came from measuring before the oscillator settled,** which takes up to 12 ns at ss. The clock benches measure from 20 ns.
-- **Under mismatch the lane quadrature reaches -9.66 degrees and the duty 45.67 % at tt.** vcobuf (its coupling capacitors and first two stages), qdiv and the lanebuf input stage each reach 5 to 8 degrees alone, because the edges after qdiv take 150 to 200 ps and every 10 mV of trip offset costs 1.2 to 1.5 ps. Wider vcobuf stages, cross-coupling between its two paths and a self-biased second stage did not bring it within 3 degrees. This is open.
+- **Under mismatch the lane quadrature reaches 10.43 degrees and the duty 45.45 % at tt** (20 fixed-seed samples of the quad bench). vcobuf (its coupling capacitors and first two stages), qdiv and the lanebuf input stage each reach 5 to 8 degrees alone, because the edges after qdiv take 150 to 200 ps and every 10 mV of trip offset costs 1.2 to 1.5 ps. Wider vcobuf stages, cross-coupling between its two paths and a self-biased second stage did not bring it within 3 degrees. This is open.
 - **At ss the extracted clock path reads 4.49 degrees and 53.89 % behind the real vcobuf**, against 2.26 degrees behind the clkpath bench's inverters. vcobuf gives CKP a duty of 52.0 % and 1.58 V of swing at ss. Stronger vcobuf drivers moved CKP towards 50 % but the lanes further out (58.1 %), because the qdiv driver skew was trimmed against the old CKP duty. This is open.
 
 ## monitor
