@@ -49,7 +49,24 @@ seed_vco() {
 tuning_point() {
     local run=tuning_code$1_$2 freq
     freq=$(oscillator "$run" "$1" "$2")
-    echo "$1 $2 $freq" >> "$work/tuning_rows.txt"
+    echo "$1 $2 $freq" > "$work/$run/row.txt"
+}
+
+# tuning_points CODE:VCTRL...: the tuning runs four at a time, their rows added in the order given
+tuning_points() {
+    local point running=() rows=() pid
+    for point in "$@"; do
+        tuning_point "${point%:*}" "${point#*:}" &
+        running+=($!)
+        rows+=("$work/tuning_code${point%:*}_${point#*:}/row.txt")
+        if [ ${#running[@]} -eq 4 ] || [ "$point" = "${*: -1}" ]; then
+            for pid in "${running[@]}"; do
+                wait "$pid" || fail "a tuning run failed"
+            done
+            running=()
+        fi
+    done
+    cat "${rows[@]}" >> "$work/tuning_rows.txt"
 }
 
 # The search reads the frequencies at VDD/2 that are already in the table.
@@ -68,26 +85,25 @@ bench_model() {
     seed_vco
     calibrate
     : > "$work/tuning_rows.txt"
-    for code in $(seq 0 15); do
-        tuning_point "$code" "$vmid"
-    done
+    tuning_points $(for code in $(seq 0 15); do echo "$code:$vmid"; done)
     local searched_code
     searched_code=$(search tabled | tail -n 1)
     model_code=$searched_code
+    local points=()
     for vctrl in $vlow $(awk -v low=$vlow -v high=$vhigh -v middle=$vmid \
         'BEGIN { for (v = low + 0.1; v < high - 0.05; v += 0.1) if (v - middle > 0.001 || middle - v > 0.001) printf "%.2f\n", v }') $vhigh; do
-        tuning_point "$searched_code" "$vctrl"
+        points+=("$searched_code:$vctrl")
     done
     for code in $(seq 0 15); do
         if [ "$code" -eq $((searched_code - 1)) ] || [ "$code" -eq $((searched_code + 1)) ]; then
-            tuning_point "$code" "$vlow"
-            tuning_point "$code" "$vhigh"
+            points+=("$code:$vlow" "$code:$vhigh")
         elif [ "$code" -lt "$searched_code" ]; then
-            tuning_point "$code" "$vlow"
+            points+=("$code:$vlow")
         elif [ "$code" -gt "$searched_code" ]; then
-            tuning_point "$code" "$vhigh"
+            points+=("$code:$vhigh")
         fi
     done
+    tuning_points "${points[@]}"
     {
         echo "# oscillator frequency against control voltage, every code, $SIGNOFF_CORNER"
         echo "# code vctrl_v freq_hz"
