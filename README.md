@@ -15,51 +15,58 @@ The control logic (CTRL, SystemVerilog in `rtl/`) starts the IP, searches the ba
 
 ## Results
 
-Every figure below is from the whole `signoff run` of commit c3eb159 in a clean clone (`.ci/run`, empty HOME); the commits after it change only `signoff/pending`, the documents and the plot generator. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads, "model" is the loop model on block runs of the same corner. No layout is extracted yet. "pending" means the row stands in `signoff/pending`.
+Every figure below is from the whole `signoff run` of both configurations for commit 5879ecb in a clean clone (`.ci/run`, empty HOME); the commits after it change only `signoff/pending` and the documents. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), and "model" is the loop model on block runs of the same corner. "pending" means the row stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| bank_low, lowest frequency of the bank | at most 3.90 GHz | 3.601 GHz | 3.477 GHz | 3.709 GHz | vco | schematic |
-| bank_high, highest frequency of the bank | at least 4.10 GHz | 4.451 GHz | 4.353 GHz | 4.524 GHz | vco | schematic |
-| bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 87.52 MHz | 60.54 MHz | 111.5 MHz | vco | schematic |
-| divider_range, division errors at both ends of the bank | 0 | 0 | 0 | 0 | vco | schematic |
-| prescaler_division, division errors, lowest and 1.1 times highest frequency (own row) | 0 | 0 periods | 0 periods | 0 periods | divider | schematic |
-| prescaler_clock_swing, CKPRE swing (own row) | at least 1.5 V | 1.927 V | 1.706 V | 2.036 V | divider | schematic |
-| prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.09 % | 53.21 % | 51.15 % | divider | schematic |
-| prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 33.5 ps | 38.21 ps | 27.66 ps | divider | schematic |
-| drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.3179 V | 0.3192 V | 0.3121 V | drift | schematic |
-| drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 147.6 MHz/V | 129.7 MHz/V | 160.3 MHz/V | drift | schematic |
-| drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 149.1 MHz/V | 144.5 MHz/V | 168.1 MHz/V | drift | schematic |
-| lock_settle, hold error over the last 2 us | at most 20 ps | 2.465 ps | 3.185 ps | 6.395 ps | settle | schematic |
-| offset_goal, static phase offset (stretch) | -8 to 8 ps | -0.8242 ps | -2.098 ps | -4.527 ps | settle | schematic |
-| lock_time_goal, lock time (stretch) | at most 5 us | 0.914 us | 1.73 us | 1.202 us | settle | schematic |
-| spur, reference spur | at most -40 dBc | -86.03 dBc | -86.93 dBc | -84.82 dBc | settle | schematic |
-| lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 | 32 | 32 | cycles | schematic |
-| lock_correction, correction of a 30 ps lead and lag | 1 | 1 | 1 | 1 | cycles | schematic |
-| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -6.246 ps | -2.562 ps | -9.622 ps | cycles | schematic |
-| power, monitor off (tt only) | at most 39.5 mW | 35.66 mW |  |  | cycles | schematic |
-| bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.86 MHz | 1.86 MHz | 2.045 MHz | model | model |
+| bank_low, lowest frequency of the bank | at most 3.90 GHz | 3.601 GHz | 3.477 GHz | 3.709 GHz | vco | schematic, qdiv extracted |
+| bank_high, highest frequency of the bank | at least 4.10 GHz | 4.451 GHz | 4.353 GHz | 4.524 GHz | vco | schematic, qdiv extracted |
+| bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 87.52 MHz | 60.54 MHz | 111.5 MHz | vco | schematic, qdiv extracted |
+| divider_range, division errors at both ends of the bank | 0 | 0 | 0 | 0 | vco | schematic, qdiv extracted |
+| prescaler_division, division errors, lowest and 1.1 times highest frequency (own row) | 0 | 0 periods | 0 periods | 0 periods | divider | schematic, qdiv extracted |
+| prescaler_clock_swing, CKPRE swing (own row) | at least 1.5 V | 1.928 V | 1.709 V | 2.036 V | divider | schematic, qdiv extracted |
+| prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.07 % | 53.2 % | 51.12 % | divider | schematic, qdiv extracted |
+| prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 33.51 ps | 38.23 ps | 27.64 ps | divider | schematic, qdiv extracted |
+| drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.3179 V | 0.3192 V | 0.3121 V | drift | schematic, qdiv extracted |
+| drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 147.6 MHz/V | 129.7 MHz/V | 160.3 MHz/V | drift | schematic, qdiv extracted |
+| drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 149.1 MHz/V | 144.5 MHz/V | 168.1 MHz/V | drift | schematic, qdiv extracted |
+| lock_settle, hold error over the last 2 us | at most 20 ps | 2.476 ps | 3.361 ps | 6.433 ps | settle | schematic, qdiv extracted |
+| offset_goal, static phase offset (stretch) | -8 to 8 ps | -0.7526 ps | -2.109 ps | -4.526 ps | settle | schematic, qdiv extracted |
+| lock_time_goal, lock time (stretch) | at most 5 us | 0.922 us | 1.73 us | 1.202 us | settle | schematic, qdiv extracted |
+| spur, reference spur | at most -40 dBc | -86.04 dBc | -86.9 dBc | -84.83 dBc | settle | schematic, qdiv extracted |
+| lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 | 32 | 32 | cycles | schematic, qdiv and lanebuf extracted |
+| lock_correction, correction of a 30 ps lead and lag | 1 | 1 | 1 | 1 | cycles | schematic, qdiv and lanebuf extracted |
+| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -6.182 ps | -2.53 ps | -9.519 ps | cycles | schematic, qdiv and lanebuf extracted |
+| power, monitor off (tt only) | at most 39.5 mW | 37.28 mW |  |  | cycles | schematic, qdiv and lanebuf extracted |
+| bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.86 MHz | 1.86 MHz | 2.045 MHz | model | model, qdiv extracted in its block runs |
 | phase_margin, phase margin | at least 55 deg | 65.04 deg | 64.14 deg | 64.22 deg | model | model |
 | cold_start, reset to lock | at most 500 us | 337.8 us | 337.8 us | 337.8 us | model | model |
-| model_agreement, model against transistors, phase step | at most 20 % | 14.46 % | 16.35 % | 15.25 % | agree | model and schematic |
+| model_agreement, model against transistors, phase step | at most 20 % | 14.45 % | 16.33 % | 15.24 % | agree | model and schematic, qdiv and lanebuf extracted |
 | logic_bench, failed checks of the logic bench | 0 | 0 |  |  | logic | model |
 | logic_cases, cases of the logic bench | at least 5 | 16 |  |  | logic | model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic | Icarus |
+| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 1.962 deg | 4.487 deg | -1.565 deg | quad | schematic, qdiv and lanebuf extracted |
+| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.51 % | 53.89 % | 48.12 % | quad | schematic, qdiv and lanebuf extracted |
+| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | 10.43 deg (sample 19) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 45.45 % (sample 5) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| monitor, monitor reading error over -8 to +8 degrees | at most 1.5 deg | 0.2068 deg | 0.5506 deg | 0.0756 deg | monitor | schematic |
+| monitor_duty, monitor duty reading error, duty shared by both phases of a pair (own row) (pending) | at most 0.5 % | 0.8931 % | 1.216 % | 1.408 % | monitor | schematic |
+| quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7748 deg | 2.101 deg | -0.627 deg | clkpath | extracted |
+| qdiv_speed, highest clock that the drawn qdiv divides (clkgen, own row) | at least 4.4 GHz | 6.7 GHz | 5 GHz | 8.8 GHz | clkpath | extracted |
 | jitter, integrated jitter at ss (pending) | at most 2.0 ps |  |  |  | model | not estimated |
 
-Other figures of the same run: Kvco at both ends of the landing range is 145 to 158 MHz/V (vco bench, schematic); the model takes code 7, 5 and 9 at tt, ss and ff, with Kvco of 143.8, 146.8 and 157.1 MHz/V and a pump of 200, 166 and 240 uA (model bench, schematic block runs). In the settle bench's lock run the up and down charges per cycle are 8.5 and -8.5 fC at tt, and the UP against DN skew at the reset edge is 4.1 ps at tt and -6.7 ps at ss (schematic). The cycles runs bring a 30 ps lead to 8.6 to 9.8 ps and a 30 ps lag to -11.8 to -13.2 ps over ten cycles.
+Other figures of the same run: Kvco at both ends of the landing range is 145 to 158 MHz/V (vco bench); the model takes code 7, 5 and 9 at tt, ss and ff, with Kvco of 143.8, 146.8 and 157.1 MHz/V and a pump of 200, 166 and 240 uA (model bench). In the settle bench's lock run the up and down charges per cycle are 8.5 and -8.5 fC at tt, and the UP against DN skew at the reset edge is 4.1 ps at tt and -6.7 ps at ss. The cycles runs bring a 30 ps lead to 9.8 ps and a 30 ps lag to -13.2 ps over ten cycles at tt. The drawn qdiv divides up to 5.0 GHz at ss, 4 % above 1.1 times the bank top there (stretch row met), and the drawn clock path's quadrature at ss, 2.10 degrees, misses the 1 degree goal (stretch). qdiv is 335.0 um2 and lanebuf 198.1 um2.
 
-The settling run is a schematic run with transistor bias, PFD, pump and filter around an event-driven oscillator and divider fitted to the vco deck at the same corner. The reference cycles and the agreement runs are on transistors alone. Random jitter and phase noise are not estimated yet, so no jitter figure is given.
+The settling run is a schematic run with transistor bias, PFD, pump and filter around an event-driven oscillator and divider fitted to the vco deck at the same corner. The reference cycles, the agreement runs and the quad bench are on transistors alone. Random jitter and phase noise are not estimated yet, so no jitter figure is given.
 
-Supply power of each block in the cycles run with no error at tt (schematic), averaged over eight reference cycles:
+Supply power of each block in the cycles run with no error at tt (schematic, qdiv and lanebuf extracted), averaged over eight reference cycles:
 
 | Block | mA | mW |
 |---|---|---|
-| lanes (16 chains into 200 fF) | 14.61 | 26.30 |
+| lanes (16 chains into 200 fF) | 15.25 | 27.45 |
+| qdiv with its phase drivers | 2.043 | 3.677 |
 | vco | 1.475 | 2.654 |
-| phase drivers | 1.201 | 2.162 |
-| vcobuf | 1.051 | 1.892 |
-| qdiv | 0.604 | 1.088 |
+| vcobuf | 1.079 | 1.942 |
 | counters | 0.282 | 0.508 |
 | cp | 0.222 | 0.400 |
 | prescaler | 0.150 | 0.271 |
@@ -67,9 +74,9 @@ Supply power of each block in the cycles run with no error at tt (schematic), av
 | bias | 0.089 | 0.161 |
 | refdiv | 0.007 | 0.012 |
 | monitor (off) | 0.000 | 0.000 |
-| total | | 35.66 |
+| total | | 37.28 |
 
-vcobuf is over its 1.2 mW budget because of the third stage that the prescaler clock needs at ss. The deck stays within its limit.
+vcobuf is over its 1.2 mW budget because of the third stage that the prescaler clock needs at ss, and qdiv with its two-stage phase drivers is over the 3.3 mW of qdiv and drivers. The deck stays within its limit.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -99,20 +106,24 @@ The project needs these tools on the machine:
 - Python with the klayout module (`$PYTHON_EXE`) for the layout scripts, and Magic and netgen, which signoff uses for DRC, LVS and extraction.
 - cmake and g++ for the measurement tool and the model, and gnuplot for `make plots`.
 
-The whole `signoff run` of this landing in a clean clone took 50.8 minutes for its rows on 8 cores, with about 335 CPU minutes of ngspice, and the three planted faults run after it (about 30 CPU minutes more). That is over the 60 minutes of wall time that the budget table plans for the whole CI run, and under the 120 minutes that CI allows. CPU minutes of each bench, summed over its ngspice runs (longest run in brackets):
+The whole CI run of 5879ecb in a clean clone (`.ci/run`, empty HOME, 8 cores) took 64.3 minutes of wall time. The rows of `sokclk.toml` took 48.0 minutes and its three planted faults 15.6 minutes after them, while `clkgen.toml` ran alongside in 6.4 minutes. That is over the 60 minutes that the budget table plans, and under the 120 that CI allows. The lpf fault reruns the model bench at every corner, and that bench then ran its 38 short oscillator runs one after another, so the faults' wall time was the model bench's. The model bench now runs them four at a time (commit dbaa141, its tables and figures unchanged at tt, ss and ff). At tt, beside two other runs, it then took under 4 minutes of wall time for 7.4 CPU minutes. Its effect on the whole run is not yet measured. CPU minutes of each bench in that run, summed over its ngspice runs (longest run in brackets), with 8 to 14 processes on the 8 cores:
 
 | Bench | tt | ss | ff | Plan a corner |
 |---|---|---|---|---|
-| vco | 13.9 (2.2) | 12.2 (2.0) | 13.3 (2.0) | 12 |
-| settle | 14.4 (6.8) | 13.3 (6.9) | 17.1 (9.1) | 10 |
-| divider | 2.4 (0.9) | 2.1 (0.8) | 2.6 (1.1) | 10 with drift and monitor |
-| drift | 3.3 (0.2) | 3.3 (0.2) | 3.6 (0.2) | |
-| model | 5.5 (0.5) | 5.1 (0.4) | 8.9 (0.7) | 8 |
-| cycles | 39.3 (11.0) | 35.3 (10.0) | 42.1 (11.7) | 38 |
-| agree (with the model bench's block runs) | 33.0 (9.3) | 30.8 (9.4) | 33.8 (9.5) | 30 |
+| vco | 12.6 (1.9) | 11.6 (1.9) | 14.3 (2.1) | 12 |
+| settle | 6.6 (2.5) | 6.0 (2.4) | 7.2 (2.9) | 10 |
+| divider | 2.0 (0.8) | 1.9 (0.8) | 2.4 (0.9) | 10 with drift and monitor |
+| drift | 3.4 (0.2) | 3.2 (0.2) | 3.4 (0.2) | |
+| monitor | 6.8 (0.9) | 6.5 (0.8) | 6.9 (1.1) | |
+| model | 7.3 (0.2) | 6.9 (0.2) | 9.0 (0.2) | 8 |
+| cycles | 32.9 (9.4) | 32.7 (9.2) | 38.3 (10.1) | 38 |
+| agree (with the model bench's block runs) | 25.8 (7.5) | 24.7 (7.0) | 29.4 (7.4) | 30 |
+| quad, corner | 1.6 (0.5) | 2.3 (0.4) | 2.3 (0.4) | 35 for the corners and samples |
+| quad, 20 samples at tt | 30.7 (0.5) | | | |
+| clkpath (clkgen configuration) | 2.7 (0.3) | 1.9 (0.2) | 4.0 (0.3) | 10 for the configuration |
 | logic (no corners) | under 0.2 | | | |
 
-The cycles and agree benches are 64 % of it. Each of their whole-deck runs takes about 0.13 CPU minutes a simulated nanosecond, so their three and two runs of 73 to 90 ns set the wall time. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
+In all the rows took 347 CPU minutes and the faults 27 more. The cycles and agree benches are 53 % of it. Their whole-deck runs take about 0.10 CPU minutes a simulated nanosecond, since the repeated units of the pump, the bias and the C2 bank became single kit devices with their multiplier (a ten-cycle run at tt fell from 6.7 to 5.1 CPU minutes with the same figures). DRC, LVS and extraction of the two drawn cells take about 15 seconds. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
 
 ## Blocks
 
