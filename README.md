@@ -209,3 +209,4 @@ Notes on what the benches leave out:
 - `doc/failures.md`: the design failures met while the blocks were built, with cause and fix.
 - `doc/control_logic.md`: the control logic, its registers and its checks.
 - `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/step_tt.png`: tuning curves, the lock transient and the phase-step response of the model over the transistor deck at tt, drawn by `make plots` (`bench/plots`) from a whole run.
+- `doc/layout_qdiv.png` and `doc/layout_lanebuf.png`: the drawn cells, drawn by `make layout-png` (`bench/layout_png.py`) from the built layouts.
