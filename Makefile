@@ -30,12 +30,12 @@ model: tools
 # LAYOUT
 # Each drawn cell is written by its own klayout.db script.
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.py)))
+LAYOUT_CELLS := qdiv lanebuf
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
 layout: $(LAYOUT_GDS)
 
-$(BUILD)/layout/%.gds: layout/%.py
+$(BUILD)/layout/%.gds: layout/%.py layout/sky130_layers.py
 	mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) $< $@
 

@@ -2,27 +2,10 @@ import sys
 
 import klayout.db as db
 
-# SKY130 LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-MET1_PIN = (68, 16)
-VIA = (68, 44)
-MET2 = (69, 20)
-MET2_LABEL = (69, 5)
-MET2_PIN = (69, 16)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
+from sky130_layers import (
+    NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, MET1_LABEL, MET1_PIN, VIA1, MET2, MET2_LABEL,
+    MET2_PIN, VIA2, MET3, NSDM, PSDM, NPC, LVTN,
+)
 
 # All sizes in nm.
 GATE = 150
@@ -146,7 +129,7 @@ def chain(cell, x, input_name, output_name):
     box(cell, LI, x + 170, GATE_CUT[0] - 30, x + 500, GATE_CUT[1] + 30)
     box(cell, MCON, x + 250, GATE_CUT[0], x + 420, GATE_CUT[1])
     box(cell, MET1, x + 175, GAP_METAL[0], x + 495, GAP_METAL[1])
-    cuts(cell, VIA, x + 260, GAP_METAL[0] + 85, x + 410, GAP_METAL[1] - 85, VIA_CUT, 170)
+    cuts(cell, VIA1, x + 260, GAP_METAL[0] + 85, x + 410, GAP_METAL[1] - 85, VIA_CUT, 170)
     box(cell, MET2, x + 85, GAP_METAL[0], x + 585, HEIGHT)
     label(cell, MET2_LABEL, MET2_PIN, input_name, x + 85, HEIGHT - 500, x + 585, HEIGHT)
 
@@ -177,12 +160,12 @@ def chain(cell, x, input_name, output_name):
     drain_right = start + 3 * PITCH + SD // 2 + STRAP // 2
     box(cell, MET1, drain_left, GAP_METAL[0], drain_right, GAP_METAL[1])
     box(cell, MET2, drain_left, GAP_METAL[0], drain_right, GAP_METAL[1])
-    cuts(cell, VIA, drain_left + 85, GAP_METAL[0] + 85, drain_right - 85, GAP_METAL[1] - 85, VIA_CUT, 170)
+    cuts(cell, VIA1, drain_left + 85, GAP_METAL[0] + 85, drain_right - 85, GAP_METAL[1] - 85, VIA_CUT, 170)
     for strip in (1, 3):
         center = start + strip * PITCH + SD // 2
         for bottom, top in ((N_BOTTOM + 150, GAP_METAL[0]), (GAP_METAL[1], OUT_STRAP_TOP)):
             box(cell, MET2, center - STRAP // 2, bottom, center + STRAP // 2, top)
-            cuts(cell, VIA, center - 75, bottom + 85, center + 75, top - 85, VIA_CUT, 170)
+            cuts(cell, VIA1, center - 75, bottom + 85, center + 75, top - 85, VIA_CUT, 170)
     stub = start + 2 * PITCH + SD // 2
     box(cell, MET2, stub - 300, 0, stub + 300, GAP_METAL[0])
     label(cell, MET2_LABEL, MET2_PIN, output_name, stub - 300, 0, stub + 300, 500)
@@ -198,14 +181,14 @@ def met3_rail(cell, bottom, top, stubs):
             continue
         middle = snap((left + right) // 2)
         box(cell, MET2, left, bottom, right, top)
-        cuts(cell, VIA, left + 85, bottom + 85, middle - 100, top - 85, VIA_CUT, 170)
+        cuts(cell, VIA1, left + 85, bottom + 85, middle - 100, top - 85, VIA_CUT, 170)
         cuts(cell, VIA2, middle + 100, bottom + 85, right - 85, top - 85, 200, 200)
 
 
 def shield(cell, x):
     """VDD met2 line to the left of a chain's input stub, tied to the met1 rail."""
     box(cell, MET2, x - 570, RAIL + 140, x - 250, HEIGHT)
-    cuts(cell, VIA, x - 570 + 85, VDD_RAIL[0] + 85, x - 250 - 85, VDD_RAIL[1] - 85, VIA_CUT, 170)
+    cuts(cell, VIA1, x - 570 + 85, VDD_RAIL[0] + 85, x - 250 - 85, VDD_RAIL[1] - 85, VIA_CUT, 170)
 
 
 def rails(cell):

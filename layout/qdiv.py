@@ -2,27 +2,10 @@ import sys
 
 import klayout.db as db
 
-# LAYERS (GDS layer, datatype)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-NPC = (95, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LVTN = (125, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-MET1_PIN = (68, 16)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-MET3_LABEL = (70, 5)
-MET3_PIN = (70, 16)
+from sky130_layers import (
+    NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LVTN, LI, MCON, MET1, MET1_LABEL, MET1_PIN,
+    VIA1, MET2, VIA2, MET3, MET3_LABEL, MET3_PIN,
+)
 
 # Gate pitch: a 0.17 um contact between two gates 0.055 um away on each side
 PITCH = 0.46
