@@ -1,6 +1,7 @@
 #include "model/cli.hpp"
 
 #include "model/bench.hpp"
+#include "model/jitter.hpp"
 #include "model/linear.hpp"
 #include "model/response.hpp"
 #include "model/tables.hpp"
@@ -106,6 +107,25 @@ std::string cold(const Options& options)
     return line("cold_lock_us", result.lock_s * 1e6) + line("code", result.code);
 }
 
+// The figures are estimates from simulated device noise, so the output says so above them.
+std::string estimate(const Options& options)
+{
+    auto folder = options.text("corner");
+    auto spectrum = options.text("spectrum");
+    auto corner = read_corner(folder);
+    auto noise = read_noise(folder + "/noise.txt");
+    auto filter = read_filter_noise(folder + "/filter_noise.txt");
+    PhaseNoise spectra(loop_gain(corner, operating_point(corner)), noise, filter);
+    auto result = jitter(spectra);
+    write_spectrum(spectrum, spectra, "sokmodel jitter on " + folder);
+
+    std::string text = "# estimated rms jitter of the lane outputs, 10 kHz to 62.5 MHz, reference taken as noiseless\n";
+    text += line("jitter_ps", result.total_s * 1e12);
+    for (int source = 0; source < sources; ++source)
+        text += line(std::string("jitter_") + source_names[source] + "_ps", result.source_s[source] * 1e12);
+    return text;
+}
+
 struct Subcommand {
     std::set<std::string> valued;
     std::function<std::string(const Options&)> action;
@@ -117,6 +137,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"linear", {{"icp", "kvco", "n", "r2", "c1", "c2", "r3", "c3", "fref", "corner"}, linear}},
         {"step", {{"corner", "code", "vstart", "step-s", "at-s", "length-s"}, step}},
         {"cold", {{"corner", "trace"}, cold}},
+        {"jitter", {{"corner", "spectrum"}, estimate}},
     };
     return table;
 }
@@ -128,7 +149,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw ModelError("usage: sokmodel linear|step|cold|logic OPTIONS");
+            throw ModelError("usage: sokmodel linear|step|cold|jitter|logic OPTIONS");
         context = args.front() + ": ";
         if (args.front() == "logic") {
             Options options({args.begin() + 1, args.end()}, {"cases"});

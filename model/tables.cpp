@@ -57,6 +57,33 @@ std::vector<double> numbers(const std::string& path, const Line& line, std::size
     return values;
 }
 
+// name = value lines, each field exactly once. Names that start with ignored (when it is not
+// empty) may be added freely and are skipped. Returns the line of every field.
+std::map<std::string, std::size_t> read_named(const std::string& path, const std::map<std::string, double*>& fields,
+                                              const std::string& ignored = "")
+{
+    std::map<std::string, std::size_t> seen;
+    for (const auto& line : read_lines(path)) {
+        if (line.words.size() != 3 || line.words[1] != "=")
+            throw ModelError(where(path, line.number) + ": expected name = value");
+        const auto& name = line.words[0];
+        auto field = fields.find(name);
+        if (field == fields.end()) {
+            if (!ignored.empty() && name.rfind(ignored, 0) == 0)
+                continue;
+            throw ModelError(where(path, line.number) + ": unknown name " + name);
+        }
+        if (seen.count(name))
+            throw ModelError(where(path, line.number) + ": " + name + " is given twice");
+        seen[name] = line.number;
+        *field->second = to_number(line.words[2], where(path, line.number));
+    }
+    for (const auto& [name, field] : fields)
+        if (!seen.count(name))
+            throw ModelError(path + ": " + name + " is missing");
+    return seen;
+}
+
 }  // namespace
 
 double to_number(const std::string& text, const std::string& where)
@@ -192,24 +219,10 @@ LoopValues read_loop(const std::string& path)
         {"c1_f", &loop.c1_f},       {"c2_f", &loop.c2_f},     {"r3_ohm", &loop.r3_ohm},   {"c3_f", &loop.c3_f},
         {"reset_s", &loop.reset_s}, {"skew_s", &loop.skew_s}, {"hold_ohm", &loop.hold_ohm},
     };
-    std::map<std::string, std::size_t> seen;
-    for (const auto& line : read_lines(path)) {
-        if (line.words.size() != 3 || line.words[1] != "=")
-            throw ModelError(where(path, line.number) + ": expected name = value");
-        const auto& name = line.words[0];
-        auto field = fields.find(name);
-        if (field == fields.end())
-            throw ModelError(where(path, line.number) + ": unknown name " + name);
-        if (seen.count(name))
-            throw ModelError(where(path, line.number) + ": " + name + " is given twice");
-        seen[name] = line.number;
-        *field->second = to_number(line.words[2], where(path, line.number));
-        if (name != "skew_s" && *field->second <= 0)
-            throw ModelError(where(path, line.number) + ": " + name + " must be positive");
-    }
+    auto seen = read_named(path, fields);
     for (const auto& [name, field] : fields)
-        if (!seen.count(name))
-            throw ModelError(path + ": " + name + " is missing");
+        if (name != "skew_s" && *field <= 0)
+            throw ModelError(where(path, seen[name]) + ": " + name + " must be positive");
     if (loop.n != std::floor(loop.n))
         throw ModelError(where(path, seen["n"]) + ": n must be a whole number");
     return loop;
@@ -223,6 +236,76 @@ Corner read_corner(const std::string& folder)
     corner.pump = read_pump(folder + "/pump.txt");
     corner.loop = read_loop(folder + "/loop.txt");
     return corner;
+}
+
+// NOISE TABLES
+
+NoiseValues read_noise(const std::string& path)
+{
+    NoiseValues noise;
+    std::map<std::string, double*> fields{
+        {"vco_pn_1mhz_dbc", &noise.vco_pn_1mhz_dbc},
+        {"vco_flicker_corner_hz", &noise.vco_flicker_corner_hz},
+        {"pump_noise_a2_hz", &noise.pump_noise_a2_hz},
+        {"pump_flicker_corner_hz", &noise.pump_flicker_corner_hz},
+        {"pump_on_s", &noise.pump_on_s},
+        {"divider_jitter_s", &noise.divider_jitter_s},
+        {"clockpath_jitter_s", &noise.clockpath_jitter_s},
+    };
+    auto seen = read_named(path, fields, "info_");
+    if (noise.vco_pn_1mhz_dbc >= 0)
+        throw ModelError(where(path, seen["vco_pn_1mhz_dbc"]) + ": vco_pn_1mhz_dbc must be negative");
+    for (const char* name : {"vco_flicker_corner_hz", "pump_flicker_corner_hz"})
+        if (*fields[name] < 0)
+            throw ModelError(where(path, seen[name]) + ": " + name + " cannot be negative");
+    for (const char* name : {"pump_noise_a2_hz", "pump_on_s", "divider_jitter_s", "clockpath_jitter_s"})
+        if (*fields[name] <= 0)
+            throw ModelError(where(path, seen[name]) + ": " + name + " must be positive");
+    return noise;
+}
+
+FilterNoise::FilterNoise(std::vector<NoiseRow> rows, std::string source) : rows_(std::move(rows)), source_(std::move(source))
+{
+    if (rows_.size() < 2)
+        throw ModelError(source_ + ": a noise table needs two rows");
+}
+
+double FilterNoise::at(double hz) const
+{
+    if (hz < rows_.front().hz || hz > rows_.back().hz) {
+        std::ostringstream text;
+        text << source_ << ": no noise at " << hz << " Hz, the table covers " << rows_.front().hz << " to "
+             << rows_.back().hz << " Hz";
+        throw ModelError(text.str());
+    }
+    auto above = std::upper_bound(rows_.begin(), rows_.end(), hz, [](double f, const NoiseRow& row) { return f < row.hz; });
+    if (above == rows_.end())
+        return rows_.back().v2_hz;
+    const auto& a = *(above - 1);
+    const auto& b = *above;
+    double slope = std::log(b.v2_hz / a.v2_hz) / std::log(b.hz / a.hz);
+    return a.v2_hz * std::pow(hz / a.hz, slope);
+}
+
+// The rows must rise in frequency no faster than 20 a decade. The 1 % allows for the digits printed.
+FilterNoise read_filter_noise(const std::string& path)
+{
+    double widest = std::pow(10.0, 1 / filter_rows_per_decade) * 1.01;
+    std::vector<NoiseRow> rows;
+    for (const auto& line : read_lines(path)) {
+        auto values = numbers(path, line, 2);
+        if (values[0] <= 0 || values[1] <= 0)
+            throw ModelError(where(path, line.number) + ": frequency and noise must be positive");
+        if (!rows.empty() && values[0] <= rows.back().hz)
+            throw ModelError(where(path, line.number) + ": frequency_hz does not rise");
+        if (!rows.empty() && values[0] > widest * rows.back().hz)
+            throw ModelError(where(path, line.number) + ": fewer than " + std::to_string(int(filter_rows_per_decade))
+                             + " rows a decade below " + line.words[0] + " Hz");
+        rows.push_back({values[0], values[1]});
+    }
+    if (rows.size() < 2)
+        throw ModelError(path + ": one row, two or more are needed");
+    return {rows, path};
 }
 
 }  // namespace sokmodel

@@ -73,10 +73,46 @@ struct Corner {
     LoopValues loop;
 };
 
+// Noise of the loop's blocks at a corner, spectra one-sided
+struct NoiseValues {
+    double vco_pn_1mhz_dbc = 0;          // white (1/f^2) part, free-running, at 4 GHz
+    double vco_flicker_corner_hz = 0;
+    double pump_noise_a2_hz = 0;         // both currents on, white part
+    double pump_flicker_corner_hz = 0;
+    double pump_on_s = 0;                // both currents on, each reference cycle
+    double divider_jitter_s = 0;         // rms, each FB edge at the pump switches
+    double clockpath_jitter_s = 0;       // rms, each rising edge of a 2 GHz lane output
+};
+
+struct NoiseRow {
+    double hz;
+    double v2_hz;
+};
+
+// VCTRL noise of the filter's resistors, straight in log-log between rows
+class FilterNoise {
+public:
+    FilterNoise() = default;
+    FilterNoise(std::vector<NoiseRow> rows, std::string source);
+
+    double at(double hz) const;
+    double lowest_hz() const { return rows_.front().hz; }
+    double highest_hz() const { return rows_.back().hz; }
+
+private:
+    std::vector<NoiseRow> rows_;
+    std::string source_;
+};
+
+// A filter noise table needs this many rows a decade or more
+constexpr double filter_rows_per_decade = 20;
+
 Tuning read_tuning(const std::string& path);
 Pump read_pump(const std::string& path);
 LoopValues read_loop(const std::string& path);
 Corner read_corner(const std::string& folder);
+NoiseValues read_noise(const std::string& path);
+FilterNoise read_filter_noise(const std::string& path);
 
 double to_number(const std::string& text, const std::string& where);
 

@@ -11,6 +11,8 @@ void test_tables();
 void test_phase_step();
 void test_frequency_step();
 void test_loop();
+void test_jitter();
+void test_noise_tables();
 
 int main(int argc, char** argv)
 {
@@ -18,9 +20,10 @@ int main(int argc, char** argv)
         {"linear", test_linear},         {"filter", test_filter},
         {"tables", test_tables},         {"phase_step", test_phase_step},
         {"frequency_step", test_frequency_step}, {"loop", test_loop},
+        {"jitter", test_jitter},                 {"noise_tables", test_noise_tables},
     };
     if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: model_tests linear|filter|tables|loop|phase_step|frequency_step\n";
+        std::cerr << "usage: model_tests linear|filter|tables|loop|phase_step|frequency_step|jitter|noise_tables\n";
         return 2;
     }
 
