@@ -146,6 +146,7 @@ model-tables: tools
 # FIGURES FOR THE DATASHEET
 plots: tools
 	bench/plots
+	bench/phase_noise_plot
 
 clean:
 	rm -rf $(BUILD)

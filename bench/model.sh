@@ -170,4 +170,12 @@ bench_model() {
     [ -x "$model" ] || fail "no loop model at $model; run make first"
     "$model" linear --corner "$tables" || fail "the loop model failed on $tables"
     "$model" cold --corner "$tables" | grep '^cold_lock_us = ' || fail "the loop model gave no cold start"
+
+    # JITTER ESTIMATE
+    # Only the model bench pays for the noise runs, so the agree bench gives no jitter.
+    if [ "$bench" = model ]; then
+        "$model" jitter --corner "$tables" --spectrum "$work/phase_noise.txt" > "$work/jitter.txt" \
+            || fail "the loop model gave no jitter estimate"
+        grep '^jitter_ps = ' "$work/jitter.txt" || fail "the loop model printed no jitter_ps"
+    fi
 }
