@@ -92,7 +92,6 @@ struct NoiseRow {
 // VCTRL noise of the filter's resistors, straight in log-log between rows
 class FilterNoise {
 public:
-    FilterNoise() = default;
     FilterNoise(std::vector<NoiseRow> rows, std::string source);
 
     double at(double hz) const;

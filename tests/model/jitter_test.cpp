@@ -153,7 +153,7 @@ void test_jitter()
                   "root sum of squares");
 
     // THE LOOP OF THE TABLES
-    // 200 uA, 150 MHz/V at 0.9 V and the plan's filter, sampling delay included
+    // 200 uA, 150 MHz/V at 0.9 V and the nominal filter, sampling delay included
     auto corner = read_corner(cases("jitter"));
     auto loop = loop_gain(corner, operating_point(corner));
     auto values = read_noise(cases("jitter") + "/noise.txt");
