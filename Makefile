@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables
+.PHONY: all tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables flow flow-bench layout-ctrl-png
 
 all: loop
 
@@ -123,6 +123,25 @@ logic-fault:
 # The control logic closed around the loop model, and the reset test
 logic-bench: tools
 	signoff sim signoff/sokclk.toml logic --corner tt
+
+# STOCK FLOW
+# The control logic through OpenROAD-flow-scripts on sky130hd, into build/flow
+FLOW_RUN := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_RUN)/results/sky130hd/ctrl/base
+
+flow:
+	flow/run.sh $(FLOW_RUN)
+
+$(FLOW_RESULTS)/6_final.odb: $(RTL) flow/config.mk flow/ctrl.sdc
+	flow/run.sh $(FLOW_RUN)
+
+flow-bench: tools
+	signoff sim signoff/sokclk.toml flow --corner tt
+
+# The figure doc/layout_ctrl.png of the routed logic, drawn by OpenROAD's viewer without a display
+layout-ctrl-png: $(FLOW_RESULTS)/6_final.odb
+	QT_QPA_PLATFORM=offscreen FLOW_RESULTS=$(FLOW_RESULTS) PNG=doc/layout_ctrl.png \
+		openroad -no_init -exit flow/layout_png.tcl
 
 # CORNER TABLES FOR THE MODEL
 # The model bench at each corner, its tables copied into tests/cases/model/CORNER/ for the model's
