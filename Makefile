@@ -138,8 +138,9 @@ $(FLOW_RESULTS)/6_final.odb: $(RTL) flow/config.mk flow/ctrl.sdc
 flow-bench: tools
 	signoff sim signoff/sokclk.toml flow --corner tt
 
-# The figure doc/layout_ctrl.png of the routed logic, drawn by OpenROAD's viewer without a display
-layout-ctrl-png: $(FLOW_RESULTS)/6_final.odb
+# The figure doc/layout_ctrl.png of the last routed run in FLOW_RUN (make flow, or the flow bench's
+# run folder), drawn by OpenROAD's viewer without a display
+layout-ctrl-png: | $(FLOW_RESULTS)/6_final.odb
 	QT_QPA_PLATFORM=offscreen FLOW_RESULTS=$(FLOW_RESULTS) PNG=doc/layout_ctrl.png \
 		openroad -no_init -exit flow/layout_png.tcl
 

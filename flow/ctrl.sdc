@@ -5,9 +5,11 @@ create_clock -name CLK62 -period 16.0 [get_ports clk62]
 # top at every corner with margin, so that the small FB8 domain is timed at its fastest.
 create_clock -name FB8 -period 40.0 [get_ports fb8]
 
-# FB8 runs from the oscillator and never has a phase relation with CLK62. The two-stage
-# synchronisers (fb8, the toggle, the alarm and its return) and the reset synchroniser of the
-# FB8 domain carry every crossing, so every path between the two clocks is cut.
+# FB8 runs from the oscillator and has no phase relation with CLK62, so every path between the
+# two clocks is cut. Data crosses in two-stage synchronisers (fb8 into CLK62, the toggle and the
+# stop flag into FB8, the alarm back into CLK62), and the FB8 reset in its own reset synchroniser.
+# The alarm also reaches the flag outputs, the sticky flag registers and the reset of the window
+# and lock detector directly, because it must act while CLK62 is stopped.
 set_clock_groups -asynchronous -group CLK62 -group FB8
 
 set_clock_uncertainty -setup 0.25 [all_clocks]

@@ -9,7 +9,7 @@ proc draw {} {
     gui::set_display_controls "Nets/Ground" visible false
     gui::set_display_controls "Misc/Scale bar" visible true
     set height [ord::dbu_to_microns [[[ord::get_db_block] getBBox] getDY]]
-    save_image -resolution [expr { $height / 1200.0 }] $::env(PNG)
+    save_image -resolution [expr { $height / 800.0 }] $::env(PNG)
 }
 
 gui::show draw false
