@@ -22,6 +22,27 @@ read_sdc $here/ctrl.sdc
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
+# Every driver with a load must carry extracted parasitics. Those left out are spare adder
+# outputs, tie cells, the clock tree's dummy loads and the unused wdata[7].
+sta::with_output_to_variable annotation { report_parasitic_annotation -report_unannotated }
+foreach line [split $annotation "\n"] {
+    set name [string trim $line]
+    if { [regexp {^Found (\d+) partially} $name -> partial] && $partial > 0 } {
+        stop "$partial drivers are partly without parasitics"
+    }
+    if { $name eq "" || [string match "Found *" $name] } {
+        continue
+    }
+    set pin [get_pins -quiet $name]
+    set net [expr { $pin eq "" ? [get_nets -quiet $name] : [get_nets -quiet -of_objects $pin] }]
+    if { $net eq "" } {
+        stop "no net for the driver $name"
+    }
+    if { [llength [get_pins -quiet -of_objects $net -filter "direction==input"]] > 0 } {
+        stop "$name drives a load but has no parasitics"
+    }
+}
+
 # Every register must be clocked and every endpoint constrained.
 sta::with_output_to_variable unchecked { check_setup -verbose }
 if { [string trim $unchecked] ne "" } {
