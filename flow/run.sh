@@ -15,5 +15,7 @@ esac
 export TMPDIR=/tmp
 export NUM_CORES=${NUM_CORES:-2}
 
+# The flow's make does not follow config.mk, so every run starts afresh.
 cd "$run"
+rm -rf logs objects reports results
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$run" finish
