@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables flow flow-bench layout-ctrl-png
+.PHONY: all tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables flow flow-bench flow-gates layout-ctrl-png
 
 all: loop
 
@@ -137,6 +137,19 @@ $(FLOW_RESULTS)/6_final.odb: $(RTL) flow/config.mk flow/ctrl.sdc
 
 flow-bench: tools
 	signoff sim signoff/sokclk.toml flow --corner tt
+
+# The reset test and the self-check on the routed netlist of FLOW_RUN, as logic-gates runs them
+FLOW_GATES := $(FLOW_RESULTS)/6_final.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+flow-gates: | $(FLOW_RESULTS)/6_final.odb
+	mkdir -p $(LOGIC)
+	iverilog $(GATE_FLAGS) -o $(LOGIC)/flow_reset.vvp -s reset_test tests/logic/reset_test.sv $(FLOW_GATES)
+	vvp -n $(LOGIC)/flow_reset.vvp | tee $(LOGIC)/flow_reset.log | tail -2
+	grep -q '^unknown_outputs = 0$$' $(LOGIC)/flow_reset.log
+	iverilog $(GATE_FLAGS) -o $(LOGIC)/flow_check.vvp -s ctrl_check tests/logic/ctrl_check.sv $(FLOW_GATES)
+	vvp -n $(LOGIC)/flow_check.vvp > $(LOGIC)/flow_check.log
+	grep -E '^(FAIL|cold_start_us|checks|failures)' $(LOGIC)/flow_check.log
+	grep -q '^failures = 0$$' $(LOGIC)/flow_check.log
 
 # The figure doc/layout_ctrl.png of the last routed run in FLOW_RUN (make flow, or the flow bench's
 # run folder), drawn by OpenROAD's viewer without a display
