@@ -18,7 +18,9 @@ set_clock_transition 0.15 [all_clocks]
 
 # PORTS
 # The register bus comes from CLK62 flops of the host next to the PLL, and read data goes back
-# to them. Both sides take 30 % of the period, and the hold side is the host's clock-to-output.
+# to them. Each side takes 30 % of the period. Inputs change no earlier than the host's
+# clock-to-output of 0.5 ns, and the host's flops need no hold time. The static controls are
+# timed the same way, as if the host took them.
 set bus_inputs [get_ports {addr[*] wdata[*] write}]
 set_input_delay -clock CLK62 -max 4.8 $bus_inputs
 set_input_delay -clock CLK62 -min 0.5 $bus_inputs
