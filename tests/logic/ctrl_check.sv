@@ -175,9 +175,10 @@ module ctrl_check #(
         join
     endtask
 
+    // On a gate netlist bank settles a few cell delays after cal_done, so it is read 1 ns later.
     task automatic wait_cal_done(input real timeout_ns, output bit seen);
         fork : wait_cal
-            begin wait (cal_done === 1'b1); seen = 1'b1; disable wait_cal; end
+            begin wait (cal_done === 1'b1); #1; seen = 1'b1; disable wait_cal; end
             begin #(timeout_ns); seen = 1'b0; disable wait_cal; end
         join
     endtask
