@@ -47,8 +47,12 @@ quadrature() {
 
 # SPEED OF QDIV
 # Highest oscillator frequency of the bank at each corner, fmax_ghz of the vco bench in the whole
-# sign-off run of 43007a1
+# sign-off run of 43007a1. A corner outside these three takes it from BANK_TOP_GHZ, the fmax_ghz
+# of the vco bench at that corner.
 declare -A bank_top_ghz=([tt]=4.450594344 [ss]=4.353034169 [ff]=4.523573538)
+if [ -z "${bank_top_ghz[$SIGNOFF_CORNER]:-}" ] && [ -n "${BANK_TOP_GHZ:-}" ]; then
+    bank_top_ghz[$SIGNOFF_CORNER]=$BANK_TOP_GHZ
+fi
 
 # divide_at MHZ: whether all four driven phases divide the clock by two in every period of a short run
 # (sets divided to 1 or 0). Twenty clock periods are counted after 3 ns, because the drawn qdiv at ss

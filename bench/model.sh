@@ -52,14 +52,16 @@ tuning_point() {
     echo "$1 $2 $freq" > "$work/$run/row.txt"
 }
 
-# tuning_points CODE:VCTRL...: the tuning runs four at a time, their rows added in the order given
+# tuning_points CODE:VCTRL...: the tuning runs four at a time, their rows added in the order given.
+# SOKBENCH_JOBS sets another count, for a bench that must share fewer cores.
+tuning_jobs=${SOKBENCH_JOBS:-4}
 tuning_points() {
     local point running=() rows=() pid
     for point in "$@"; do
         tuning_point "${point%:*}" "${point#*:}" &
         running+=($!)
         rows+=("$work/tuning_code${point%:*}_${point#*:}/row.txt")
-        if [ ${#running[@]} -eq 4 ] || [ "$point" = "${*: -1}" ]; then
+        if [ ${#running[@]} -ge "$tuning_jobs" ] || [ "$point" = "${*: -1}" ]; then
             for pid in "${running[@]}"; do
                 wait "$pid" || fail "a tuning run failed"
             done
