@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables
+.PHONY: all tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables crossings crossings-clean
 
 all: loop
 
@@ -142,6 +142,18 @@ model-tables: tools
 			  cat $(MODEL_RUNS)/$$corner/tables/$$table.txt; } > tests/cases/model/$$corner/$$table.txt; \
 		done; \
 	done
+
+# CROSSINGS
+# The shortest bench of each block at the four crossings of bench/crossings_corners.toml, outside CI,
+# two runs at a time (about 150 CPU minutes). A bench already run at a crossing is kept, so a second
+# make crossings only renews doc/crossings.md; crossings-clean drops the runs.
+crossings: tools layout
+	@status=0; bench/crossings || status=$$?; \
+	$(PYTHON_EXE) bench/crossings_report.py > doc/crossings.md || status=1; \
+	echo "doc/crossings.md written"; exit $$status
+
+crossings-clean:
+	rm -rf $(BUILD)/crossings
 
 # FIGURES FOR THE DATASHEET
 plots: tools
