@@ -117,8 +117,11 @@ class Run:
                 self.cpu = (float(numbers[-2]) + float(numbers[-1])) / 60
         self.error = ""
         if self.log.is_file():
-            errors = [line for line in self.log.read_text().splitlines() if "sokbench:" in line or "Error" in line]
-            self.error = errors[0].strip() if errors else ""
+            for line in self.log.read_text().splitlines():
+                match = re.search(r"exited with \d+: (.*?); see ", line)
+                if match:
+                    self.error = match.group(1)
+                    break
 
     def ran(self):
         return self.status is not None
@@ -188,9 +191,11 @@ def main():
                     continue
                 limit = entry["limit"]
                 worst = f"{short(entry['worst'])} {entry['unit']}".strip() if entry["worst"] else "no figure"
-                cells.append(f"{worst}, {entry['status']}")
-                if not entry["status"].startswith("met") and "stretch" not in entry["status"]:
-                    misses.append((corner, bench, row["name"], worst, entry["limit"], run))
+                verdict = entry["status"].split(" on the ")[0]
+                stretch = "stretch" in entry["status"]
+                cells.append(f"{worst}, {verdict}" + (" (stretch)" if stretch and "(stretch)" not in verdict else ""))
+                if not verdict.startswith("met") and not stretch:
+                    misses.append((corner, bench, row["name"], worst, entry["limit"], verdict, run))
             if not limit:
                 parts = []
                 if "min" in row:
@@ -204,15 +209,38 @@ def main():
 
     write("## Misses")
     write("")
-    if misses:
-        write("Rows that a crossing misses or leaves without a figure, with the run folder:")
+    missed = [miss for miss in misses if not miss[5].startswith("not measured")]
+    stopped = [miss for miss in misses if miss[5].startswith("not measured") and miss[6].error]
+    absent = [miss for miss in misses if miss[5].startswith("not measured") and not miss[6].error]
+    if missed:
+        write("Rows missed at a crossing:")
         write("")
-        for corner, bench, name, worst, limit, run in misses:
-            reason = f" The bench stopped: `{run.error}`." if run.error else ""
-            write(f"- {name} at {corner}: {worst} against {limit} ({run.folder_text()}).{reason}")
-    else:
+        for corner, bench, name, worst, limit, _, run in missed:
+            write(f"- {name} at {corner}: {worst} against {limit} ({run.folder_text()}).")
+        write("")
+    if stopped:
+        write("Benches that stopped, which leaves their rows without a figure:")
+        write("")
+        for run in dict.fromkeys(miss[6] for miss in stopped):
+            names = ", ".join(miss[2] for miss in stopped if miss[6] is run)
+            write(f"- {run.bench} at {run.corner} stopped with `{run.error}` ({run.folder_text()}). "
+                  f"Rows: {names}.")
+        write("")
+    if absent:
+        names = sorted({miss[2] for miss in absent})
+        write(f"Rows whose figure the bench does not print at any corner yet: {', '.join(names)}.")
+        write("")
+    if not misses:
         write("No binding row is missed at any crossing.")
-    write("")
+        write("")
+
+    # NOTES
+    # What the waveforms of the failing runs show is kept in a written file, so that a new run of the
+    # generator keeps it.
+    notes = ROOT / "bench" / "crossings_notes.md"
+    if notes.is_file():
+        write(notes.read_text().rstrip())
+        write("")
 
     # FIGURES
     write("## Figures")
