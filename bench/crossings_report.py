@@ -285,7 +285,7 @@ def main():
           "fails), and its CPU time: the ngspice runs that the bench timed, with the longest, and the whole "
           "command where it was timed.")
     write("")
-    write("| Crossing | Bench | Run folder | Netlists | Exit | ngspice CPU min | Longest run | Whole command |")
+    write("| Crossing | Bench | Run folder | Netlist judged | Exit | ngspice CPU min | Longest run | Whole command |")
     write("|---|---|---|---|---|---|---|---|")
     for corner in crossings:
         for bench, _, _ in BENCHES:
@@ -294,7 +294,7 @@ def main():
                 write(f"| {corner} | {bench} | not run | | | | | |")
                 continue
             whole = f"{run.cpu:.1f}" if run.cpu is not None else "not timed"
-            kinds = ", ".join(sorted(run.netlists)) or "none judged"
+            kinds = ", ".join(sorted(run.netlists)) or "none"
             write(f"| {corner} | {bench} | {run.folder_text()} | {kinds} | {run.status} | {run.ngspice:.1f} | "
                   f"{run.longest:.1f} | {whole} |")
     write("")
