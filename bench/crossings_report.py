@@ -150,12 +150,12 @@ def main():
           "Do not edit. -->")
     write("# Crossings of the specification's ranges")
     write("")
-    write(f"We ran the shortest bench of each block once at the four crossings of the supply, temperature, "
-          f"process and passive ranges below, outside CI, through `signoff sim` with the corners of "
-          f"bench/crossings_corners.toml. {len(ran)} of {len(runs)} bench runs were made, and their ngspice runs "
-          f"took {ngspice_total:.1f} CPU minutes. Every verdict below is the one that signoff wrote for the run. "
-          f"The figures come from the schematic, except those of clkpath, which come from the extracted "
-          f"layouts of qdiv and lanebuf. The whole deck (settle, cycles, agree) and the quad bench were not run "
+    write(f"The shortest bench of each block was run once at each of the four crossings of the supply, "
+          f"temperature, process and passive ranges below, outside CI, through `signoff sim` with the corners "
+          f"of bench/crossings_corners.toml. {len(ran)} of {len(runs)} bench runs were made, and their ngspice "
+          f"runs took {ngspice_total:.1f} CPU minutes. Every verdict below is the one that signoff wrote for the "
+          f"run. The figures come from the schematic, except those of clkpath, which come from the extracted "
+          f"layouts of qdiv and lanebuf. The settle, cycles, agree, drift, quad and logic benches were not run "
           f"at the crossings.")
     write("")
     write("| Crossing | Process | Supply | Temperature | Resistors and capacitors |")
@@ -246,8 +246,8 @@ def main():
     write("## Figures")
     write("")
     write("Every figure that each bench printed, in its order, at each crossing. Where a bench prints a name "
-          "twice (once for each of its runs), both values are given. A figure with no row is printed for the "
-          "reader.")
+          "twice (once for each of its runs), both values are given. The last column names the rows that "
+          "judge a figure.")
     for bench, _, blocks in BENCHES:
         judged = {}
         for row in rows_of[bench]:
@@ -272,8 +272,8 @@ def main():
                 run = runs[(corner, bench)]
                 values = run.values(name)
                 cells.append(", ".join(short(value) for value in values) if values else
-                             ("not run" if not run.ran() else "none"))
-            write(f"| {name} | " + " | ".join(cells) + f" | {', '.join(judged.get(name, [])) or 'none'} |")
+                             ("not run" if not run.ran() else "not printed"))
+            write(f"| {name} | " + " | ".join(cells) + f" | {', '.join(judged.get(name, []))} |")
         if not names:
             write("| (no figure) | " + " | ".join("none" for _ in crossings) + " | |")
 
