@@ -145,7 +145,7 @@ model-tables: tools
 
 # CROSSINGS
 # The shortest bench of each block at the four crossings of bench/crossings_corners.toml, outside CI,
-# two runs at a time (about 150 CPU minutes). A bench already run at a crossing is kept, so a second
+# two runs at a time (about 120 CPU minutes). A bench already run at a crossing is kept, so a second
 # make crossings only renews doc/crossings.md; crossings-clean drops the runs.
 crossings: tools layout
 	@status=0; bench/crossings || status=$$?; \

@@ -15,6 +15,7 @@ BENCHES = [
     ("vco", "bench/crossings.toml", "vco, coil, vcobuf, prescaler, counters (bank coverage and division at the bank ends)"),
     ("divider", "bench/crossings.toml", "vcobuf, prescaler, counters, qdiv (division and prescaler clock)"),
     ("model", "bench/crossings.toml", "bias, pfd, cp, lpf, vco (block runs and the loop model)"),
+    ("quad", "bench/crossings.toml", "vco, vcobuf, qdiv and lanebuf extracted, monitor (lane quadrature and duty, no mismatch)"),
     ("gating", "bench/crossings.toml", "bias, pfd, cp, lpf (pump stopped by EN, then by HOLD, then running)"),
     ("monitor", "bench/crossings.toml", "monitor"),
     ("refdiv", "bench/crossings.toml", "refdiv"),
@@ -154,8 +155,8 @@ def main():
           f"temperature, process and passive ranges below, outside CI, through `signoff sim` with the corners "
           f"of bench/crossings_corners.toml. {len(ran)} of {len(runs)} bench runs were made, and their ngspice "
           f"runs took {ngspice_total:.1f} CPU minutes. Every verdict below is the one that signoff wrote for the "
-          f"run. The figures come from the schematic, except those of clkpath, which come from the extracted "
-          f"layouts of qdiv and lanebuf. The settle, cycles, agree, drift, quad and logic benches were not run "
+          f"run. qdiv and lanebuf are simulated from their extracted layouts in every "
+          f"bench that holds them, and the other blocks from their schematics. The settle, cycles, agree, drift and logic benches were not run "
           f"at the crossings.")
     write("")
     write("| Crossing | Process | Supply | Temperature | Resistors and capacitors |")

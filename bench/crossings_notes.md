@@ -7,9 +7,11 @@ Two blocks stop working at ss_cold (ss, 1.71 V, -40 C), and neither is mended he
 
 At ss_passives_low (ss, 1.71 V, 125 C, low resistors and capacitors) the divider bench misses the prescaler_division row. The low capacitors put the bank top at 4.567 GHz, so the fast run clocks vcobuf at 1.1 times that, 5.02 GHz. CKP and CKN are then 0.4 to 1.6 V sines with 57.5 % duty, and qdiv stops after 2 ns with I low and Q high (divider_fast/wave.txt). The prescaler and the counters still divide by 4 and 32 in the same run. Clocked by the sharper inverter edges of the clkpath bench, the extracted qdiv divides up to 5.0 GHz at this crossing, which misses the stretch row qdiv_speed_margin by 0.5 %. In lock qdiv runs at 4.0 GHz.
 
-Some figures have no row in the bench that printed them:
+The quad bench misses quadrature_corners and duty_corners at two crossings:
 
-- At ss_cold the duty of the lane outputs in the clkpath bench is 44.9 % (48.9 to 51.2 % at the other crossings). They swing 1.58 V of the 1.71 V supply there with 109 ps edges, as they do at ss_passives_low (1.58 V, 102 ps). The duty rows of the specification judge the quad bench, which was not run at the crossings.
-- The gating bench has no row. With the pump stopped by EN or by HOLD, VCTRL moves by 0.9 mV or less at every crossing. In the running part VCTRL falls by 208 to 630 mV in 40 ns, far more than the 0.5 ns DN pulses would move it at 200 uA (about 10 mV). The same bench at tt gives -525 mV (build/crossings/reference/tt/gating), so this does not come from the crossings, and it was not traced here. At ss_cold VCTRL moves by +2.6 mV only, because the PFD gives no pulses.
+- At ss_cold the lane outputs reach only 1.50 V of the 1.71 V supply and rise in 104 ps against a 70 ps fall, so their duty at VDD/2 is 40.5 % and the quadrature error -4.24 deg (quad/wave.txt). The qdiv phases already rise in 87 ps against a 65 ps fall and sit at 45.4 %, while CKP and CKN from vcobuf are at 49.8 and 49.4 %. The pull-ups of the phase drivers and the lane buffers are too weak for their loads at slow, cold and low supply. The clkpath bench shows the same at this crossing with clean clocks: lane duty 44.9 %, 1.58 V of swing and 109 ps edges. The clkpath rows judge only its quadrature, which stays at -1.79 deg there.
+- At ss_passives_low the figures are those of the ss corner, 4.15 deg and 53.4 % (4.49 deg and 53.9 % at ss in the open items), with CKP from vcobuf at 52.5 % duty and 1.59 V of swing. Its cause is the one already listed for ss.
 
-The other crossings run every bench through. As at tt, ss and ff, the duty reading of the monitor misses its own row, and the model prints no jitter figure yet.
+The gating bench has no row. With the pump stopped by EN or by HOLD, VCTRL moves by 0.9 mV or less at every crossing. In the running part VCTRL falls by 208 to 630 mV in 40 ns, far more than the 0.5 ns DN pulses would move it at 200 uA (about 10 mV). The same bench at tt gives -525 mV (build/crossings/reference/tt/gating), so this does not come from the crossings, and it was not traced here. At ss_cold VCTRL moves by +2.6 mV only, because the PFD gives no pulses.
+
+Apart from ss_cold, every bench runs through at every crossing. As at tt, ss and ff, the duty reading of the monitor misses its own row at every crossing, and the model prints no jitter figure yet.
