@@ -170,7 +170,8 @@ def main():
     write("## Rows")
     write("")
     write("Each row of the specification, and each own row, whose figure a bench here prints. A row marked "
-          "stretch gates nothing.")
+          "stretch gates nothing. The rows with mismatch samples hold the typical corner, so the crossings "
+          "run without samples.")
     write("")
     write("| Bench | Row | Figure | Limit | " + " | ".join(crossings) + " |")
     write("|---|---|---|---|" + "---|" * len(crossings))
@@ -188,7 +189,7 @@ def main():
                     cells.append("not run")
                     continue
                 if entry is None:
-                    cells.append("no verdict")
+                    cells.append("mismatch row, not run" if "samples" in row else "no verdict")
                     continue
                 limit = entry["limit"]
                 worst = f"{short(entry['worst'])} {entry['unit']}".strip() if entry["worst"] else "no figure"

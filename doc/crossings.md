@@ -12,7 +12,7 @@ The shortest bench of each block was run once at each of the four crossings of t
 
 ## Rows
 
-Each row of the specification, and each own row, whose figure a bench here prints. A row marked stretch gates nothing.
+Each row of the specification, and each own row, whose figure a bench here prints. A row marked stretch gates nothing. The rows with mismatch samples hold the typical corner, so the crossings run without samples.
 
 | Bench | Row | Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
@@ -30,11 +30,11 @@ Each row of the specification, and each own row, whose figure a bench here print
 | model | jitter | model.jitter_ps | at most 2 | no figure, not measured | no figure, not measured | no figure, not measured | no figure, not measured |
 | model | jitter_goal (stretch) | model.jitter_ps | at most 0.5 | no figure, not measured (stretch) | no figure, not measured (stretch) | no figure, not measured (stretch) | no figure, not measured (stretch) |
 | model | phase_margin_goal (stretch) | model.pm_deg | at least 60 | no figure, not measured (stretch) | 62.87 deg, met (stretch) | 66.71 deg, met (stretch) | 61.22 deg, met (stretch) |
-| quad | quadrature | quad.quad_error_deg | at least -3, at most 3 | no verdict | no verdict | no verdict | no verdict |
-| quad | duty | quad.duty_pct | at least 48, at most 52 | no verdict | no verdict | no verdict | no verdict |
+| quad | quadrature | quad.quad_error_deg | at least -3, at most 3 | mismatch row, not run | mismatch row, not run | mismatch row, not run | mismatch row, not run |
+| quad | duty | quad.duty_pct | at least 48, at most 52 | mismatch row, not run | mismatch row, not run | mismatch row, not run | mismatch row, not run |
 | quad | quadrature_corners | quad.quad_error_deg | at least -3, at most 3 | -4.238 deg, missed | 1.569 deg, met | 4.149 deg, missed | -1.732 deg, met |
 | quad | duty_corners | quad.duty_pct | at least 48, at most 52 | 40.49 %, missed | 51.91 %, met | 53.35 %, missed | 48.1 %, met |
-| quad | quadrature_goal (stretch) | quad.quad_error_deg | at least -1, at most 1 | no verdict | no verdict | no verdict | no verdict |
+| quad | quadrature_goal (stretch) | quad.quad_error_deg | at least -1, at most 1 | mismatch row, not run | mismatch row, not run | mismatch row, not run | mismatch row, not run |
 | monitor | monitor | monitor.error_deg | at most 1.5 | 0.9018 deg, met | 0.1688 deg, met | 0.5519 deg, met | 0.05287 deg, met |
 | monitor | monitor_goal (stretch) | monitor.error_deg | at most 0.5 | 0.9018 deg, missed (stretch) | 0.1688 deg, met (stretch) | 0.5519 deg, missed (stretch) | 0.05287 deg, met (stretch) |
 | monitor | monitor_duty | monitor.duty_error_pct | at most 0.5 | 1.96 %, missed | 1.244 %, missed | 1.388 %, missed | 1.605 %, missed |
