@@ -169,7 +169,7 @@ def main():
     # VERDICTS
     write("## Rows")
     write("")
-    write("Each row of the specification, and each own row, whose figure a bench here prints. A row marked "
+    write("The table holds every row of the specification, and every own row, whose figure a bench here prints. A row marked "
           "stretch gates nothing. The rows with mismatch samples hold the typical corner, so the crossings "
           "run without samples.")
     write("")

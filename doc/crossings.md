@@ -12,7 +12,7 @@ The shortest bench of each block was run once at each of the four crossings of t
 
 ## Rows
 
-Each row of the specification, and each own row, whose figure a bench here prints. A row marked stretch gates nothing. The rows with mismatch samples hold the typical corner, so the crossings run without samples.
+The table holds every row of the specification, and every own row, whose figure a bench here prints. A row marked stretch gates nothing. The rows with mismatch samples hold the typical corner, so the crossings run without samples.
 
 | Bench | Row | Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
