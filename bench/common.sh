@@ -120,6 +120,15 @@ guess() {
     cp "$work/nodeset_$name.spice" "$run/nodeset.spice"
 }
 
+# header_at NAME TEMP VDD: the corner header at another temperature and supply, as header
+header_at() {
+    header=$work/header_$1.spice
+    sed -e "s/^\.temp .*/.temp $2/" -e "s/^\.param vdd=.*/.param vdd=$3/" "$SIGNOFF_HEADER" > "$header"
+    grep -q "^\.temp $2\$" "$header" && grep -q "^\.param vdd=$3\$" "$header" \
+        || fail "could not set $1 conditions in the corner header"
+    [ "$(grep -c '^\.temp \|^\.param vdd=' "$header")" -eq 2 ] || fail "the corner header sets temp or vdd more than once"
+}
+
 # value NAME < figures: the number printed as NAME = number
 value() {
     awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }' \

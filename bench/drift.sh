@@ -12,11 +12,7 @@ condition() {
     vlow=0.4
     vmid=$(calc "$vdd/2")
     vhigh=$(calc "$vdd-0.4")
-    header=$work/header_$name.spice
-    sed -e "s/^\.temp .*/.temp $temp/" -e "s/^\.param vdd=.*/.param vdd=$vdd/" "$SIGNOFF_HEADER" > "$header"
-    grep -q "^\.temp $temp\$" "$header" && grep -q "^\.param vdd=$vdd\$" "$header" \
-        || fail "could not set $name conditions in the corner header"
-    [ "$(grep -c '^\.temp \|^\.param vdd=' "$header")" -eq 2 ] || fail "the corner header sets temp or vdd more than once"
+    header_at "$name" "$temp" "$vdd"
     if [ -z "${drift_cm[$name]:-}" ]; then
         calibrate_at "$name"
         drift_cm[$name]=$cm
