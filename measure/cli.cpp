@@ -4,6 +4,7 @@
 #include "measure/figures.hpp"
 #include "measure/fits.hpp"
 #include "measure/lock.hpp"
+#include "measure/loopnoise.hpp"
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
 #include "measure/offset.hpp"
@@ -85,7 +86,7 @@ public:
     std::vector<std::string> positional;
 
 private:
-    inline static const std::set<std::string> repeatable{"lane"};
+    inline static const std::set<std::string> repeatable{"lane", "stage"};
 
     std::map<std::string, std::vector<std::string>> values_;
     std::set<std::string> flags_;
@@ -334,6 +335,10 @@ const std::map<std::string, Subcommand>& subcommands()
         {"pfd", {{"up", "down", "level", "from"}, {"up-low"}, pfd_command<Options>}},
         {"filter", {{}, {}, filter_command<Options>}},
         {"corner", {{}, {}, corner_command<Options>}},
+        {"pumpnoise", {{"column", "from", "to"}, {}, pumpnoise_command<Options>}},
+        {"density", {{"column", "from", "to", "per-decade"}, {}, density_command<Options>}},
+        {"trip", {{"signal", "level"}, {"falling"}, trip_command<Options>}},
+        {"edgenoise", {{"vdd", "from", "to", "band-from", "band-to", "stage"}, {}, edgenoise_command<Options>}},
         {"lock", {lock_options(), {}, [](const Options& o) { return print(lock_command(o.file(), [&](const std::string& name) { return o.text(name); })); }}},
     };
     return table;

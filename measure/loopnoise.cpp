@@ -1,0 +1,287 @@
+#include "measure/loopnoise.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace sokmeas {
+
+namespace {
+
+std::vector<std::string> words_of(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
+std::string where(const std::string& path, std::size_t line)
+{
+    return path + " line " + std::to_string(line) + ": ";
+}
+
+bool is_name(const std::string& text)
+{
+    return !text.empty()
+           && std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+}
+
+// Points with from <= f <= to, a part in a million of slack at either end
+Curve within(const Curve& curve, double from, double to)
+{
+    Curve part;
+    for (std::size_t i = 0; i < curve.x.size(); ++i)
+        if (curve.x[i] >= from * (1 - 1e-6) && curve.x[i] <= to * (1 + 1e-6)) {
+            part.x.push_back(curve.x[i]);
+            part.y.push_back(curve.y[i]);
+        }
+    return part;
+}
+
+void check_band(const Curve& psd, double from, double to)
+{
+    if (!(from > 0) || !(to > from))
+        throw MeasureError("band " + show(from) + " to " + show(to) + " Hz is empty");
+    if (psd.x.front() > from * (1 + 1e-6) || psd.x.back() < to * (1 - 1e-6))
+        throw MeasureError("the spectrum covers " + show(psd.x.front()) + " to " + show(psd.x.back())
+                           + " Hz, not the band " + show(from) + " to " + show(to) + " Hz");
+}
+
+}  // namespace
+
+// INPUT
+
+Curve read_sweep_column(const std::string& path, const std::string& column)
+{
+    std::ifstream in(path);
+    if (!in || std::filesystem::is_directory(path))
+        throw MeasureError("cannot open " + path);
+
+    std::string line;
+    std::vector<std::string> header;
+    std::size_t number = 0;
+    while (header.empty() && std::getline(in, line)) {
+        ++number;
+        header = words_of(line);
+    }
+    if (header.empty())
+        throw MeasureError(path + " is empty");
+    auto found = std::find(header.begin() + 1, header.end(), column);
+    if (found == header.end())
+        throw MeasureError("no column " + column + " in " + path);
+    std::size_t picked = found - header.begin();
+
+    Curve curve;
+    while (std::getline(in, line)) {
+        ++number;
+        auto words = words_of(line);
+        if (words.empty())
+            continue;
+        if (words.size() != header.size())
+            throw MeasureError(where(path, number) + std::to_string(words.size()) + " fields where the header has "
+                               + std::to_string(header.size()));
+        auto x = to_number(words.front());
+        auto y = to_number(words[picked]);
+        if (!x)
+            throw MeasureError(where(path, number) + "bad number " + words.front());
+        if (!y)
+            throw MeasureError(where(path, number) + "bad number " + words[picked]);
+        if (!curve.x.empty() && *x <= curve.x.back())
+            throw MeasureError(where(path, number) + header.front() + " does not increase");
+        curve.x.push_back(*x);
+        curve.y.push_back(*y);
+    }
+    if (curve.x.empty())
+        throw MeasureError(path + " has no data rows");
+    return curve;
+}
+
+Curve squared(const Curve& density)
+{
+    Curve psd = density;
+    for (auto& value : psd.y) {
+        if (value < 0)
+            throw MeasureError("negative noise density " + show(value));
+        value *= value;
+    }
+    return psd;
+}
+
+// PUMP
+
+// Least squares on the relative error, in which W + F/f is linear in W and F.
+Figures measure_pump_noise(const Curve& psd, double from, double to)
+{
+    check_band(psd, from, to);
+    auto band = within(psd, from, to);
+    if (band.x.size() < 5)
+        throw MeasureError("5 points needed between " + show(from) + " and " + show(to) + " Hz, found "
+                           + std::to_string(band.x.size()));
+
+    double aa = 0, ab = 0, bb = 0, a1 = 0, b1 = 0;
+    for (std::size_t i = 0; i < band.x.size(); ++i) {
+        if (!(band.y[i] > 0))
+            throw MeasureError("no noise at " + show(band.x[i]) + " Hz");
+        double a = 1 / band.y[i];
+        double b = 1 / (band.x[i] * band.y[i]);
+        aa += a * a;
+        ab += a * b;
+        bb += b * b;
+        a1 += a;
+        b1 += b;
+    }
+    double determinant = aa * bb - ab * ab;
+    double white = (a1 * bb - b1 * ab) / determinant;
+    double flicker = (aa * b1 - ab * a1) / determinant;
+    // A spectrum that rises with frequency has no flicker part, and the white level alone is fitted.
+    if (!(determinant > 0) || flicker < 0) {
+        flicker = 0;
+        white = a1 / aa;
+    }
+    if (!(white > 0))
+        throw MeasureError("no white level between " + show(from) + " and " + show(to) + " Hz");
+
+    double squares = 0;
+    for (std::size_t i = 0; i < band.x.size(); ++i) {
+        double error = (white + flicker / band.x[i]) / band.y[i] - 1;
+        squares += error * error;
+    }
+    return {{"pump_noise_a2_hz", white},
+            {"pump_flicker_corner_hz", flicker / white},
+            {"fit_error_pct", 100 * std::sqrt(squares / double(band.x.size()))}};
+}
+
+// FILTER
+
+std::string density_rows(const Curve& psd, double from, double to, double per_decade)
+{
+    check_band(psd, from, to);
+    auto band = within(psd, from, to);
+    double decades = std::log10(to / from);
+    double found = double(band.x.size() - 1) / decades;
+    if (band.x.size() < 2 || found < per_decade * (1 - 1e-6))
+        throw MeasureError(show(per_decade) + " points a decade needed between " + show(from) + " and " + show(to)
+                           + " Hz, found " + show(found));
+
+    std::string text;
+    for (std::size_t i = 0; i < band.x.size(); ++i) {
+        if (!(band.y[i] > 0) || !std::isfinite(band.y[i]))
+            throw MeasureError("no noise at " + show(band.x[i]) + " Hz");
+        char row[64];
+        std::snprintf(row, sizeof row, "%.6e %.6e\n", band.x[i], band.y[i]);
+        text += row;
+    }
+    return text;
+}
+
+// TRIP POINT
+
+Figures measure_trip(const Curve& sweep, double level, Slope slope)
+{
+    auto found = crossings({sweep.x, sweep.y}, level, slope);
+    if (found.empty())
+        throw MeasureError(std::string("the output does not ") + (slope == Slope::rising ? "rise" : "fall")
+                           + " through " + show(level) + " V over the sweep");
+    return {{"trip_v", found.front()}};
+}
+
+// EDGE NOISE
+
+double band_power(const Curve& psd, double from, double to)
+{
+    check_band(psd, from, to);
+    auto g = [&](std::size_t i) { return psd.y[i] * psd.x[i]; };
+    double low = std::log(from), high = std::log(to), sum = 0;
+    for (std::size_t i = 1; i < psd.x.size(); ++i) {
+        double u0 = std::log(psd.x[i - 1]), u1 = std::log(psd.x[i]);
+        double start = std::max(u0, low), stop = std::min(u1, high);
+        if (stop <= start)
+            continue;
+        auto at = [&](double u) { return g(i - 1) + (g(i) - g(i - 1)) * (u - u0) / (u1 - u0); };
+        sum += 0.5 * (at(start) + at(stop)) * (stop - start);
+    }
+    return sum;
+}
+
+double edge_slope(const Signal& signal, double level, double swing, Slope slope, double start, double stop)
+{
+    double below = level - swing / 2, above = level + swing / 2;
+    bool rising = slope == Slope::rising;
+    auto first = crossings(signal, rising ? below : above, slope);
+    auto second = crossings(signal, rising ? above : below, slope);
+
+    double sum = 0;
+    int count = 0;
+    for (double edge : crossings(signal, level, slope, start)) {
+        if (edge > stop)
+            break;
+        auto before = std::upper_bound(first.begin(), first.end(), edge);
+        auto after = std::lower_bound(second.begin(), second.end(), edge);
+        if (before == first.begin() || after == second.end())
+            continue;
+        double span = *after - *(before - 1);
+        if (span > 0) {
+            sum += swing / span;
+            ++count;
+        }
+    }
+    if (count == 0)
+        throw MeasureError(std::string("no whole ") + (rising ? "rising" : "falling") + " edge between "
+                           + show(start) + " and " + show(stop) + " s");
+    return sum / count;
+}
+
+Stage parse_stage(const std::string& text)
+{
+    std::vector<std::string> parts;
+    std::stringstream stream(text);
+    for (std::string part; std::getline(stream, part, ',');)
+        parts.push_back(part);
+    if (parts.size() != 4 || !is_name(parts[0]) || parts[1].empty() || parts[2].empty()
+        || (parts[3] != "rising" && parts[3] != "falling"))
+        throw MeasureError("bad stage " + text + ", NAME,NOISEFILE,SIGNAL,rising|falling expected");
+    return {parts[0], parts[1], parts[2], parts[3] == "rising" ? Slope::rising : Slope::falling};
+}
+
+// Each stage's output noise is taken from a run with its input held at its trip point, so it holds
+// the stage's own devices within its own bandwidth and none of the stages before it. That noise
+// voltage over the slope of the timed edge at VDD/2 is its timing noise. The stages are taken as
+// independent.
+Figures measure_edge_noise(const std::string& wave, const std::vector<Stage>& stages, const EdgeSetup& setup)
+{
+    if (stages.empty())
+        throw MeasureError("no stage given");
+    WaveTable table(wave);
+    Figures figures;
+    std::set<std::string> names;
+    double total = 0;
+    for (const auto& stage : stages) {
+        if (!names.insert(stage.name).second)
+            throw MeasureError("stage " + stage.name + " is given twice");
+        double slope;
+        try {
+            slope = edge_slope(table.signal(stage.signal), setup.vdd / 2, 0.2 * setup.vdd, stage.slope, setup.start,
+                               setup.stop);
+        } catch (const MeasureError& error) {
+            throw MeasureError(stage.signal + ": " + error.what());
+        }
+        auto psd = squared(read_sweep_column(stage.noise_file, "onoise_spectrum"));
+        double noise = std::sqrt(band_power(psd, setup.band_from, setup.band_to));
+        double sigma = noise / slope;
+        figures.push_back({stage.name + "_noise_v", noise});
+        figures.push_back({stage.name + "_slope_v_s", slope});
+        figures.push_back({stage.name + "_s", sigma});
+        total += sigma * sigma;
+    }
+    figures.push_back({"edge_jitter_s", std::sqrt(total)});
+    return figures;
+}
+
+}  // namespace sokmeas

@@ -1,0 +1,98 @@
+#pragma once
+
+#include "measure/figures.hpp"
+#include "measure/fits.hpp"
+#include "measure/signal.hpp"
+#include "measure/table.hpp"
+
+#include <string>
+#include <vector>
+
+namespace sokmeas {
+
+// A table as ngspice's wrdata writes it for a sweep or a noise run: the first column is the swept
+// quantity (voltage or frequency), which must increase.
+struct Curve {
+    std::vector<double> x;
+    std::vector<double> y;
+};
+
+Curve read_sweep_column(const std::string& path, const std::string& column);
+
+// Densities in units per root hertz, as ngspice's noise analysis gives them, squared into a PSD
+Curve squared(const Curve& density);
+
+// White level and flicker corner of S(f) = white * (1 + corner / f), fitted over [from, to]
+Figures measure_pump_noise(const Curve& psd, double from, double to);
+
+// The PSD rows between from and to, checked for range and density of points
+std::string density_rows(const Curve& psd, double from, double to, double per_decade);
+
+// The first crossing of level by the swept output, in the swept quantity
+Figures measure_trip(const Curve& sweep, double level, Slope slope);
+
+// Integral of a one-sided PSD over [from, to], piecewise linear in S * f against ln f
+double band_power(const Curve& psd, double from, double to);
+
+// Mean slope (V/s) of the edges of one direction that cross level between start and stop, taken
+// between the crossings of level - swing / 2 and level + swing / 2 around each edge
+double edge_slope(const Signal& signal, double level, double swing, Slope slope, double start, double stop);
+
+struct Stage {
+    std::string name;
+    std::string noise_file;  // noise run of the stage, output density in V per root hertz
+    std::string signal;      // the stage output in the transient
+    Slope slope;             // direction of the timed edge at the output
+};
+
+Stage parse_stage(const std::string& text);
+
+struct EdgeSetup {
+    double vdd;
+    double start;      // transient window for the slopes
+    double stop;
+    double band_from;  // noise band
+    double band_to;
+};
+
+// rms timing noise of each stage (its output noise over the band divided by its slope at VDD/2),
+// and their root sum of squares as edge_jitter_s
+Figures measure_edge_noise(const std::string& wave, const std::vector<Stage>& stages, const EdgeSetup& setup);
+
+// SUBCOMMANDS
+// Templates on the option reader, so that it stays private to cli.cpp.
+
+template <class Options>
+std::string pumpnoise_command(const Options& options)
+{
+    auto psd = squared(read_sweep_column(options.file(), options.text("column")));
+    return show_figures(measure_pump_noise(psd, options.number("from"), options.number("to")));
+}
+
+template <class Options>
+std::string density_command(const Options& options)
+{
+    auto psd = squared(read_sweep_column(options.file(), options.text("column")));
+    return density_rows(psd, options.number("from"), options.number("to"), options.number("per-decade"));
+}
+
+template <class Options>
+std::string trip_command(const Options& options)
+{
+    auto sweep = read_sweep_column(options.file(), options.text("signal"));
+    auto slope = options.has("falling") ? Slope::falling : Slope::rising;
+    return show_figures(measure_trip(sweep, options.number("level"), slope));
+}
+
+template <class Options>
+std::string edgenoise_command(const Options& options)
+{
+    std::vector<Stage> stages;
+    for (const auto& text : options.texts("stage"))
+        stages.push_back(parse_stage(text));
+    EdgeSetup setup{options.number("vdd"), options.number("from"), options.number("to"), options.number("band-from"),
+                    options.number("band-to")};
+    return show_figures(measure_edge_noise(options.file(), stages, setup));
+}
+
+}  // namespace sokmeas

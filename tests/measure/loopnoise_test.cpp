@@ -1,0 +1,220 @@
+#include "check.hpp"
+
+#include "measure/loopnoise.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+
+using namespace sokmeas;
+
+namespace {
+
+std::string path(const std::string& name)
+{
+    auto folder = std::filesystem::temp_directory_path() / "sokmeas_loopnoise";
+    std::filesystem::create_directories(folder);
+    return (folder / name).string();
+}
+
+// Log-spaced spectrum, a given number of points a decade from 10^first to 10^last
+Curve spectrum(double first, double last, int per_decade, const std::function<double(double)>& shape)
+{
+    Curve curve;
+    int points = int(std::lround((last - first) * per_decade));
+    for (int k = 0; k <= points; ++k) {
+        double frequency = std::pow(10.0, first + double(k) / per_decade);
+        curve.x.push_back(frequency);
+        curve.y.push_back(shape(frequency));
+    }
+    return curve;
+}
+
+// A noise file as ngspice writes it, density in units per root hertz
+void write_noise(const std::string& file, const Curve& psd)
+{
+    std::ofstream out(file);
+    out << " frequency onoise_spectrum\n";
+    char row[64];
+    for (std::size_t i = 0; i < psd.x.size(); ++i) {
+        std::snprintf(row, sizeof row, " %.12e %.12e\n", psd.x[i], std::sqrt(psd.y[i]));
+        out << row;
+    }
+}
+
+// PUMP
+
+void test_pump()
+{
+    auto psd = spectrum(3, 9, 20, [](double f) { return 4e-21 * (1 + 1e6 / f); });
+    auto figures = measure_pump_noise(psd, 1e4, 1e7);
+    check::near(figure(figures, "pump_noise_a2_hz"), 4e-21, 4e-27, "white level");
+    check::near(figure(figures, "pump_flicker_corner_hz"), 1e6, 1, "flicker corner");
+    check::that(figure(figures, "fit_error_pct") < 1e-6, "exact fit");
+
+    auto white = measure_pump_noise(spectrum(3, 9, 20, [](double) { return 3e-22; }), 1e4, 1e8);
+    check::near(figure(white, "pump_noise_a2_hz"), 3e-22, 3e-28, "white only");
+    check::near(figure(white, "pump_flicker_corner_hz"), 0, 1e-3, "no flicker");
+
+    // A rising spectrum has no flicker part, so the corner is zero and not negative.
+    auto rising = measure_pump_noise(spectrum(3, 9, 20, [](double f) { return 1e-22 * (1 + f / 1e7); }), 1e4, 1e8);
+    check::near(figure(rising, "pump_flicker_corner_hz"), 0, 0, "rising spectrum");
+    check::that(figure(rising, "pump_noise_a2_hz") > 1e-22, "rising spectrum white level");
+
+    // Only the band is fitted: a step outside it changes nothing.
+    auto stepped = spectrum(3, 9, 20, [](double f) { return f > 2e7 ? 1e-25 : 4e-21 * (1 + 1e6 / f); });
+    check::near(figure(measure_pump_noise(stepped, 1e4, 1e7), "pump_noise_a2_hz"), 4e-21, 4e-27, "band only");
+
+    check::fails([&] { measure_pump_noise(psd, 1e2, 1e7); }, "band below the spectrum");
+    check::fails([&] { measure_pump_noise(psd, 1e4, 1.05e4); }, "too few points");
+    auto hole = psd;
+    hole.y[40] = 0;
+    check::fails([&] { measure_pump_noise(hole, 1e4, 1e7); }, "a point with no noise");
+}
+
+// FILTER TABLE
+
+void test_density()
+{
+    auto psd = spectrum(3, 9, 20, [](double f) { return 1e-16 / (1 + f / 1e6); });
+    auto rows = density_rows(psd, 1e3, 1e9, 20);
+    check::that(std::count(rows.begin(), rows.end(), '\n') == 121, "121 rows from 1 kHz to 1 GHz");
+    check::that(rows.rfind("1.000000e+03 9.990010e-17\n", 0) == 0, "first row");
+
+    auto file = path("density.txt");
+    write_noise(file, psd);
+    auto read = squared(read_sweep_column(file, "onoise_spectrum"));
+    check::near(read.y[60], psd.y[60], psd.y[60] * 1e-9, "density squared into a PSD");
+
+    check::fails([&] { density_rows(spectrum(3, 9, 10, [](double) { return 1e-16; }), 1e3, 1e9, 20); },
+                 "10 points a decade");
+    check::fails([&] { density_rows(spectrum(4, 9, 20, [](double) { return 1e-16; }), 1e3, 1e9, 20); },
+                 "spectrum from 10 kHz");
+    check::fails([&] { density_rows(spectrum(3, 8, 20, [](double) { return 1e-16; }), 1e3, 1e9, 20); },
+                 "spectrum to 100 MHz");
+}
+
+// TRIP POINT
+
+void test_trip()
+{
+    // The output falls from 1.8 V with a gain of -4 about 0.5 V and rises again above 1.2 V.
+    Curve sweep;
+    for (int k = 0; k <= 180; ++k) {
+        double v = k * 0.01;
+        sweep.x.push_back(v);
+        sweep.y.push_back(v < 1.2 ? std::clamp(0.9 - 4 * (v - 0.5), 0.0, 1.8) : std::min(1.8, 3 * (v - 1.2)));
+    }
+    check::near(figure(measure_trip(sweep, 0.9, Slope::falling), "trip_v"), 0.5, 1e-9, "falling output");
+    check::near(figure(measure_trip(sweep, 0.9, Slope::rising), "trip_v"), 1.5, 1e-9, "rising output");
+    check::near(figure(measure_trip(sweep, 0.45, Slope::falling), "trip_v"), 0.6125, 1e-9, "other level");
+    check::fails([&] { measure_trip(sweep, 1.9, Slope::falling); }, "a level never crossed");
+}
+
+// EDGE NOISE
+
+// Rising edges of 40 ps and falling edges of 20 ps from 0 to 1.8 V, a 500 ps period
+double ramp(double t)
+{
+    double phase = std::fmod(t, 500e-12);
+    if (phase < 100e-12)
+        return 0;
+    if (phase < 140e-12)
+        return 1.8 * (phase - 100e-12) / 40e-12;
+    if (phase < 350e-12)
+        return 1.8;
+    if (phase < 370e-12)
+        return 1.8 * (1 - (phase - 350e-12) / 20e-12);
+    return 0;
+}
+
+Signal ramp_signal()
+{
+    Signal signal;
+    for (int k = 0; k <= 1000; ++k) {
+        signal.time.push_back(k * 1e-12);
+        signal.value.push_back(ramp(k * 1e-12));
+    }
+    return signal;
+}
+
+void test_slope()
+{
+    auto signal = ramp_signal();
+    check::near(edge_slope(signal, 0.9, 0.36, Slope::rising, 0, 1e-9), 4.5e10, 4.5e4, "rising slope");
+    check::near(edge_slope(signal, 0.9, 0.36, Slope::falling, 0, 1e-9), 9e10, 9e4, "falling slope");
+    check::fails([&] { edge_slope(signal, 0.9, 0.36, Slope::rising, 0.7e-9, 0.9e-9); }, "no edge in the window");
+    check::fails([&] { edge_slope(signal, 2.0, 0.36, Slope::rising, 0, 1e-9); }, "a level never crossed");
+}
+
+void test_band()
+{
+    auto flat = spectrum(3, 11, 20, [](double) { return 2e-18; });
+    check::near(band_power(flat, 1e4, 1e8), 2e-18 * (1e8 - 1e4), 2e-10 * 5e-3, "flat spectrum");
+    auto falling = spectrum(3, 11, 20, [](double f) { return 1e-3 / (f * f); });
+    check::near(band_power(falling, 1e6, 1e9), 1e-3 * (1e-6 - 1e-9), 1e-9 * 5e-3, "1/f^2 spectrum");
+    check::near(band_power(flat, 1.5e4, 1.5e8), 2e-18 * (1.5e8 - 1.5e4), 3e-10 * 5e-3, "band between points");
+    check::fails([&] { band_power(flat, 1e2, 1e8); }, "band below the spectrum");
+    check::fails([&] { band_power(flat, 1e8, 1e4); }, "band upside down");
+}
+
+void test_edge_noise()
+{
+    auto wave = path("edges.txt");
+    {
+        std::ofstream out(wave);
+        out << "time v(a) v(b)\n";
+        char row[96];
+        for (int k = 0; k <= 1000; ++k) {
+            double t = k * 1e-12;
+            std::snprintf(row, sizeof row, "%.12e %.12e %.12e\n", t, ramp(t), 1.8 - ramp(t));
+            out << row;
+        }
+    }
+    auto quiet = path("quiet.txt");
+    auto loud = path("loud.txt");
+    write_noise(quiet, spectrum(3, 11, 20, [](double) { return 1e-19; }));
+    write_noise(loud, spectrum(3, 11, 20, [](double) { return 4e-19; }));
+
+    EdgeSetup setup{1.8, 0, 1e-9, 1e4, 1e10};
+    // v(a) rises at 4.5e10 V/s, v(b) falls with it; v(b) rises at 9e10 V/s.
+    auto figures = measure_edge_noise(wave,
+                                      {{"first", quiet, "v(a)", Slope::rising}, {"second", loud, "v(b)", Slope::rising}},
+                                      setup);
+    double first = std::sqrt(1e-19 * (1e10 - 1e4)) / 4.5e10;
+    double second = std::sqrt(4e-19 * (1e10 - 1e4)) / 9e10;
+    check::near(figure(figures, "first_s"), first, first * 5e-3, "first stage");
+    check::near(figure(figures, "second_s"), second, second * 5e-3, "second stage, its own edge");
+    check::near(figure(figures, "second_slope_v_s"), 9e10, 9e5, "second stage slope");
+    check::near(figure(figures, "edge_jitter_s"), std::hypot(first, second), first * 1e-2, "root sum of squares");
+
+    auto swapped = measure_edge_noise(wave, {{"first", quiet, "v(a)", Slope::falling}}, setup);
+    check::near(figure(swapped, "first_s"), first / 2, first * 5e-3, "falling edge of the same output");
+
+    check::fails([&] { measure_edge_noise(wave, {}, setup); }, "no stage");
+    check::fails([&] {
+        measure_edge_noise(wave, {{"first", quiet, "v(a)", Slope::rising}, {"first", loud, "v(b)", Slope::rising}},
+                           setup);
+    }, "a stage given twice");
+    check::fails([&] { measure_edge_noise(wave, {{"first", path("absent.txt"), "v(a)", Slope::rising}}, setup); },
+                 "missing noise file");
+    check::fails([&] { measure_edge_noise(wave, {{"first", quiet, "v(c)", Slope::rising}}, setup); },
+                 "missing column");
+    check::fails([&] { parse_stage("first,quiet.txt,v(a)"); }, "stage without a direction");
+    check::fails([&] { parse_stage("first,quiet.txt,v(a),up"); }, "stage with a bad direction");
+    check::that(parse_stage("first,quiet.txt,v(a),falling").slope == Slope::falling, "stage parsed");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const std::map<std::string, void (*)()> cases{
+        {"pump", test_pump},   {"density", test_density}, {"trip", test_trip},
+        {"slope", test_slope}, {"band", test_band},       {"edges", test_edge_noise},
+    };
+    return check::run(argc, argv, cases, "loopnoise_tests pump|density|trip|slope|band|edges");
+}
