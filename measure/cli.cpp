@@ -337,7 +337,6 @@ const std::map<std::string, Subcommand>& subcommands()
         {"corner", {{}, {}, corner_command<Options>}},
         {"pumpnoise", {{"column", "from", "to"}, {}, pumpnoise_command<Options>}},
         {"density", {{"column", "from", "to", "per-decade"}, {}, density_command<Options>}},
-        {"trip", {{"signal", "level"}, {"falling"}, trip_command<Options>}},
         {"edgenoise", {{"vdd", "from", "to", "band-from", "band-to", "stage"}, {}, edgenoise_command<Options>}},
         {"lock", {lock_options(), {}, [](const Options& o) { return print(lock_command(o.file(), [&](const std::string& name) { return o.text(name); })); }}},
     };

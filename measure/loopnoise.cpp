@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -12,6 +13,8 @@
 namespace sokmeas {
 
 namespace {
+
+constexpr double pi = 3.14159265358979323846;
 
 std::vector<std::string> words_of(const std::string& line)
 {
@@ -181,31 +184,25 @@ std::string density_rows(const Curve& psd, double from, double to, double per_de
     return text;
 }
 
-// TRIP POINT
-
-Figures measure_trip(const Curve& sweep, double level, Slope slope)
-{
-    auto found = crossings({sweep.x, sweep.y}, level, slope);
-    if (found.empty())
-        throw MeasureError(std::string("the output does not ") + (slope == Slope::rising ? "rise" : "fall")
-                           + " through " + show(level) + " V over the sweep");
-    return {{"trip_v", found.front()}};
-}
-
 // EDGE NOISE
 
 double band_power(const Curve& psd, double from, double to)
 {
     check_band(psd, from, to);
-    auto g = [&](std::size_t i) { return psd.y[i] * psd.x[i]; };
-    double low = std::log(from), high = std::log(to), sum = 0;
+    double sum = 0;
     for (std::size_t i = 1; i < psd.x.size(); ++i) {
-        double u0 = std::log(psd.x[i - 1]), u1 = std::log(psd.x[i]);
-        double start = std::max(u0, low), stop = std::min(u1, high);
+        double start = std::max(psd.x[i - 1], from), stop = std::min(psd.x[i], to);
         if (stop <= start)
             continue;
-        auto at = [&](double u) { return g(i - 1) + (g(i) - g(i - 1)) * (u - u0) / (u1 - u0); };
-        sum += 0.5 * (at(start) + at(stop)) * (stop - start);
+        if (!(psd.y[i - 1] > 0) || !(psd.y[i] > 0))
+            throw MeasureError("no noise between " + show(psd.x[i - 1]) + " and " + show(psd.x[i]) + " Hz");
+        // A power law between the two points, exact for flat, 1/f and 1/f^2 parts
+        double power = std::log(psd.y[i] / psd.y[i - 1]) / std::log(psd.x[i] / psd.x[i - 1]);
+        double level = psd.y[i - 1] * std::pow(start / psd.x[i - 1], power);
+        if (std::abs(power + 1) < 1e-9)
+            sum += level * start * std::log(stop / start);
+        else
+            sum += level * start * (std::pow(stop / start, power + 1) - 1) / (power + 1);
     }
     return sum;
 }
@@ -246,14 +243,29 @@ Stage parse_stage(const std::string& text)
         parts.push_back(part);
     if (parts.size() != 4 || !is_name(parts[0]) || parts[1].empty() || parts[2].empty()
         || (parts[3] != "rising" && parts[3] != "falling"))
-        throw MeasureError("bad stage " + text + ", NAME,NOISEFILE,SIGNAL,rising|falling expected");
+        throw MeasureError("bad stage " + text + ", NAME,FOLDER,SIGNAL,rising|falling expected");
     return {parts[0], parts[1], parts[2], parts[3] == "rising" ? Slope::rising : Slope::falling};
 }
 
-// Each stage's output noise is taken from a run with its input held at its trip point, so it holds
-// the stage's own devices within its own bandwidth and none of the stages before it. That noise
-// voltage over the slope of the timed edge at VDD/2 is its timing noise. The stages are taken as
-// independent.
+double node_capacitance(const std::string& path)
+{
+    auto real = read_sweep_column(path, "z_re");
+    auto imaginary = read_sweep_column(path, "z_im");
+    std::complex<double> admittance = 1.0 / std::complex<double>(real.y.back(), imaginary.y.back());
+    double capacitance = admittance.imag() / (2 * pi * real.x.back());
+    if (!(capacitance > 0))
+        throw MeasureError(path + ": no capacitance at " + show(real.x.back()) + " Hz");
+    return capacitance;
+}
+
+// Each stage is taken as a current source of white noise S into its output capacitance C from the
+// moment its input switches, so the output voltage error at the crossing has a variance S t / (2 C^2)
+// after a time t. With t = VDD / (2 s), the time that the edge at its slope s at VDD/2 takes from the
+// rail, the timing error is sigma^2 = S VDD / (4 C^2 s^3). S comes from a noise run with the stage's
+// inputs at their final levels and its output held at VDD/2, so it holds the driving devices at the
+// crossing and none of the stages before. It is the mean PSD over the white band. The input is taken
+// as switched when the output starts to move, which is near for the fast inputs of these chains.
+// The stages are taken as independent.
 Figures measure_edge_noise(const std::string& wave, const std::vector<Stage>& stages, const EdgeSetup& setup)
 {
     if (stages.empty())
@@ -272,10 +284,12 @@ Figures measure_edge_noise(const std::string& wave, const std::vector<Stage>& st
         } catch (const MeasureError& error) {
             throw MeasureError(stage.signal + ": " + error.what());
         }
-        auto psd = squared(read_sweep_column(stage.noise_file, "onoise_spectrum"));
-        double noise = std::sqrt(band_power(psd, setup.band_from, setup.band_to));
-        double sigma = noise / slope;
-        figures.push_back({stage.name + "_noise_v", noise});
+        auto psd = squared(read_sweep_column(stage.folder + "/noise.txt", "inoise_spectrum"));
+        double white = band_power(psd, setup.band_from, setup.band_to) / (setup.band_to - setup.band_from);
+        double capacitance = node_capacitance(stage.folder + "/ac.txt");
+        double sigma = std::sqrt(white * setup.vdd / 4) / (capacitance * std::pow(slope, 1.5));
+        figures.push_back({stage.name + "_noise_a2_hz", white});
+        figures.push_back({stage.name + "_cap_f", capacitance});
         figures.push_back({stage.name + "_slope_v_s", slope});
         figures.push_back({stage.name + "_s", sigma});
         total += sigma * sigma;

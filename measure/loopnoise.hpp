@@ -10,8 +10,8 @@
 
 namespace sokmeas {
 
-// A table as ngspice's wrdata writes it for a sweep or a noise run: the first column is the swept
-// quantity (voltage or frequency), which must increase.
+// A table as ngspice's wrdata writes it for a noise or AC run: the first column is the frequency,
+// which must increase.
 struct Curve {
     std::vector<double> x;
     std::vector<double> y;
@@ -28,21 +28,22 @@ Figures measure_pump_noise(const Curve& psd, double from, double to);
 // The PSD rows between from and to, checked for range and density of points
 std::string density_rows(const Curve& psd, double from, double to, double per_decade);
 
-// The first crossing of level by the swept output, in the swept quantity
-Figures measure_trip(const Curve& sweep, double level, Slope slope);
-
-// Integral of a one-sided PSD over [from, to], piecewise linear in S * f against ln f
+// Integral of a one-sided PSD over [from, to], a power law between points
 double band_power(const Curve& psd, double from, double to);
 
 // Mean slope (V/s) of the edges of one direction that cross level between start and stop, taken
 // between the crossings of level - swing / 2 and level + swing / 2 around each edge
 double edge_slope(const Signal& signal, double level, double swing, Slope slope, double start, double stop);
 
+// Capacitance at a node from the impedance that a current probe sees there, at the highest
+// frequency of an AC run written as frequency, z_re, z_im
+double node_capacitance(const std::string& path);
+
 struct Stage {
     std::string name;
-    std::string noise_file;  // noise run of the stage, output density in V per root hertz
-    std::string signal;      // the stage output in the transient
-    Slope slope;             // direction of the timed edge at the output
+    std::string folder;  // the stage's own run, with noise.txt (inoise_spectrum, A per root hertz) and ac.txt
+    std::string signal;  // the stage output in the transient
+    Slope slope;         // direction of the timed edge at the output
 };
 
 Stage parse_stage(const std::string& text);
@@ -51,12 +52,11 @@ struct EdgeSetup {
     double vdd;
     double start;      // transient window for the slopes
     double stop;
-    double band_from;  // noise band
+    double band_from;  // white noise band
     double band_to;
 };
 
-// rms timing noise of each stage (its output noise over the band divided by its slope at VDD/2),
-// and their root sum of squares as edge_jitter_s
+// rms timing noise of each stage and their root sum of squares as edge_jitter_s
 Figures measure_edge_noise(const std::string& wave, const std::vector<Stage>& stages, const EdgeSetup& setup);
 
 // SUBCOMMANDS
@@ -74,14 +74,6 @@ std::string density_command(const Options& options)
 {
     auto psd = squared(read_sweep_column(options.file(), options.text("column")));
     return density_rows(psd, options.number("from"), options.number("to"), options.number("per-decade"));
-}
-
-template <class Options>
-std::string trip_command(const Options& options)
-{
-    auto sweep = read_sweep_column(options.file(), options.text("signal"));
-    auto slope = options.has("falling") ? Slope::falling : Slope::rising;
-    return show_figures(measure_trip(sweep, options.number("level"), slope));
 }
 
 template <class Options>

@@ -3,6 +3,7 @@
 #include "measure/loopnoise.hpp"
 
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -34,10 +35,10 @@ Curve spectrum(double first, double last, int per_decade, const std::function<do
 }
 
 // A noise file as ngspice writes it, density in units per root hertz
-void write_noise(const std::string& file, const Curve& psd)
+void write_noise(const std::string& file, const Curve& psd, const std::string& column = "onoise_spectrum")
 {
     std::ofstream out(file);
-    out << " frequency onoise_spectrum\n";
+    out << " frequency " << column << "\n";
     char row[64];
     for (std::size_t i = 0; i < psd.x.size(); ++i) {
         std::snprintf(row, sizeof row, " %.12e %.12e\n", psd.x[i], std::sqrt(psd.y[i]));
@@ -97,23 +98,6 @@ void test_density()
                  "spectrum to 100 MHz");
 }
 
-// TRIP POINT
-
-void test_trip()
-{
-    // The output falls from 1.8 V with a gain of -4 about 0.5 V and rises again above 1.2 V.
-    Curve sweep;
-    for (int k = 0; k <= 180; ++k) {
-        double v = k * 0.01;
-        sweep.x.push_back(v);
-        sweep.y.push_back(v < 1.2 ? std::clamp(0.9 - 4 * (v - 0.5), 0.0, 1.8) : std::min(1.8, 3 * (v - 1.2)));
-    }
-    check::near(figure(measure_trip(sweep, 0.9, Slope::falling), "trip_v"), 0.5, 1e-9, "falling output");
-    check::near(figure(measure_trip(sweep, 0.9, Slope::rising), "trip_v"), 1.5, 1e-9, "rising output");
-    check::near(figure(measure_trip(sweep, 0.45, Slope::falling), "trip_v"), 0.6125, 1e-9, "other level");
-    check::fails([&] { measure_trip(sweep, 1.9, Slope::falling); }, "a level never crossed");
-}
-
 // EDGE NOISE
 
 // Rising edges of 40 ps and falling edges of 20 ps from 0 to 1.8 V, a 500 ps period
@@ -153,12 +137,40 @@ void test_slope()
 void test_band()
 {
     auto flat = spectrum(3, 11, 20, [](double) { return 2e-18; });
-    check::near(band_power(flat, 1e4, 1e8), 2e-18 * (1e8 - 1e4), 2e-10 * 5e-3, "flat spectrum");
+    check::near(band_power(flat, 1e4, 1e8), 2e-18 * (1e8 - 1e4), 2e-10 * 1e-6, "flat spectrum");
     auto falling = spectrum(3, 11, 20, [](double f) { return 1e-3 / (f * f); });
-    check::near(band_power(falling, 1e6, 1e9), 1e-3 * (1e-6 - 1e-9), 1e-9 * 5e-3, "1/f^2 spectrum");
-    check::near(band_power(flat, 1.5e4, 1.5e8), 2e-18 * (1.5e8 - 1.5e4), 3e-10 * 5e-3, "band between points");
+    check::near(band_power(falling, 1e6, 1e9), 1e-3 * (1e-6 - 1e-9), 1e-9 * 1e-6, "1/f^2 spectrum");
+    auto flicker = spectrum(3, 11, 20, [](double f) { return 1e-12 / f; });
+    check::near(band_power(flicker, 1e4, 1e8), 1e-12 * std::log(1e4), 1e-12 * 1e-6, "1/f spectrum");
+    check::near(band_power(flat, 1.5e4, 1.5e8), 2e-18 * (1.5e8 - 1.5e4), 3e-10 * 1e-6, "band between points");
+    auto knee = spectrum(3, 11, 20, [](double f) { return 1e-20 / (1 + f * f / 1e14); });
+    check::near(band_power(knee, 1e3, 1e11), 1e-20 * 1e7 * std::atan(1e4), 1.57e-13 * 2e-3, "one pole");
     check::fails([&] { band_power(flat, 1e2, 1e8); }, "band below the spectrum");
     check::fails([&] { band_power(flat, 1e8, 1e4); }, "band upside down");
+}
+
+// A stage run: white current noise S at the output node, whose admittance is G + j w C at 10 GHz
+std::string stage_folder(const std::string& name, double noise, double conductance, double capacitance)
+{
+    auto folder = path(name);
+    std::filesystem::create_directories(folder);
+    write_noise(folder + "/noise.txt", spectrum(6, 11, 10, [&](double) { return noise; }), "inoise_spectrum");
+    std::complex<double> impedance = 1.0 / std::complex<double>(conductance, 2 * 3.14159265358979323846 * 1e10 * capacitance);
+    std::ofstream out(folder + "/ac.txt");
+    char row[96];
+    std::snprintf(row, sizeof row, " %.12e %.12e %.12e\n", 1e10, impedance.real(), impedance.imag());
+    out << " frequency z_re z_im\n" << row;
+    return folder;
+}
+
+void test_capacitance()
+{
+    check::near(node_capacitance(stage_folder("pure", 1e-23, 0, 20e-15) + "/ac.txt"), 20e-15, 20e-21, "pure capacitor");
+    check::near(node_capacitance(stage_folder("lossy", 1e-23, 1e-3, 10e-15) + "/ac.txt"), 10e-15, 10e-21,
+                "capacitor with a conductance");
+    check::fails([&] { node_capacitance(stage_folder("inductive", 1e-23, 1e-3, -5e-15) + "/ac.txt"); },
+                 "an inductive node");
+    check::fails([&] { node_capacitance(path("absent.txt")); }, "missing AC run");
 }
 
 void test_edge_noise()
@@ -174,38 +186,40 @@ void test_edge_noise()
             out << row;
         }
     }
-    auto quiet = path("quiet.txt");
-    auto loud = path("loud.txt");
-    write_noise(quiet, spectrum(3, 11, 20, [](double) { return 1e-19; }));
-    write_noise(loud, spectrum(3, 11, 20, [](double) { return 4e-19; }));
+    auto quiet = stage_folder("quiet", 1e-23, 0, 10e-15);
+    auto loud = stage_folder("loud", 4e-23, 2e-4, 20e-15);
 
-    EdgeSetup setup{1.8, 0, 1e-9, 1e4, 1e10};
+    EdgeSetup setup{1.8, 0, 1e-9, 1e8, 1e10};
     // v(a) rises at 4.5e10 V/s, v(b) falls with it; v(b) rises at 9e10 V/s.
     auto figures = measure_edge_noise(wave,
                                       {{"first", quiet, "v(a)", Slope::rising}, {"second", loud, "v(b)", Slope::rising}},
                                       setup);
-    double first = std::sqrt(1e-19 * (1e10 - 1e4)) / 4.5e10;
-    double second = std::sqrt(4e-19 * (1e10 - 1e4)) / 9e10;
-    check::near(figure(figures, "first_s"), first, first * 5e-3, "first stage");
-    check::near(figure(figures, "second_s"), second, second * 5e-3, "second stage, its own edge");
+    double first = std::sqrt(1e-23 * 1.8 / 4) / (10e-15 * std::pow(4.5e10, 1.5));
+    double second = std::sqrt(4e-23 * 1.8 / 4) / (20e-15 * std::pow(9e10, 1.5));
+    check::near(figure(figures, "first_s"), first, first * 1e-3, "first stage");
+    check::near(figure(figures, "second_s"), second, second * 1e-3, "second stage, its own edge");
     check::near(figure(figures, "second_slope_v_s"), 9e10, 9e5, "second stage slope");
-    check::near(figure(figures, "edge_jitter_s"), std::hypot(first, second), first * 1e-2, "root sum of squares");
+    check::near(figure(figures, "second_cap_f"), 20e-15, 20e-21, "second stage capacitance");
+    check::near(figure(figures, "second_noise_a2_hz"), 4e-23, 4e-26, "second stage noise");
+    check::near(figure(figures, "edge_jitter_s"), std::hypot(first, second), first * 1e-3, "root sum of squares");
 
     auto swapped = measure_edge_noise(wave, {{"first", quiet, "v(a)", Slope::falling}}, setup);
-    check::near(figure(swapped, "first_s"), first / 2, first * 5e-3, "falling edge of the same output");
+    check::near(figure(swapped, "first_s"), first / std::pow(2.0, 1.5), first * 1e-3, "falling edge of the same output");
 
     check::fails([&] { measure_edge_noise(wave, {}, setup); }, "no stage");
     check::fails([&] {
         measure_edge_noise(wave, {{"first", quiet, "v(a)", Slope::rising}, {"first", loud, "v(b)", Slope::rising}},
                            setup);
     }, "a stage given twice");
-    check::fails([&] { measure_edge_noise(wave, {{"first", path("absent.txt"), "v(a)", Slope::rising}}, setup); },
-                 "missing noise file");
+    check::fails([&] { measure_edge_noise(wave, {{"first", path("absent"), "v(a)", Slope::rising}}, setup); },
+                 "missing stage run");
     check::fails([&] { measure_edge_noise(wave, {{"first", quiet, "v(c)", Slope::rising}}, setup); },
                  "missing column");
-    check::fails([&] { parse_stage("first,quiet.txt,v(a)"); }, "stage without a direction");
-    check::fails([&] { parse_stage("first,quiet.txt,v(a),up"); }, "stage with a bad direction");
-    check::that(parse_stage("first,quiet.txt,v(a),falling").slope == Slope::falling, "stage parsed");
+    check::fails([&] { measure_edge_noise(wave, {{"first", quiet, "v(a)", Slope::rising}}, {1.8, 0, 1e-9, 1e5, 1e10}); },
+                 "band below the noise run");
+    check::fails([&] { parse_stage("first,quiet,v(a)"); }, "stage without a direction");
+    check::fails([&] { parse_stage("first,quiet,v(a),up"); }, "stage with a bad direction");
+    check::that(parse_stage("first,quiet,v(a),falling").slope == Slope::falling, "stage parsed");
 }
 
 }  // namespace
@@ -213,8 +227,8 @@ void test_edge_noise()
 int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{
-        {"pump", test_pump},   {"density", test_density}, {"trip", test_trip},
+        {"pump", test_pump},   {"density", test_density}, {"capacitance", test_capacitance},
         {"slope", test_slope}, {"band", test_band},       {"edges", test_edge_noise},
     };
-    return check::run(argc, argv, cases, "loopnoise_tests pump|density|trip|slope|band|edges");
+    return check::run(argc, argv, cases, "loopnoise_tests pump|density|capacitance|slope|band|edges");
 }
