@@ -211,9 +211,12 @@ double edge_slope(const Signal& signal, double level, double swing, Slope slope,
 {
     double below = level - swing / 2, above = level + swing / 2;
     bool rising = slope == Slope::rising;
+    auto other = rising ? Slope::falling : Slope::rising;
     auto first = crossings(signal, rising ? below : above, slope);
     auto second = crossings(signal, rising ? above : below, slope);
+    auto back = crossings(signal, level, other);
 
+    // A glitch through the level that turns back before it has crossed both bands is no edge.
     double sum = 0;
     int count = 0;
     for (double edge : crossings(signal, level, slope, start)) {
@@ -223,11 +226,13 @@ double edge_slope(const Signal& signal, double level, double swing, Slope slope,
         auto after = std::lower_bound(second.begin(), second.end(), edge);
         if (before == first.begin() || after == second.end())
             continue;
-        double span = *after - *(before - 1);
-        if (span > 0) {
-            sum += swing / span;
-            ++count;
-        }
+        auto next = std::upper_bound(back.begin(), back.end(), edge);
+        if (next != back.end() && *next < *after)
+            continue;
+        if (next != back.begin() && *(next - 1) > *(before - 1))
+            continue;
+        sum += swing / (*after - *(before - 1));
+        ++count;
     }
     if (count == 0)
         throw MeasureError(std::string("no whole ") + (rising ? "rising" : "falling") + " edge between "
@@ -243,19 +248,18 @@ Stage parse_stage(const std::string& text)
         parts.push_back(part);
     if (parts.size() != 4 || !is_name(parts[0]) || parts[1].empty() || parts[2].empty()
         || (parts[3] != "rising" && parts[3] != "falling"))
-        throw MeasureError("bad stage " + text + ", NAME,FOLDER,SIGNAL,rising|falling expected");
+        throw MeasureError("bad stage " + text + ", NAME,NOISEFILE,SIGNAL,rising|falling expected");
     return {parts[0], parts[1], parts[2], parts[3] == "rising" ? Slope::rising : Slope::falling};
 }
 
 double node_capacitance(const std::string& path)
 {
-    auto real = read_sweep_column(path, "z_re");
-    auto imaginary = read_sweep_column(path, "z_im");
-    std::complex<double> admittance = 1.0 / std::complex<double>(real.y.back(), imaginary.y.back());
-    double capacitance = admittance.imag() / (2 * pi * real.x.back());
-    if (!(capacitance > 0))
-        throw MeasureError(path + ": no capacitance at " + show(real.x.back()) + " Hz");
-    return capacitance;
+    auto input = read_sweep_column(path, "inoise_spectrum");
+    auto output = read_sweep_column(path, "onoise_spectrum");
+    double frequency = input.x.back();
+    if (!(input.y.back() > 0) || !(output.y.back() > 0))
+        throw MeasureError(path + ": no noise at " + show(frequency) + " Hz");
+    return input.y.back() / (output.y.back() * 2 * pi * frequency);
 }
 
 // Each stage is taken as a current source of white noise S into its output capacitance C from the
@@ -284,9 +288,9 @@ Figures measure_edge_noise(const std::string& wave, const std::vector<Stage>& st
         } catch (const MeasureError& error) {
             throw MeasureError(stage.signal + ": " + error.what());
         }
-        auto psd = squared(read_sweep_column(stage.folder + "/noise.txt", "inoise_spectrum"));
+        auto psd = squared(read_sweep_column(stage.noise, "inoise_spectrum"));
         double white = band_power(psd, setup.band_from, setup.band_to) / (setup.band_to - setup.band_from);
-        double capacitance = node_capacitance(stage.folder + "/ac.txt");
+        double capacitance = node_capacitance(stage.noise);
         double sigma = std::sqrt(white * setup.vdd / 4) / (capacitance * std::pow(slope, 1.5));
         figures.push_back({stage.name + "_noise_a2_hz", white});
         figures.push_back({stage.name + "_cap_f", capacitance});

@@ -35,13 +35,14 @@ double band_power(const Curve& psd, double from, double to);
 // between the crossings of level - swing / 2 and level + swing / 2 around each edge
 double edge_slope(const Signal& signal, double level, double swing, Slope slope, double start, double stop);
 
-// Capacitance at a node from the impedance that a current probe sees there, at the highest
-// frequency of an AC run written as frequency, z_re, z_im
+// Capacitance at a node from a noise run whose input is a current probe at that node: the output
+// over the input density is the node's impedance, taken as that of a capacitor at the highest frequency
+
 double node_capacitance(const std::string& path);
 
 struct Stage {
     std::string name;
-    std::string folder;  // the stage's own run, with noise.txt (inoise_spectrum, A per root hertz) and ac.txt
+    std::string noise;   // the stage's noise run, with inoise_spectrum and onoise_spectrum
     std::string signal;  // the stage output in the transient
     Slope slope;         // direction of the timed edge at the output
 };

@@ -29,6 +29,6 @@ tool_case(density_missing_file 2 "cannot open" density ${noise_cases}/absent.txt
 set(edge_window --vdd 1.8 --from 0 --to 5e-10 --band-from 1e4 --band-to 1e9)
 tool_case(edgenoise_bad_stage 2 "bad stage first,x,v\\(ref\\)" edgenoise ${cases}/run.txt ${edge_window}
           --stage "first,x,v(ref)")
-tool_case(edgenoise_missing_noise 2 "cannot open .*absent/noise.txt" edgenoise ${cases}/run.txt ${edge_window}
-          --stage "first,${noise_cases}/absent,v(ref),rising")
+tool_case(edgenoise_missing_noise 2 "cannot open .*absent.txt" edgenoise ${cases}/run.txt ${edge_window}
+          --stage "first,${noise_cases}/absent.txt,v(ref),rising")
 tool_case(edgenoise_no_stage 2 "--stage is required" edgenoise ${cases}/run.txt ${edge_window})

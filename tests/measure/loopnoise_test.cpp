@@ -131,6 +131,16 @@ void test_slope()
     check::near(edge_slope(signal, 0.9, 0.36, Slope::rising, 0, 1e-9), 4.5e10, 4.5e4, "rising slope");
     check::near(edge_slope(signal, 0.9, 0.36, Slope::falling, 0, 1e-9), 9e10, 9e4, "falling slope");
     check::fails([&] { edge_slope(signal, 0.9, 0.36, Slope::rising, 0.7e-9, 0.9e-9); }, "no edge in the window");
+
+    // A dip from 1.8 V to 0.8 V and back, 100 ps wide, at 200 ps is not a falling edge.
+    auto dipped = signal;
+    for (std::size_t k = 0; k < dipped.time.size(); ++k) {
+        double t = dipped.time[k];
+        if (t > 180e-12 && t < 280e-12)
+            dipped.value[k] = 1.8 - 1.0 * (1 - std::abs(t - 230e-12) / 50e-12);
+    }
+    check::near(edge_slope(dipped, 0.9, 0.36, Slope::falling, 0, 1e-9), 9e10, 9e4, "dip left out");
+    check::near(edge_slope(dipped, 0.9, 0.36, Slope::rising, 0, 1e-9), 4.5e10, 4.5e4, "rise after the dip left out");
     check::fails([&] { edge_slope(signal, 2.0, 0.36, Slope::rising, 0, 1e-9); }, "a level never crossed");
 }
 
@@ -149,28 +159,34 @@ void test_band()
     check::fails([&] { band_power(flat, 1e8, 1e4); }, "band upside down");
 }
 
-// A stage run: white current noise S at the output node, whose admittance is G + j w C at 10 GHz
+// A stage run: white current noise S into the output node, whose admittance is G + j w C
 std::string stage_folder(const std::string& name, double noise, double conductance, double capacitance)
 {
     auto folder = path(name);
     std::filesystem::create_directories(folder);
-    write_noise(folder + "/noise.txt", spectrum(6, 11, 10, [&](double) { return noise; }), "inoise_spectrum");
-    std::complex<double> impedance = 1.0 / std::complex<double>(conductance, 2 * 3.14159265358979323846 * 1e10 * capacitance);
-    std::ofstream out(folder + "/ac.txt");
+    std::ofstream out(folder + "/noise.txt");
+    out << " frequency inoise_spectrum onoise_spectrum\n";
     char row[96];
-    std::snprintf(row, sizeof row, " %.12e %.12e %.12e\n", 1e10, impedance.real(), impedance.imag());
-    out << " frequency z_re z_im\n" << row;
-    return folder;
+    for (auto frequency : spectrum(6, 11, 10, [](double) { return 0.0; }).x) {
+        double impedance = 1 / std::abs(std::complex<double>(conductance, 2 * 3.14159265358979323846 * frequency * capacitance));
+        std::snprintf(row, sizeof row, " %.12e %.12e %.12e\n", frequency, std::sqrt(noise), std::sqrt(noise) * impedance);
+        out << row;
+    }
+    return folder + "/noise.txt";
 }
 
 void test_capacitance()
 {
-    check::near(node_capacitance(stage_folder("pure", 1e-23, 0, 20e-15) + "/ac.txt"), 20e-15, 20e-21, "pure capacitor");
-    check::near(node_capacitance(stage_folder("lossy", 1e-23, 1e-3, 10e-15) + "/ac.txt"), 10e-15, 10e-21,
+    check::near(node_capacitance(stage_folder("pure", 1e-23, 0, 20e-15)), 20e-15, 20e-21,
+                "pure capacitor");
+    // At 100 GHz, 10 fF is 160 ohm against 2 kohm of output resistance, which reads 0.3 % high.
+    check::near(node_capacitance(stage_folder("lossy", 1e-23, 5e-4, 10e-15)), 10e-15, 5e-17,
                 "capacitor with a conductance");
-    check::fails([&] { node_capacitance(stage_folder("inductive", 1e-23, 1e-3, -5e-15) + "/ac.txt"); },
-                 "an inductive node");
-    check::fails([&] { node_capacitance(path("absent.txt")); }, "missing AC run");
+    check::near(node_capacitance(stage_folder("larger", 1e-23, 5e-4, 20e-15)), 20e-15, 5e-17,
+                "twice the capacitance");
+    auto silent = stage_folder("silent", 0, 0, 10e-15);
+    check::fails([&] { node_capacitance(silent); }, "no noise");
+    check::fails([&] { node_capacitance(path("absent.txt")); }, "missing noise run");
 }
 
 void test_edge_noise()
@@ -197,9 +213,9 @@ void test_edge_noise()
     double first = std::sqrt(1e-23 * 1.8 / 4) / (10e-15 * std::pow(4.5e10, 1.5));
     double second = std::sqrt(4e-23 * 1.8 / 4) / (20e-15 * std::pow(9e10, 1.5));
     check::near(figure(figures, "first_s"), first, first * 1e-3, "first stage");
-    check::near(figure(figures, "second_s"), second, second * 1e-3, "second stage, its own edge");
+    check::near(figure(figures, "second_s"), second, second * 2e-3, "second stage, its own edge");
     check::near(figure(figures, "second_slope_v_s"), 9e10, 9e5, "second stage slope");
-    check::near(figure(figures, "second_cap_f"), 20e-15, 20e-21, "second stage capacitance");
+    check::near(figure(figures, "second_cap_f"), 20e-15, 20e-18, "second stage capacitance");
     check::near(figure(figures, "second_noise_a2_hz"), 4e-23, 4e-26, "second stage noise");
     check::near(figure(figures, "edge_jitter_s"), std::hypot(first, second), first * 1e-3, "root sum of squares");
 
