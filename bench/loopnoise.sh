@@ -142,12 +142,16 @@ loop_noise() {
 
     # PUMP
     # Both currents on, the noise current at VCP held at VDD/2. The white level and flicker corner are
-    # fitted from 10 kHz, where the jitter band starts, to 10 MHz, five times the loop bandwidth.
+    # fitted from 10 kHz, where the jitter band starts, to 10 MHz, five times the loop bandwidth. Both
+    # currents flow for the PFD's reset pulse, as the model takes it. The info figures give the same for
+    # the pulsed output, in which most of this noise, slower than the pulse, counts at d^2 and not d.
+    local on pump
+    on=$(value reset_s < "$tables/loop.txt")
     mkdir -p "$work/pump_noise"
     echo "* parameters of this run" > "$work/pump_noise/run.spice"
     noise_run pump_noise pumpnoise.sp
-    local pump
-    pump=$("$meas" pumpnoise "$work/pump_noise/wave.txt" --column inoise_spectrum --from 1e4 --to 1e7)
+    pump=$("$meas" pumpnoise "$work/pump_noise/wave.txt" --column inoise_spectrum --from 1e4 --to 1e7 \
+        --on "$on" --fref 125e6)
 
     # FILTER
     mkdir -p "$work/filter_noise"
@@ -188,10 +192,12 @@ loop_noise() {
     {
         echo "pump_noise_a2_hz = $(value pump_noise_a2_hz <<< "$pump")"
         echo "pump_flicker_corner_hz = $(value pump_flicker_corner_hz <<< "$pump")"
-        echo "pump_on_s = $(value reset_s < "$tables/loop.txt")"
+        echo "pump_on_s = $on"
         echo "divider_jitter_s = $(value edge_jitter_s < "$work/edge_noise/divider.txt")"
         echo "clockpath_jitter_s = $(value edge_jitter_s < "$work/edge_noise/clock.txt")"
         echo "info_pump_fit_error_pct = $(value fit_error_pct <<< "$pump")"
+        echo "info_pump_sampled_a2_hz = $(value sampled_a2_hz <<< "$pump")"
+        echo "info_pump_sampled_corner_hz = $(value sampled_corner_hz <<< "$pump")"
     } > "$work/loop_noise.txt"
     cat "$work/loop_noise.txt" >> "$tables/noise.txt"
     cat "$work/loop_noise.txt"

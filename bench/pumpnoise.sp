@@ -29,7 +29,7 @@ set wr_vecnames
 set numdgt=10
 op
 print v(vcp) i(vmiddle)
-noise v(vcp) iprobe dec 20 1e3 1e9
+noise v(vcp) iprobe dec 20 1e3 1e11
 setplot previous
 wrdata wave.txt inoise_spectrum onoise_spectrum
 .endc

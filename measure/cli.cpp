@@ -335,7 +335,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"pfd", {{"up", "down", "level", "from"}, {"up-low"}, pfd_command<Options>}},
         {"filter", {{}, {}, filter_command<Options>}},
         {"corner", {{}, {}, corner_command<Options>}},
-        {"pumpnoise", {{"column", "from", "to"}, {}, pumpnoise_command<Options>}},
+        {"pumpnoise", {{"column", "from", "to", "on", "fref"}, {}, pumpnoise_command<Options>}},
         {"density", {{"column", "from", "to", "per-decade"}, {}, density_command<Options>}},
         {"edgenoise", {{"vdd", "from", "to", "band-from", "band-to", "stage"}, {}, edgenoise_command<Options>}},
         {"lock", {lock_options(), {}, [](const Options& o) { return print(lock_command(o.file(), [&](const std::string& name) { return o.text(name); })); }}},

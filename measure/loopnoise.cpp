@@ -48,6 +48,16 @@ Curve within(const Curve& curve, double from, double to)
     return part;
 }
 
+// Log-log interpolation inside the spectrum
+double psd_at(const Curve& psd, double frequency)
+{
+    auto i = std::size_t(std::upper_bound(psd.x.begin(), psd.x.end(), frequency) - psd.x.begin());
+    if (i == 0 || i == psd.x.size())
+        return i == 0 ? psd.y.front() : psd.y.back();
+    double share = std::log(frequency / psd.x[i - 1]) / std::log(psd.x[i] / psd.x[i - 1]);
+    return psd.y[i - 1] * std::pow(psd.y[i] / psd.y[i - 1], share);
+}
+
 void check_band(const Curve& psd, double from, double to)
 {
     if (!(from > 0) || !(to > from))
@@ -120,7 +130,7 @@ Curve squared(const Curve& density)
 // PUMP
 
 // Least squares on the relative error, in which W + F/f is linear in W and F.
-Figures measure_pump_noise(const Curve& psd, double from, double to)
+Figures measure_pump_noise(const Curve& psd, double from, double to, double on, double fref)
 {
     check_band(psd, from, to);
     auto band = within(psd, from, to);
@@ -156,9 +166,40 @@ Figures measure_pump_noise(const Curve& psd, double from, double to)
         double error = (white + flicker / band.x[i]) / band.y[i] - 1;
         squares += error * error;
     }
-    return {{"pump_noise_a2_hz", white},
-            {"pump_flicker_corner_hz", flicker / white},
-            {"fit_error_pct", 100 * std::sqrt(squares / double(band.x.size()))}};
+    Figures figures{{"pump_noise_a2_hz", white},
+                    {"pump_flicker_corner_hz", flicker / white},
+                    {"fit_error_pct", 100 * std::sqrt(squares / double(band.x.size()))}};
+    if (on > 0)
+        for (const auto& item : sampled_pump_noise(psd, white, flicker / white, on, fref))
+            figures.push_back(item);
+    return figures;
+}
+
+// The pump puts its noise out only through a pulse train of duty d = on * fref, whose coefficients are
+// d sinc(k d). Near DC the output PSD is d^2 (W + 2 sum S(k fref) sinc^2(k d)) plus d^2 times the flicker,
+// where d W alone would hold only for noise that is white far beyond 1/on. The figures are the white
+// level and corner that give that output through d times the on-state PSD. The spectrum is taken as
+// flat beyond its last point.
+Figures sampled_pump_noise(const Curve& psd, double white, double corner, double on, double fref)
+{
+    double duty = on * fref;
+    if (!(duty > 0) || !(duty < 1))
+        throw MeasureError("the on time " + show(on) + " s is no part of the period " + show(1 / fref) + " s");
+    int last = int(psd.x.back() / fref);
+    if (last < int(4 / duty))
+        throw MeasureError("the spectrum ends at " + show(psd.x.back()) + " Hz, under 4 / " + show(on) + " s");
+    auto sinc2 = [&](int k) {
+        double x = 3.14159265358979323846 * k * duty;
+        return std::pow(std::sin(x) / x, 2.0);
+    };
+    double sum = 0;
+    for (int k = 1; k <= last; ++k)
+        sum += psd_at(psd, k * fref) * sinc2(k);
+    // tail of a flat spectrum, sin^2 taken at its mean of one half
+    sum += psd.y.back() / (2 * std::pow(3.14159265358979323846 * duty, 2.0) * last);
+    double output = duty * duty * (white + 2 * sum);
+    double level = output / duty;
+    return {{"sampled_a2_hz", level}, {"sampled_corner_hz", duty * duty * white * corner / output}};
 }
 
 // FILTER

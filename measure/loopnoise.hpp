@@ -22,8 +22,10 @@ Curve read_sweep_column(const std::string& path, const std::string& column);
 // Densities in units per root hertz, as ngspice's noise analysis gives them, squared into a PSD
 Curve squared(const Curve& density);
 
-// White level and flicker corner of S(f) = white * (1 + corner / f), fitted over [from, to]
-Figures measure_pump_noise(const Curve& psd, double from, double to);
+// White level and flicker corner of S(f) = white * (1 + corner / f), fitted over [from, to], and with an
+// on time (s) per reference period, the same for the pulsed output (see sampled_pump_noise)
+Figures measure_pump_noise(const Curve& psd, double from, double to, double on = 0, double fref = 0);
+Figures sampled_pump_noise(const Curve& psd, double white, double corner, double on, double fref);
 
 // The PSD rows between from and to, checked for range and density of points
 std::string density_rows(const Curve& psd, double from, double to, double per_decade);
@@ -67,7 +69,11 @@ template <class Options>
 std::string pumpnoise_command(const Options& options)
 {
     auto psd = squared(read_sweep_column(options.file(), options.text("column")));
-    return show_figures(measure_pump_noise(psd, options.number("from"), options.number("to")));
+    if (options.has("on") != options.has("fref"))
+        throw MeasureError("give --on and --fref together");
+    double on = options.has("on") ? options.number("on") : 0;
+    double fref = options.has("fref") ? options.number("fref") : 0;
+    return show_figures(measure_pump_noise(psd, options.number("from"), options.number("to"), on, fref));
 }
 
 template <class Options>

@@ -2,7 +2,7 @@
 add_executable(loopnoise_tests loopnoise_test.cpp)
 target_link_libraries(loopnoise_tests PRIVATE sokmeasure)
 
-foreach(name pump density capacitance slope band edges)
+foreach(name pump sampled density capacitance slope band edges)
     add_test(NAME measure.loopnoise.${name} COMMAND loopnoise_tests ${name})
 endforeach()
 
@@ -20,6 +20,9 @@ tool_case(pumpnoise_short_row 2 "line 4: 2 fields where the header has 3" pumpno
           ${pump_band})
 tool_case(pumpnoise_outside 2 "not the band 100 to 1e\\+07 Hz" pumpnoise ${noise_cases}/pump.txt
           --column inoise_spectrum --from 100 --to 1e7)
+
+tool_case(pumpnoise_on_alone 2 "give --on and --fref together" pumpnoise ${noise_cases}/pump.txt ${pump_band}
+          --on 2e-10)
 
 tool_case(density_too_sparse 2 "20 points a decade needed" density ${noise_cases}/pump.txt --column onoise_spectrum
           --from 1e3 --to 1e9 --per-decade 20)

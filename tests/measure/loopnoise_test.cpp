@@ -76,6 +76,30 @@ void test_pump()
     check::fails([&] { measure_pump_noise(hole, 1e4, 1e7); }, "a point with no noise");
 }
 
+void test_sampled()
+{
+    // White noise far beyond 1/on comes out at d times its level, with the flicker at d^2.
+    double on = 2e-10, fref = 125e6, duty = on * fref;
+    auto white = spectrum(3, 12, 20, [](double f) { return 4e-21 * (1 + 1e6 / f); });
+    auto figures = measure_pump_noise(white, 1e4, 1e7, on, fref);
+    check::near(figure(figures, "sampled_a2_hz"), 4e-21, 4e-23, "white to 1 THz");
+    check::near(figure(figures, "sampled_corner_hz"), duty * 1e6, duty * 1e4, "flicker at d^2");
+
+    // Noise that ends well below fref comes out at d^2 times its level.
+    auto low = spectrum(3, 12, 20, [](double f) { return 4e-21 / (1 + std::pow(f / 3e6, 4)); });
+    auto narrow = sampled_pump_noise(low, 4e-21, 0, on, fref);
+    check::near(figure(narrow, "sampled_a2_hz"), duty * 4e-21, duty * 4e-23, "noise below fref");
+    check::near(figure(narrow, "sampled_corner_hz"), 0, 0, "no flicker");
+
+    // A longer pulse of white noise: the level stays, since d W is the right form for white noise.
+    check::near(figure(sampled_pump_noise(white, 4e-21, 0, 4e-10, fref), "sampled_a2_hz"), 4e-21, 4e-23,
+                "longer pulse");
+
+    check::fails([&] { sampled_pump_noise(spectrum(3, 9, 20, [](double) { return 1e-21; }), 1e-21, 0, on, fref); },
+                 "spectrum ending at 1 GHz");
+    check::fails([&] { sampled_pump_noise(white, 4e-21, 0, 1e-8, fref); }, "on time longer than the period");
+}
+
 // FILTER TABLE
 
 void test_density()
@@ -243,8 +267,8 @@ void test_edge_noise()
 int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{
-        {"pump", test_pump},   {"density", test_density}, {"capacitance", test_capacitance},
+        {"pump", test_pump},   {"sampled", test_sampled}, {"density", test_density}, {"capacitance", test_capacitance},
         {"slope", test_slope}, {"band", test_band},       {"edges", test_edge_noise},
     };
-    return check::run(argc, argv, cases, "loopnoise_tests pump|density|capacitance|slope|band|edges");
+    return check::run(argc, argv, cases, "loopnoise_tests pump|sampled|density|capacitance|slope|band|edges");
 }
