@@ -169,22 +169,25 @@ loop_noise() {
     [ -s "$tank" ] || fail "no tuning run $tank for the tank swing"
     offset=$("$meas" mean "$tank" --signal 'v(outp)' --from 7e-9 --to 14e-9 | value mean_v)
     amplitude=$(calc "$("$meas" clock "$tank" --signal 'v(outp)' --level "$offset" --from 7e-9 | value swing_v)/2")
-    simulate edge_noise edgenoise.sp tran=3.5e-9 freq=4e9 amplitude="$amplitude" offset="$offset" treset=0.3e-9 \
+    simulate edge_noise edgenoise.sp tran=5e-9 freq=4e9 amplitude="$amplitude" offset="$offset" treset=0.3e-9 \
         tref=2.85e-9
     local group
     for group in vcobuf counters pfd clock; do
         group_run "$group"
     done
 
-    local path stages
+    # The clock path's edges are taken from 3 ns, after qdiv at ss has left its start.
+    local path stages from
     for path in divider clock; do
+        from=1e-9
+        [ "$path" = divider ] || from=3e-9
         stages=()
         while read -r group name output edge _; do
             stages+=(--stage "$name,$work/stages_$group/$name.txt,v($output),$edge")
         done < <(edge_stages | awk -v path="$path" '
             path == "clock" && $2 ~ /^clock_/ { print; next }
             path == "divider" && $2 !~ /^clock_/ { print }')
-        "$meas" edgenoise "$work/edge_noise/wave.txt" --vdd "$vdd" --from 1e-9 --to 3.5e-9 --band-from 1e8 \
+        "$meas" edgenoise "$work/edge_noise/wave.txt" --vdd "$vdd" --from "$from" --to 5e-9 --band-from 1e8 \
             --band-to 1e10 "${stages[@]}" > "$work/edge_noise/$path.txt"
     done
 

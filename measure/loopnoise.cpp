@@ -303,14 +303,11 @@ double node_capacitance(const std::string& path)
     return input.y.back() / (output.y.back() * 2 * pi * frequency);
 }
 
-// Each stage is taken as a current source of white noise S into its output capacitance C from the
-// moment its input switches, so the output voltage error at the crossing has a variance S t / (2 C^2)
-// after a time t. With t = VDD / (2 s), the time that the edge at its slope s at VDD/2 takes from the
-// rail, the timing error is sigma^2 = S VDD / (4 C^2 s^3). S comes from a noise run with the stage's
-// inputs at their final levels and its output held at VDD/2, so it holds the driving devices at the
-// crossing and none of the stages before. It is the mean PSD over the white band. The input is taken
-// as switched when the output starts to move, which is near for the fast inputs of these chains.
-// The stages are taken as independent.
+// Each stage is a white noise current S into its output capacitance C from the moment its input
+// switches. At the crossing, t = VDD / (2 s) later for an edge of slope s, the output error has a
+// variance S t / (2 C^2), so the timing error is sigma^2 = S VDD / (4 C^2 s^3). S is the mean over the
+// white band of a noise run with the stage's inputs at their final levels and its output held at
+// VDD/2, which holds only the driving devices. The stages are taken as independent.
 Figures measure_edge_noise(const std::string& wave, const std::vector<Stage>& stages, const EdgeSetup& setup)
 {
     if (stages.empty())
