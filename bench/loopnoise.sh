@@ -61,12 +61,13 @@ EOF
 }
 
 # Nodes off the edge path that each group holds, so that no latch or dynamic stage is left to
-# oscillate or float at DC: the qdiv latches and the prescaler clock and states in the vcobuf group, the
-# shared clock branch in the counters group. A stage that drives or holds one of them lets it go. With
-# the qdiv master left free, its keepers at mid-rail clocks put a 700 MHz peak into the noise of CKN at ff.
+# oscillate or float at DC: the qdiv latches, the other side of vcobuf and the prescaler clock and
+# states in the vcobuf group, the shared clock branch in the counters group. A stage that drives or
+# holds one of them lets it go. The other side of vcobuf, left at its own trip point, amplifies its
+# noise onto CKN through qdiv, which showed as a 700 MHz peak in the noise of CKN at ff.
 quiet_nodes() {
     case $1 in
-        vcobuf) echo "xqdiv.slave_p=1 xqdiv.slave_n=0 xqdiv.master_p=1 xqdiv.master_n=0 ckpre=0 xprescaler.state_one=1 xprescaler.state_two_bar=1 xprescaler.state_three=1" ;;
+        vcobuf) echo "xqdiv.slave_p=1 xqdiv.slave_n=0 xqdiv.master_p=1 xqdiv.master_n=0 xvcobuf.in_p=1 ckpre=0 xprescaler.state_one=1 xprescaler.state_two_bar=1 xprescaler.state_three=1" ;;
         counters) echo "xcounters.clock=0" ;;
         *) echo "" ;;
     esac
