@@ -62,13 +62,20 @@ EOF
 
 # Nodes off the edge path that each group holds, so that no latch or dynamic stage is left to
 # oscillate or float at DC: the qdiv latches, the other side of vcobuf and the prescaler clock and
-# states in the vcobuf group, the shared clock branch in the counters group. A stage that drives or
-# holds one of them lets it go. The other side of vcobuf, left at its own trip point, amplifies its
+# states in the vcobuf group, the shared clock branch and every flop output in the counters group. A
+# stage that drives or holds one of them lets it go. With the count flops left floating, two operating
+# points at ff were found only by a transient. The other side of vcobuf, left at its own trip point, amplifies its
 # noise onto CKN through qdiv, which showed as a 700 MHz peak in the noise of CKN at ff.
 quiet_nodes() {
     case $1 in
         vcobuf) echo "xqdiv.slave_p=1 xqdiv.slave_n=0 xqdiv.master_p=1 xqdiv.master_n=0 xvcobuf.in_p=1 ckpre=0 xprescaler.state_one=1 xprescaler.state_two_bar=1 xprescaler.state_three=1" ;;
-        counters) echo "xcounters.clock=0" ;;
+        counters)
+            echo "xcounters.clock=0 xcounters.feedback_bar=1 xcounters.reset_sync_bar=0 xcounters.copy_bar=1"
+            echo "xcounters.program_bar0=1 xcounters.program_bar1=1 xcounters.program_bar2=1 xcounters.program_bar3=1"
+            echo "xcounters.swallow_bar0=1 xcounters.swallow_bar1=1 xcounters.swallow_bar2=1"
+            echo "xcounters.cycle_bar0=1 xcounters.cycle_bar1=1 xcounters.cycle_bar2=1"
+            echo "xpfd.up_set_n=1 xpfd.dn_set_n=1 xpfd.up_armed=1 xpfd.dn_armed=1 xpfd.reset=0"
+            ;;
         *) echo "" ;;
     esac
 }
