@@ -15,6 +15,9 @@ noise_run() {
     if grep -Eiq '^(error|fatal)|error:|simulation\(s\) aborted|could not find a valid modelname|unable to open|singular' "$run/ngspice.log"; then
         fail "ngspice reported an error in $run: $(grep -Eim1 '^(error|fatal)|error:|aborted|modelname|unable|singular' "$run/ngspice.log")"
     fi
+    if grep -q "Transient op started" "$run/ngspice.log"; then
+        fail "run $run found an operating point only by a short transient"
+    fi
 }
 
 # EDGE PATH STAGES
