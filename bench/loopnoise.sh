@@ -204,15 +204,18 @@ loop_noise() {
     done
 
     # TABLE
+    # Most of the pump's on-state noise is slower than its 250 to 300 ps pulses, so the pulsed output
+    # carries it at duty squared. The model takes the level and corner that give that output through
+    # the duty, and the plain on-state fit stays as information.
     {
-        echo "pump_noise_a2_hz = $(value pump_noise_a2_hz <<< "$pump")"
-        echo "pump_flicker_corner_hz = $(value pump_flicker_corner_hz <<< "$pump")"
+        echo "pump_noise_a2_hz = $(value sampled_a2_hz <<< "$pump")"
+        echo "pump_flicker_corner_hz = $(value sampled_corner_hz <<< "$pump")"
         echo "pump_on_s = $on"
         echo "divider_jitter_s = $(value edge_jitter_s < "$work/edge_noise/divider.txt")"
         echo "clockpath_jitter_s = $(value edge_jitter_s < "$work/edge_noise/clock.txt")"
         echo "info_pump_fit_error_pct = $(value fit_error_pct <<< "$pump")"
-        echo "info_pump_sampled_a2_hz = $(value sampled_a2_hz <<< "$pump")"
-        echo "info_pump_sampled_corner_hz = $(value sampled_corner_hz <<< "$pump")"
+        echo "info_pump_on_a2_hz = $(value pump_noise_a2_hz <<< "$pump")"
+        echo "info_pump_on_corner_hz = $(value pump_flicker_corner_hz <<< "$pump")"
     } > "$work/loop_noise.txt"
     cat "$work/loop_noise.txt" >> "$tables/noise.txt"
     cat "$work/loop_noise.txt"

@@ -77,7 +77,7 @@ struct Corner {
 struct NoiseValues {
     double vco_pn_1mhz_dbc = 0;          // white (1/f^2) part, free-running, at 4 GHz
     double vco_flicker_corner_hz = 0;
-    double pump_noise_a2_hz = 0;         // both currents on, white part
+    double pump_noise_a2_hz = 0;         // white level that, times the duty, gives the pulsed output near DC
     double pump_flicker_corner_hz = 0;
     double pump_on_s = 0;                // both currents on, each reference cycle
     double divider_jitter_s = 0;         // rms, each FB edge at the pump switches
