@@ -11,6 +11,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **A cross-coupled pair between true and complement outputs slowed them without aligning their crossings.** It was removed, and the pass gate and driver widths were trimmed instead.
 - **The two bleeders were left at different lengths (0.45 and 0.40 um) after an edit, giving 0.35 ps of UP to DN skew.** Both are 0.42 um.
 - **With only a .nodeset, the detector started at ff with DN set and stayed on that branch.** Every deck now starts the PFD cleared with .ic on both set and armed nodes.
+- **At ss, 1.71 V and -40 C the PFD pulsed on the first edges and never again** (`make crossings`). The 0.42/1 um keeper held armed at 0.7 to 0.9 V against the series pmos pair, whose threshold is highest there, so the flip-flops could not capture. The keeper is now 4 um long. The pfd bench runs the PFD at both ends of the temperature and supply ranges at every corner (row `pfd_pulses`). With the 1 um keeper it finds 12 of 12 cycles missing at ss, -40 C and 1.71 V, and none with the 4 um keeper.
 
 ## vco, coil and vcobuf
 
@@ -116,3 +117,14 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **VCP goes to the rail for about 0.4 us when HOLD is released.** The PFD restarts at an arbitrary phase, and with R2 of 13.6 k an average of about 100 uA reaches the rail. It settles within 3 us, inside the first window, and no count is lost.
 - **A burst of ten cycle slips is not always flagged.** Ten slips are 1.25 FB8 counts, so the running sum reaches 2 only when they straddle two windows, about one phase in four. Sixteen slips are always caught. The logic bench checks the logic against the lock rule applied to the counts that it reports.
 - **One count of the running sum does not resolve 1 MHz in eight windows as planned.** 1 MHz at 4.0 GHz is 0.128 counts a window, so the sum reaches 2 after about 16 windows (12 in the self-check). Eight windows hold for 2 MHz.
+- **The routed logic failed check_setup on rst_n,** because a false path alone leaves the port without an input delay. It has an input delay of 0 under its false path.
+- **The clock tree took 43 % of the logic's 0.90 mW,** because the flow builds it from clkbuf_16 by default. It is built from clkbuf_2 and clkbuf_4, and the logic draws 0.72 mW.
+- **Detailed routing at 50 % utilisation needed extra passes** (10.5 CPU minutes for the whole flow). The floorplan is at 45 % with a placement density of 0.6.
+- **The self-check failed 2 of 54 checks on the flow's netlists** because it read the applied code at the instant `cal_done` rose, while on a gate netlist `bank` settles a few cell delays later. It now reads the code 1 ns later, and `make flow-gates` passes.
+
+## noise estimate
+
+- **The trip-point method found no crossing for the precharged and latch stages,** which have no device opposing the output at DC. Each stage's timing noise now comes from its noise current with the inputs at their final levels and the output held at VDD/2, over its node capacitance and edge slope.
+- **The stage noise runs on the whole divider chain took about 40 s each for an operating point,** and two at ff were found only by a transient, because the qdiv, prescaler and counter loops have no settled DC point with their clocks at mid-rail. The stages now run in four groups with the nodes off the edge path held, and a noise run fails on a transient operating point.
+- **The noise current at CKN at ff showed a 700 MHz peak that doubled its white level.** The other side of vcobuf sat at its trip point and its amplified noise coupled through qdiv. That side is held at a rail.
+- **The pump's on-state noise times the duty gave 1.7 ps of jitter at ss, over the 0.8 ps budget.** Most of that noise lies below 1/t_on, where the pulsed output carries it at the duty squared. The pump figure for the model is now the pulsed output's, from the on-state spectrum through the pulse train's coefficients, and gives about 0.4 ps.
