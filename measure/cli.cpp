@@ -7,6 +7,7 @@
 #include "measure/signal.hpp"
 #include "measure/table.hpp"
 #include "measure/offset.hpp"
+#include "measure/oscnoise.hpp"
 #include "measure/quad.hpp"
 #include "measure/response.hpp"
 #include "measure/tank.hpp"
@@ -15,6 +16,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <limits>
 #include <map>
@@ -85,7 +87,7 @@ public:
     std::vector<std::string> positional;
 
 private:
-    inline static const std::set<std::string> repeatable{"lane"};
+    inline static const std::set<std::string> repeatable{"lane", "node", "point", "path"};
 
     std::map<std::string, std::vector<std::string>> values_;
     std::set<std::string> flags_;
@@ -302,6 +304,88 @@ std::string offset_command(const Options& options)
                                 table.signal(options.text("current"))));
 }
 
+std::string isf_command(const Options& options)
+{
+    if (!options.positional.empty())
+        throw MeasureError("unexpected argument " + options.positional.front());
+    auto plus = options.text("plus");
+    auto minus = options.text("minus");
+    auto kicks = read_kicks(options.text("kicks"));
+    WaveTable kicked(options.text("kicked"));
+    WaveTable reference(options.text("reference"));
+    auto isf = measure_isf({kicked.difference(plus, minus), reference.difference(plus, minus),
+                            kicked.signal(options.text("current"))},
+                           kicks);
+
+    auto text = print(isf.figures);
+    std::ofstream table(options.text("table"));
+    table << "# phase_rad gamma\n";
+    for (const auto& point : isf.points) {
+        char line[64];
+        std::snprintf(line, sizeof line, "%.9g %.9g\n", point.phase, point.gamma);
+        table << line;
+    }
+    if (!table.flush())
+        throw MeasureError("cannot write " + options.text("table"));
+    return text;
+}
+
+std::string points_command(const Options& options)
+{
+    auto count = options.number("count");
+    if (count != std::floor(count))
+        throw MeasureError("--count must be a whole number");
+    WaveTable table(options.file());
+    std::vector<Signal> signals;
+    std::string text = "# phase_rad";
+    for (const auto& name : options.texts("node")) {
+        signals.push_back(table.signal(name));
+        text += " " + name;
+    }
+    text += "\n";
+    for (const auto& row : bias_points(table.difference(options.text("plus"), options.text("minus")), signals,
+                                       options.number("from"), int(count))) {
+        for (std::size_t i = 0; i < row.size(); ++i) {
+            char value[32];
+            std::snprintf(value, sizeof value, i ? " %.9g" : "%.9g", row[i]);
+            text += value;
+        }
+        text += "\n";
+    }
+    return text;
+}
+
+std::string phasenoise_command(const Options& options)
+{
+    if (!options.positional.empty())
+        throw MeasureError("unexpected argument " + options.positional.front());
+    std::vector<std::string> probes;
+    std::vector<NoisePath> paths;
+    if (options.has("path"))
+        for (const auto& word : options.texts("path")) {
+            auto split = word.find('=');
+            if (split == std::string::npos || split == 0 || split + 1 == word.size())
+                throw MeasureError("bad path " + word + ", PREFIX=PROBE expected");
+            paths.push_back({word.substr(0, split), word.substr(split + 1)});
+            if (std::find(probes.begin(), probes.end(), paths.back().probe) == probes.end())
+                probes.push_back(paths.back().probe);
+        }
+    std::vector<IsfPoint> isf;
+    for (const auto& row : read_rows(options.text("isf"), 2))
+        isf.push_back({row[0], row[1]});
+    for (std::size_t k = 0; k < isf.size(); ++k)
+        if (isf[k].phase < 0 || isf[k].phase >= 2 * 3.14159265358979323846 || (k && isf[k].phase < isf[k - 1].phase))
+            throw MeasureError(options.text("isf") + ": phases must rise within one cycle");
+
+    std::vector<BiasPoint> points;
+    for (const auto& prefix : options.texts("point"))
+        points.push_back(read_bias_point(prefix, probes));
+    NoiseSetup setup{options.number("freq"), options.number("qmax"), options.number("swing"),
+                     options.number("temperature")};
+    auto coil = WaveTable(options.text("coil"), "frequency").signal("onoise_spectrum");
+    return print(phase_noise(isf, points, coil, paths, setup));
+}
+
 struct Subcommand {
     std::set<std::string> valued;
     std::set<std::string> flags;
@@ -327,6 +411,9 @@ const std::map<std::string, Subcommand>& subcommands()
         {"phase", {{"plus", "minus", "signal", "from", "to"}, {}, phase_command}},
         {"response", {{"base", "step", "model", "ref", "vctrl", "level", "index"}, {}, response_command}},
         {"offset", {{"ref", "fb", "current", "level"}, {}, offset_command}},
+        {"isf", {{"kicked", "reference", "plus", "minus", "current", "kicks", "table"}, {}, isf_command}},
+        {"points", {{"plus", "minus", "from", "count", "node"}, {}, points_command}},
+        {"phasenoise", {{"isf", "coil", "point", "path", "freq", "qmax", "swing", "temperature"}, {}, phasenoise_command}},
         {"quad", {{"vdd", "from", "to", "lane"}, {}, [](const Options& o) { return quad_text(o.file(), o.texts("lane"), o.number("vdd"), o.number("from"), o.number("to")); }}},
         {"pump", {{"up", "down"}, {}, pump_command<Options>}},
         {"hold", {{}, {}, hold_command<Options>}},
@@ -346,7 +433,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|quad ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|quad|isf|points|phasenoise ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());

@@ -59,7 +59,7 @@ std::string show(double value)
 
 // WAVEFORM TABLE
 
-WaveTable::WaveTable(const std::string& path) : path_(path)
+WaveTable::WaveTable(const std::string& path, const std::string& scale) : path_(path), scale_(scale)
 {
     auto in = open(path);
     std::string line;
@@ -91,10 +91,10 @@ WaveTable::WaveTable(const std::string& path) : path_(path)
     if (columns_.front().empty())
         throw MeasureError(path + " has no data rows");
 
-    const auto& time = column("time");
+    const auto& time = column(scale_);
     auto step = std::adjacent_find(time.begin(), time.end(), std::greater_equal<>());
     if (step != time.end())
-        throw MeasureError(path + ": time does not increase after " + show(*step) + " s");
+        throw MeasureError(path + ": " + scale_ + " does not increase after " + show(*step));
 }
 
 const std::vector<double>& WaveTable::column(const std::string& name) const
@@ -109,7 +109,7 @@ const std::vector<double>& WaveTable::column(const std::string& name) const
 
 Signal WaveTable::signal(const std::string& name) const
 {
-    return {column("time"), column(name)};
+    return {column(scale_), column(name)};
 }
 
 Signal WaveTable::difference(const std::string& plus, const std::string& minus) const

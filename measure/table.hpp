@@ -19,7 +19,8 @@ struct Signal {
 
 class WaveTable {
 public:
-    explicit WaveTable(const std::string& path);
+    // scale names the column that the signals run along (frequency in a noise table)
+    explicit WaveTable(const std::string& path, const std::string& scale = "time");
 
     Signal signal(const std::string& name) const;
     Signal difference(const std::string& plus, const std::string& minus) const;
@@ -28,6 +29,7 @@ private:
     const std::vector<double>& column(const std::string& name) const;
 
     std::string path_;
+    std::string scale_;
     std::vector<std::string> names_;
     std::vector<std::vector<double>> columns_;
 };
