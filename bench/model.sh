@@ -1,6 +1,9 @@
 # LOOP MODEL FROM BLOCK RUNS
 # The corner tables (tuning, pump and loop values) go to $work/tables, and the model reads them.
 
+# shellcheck source=bench/oscnoise.sh
+source "$decks/oscnoise.sh"
+
 # analyse RUN DECK ANALYSIS NAME=VALUE... runs a DC or AC deck, whose analysis line is given here.
 analyse() {
     local run=$work/$1 deck=$decks/$2 analysis=$3 line=""
@@ -160,6 +163,12 @@ bench_model() {
         echo "hold_ohm = $hold"
     } > "$tables/loop.txt"
     "$meas" corner "$tables" > /dev/null
+
+    # NOISE
+    # The agree bench calls this function for its block fits and leaves the noise runs out.
+    if [ "$bench" = model ]; then
+        oscillator_noise "$searched_code" "$(tuned_vctrl "$searched_code")"
+    fi
 
     # FIGURES
     echo "cport_f = $cport"
