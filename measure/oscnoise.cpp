@@ -6,6 +6,7 @@
 #include <cmath>
 #include <fstream>
 #include <limits>
+#include <set>
 #include <sstream>
 
 namespace sokmeas {
@@ -342,16 +343,21 @@ BiasPoint read_bias_point(const std::string& prefix, const std::vector<std::stri
     if (columns.front().empty())
         throw MeasureError(path + " has no data rows");
 
-    const std::string head = "onoise.", tail = ".1overf";
+    // A device's own column has no column of the table as its parent, while its parts do.
+    std::set<std::string> columns_named(names.begin() + 1, names.end());
+    const std::string head = "onoise.";
     for (std::size_t i = 1; i < names.size(); ++i) {
         const auto& name = names[i];
-        if (name.size() > head.size() + tail.size() && name.compare(0, head.size(), head) == 0
-            && name.compare(name.size() - tail.size(), tail.size(), tail) == 0)
-            point.flicker.emplace_back(name.substr(head.size(), name.size() - head.size() - tail.size()),
-                                       Signal{columns.front(), columns[i]});
+        if (name.compare(0, head.size(), head) != 0)
+            continue;
+        bool part = false;
+        for (auto dot = name.find('.', head.size()); dot != std::string::npos && !part; dot = name.find('.', dot + 1))
+            part = columns_named.count(name.substr(0, dot)) > 0;
+        if (!part)
+            point.devices.emplace_back(name.substr(head.size()), Signal{columns.front(), columns[i]});
     }
-    if (point.flicker.empty())
-        throw MeasureError(path + " holds no flicker noise of any device");
+    if (point.devices.empty())
+        throw MeasureError(path + " holds the noise of no device");
 
     for (const auto& probe : probes) {
         auto gain = WaveTable(prefix + "_" + probe + ".txt", "frequency").signal("h");
@@ -364,33 +370,56 @@ BiasPoint read_bias_point(const std::string& prefix, const std::vector<std::stri
 
 // PHASE NOISE
 // Hajimiri and Lee's linear time-variant form, with the charge swing q_max and one-sided current
-// densities S into the tank at each phase x of the cycle:
-//   white:   L(df) = mean_x(Gamma(x)^2 S_white(x)) / (2 q_max^2 (2 pi df)^2)
-//   flicker: L(df) = sum over devices of mean_x(Gamma(x) a(x))^2 / df / (2 q_max^2 (2 pi df)^2)
-// where a(x)^2 / f is the device's 1/f density into the tank and a(x) takes the sign of the device's
-// gain into the tank, so the 1/f^3 corner is sum(mean(Gamma a)^2) / mean(Gamma^2 S_white). The white
-// density is taken at the oscillation frequency, a(x)^2 over 10 kHz to 1 MHz. The coil's loss adds
-// its density at every phase.
+// densities into the tank at each phase x of the cycle. Noise near the harmonics is taken as white,
+// at its density S(x) at the oscillation frequency, and noise near DC at its own spectrum:
+//   L(df) = [mean_x(Gamma(x)^2 S(x)) + E(df)] / (2 q_max^2 (2 pi df)^2)
+//   E(f) = sum over devices of mean_x(Gamma(x) a(x, f))^2
+// where a(x, f)^2 is the device's density into the tank at f and a takes the sign of the device's gain
+// into the tank. E is fitted as W + K / f over 10 kHz to 1 MHz, so W adds to the 1/f^2 part and the
+// 1/f^3 corner is K / (mean(Gamma^2 S) + W). The coil's loss adds its density at every phase.
 
 namespace {
 
-// Mean of S f over 10 kHz to 1 MHz, S in A^2/Hz
-double flicker_coefficient(const Signal& spectrum, const std::string& name)
+struct LowFrequency {
+    double white;    // A^2/Hz
+    double flicker;  // A^2
+};
+
+// E(f) = white + flicker / f, fitted with relative weights
+LowFrequency fit_low_frequency(const std::vector<double>& frequencies, const std::vector<double>& densities)
 {
-    double sum = 0;
-    int used = 0;
-    for (std::size_t i = 0; i < spectrum.time.size(); ++i) {
-        double f = spectrum.time[i];
-        if (f < 1e4 * (1 - 1e-9) || f > 1e6 * (1 + 1e-9))
-            continue;
-        if (!(spectrum.value[i] >= 0) || !std::isfinite(spectrum.value[i]))
-            throw MeasureError(name + " has a bad noise density at " + show(f) + " Hz");
-        sum += spectrum.value[i] * spectrum.value[i] * f;
-        ++used;
+    double a = 0, b = 0, c = 0, d = 0, e = 0;
+    for (std::size_t i = 0; i < frequencies.size(); ++i) {
+        if (!(densities[i] > 0))
+            return {0, 0};
+        double u = 1 / densities[i], v = 1 / (frequencies[i] * densities[i]);
+        a += u * u;
+        b += u * v;
+        c += v * v;
+        d += u;
+        e += v;
     }
-    if (used < 3)
-        throw MeasureError(name + " has " + std::to_string(used) + " points from 10 kHz to 1 MHz, 3 needed");
-    return sum / used;
+    double determinant = a * c - b * b;
+    LowFrequency fit{(d * c - e * b) / determinant, (a * e - b * d) / determinant};
+    if (fit.flicker < 0)
+        return {d / a, 0};
+    if (fit.white < 0)
+        return {0, e / c};
+    return fit;
+}
+
+double sign_of(const BiasPoint& point, const std::string& device, const std::vector<NoisePath>& paths,
+               const std::string& name)
+{
+    for (const auto& path : paths) {
+        if (device.compare(0, path.prefix.size(), path.prefix) != 0)
+            continue;
+        auto gain = point.transfer.find(path.probe);
+        if (gain == point.transfer.end())
+            throw MeasureError(name + " has no gain from probe " + path.probe);
+        return gain->second < 0 ? -1 : 1;
+    }
+    return 1;
 }
 
 }  // namespace
@@ -405,39 +434,46 @@ Figures phase_noise(const std::vector<IsfPoint>& isf, const std::vector<BiasPoin
     if (!(setup.frequency > 0) || !(setup.qmax > 0) || !(setup.swing > 0) || !(setup.temperature > -273.15))
         throw MeasureError("frequency, charge swing, swing and temperature must be positive");
     check_spectrum(coil, "the coil spectrum");
+    if (points.front().devices.empty())
+        throw MeasureError("bias point 0 has no devices");
 
-    // White density and signed flicker amplitude of every device at every point
+    // White density at every point, and the signed amplitude of every device at every point and frequency
+    const auto band = points.front().devices.front().second.time;
     std::vector<double> white;
-    std::map<std::string, std::vector<double>> amplitudes;
-    std::vector<double> flicker_total(points.size(), 0.0);
+    std::map<std::string, std::vector<std::vector<double>>> amplitudes;
+    std::vector<double> low_total(points.size(), 0.0);
     for (std::size_t k = 0; k < points.size(); ++k) {
         auto name = "bias point " + std::to_string(k);
         check_spectrum(points[k].total, name);
         if (points[k].total.time != points.front().total.time)
             throw MeasureError(name + " has other frequencies than bias point 0");
         white.push_back(density_at(points[k].total, setup.frequency));
-        if (k > 0 && points[k].flicker.size() != points.front().flicker.size())
-            throw MeasureError(name + " has " + std::to_string(points[k].flicker.size()) + " devices, bias point 0 "
-                               + std::to_string(points.front().flicker.size()));
-        for (const auto& [device, spectrum] : points[k].flicker) {
-            double sign = 1;
-            for (const auto& path : paths) {
-                if (device.compare(0, path.prefix.size(), path.prefix) != 0)
-                    continue;
-                auto gain = points[k].transfer.find(path.probe);
-                if (gain == points[k].transfer.end())
-                    throw MeasureError(name + " has no gain from probe " + path.probe);
-                sign = gain->second < 0 ? -1 : 1;
-                break;
-            }
-            double coefficient = flicker_coefficient(spectrum, name + " " + device);
+        if (points[k].devices.size() != points.front().devices.size())
+            throw MeasureError(name + " has " + std::to_string(points[k].devices.size()) + " devices, bias point 0 "
+                               + std::to_string(points.front().devices.size()));
+        for (const auto& [device, spectrum] : points[k].devices) {
+            if (spectrum.time != band)
+                throw MeasureError(name + " " + device + " has other frequencies than the first device");
+            double sign = sign_of(points[k], device, paths, name);
             auto& amplitude = amplitudes[device];
             if (amplitude.size() != k)
                 throw MeasureError(name + " lacks device " + device);
-            amplitude.push_back(sign * std::sqrt(coefficient));
-            flicker_total[k] += coefficient;
+            auto& row = amplitude.emplace_back();
+            for (std::size_t i = 0; i < band.size(); ++i) {
+                if (!(spectrum.value[i] >= 0) || !std::isfinite(spectrum.value[i]))
+                    throw MeasureError(name + " " + device + " has a bad noise density at " + show(band[i]) + " Hz");
+                row.push_back(sign * spectrum.value[i]);
+            }
+            low_total[k] += spectrum.value.front() * spectrum.value.front();
         }
     }
+    std::vector<std::size_t> used;
+    for (std::size_t i = 0; i < band.size(); ++i)
+        if (band[i] >= 1e4 * (1 - 1e-9) && band[i] <= 1e6 * (1 + 1e-9))
+            used.push_back(i);
+    if (used.size() < 3)
+        throw MeasureError("the devices' noise has " + std::to_string(used.size())
+                           + " frequencies from 10 kHz to 1 MHz, 3 needed");
     double coil_white = density_at(coil, setup.frequency);
 
     // Averages over the cycle, on a grid much finer than the bias points
@@ -447,33 +483,52 @@ Figures phase_noise(const std::vector<IsfPoint>& isf, const std::vector<BiasPoin
         phase[i] = 2 * pi * (i + 0.5) / grid;
         gamma[i] = periodic_value(isf, phase[i]);
     }
-    auto white_points = equally_spaced(white);
-    double white_sum = 0, device_sum = 0;
-    for (int i = 0; i < grid; ++i) {
-        double device = periodic_value(white_points, phase[i]);
-        white_sum += gamma[i] * gamma[i] * (device + coil_white) / grid;
-        device_sum += gamma[i] * gamma[i] * device / grid;
-    }
-    double flicker_sum = 0, unsigned_sum = 0;
-    for (const auto& [device, amplitude] : amplitudes) {
-        auto signed_points = equally_spaced(amplitude);
-        std::vector<double> magnitude;
-        for (double value : amplitude)
-            magnitude.push_back(std::abs(value));
-        auto magnitude_points = equally_spaced(magnitude);
-        double mean = 0, mean_unsigned = 0;
-        for (int i = 0; i < grid; ++i) {
-            mean += gamma[i] * periodic_value(signed_points, phase[i]) / grid;
-            mean_unsigned += gamma[i] * periodic_value(magnitude_points, phase[i]) / grid;
+    auto cycle_mean = [&](const std::vector<double>& values, bool squared) {
+        auto points_of = equally_spaced(values);
+        double sum = 0;
+        for (int i = 0; i < grid; ++i)
+            sum += (squared ? gamma[i] * gamma[i] : gamma[i]) * periodic_value(points_of, phase[i]) / grid;
+        return sum;
+    };
+    double device_sum = cycle_mean(white, true);
+    double harmonics = device_sum + periodic_rms(isf) * periodic_rms(isf) * coil_white;
+
+    // Noise near DC, each device in its own phase, and with every sign taken as positive for comparison
+    std::vector<double> frequencies, near_dc, near_dc_unsigned;
+    for (std::size_t i : used) {
+        double sum = 0, unsigned_sum = 0;
+        for (const auto& [device, amplitude] : amplitudes) {
+            std::vector<double> at, magnitude;
+            for (const auto& row : amplitude) {
+                at.push_back(row[i]);
+                magnitude.push_back(std::abs(row[i]));
+            }
+            sum += std::pow(cycle_mean(at, false), 2);
+            unsigned_sum += std::pow(cycle_mean(magnitude, false), 2);
         }
-        flicker_sum += mean * mean;
-        unsigned_sum += mean_unsigned * mean_unsigned;
+        frequencies.push_back(band[i]);
+        near_dc.push_back(sum);
+        near_dc_unsigned.push_back(unsigned_sum);
     }
+    auto upconverted = fit_low_frequency(frequencies, near_dc);
+    auto upconverted_unsigned = fit_low_frequency(frequencies, near_dc_unsigned);
+    double white_sum = harmonics + upconverted.white;
+
+    // Frequency shift for a step of the tail current, from the probe's gain into the tank
+    double tail_gain = 0;
+    if (points.front().transfer.count("tail")) {
+        std::vector<double> gains;
+        for (const auto& point : points)
+            gains.push_back(point.transfer.at("tail"));
+        tail_gain = cycle_mean(gains, false);
+    }
+
     double gamma_rms = periodic_rms(isf);
     double peak_white = *std::max_element(white.begin(), white.end());
-    double peak_flicker = *std::max_element(flicker_total.begin(), flicker_total.end());
-
-    double pn = 10 * std::log10(white_sum / (2 * setup.qmax * setup.qmax * std::pow(2 * pi * 1e6, 2)));
+    double peak_low = *std::max_element(low_total.begin(), low_total.end());
+    auto dbc = [&](double sum) {
+        return 10 * std::log10(sum / (2 * setup.qmax * setup.qmax * std::pow(2 * pi * 1e6, 2)));
+    };
 
     // Leeson: the coil sets the tank's loss, the mean device noise its noise factor
     double kt = boltzmann * (setup.temperature + 273.15);
@@ -488,23 +543,26 @@ Figures phase_noise(const std::vector<IsfPoint>& isf, const std::vector<BiasPoin
     double leeson = 10 * std::log10(2 * factor * kt / power * std::pow(setup.frequency / (2 * q * 1e6), 2));
 
     return {
-        {"vco_pn_1mhz_dbc", pn},
-        {"vco_flicker_corner_hz", flicker_sum / white_sum},
+        {"vco_pn_1mhz_dbc", dbc(white_sum)},
+        {"vco_flicker_corner_hz", upconverted.flicker / white_sum},
         {"info_vco_gamma_rms", gamma_rms},
         {"info_vco_gamma_dc", periodic_mean(isf)},
         {"info_vco_gamma_eff_rms", std::sqrt(device_sum / peak_white)},
-        {"info_vco_gamma_eff_dc", peak_flicker > 0 ? std::sqrt(flicker_sum / peak_flicker) : 0.0},
+        {"info_vco_gamma_eff_dc", std::sqrt(near_dc.front() / peak_low)},
         {"info_vco_qmax_c", setup.qmax},
+        {"info_vco_harmonics_1mhz_dbc", dbc(harmonics)},
+        {"info_vco_upconverted_1mhz_dbc", dbc(upconverted.white + upconverted.flicker / 1e6)},
+        {"info_vco_upconverted_unsigned_1mhz_dbc",
+         dbc(upconverted_unsigned.white + upconverted_unsigned.flicker / 1e6)},
         {"info_vco_device_peak_a2_hz", peak_white},
         {"info_vco_device_mean_a2_hz", mean_white},
         {"info_vco_coil_a2_hz", coil_white},
         {"info_vco_coil_share_pct", 100 * gamma_rms * gamma_rms * coil_white / white_sum},
-        {"info_vco_flicker_peak_a2", peak_flicker},
-        {"info_vco_flicker_corner_unsigned_hz", unsigned_sum / white_sum},
+        {"info_vco_tail_hz_a", tail_gain / (2 * pi * setup.qmax)},
         {"info_vco_tank_q", q},
         {"info_vco_noise_factor", factor},
         {"info_vco_leeson_1mhz_dbc", leeson},
-        {"info_vco_leeson_gap_db", pn - leeson},
+        {"info_vco_leeson_gap_db", dbc(harmonics) - leeson},
     };
 }
 

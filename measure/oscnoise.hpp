@@ -55,7 +55,7 @@ struct NoiseSetup {
 // One point of the cycle: spectra one-sided in A/sqrt(Hz), as ngspice writes them
 struct BiasPoint {
     Signal total;                                         // all noise into the tank
-    std::vector<std::pair<std::string, Signal>> flicker;  // 1/f part of each device
+    std::vector<std::pair<std::string, Signal>> devices;  // each device's noise from 10 kHz to 1 MHz
     std::map<std::string, double> transfer;               // signed gain from each probe into the tank
 };
 

@@ -105,8 +105,8 @@ std::vector<IsfPoint> sampled(int count, const std::function<double(double)>& ga
     return points;
 }
 
-// Bias points with white density white(x) and one device per entry of flicker, its 1/f coefficient
-// K and its sign sign(k) through the tail probe
+// Bias points with white density white(x) and one device per entry of flicker, with 1/f noise of
+// coefficient K near DC, and the tail probe's gain sign(k)
 std::vector<BiasPoint> bias(int count, const std::function<double(double)>& white,
                             const std::vector<std::pair<std::string, double>>& flicker,
                             const std::function<double(int)>& sign)
@@ -118,7 +118,7 @@ std::vector<BiasPoint> bias(int count, const std::function<double(double)>& whit
         BiasPoint point;
         point.total = flat_spectrum(white(2 * pi * k / count), wide);
         for (const auto& [device, coefficient] : flicker)
-            point.flicker.emplace_back(device,
+            point.devices.emplace_back(device,
                                        synth::sample(band, [=](double f) { return std::sqrt(coefficient / f); }));
         point.transfer["tail"] = sign(k);
         points.push_back(point);
@@ -241,8 +241,22 @@ void test_phasenoise()
     double white = 0.25 * 5e-22;
     check::near(figure(flicker, "vco_flicker_corner_hz"), 0.0625 * 1e-14 / white, 1e-3 * 0.0625 * 1e-14 / white,
                 "signed flicker corner");
-    check::near(figure(flicker, "info_vco_flicker_corner_unsigned_hz"), 0.25 * 1e-14 / white, 1e-3 * 0.25 * 1e-14 / white,
-                "unsigned flicker corner");
+    check::near(figure(flicker, "info_vco_upconverted_1mhz_dbc"), expected_dbc(0.0625 * 1e-14 / 1e6), 0.01,
+                "signed flicker at 1 MHz");
+    check::near(figure(flicker, "info_vco_upconverted_unsigned_1mhz_dbc"), expected_dbc(0.25 * 1e-14 / 1e6), 0.01,
+                "unsigned flicker at 1 MHz");
+    check::near(figure(flicker, "vco_pn_1mhz_dbc"), expected_dbc(white), 0.01, "flicker leaves the white part");
+    check::near(figure(flicker, "info_vco_tail_hz_a"), 0.5 * 0.4 * 0.5 / (2 * pi * capacitance * swing),
+                1e-3 * 0.1 / (2 * pi * capacitance * swing), "tail current to frequency");
+
+    // White noise near DC adds to the 1/f^2 part
+    auto band = decades(1e4, 1e6, 5);
+    auto flat = bias(16, [](double) { return 4e-22; }, {{"m.xvco.xtail.m", 0}}, plus);
+    for (auto& point : flat)
+        point.devices.front().second = flat_spectrum(1e-20, band);
+    auto lifted = phase_noise(constant, flat, coil, paths, setup);
+    check::near(figure(lifted, "vco_pn_1mhz_dbc"), expected_dbc(white + 0.25e-20), 0.01, "white near DC");
+    check::near(figure(lifted, "vco_flicker_corner_hz"), 0, 1e-6, "no flicker near DC");
 
     // Two devices add in power; one off every path keeps its sign
     auto balanced = bias(16, [](double) { return 4e-22; }, {{"m.xvco.xtail.m", 1e-14}, {"m.xvco.xn1.m", 4e-14}},
@@ -258,7 +272,7 @@ void test_phasenoise()
     holed[5].total.value[40] = std::nan("");
     check::fails([&] { phase_noise(constant, holed, coil, paths, setup); }, "density not a number");
     auto negative = mostly;
-    negative[2].flicker[0].second.value[3] = -1e-9;
+    negative[2].devices[0].second.value[3] = -1e-9;
     check::fails([&] { phase_noise(constant, negative, coil, paths, setup); }, "negative flicker density");
     auto narrow = mostly;
     for (auto& point : narrow)
@@ -279,16 +293,17 @@ void test_bias_files()
         total << " frequency onoise_spectrum\n 1e3 2e-11\n 1e10 1e-11\n";
         std::ofstream devices(prefix + "_devices.txt");
         devices << " frequency frequency onoise_spectrum onoise.m.xvco.xtail.m onoise.m.xvco.xtail.m.1overf"
-                   " onoise.r.xr1.1overf\n";
+                   " onoise.m.xvco.xtail.m.id onoise.r.xr1\n";
         for (double f : decades(1e4, 1e6, 5))
-            devices << f << ' ' << f << " 1e-11 1e-11 " << std::sqrt(1e-14 / f) << " 0\n";
+            devices << f << ' ' << f << " 1e-11 " << std::sqrt(1e-14 / f) << ' ' << std::sqrt(1e-14 / f) << " 0 2e-12\n";
         std::ofstream probe(prefix + "_tail.txt");
         probe << " frequency h\n 1e5 -0.45\n";
     }
     auto point = read_bias_point(prefix, {"tail"});
-    check::that(point.flicker.size() == 2, "two devices with flicker");
-    check::that(point.flicker.front().first == "m.xvco.xtail.m", "device name without prefix and suffix");
-    check::near(point.flicker.front().second.value.back(), std::sqrt(1e-14 / 1e6), 1e-15, "flicker value");
+    check::that(point.devices.size() == 2, "two devices, their parts left out");
+    check::that(point.devices.front().first == "m.xvco.xtail.m", "device name without prefix");
+    check::that(point.devices.back().first == "r.xr1", "second device");
+    check::near(point.devices.front().second.value.back(), std::sqrt(1e-14 / 1e6), 1e-15, "device density");
     check::near(point.transfer.at("tail"), -0.45, 1e-12, "probe gain");
     check::near(point.total.value.front(), 2e-11, 1e-20, "total");
 
@@ -303,7 +318,7 @@ void test_bias_files()
         std::ofstream devices(prefix + "_devices.txt");
         devices << " frequency frequency onoise_spectrum\n 1e4 1e4 1e-9\n";
     }
-    check::fails([&] { read_bias_point(prefix, {"tail"}); }, "no device flicker");
+    check::fails([&] { read_bias_point(prefix, {"tail"}); }, "no device");
     std::filesystem::remove_all(folder);
 }
 
