@@ -5,9 +5,10 @@
 kick_count=20
 kick_charge=12e-15
 kick_first=5e-9
-# Nine cycles let the amplitude recover, and a twentieth of a cycle more steps the phase. The runs
-# oscillate near 4.008 GHz, as trap at 1.25 ps runs the tank a little faster than at 5 ps.
-kick_spacing=2.2575e-9
+# Nine cycles let the amplitude recover, and 0.085 of a cycle more steps the phase, so the kicks cover
+# 1.7 cycles and a period off by 0.3 % still leaves no gap. The runs oscillate near 4.008 GHz, as trap
+# at 1.25 ps runs the tank a little faster than at 5 ps.
+kick_spacing=2.2667e-9
 bias_count=16
 # Tank, tail, varactor gates and buffer inputs set the bias of every device whose noise reaches the tank.
 bias_nodes=(outp outn xvco.tail xvco.gate1_p xvco.gate1_n xvco.gate2_p xvco.gate2_n xvco.gate3_p xvco.gate3_n
