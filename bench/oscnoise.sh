@@ -10,6 +10,8 @@ kick_first=5e-9
 # at 1.25 ps runs the tank a little faster than at 5 ps.
 kick_spacing=2.2667e-9
 bias_count=16
+# Half a microampere in the reference diode moves the tail current by about 15 uA.
+push_current=0.5e-6
 # Tank, tail, varactor gates and buffer inputs set the bias of every device whose noise reaches the tank.
 bias_nodes=(outp outn xvco.tail xvco.gate1_p xvco.gate1_n xvco.gate2_p xvco.gate2_n xvco.gate3_p xvco.gate3_n
     xvcobuf.in_p xvcobuf.in_n)
@@ -55,6 +57,10 @@ bias_noise() {
         copy { print }' "$SIGNOFF_NETLIST" > "$run/held.spice"
     [ "$(grep -c '^\.subckt' "$run/held.spice")" -eq 2 ] || fail "no vco or vcobuf in $SIGNOFF_NETLIST"
     echo ".param vctrl=$vctrl cm=$cm $(bits "$code")" > "$run/run.spice"
+    # The operating point of the vco deck is the guess for the bias, oscillator and buffer nodes. Without
+    # it, Newton at ff falls back to a transient operating point at most points of the cycle.
+    grep -E '^\.nodeset v\((xbias|xvco|xvcobuf)\.|^\.nodeset v\((ibvco|ibcp)\)' "$work/nodeset_vco.spice" \
+        | grep -Ev 'v\(xvcobuf\.in_[pn]\)' > "$run/nodeset.spice" || fail "no guess for $run in $work/nodeset_vco.spice"
 
     # Per point: all noise from 1 kHz to 10 GHz, each device's from 10 kHz to 1 MHz, and the probes at 100 kHz
     awk -v sources="${bias_sources[*]}" -v probes="${noise_probes[*]}" '
@@ -87,9 +93,9 @@ bias_noise() {
     if ! { time (cd "$run" && ngspice -b "$decks/oscnoise_bias.sp" > ngspice.log 2>&1); } 2> "$run/cpu.txt"; then
         fail "ngspice failed in $run (see ngspice.log)"
     fi
-    if grep -Eiq '^(error|fatal)|error:|warning: noise|simulation\(s\) aborted|could not find a valid modelname|unable to open|singular' \
+    if grep -Eiq '^(error|fatal)|error:|warning: noise|simulation\(s\) aborted|could not find a valid modelname|unable to open|singular|transient op' \
         "$run/ngspice.log"; then
-        fail "ngspice reported an error in $run: $(grep -Eim1 '^(error|fatal)|error:|warning: noise|aborted|modelname|unable|singular' "$run/ngspice.log")"
+        fail "ngspice reported an error in $run: $(grep -Eim1 '^(error|fatal)|error:|warning: noise|aborted|modelname|unable|singular|transient op' "$run/ngspice.log")"
     fi
     [ "$(ls "$run"/point??.txt 2>/dev/null | wc -l)" -eq "$bias_count" ] || fail "run $run wrote too few spectra"
     [ -s "$run/coil.txt" ] || fail "run $run wrote no coil spectrum"
@@ -134,6 +140,29 @@ oscillator_noise() {
         --count $bias_count "${nodes[@]}" > "$work/isf_reference/points.txt"
     bias_noise bias_noise "$work/isf_reference/points.txt"
 
+    # PULL BY THE TAIL CURRENT
+    # The tail current also moves the tank's capacitance through the pair's bias, which the ISF does not see.
+    cp "$work/nodeset_vco.spice" "$work/nodeset_oscnoise_push.spice"
+    jobs=()
+    for run in "push_plus $push_current" "push_minus -$push_current"; do
+        set -- $run
+        # shellcheck disable=SC2046
+        simulate "$1" oscnoise_push.sp tran=14e-9 vctrl="$vctrl" cm="$cm" iextra="$2" $(bits "$code") &
+        jobs+=($!)
+    done
+    for run in "${jobs[@]}"; do
+        wait "$run" || fail "a tail step run failed"
+    done
+    local freq_plus freq_minus supply_plus supply_minus pushing
+    pulled() { "$meas" freq "$work/$1/wave.txt" --signal 'v(outp)' --minus 'v(outn)' --from 7e-9 | value freq_hz; }
+    supplied() { "$meas" mean "$work/$1/wave.txt" --signal 'i(vdd)' --from 7e-9 --to 14e-9 | value mean_v; }
+    freq_plus=$(pulled push_plus)
+    freq_minus=$(pulled push_minus)
+    supply_plus=$(supplied push_plus)
+    supply_minus=$(supplied push_minus)
+    # The supply delivers the tail current, so its current grows more negative with it.
+    pushing=$(calc "($freq_plus-$freq_minus)/($supply_minus-$supply_plus)")
+
     # PHASE NOISE
     local temperature point points=()
     temperature=$(awk '$1 == ".temp" { print $2; found = 1 } END { exit !found }' "$header") \
@@ -147,7 +176,7 @@ oscillator_noise() {
     local noise
     noise=$("$meas" phasenoise --isf "$work/isf_kicked/isf.txt" --coil "$work/bias_noise/coil.txt" "${points[@]}" \
         --freq "$(value freq_hz <<< "$isf")" --qmax "$(value qmax_c <<< "$isf")" --swing "$(value swing_v <<< "$isf")" \
-        --temperature "$temperature")
+        --temperature "$temperature" --pushing "$pushing")
 
     {
         if [ -f "$tables/noise.txt" ]; then
@@ -157,6 +186,7 @@ oscillator_noise() {
         for name in freq_hz swing_v tank_c_f tank_c_spread_pct kicks recovery_pct; do
             echo "info_vco_$name = $(value "$name" <<< "$isf")"
         done
+        echo "info_vco_push_tail_ua = $(calc "($supply_minus-$supply_plus)*1e6")"
     } > "$tables/noise.txt.new"
     mv "$tables/noise.txt.new" "$tables/noise.txt"
     grep -E '^(info_)?vco_' "$tables/noise.txt"

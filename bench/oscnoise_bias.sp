@@ -3,6 +3,7 @@
 .include cells.spice
 .include held.spice
 .include run.spice
+.include nodeset.spice
 
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}

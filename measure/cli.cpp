@@ -381,7 +381,7 @@ std::string phasenoise_command(const Options& options)
     for (const auto& prefix : options.texts("point"))
         points.push_back(read_bias_point(prefix, probes));
     NoiseSetup setup{options.number("freq"), options.number("qmax"), options.number("swing"),
-                     options.number("temperature")};
+                     options.number("temperature"), options.has("pushing") ? options.number("pushing") : 0};
     auto coil = WaveTable(options.text("coil"), "frequency").signal("onoise_spectrum");
     return print(phase_noise(isf, points, coil, paths, setup));
 }
@@ -413,7 +413,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"offset", {{"ref", "fb", "current", "level"}, {}, offset_command}},
         {"isf", {{"kicked", "reference", "plus", "minus", "current", "kicks", "table"}, {}, isf_command}},
         {"points", {{"plus", "minus", "from", "count", "node"}, {}, points_command}},
-        {"phasenoise", {{"isf", "coil", "point", "path", "freq", "qmax", "swing", "temperature"}, {}, phasenoise_command}},
+        {"phasenoise", {{"isf", "coil", "point", "path", "freq", "qmax", "swing", "temperature", "pushing"}, {}, phasenoise_command}},
         {"quad", {{"vdd", "from", "to", "lane"}, {}, [](const Options& o) { return quad_text(o.file(), o.texts("lane"), o.number("vdd"), o.number("from"), o.number("to")); }}},
         {"pump", {{"up", "down"}, {}, pump_command<Options>}},
         {"hold", {{}, {}, hold_command<Options>}},

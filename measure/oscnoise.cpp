@@ -377,6 +377,9 @@ BiasPoint read_bias_point(const std::string& prefix, const std::vector<std::stri
 // where a(x, f)^2 is the device's density into the tank at f and a takes the sign of the device's gain
 // into the tank. E is fitted as W + K / f over 10 kHz to 1 MHz, so W adds to the 1/f^2 part and the
 // 1/f^3 corner is K / (mean(Gamma^2 S) + W). The coil's loss adds its density at every phase.
+// The tail current also moves the pair's bias and so the tank's capacitance, which no current into
+// the tank shows. Where a transient gives the frequency's pull by the tail current, the part of E that
+// comes through the tail is scaled by its square over that of mean(Gamma h_tail) / (2 pi q_max).
 
 namespace {
 
@@ -493,6 +496,27 @@ Figures phase_noise(const std::vector<IsfPoint>& isf, const std::vector<BiasPoin
     double device_sum = cycle_mean(white, true);
     double harmonics = device_sum + periodic_rms(isf) * periodic_rms(isf) * coil_white;
 
+    // Frequency pull of the tail current, from the probe's gain into the tank
+    double tail_gain = 0;
+    if (points.front().transfer.count("tail")) {
+        std::vector<double> gains;
+        for (const auto& point : points)
+            gains.push_back(point.transfer.at("tail"));
+        tail_gain = cycle_mean(gains, false) / (2 * pi * setup.qmax);
+    }
+    double tail_scale = 1;
+    if (setup.pushing != 0) {
+        if (tail_gain == 0)
+            throw MeasureError("a measured pull needs the tail probe");
+        tail_scale = std::pow(setup.pushing / tail_gain, 2);
+    }
+    auto through_tail = [&](const std::string& device) {
+        for (const auto& path : paths)
+            if (device.compare(0, path.prefix.size(), path.prefix) == 0)
+                return path.probe == "tail";
+        return false;
+    };
+
     // Noise near DC, each device in its own phase, and with every sign taken as positive for comparison
     std::vector<double> frequencies, near_dc, near_dc_unsigned;
     for (std::size_t i : used) {
@@ -503,7 +527,8 @@ Figures phase_noise(const std::vector<IsfPoint>& isf, const std::vector<BiasPoin
                 at.push_back(row[i]);
                 magnitude.push_back(std::abs(row[i]));
             }
-            sum += std::pow(cycle_mean(at, false), 2);
+            double scale = through_tail(device) ? tail_scale : 1;
+            sum += scale * std::pow(cycle_mean(at, false), 2);
             unsigned_sum += std::pow(cycle_mean(magnitude, false), 2);
         }
         frequencies.push_back(band[i]);
@@ -513,15 +538,6 @@ Figures phase_noise(const std::vector<IsfPoint>& isf, const std::vector<BiasPoin
     auto upconverted = fit_low_frequency(frequencies, near_dc);
     auto upconverted_unsigned = fit_low_frequency(frequencies, near_dc_unsigned);
     double white_sum = harmonics + upconverted.white;
-
-    // Frequency shift for a step of the tail current, from the probe's gain into the tank
-    double tail_gain = 0;
-    if (points.front().transfer.count("tail")) {
-        std::vector<double> gains;
-        for (const auto& point : points)
-            gains.push_back(point.transfer.at("tail"));
-        tail_gain = cycle_mean(gains, false);
-    }
 
     double gamma_rms = periodic_rms(isf);
     double peak_white = *std::max_element(white.begin(), white.end());
@@ -558,7 +574,9 @@ Figures phase_noise(const std::vector<IsfPoint>& isf, const std::vector<BiasPoin
         {"info_vco_device_mean_a2_hz", mean_white},
         {"info_vco_coil_a2_hz", coil_white},
         {"info_vco_coil_share_pct", 100 * gamma_rms * gamma_rms * coil_white / white_sum},
-        {"info_vco_tail_hz_a", tail_gain / (2 * pi * setup.qmax)},
+        {"info_vco_tail_hz_a", tail_gain},
+        {"info_vco_pushing_hz_a", setup.pushing},
+        {"info_vco_tail_scale", tail_scale},
         {"info_vco_tank_q", q},
         {"info_vco_noise_factor", factor},
         {"info_vco_leeson_1mhz_dbc", leeson},

@@ -50,6 +50,7 @@ struct NoiseSetup {
     double qmax;         // C
     double swing;        // V, differential peak
     double temperature;  // degrees C
+    double pushing;      // Hz/A of tail current from a transient, 0 to keep the ISF's own
 };
 
 // One point of the cycle: spectra one-sided in A/sqrt(Hz), as ngspice writes them

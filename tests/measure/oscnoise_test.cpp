@@ -126,7 +126,7 @@ std::vector<BiasPoint> bias(int count, const std::function<double(double)>& whit
     return points;
 }
 
-const NoiseSetup setup{frequency, capacitance * swing, swing, 27};
+const NoiseSetup setup{frequency, capacitance * swing, swing, 27, 0};
 
 double expected_dbc(double gamma_squared_density)
 {
@@ -248,6 +248,22 @@ void test_phasenoise()
     check::near(figure(flicker, "vco_pn_1mhz_dbc"), expected_dbc(white), 0.01, "flicker leaves the white part");
     check::near(figure(flicker, "info_vco_tail_hz_a"), 0.5 * 0.4 * 0.5 / (2 * pi * capacitance * swing),
                 1e-3 * 0.1 / (2 * pi * capacitance * swing), "tail current to frequency");
+
+    // A measured pull twice the ISF's raises the tail's part fourfold and leaves the rest
+    auto pulled = setup;
+    pulled.pushing = 2 * figure(flicker, "info_vco_tail_hz_a");
+    auto pushed = phase_noise(constant, mostly, coil, paths, pulled);
+    check::near(figure(pushed, "vco_flicker_corner_hz"), 4 * figure(flicker, "vco_flicker_corner_hz"),
+                1e-6 * figure(flicker, "vco_flicker_corner_hz"), "tail part scaled by the pull");
+    check::near(figure(pushed, "info_vco_tail_scale"), 4, 1e-9, "scale");
+    auto beside = bias(16, [](double) { return 4e-22; }, {{"m.xvco.xtail.m", 1e-14}, {"m.xvco.xn1.m", 4e-14}},
+                       [](int k) { return k < 12 ? 0.4 : -0.4; });
+    check::near(figure(phase_noise(constant, beside, coil, paths, pulled), "vco_flicker_corner_hz"),
+                1.25e-14 / white, 1e-3 * 1.25e-14 / white, "pull leaves other devices");
+    auto unprobed = mostly;
+    for (auto& point : unprobed)
+        point.transfer.clear();
+    check::fails([&] { phase_noise(constant, unprobed, coil, {}, pulled); }, "pull without the tail probe");
 
     // White noise near DC adds to the 1/f^2 part
     auto band = decades(1e4, 1e6, 5);
