@@ -161,7 +161,7 @@ oscillator_noise() {
     supply_plus=$(supplied push_plus)
     supply_minus=$(supplied push_minus)
     # The supply delivers the tail current, so its current grows more negative with it.
-    pushing=$(calc "($freq_plus-$freq_minus)/($supply_minus-$supply_plus)")
+    pushing=$(calc "(($freq_plus)-($freq_minus))/(($supply_minus)-($supply_plus))")
 
     # PHASE NOISE
     local temperature point points=()
@@ -186,7 +186,7 @@ oscillator_noise() {
         for name in freq_hz swing_v tank_c_f tank_c_spread_pct kicks recovery_pct; do
             echo "info_vco_$name = $(value "$name" <<< "$isf")"
         done
-        echo "info_vco_push_tail_ua = $(calc "($supply_minus-$supply_plus)*1e6")"
+        echo "info_vco_push_tail_ua = $(calc "(($supply_minus)-($supply_plus))*1e6")"
     } > "$tables/noise.txt.new"
     mv "$tables/noise.txt.new" "$tables/noise.txt"
     grep -E '^(info_)?vco_' "$tables/noise.txt"
