@@ -3,6 +3,8 @@
 
 # shellcheck source=bench/loopnoise.sh
 source "$decks/loopnoise.sh"
+# shellcheck source=bench/oscnoise.sh
+source "$decks/oscnoise.sh"
 
 # analyse RUN DECK ANALYSIS NAME=VALUE... runs a DC or AC deck, whose analysis line is given here.
 analyse() {
@@ -165,7 +167,13 @@ bench_model() {
         echo "hold_ohm = $hold"
     } > "$tables/loop.txt"
     "$meas" corner "$tables" > /dev/null
-    [ "$bench" != model ] || loop_noise "$cport" "$searched_code"
+
+    # NOISE
+    # The agree bench calls this function for its block fits and leaves the noise runs out.
+    if [ "$bench" = model ]; then
+        loop_noise "$cport" "$searched_code"
+        oscillator_noise "$searched_code" "$(tuned_vctrl "$searched_code")"
+    fi
 
     # FIGURES
     echo "cport_f = $cport"
@@ -178,7 +186,6 @@ bench_model() {
     "$model" cold --corner "$tables" | grep '^cold_lock_us = ' || fail "the loop model gave no cold start"
 
     # JITTER ESTIMATE
-    # Only the model bench pays for the noise runs, so the agree bench gives no jitter.
     if [ "$bench" = model ]; then
         "$model" jitter --corner "$tables" --spectrum "$work/phase_noise.txt" > "$work/jitter.txt" \
             || fail "the loop model gave no jitter estimate"
