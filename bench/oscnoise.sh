@@ -19,7 +19,7 @@ bias_sources=(vtank_p vtank_n vfeed_tail vfeed_gate1_p vfeed_gate1_n vfeed_gate2
     vfeed_gate3_n vfeed_in_p vfeed_in_n)
 # Devices that reach the tank through the tail current or a pair device, with the probe in their place
 noise_probes=(tail n1 n2 p1 p2)
-noise_paths=(m.xvco.xtail.=tail m.xvco.xreference.=tail m.xvco.xpass=tail m.xvco.xoff.=tail m.xvco.xen=tail
+noise_paths=(m.xvco.xtail.=tail m.xvco.xreference.=tail m.xvco.xpass=tail m.xvco.xoff.=tail m.xvco.xen=tail r.xvco.xfilter.=tail
     m.xbias.=tail q.xbias.=tail r.xbias.=tail m.xmpump.=tail m.xvco.xn1.=n1 m.xvco.xn2.=n2 m.xvco.xp1.=p1
     m.xvco.xp2.=p2)
 

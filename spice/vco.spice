@@ -13,9 +13,15 @@ XTAIL tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=480 l=1 ad=69.6 as=70.76 pd=
 * ENABLE
 XENP disable EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum logic inverter
 XENN disable EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum logic inverter
-XPASSN IBVCO EN mirror VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ wide so the 4 pF tail gate settles within a few ns
-XPASSP IBVCO disable mirror VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ wide so the 4 pF tail gate settles within a few ns
+XPASSN IBVCO EN mirror_in VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ wide, its resistance is small beside the filter's
+XPASSP IBVCO disable mirror_in VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ wide, its resistance is small beside the filter's
 XOFF mirror disable VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ only discharges the tail gate
+
+* TAIL GATE FILTER
+* The bias chain's noise reaches the tail 30 times larger and the tail current pulls the frequency,
+* so the tail gate is low-passed near 500 kHz with its own 4 pF. The tail then settles in about
+* 1 us after EN, short beside the 32.77 us counting window.
+XFILTER mirror_in mirror VSS sky130_fd_pr__res_high_po w=0.35 l=86.2 $ 80 kOhm against the 4 pF tail gate
 
 * VARACTOR BIAS
 XDIVIDER1 VDD bias_high VSS sky130_fd_pr__res_high_po w=0.35 l=8.08 $ 7.5 kOhm of a 150 kOhm string, 12 uA
