@@ -24,7 +24,9 @@ covers each fault in this project, or says that the part is not yet built.
      - Two-stage chains sized first for full swing at ss with 20 to 80 % edges of at most 150 ps,
        overhead above the load under 30 %. VCO tail of 1.5 mA, monitor powered down in mission
        mode, phase drivers budgeted. Deck budget 36.6 mW.
-     - ``cycles.power_mw`` at tt with the supply current of each block (row ``power``)
+     - ``cycles.power_mw`` at tt with the supply current of each block (row ``power``). The lane
+       edges and swing at ss have no row of their own: the clkpath and quad benches read the lanes
+       only for quadrature and duty
    * - 2
      - A pump current of (VDD - V_GS)/R_B moves about 10 % with supply, and with Kvco allowed
        from 120 to 190 MHz/V the bandwidth leaves 1.4 to 2.6 MHz at ss and ff. Lock half a step
@@ -43,7 +45,8 @@ covers each fault in this project, or says that the part is not yet built.
        sampling delay counted: C2 47.6 pF, C1 0.73 pF, R2 13.6 k, third pole at 40 MHz,
        res_high_po for its small temperature coefficient.
      - ``model.pm_deg`` at every corner (row ``phase_margin``), from filter values fitted to an
-       AC run of lpf at each corner; the crossing runs are not run yet
+       AC run of lpf at each corner; ``make crossings`` (``doc/crossings.md``) gives 61.2 degrees
+       for ff transistors with high passives and 66.7 for ss transistors with low passives
    * - 4
      - One count of the lock detector is 7.8 MHz, so a loop 4 MHz short with VCTRL at its rail
        stays "locked" while the PFD slips a cycle every 8 us.
@@ -70,7 +73,8 @@ covers each fault in this project, or says that the part is not yet built.
      - One maximum step (5 ps, 50 a cycle) with interpolated crossings for every run that passes a
        voltage, table or edge time to another, and the lock voltage found in the same deck.
      - ``cycles.drift_ps``, the baseline drift over ten cycles, judged by the project row
-       ``cycles_drift`` at every corner; ``agree.step_error_pct`` against a run with no step
+       ``cycles_drift`` at every corner (unmet at tt and ff, pending); ``agree.step_error_pct``
+       against a run with no step. No test compares one code at 50 and 200 steps a cycle
    * - 7
      - At ss the bank top is about 4.27 GHz, and a heavily loaded qdiv latch or a three-high
        merged TSPC stage takes longer than the half period.
@@ -109,14 +113,16 @@ covers each fault in this project, or says that the part is not yet built.
      - medium
      - Offset under 8 ps from 2 % matching near VDD/2, a reset of at most 250 ps and skew under
        3 ps.
-     - ``settle.offset_ps`` beside ``settle.hold_error_ps``
+     - ``settle.offset_ps`` beside ``settle.hold_error_ps``; the model bench's table of up and
+       down current against VCP from 0.4 V to VDD - 0.4 V feeds the model, but no row holds the
+       mismatch itself
    * - 12
      - The CI budget summed to 29.6 minutes only with perfect packing, and left out the build,
        layout checks, the clkgen configuration and the settle bench's own fit.
      - medium
      - Budget of about 32 minutes with those parts, fits of the searched code only, longest runs
        first, no run over 20 CPU minutes.
-     - CPU time of each run in the README, from the logs of one whole CI run
+     - CPU time of each bench in the README and the datasheet, from the logs of one whole CI run
 
 Second review
 -------------

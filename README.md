@@ -132,10 +132,10 @@ Each block is one subcircuit in `spice/`, with the reason for each device size b
 | Block | Function | Ports |
 |---|---|---|
 | bias | V_REF/R_B reference from a V_BE plus PTAT sum on the vertical pnp, with start-up; sources 20 uA (IBCP) and 50 uA (IBVCO) | VDD VSS EN IBCP IBVCO |
-| pfd | tri-state PFD of two resettable flip-flops, starved reset gate for a 200 to 250 ps reset pulse; the up half drives four times harder, because the up switches are four times the down ones | REF FB UP UPB DN DNB VDD VSS |
+| pfd | tri-state PFD of two resettable flip-flops, starved reset gate for a 200 to 250 ps reset pulse; the up half drives four times harder, because the up switches are four times the down ones; a 4 um keeper on each armed node lets the arming pair win at ss and -40 C | REF FB UP UPB DN DNB VDD VSS |
 | cp | 200 uA current-steering pump, cascoded sources steered between VCP and a dummy node held at VCP by a unity-gain amplifier; UP and DN reach the switches through transmission gates, so with EN low or HOLD high both sources stay on the dummy; HOLD ties VCP to VDD/2 | UP UPB DN DNB IBCP EN HOLD VCP VDD VSS |
 | lpf | R2 13.6 k, C2 47.6 pF, C1 0.73 pF, R3 8.8 k, C3 with the oscillator port | VCP VCTRL VSS |
-| vco | complementary cross-coupled LC oscillator, 1.5 mA tail, three varactor sections on offset biases, 4-bit binary MIM bank (code 0 highest) | OUTP OUTN VCTRL B0 B1 B2 B3 IBVCO EN VDD VSS |
+| vco | complementary cross-coupled LC oscillator, 1.5 mA tail whose gate is low-passed near 500 kHz against the bias chain's noise, three varactor sections on offset biases, 4-bit binary MIM bank (code 0 highest) | OUTP OUTN VCTRL B0 B1 B2 B3 IBVCO EN VDD VSS |
 | coil | 2 nH differential pi model, Q = 10 at 4 GHz | P N VSS |
 | vcobuf | AC-coupled self-biased inverter chains of three stages, CKP/CKN for qdiv and a CKPRE driver as strong as the CKN driver for the prescaler | INP INN CKP CKN CKPRE VDD VSS |
 | prescaler | 4/5 dual-modulus prescaler of TSPC flip-flops with the modulus gating merged into the latch | CK MC OUT VDD VSS |
@@ -189,9 +189,11 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 | settle | transistor bias, pfd, cp and lpf around an event-driven oscillator and divider fitted to the searched code, from VCTRL = VDD/2 with a 1 ns phase error, 4 us; then 42 reference cycles in lock at 5 ps with an ammeter between cp and lpf | hold_error_ps lock_us offset_ps spur_dbc, up and down charge, skew |
 | cycles | the whole transistor deck started in lock: code search, VCTRL for 4.0 GHz from two tuning runs, the oscillator started at its running state, a placement run with the pump off, REF placed on its FB edges less the pump's static offset, then ten reference cycles with no error, 30 ps early and 30 ps late | count correction drift_ps power_mw and each block's current |
 | gating | pfd, cp and lpf with the pump stopped by EN and then by HOLD while the PFD runs | VCTRL movement in each part |
-| model | block runs at the corner (tuning of every code, control port, pump DC curves, HOLD resistance, AC fit of lpf, PFD reset and skew), then the model | bw_mhz pm_deg cold_lock_us and the loop values |
+| model | block runs at the corner (tuning of every code, control port, pump DC curves, HOLD resistance, AC fit of lpf, PFD reset and skew), the noise runs of the jitter estimate (below), then the model | bw_mhz pm_deg cold_lock_us jitter_ps, the loop values and the noise sources |
 | agree | the model bench's block runs, then the whole deck started in lock as in cycles, with and without a 100 ps REF step, VCTRL averaged over each reference period against the model's response | step_error_pct |
+| pfd | bias, pfd and cp with equal REF and FB, 12 reference cycles at -40 C and 125 C and at 1.71 V and 1.89 V, at the corner's process and passives | missing_pulses, reset and skew of each condition |
 | logic | the logic bench around the model and the Icarus reset test | failures cases unknown_outputs |
+| flow | the control logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`), then OpenSTA on the routed design at the slow and fast Liberty corners, each in its own session with a 5 % derate, and power at the typical one (no corners) | setup_slack_ns hold_slack_ns route_violations power_mw |
 | quad | bias, vco, coil, vcobuf and the prescaler, then clkgen (extracted qdiv and lanebuf, the monitor off) with 200 fF on each of the sixteen outputs; the code nearest 4.0 GHz from short runs in the same deck, VCTRL solved for 4.0 GHz, eight output periods measured after 5 ns; the corners and 20 fixed-seed mismatch samples at tt | quad_error_deg duty_pct, and the same on the driven phases |
 | monitor | the monitor fed by four phases through inverters like the phase drivers, Q and QB skewed by -8, -4, 0, 4 and 8 degrees, then I and IB both at 46 % and both at 54 % read through the duty selections | error_deg duty_error_pct |
 | clkpath (clkgen configuration) | extracted qdiv and lanebuf in clkgen, clocked at 4.0 GHz through kit inverters, 200 fF loads, no mismatch; then the clock raised until the extracted qdiv no longer divides by two | quad_error_deg qdiv_fmax_ghz qdiv_fmax_ratio |
@@ -201,7 +203,7 @@ Notes on what the benches leave out:
 - The vco bench's tuning runs leave the counters out to stay within the CPU budget. The counters load only the prescaler's output, which the tank does not see through vcobuf. The division runs carry them.
 - The settling run holds no tank. Its divider is an XSPICE oscillator at the divided frequency, whose edges are breakpoints, so a 1 ns maximum step resolves every FB edge. A 5 ps run at tt moved the hold error, offset and spur by 0.7 %, 2.6 % and 0.11 dB.
 - The whole-deck runs start from a hand-written `.nodeset` of the tank, the varactor gates and the clock nodes, with no guess run. At ff the operating point needs gmin stepping, during which ngspice reports overflows of the varactor model. The bench lets those reports pass only before the transient starts and only when gmin stepping completes.
-- Random jitter and phase noise are not estimated yet; no figure here is a noise figure.
+- Random jitter and phase noise are estimates from `.noise` runs and impulse sensitivities, shaped by the model (below). No transient run here carries device noise.
 
 ## Documents
 
