@@ -104,14 +104,20 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GATE_SOURCES := $(LOGIC)/ctrl_netlist.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 GATE_FLAGS := -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY=\#0.01
 
+# gate_checks NAME,SOURCES: the reset test and the self-check on a gate netlist, logs under LOGIC/NAME_*
+define gate_checks
+	mkdir -p $(LOGIC)
+	iverilog $(GATE_FLAGS) -o $(LOGIC)/$(1)_reset.vvp -s reset_test tests/logic/reset_test.sv $(2)
+	vvp -n $(LOGIC)/$(1)_reset.vvp | tee $(LOGIC)/$(1)_reset.log | tail -2
+	grep -q '^unknown_outputs = 0$$' $(LOGIC)/$(1)_reset.log
+	iverilog $(GATE_FLAGS) -o $(LOGIC)/$(1)_check.vvp -s ctrl_check tests/logic/ctrl_check.sv $(2)
+	vvp -n $(LOGIC)/$(1)_check.vvp > $(LOGIC)/$(1)_check.log
+	grep -E '^(FAIL|cold_start_us|checks|failures)' $(LOGIC)/$(1)_check.log
+	grep -q '^failures = 0$$' $(LOGIC)/$(1)_check.log
+endef
+
 logic-gates: rtl-check
-	iverilog $(GATE_FLAGS) -o $(LOGIC)/gate_reset.vvp -s reset_test tests/logic/reset_test.sv $(GATE_SOURCES)
-	vvp -n $(LOGIC)/gate_reset.vvp | tee $(LOGIC)/gate_reset.log | tail -2
-	grep -q '^unknown_outputs = 0$$' $(LOGIC)/gate_reset.log
-	iverilog $(GATE_FLAGS) -o $(LOGIC)/gate_check.vvp -s ctrl_check tests/logic/ctrl_check.sv $(GATE_SOURCES)
-	vvp -n $(LOGIC)/gate_check.vvp > $(LOGIC)/gate_check.log
-	grep -E '^(FAIL|cold_start_us|checks|failures)' $(LOGIC)/gate_check.log
-	grep -q '^failures = 0$$' $(LOGIC)/gate_check.log
+	$(call gate_checks,gate,$(GATE_SOURCES))
 
 logic-fault:
 	rm -rf $(LOGIC)/fault
@@ -142,14 +148,7 @@ flow-bench: tools
 FLOW_GATES := $(FLOW_RESULTS)/6_final.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 flow-gates: | $(FLOW_RESULTS)/6_final.odb
-	mkdir -p $(LOGIC)
-	iverilog $(GATE_FLAGS) -o $(LOGIC)/flow_reset.vvp -s reset_test tests/logic/reset_test.sv $(FLOW_GATES)
-	vvp -n $(LOGIC)/flow_reset.vvp | tee $(LOGIC)/flow_reset.log | tail -2
-	grep -q '^unknown_outputs = 0$$' $(LOGIC)/flow_reset.log
-	iverilog $(GATE_FLAGS) -o $(LOGIC)/flow_check.vvp -s ctrl_check tests/logic/ctrl_check.sv $(FLOW_GATES)
-	vvp -n $(LOGIC)/flow_check.vvp > $(LOGIC)/flow_check.log
-	grep -E '^(FAIL|cold_start_us|checks|failures)' $(LOGIC)/flow_check.log
-	grep -q '^failures = 0$$' $(LOGIC)/flow_check.log
+	$(call gate_checks,flow,$(FLOW_GATES))
 
 # The figure doc/layout_ctrl.png of the last routed run in FLOW_RUN (make flow, or the flow bench's
 # run folder), drawn by OpenROAD's viewer without a display

@@ -17,15 +17,6 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;)
-        words.push_back(word);
-    return words;
-}
-
 std::ifstream open_file(const std::string& path)
 {
     std::ifstream in(path);

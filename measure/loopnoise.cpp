@@ -16,20 +16,6 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;)
-        words.push_back(word);
-    return words;
-}
-
-std::string where(const std::string& path, std::size_t line)
-{
-    return path + " line " + std::to_string(line) + ": ";
-}
-
 bool is_name(const std::string& text)
 {
     return !text.empty()
@@ -73,47 +59,10 @@ void check_band(const Curve& psd, double from, double to)
 
 Curve read_sweep_column(const std::string& path, const std::string& column)
 {
-    std::ifstream in(path);
-    if (!in || std::filesystem::is_directory(path))
+    if (std::filesystem::is_directory(path))
         throw MeasureError("cannot open " + path);
-
-    std::string line;
-    std::vector<std::string> header;
-    std::size_t number = 0;
-    while (header.empty() && std::getline(in, line)) {
-        ++number;
-        header = words_of(line);
-    }
-    if (header.empty())
-        throw MeasureError(path + " is empty");
-    auto found = std::find(header.begin() + 1, header.end(), column);
-    if (found == header.end())
-        throw MeasureError("no column " + column + " in " + path);
-    std::size_t picked = found - header.begin();
-
-    Curve curve;
-    while (std::getline(in, line)) {
-        ++number;
-        auto words = words_of(line);
-        if (words.empty())
-            continue;
-        if (words.size() != header.size())
-            throw MeasureError(where(path, number) + std::to_string(words.size()) + " fields where the header has "
-                               + std::to_string(header.size()));
-        auto x = to_number(words.front());
-        auto y = to_number(words[picked]);
-        if (!x)
-            throw MeasureError(where(path, number) + "bad number " + words.front());
-        if (!y)
-            throw MeasureError(where(path, number) + "bad number " + words[picked]);
-        if (!curve.x.empty() && *x <= curve.x.back())
-            throw MeasureError(where(path, number) + header.front() + " does not increase");
-        curve.x.push_back(*x);
-        curve.y.push_back(*y);
-    }
-    if (curve.x.empty())
-        throw MeasureError(path + " has no data rows");
-    return curve;
+    auto signal = WaveTable(path, "frequency").signal(column);
+    return {signal.time, signal.value};
 }
 
 Curve squared(const Curve& density)
@@ -138,26 +87,9 @@ Figures measure_pump_noise(const Curve& psd, double from, double to, double on, 
         throw MeasureError("5 points needed between " + show(from) + " and " + show(to) + " Hz, found "
                            + std::to_string(band.x.size()));
 
-    double aa = 0, ab = 0, bb = 0, a1 = 0, b1 = 0;
-    for (std::size_t i = 0; i < band.x.size(); ++i) {
-        if (!(band.y[i] > 0))
-            throw MeasureError("no noise at " + show(band.x[i]) + " Hz");
-        double a = 1 / band.y[i];
-        double b = 1 / (band.x[i] * band.y[i]);
-        aa += a * a;
-        ab += a * b;
-        bb += b * b;
-        a1 += a;
-        b1 += b;
-    }
-    double determinant = aa * bb - ab * ab;
-    double white = (a1 * bb - b1 * ab) / determinant;
-    double flicker = (aa * b1 - ab * a1) / determinant;
-    // A spectrum that rises with frequency has no flicker part, and the white level alone is fitted.
-    if (!(determinant > 0) || flicker < 0) {
-        flicker = 0;
-        white = a1 / aa;
-    }
+    auto fit = fit_white_flicker(band.x, band.y);
+    double white = fit.white;
+    double flicker = fit.flicker;
     if (!(white > 0))
         throw MeasureError("no white level between " + show(from) + " and " + show(to) + " Hz");
 

@@ -388,27 +388,14 @@ struct LowFrequency {
     double flicker;  // A^2
 };
 
-// E(f) = white + flicker / f, fitted with relative weights
+// E(f) = white + flicker / f, none where a density is not positive
 LowFrequency fit_low_frequency(const std::vector<double>& frequencies, const std::vector<double>& densities)
 {
-    double a = 0, b = 0, c = 0, d = 0, e = 0;
-    for (std::size_t i = 0; i < frequencies.size(); ++i) {
-        if (!(densities[i] > 0))
+    for (double density : densities)
+        if (!(density > 0))
             return {0, 0};
-        double u = 1 / densities[i], v = 1 / (frequencies[i] * densities[i]);
-        a += u * u;
-        b += u * v;
-        c += v * v;
-        d += u;
-        e += v;
-    }
-    double determinant = a * c - b * b;
-    LowFrequency fit{(d * c - e * b) / determinant, (a * e - b * d) / determinant};
-    if (fit.flicker < 0)
-        return {d / a, 0};
-    if (fit.white < 0)
-        return {0, e / c};
-    return fit;
+    auto fit = fit_white_flicker(frequencies, densities);
+    return {fit.white, fit.flicker};
 }
 
 double sign_of(const BiasPoint& point, const std::string& device, const std::vector<NoisePath>& paths,

@@ -50,6 +50,39 @@ std::optional<double> to_number(std::string_view text)
     return value;
 }
 
+std::vector<std::string> words_of(const std::string& line)
+{
+    std::vector<std::string> words;
+    for (auto word : split(line))
+        words.emplace_back(word);
+    return words;
+}
+
+WhiteFlicker fit_white_flicker(const std::vector<double>& frequencies, const std::vector<double>& densities)
+{
+    if (frequencies.size() != densities.size() || frequencies.size() < 2)
+        throw MeasureError("2 points of equal count needed for a white and flicker fit");
+    double aa = 0, ab = 0, bb = 0, a1 = 0, b1 = 0;
+    for (std::size_t i = 0; i < frequencies.size(); ++i) {
+        if (!(densities[i] > 0) || !(frequencies[i] > 0))
+            throw MeasureError("no noise at " + show(frequencies[i]) + " Hz");
+        double a = 1 / densities[i];
+        double b = 1 / (frequencies[i] * densities[i]);
+        aa += a * a;
+        ab += a * b;
+        bb += b * b;
+        a1 += a;
+        b1 += b;
+    }
+    double determinant = aa * bb - ab * ab;
+    WhiteFlicker fit{(a1 * bb - b1 * ab) / determinant, (aa * b1 - ab * a1) / determinant};
+    if (!(determinant > 0) || fit.flicker < 0)
+        return {a1 / aa, 0};
+    if (fit.white < 0)
+        return {0, b1 / bb};
+    return fit;
+}
+
 std::string show(double value)
 {
     char text[32];

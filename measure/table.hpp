@@ -39,6 +39,15 @@ using Rows = std::vector<std::vector<double>>;
 Rows read_rows(const std::string& path, std::size_t fields);
 
 std::optional<double> to_number(std::string_view text);
+std::vector<std::string> words_of(const std::string& line);
 std::string show(double value);
+
+// S(f) = white + flicker / f by least squares on the relative error, in which it is linear in both.
+// A negative part is dropped and the other fitted alone. Every density must be positive.
+struct WhiteFlicker {
+    double white;
+    double flicker;
+};
+WhiteFlicker fit_white_flicker(const std::vector<double>& frequencies, const std::vector<double>& densities);
 
 }  // namespace sokmeas
