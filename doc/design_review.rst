@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, each working concrete cases through it
-(headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time
-of the longest run). Every fault below was shown by a failing case, and the plan was changed
-before design work started. No limit was eased. The last column names the test or run that
-covers each fault in this project, or says that the part is not yet built.
+The plan was worked through concrete cases (headroom, range, stability and start-up at the worst
+corner, the logic's sequences, the CPU time of the longest run). Every fault below was shown by a
+failing case, and the plan was changed before design work started. No limit was eased. The last
+column names the test or run that covers each fault in this project, or says plainly where none
+does.
 
 .. list-table::
    :header-rows: 1

@@ -19,8 +19,8 @@ XOFF mirror disable VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * TAIL GATE FILTER
 * The bias chain's noise reaches the tail 30 times larger and the tail current pulls the frequency,
-* so the tail gate is low-passed near 500 kHz with its own 4 pF. The tail then settles in about
-* 1 us after EN, short beside the 32.77 us counting window.
+* so the tail gate is low-passed near 500 kHz with its own 4 pF. Its 0.32 us time constant is
+* short beside the 32.77 us counting window that follows EN.
 XFILTER mirror_in mirror VSS sky130_fd_pr__res_high_po w=0.35 l=86.2 $ 80 kOhm against the 4 pF tail gate
 
 * VARACTOR BIAS

@@ -15,76 +15,100 @@ The control logic (CTRL, SystemVerilog in `rtl/`) starts the IP, searches the ba
 
 ## Results
 
-Every figure below is from the whole `signoff run` of both configurations for commit 5879ecb in a clean clone (`.ci/run`, empty HOME); the commits after it change only `signoff/pending` and the documents. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), and "model" is the loop model on block runs of the same corner. "pending" means the row stands in `signoff/pending`.
+Every figure below is from the whole `signoff run` of both configurations for commit df52330 in a clean clone (`.ci/run`, empty HOME). The commits after it change only `signoff/pending`, the documents and the figures in `doc/`. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. The jitter is an estimate (see below). "pending" means the row stands in `signoff/pending` with its attempts. sokclk ends SIGNOFF OPEN with 31 of 37 spec items passed and its 3 planted faults caught, and clkgen ends SIGNOFF PASS.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| bank_low, lowest frequency of the bank | at most 3.90 GHz | 3.601 GHz | 3.477 GHz | 3.709 GHz | vco | schematic, qdiv extracted |
-| bank_high, highest frequency of the bank | at least 4.10 GHz | 4.451 GHz | 4.353 GHz | 4.524 GHz | vco | schematic, qdiv extracted |
-| bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 87.52 MHz | 60.54 MHz | 111.5 MHz | vco | schematic, qdiv extracted |
+| bank_low, lowest frequency of the bank | at most 3.90 GHz | 3.598 GHz | 3.477 GHz | 3.702 GHz | vco | schematic, qdiv extracted |
+| bank_high, highest frequency of the bank | at least 4.10 GHz | 4.438 GHz | 4.345 GHz | 4.511 GHz | vco | schematic, qdiv extracted |
+| bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 85.54 MHz | 60.23 MHz | 109.2 MHz | vco | schematic, qdiv extracted |
 | divider_range, division errors at both ends of the bank | 0 | 0 | 0 | 0 | vco | schematic, qdiv extracted |
 | prescaler_division, division errors, lowest and 1.1 times highest frequency (own row) | 0 | 0 periods | 0 periods | 0 periods | divider | schematic, qdiv extracted |
-| prescaler_clock_swing, CKPRE swing (own row) | at least 1.5 V | 1.928 V | 1.709 V | 2.036 V | divider | schematic, qdiv extracted |
-| prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.07 % | 53.2 % | 51.12 % | divider | schematic, qdiv extracted |
-| prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 33.51 ps | 38.23 ps | 27.64 ps | divider | schematic, qdiv extracted |
-| drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.3179 V | 0.3192 V | 0.3121 V | drift | schematic, qdiv extracted |
-| drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 147.6 MHz/V | 129.7 MHz/V | 160.3 MHz/V | drift | schematic, qdiv extracted |
-| drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 149.1 MHz/V | 144.5 MHz/V | 168.1 MHz/V | drift | schematic, qdiv extracted |
-| lock_settle, hold error over the last 2 us | at most 20 ps | 2.476 ps | 3.361 ps | 6.433 ps | settle | schematic, qdiv extracted |
-| offset_goal, static phase offset (stretch) | -8 to 8 ps | -0.7526 ps | -2.109 ps | -4.526 ps | settle | schematic, qdiv extracted |
-| lock_time_goal, lock time (stretch) | at most 5 us | 0.922 us | 1.73 us | 1.202 us | settle | schematic, qdiv extracted |
-| spur, reference spur | at most -40 dBc | -86.04 dBc | -86.9 dBc | -84.83 dBc | settle | schematic, qdiv extracted |
+| prescaler_clock_swing, CKPRE swing (own row) | at least 1.5 V | 1.928 V | 1.717 V | 2.036 V | divider | schematic, qdiv extracted |
+| prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.05 % | 53.23 % | 51.1 % | divider | schematic, qdiv extracted |
+| prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 33.53 ps | 38.23 ps | 27.65 ps | divider | schematic, qdiv extracted |
+| drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.2879 V | 0.3004 V | 0.2953 V | drift | schematic, qdiv extracted |
+| drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 140.9 MHz/V | 130.3 MHz/V | 157.4 MHz/V | drift | schematic, qdiv extracted |
+| drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 158 MHz/V | 143.5 MHz/V | 171.4 MHz/V | drift | schematic, qdiv extracted |
+| lock_settle, hold error over the last 2 us | at most 20 ps | 5.539 ps | 4.554 ps | 8.23 ps | settle | schematic, qdiv extracted |
+| offset_goal, static phase offset (stretch) | -8 to 8 ps | -3.587 ps | -3.539 ps | -6.619 ps | settle | schematic, qdiv extracted |
+| lock_time_goal, lock time (stretch) | at most 5 us | 1.29 us | 1.882 us | 1.154 us | settle | schematic, qdiv extracted |
+| spur, reference spur | at most -40 dBc | -84.47 dBc | -86.03 dBc | -83.48 dBc | settle | schematic, qdiv extracted |
 | lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 | 32 | 32 | cycles | schematic, qdiv and lanebuf extracted |
 | lock_correction, correction of a 30 ps lead and lag | 1 | 1 | 1 | 1 | cycles | schematic, qdiv and lanebuf extracted |
-| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -6.182 ps | -2.53 ps | -9.519 ps | cycles | schematic, qdiv and lanebuf extracted |
-| power, monitor off (tt only) | at most 39.5 mW | 37.28 mW |  |  | cycles | schematic, qdiv and lanebuf extracted |
-| bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.86 MHz | 1.86 MHz | 2.045 MHz | model | model, qdiv extracted in its block runs |
-| phase_margin, phase margin | at least 55 deg | 65.04 deg | 64.14 deg | 64.22 deg | model | model |
+| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -9.455 ps | -5.062 ps | -13.37 ps | cycles | schematic, qdiv and lanebuf extracted |
+| power, supply power, monitor off (tt only) | at most 39.5 mW | 37.32 mW |  |  | cycles | schematic, qdiv and lanebuf extracted |
+| bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.909 MHz | 1.92 MHz | 2.039 MHz | model | model, qdiv extracted in its block runs |
+| phase_margin, phase margin | at least 55 deg | 64.79 deg | 63.72 deg | 64.2 deg | model | model |
 | cold_start, reset to lock | at most 500 us | 337.8 us | 337.8 us | 337.8 us | model | model |
-| model_agreement, model against transistors, phase step | at most 20 % | 14.45 % | 16.33 % | 15.24 % | agree | model and schematic, qdiv and lanebuf extracted |
+| model_agreement, model against transistors, phase step | at most 20 % | 15.64 % | 17.29 % | 16.68 % | agree | model and schematic, qdiv and lanebuf extracted |
 | logic_bench, failed checks of the logic bench | 0 | 0 |  |  | logic | model |
 | logic_cases, cases of the logic bench | at least 5 | 16 |  |  | logic | model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic | Icarus |
-| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 1.962 deg | 4.487 deg | -1.565 deg | quad | schematic, qdiv and lanebuf extracted |
-| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.51 % | 53.89 % | 48.12 % | quad | schematic, qdiv and lanebuf extracted |
-| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | 10.43 deg (sample 19) |  |  | quad | schematic, qdiv and lanebuf extracted |
-| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 45.45 % (sample 5) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 1.96 deg | 4.507 deg | -1.544 deg | quad | schematic, qdiv and lanebuf extracted |
+| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.54 % | 53.91 % | 48.15 % | quad | schematic, qdiv and lanebuf extracted |
+| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | 11.53 deg (sample 5) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 45.67 % (sample 7) |  |  | quad | schematic, qdiv and lanebuf extracted |
 | monitor, monitor reading error over -8 to +8 degrees | at most 1.5 deg | 0.2068 deg | 0.5506 deg | 0.0756 deg | monitor | schematic |
 | monitor_duty, monitor duty reading error, duty shared by both phases of a pair (own row) (pending) | at most 0.5 % | 0.8931 % | 1.216 % | 1.408 % | monitor | schematic |
 | quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7748 deg | 2.101 deg | -0.627 deg | clkpath | extracted |
 | qdiv_speed, highest clock that the drawn qdiv divides (clkgen, own row) | at least 4.4 GHz | 6.7 GHz | 5 GHz | 8.8 GHz | clkpath | extracted |
-| jitter, integrated jitter at ss (pending) | at most 2.0 ps |  |  |  | model | not estimated |
+| jitter, integrated jitter at ss, estimate | at most 2.0 ps |  | 0.9613 ps |  | model | model on schematic noise runs, estimate |
+| jitter_goal, integrated jitter, estimate (stretch) | at most 0.5 ps | 1.872 ps | 0.9613 ps | 2.332 ps | model | model on schematic noise runs, estimate |
+| pfd_pulses, cycles without an UP or DN pulse, -40 and 125 C, 1.71 and 1.89 V (own row) | 0 | 0 | 0 | 0 | pfd | schematic |
+| setup_slack, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.372 ns |  |  | flow | routed logic |
+| hold_slack, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.1093 ns |  |  | flow | routed logic |
+| route_violations, detailed-route and antenna violations | 0 | 0 |  |  | flow | routed logic |
+| logic_power_goal, logic power at 62.5 MHz, tt Liberty (stretch) | at most 0.5 mW | 0.7213 mW |  |  | flow | routed logic |
 
-Other figures of the same run: Kvco at both ends of the landing range is 145 to 158 MHz/V (vco bench); the model takes code 7, 5 and 9 at tt, ss and ff, with Kvco of 143.8, 146.8 and 157.1 MHz/V and a pump of 200, 166 and 240 uA (model bench). In the settle bench's lock run the up and down charges per cycle are 8.5 and -8.5 fC at tt, and the UP against DN skew at the reset edge is 4.1 ps at tt and -6.7 ps at ss. The cycles runs bring a 30 ps lead to 9.8 ps and a 30 ps lag to -13.2 ps over ten cycles at tt. The drawn qdiv divides up to 5.0 GHz at ss, 4 % above 1.1 times the bank top there (stretch row met), and the drawn clock path's quadrature at ss, 2.10 degrees, misses the 1 degree goal (stretch). qdiv is 335.0 um2 and lanebuf 198.1 um2.
+Other figures of the same run: the model takes code 7, 5 and 9 at tt, ss and ff. In the settle bench's lock run the up and down charges per cycle are 9.4 and -9.5 fC at tt, and the UP against DN skew at the reset edge is 4.2 ps at tt and -6.5 ps at ss. The drawn qdiv divides up to 5.0 GHz at ss, 4 % above 1.1 times the bank top there (stretch row met), and the drawn clock path's quadrature at ss, 2.10 degrees, misses the 1 degree goal (stretch). The routed logic meets setup by 1.37 ns at the slow Liberty corner and hold by 0.11 ns at the fast one. qdiv is 335.0 um2 and lanebuf 198.1 um2.
 
-The settling run is a schematic run with transistor bias, PFD, pump and filter around an event-driven oscillator and divider fitted to the vco deck at the same corner. The reference cycles, the agreement runs and the quad bench are on transistors alone. Random jitter and phase noise are not estimated yet, so no jitter figure is given.
+The settling run is a schematic run with transistor bias, PFD, pump and filter around an event-driven oscillator and divider fitted to the vco deck at the same corner. The reference cycles, the agreement runs and the quad bench are on transistors alone.
 
 Supply power of each block in the cycles run with no error at tt (schematic, qdiv and lanebuf extracted), averaged over eight reference cycles:
 
 | Block | mA | mW |
 |---|---|---|
-| lanes (16 chains into 200 fF) | 15.25 | 27.45 |
-| qdiv with its phase drivers | 2.043 | 3.677 |
-| vco | 1.475 | 2.654 |
-| vcobuf | 1.079 | 1.942 |
-| counters | 0.282 | 0.508 |
+| lanes (16 chains into 200 fF) | 15.26 | 27.47 |
+| qdiv with its phase drivers | 2.044 | 3.680 |
+| vco | 1.476 | 2.657 |
+| vcobuf | 1.080 | 1.943 |
+| counters | 0.283 | 0.509 |
 | cp | 0.222 | 0.400 |
-| prescaler | 0.150 | 0.271 |
-| pfd | 0.117 | 0.211 |
+| prescaler | 0.151 | 0.271 |
+| pfd | 0.119 | 0.215 |
 | bias | 0.089 | 0.161 |
 | refdiv | 0.007 | 0.012 |
 | monitor (off) | 0.000 | 0.000 |
-| total | | 37.28 |
+| total | | 37.32 |
 
-vcobuf is over its 1.2 mW budget because of the third stage that the prescaler clock needs at ss, and qdiv with its two-stage phase drivers is over the 3.3 mW of qdiv and drivers. The deck stays within its limit.
+The control logic adds an estimated 0.72 mW at tt (flow bench, routed logic, inputs toggling 0.1 times a cycle), inside the 40 mW of the specification with the deck. vcobuf is over its 1.2 mW budget because of the third stage that the prescaler clock needs at ss, and qdiv with its two-stage phase drivers is over the 3.3 mW of qdiv and drivers.
 
-![Tuning curves at tt](doc/tuning_tt.png)
+### Jitter estimate
 
-![Lock transient at tt](doc/lock_tt.png)
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate. The model bench builds each source from short runs at the corner, and `sokmodel jitter` shapes them with the loop at its locked operating point and integrates them from 10 kHz to 62.5 MHz on the 2 GHz outputs. The reference is taken as noiseless.
 
-![Phase-step response at tt, model over transistors](doc/step_tt.png)
+- Oscillator: the impulse sensitivity function from 20 charge kicks of 12 fC in one transient at 200 steps a cycle, against a run without kicks, and `.noise` of the held tank at 16 points of the cycle (Hajimiri and Lee's time-variant model). Noise near DC is counted through each device's own path, and the part that enters through the tail current is scaled by the tail's measured pull on the frequency.
+- Pump and bias: `.noise` with both currents on, carried through the pulse train of the reset pulse, so that noise slower than the pulse counts at the duty squared.
+- Filter resistors: `.noise` of lpf alone at VCTRL, with the oscillator's control port as its load.
+- Divider chain and PFD, and the clock path from the tank to a lane output: each stage's noise current with its output held at VDD/2, over its node capacitance and edge slope, summed along the path.
 
-The plots are drawn by `make plots` (`bench/plots`) from the whole run named above. The step plot is VCTRL averaged over each reference period, with a 100 ps REF step less the run with no step: the whole transistor deck (schematic) against the loop model on the same corner's block runs.
+| Source (ps rms) | Budget at ss | tt | ss | ff |
+|---|---|---|---|---|
+| oscillator | 0.6 | 1.842 | 0.862 | 2.312 |
+| pump and bias | 0.8 | 0.309 | 0.383 | 0.279 |
+| divider chain and PFD | 0.5 | 0.068 | 0.102 | 0.077 |
+| filter resistors | 0.3 | 0.107 | 0.139 | 0.089 |
+| vcobuf, qdiv, phase drivers and a lane buffer | 0.4 | 0.045 | 0.070 | 0.049 |
+| total (root sum of squares) | 1.2, limit 2.0 | 1.872 | 0.961 | 2.332 |
+
+The oscillator's free-running phase noise at 1 MHz is -90.8, -97.6 and -88.5 dBc/Hz at tt, ss and ff (4 GHz, white part), with a 1/f^3 corner near 200 to 250 kHz. It is set by the bias chain's noise, which the tail mirror copies 30 times and which the tail current turns into frequency. A step of the tail current pulls the frequency by -41 to -95 MHz/mA over the corners, about twice what the tail's current into the tank explains. The tail gate is therefore low-passed near 500 kHz (80 kOhm against its 4 pF), which moved the ss estimate from 1.44 to 0.96 ps. The estimate fits the noise near DC from 10 kHz to 1 MHz and applies that fit at every offset, so it does not credit the filter's roll-off above 500 kHz, where most of the oscillator's share lies. The oscillator share is thus an upper estimate, and it stands over its budget in `signoff/pending` (key `oscillator_noise`). The row jitter is held at ss only.
+
+![Phase noise by source at ss](doc/phase_noise_ss.png)
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges: ss at 1.71 V and -40 C, ff at 1.71 V and 125 C, and the passives against the transistors (ss with low res and cap, ff with high res and cap). It writes `doc/crossings.md` with every figure and verdict. Its first run found the PFD stalling after its first reset at ss and -40 C, because a keeper beat the arming pair there. The keeper is now 4 um long, and the pfd bench holds the PFD at both ends of the temperature and supply ranges at every corner in CI (row `pfd_pulses`). The other misses at the crossings stand in `signoff/pending`.
 
 ## Running it
 
@@ -93,37 +117,39 @@ On a fresh machine, from the repository root:
 | Command | What it does |
 |---|---|
 | `make` | the main job: builds the measurement tool and the model, then runs the settling run and the ten reference cycles on transistors at tt (`CORNER=ss` or `ff` for another). It shows each run as it starts and each figure as it comes, and ends with the rows met and missed. It exits non-zero only when a run fails. At tt the settling run takes about 14 CPU minutes and the reference cycles about 40, three runs side by side, so `make` takes about 35 minutes on an idle machine with 4 cores or more. |
-| `make model` | the loop model alone at tt, with its block runs (about 8 CPU minutes) |
+| `make model` | the loop model alone at tt, with its block runs and the noise runs of the jitter estimate (about 15 CPU minutes) |
 | `make test` | builds the tools and the two drawn layouts, runs the ctest tests of the measurement tool and the model, then `signoff run` whole on both configurations in `signoff/` side by side (`sokclk.toml`, the whole IP, and `clkgen.toml`, the drawn clock path), and prints the open items; `.ci/run` installs what it needs and calls this |
 
-Other targets: `make layout` (the GDS of qdiv and lanebuf in `build/layout/`), `make layout-png` (their figures), `make rtl-check` (Verilator lint and Yosys synthesis of the logic to sky130_fd_sc_hd cells), `make reset-test` (Icarus reset test), `make logic-check` (self-check of the logic in Icarus and Verilator), `make logic-gates` (the same on the synthesised netlist), `make logic-fault` (the self-check with the watchdog fault), `make logic-bench` (the logic bench through signoff), `make model-tables` (the model bench at the three corners, whose tables the logic bench reads), and `make plots`.
+Other targets: `make layout` (the GDS of qdiv and lanebuf in `build/layout/`), `make layout-png` (their figures), `make rtl-check` (Verilator lint and Yosys synthesis of the logic to sky130_fd_sc_hd cells), `make reset-test` (Icarus reset test), `make logic-check` (self-check of the logic in Icarus and Verilator), `make logic-gates` (the same on the synthesised netlist), `make logic-fault` (the self-check with the watchdog fault), `make logic-bench` (the logic bench through signoff), `make model-tables` (the model bench at the three corners, whose tables the logic bench reads), `make flow` (the control logic through the OpenROAD flow into `build/flow`, about 3 minutes), `make flow-bench` (the flow bench through signoff), `make flow-gates` (the reset test and the self-check on the routed netlist), `make layout-ctrl-png` (the figure of the routed logic), `make crossings` (each block's shortest bench at the four crossings, about 140 CPU minutes, outside CI, writes `doc/crossings.md`) and `make plots`.
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command, which runs the benches at the corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`.
 - ngspice with the SKY130 kit under `$PDK_ROOT`.
-- Verilator, Icarus Verilog and Yosys with read_slang for the logic.
+- Verilator, Icarus Verilog and Yosys with read_slang for the logic, and OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout for the flow.
 - Python with the klayout module (`$PYTHON_EXE`) for the layout scripts, and Magic and netgen, which signoff uses for DRC, LVS and extraction.
 - cmake and g++ for the measurement tool and the model, and gnuplot for `make plots`.
 
-The whole CI run of 5879ecb in a clean clone (`.ci/run`, empty HOME, 8 cores) took 64.3 minutes of wall time. The rows of `sokclk.toml` took 48.0 minutes and its three planted faults 15.6 minutes after them, while `clkgen.toml` ran alongside in 6.4 minutes. That is over the 60 minutes that the budget table plans, and under the 120 that CI allows. The lpf fault reruns the model bench at every corner, and that bench then ran its 38 short oscillator runs one after another, so the faults' wall time was the model bench's. The model bench now runs them four at a time (commit dbaa141, its tables and figures unchanged at tt, ss and ff). At tt, beside two other runs, it then took under 4 minutes of wall time for 7.4 CPU minutes. Its effect on the whole run is not yet measured. CPU minutes of each bench in that run, summed over its ngspice runs (longest run in brackets), with 8 to 14 processes on the 8 cores:
+The whole CI run of df52330 in a clean clone (`.ci/run`, empty HOME, 8 cores) took 59.8 minutes of wall time (3588 s), just within the 60 minutes that the budget table plans. The rows of `sokclk.toml` took 50.1 minutes and its three planted faults 8.6 minutes after them, while `clkgen.toml` ran alongside. CPU minutes of each bench in that run, summed over its ngspice runs (longest run in brackets), with 8 to 14 processes on the 8 cores:
 
 | Bench | tt | ss | ff | Plan a corner |
 |---|---|---|---|---|
-| vco | 12.6 (1.9) | 11.6 (1.9) | 14.3 (2.1) | 12 |
-| settle | 6.6 (2.5) | 6.0 (2.4) | 7.2 (2.9) | 10 |
-| divider | 2.0 (0.8) | 1.9 (0.8) | 2.4 (0.9) | 10 with drift and monitor |
-| drift | 3.4 (0.2) | 3.2 (0.2) | 3.4 (0.2) | |
-| monitor | 6.8 (0.9) | 6.5 (0.8) | 6.9 (1.1) | |
-| model | 7.3 (0.2) | 6.9 (0.2) | 9.0 (0.2) | 8 |
-| cycles | 32.9 (9.4) | 32.7 (9.2) | 38.3 (10.1) | 38 |
-| agree (with the model bench's block runs) | 25.8 (7.5) | 24.7 (7.0) | 29.4 (7.4) | 30 |
-| quad, corner | 1.6 (0.5) | 2.3 (0.4) | 2.3 (0.4) | 35 for the corners and samples |
-| quad, 20 samples at tt | 30.7 (0.5) | | | |
-| clkpath (clkgen configuration) | 2.7 (0.3) | 1.9 (0.2) | 4.0 (0.3) | 10 for the configuration |
-| logic (no corners) | under 0.2 | | | |
+| vco | 13.7 (1.8) | 12.3 (1.8) | 14.3 (1.6) | 12 |
+| settle | 7.7 (2.7) | 7.2 (2.8) | 8.2 (3.0) | 10 |
+| divider | 2.1 (0.8) | 2.0 (0.8) | 2.3 (1.0) | 10 with drift and monitor |
+| drift | 3.1 (0.2) | 2.7 (0.1) | 3.3 (0.2) | |
+| monitor | 6.0 (1.0) | 5.9 (0.8) | 6.5 (0.9) | |
+| pfd | 1.4 (0.4) | 1.3 (0.4) | 1.6 (0.4) | |
+| model, with the noise runs | 15.5 (1.7) | 14.4 (1.7) | 16.0 (1.6) | 8, and the jitter runs below |
+| cycles | 35.2 (9.6) | 36.7 (10.1) | 41.7 (11.0) | 38 |
+| agree (with the model bench's block runs) | 25.6 (6.4) | 21.8 (5.7) | 27.0 (6.7) | 30 |
+| quad, corner | 1.2 (0.3) | 1.5 (0.3) | 1.5 (0.3) | 35 for the corners and samples |
+| quad, 20 samples at tt | 24.9 (0.4) | | | |
+| clkpath (clkgen configuration) | 4.0 (0.3) | 3.1 (0.3) | 5.4 (0.3) | 10 for the configuration |
+| logic (no corners) | under 0.2 | | | 25 with the flow and the jitter runs |
+| flow (no corners) | 5.6 in the flow's steps | | | |
 
-In all the rows took 347 CPU minutes and the faults 27 more. The cycles and agree benches are 53 % of it. Their whole-deck runs take about 0.10 CPU minutes a simulated nanosecond, since the repeated units of the pump, the bias and the C2 bank became single kit devices with their multiplier (a ten-cycle run at tt fell from 6.7 to 5.1 CPU minutes with the same figures). DRC, LVS and extraction of the two drawn cells take about 15 seconds. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
+In all the rows took about 383 CPU minutes and the faults 32 more. The noise runs of the jitter estimate add 7 to 8 CPU minutes a corner to the model bench, and the lpf fault pays for them again at every corner. The cycles and agree benches are 49 % of the rows. DRC, LVS and extraction of the two drawn cells take about 15 seconds. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
 
 ## Blocks
 
@@ -166,6 +192,10 @@ qdiv and lanebuf are drawn by one short klayout.db script each (`layout/qdiv.py`
 
 The logic is one module a file in `rtl/`, clocked by CLK62 (REF/2) with an asynchronous reset released synchronously. After reset it enables the bias, waits 10 us, enables the oscillator with HOLD asserted, searches the bank by a binary search over four windows of 2048 CLK62 cycles, compares the two codes around 4.0 GHz over four windows in all, releases HOLD, enables the pump and restarts the window. Lock is two windows in a row within one count of 512, and loss of lock is one window three counts away or a running sum of magnitude 2. A watchdog on FB8 clears `locked` and sets `ref_lost` and `lost` asynchronously when the reference stops, and its release is synchronised into CLK62. The registers and the rules are in `doc/control_logic.md`. Synthesis gives 783 sky130_fd_sc_hd cells.
 
+`flow/run.sh` places and routes the logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`, constraints in `flow/ctrl.sdc`): CLK62 at 16 ns, FB8 in an asynchronous clock group, the register bus with 4.8 ns of input and output delay, repair at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, 45 % utilisation and a clock tree of small buffers. The kit has no slow Liberty at 125 C, so 1.60 V and 100 C stand in for it. The flow bench times the routed design with OpenSTA at each corner in its own session with a 5 % derate (`flow/sta.tcl`), counts detailed-route and antenna violations, and estimates power at the typical Liberty with every input toggling 0.1 times a cycle. The routed block holds 993 cells besides taps and fill on a 146.5 um square. Its power of 0.72 mW misses the 0.5 mW goal (stretch): with every input still, the 145 flops' clock pins and the clock tree draw 0.59 mW, so the goal needs clock gating of the registers that change about once a window.
+
+![Routed control logic](doc/layout_ctrl.png)
+
 The loop model (`build/sokmodel`) is an event-driven simulator around the Verilated logic. Its events are REF and FB edges, the PFD reset and the CLK62 and FB8 edges, and between events it solves the filter exactly and integrates the oscillator phase along the tuning curve of the applied code. It reads three tables of a corner: the tuning curve of every code, the up and down pump current against VCP, and the filter elements, PFD reset and skew and HOLD resistance.
 
 | Command | Output |
@@ -174,6 +204,7 @@ The loop model (`build/sokmodel`) is an event-driven simulator around the Verila
 | `sokmodel cold --corner DIR` | time from reset to `locked`, bank search included |
 | `sokmodel step --corner DIR --code C --vstart V --step-s S --at-s T --length-s L` | VCTRL averaged over each reference period, with and without a REF step |
 | `sokmodel logic --cases DIR` | the logic bench: 16 self-checking cases on the tables of tt, ss and ff |
+| `sokmodel jitter --corner DIR --spectrum FILE` | the estimated rms jitter of the 2 GHz outputs from 10 kHz to 62.5 MHz, in total and for each source, from `DIR/noise.txt` and `DIR/filter_noise.txt`, and the phase noise of each source and the total in FILE |
 
 The logic bench covers cold start at each corner, a target that no code reaches (cal_fail, never locked), the tuning table moved 4 MHz and 12 MHz beyond reach after lock, a burst of ten slips, the reference stopped for 20 us with the flags read while it is stopped, register writes during lock, restart, and refused M and A. Its tables in `tests/cases/model/` are generated by `make model-tables` from the model bench.
 
@@ -207,8 +238,10 @@ Notes on what the benches leave out:
 
 ## Documents
 
+- `doc/datasheet.md`: the IP's ports, registers, operating conditions and results.
 - `doc/design_review.rst`: the faults found in the plan, with the test or run that covers each.
 - `doc/failures.md`: the design failures met while the blocks were built, with cause and fix.
 - `doc/control_logic.md`: the control logic, its registers and its checks.
-- `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/step_tt.png`: tuning curves, the lock transient and the phase-step response of the model over the transistor deck at tt, drawn by `make plots` (`bench/plots`) from a whole run.
-- `doc/layout_qdiv.png` and `doc/layout_lanebuf.png`: the drawn cells, drawn by `make layout-png` (`bench/layout_png.py`) from the built layouts.
+- `doc/crossings.md`: every figure of `make crossings` (generated by `bench/crossings_report.py`).
+- `doc/tuning_tt.png`, `doc/lock_tt.png`, `doc/step_tt.png` and `doc/phase_noise_ss.png`: tuning curves, the lock transient, the phase-step response of the model over the transistor deck at tt, and the estimated phase noise by source at ss, drawn by `make plots` (`bench/plots`, `bench/phase_noise_plot`) from a whole run.
+- `doc/layout_qdiv.png`, `doc/layout_lanebuf.png` and `doc/layout_ctrl.png`: the drawn cells and the routed logic, drawn by `make layout-png` (`bench/layout_png.py`) and `make layout-ctrl-png` (`flow/layout_png.tcl`).

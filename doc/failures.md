@@ -23,6 +23,8 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **With off plates at VDD, a bank switch saw about 2.3 V from gate to drain.** Off plates now sit at the 0.43 VDD tap. The first 8 um LSB switch gave a branch Q of 19, and doubling the switches gives about 36.
 - **Runs that started the oscillator with a kick at VDD/2 measured frequencies 10 to 40 MHz off in 14 ns.** The common mode in oscillation is about 1.0 V at tt, and the varactor gates recover from the step with a time constant near 100 ns. Every bench now calibrates the common mode first and starts the kick there.
 
+- **The oscillator's phase noise was set by the bias chain, -93.0 / -86.0 / -84.4 dBc/Hz at 1 MHz at ss / tt / ff** (model bench, estimate). The tail mirror copies the bias core's noise 30 times, white up to the 4 pF tail gate's pole near 20 MHz, and a step of the tail current pulls the frequency by -41 to -95 MHz/mA. The tail gate is now fed through 80 kOhm, a pole near 500 kHz with a time constant of 0.32 us (computed, not simulated from EN), and the estimate reads -97.6 / -90.8 / -88.5 dBc/Hz (jitter 0.96 ps at ss, from 1.44). The estimate does not credit the filter above 500 kHz, and the oscillator's share stays over its budget.
+
 ## qdiv, phase drivers and lanebuf
 
 - **A stacked latch with a separate clock device in each half did not divide at 4 GHz at ss.** The two-device stacks drove a heavy self-load. One shared clock switch per rail halved the clock load.
@@ -128,3 +130,5 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The stage noise runs on the whole divider chain took about 40 s each for an operating point,** and two at ff were found only by a transient, because the qdiv, prescaler and counter loops have no settled DC point with their clocks at mid-rail. The stages now run in four groups with the nodes off the edge path held, and a noise run fails on a transient operating point.
 - **The noise current at CKN at ff showed a 700 MHz peak that doubled its white level.** The other side of vcobuf sat at its trip point and its amplified noise coupled through qdiv. That side is held at a rail.
 - **The pump's on-state noise times the duty gave 1.7 ps of jitter at ss, over the 0.8 ps budget.** Most of that noise lies below 1/t_on, where the pulsed output carries it at the duty squared. The pump figure for the model is now the pulsed output's, from the on-state spectrum through the pulse train's coefficients, and gives about 0.4 ps.
+- **The ISF was refused at ss with a gap of 1.06 rad between kicks,** because the kicks covered only 0.89 of a cycle at the ss period. The kicks now step by 0.085 of a cycle beyond nine cycles each and cover 1.7 cycles.
+- **The oscillator's noise deck at ff fell back to a transient operating point** and gave another spectrum at the crossing point. It now starts from the vco deck's operating point, and the bench fails on a transient operating point.

@@ -1,0 +1,196 @@
+# sokclk datasheet
+
+sokclk is a 4.0 GHz integer-N LC charge-pump PLL on SKY130 for four SerDes receive lanes. It multiplies a 125 MHz reference by 32 and divides the 4.0 GHz oscillator by two into four phases at 2.0 GHz (I, Q, IB, QB), each buffered to every lane. A control block clocked at REF/2 starts the IP, calibrates the 4-bit capacitor bank, detects lock and watches the reference. A monitor reports the quadrature error and the duty cycle of the phases as a differential DC voltage on a test pair.
+
+```
+ REF 125M ─┬──────────────► PFD ─UP/DN─► CP ─► LPF ─VCTRL─► VCO (LC, 4-bit bank) ◄─► coil
+           └► REFDIV ─CLK62─► CTRL ◄─FB8── COUNTERS ◄─ PRESCALER 4/5 ◄─ VCOBUF ─► QDIV ÷2 ─► LANEBUF x4 ─► 16 outputs
+                               BANK, HOLD, EN, M, A, MSEL                                  └─► MONITOR ─► TESTP/TESTN
+```
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD (every block's supply pin) | 1.71 | 1.80 | 1.89 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Reference frequency | | 125 | | MHz |
+| Oscillator frequency (N = 32) | | 4.0 | | GHz |
+| Output frequency, four phases | | 2.0 | | GHz |
+| Load on each of the 16 outputs | | 200 | | fF |
+| Reference edges (20 to 80 %), source impedance | | 30, 50 | | ps, ohm |
+
+The corners of the results are tt (1.80 V, 27 C, typical res and cap), ss (1.71 V, 125 C, slow transistors with high res and cap) and ff (1.89 V, -40 C, fast transistors with low res and cap).
+
+## Ports
+
+The analog top level is the subcircuit `pll` in `spice/pll.spice`; the control block is the module `ctrl` in `rtl/`.
+
+| Port | Direction | Description |
+|---|---|---|
+| REF | in | 125 MHz reference |
+| LI0..3, LIB0..3, LQ0..3, LQB0..3 | out | 2.0 GHz phases I, IB, Q, QB of lanes 0 to 3 |
+| B0..B3 | in | bank code from `ctrl.bank` (code 0 is the highest frequency) |
+| EN_BIAS, EN_VCO, EN_CP | in | block enables from `ctrl` |
+| HOLD | in | ties VCP to VDD/2 while the bank is searched |
+| RSTN | in | counter reset from `ctrl.div_rstn` |
+| M0..M3, A0..A2 | in | pulse-swallow division N = 4M + A (M = 8, A = 0 gives 32) |
+| MSEL0, MSEL1 | in | monitor select: 00 off, 01 quadrature, 10 duty of I, 11 duty of Q |
+| TESTP, TESTN | out | monitor output pair |
+| FB8, CLK62 | out | FB/8 and REF/2 to `ctrl` |
+| VCTRL | out | oscillator control voltage, for test only |
+| VDD_BIAS, VDD_PFD, VDD_CP, VDD_VCO, VDD_VCOBUF, VDD_PRE, VDD_CNT, VDD_REF, VDD_QDIV, VDD_LANE, VDD_MON | supply | 1.8 V, one pin a block |
+| VSS | supply | ground |
+
+| `ctrl` port | Direction | Description |
+|---|---|---|
+| clk62 | in | REF/2 |
+| rst_n | in | asynchronous reset, released synchronously inside |
+| fb8 | in | FB/8, asynchronous to clk62 |
+| addr[3:0], wdata[7:0], write | in | register bus in the clk62 domain |
+| rdata[7:0] | out | read data, combinational in addr and the register state |
+| bank[3:0], en_bias, en_vco, en_cp, hold, div_rstn, m[3:0], a[2:0], msel[1:0] | out | controls of the analog top level |
+| locked, lost, ref_lost, cal_done, cal_fail | out | status flags, also in STATUS |
+
+## Registers
+
+The register bus runs in the CLK62 domain. Read data is combinational in the address and the register state, so STATUS can be read while the reference is stopped. Bit 7 of every register is reserved and reads 0, and unused addresses read 0.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 restart (write 1, reads 0), 2 manual bank, 4:3 MSEL | 0x01 |
+| 1 | BANK | 3:0 manual code on write, applied code on read | 0x00 |
+| 2 | DIV | 3:0 M, 6:4 A | 0x08 |
+| 3 | STATUS | 0 locked, 1 lost (W1C), 2 ref_lost (W1C), 3 cal_done, 4 cal_fail, 5 div_refused (W1C), 7:6 state | 0x00 |
+| 4 | COUNT | 7:0 of the last window count | 0x00 |
+| 5 | COUNT | 10:8 of the last window count | 0x00 |
+
+A DIV write with M below 4 or A not below M is refused, DIV keeps its value and STATUS.div_refused is set. After reset the IP starts on its own: the bias is enabled, the oscillator follows 10 us later with VCTRL held at VDD/2, the bank is searched over windows of 2048 CLK62 cycles, HOLD is released and the pump enabled, and `locked` is set after two windows in a row within one count of 512. The control logic note describes the sequence, the loss-of-lock rules and the reference watchdog.
+
+## Monitor
+
+MSEL selects what the test pair shows. The monitor is powered down at MSEL = 00.
+
+| MSEL | Reading |
+|---|---|
+| 00 | off, TESTP and TESTN held low by weak pull-downs that a tester can override |
+| 01 | skew of Q behind I = 180 deg x (TESTP - TESTN) / VDD |
+| 10 | duty of I = 50 % + 100 % x (TESTP - TESTN) / VDD |
+| 11 | duty of Q, as for I |
+
+## Performance
+
+The figures are from the whole `signoff run` of commit df52330 in a clean clone, the same run as the README's. "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that qdiv and lanebuf are simulated from their extracted layouts (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. Rows marked pending are not met and stand in `signoff/pending` with their attempts. Rows marked stretch are goals beyond the specification.
+
+| Row | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| bank_low, lowest frequency of the bank | at most 3.90 GHz | 3.598 GHz | 3.477 GHz | 3.702 GHz | vco | schematic, qdiv extracted |
+| bank_high, highest frequency of the bank | at least 4.10 GHz | 4.438 GHz | 4.345 GHz | 4.511 GHz | vco | schematic, qdiv extracted |
+| bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 85.54 MHz | 60.23 MHz | 109.2 MHz | vco | schematic, qdiv extracted |
+| divider_range, division errors at both ends of the bank | 0 | 0 | 0 | 0 | vco | schematic, qdiv extracted |
+| prescaler_division, division errors, lowest and 1.1 times highest frequency (own row) | 0 | 0 periods | 0 periods | 0 periods | divider | schematic, qdiv extracted |
+| prescaler_clock_swing, CKPRE swing (own row) | at least 1.5 V | 1.928 V | 1.717 V | 2.036 V | divider | schematic, qdiv extracted |
+| prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.05 % | 53.23 % | 51.1 % | divider | schematic, qdiv extracted |
+| prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 33.53 ps | 38.23 ps | 27.65 ps | divider | schematic, qdiv extracted |
+| drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.2879 V | 0.3004 V | 0.2953 V | drift | schematic, qdiv extracted |
+| drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 140.9 MHz/V | 130.3 MHz/V | 157.4 MHz/V | drift | schematic, qdiv extracted |
+| drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 158 MHz/V | 143.5 MHz/V | 171.4 MHz/V | drift | schematic, qdiv extracted |
+| lock_settle, hold error over the last 2 us | at most 20 ps | 5.539 ps | 4.554 ps | 8.23 ps | settle | schematic, qdiv extracted |
+| offset_goal, static phase offset (stretch) | -8 to 8 ps | -3.587 ps | -3.539 ps | -6.619 ps | settle | schematic, qdiv extracted |
+| lock_time_goal, lock time (stretch) | at most 5 us | 1.29 us | 1.882 us | 1.154 us | settle | schematic, qdiv extracted |
+| spur, reference spur | at most -40 dBc | -84.47 dBc | -86.03 dBc | -83.48 dBc | settle | schematic, qdiv extracted |
+| lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 | 32 | 32 | cycles | schematic, qdiv and lanebuf extracted |
+| lock_correction, correction of a 30 ps lead and lag | 1 | 1 | 1 | 1 | cycles | schematic, qdiv and lanebuf extracted |
+| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -9.455 ps | -5.062 ps | -13.37 ps | cycles | schematic, qdiv and lanebuf extracted |
+| power, supply power, monitor off (tt only) | at most 39.5 mW | 37.32 mW |  |  | cycles | schematic, qdiv and lanebuf extracted |
+| bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.909 MHz | 1.92 MHz | 2.039 MHz | model | model, qdiv extracted in its block runs |
+| phase_margin, phase margin | at least 55 deg | 64.79 deg | 63.72 deg | 64.2 deg | model | model |
+| cold_start, reset to lock | at most 500 us | 337.8 us | 337.8 us | 337.8 us | model | model |
+| model_agreement, model against transistors, phase step | at most 20 % | 15.64 % | 17.29 % | 16.68 % | agree | model and schematic, qdiv and lanebuf extracted |
+| logic_bench, failed checks of the logic bench | 0 | 0 |  |  | logic | model |
+| logic_cases, cases of the logic bench | at least 5 | 16 |  |  | logic | model |
+| logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic | Icarus |
+| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 1.96 deg | 4.507 deg | -1.544 deg | quad | schematic, qdiv and lanebuf extracted |
+| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.54 % | 53.91 % | 48.15 % | quad | schematic, qdiv and lanebuf extracted |
+| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | 11.53 deg (sample 5) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 45.67 % (sample 7) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| monitor, monitor reading error over -8 to +8 degrees | at most 1.5 deg | 0.2068 deg | 0.5506 deg | 0.0756 deg | monitor | schematic |
+| monitor_duty, monitor duty reading error, duty shared by both phases of a pair (own row) (pending) | at most 0.5 % | 0.8931 % | 1.216 % | 1.408 % | monitor | schematic |
+| quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7748 deg | 2.101 deg | -0.627 deg | clkpath | extracted |
+| qdiv_speed, highest clock that the drawn qdiv divides (clkgen, own row) | at least 4.4 GHz | 6.7 GHz | 5 GHz | 8.8 GHz | clkpath | extracted |
+| jitter, integrated jitter at ss, estimate | at most 2.0 ps |  | 0.9613 ps |  | model | model on schematic noise runs, estimate |
+| jitter_goal, integrated jitter, estimate (stretch) | at most 0.5 ps | 1.872 ps | 0.9613 ps | 2.332 ps | model | model on schematic noise runs, estimate |
+| pfd_pulses, cycles without an UP or DN pulse, -40 and 125 C, 1.71 and 1.89 V (own row) | 0 | 0 | 0 | 0 | pfd | schematic |
+| setup_slack, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.372 ns |  |  | flow | routed logic |
+| hold_slack, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.1093 ns |  |  | flow | routed logic |
+| route_violations, detailed-route and antenna violations | 0 | 0 |  |  | flow | routed logic |
+| logic_power_goal, logic power at 62.5 MHz, tt Liberty (stretch) | at most 0.5 mW | 0.7213 mW |  |  | flow | routed logic |
+
+The loop is judged in two parts, because a whole closed-loop transistor run from a phase error to lock would take far longer than a CI run allows. The settle bench locks bias, PFD, pump and filter on transistors around an event-driven oscillator and divider fitted to the vco bench at the same corner. The cycles bench runs ten reference cycles of the whole transistor deck, started in lock, and counts every division and the correction of a 30 ps lead and lag. Cold start, calibration and long runs use the model, whose phase-step response stays within 17.3 % of the transistor deck's.
+
+## Power
+
+Supply power of each block at tt in the cycles run with no error, monitor off, sixteen outputs loaded with 200 fF (schematic, qdiv and lanebuf extracted):
+
+| Block | mA | mW |
+|---|---|---|
+| lanes (16 chains into 200 fF) | 15.26 | 27.47 |
+| qdiv with its phase drivers | 2.044 | 3.680 |
+| vco | 1.476 | 2.657 |
+| vcobuf | 1.080 | 1.943 |
+| counters | 0.283 | 0.509 |
+| cp | 0.222 | 0.400 |
+| prescaler | 0.151 | 0.271 |
+| pfd | 0.119 | 0.215 |
+| bias | 0.089 | 0.161 |
+| refdiv | 0.007 | 0.012 |
+| monitor (off) | 0.000 | 0.000 |
+| total | | 37.32 |
+
+The control logic adds an estimated 0.72 mW (flow bench, routed logic, tt Liberty, inputs toggling 0.1 times a CLK62 cycle).
+
+## Jitter
+
+The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench builds each noise source from short runs at the corner, and the loop model shapes them with the loop at its locked operating point and integrates them from 10 kHz to 62.5 MHz on the 2 GHz outputs. The reference is taken as noiseless.
+
+- Oscillator: the impulse sensitivity function from 20 charge kicks of 12 fC in one transient at 200 steps a cycle, against a run without kicks, and `.noise` of the held tank at 16 points of the cycle (Hajimiri and Lee's time-variant model).
+- Pump and bias: `.noise` with both currents on, carried through the pulse train of the reset pulse.
+- Filter resistors: `.noise` of the filter alone at VCTRL, with the oscillator's control port as its load.
+- Divider chain and PFD, and the clock path from the tank to a lane output: each stage's noise current with its output held at VDD/2, over its node capacitance and edge slope.
+
+| Source (ps rms) | Budget at ss | tt | ss | ff |
+|---|---|---|---|---|
+| oscillator | 0.6 | 1.842 | 0.862 | 2.312 |
+| pump and bias | 0.8 | 0.309 | 0.383 | 0.279 |
+| divider chain and PFD | 0.5 | 0.068 | 0.102 | 0.077 |
+| filter resistors | 0.3 | 0.107 | 0.139 | 0.089 |
+| vcobuf, qdiv, phase drivers and a lane buffer | 0.4 | 0.045 | 0.070 | 0.049 |
+| total (root sum of squares) | 1.2, limit 2.0 | 1.872 | 0.961 | 2.332 |
+
+The row is held at ss, where the estimate is 0.96 ps against 2.0 ps. The oscillator's share is over its budget at every corner. Its noise near DC comes from the bias chain through the tail current, and the tail gate is low-passed near 500 kHz against it. The estimate applies the noise fitted from 10 kHz to 1 MHz at every offset, so it does not credit that filter above 500 kHz and overstates the oscillator's share.
+
+![Phase noise by source at ss](phase_noise_ss.png)
+
+## Control logic
+
+The control logic (`ctrl`, 783 cells after synthesis) is placed and routed through the stock OpenROAD flow on sky130hd, 993 cells besides taps and fill on a 146.5 um square. It meets setup by 1.37 ns at the slow Liberty corner (ss, 100 C, 1.60 V, the slowest view the kit has) and hold by 0.11 ns at the fast one (ff, -40 C, 1.95 V), both with a 5 % derate, with no routing or antenna violation.
+
+![Routed control logic](layout_ctrl.png)
+
+## Layout
+
+qdiv (335.0 um2) and lanebuf (198.1 um2) are drawn, clean in KLayout's and Magic's DRC and matched by LVS. Every bench simulates their extracted netlists. The other blocks are schematics.
+
+![qdiv layout](layout_qdiv.png)
+
+![lanebuf layout](layout_lanebuf.png)
+
+## Figures
+
+![Tuning curves at tt](tuning_tt.png)
+
+![Lock transient at tt](lock_tt.png)
+
+![Phase-step response at tt, model over transistors](step_tt.png)
+
+The tuning curves and the lock transient come from the vco and settle benches at tt, the step response from the agree bench at tt, and the phase noise from the model bench at ss, all of the same whole run (`make plots`).
