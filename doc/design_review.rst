@@ -45,8 +45,8 @@ does.
        sampling delay counted: C2 47.6 pF, C1 0.73 pF, R2 13.6 k, third pole at 40 MHz,
        res_high_po for its small temperature coefficient.
      - ``model.pm_deg`` at every corner (row ``phase_margin``), from filter values fitted to an
-       AC run of lpf at each corner; ``make crossings`` (``doc/crossings.md``) gives 61.2 degrees
-       for ff transistors with high passives and 66.7 for ss transistors with low passives
+       AC run of lpf at each corner; ``make crossings`` (``doc/crossings.md``) gives 60.0 degrees
+       for ff transistors with high passives and 66.6 for ss transistors with low passives
    * - 4
      - One count of the lock detector is 7.8 MHz, so a loop 4 MHz short with VCTRL at its rail
        stays "locked" while the PFD slips a cycle every 8 us.

@@ -169,6 +169,8 @@ The jitter is an estimate. ngspice has no periodic noise analysis and its device
 
 The row is held at ss, where the estimate is 0.96 ps against 2.0 ps. The oscillator's share is over its budget at every corner. Its noise near DC comes from the bias chain through the tail current, and the tail gate is low-passed near 500 kHz against it. The estimate applies the noise fitted from 10 kHz to 1 MHz at every offset, so it does not credit that filter above 500 kHz and overstates the oscillator's share.
 
+At the crossings of the specification's ranges the estimate reads 1.11 ps at ss, 1.71 V and -40 C, 2.32 ps at ff, 1.71 V and 125 C, 2.26 ps at ss with low res and cap and 1.38 ps at ff with high res and cap (`make crossings` of df52330). The two readings over 2.0 ps are again the oscillator's share.
+
 ![Phase noise by source at ss](phase_noise_ss.png)
 
 ## Control logic
