@@ -4,9 +4,13 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables flow flow-bench flow-gates layout-ctrl-png crossings crossings-clean
+.PHONY: all bench-inputs tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables flow flow-bench flow-gates layout-ctrl-png crossings crossings-clean
 
 all: loop
+
+# Every target that runs a bench needs the measurement tool, the model and the drawn cells, whose
+# extracted netlists signoff simulates.
+bench-inputs: tools layout
 
 tools:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > $(BUILD).cmake.log
@@ -20,11 +24,11 @@ rebuild:
 
 # MAIN JOB
 # The settling run and the ten reference cycles on transistors, at one corner.
-loop: tools
+loop: bench-inputs
 	CORNER=$(CORNER) bench/mainjob settle cycles
 
 # The loop model alone, with its block runs.
-model: tools
+model: bench-inputs
 	CORNER=$(CORNER) bench/mainjob model
 
 # LAYOUT
@@ -127,7 +131,7 @@ logic-fault:
 	tests/logic/ctrl_check.sh $(LOGIC)/fault/rtl $(LOGIC)/fault fault
 
 # The control logic closed around the loop model, and the reset test
-logic-bench: tools
+logic-bench: bench-inputs
 	signoff sim signoff/sokclk.toml logic --corner tt
 
 # STOCK FLOW
@@ -141,7 +145,7 @@ flow:
 $(FLOW_RESULTS)/6_final.odb: $(RTL) flow/config.mk flow/ctrl.sdc
 	flow/run.sh $(FLOW_RUN)
 
-flow-bench: tools
+flow-bench: bench-inputs
 	signoff sim signoff/sokclk.toml flow --corner tt
 
 # The reset test and the self-check on the routed netlist of FLOW_RUN, as logic-gates runs them
@@ -163,7 +167,7 @@ layout-ctrl-png: | $(FLOW_RESULTS)/6_final.odb
 # tells whether it ran through.
 MODEL_RUNS := $(BUILD)/signoff/sokclk.sim.model/spec/model
 MODEL_CORNERS ?= tt ss ff
-model-tables: tools
+model-tables: bench-inputs
 	@for corner in $(MODEL_CORNERS); do \
 		signoff sim signoff/sokclk.toml model --corner $$corner; \
 		grep -q '^cold_lock_us = ' $(MODEL_RUNS)/$$corner/command.log \
@@ -179,7 +183,7 @@ model-tables: tools
 # The shortest bench of each block at the four crossings of bench/crossings_corners.toml, outside CI,
 # two runs at a time (about 120 CPU minutes). A bench already run at a crossing is kept, so a second
 # make crossings only renews doc/crossings.md; crossings-clean drops the runs.
-crossings: tools layout
+crossings: bench-inputs
 	@status=0; bench/crossings || status=$$?; \
 	$(PYTHON_EXE) bench/crossings_report.py > doc/crossings.md || status=1; \
 	echo "doc/crossings.md written"; exit $$status
@@ -188,7 +192,7 @@ crossings-clean:
 	rm -rf $(BUILD)/crossings
 
 # FIGURES FOR THE DATASHEET
-plots: tools
+plots: bench-inputs
 	bench/plots
 	bench/phase_noise_plot
 
