@@ -1,6 +1,7 @@
 #include "measure/cli.hpp"
 
 #include "measure/clock.hpp"
+#include "measure/cpu.hpp"
 #include "measure/figures.hpp"
 #include "measure/fits.hpp"
 #include "measure/lock.hpp"
@@ -425,6 +426,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"pumpnoise", {{"column", "from", "to", "on", "fref"}, {}, pumpnoise_command<Options>}},
         {"density", {{"column", "from", "to", "per-decade"}, {}, density_command<Options>}},
         {"edgenoise", {{"vdd", "from", "to", "band-from", "band-to", "stage"}, {}, edgenoise_command<Options>}},
+        {"cpu", {{}, {}, [](const Options& o) { return cpu_text(o.positional); }}},
         {"lock", {lock_options(), {}, [](const Options& o) { return print(lock_command(o.file(), [&](const std::string& name) { return o.text(name); })); }}},
     };
     return table;
@@ -437,7 +439,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|quad|isf|points|phasenoise ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|quad|isf|points|phasenoise|cpu ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());
