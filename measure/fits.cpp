@@ -402,7 +402,8 @@ Figures check_corner(const std::string& folder)
         return rows;
     };
 
-    // Tuning: every code, two control voltages or more, frequency rising within a code
+    // Tuning: frequency rising within a code, one code at least with two control voltages or more.
+    // A code may be left out, or have its VDD/2 row only, which the model shapes from a neighbour.
     auto tuning_path = folder + "/tuning.txt";
     auto tuning = rows_of(tuning_path, 3);
     std::map<int, std::vector<std::pair<std::size_t, std::vector<double>>>> codes;
@@ -412,17 +413,18 @@ Figures check_corner(const std::string& folder)
             throw MeasureError(where(tuning_path, entry.first) + "code " + show(code) + " is not 0 to 15");
         codes[int(code)].push_back(entry);
     }
-    for (int code = 0; code < 16; ++code) {
-        auto& rows = codes[code];
-        if (rows.size() < 2)
-            throw MeasureError(tuning_path + ": code " + std::to_string(code) + " has fewer than two rows");
+    bool curve = false;
+    for (auto& [code, rows] : codes) {
         std::stable_sort(rows.begin(), rows.end(),
                          [](const auto& a, const auto& b) { return a.second[1] < b.second[1]; });
         for (std::size_t i = 1; i < rows.size(); ++i)
             if (!(rows[i].second[1] > rows[i - 1].second[1]) || !(rows[i].second[2] > rows[i - 1].second[2]))
                 throw MeasureError(where(tuning_path, rows[i].first) + "code " + std::to_string(code)
                                    + " does not rise strictly with vctrl_v");
+        curve = curve || rows.size() >= 2;
     }
+    if (!curve)
+        throw MeasureError(tuning_path + ": no code has two rows or more");
 
     // Pump: positive magnitudes against a rising VCP
     auto pump_path = folder + "/pump.txt";

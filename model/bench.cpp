@@ -38,6 +38,8 @@ class Harness {
 public:
     explicit Harness(const Corner& corner) : loop(corner, control)
     {
+        // the bank search may visit any code
+        corner.tuning.require_every_code();
         loop.set_voltages(0);
         loop.on_outputs = [this](double time, const ControlOutputs& levels) { record(time, levels); };
     }
@@ -115,7 +117,7 @@ std::vector<int> fair_codes(const Corner& corner)
     double middle = corner.loop.vdd_v / 2;
     double resolution = goal / (2 * window_cycles);
     int best = calibrated_code(corner);
-    auto distance = [&](int code) { return std::abs(corner.tuning.code[code].at(middle) - goal); };
+    auto distance = [&](int code) { return std::abs(corner.tuning.curve(code).at(middle) - goal); };
     std::vector<int> fair{best};
     for (int code : {best - 1, best + 1})
         if (code >= 0 && code < codes && distance(code) - distance(best) < resolution)
@@ -271,11 +273,11 @@ Failures cold_case(const Corner& corner)
 Failures unreachable_case(const Corner& original, double scale, int nearest)
 {
     Corner corner = original;
-    for (auto& curve : corner.tuning.code) {
-        auto points = curve.points();
+    for (int code = 0; code < codes; ++code) {
+        auto points = corner.tuning.curve(code).points();
         for (auto& point : points)
             point.value *= scale;
-        curve = Curve(points);
+        corner.tuning.set(code, Curve(points));
     }
     Failures failures;
     Harness harness(corner);
@@ -308,7 +310,7 @@ Failures drift_case(const Corner& corner, double beyond_hz)
         return failures;
     double goal = corner.loop.fref_hz * corner.loop.n;
     int code = harness.levels().bank;
-    const auto& curve = corner.tuning.code[code];
+    const auto& curve = corner.tuning.curve(code);
     harness.loop.offset_hz[code] = beyond_hz > 0 ? goal - beyond_hz - curve.highest() : goal - beyond_hz - curve.lowest();
     double moved = harness.loop.time();
 

@@ -78,8 +78,8 @@ int calibrated_code(const Corner& corner)
     double middle = corner.loop.vdd_v / 2;
     int best = 0;
     for (int code = 1; code < codes; ++code)
-        if (std::abs(corner.tuning.code[code].at(middle) - target)
-            < std::abs(corner.tuning.code[best].at(middle) - target))
+        if (std::abs(corner.tuning.curve(code).at(middle) - target)
+            < std::abs(corner.tuning.curve(best).at(middle) - target))
             best = code;
     return best;
 }
@@ -88,7 +88,7 @@ OperatingPoint operating_point(const Corner& corner)
 {
     double target = corner.loop.fref_hz * corner.loop.n;
     int code = calibrated_code(corner);
-    const auto& points = corner.tuning.code[code].points();
+    const auto& points = corner.tuning.curve(code).points();
     for (std::size_t i = 0; i + 1 < points.size(); ++i) {
         const auto& a = points[i];
         const auto& b = points[i + 1];

@@ -168,7 +168,7 @@ double Loop::frequency() const
 {
     if (!(levels_.en_bias && levels_.en_vco))
         return 0;
-    return corner_.tuning.code[levels_.bank].at(state_[Filter::vctrl]) + offset_hz[levels_.bank];
+    return corner_.tuning.curve(levels_.bank).at(state_[Filter::vctrl]) + offset_hz[levels_.bank];
 }
 
 bool Loop::pump_running() const
@@ -260,7 +260,7 @@ void Loop::run_until(double end)
         bool edge = false;
         double cycles = 0;
         if (frequency() > 0 && levels_.div_rstn && length > 0) {
-            Phase phase(corner_.tuning.code[levels_.bank], offset_hz[levels_.bank], path, length);
+            Phase phase(corner_.tuning.curve(levels_.bank), offset_hz[levels_.bank], path, length);
             double need = divide_ - cycles_;
             if (phase.total() >= need) {
                 length = phase.solve(need);

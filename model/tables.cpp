@@ -156,6 +156,34 @@ double Pump::down_at(double vcp) const
     return vcp <= 0 ? 0.0 : down.at(vcp);
 }
 
+// TUNING
+
+bool Tuning::has(int code) const
+{
+    return code >= 0 && code < codes && curves_[code].has_value();
+}
+
+const Curve& Tuning::curve(int code) const
+{
+    if (!has(code))
+        throw ModelError((source_.empty() ? "" : source_ + ": ") + "code " + std::to_string(code)
+                         + " is not in the tuning table");
+    return *curves_[code];
+}
+
+void Tuning::set(int code, Curve curve)
+{
+    if (code < 0 || code >= codes)
+        throw ModelError("code " + std::to_string(code) + " is not 0 to 15");
+    curves_[code] = std::move(curve);
+}
+
+void Tuning::require_every_code() const
+{
+    for (int code = 0; code < codes; ++code)
+        curve(code);
+}
+
 // TABLES
 
 Tuning read_tuning(const std::string& path)
@@ -169,12 +197,10 @@ Tuning read_tuning(const std::string& path)
         rows[static_cast<int>(code)].push_back({{values[1], values[2]}, line.number});
     }
 
-    Tuning tuning;
+    Tuning tuning(path);
+    bool shaped = false;
     for (int code = 0; code < codes; ++code) {
         auto& points = rows[code];
-        if (points.size() < 2)
-            throw ModelError(path + ": code " + std::to_string(code) + " has " + std::to_string(points.size())
-                             + " rows, two or more are needed");
         std::stable_sort(points.begin(), points.end(),
                          [](const auto& a, const auto& b) { return a.first.volts < b.first.volts; });
         std::vector<Point> curve;
@@ -189,7 +215,35 @@ Tuning read_tuning(const std::string& path)
                                  + " does not rise with vctrl_v");
             curve.push_back(point);
         }
-        tuning.code[code] = Curve(curve);
+        if (curve.size() >= 2) {
+            tuning.set(code, Curve(curve));
+            shaped = true;
+        }
+    }
+    if (!shaped)
+        throw ModelError(path + ": no code has two rows or more");
+
+    // SINGLE ROWS
+    // A code of one row takes the curve of the nearest code of two rows or more, the lower one on a
+    // tie, scaled to pass through its own row: f(v) = f_nearest(v) * f(v0) / f_nearest(v0).
+    auto full = [&](int code) { return rows[code].size() >= 2; };
+    auto nearest_full = [&](int code) {
+        int nearest = -1;
+        for (int other = 0; other < codes; ++other)
+            if (full(other) && (nearest < 0 || std::abs(other - code) < std::abs(nearest - code)))
+                nearest = other;
+        return nearest;
+    };
+    for (int code = 0; code < codes; ++code) {
+        if (rows[code].size() != 1)
+            continue;
+        const auto& row = rows[code].front().first;
+        const auto& shape = tuning.curve(nearest_full(code));
+        double scale = row.value / shape.at(row.volts);
+        std::vector<Point> scaled;
+        for (const auto& point : shape.points())
+            scaled.push_back({point.volts, point.value * scale});
+        tuning.set(code, Curve(scaled));
     }
     return tuning;
 }

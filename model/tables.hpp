@@ -1,8 +1,10 @@
 #pragma once
 
 #include <array>
+#include <optional>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace sokmodel {
@@ -41,8 +43,20 @@ private:
     std::vector<Point> points_;
 };
 
-struct Tuning {
-    std::array<Curve, codes> code;
+// Tuning curve of each code. A code may be absent, and asking for its curve then fails.
+class Tuning {
+public:
+    Tuning() = default;
+    explicit Tuning(std::string source) : source_(std::move(source)) {}
+
+    bool has(int code) const;
+    const Curve& curve(int code) const;
+    void set(int code, Curve curve);
+    void require_every_code() const;
+
+private:
+    std::array<std::optional<Curve>, codes> curves_;
+    std::string source_;
 };
 
 struct Pump {

@@ -240,8 +240,9 @@ void test_corner()
     message(make("falling", replace(tuning, "3 0.900000", "3 0.300000"), pump, loop), "tuning.txt line 8",
             "a code out of order");
     auto last_row = tuning.rfind("15 0.9");
-    message(make("one_row", tuning.substr(0, last_row), pump, loop), "code 15 has fewer than two rows",
-            "a code with one row");
+    auto one_row = check_corner(make("one_row", tuning.substr(0, last_row), pump, loop));
+    check::near(figure(one_row, "codes"), 16, 0, "codes with code 15 on one row");
+    check::near(figure(one_row, "tuning_rows"), 31, 0, "tuning rows with code 15 on one row");
     message(make("code", replace(tuning, "15 0.900000", "16 0.900000"), pump, loop), "line 33: code 16",
             "code 16");
     message(make("pump_order", tuning, replace(pump, "1.4 1.9e-4", "0.3 1.9e-4"), loop), "pump.txt line 3",
@@ -257,6 +258,24 @@ void test_corner()
     message(make("short", replace(tuning, "0 0.400000 ", "0 "), pump, loop), "2 fields where 3",
             "short row");
     message(folder("empty"), "cannot open", "empty folder");
+
+    // PARTIAL TABLES
+    // The codes that a search visited, the one it took with a curve and the others at VDD/2 only
+    std::string partial = "# code vctrl_v freq_hz\n7 0.4 3.9e9\n7 1.4 4.1e9\n8 0.9 3.96e9\n6 0.9 4.02e9\n";
+    auto visited = check_corner(make("partial", partial, pump, loop));
+    check::near(figure(visited, "codes"), 3, 0, "codes of a partial table");
+    check::near(figure(visited, "tuning_rows"), 4, 0, "tuning rows of a partial table");
+    message(make("partial_falling", replace(partial, "7 1.4 4.1e9", "7 1.4 3.8e9"), pump, loop),
+            "tuning.txt line 3: code 7 does not rise", "a falling code in a partial table");
+    message(make("partial_repeated", replace(partial, "7 1.4 4.1e9", "7 0.4 4.1e9"), pump, loop),
+            "tuning.txt line 3: code 7 does not rise", "a repeated vctrl_v in a partial table");
+    message(make("partial_garbled", replace(partial, "8 0.9 3.96e9", "8 0.9 3.96e+O9"), pump, loop),
+            "tuning.txt line 4: bad number 3.96e+O9", "a garbled row in a partial table");
+    message(make("partial_short", replace(partial, "8 0.9 3.96e9", "8 3.96e9"), pump, loop),
+            "tuning.txt line 4: 2 fields where 3", "a short row in a partial table");
+    message(make("single_rows", replace(partial, "7 1.4 4.1e9\n", ""), pump, loop), "no code has two rows or more",
+            "one row for every code");
+    message(make("no_rows", "# code vctrl_v freq_hz\n", pump, loop), "no code has two rows or more", "no tuning rows");
 }
 
 int main(int argc, char** argv)

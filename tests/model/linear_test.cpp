@@ -83,18 +83,18 @@ void test_linear()
         Corner near_target = corner;
         for (int code = 0; code < codes; ++code) {
             double middle = code <= 5 ? 4.0e9 + above + (5 - code) * 50e6 : 4.0e9 - below - (code - 6) * 50e6;
-            near_target.tuning.code[code] = Curve({{0.4, middle - 75e6}, {1.4, middle + 75e6}});
+            near_target.tuning.set(code, Curve({{0.4, middle - 75e6}, {1.4, middle + 75e6}}));
         }
         that(calibrated_code(near_target) == (above < below ? 5 : 6),
              "nearest code with " + std::to_string(above / 1e6) + " MHz above and " + std::to_string(below / 1e6) + " below");
     }
 
     // a corner whose code ends short of the target cannot give a margin
-    for (auto& curve : corner.tuning.code) {
-        auto points = curve.points();
+    for (int code = 0; code < codes; ++code) {
+        auto points = corner.tuning.curve(code).points();
         for (auto& p : points)
             p.value = 3.0e9 + p.volts * 1e6;
-        curve = Curve(points);
+        corner.tuning.set(code, Curve(points));
     }
     fails([&] { operating_point(corner); }, "no code reaches the target", {"does not reach"});
 }

@@ -13,6 +13,7 @@ void test_frequency_step();
 void test_loop();
 void test_jitter();
 void test_noise_tables();
+void test_partial();
 
 int main(int argc, char** argv)
 {
@@ -21,9 +22,10 @@ int main(int argc, char** argv)
         {"tables", test_tables},         {"phase_step", test_phase_step},
         {"frequency_step", test_frequency_step}, {"loop", test_loop},
         {"jitter", test_jitter},                 {"noise_tables", test_noise_tables},
+        {"partial", test_partial},
     };
     if (argc != 2 || !cases.count(argv[1])) {
-        std::cerr << "usage: model_tests linear|filter|tables|loop|phase_step|frequency_step|jitter|noise_tables\n";
+        std::cerr << "usage: model_tests linear|filter|tables|loop|phase_step|frequency_step|jitter|noise_tables|partial\n";
         return 2;
     }
 

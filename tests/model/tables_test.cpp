@@ -9,9 +9,9 @@ void test_tables()
 {
     // GOOD TABLES
     auto corner = read_corner(cases("linear"));
-    near(corner.tuning.code[8].at(0.9), 4.0e9, 1, "code 8 at 0.9 V");
-    near(corner.tuning.code[0].at(0.9), 4.4e9, 1, "code 0 is the highest");
-    near(corner.tuning.code[8].slope(0.5), 150e6, 1e-3, "slope of a straight curve");
+    near(corner.tuning.curve(8).at(0.9), 4.0e9, 1, "code 8 at 0.9 V");
+    near(corner.tuning.curve(0).at(0.9), 4.4e9, 1, "code 0 is the highest");
+    near(corner.tuning.curve(8).slope(0.5), 150e6, 1e-3, "slope of a straight curve");
     near(corner.pump.up_at(0.9, 1.8), 200e-6, 1e-15, "up current");
     near(corner.loop.n, 32, 0, "n");
     near(corner.loop.hold_ohm, 27e3, 0, "hold_ohm");
@@ -19,7 +19,7 @@ void test_tables()
 
     auto tt = read_corner(cases("tt"));
     for (int code = 1; code < codes; ++code)
-        that(tt.tuning.code[code].at(0.9) < tt.tuning.code[code - 1].at(0.9), "bank falls with the code");
+        that(tt.tuning.curve(code).at(0.9) < tt.tuning.curve(code - 1).at(0.9), "bank falls with the code");
 
     // CURVE ENDS
     // Held at the end values outside the table, and a pump gives nothing past its rail.
@@ -40,8 +40,6 @@ void test_tables()
     // Each must fail with the file and the line it stopped at.
     std::string broken = cases("broken") + "/";
     fails([&] { read_tuning(broken + "absent.txt"); }, "missing tuning table", {"cannot open", "absent.txt"});
-    fails([&] { read_tuning(broken + "tuning_short.txt"); }, "tuning table without code 15",
-          {"tuning_short.txt", "code 15 has 0 rows"});
     fails([&] { read_tuning(broken + "tuning_garbled.txt"); }, "garbled tuning table",
           {"tuning_garbled.txt line 11", "bad number 4.335000e+O9"});
     fails([&] { read_tuning(broken + "tuning_falling.txt"); }, "falling tuning curve",

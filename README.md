@@ -196,7 +196,7 @@ The logic is one module a file in `rtl/`, clocked by CLK62 (REF/2) with an async
 
 ![Routed control logic](doc/layout_ctrl.png)
 
-The loop model (`build/sokmodel`) is an event-driven simulator around the Verilated logic. Its events are REF and FB edges, the PFD reset and the CLK62 and FB8 edges, and between events it solves the filter exactly and integrates the oscillator phase along the tuning curve of the applied code. It reads three tables of a corner: the tuning curve of every code, the up and down pump current against VCP, and the filter elements, PFD reset and skew and HOLD resistance.
+The loop model (`build/sokmodel`) is an event-driven simulator around the Verilated logic. Its events are REF and FB edges, the PFD reset and the CLK62 and FB8 edges, and between events it solves the filter exactly and integrates the oscillator phase along the tuning curve of the applied code. It reads three tables of a corner: the tuning curve of every code, the up and down pump current against VCP, and the filter elements, PFD reset and skew and HOLD resistance. A code of the tuning table may have only its row at VDD/2, and it then takes the curve of the nearest code with two rows or more (the lower one on a tie), scaled to pass through that row. A code may also be left out. `step` needs only the curve of the code it runs at, while `linear`, `cold`, `logic` and `jitter` need every code, because each of them starts from the code that the bank search takes.
 
 | Command | Output |
 |---|---|
