@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all bench-inputs tools rebuild loop model test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables flow flow-bench flow-gates layout-ctrl-png crossings crossings-clean
+.PHONY: all bench-inputs tools rebuild loop model jitter test unit signoff layout layout-png plots clean rtl-check reset-test logic-check logic-bench logic-fault logic-gates model-tables flow flow-bench flow-gates layout-ctrl-png crossings crossings-clean
 
 all: loop
 
@@ -27,9 +27,9 @@ rebuild:
 loop: bench-inputs
 	CORNER=$(CORNER) bench/mainjob settle cycles
 
-# The loop model alone, with its block runs.
+# The loop model alone, with its block runs and the noise runs of the jitter estimate.
 model: bench-inputs
-	CORNER=$(CORNER) bench/mainjob model
+	CORNER=$(CORNER) SOKBENCH_NOISE=1 bench/mainjob model
 
 # LAYOUT
 # Each drawn cell is written by its own klayout.db script.
@@ -70,6 +70,8 @@ signoff: tools layout
 	done; \
 	echo "open items (signoff/pending):"; \
 	grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
+	echo "CPU minutes of every bench, summed over its ngspice runs:"; \
+	$(BUILD)/sokmeas cpu $(CONFIGS:signoff/%.toml=$(BUILD)/signoff/%) || status=1; \
 	exit $$status
 
 test: unit signoff
@@ -178,6 +180,25 @@ model-tables: bench-inputs
 			  cat $(MODEL_RUNS)/$$corner/tables/$$table.txt; } > tests/cases/model/$$corner/$$table.txt; \
 		done; \
 	done
+
+# JITTER ESTIMATE AT EVERY CORNER
+# CI runs the noise runs of the model bench at ss only, where the specification gives the jitter.
+# This target runs the model bench with them at each corner of JITTER_CORNERS, outside CI, into
+# build/jitter/CORNER, and prints the estimate by source.
+JITTER_CORNERS ?= tt ss ff
+jitter: bench-inputs
+	@status=0; \
+	for corner in $(JITTER_CORNERS); do \
+		SOKBENCH_NOISE=1 signoff sim signoff/sokclk.toml model --corner $$corner --out $(BUILD)/jitter/$$corner \
+			> $(BUILD)/jitter_$$corner.log 2>&1 & \
+	done; \
+	wait; \
+	for corner in $(JITTER_CORNERS); do \
+		figures=$(BUILD)/jitter/$$corner/spec/model/$$corner/jitter.txt; \
+		echo "== jitter estimate at $$corner (model on schematic noise runs, qdiv and lanebuf extracted)"; \
+		cat $$figures || { echo "no estimate at $$corner, see $(BUILD)/jitter_$$corner.log"; status=1; }; \
+	done; \
+	exit $$status
 
 # CROSSINGS
 # The shortest bench of each block at the four crossings of bench/crossings_corners.toml, outside CI,

@@ -1,21 +1,69 @@
 # PHASE STEP, MODEL AGAINST TRANSISTORS
-# The loop model from the block runs of the model bench, then the whole deck in lock as in the cycles
-# bench, with no step and with every REF edge from edge 1 on 100 ps later.
+# The loop model from block runs at the code that the bank search takes, then the whole deck in lock
+# as in the cycles bench, with no step and with every REF edge from edge 1 on 100 ps later.
 # shellcheck source=bench/model.sh
 source "$decks/model.sh"
 
-bench_agree() {
-    local code vstart first period freq offset
-    local step=100e-12 index=1 edges=9 stop run jobs=()
+# REF edges of the two whole-deck runs, from edge 0
+agree_edges=9
 
-    # Corner tables, with the model bench's own figures kept apart
-    bench_model > "$work/model_figures.txt"
+# agree_tuning: the bank search of the calibration in tuning runs, then the searched code's curve on the
+# model bench's grid, from VDD/2 toward 4.0 GHz until two points lie around it, and one point past
+# each of them (sets code). The step response moves VCTRL by millivolts, so the model reads only the
+# segments around the lock point.
+agree_tuning() {
+    : > "$work/tuning_rows.txt"
+    tuned() {
+        if ! awk -v code="$1" -v vctrl="$2" '$1 == code && $2 == vctrl { found = 1 } END { exit !found }' "$work/tuning_rows.txt"; then
+            tuning_point "$1" "$2"
+            cat "$work/tuning_code$1_$2/row.txt" >> "$work/tuning_rows.txt"
+        fi
+        tabled "$1" "$2"
+    }
+    search tuned > "$work/search.txt"
+    code=$(tail -n 1 "$work/search.txt")
+
+    local grid middle index step freq below above
+    mapfile -t grid < <(grid_voltages)
+    for index in "${!grid[@]}"; do
+        [ "${grid[$index]}" != "$vmid" ] || middle=$index
+    done
+    [ -n "${middle:-}" ] || fail "VDD/2 is not on the tuning grid"
+    freq=$(tabled "$code" "$vmid")
+    step=$(awk -v f="$freq" 'BEGIN { print (f < 4e9) ? 1 : -1 }')
+    index=$middle
+    while :; do
+        [ $((index + step)) -ge 0 ] && [ $((index + step)) -lt ${#grid[@]} ] || break
+        index=$((index + step))
+        freq=$(tuned "$code" "${grid[$index]}")
+        if awk -v f="$freq" -v step="$step" 'BEGIN { exit !(step > 0 ? f >= 4e9 : f <= 4e9) }'; then break; fi
+    done
+    below=$(( (index < index - step ? index : index - step) - 1 ))
+    above=$(( (index > index - step ? index : index - step) + 1 ))
+    for index in $below $above; do
+        if [ "$index" -ge 0 ] && [ "$index" -lt ${#grid[@]} ]; then
+            tuned "$code" "${grid[$index]}" > /dev/null
+        fi
+    done
+    tuning_table
+}
+
+bench_agree() {
+    local code vstart first period freq offset cport
+    local step=100e-12 index=1 edges=$agree_edges stop run jobs=()
     local tables=$work/tables model=$root/build/sokmodel vmodel
     [ -x "$model" ] || fail "no loop model at $model; run make first"
+    mkdir -p "$tables"
+
+    # Corner tables of the searched code
+    seed_vco
+    calibrate
+    agree_tuning
+    loop_blocks "$code"
 
     # Transistors
-    # The model's block runs already hold the calibration and the bank search of this deck, run for run.
-    lock_start "$model_code" "tuning_code${model_code}_$vmid"
+    # The block runs already hold the calibration and the bank search of this deck, run for run.
+    lock_start "$code" "tuning_code${code}_$vmid"
     place_reference
     pump_offset
     local ref_first

@@ -30,6 +30,34 @@ vlow=0.4
 vmid=$(calc "$vdd/2")
 vhigh=$(calc "$vdd-0.4")
 
+# RUN SLOTS
+# signoff starts up to one bench a core, and several benches run ngspice runs side by side, so
+# every ngspice run on the machine first takes one of its slots, one a core. Under more runs than
+# cores every run's CPU time grows too, not only its wall time.
+# signoff sets OMP_NUM_THREADS=1, which nproc would read as the count of cores.
+slots=${SOKBENCH_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
+slot_folder=${SOKBENCH_SLOT_FOLDER:-/tmp/sokclk-slots}
+mkdir -p "$slot_folder" || fail "cannot make the run slots in $slot_folder"
+
+# ngspice_in RUN DECK LOG CPU: ngspice on DECK in RUN, its output in RUN/LOG and its user and system
+# seconds in RUN/CPU, once a slot is free; the exit status is ngspice's
+ngspice_in() {
+    local run=$1 deck=$2 log=$3 cpu=$4 slot status TIMEFORMAT='%U %S'
+    while :; do
+        for slot in $(seq 1 "$slots"); do
+            status=0
+            { time flock -n -E 200 "$slot_folder/$slot" \
+                sh -c 'cd "$1" && exec ngspice -b "$2" > "$3" 2>&1' ngspice "$run" "$deck" "$log"; } 2> "$run/$cpu.wait" \
+                || status=$?
+            if [ "$status" -ne 200 ]; then
+                mv "$run/$cpu.wait" "$run/$cpu"
+                return "$status"
+            fi
+        done
+        sleep 2
+    done
+}
+
 # ONE NGSPICE RUN
 # simulate RUN DECK PARAMETERS... writes RUN/run.spice and runs the deck in RUN.
 # tran=STOP sets the transient and step=MAX its maximum step, every other NAME=VALUE becomes a
@@ -62,10 +90,7 @@ simulate() {
     if grep -q '^\.include nodeset.spice$' "$deck"; then
         guess "$run" "$deck"
     fi
-    local TIMEFORMAT='%U %S'
-    if ! { time (cd "$run" && ngspice -b "$deck" > ngspice.log 2>&1); } 2> "$run/cpu.txt"; then
-        fail "ngspice failed in $run (see ngspice.log)"
-    fi
+    ngspice_in "$run" "$deck" ngspice.log cpu.txt || fail "ngspice failed in $run (see ngspice.log)"
     # At ff, Newton and dynamic gmin stepping in the whole deck's operating point visit points where the
     # varactor model's cosh overflows, and ngspice reports each one before gmin stepping converges. Those
     # reports are let pass only ahead of the transient and only when the operating point was found.
@@ -99,13 +124,13 @@ cpu_figures() {
 }
 
 # STARTING GUESS
-# guess RUN DECK: the deck's operating point without its initial conditions becomes
+# guess RUN DECK [CPU]: the deck's operating point without its initial conditions becomes
 # RUN/nodeset.spice. With the kick held by .ic, the deck at ff otherwise falls back to a transient
 # operating point in which the divider rings forever. Lines "* guess: ..." of the deck go into the
 # guess only, and "* guess: none" leaves the deck without one. The guess of the first run of each
 # deck serves the later ones.
 guess() {
-    local run=$1 deck=$2 name
+    local run=$1 deck=$2 cpu=${3:-guess_cpu.txt} name
     name=$(basename "$deck" .sp)
     if grep -q '^\* guess: none$' "$deck"; then
         : > "$work/nodeset_$name.spice"
@@ -113,7 +138,7 @@ guess() {
         sed -e '/^\.ic /d' -e '/^\.control/,/^\.endc/d' -e '/^\.end$/d' -e '/^\.include nodeset.spice$/d' "$deck" > "$run/guess.sp"
         sed -n 's/^\* guess: //p' "$deck" >> "$run/guess.sp"
         printf '.control\nop\nprint all > guess.txt\n.endc\n.end\n' >> "$run/guess.sp"
-        (cd "$run" && ngspice -b guess.sp > guess.log 2>&1) || fail "no operating point for $deck in $run (see guess.log)"
+        ngspice_in "$run" guess.sp guess.log "$cpu" || fail "no operating point for $deck in $run (see guess.log)"
         [ -s "$run/guess.txt" ] || fail "no operating point for $deck in $run (see guess.log)"
         awk '$2 == "=" && $1 !~ /#/ && $1 !~ /^@/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' "$run/guess.txt" > "$work/nodeset_$name.spice"
     fi
@@ -163,22 +188,42 @@ oscillator() {
     "$meas" freq "$work/$run/wave.txt" --signal 'v(outp)' --minus 'v(outn)' --from 7e-9 | value freq_hz
 }
 
+# grid_voltages: the control voltages of a tuning curve, rising: the window's ends, VDD/2 and every
+# 0.1 V from the low end
+grid_voltages() {
+    {
+        echo "$vlow"
+        echo "$vmid"
+        awk -v low="$vlow" -v high="$vhigh" -v middle="$vmid" \
+            'BEGIN { for (v = low + 0.1; v < high - 0.05; v += 0.1) if (v - middle > 0.001 || middle - v > 0.001) printf "%.2f\n", v }'
+        echo "$vhigh"
+    } | sort -g
+}
+
 # BANK SEARCH
-# search DECKFUNCTION: the code whose frequency at VDD/2 is nearest 4.0 GHz, by the same
-# binary search on the falling curve of frequency against code that the calibration makes.
+# search DECKFUNCTION: the code whose frequency at VDD/2 is nearest 4.0 GHz, as the calibration's
+# binary search finds it. Frequency falls as the code rises, so a walk from code 7 to the two
+# adjacent codes around 4.0 GHz ends on the same pair, in two to four runs where the binary search
+# takes six. On a tie the lower code is kept, as in the calibration.
 declare -A searched
 search() {
-    local measure=$1 low=0 high=15 middle
+    local measure=$1 code=7 step next
     searched=()
-    searched[0]=$($measure 0 "$vmid")
-    searched[15]=$($measure 15 "$vmid")
-    if awk -v f="${searched[0]}" 'BEGIN { exit !(f <= 4e9) }'; then echo 0; return; fi
-    if awk -v f="${searched[15]}" 'BEGIN { exit !(f >= 4e9) }'; then echo 15; return; fi
-    while [ $((high - low)) -gt 1 ]; do
-        middle=$(((low + high) / 2))
-        searched[$middle]=$($measure "$middle" "$vmid")
-        if awk -v f="${searched[$middle]}" 'BEGIN { exit !(f >= 4e9) }'; then low=$middle; else high=$middle; fi
+    searched[$code]=$($measure "$code" "$vmid")
+    step=$(awk -v f="${searched[$code]}" 'BEGIN { print (f >= 4e9) ? 1 : -1 }')
+    while :; do
+        next=$((code + step))
+        if [ "$next" -lt 0 ] || [ "$next" -gt 15 ]; then
+            echo "$code"
+            return
+        fi
+        searched[$next]=$($measure "$next" "$vmid")
+        if awk -v f="${searched[$next]}" -v step="$step" 'BEGIN { exit !(step > 0 ? f < 4e9 : f >= 4e9) }'; then
+            break
+        fi
+        code=$next
     done
+    local low=$((code < next ? code : next)) high=$((code < next ? next : code))
     awk -v a="${searched[$low]}" -v b="${searched[$high]}" -v low=$low -v high=$high \
         'BEGIN { da = a - 4e9; db = 4e9 - b; print (da <= db) ? low : high }'
 }

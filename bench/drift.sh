@@ -60,7 +60,7 @@ drift_guess() {
     ln -sf "$SIGNOFF_NETLIST" "$run/cells.spice"
     ln -sf "$decks/vco_deck.spice" "$run/vco_deck.spice"
     echo ".param vctrl=$vmid cm=$vmid $(bits 7)" > "$run/run.spice"
-    guess "$run" "$decks/vco.sp"
+    guess "$run" "$decks/vco.sp" cpu.txt
 }
 
 bench_drift() {

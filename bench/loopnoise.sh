@@ -8,10 +8,7 @@ noise_run() {
     ln -sf "$header" "$run/header.spice"
     ln -sf "$SIGNOFF_NETLIST" "$run/cells.spice"
     ln -sf "$root/spice/clkgen.spice" "$run/clkgen.spice"
-    local TIMEFORMAT='%U %S'
-    if ! { time (cd "$run" && ngspice -b "$deck" > ngspice.log 2>&1); } 2> "$run/cpu.txt"; then
-        fail "ngspice failed in $run (see ngspice.log)"
-    fi
+    ngspice_in "$run" "$deck" ngspice.log cpu.txt || fail "ngspice failed in $run (see ngspice.log)"
     if grep -Eiq '^(error|fatal)|error:|simulation\(s\) aborted|could not find a valid modelname|unable to open|singular' "$run/ngspice.log"; then
         fail "ngspice reported an error in $run: $(grep -Eim1 '^(error|fatal)|error:|aborted|modelname|unable|singular' "$run/ngspice.log")"
     fi

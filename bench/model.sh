@@ -22,9 +22,7 @@ analyse() {
         echo "$analysis"
     } > "$run/run.spice"
     rm -f "$run/wave.txt"
-    if ! (cd "$run" && ngspice -b "$deck" > ngspice.log 2>&1); then
-        fail "ngspice failed in $run (see ngspice.log)"
-    fi
+    ngspice_in "$run" "$deck" ngspice.log cpu.txt || fail "ngspice failed in $run (see ngspice.log)"
     if grep -Eiq '^(error|fatal)|error:|simulation\(s\) aborted|could not find a valid modelname|unable to open' "$run/ngspice.log"; then
         fail "ngspice reported an error in $run: $(grep -Eim1 '^(error|fatal)|error:|aborted|modelname|unable' "$run/ngspice.log")"
     fi
@@ -44,7 +42,7 @@ seed_vco() {
     sed -e '/^\.ic /d' -e '/^\.control/,/^\.endc/d' -e '/^\.end$/d' \
         -e "s|^\.include nodeset.spice$|.include $decks/vco_nodeset.spice|" "$decks/vco.sp" > "$run/guess.sp"
     printf '.control\nop\nprint all > guess.txt\n.endc\n.end\n' >> "$run/guess.sp"
-    (cd "$run" && ngspice -b guess.sp > guess.log 2>&1) || fail "no operating point for the vco deck (see $run/guess.log)"
+    ngspice_in "$run" guess.sp guess.log cpu.txt || fail "no operating point for the vco deck (see $run/guess.log)"
     grep -q '^outp = ' "$run/guess.txt" 2>/dev/null || fail "no operating point for the vco deck (see $run/guess.log)"
     awk '$2 == "=" && $1 !~ /#/ && $1 !~ /^@/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' "$run/guess.txt" \
         > "$work/nodeset_vco.spice"
@@ -82,49 +80,28 @@ tabled() {
         "$work/tuning_rows.txt" || fail "no tuning row for code $1 at $2 V"
 }
 
-bench_model() {
-    local tables=$work/tables code vctrl
-    mkdir -p "$tables"
-
-    # OSCILLATOR TUNING
-    # Every code at VDD/2, and the searched code every 0.1 V. The neighbours get both window ends,
-    # and each other code the end on the side of 4.0 GHz.
-    seed_vco
-    calibrate
-    : > "$work/tuning_rows.txt"
-    tuning_points $(for code in $(seq 0 15); do echo "$code:$vmid"; done)
-    local searched_code
-    searched_code=$(search tabled | tail -n 1)
-    model_code=$searched_code
-    local points=()
-    for vctrl in $vlow $(awk -v low=$vlow -v high=$vhigh -v middle=$vmid \
-        'BEGIN { for (v = low + 0.1; v < high - 0.05; v += 0.1) if (v - middle > 0.001 || middle - v > 0.001) printf "%.2f\n", v }') $vhigh; do
-        points+=("$searched_code:$vctrl")
-    done
-    for code in $(seq 0 15); do
-        if [ "$code" -eq $((searched_code - 1)) ] || [ "$code" -eq $((searched_code + 1)) ]; then
-            points+=("$code:$vlow" "$code:$vhigh")
-        elif [ "$code" -lt "$searched_code" ]; then
-            points+=("$code:$vlow")
-        elif [ "$code" -gt "$searched_code" ]; then
-            points+=("$code:$vhigh")
-        fi
-    done
-    tuning_points "${points[@]}"
+# tuning_table: the tuning rows so far as the model's table
+tuning_table() {
     {
-        echo "# oscillator frequency against control voltage, every code, $SIGNOFF_CORNER"
+        echo "# oscillator frequency against control voltage, $SIGNOFF_CORNER"
         echo "# code vctrl_v freq_hz"
         sort -n -k1,1 -k2,2 "$work/tuning_rows.txt"
-    } > "$tables/tuning.txt"
+    } > "$work/tables/tuning.txt"
+}
 
-    # CONTROL PORT WHILE OSCILLATING
+# LOOP BLOCKS AT A CODE
+# loop_blocks CODE: the control port at CODE, the pump, the HOLD divider, the filter and the PFD as
+# the model's pump and loop tables (sets cport)
+loop_blocks() {
+    local code=$1 tables=$work/tables
+
+    # Control port while oscillating
     # shellcheck disable=SC2046
-    simulate port port.sp tran=14e-9 vctrl="$vmid" vstep=0.1 tstep=9e-9 cm="$cm" $(bits "$searched_code")
-    local cport
+    simulate port port.sp tran=14e-9 vctrl="$vmid" vstep=0.1 tstep=9e-9 cm="$cm" $(bits "$code")
     cport=$("$meas" port "$work/port/wave.txt" --voltage 'v(vctrl)' --current 'i(vctrl)' --from 6e-9 --step 9e-9 \
         --settle 1e-9 | value cport_f)
 
-    # PUMP CURRENTS
+    # Pump currents
     # The stop lies half a step past VDD - 0.4 V, so rounding cannot drop the last point.
     local step sweep
     step=$(calc "($vhigh-$vlow)/20")
@@ -136,17 +113,17 @@ bench_model() {
         "$meas" pump --up "$work/pump_up/wave.txt" --down "$work/pump_down/wave.txt"
     } > "$tables/pump.txt"
 
-    # HOLD RESISTANCE
+    # HOLD resistance
     # As in the bank search: pump disabled, HOLD high.
     analyse hold pump.sp ".dc Vforce $(calc "$vmid-0.05") $(calc "$vmid+0.075") 0.05" enable=0 hold=1 up=0 down=0
     local hold
     hold=$("$meas" hold "$work/hold/wave.txt" | value hold_ohm)
 
-    # LOOP FILTER
+    # Loop filter
     analyse filter lpf.sp ".ac dec 20 1e3 1e9" cport="$cport"
     "$meas" filter "$work/filter/wave.txt" > "$work/filter/fit.txt"
 
-    # PFD RESET AND SKEW
+    # PFD reset and skew
     # Measured at the gates of the switches that steer current into VCP (UPB and DN), over the
     # last three of four cycles.
     simulate pfd pfd.sp tran=34e-9
@@ -158,6 +135,7 @@ bench_model() {
         echo "fref_hz = 125e6"
         echo "n = 32"
         echo "vdd_v = $vdd"
+        local name
         for name in r2_ohm c1_f c2_f r3_ohm c3_f; do
             echo "$name = $(value "$name" < "$work/filter/fit.txt")"
         done
@@ -167,10 +145,42 @@ bench_model() {
         echo "hold_ohm = $hold"
     } > "$tables/loop.txt"
     "$meas" corner "$tables" > /dev/null
+}
+
+# The noise runs of the jitter estimate run at the slow corner, where the specification gives the
+# jitter, and wherever SOKBENCH_NOISE=1 asks for them (make jitter, make crossings).
+noise_wanted() { [ "$bench" = model ] && { [ "$SIGNOFF_CORNER" = ss ] || [ "${SOKBENCH_NOISE:-0}" = 1 ]; }; }
+
+bench_model() {
+    local tables=$work/tables code vctrl cport
+    mkdir -p "$tables"
+
+    # OSCILLATOR TUNING
+    # The calibration holds VCTRL at VDD/2, so every code is run there. The searched code is run
+    # every 0.1 V across the window and its neighbours at both ends of it, where the loop can take them.
+    seed_vco
+    calibrate
+    : > "$work/tuning_rows.txt"
+    tuning_points $(for code in $(seq 0 15); do echo "$code:$vmid"; done)
+    local searched_code
+    searched_code=$(search tabled | tail -n 1)
+    model_code=$searched_code
+    local points=()
+    for vctrl in $(grid_voltages); do
+        [ "$vctrl" = "$vmid" ] || points+=("$searched_code:$vctrl")
+    done
+    for code in $((searched_code - 1)) $((searched_code + 1)); do
+        if [ "$code" -ge 0 ] && [ "$code" -le 15 ]; then
+            points+=("$code:$vlow" "$code:$vhigh")
+        fi
+    done
+    tuning_points "${points[@]}"
+    tuning_table
+
+    loop_blocks "$searched_code"
 
     # NOISE
-    # The agree bench calls this function for its block fits and leaves the noise runs out.
-    if [ "$bench" = model ]; then
+    if noise_wanted; then
         loop_noise "$cport" "$searched_code"
         oscillator_noise "$searched_code" "$(tuned_vctrl "$searched_code")"
     fi
@@ -186,7 +196,7 @@ bench_model() {
     "$model" cold --corner "$tables" | grep '^cold_lock_us = ' || fail "the loop model gave no cold start"
 
     # JITTER ESTIMATE
-    if [ "$bench" = model ]; then
+    if noise_wanted; then
         "$model" jitter --corner "$tables" --spectrum "$work/phase_noise.txt" > "$work/jitter.txt" \
             || fail "the loop model gave no jitter estimate"
         grep '^jitter_ps = ' "$work/jitter.txt" || fail "the loop model printed no jitter_ps"

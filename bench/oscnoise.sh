@@ -89,10 +89,7 @@ bias_noise() {
         END { print ".endc" }' "$points" > "$run/points.spice" || fail "bad bias points in $points"
     rm -f "$run"/point*.txt "$run/coil.txt"
 
-    local TIMEFORMAT='%U %S'
-    if ! { time (cd "$run" && ngspice -b "$decks/oscnoise_bias.sp" > ngspice.log 2>&1); } 2> "$run/cpu.txt"; then
-        fail "ngspice failed in $run (see ngspice.log)"
-    fi
+    ngspice_in "$run" "$decks/oscnoise_bias.sp" ngspice.log cpu.txt || fail "ngspice failed in $run (see ngspice.log)"
     if grep -Eiq '^(error|fatal)|error:|warning: noise|simulation\(s\) aborted|could not find a valid modelname|unable to open|singular|transient op' \
         "$run/ngspice.log"; then
         fail "ngspice reported an error in $run: $(grep -Eim1 '^(error|fatal)|error:|warning: noise|aborted|modelname|unable|singular|transient op' "$run/ngspice.log")"

@@ -14,8 +14,7 @@ bench_vco() {
 
     # Denser curve of the code that the search takes, for the gain where lock lands
     code=$("$meas" tuning "$table" --vdd "$vdd" --target 4e9 --landing 35e6 | value code)
-    for vctrl in $(awk -v low=$vlow -v high=$vhigh -v middle=$vmid \
-        'BEGIN { for (v = low + 0.1; v < high - 0.05; v += 0.1) if (v - middle > 0.001 || middle - v > 0.001) printf "%.2f\n", v }'); do
+    for vctrl in $(grid_voltages | sed -e 1d -e '$d' | grep -vx -- "$vmid"); do
         freq=$(oscillator "code${code}_$vctrl" "$code" "$vctrl")
         echo "$code $vctrl $freq" >> "$table"
     done

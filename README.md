@@ -117,10 +117,10 @@ On a fresh machine, from the repository root:
 | Command | What it does |
 |---|---|
 | `make` | the main job: builds the measurement tool and the model, then runs the settling run and the ten reference cycles on transistors at tt (`CORNER=ss` or `ff` for another). It shows each run as it starts and each figure as it comes, and ends with the rows met and missed. It exits non-zero only when a run fails. At tt the settling run takes about 14 CPU minutes and the reference cycles about 40, three runs side by side, so `make` takes about 35 minutes on an idle machine with 4 cores or more. |
-| `make model` | the loop model alone at tt, with its block runs and the noise runs of the jitter estimate (about 15 CPU minutes) |
+| `make model` | the loop model alone at tt, with its block runs and the noise runs of the jitter estimate |
 | `make test` | builds the tools and the two drawn layouts, runs the ctest tests of the measurement tool and the model, then `signoff run` whole on both configurations in `signoff/` side by side (`sokclk.toml`, the whole IP, and `clkgen.toml`, the drawn clock path), and prints the open items; `.ci/run` installs what it needs and calls this |
 
-Other targets: `make layout` (the GDS of qdiv and lanebuf in `build/layout/`), `make layout-png` (their figures), `make rtl-check` (Verilator lint and Yosys synthesis of the logic to sky130_fd_sc_hd cells), `make reset-test` (Icarus reset test), `make logic-check` (self-check of the logic in Icarus and Verilator), `make logic-gates` (the same on the synthesised netlist), `make logic-fault` (the self-check with the watchdog fault), `make logic-bench` (the logic bench through signoff), `make model-tables` (the model bench at the three corners, whose tables the logic bench reads), `make flow` (the control logic through the OpenROAD flow into `build/flow`, about 3 minutes), `make flow-bench` (the flow bench through signoff), `make flow-gates` (the reset test and the self-check on the routed netlist), `make layout-ctrl-png` (the figure of the routed logic), `make crossings` (each block's shortest bench at the four crossings, about 140 CPU minutes, outside CI, writes `doc/crossings.md`) and `make plots`.
+Other targets: `make layout` (the GDS of qdiv and lanebuf in `build/layout/`), `make layout-png` (their figures), `make rtl-check` (Verilator lint and Yosys synthesis of the logic to sky130_fd_sc_hd cells), `make reset-test` (Icarus reset test), `make logic-check` (self-check of the logic in Icarus and Verilator), `make logic-gates` (the same on the synthesised netlist), `make logic-fault` (the self-check with the watchdog fault), `make logic-bench` (the logic bench through signoff), `make model-tables` (the model bench at the three corners, whose tables the logic bench reads), `make flow` (the control logic through the OpenROAD flow into `build/flow`, about 3 minutes), `make flow-bench` (the flow bench through signoff), `make flow-gates` (the reset test and the self-check on the routed netlist), `make layout-ctrl-png` (the figure of the routed logic), `make jitter` (the model bench with the noise runs of the jitter estimate at tt, ss and ff into `build/jitter/`, outside CI, which runs them at ss only), `make crossings` (each block's shortest bench at the four crossings, about 140 CPU minutes, outside CI, writes `doc/crossings.md`) and `make plots`.
 
 The project needs these tools on the machine:
 
@@ -220,8 +220,8 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 | settle | transistor bias, pfd, cp and lpf around an event-driven oscillator and divider fitted to the searched code, from VCTRL = VDD/2 with a 1 ns phase error, 4 us; then 42 reference cycles in lock at 5 ps with an ammeter between cp and lpf | hold_error_ps lock_us offset_ps spur_dbc, up and down charge, skew |
 | cycles | the whole transistor deck started in lock: code search, VCTRL for 4.0 GHz from two tuning runs, the oscillator started at its running state, a placement run with the pump off, REF placed on its FB edges less the pump's static offset, then ten reference cycles with no error, 30 ps early and 30 ps late | count correction drift_ps power_mw and each block's current |
 | gating | pfd, cp and lpf with the pump stopped by EN and then by HOLD while the PFD runs | VCTRL movement in each part |
-| model | block runs at the corner (tuning of every code, control port, pump DC curves, HOLD resistance, AC fit of lpf, PFD reset and skew), the noise runs of the jitter estimate (below), then the model | bw_mhz pm_deg cold_lock_us jitter_ps, the loop values and the noise sources |
-| agree | the model bench's block runs, then the whole deck started in lock as in cycles, with and without a 100 ps REF step, VCTRL averaged over each reference period against the model's response | step_error_pct |
+| model | block runs at the corner (every code at VDD/2, where the calibration holds VCTRL, the searched code every 0.1 V across the window and its two neighbours at both ends of it, control port, pump DC curves, HOLD resistance, AC fit of lpf, PFD reset and skew), at ss the noise runs of the jitter estimate (below), then the model | bw_mhz pm_deg cold_lock_us, jitter_ps at ss, the loop values and the noise sources |
+| agree | the bank search in tuning runs, the searched code's curve from VDD/2 to one grid point past the two around 4.0 GHz, and the model bench's other block runs at that code; then the whole deck started in lock as in cycles, with and without a 100 ps REF step, nine REF edges, VCTRL averaged over each reference period against the model's response | step_error_pct |
 | pfd | bias, pfd and cp with equal REF and FB, 12 reference cycles at -40 C and 125 C and at 1.71 V and 1.89 V, at the corner's process and passives | missing_pulses, reset and skew of each condition |
 | logic | the logic bench around the model and the Icarus reset test | failures cases unknown_outputs |
 | flow | the control logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`), then OpenSTA on the routed design at the slow and fast Liberty corners, each in its own session with a 5 % derate, and power at the typical one (no corners) | setup_slack_ns hold_slack_ns route_violations power_mw |
