@@ -53,13 +53,16 @@ unit: tools
 
 # The configurations run side by side, each with its own log, so that the short clkgen run fills
 # cores that the long sokclk run leaves idle near its end. Each log is printed when its run ends.
+# signoff starts up to SIGNOFF_JOBS benches at once, so that the longest ones start at once, and the
+# benches share the machine's cores through their own run slots (bench/common.sh).
+SIGNOFF_JOBS ?= 16
 signoff: tools layout
 	@mkdir -p $(BUILD)
 	@status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config (log in $(BUILD)/signoff_$$name.log)"; \
-		signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1 & \
+		signoff run $$config -j $(SIGNOFF_JOBS) > $(BUILD)/signoff_$$name.log 2>&1 & \
 		eval "pid_$$name=$$!"; \
 	done; \
 	for config in $(CONFIGS); do \
