@@ -33,52 +33,28 @@ vhigh=$(calc "$vdd-0.4")
 # RUN SLOTS
 # signoff starts many benches at once, and several benches run ngspice runs side by side, so every
 # ngspice run on the machine first takes one of its slots, one a core. Under more runs than cores
-# every run's CPU time grows too, not only its wall time. The whole-deck benches are the longest
-# chains of runs, so their runs take a free slot first: a run of any other bench waits while one of
-# theirs is waiting.
+# every run's CPU time grows too, not only its wall time.
 # signoff sets OMP_NUM_THREADS=1, which nproc would read as the count of cores.
 slots=${SOKBENCH_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 slot_folder=${SOKBENCH_SLOT_FOLDER:-/tmp/sokclk-slots}
 mkdir -p "$slot_folder" || fail "cannot make the run slots in $slot_folder"
-case ${bench:-} in
-    cycles|agree) first_served=1 ;;
-    *) first_served=0 ;;
-esac
-
-# others_waiting: whether a whole-deck run of a live bench waits for a slot
-others_waiting() {
-    local mark pid
-    for mark in "$slot_folder"/waiting.*; do
-        [ -e "$mark" ] || continue
-        pid=${mark##*.}
-        if kill -0 "$pid" 2> /dev/null; then
-            return 0
-        fi
-        rm -f "$mark"
-    done
-    return 1
-}
 
 # ngspice_in RUN DECK LOG CPU: ngspice on DECK in RUN, its output in RUN/LOG and its user and system
 # seconds in RUN/CPU, once a slot is free; the exit status is ngspice's
 ngspice_in() {
-    local run=$1 deck=$2 log=$3 cpu=$4 slot status mark=$slot_folder/waiting.$BASHPID TIMEFORMAT='%U %S'
-    [ "$first_served" -eq 0 ] || : > "$mark"
+    local run=$1 deck=$2 log=$3 cpu=$4 slot status TIMEFORMAT='%U %S'
     while :; do
-        if [ "$first_served" -eq 1 ] || ! others_waiting; then
-            for slot in $(seq 1 "$slots"); do
-                status=0
-                { time flock -n -E 200 "$slot_folder/$slot" \
-                    sh -c 'rm -f "$4"; cd "$1" && exec ngspice -b "$2" > "$3" 2>&1' ngspice "$run" "$deck" "$log" "$mark"; } \
-                    2> "$run/$cpu.wait" || status=$?
-                if [ "$status" -ne 200 ]; then
-                    rm -f "$mark"
-                    mv "$run/$cpu.wait" "$run/$cpu"
-                    return "$status"
-                fi
-            done
-        fi
-        sleep $((first_served ? 1 : 2))
+        for slot in $(seq 1 "$slots"); do
+            status=0
+            { time flock -n -E 200 "$slot_folder/$slot" \
+                sh -c 'cd "$1" && exec ngspice -b "$2" > "$3" 2>&1' ngspice "$run" "$deck" "$log"; } 2> "$run/$cpu.wait" \
+                || status=$?
+            if [ "$status" -ne 200 ]; then
+                mv "$run/$cpu.wait" "$run/$cpu"
+                return "$status"
+            fi
+        done
+        sleep 2
     done
 }
 

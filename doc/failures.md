@@ -110,6 +110,15 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The quadrature at the start of the extracted clock path at ss read 22.8 degrees at 3 ns and 3.2 at 7 ns.** The drawn qdiv leaves its start slowly at ss, so the clkpath bench measures from 8 ns and counts its speed runs from 3 ns.
 - **The model bench wrote its own .spiceinit into each run folder to hold ngspice to one thread.** That file took the place of the one the sign-off command provides, which already holds one thread and also sets the kit's compatibility mode and switches off the model parameter check. Without them one bias device (XMKP, l = 20 um) failed the check at ss, and it looked like a kit fault. The bench now keeps the sign-off's settings, and the tables were made again.
 
+## CI time
+
+- **A clean clone's CI failed on an 8-core machine with a 2.0 GHz processor,** because the cycles bench at ff had not finished within its 50 minutes. The whole run took 103 minutes and 674 CPU minutes there, against 59.8 minutes and about 415 CPU minutes on the machine of the recorded run. Benches that ran ngspice side by side had 8 to 23 processes on the 8 cores.
+- **The CPU time of a run grows with the load of the machine, not only its wall time.** The same 14 ns oscillator run took 13.5 s of CPU with four runs on the machine, 16.4 s with six, 20.9 s with thirteen and 23.3 s with twenty-one. A ten-cycle whole-deck run at tt took 13.4 to 13.7 CPU minutes with five to eight runs on the machine and 17.3 minutes with eight to ten. Every ngspice run now first takes one of the machine's slots, one a core, and the runs of the whole-deck benches (cycles and agree, the longest chains) are served first.
+- **The first run with slots ran one ngspice process at a time,** because signoff sets OMP_NUM_THREADS=1 for its tools and nproc counts that as the cores. The slots are counted with that variable unset.
+- **With signoff starting eight benches at once, the three cycles benches held seven of the eight slots for about 20 minutes,** and the agree benches started only 35 minutes into the run, so their whole-deck runs made the run's tail. signoff now starts sixteen benches at once, so that the cycles and agree benches start at once, and the other benches fill the slots around their runs.
+- **The agree bench's two whole-deck runs were not shortened.** At tt the transistors' response to the 100 ps step peaks 51.9 ns after the step, in the last of the seven periods that the nine REF edges give, so a shorter run moves step_error_pct. The bench now runs its own bank search and the searched code's curve around lock (five to seven tuning runs against 43 from the model bench), and at tt it gives the same step_error_pct (15.638 %) and model VCTRL (1.0168 V) as before, in 31.1 CPU minutes against 41.3 on the same machine.
+- **The model bench ran 13 tuning runs at the window end of codes that the loop never takes.** It now runs every code at VDD/2 only, and the searched code and its two neighbours across the window. At tt bandwidth, phase margin and cold start stay at 1.9094 MHz, 64.791 degrees and 337.82 us, in 6.5 CPU minutes against about 15 with its noise runs.
+
 ## control logic and model
 
 - **read_slang does not build a flop with both an asynchronous set and reset.** The watchdog's flags are instead combined with an alarm that is held until the CLK62 side has taken it, so `ref_stop` always releases on a CLK62 edge.
