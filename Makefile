@@ -74,7 +74,8 @@ signoff: tools layout
 	echo "open items (signoff/pending):"; \
 	grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
 	echo "CPU minutes of every bench, summed over its ngspice runs:"; \
-	$(BUILD)/sokmeas cpu $(CONFIGS:signoff/%.toml=$(BUILD)/signoff/%) || status=1; \
+	$(BUILD)/sokmeas cpu $(CONFIGS:signoff/%.toml=$(BUILD)/signoff/%) \
+		|| echo "no CPU summary: sokmeas cpu failed on the run folders (the sign-off verdicts above stand)"; \
 	exit $$status
 
 test: unit signoff

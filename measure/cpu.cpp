@@ -107,11 +107,11 @@ void collect(const fs::path& folder, const CpuRun& place, std::vector<CpuRun>& r
     std::error_code error;
     bool has_main = fs::exists(main, error);
     bool has_guess = fs::exists(guess, error);
-    if (has_guess && !has_main)
-        throw MeasureError(guess.string() + " has no cpu.txt beside it");
-    if (has_main) {
+    // A guess whose bench stopped before the main run is a run of its own.
+    if (has_main || has_guess) {
         auto run = place;
-        run.main = read_cpu_seconds(main);
+        if (has_main)
+            run.main = read_cpu_seconds(main);
         if (has_guess)
             run.guess = read_cpu_seconds(guess);
         runs.push_back(run);

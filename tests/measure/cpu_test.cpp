@@ -141,10 +141,14 @@ void test_folders()
     auto bench = find_cpu_runs(cases + "/clkgen.sim.clkpath");
     check::that(!bench.empty() && bench.front().configuration == "clkgen", "one bench of clkgen");
 
-    for (const char* name : {"absent", "no_spec", "no_cpu", "empty", "one_field", "negative", "not_number",
-                             "guess_alone"})
+    for (const char* name : {"absent", "no_spec", "no_cpu", "empty", "one_field", "negative", "not_number"})
         check::fails([&] { find_cpu_runs(cases + "/" + name); }, name);
     check::fails([] { cpu_text({}); }, "no folder");
+
+    // a guess whose main run never started counts as a run of its own
+    auto alone = find_cpu_runs(cases + "/guess_alone");
+    check::near(double(alone.size()), 2, 0, "guess alone: runs");
+    check::near(run_minutes(alone[0]) + run_minutes(alone[1]), 0.6, 1e-9, "guess alone: minutes");
 }
 
 }  // namespace

@@ -102,7 +102,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | vcobuf, qdiv, phase drivers and a lane buffer | 0.4 | 0.045 | 0.070 | 0.049 |
 | total (root sum of squares) | 1.2, limit 2.0 | 1.872 | 0.961 | 2.332 |
 
-The oscillator's free-running phase noise at 1 MHz is -90.8, -97.6 and -88.5 dBc/Hz at tt, ss and ff (4 GHz, white part), with a 1/f^3 corner near 200 to 250 kHz. It is set by the bias chain's noise, which the tail mirror copies 30 times and which the tail current turns into frequency. A step of the tail current pulls the frequency by -41 to -95 MHz/mA over the corners, about twice what the tail's current into the tank explains. The tail gate is therefore low-passed near 500 kHz (80 kOhm against its 4 pF), which moved the ss estimate from 1.44 to 0.96 ps. The estimate fits the noise near DC from 10 kHz to 1 MHz and applies that fit at every offset, so it does not credit the filter's roll-off above 500 kHz, where most of the oscillator's share lies. The oscillator share is thus an upper estimate, and it stands over its budget in `signoff/pending` (key `oscillator_noise`). The row jitter is held at ss only.
+The oscillator's free-running phase noise at 1 MHz is -90.8, -97.6 and -88.5 dBc/Hz at tt, ss and ff (4 GHz, white part), with a 1/f^3 corner near 200 to 250 kHz. It is set by the bias chain's noise, which the tail mirror copies 30 times and which the tail current turns into frequency. A step of the tail current pulls the frequency by -41 to -95 MHz/mA over the corners, about twice what the tail's current into the tank explains. The tail gate is therefore low-passed near 500 kHz (80 kOhm against its 4 pF), which moved the ss estimate from 1.44 to 0.96 ps. The estimate fits the noise near DC from 10 kHz to 1 MHz and applies that fit at every offset, so it does not credit the filter's roll-off above 500 kHz, where most of the oscillator's share lies. The oscillator share is thus an upper estimate, and it stands over its budget in `signoff/pending` (key `oscillator_noise`). The row jitter is held at ss only, so CI makes the noise runs at ss only, and `make jitter` makes them at tt, ss and ff outside CI. The tt and ff columns above are from the whole run of df52330, when CI still made them at every corner.
 
 ![Phase noise by source at ss](doc/phase_noise_ss.png)
 
@@ -130,26 +130,22 @@ The project needs these tools on the machine:
 - Python with the klayout module (`$PYTHON_EXE`) for the layout scripts, and Magic and netgen, which signoff uses for DRC, LVS and extraction.
 - cmake and g++ for the measurement tool and the model, and gnuplot for `make plots`.
 
-The whole CI run of df52330 in a clean clone (`.ci/run`, empty HOME, 8 cores) took 59.8 minutes of wall time (3588 s), just within the 60 minutes that the budget table plans. The rows of `sokclk.toml` took 50.1 minutes and its three planted faults 8.6 minutes after them, while `clkgen.toml` ran alongside. CPU minutes of each bench in that run, summed over its ngspice runs (longest run in brackets), with 8 to 14 processes on the 8 cores:
+### CPU and CI time
 
-| Bench | tt | ss | ff | Plan a corner |
-|---|---|---|---|---|
-| vco | 13.7 (1.8) | 12.3 (1.8) | 14.3 (1.6) | 12 |
-| settle | 7.7 (2.7) | 7.2 (2.8) | 8.2 (3.0) | 10 |
-| divider | 2.1 (0.8) | 2.0 (0.8) | 2.3 (1.0) | 10 with drift and monitor |
-| drift | 3.1 (0.2) | 2.7 (0.1) | 3.3 (0.2) | |
-| monitor | 6.0 (1.0) | 5.9 (0.8) | 6.5 (0.9) | |
-| pfd | 1.4 (0.4) | 1.3 (0.4) | 1.6 (0.4) | |
-| model, with the noise runs | 15.5 (1.7) | 14.4 (1.7) | 16.0 (1.6) | 8, and the jitter runs below |
-| cycles | 35.2 (9.6) | 36.7 (10.1) | 41.7 (11.0) | 38 |
-| agree (with the model bench's block runs) | 25.6 (6.4) | 21.8 (5.7) | 27.0 (6.7) | 30 |
-| quad, corner | 1.2 (0.3) | 1.5 (0.3) | 1.5 (0.3) | 35 for the corners and samples |
-| quad, 20 samples at tt | 24.9 (0.4) | | | |
-| clkpath (clkgen configuration) | 4.0 (0.3) | 3.1 (0.3) | 5.4 (0.3) | 10 for the configuration |
-| logic (no corners) | under 0.2 | | | 25 with the flow and the jitter runs |
-| flow (no corners) | 5.6 in the flow's steps | | | |
+The whole CI run of CI_COMMIT in a clean clone (`.ci/run`, empty HOME) on an 8-core machine with a 2.0 GHz processor took CI_WALL minutes of wall time and CI_CPU CPU minutes (user and system time of `.ci/run` and all it started). For its first MAKE_OVERLAP minutes `make` ran in another clean clone and shared its run slots. On the same kind of machine the run of aa0fb73 took 103 minutes and 674 CPU minutes, and on a faster machine the run of df52330 took 59.8 minutes and about 415 CPU minutes. The budget table's 40 minutes and 250 CPU minutes on the faster machine (about 65 minutes and 400 CPU minutes on this one) are not met, and `signoff/pending` holds this under `ci_budget`.
 
-In all the rows took about 383 CPU minutes and the faults 32 more. The noise runs of the jitter estimate add 7 to 8 CPU minutes a corner to the model bench, and the lpf fault pays for them again at every corner. The cycles and agree benches are 49 % of the rows. DRC, LVS and extraction of the two drawn cells take about 15 seconds. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
+`make test` ends with the CPU minutes of every bench and corner, summed over its ngspice runs from their cpu.txt files by `sokmeas cpu`. The summary of the run above, with the longest single run in brackets:
+
+CPU_TABLE
+
+The rows took ROWS_CPU CPU minutes and the three planted faults FAULTS_CPU after them. CPU time on this machine depends on what else runs: the same 14 ns oscillator run takes 13.5 s of CPU with four runs on the machine and 23.3 s with twenty-one, and a ten-cycle whole-deck run takes 13.4 to 13.7 CPU minutes beside a few small runs and up to 29 minutes beside seven other whole-deck runs, which hold about 750 MB each. The cuts made for the slower machine:
+
+- Every ngspice run first takes one of the machine's slots, one a core (`bench/common.sh`), so that at most eight runs share the eight cores whatever signoff starts. signoff starts twelve benches at once, so that the agree benches start while the cycles benches run.
+- The model bench runs every code at VDD/2, where the calibration holds VCTRL, and only the searched code and its two neighbours across the window (30 tuning runs against 43). Its noise runs are made at ss only, and `make jitter` makes them at the other corners.
+- The agree bench runs its own bank search and the searched code's curve from VDD/2 to one grid point past the two around 4.0 GHz (five to seven tuning runs against 43). Its two whole-deck runs keep their nine REF edges, because the transistors' response to the step peaks in their last period (51.9 ns after the step at tt).
+- The bank search of the settle, cycles, agree and drift benches walks from code 7 to the two codes around 4.0 GHz, which ends on the pair of the calibration's binary search in two to four runs against six.
+
+Every figure of the results table is the same in this run as in the run of df52330 (the model's and agree's block runs at the searched code are the same runs). The whole-deck runs of cycles and agree, about 480 simulated ns a corner, are half of the CPU time, and no ten-cycle run can be shortened without changing its row. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
 
 ## Blocks
 
