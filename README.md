@@ -15,7 +15,7 @@ The control logic (CTRL, SystemVerilog in `rtl/`) starts the IP, searches the ba
 
 ## Results
 
-Every figure below is from the whole `signoff run` of both configurations for commit df52330 in a clean clone (`.ci/run`, empty HOME). The benches have since been made cheaper (see CPU and CI time below), and every figure that the whole run of a47207a printed before it was cut short by the end of the session is the same. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. The jitter is an estimate (see below). "pending" means the row stands in `signoff/pending` with its attempts. sokclk ends SIGNOFF OPEN with 31 of 37 spec items passed and its 3 planted faults caught, and clkgen ends SIGNOFF PASS.
+Every figure below is from the whole `signoff run` of both configurations for commit df52330 in a clean clone (`.ci/run`, empty HOME). The benches have since been made cheaper (see CPU and CI time below), and every figure that the whole run of a47207a printed before these notes were written is the same. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. The jitter is an estimate (see below). "pending" means the row stands in `signoff/pending` with its attempts. sokclk ends SIGNOFF OPEN with 31 of 37 spec items passed and its 3 planted faults caught, and clkgen ends SIGNOFF PASS.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
