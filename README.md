@@ -15,7 +15,7 @@ The control logic (CTRL, SystemVerilog in `rtl/`) starts the IP, searches the ba
 
 ## Results
 
-Every figure below is from the whole `signoff run` of both configurations for commit df52330 in a clean clone (`.ci/run`, empty HOME). The benches have since been made cheaper (see CPU and CI time below), and every figure that the whole run of a47207a printed before these notes were written is the same. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. The jitter is an estimate (see below). "pending" means the row stands in `signoff/pending` with its attempts. sokclk ends SIGNOFF OPEN with 31 of 37 spec items passed and its 3 planted faults caught, and clkgen ends SIGNOFF PASS.
+Every figure below is from the whole `signoff run` of both configurations for commit df52330 in a clean clone (`.ci/run`, empty HOME). The benches have since been made cheaper (see CPU and CI time below), and the whole run of a47207a gave every figure the same. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. The jitter is an estimate (see below). "pending" means the row stands in `signoff/pending` with its attempts. sokclk ends SIGNOFF OPEN with 31 of 37 spec items passed and its 3 planted faults caught, and clkgen ends SIGNOFF PASS.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -132,22 +132,24 @@ The project needs these tools on the machine:
 
 ### CPU and CI time
 
-The whole CI run of a47207a in a clean clone (`.ci/run`, empty HOME) on an 8-core machine with a 2.0 GHz processor had run for 90 minutes, 86 of them in signoff, when these notes were written, with 552 CPU minutes spent by its benches. Its monitor, divider, drift, pfd, logic and flow benches and the planted faults were still to come. For its first 68 minutes `make` ran beside it in another clean clone and shared its run slots (73 CPU minutes). On the same kind of machine the run of aa0fb73 took 103 minutes and 674 CPU minutes, and on a faster machine the run of df52330 took 59.8 minutes and about 415 CPU minutes. The budget table's 40 minutes and 250 CPU minutes on the faster machine (about 65 minutes and 400 CPU minutes on this one) are not met, and `signoff/pending` holds this under `ci_budget`.
+The whole CI run of a47207a in a clean clone (`.ci/run`, empty HOME) on an 8-core machine with a 2.0 GHz processor ran the rows of `sokclk.toml` in 101.6 minutes (SIGNOFF OPEN, 31 of 38 spec items passed, every failure on the pending list, every figure as before), with 625 CPU minutes in the benches of its rows and 23 in `clkgen.toml` (SIGNOFF PASS) beside them. Its planted faults were still running when these notes were written. For its first 68 minutes `make` ran beside it in another clean clone and shared its run slots (73 CPU minutes). On the same kind of machine the run of aa0fb73 took 103 minutes and 674 CPU minutes in all, and on a faster machine the run of df52330 took 59.8 minutes and about 415 CPU minutes. The budget table's 40 minutes and 250 CPU minutes on the faster machine (about 65 minutes and 400 CPU minutes on this one) are not met, and `signoff/pending` holds this under `ci_budget`.
 
-`make test` ends with the CPU minutes of every bench and corner, summed over its ngspice runs from their cpu.txt files by `sokmeas cpu`. Its summary of the benches that had finished in the run above, with the longest single run in brackets:
+`make test` ends with the CPU minutes of every bench and corner, summed over its ngspice runs from their cpu.txt files by `sokmeas cpu`. Its summary of the rows of the run above, with the longest single run in brackets:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| agree | 36.0 (12.6) | 35.0 (12.7) | 30.5 (14.2) |
+| agree | 36.0 (12.6) | 35.0 (12.7) | 44.4 (14.2) |
 | clkpath (clkgen) | 7.1 (0.7) | 5.3 (0.6) | 10.4 (0.7) |
 | cycles | 64.6 (18.9) | 69.1 (19.4) | 73.8 (19.4) |
-| divider | 2.8 (2.1) | 0.9 (0.3) | 1.0 (0.3) |
+| divider | 4.6 (2.1) | 4.1 (1.9) | 5.4 (2.1) |
+| drift | 4.5 (0.4) | 5.1 (0.3) | 5.3 (0.3) |
 | model | 13.1 (0.5) | 17.5 (2.6) | 14.2 (0.5) |
-| monitor | 3.6 (1.3) | 2.0 (1.1) | 2.4 (1.2) |
-| quad | 1.6 (0.5) | 3.3 (0.7) | 3.2 (0.7) |
+| monitor | 12.6 (1.6) | 12.0 (1.8) | 13.4 (2.2) |
+| pfd | 2.8 (0.8) | 2.8 (0.8) | 3.3 (0.9) |
+| quad | 2.8 (0.7) | 3.3 (0.7) | 3.2 (0.7) |
 | quad, 20 samples at tt | 58.1 (0.8) |  |  |
 | settle | 12.4 (5.4) | 12.7 (5.6) | 13.8 (5.6) |
-| vco | 18.0 (0.5) | 19.0 (2.7) | 20.8 (0.5) |
+| vco | 24.6 (3.4) | 22.0 (3.0) | 28.4 (3.9) |
 
 CPU time on this machine depends on what else runs. The same 14 ns oscillator run takes 13.5 s of CPU with four runs on the machine and 23.3 s with twenty-one, and a ten-cycle whole-deck run takes 13.4 to 13.7 CPU minutes beside a few small runs, 17.3 to 19.4 minutes beside six other whole-deck runs, and up to 29 minutes among eight, which hold about 750 MB each. The cuts made for the slower machine:
 
@@ -156,7 +158,7 @@ CPU time on this machine depends on what else runs. The same 14 ns oscillator ru
 - The agree bench runs its own bank search and the searched code's curve from VDD/2 to one grid point past the two around 4.0 GHz (five to seven tuning runs against 43). Its two whole-deck runs keep their nine REF edges, because the transistors' response to the step peaks in their last period (51.9 ns after the step at tt).
 - The bank search of the settle, cycles, agree and drift benches walks from code 7 to the two codes around 4.0 GHz, which ends on the pair of the calibration's binary search in two to four runs against six.
 
-Every figure that the run above had printed is the same as in the run of df52330: vco at tt and ss, settle, cycles and the model at every corner (jitter 0.9613 ps at ss) and agree at tt and ss. The whole-deck runs of cycles and agree, about 480 simulated ns a corner, are half of the CPU time, and a ten-cycle run cannot be shortened without changing its row. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
+Every figure of the run above is the same as in the run of df52330. The whole-deck runs of cycles and agree, about 480 simulated ns a corner, are half of the CPU time, and a ten-cycle run cannot be shortened without changing its row. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
 
 ## Blocks
 
