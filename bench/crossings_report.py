@@ -16,6 +16,7 @@ BENCHES = [
     ("divider", "bench/crossings.toml", "vcobuf, prescaler, counters, qdiv (division and prescaler clock)"),
     ("model", "bench/crossings.toml", "bias, pfd, cp, lpf, vco (block runs and the loop model)"),
     ("quad", "bench/crossings.toml", "vco, vcobuf, qdiv and lanebuf extracted, monitor (lane quadrature and duty, no mismatch)"),
+    ("start", "bench/crossings.toml", "vco, vcobuf, qdiv and lanebuf extracted, monitor (clock path started from rest, twice)"),
     ("gating", "bench/crossings.toml", "bias, pfd, cp, lpf (pump stopped by EN, then by HOLD, then running)"),
     ("monitor", "bench/crossings.toml", "monitor"),
     ("refdiv", "bench/crossings.toml", "refdiv"),

@@ -305,3 +305,15 @@ Review of the plan for logic, model, corners and layout
      - medium
      - Four comparison windows in all, and the window restarts at HOLD release (about 370 us).
      - ``model.cold_lock_us`` at every corner (row ``cold_start``)
+   * - 28
+     - No bench started the clock path from rest. Every deck set vcobuf and qdiv by .ic, and the
+       operating point at rest has CKP and CKN both near VDD. Enabled from that state, the
+       oscillator needed about 0.8 us to reach 90 % of its swing through the 0.32 us tail filter.
+     - high
+     - The start bench runs the oscillator, vcobuf and clkgen from the operating point with EN low
+       and no initial condition, enables the oscillator, disables it for 20 ns while it runs and
+       enables it again. The tail filter is bypassed for about 140 ns after EN, so each start takes
+       32 to 59 ns. With its clocks at rest qdiv runs free at 0.8 to 1.2 GHz and follows the tank
+       within a few cycles once the tank swings.
+     - ``start.phase_errors`` (row ``clock_start``): 0 periods at tt, ss and ff in single-bench
+       runs, 90 % of the swing 42.0 / 58.5 / 32.6 ns after EN in the first start

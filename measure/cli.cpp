@@ -11,6 +11,7 @@
 #include "measure/offset.hpp"
 #include "measure/oscnoise.hpp"
 #include "measure/quad.hpp"
+#include "measure/start.hpp"
 #include "measure/response.hpp"
 #include "measure/tank.hpp"
 
@@ -89,7 +90,7 @@ public:
     std::vector<std::string> positional;
 
 private:
-    inline static const std::set<std::string> repeatable{"lane", "stage", "node", "point", "path"};
+    inline static const std::set<std::string> repeatable{"lane", "stage", "node", "point", "path", "span"};
 
     std::map<std::string, std::vector<std::string>> values_;
     std::set<std::string> flags_;
@@ -417,6 +418,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"points", {{"plus", "minus", "from", "count", "node"}, {}, points_command}},
         {"phasenoise", {{"isf", "coil", "point", "path", "freq", "qmax", "swing", "temperature", "pushing"}, {}, phasenoise_command}},
         {"quad", {{"vdd", "from", "to", "lane"}, {}, [](const Options& o) { return quad_text(o.file(), o.texts("lane"), o.number("vdd"), o.number("from"), o.number("to")); }}},
+        {"start", {{"plus", "minus", "vdd", "lane", "span"}, {}, [](const Options& o) { return start_text(o.file(), o.text("plus"), o.text("minus"), o.texts("lane"), o.number("vdd"), o.texts("span")); }}},
         {"pump", {{"up", "down"}, {}, pump_command<Options>}},
         {"hold", {{}, {}, hold_command<Options>}},
         {"port", {{"voltage", "current", "from", "step", "settle"}, {}, port_command<Options>}},

@@ -17,6 +17,23 @@ XPASSN IBVCO EN mirror_in VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74
 XPASSP IBVCO disable mirror_in VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ wide, its resistance is small beside the filter's
 XOFF mirror disable VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ only discharges the tail gate
 
+* FAST START
+* For about 140 ns after EN rises a switch bypasses the tail gate filter, so the 4 pF charges from the
+* reference in under 100 ns instead of over several time constants of the filter. A disable empties
+* the delay within a few ns, so a restart gets the same bypass.
+XDELAY EN en_slow VSS sky130_fd_pr__res_high_po w=0.35 l=215.4 $ 200 kOhm, with the 1 pF a 200 ns delay
+XCDELAY en_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+XRESET en_slow disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ empties the delay when EN falls
+XLATEP1 late_n en_slow VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum logic inverter
+XLATEN1 late_n en_slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum logic inverter
+XLATEP2 late late_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum logic inverter
+XLATEN2 late late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum logic inverter
+XKICKP1 kick_mid disable VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.26 ps=3.26 nf=1 $ NOR of disable and late, series pmos twice the inverter's
+XKICKP2 kick late kick_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.26 ps=3.26 nf=1 $ NOR of disable and late, series pmos twice the inverter's
+XKICKN1 kick disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ NOR of disable and late
+XKICKN2 kick late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ NOR of disable and late
+XBYPASS mirror_in kick mirror VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ about 1 kOhm on, small beside the reference's output
+
 * TAIL GATE FILTER
 * The bias chain's noise reaches the tail 30 times larger and the tail current pulls the frequency,
 * so the tail gate is low-passed near 500 kHz with its own 4 pF. Its 0.32 us time constant is

@@ -1,0 +1,152 @@
+#include "measure/start.hpp"
+
+#include "measure/clock.hpp"
+#include "measure/signal.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+namespace sokmeas {
+
+namespace {
+
+constexpr double settled_part = 0.9;
+constexpr double wait = 20e-9;
+constexpr double window = 10e-9;
+constexpr double final_stretch = 2e-9;
+constexpr int fewest_final_cycles = 4;
+
+struct Cycle {
+    double start;
+    double amplitude;  // half the peak to peak of the differential swing
+};
+
+std::vector<Cycle> tank_cycles(const Signal& tank, double from, double to)
+{
+    auto edges = crossings(tank, 0, Slope::rising, from);
+    edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
+    std::vector<Cycle> cycles;
+    for (std::size_t k = 1; k < edges.size(); ++k) {
+        auto first = std::lower_bound(tank.time.begin(), tank.time.end(), edges[k - 1]);
+        auto last = std::upper_bound(tank.time.begin(), tank.time.end(), edges[k]);
+        auto begin = tank.value.begin() + (first - tank.time.begin());
+        auto end = tank.value.begin() + (last - tank.time.begin());
+        if (begin == end)
+            continue;
+        auto [low, high] = std::minmax_element(begin, end);
+        cycles.push_back({edges[k - 1], (*high - *low) / 2});
+    }
+    return cycles;
+}
+
+std::vector<double> within(std::vector<double> edges, double to)
+{
+    edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
+    return edges;
+}
+
+}  // namespace
+
+// START FROM REST
+// The tank's swing is settled when it holds over the last 2 ns of its span. From the first cycle that
+// reaches 90 % of it, the lanes get 20 ns, and every lane period of the 10 ns after that must hold
+// exactly two tank periods. Lanes that stop or fall short of periods count as errors, as in the
+// divider bench.
+Figures measure_start(const Signal& tank, const std::vector<Lane>& lanes, double vdd, const std::vector<Span>& spans)
+{
+    if (spans.empty())
+        throw MeasureError("no start span given");
+    if (lanes.empty())
+        throw MeasureError("no lane given");
+
+    Figures figures;
+    double errors = 0;
+    for (std::size_t index = 0; index < spans.size(); ++index) {
+        auto [from, to] = spans[index];
+        std::string name = "start" + std::to_string(index + 1);
+        if (!(to > from))
+            throw MeasureError(name + ": span " + show(from) + " to " + show(to) + " s is empty");
+
+        auto cycles = tank_cycles(tank, from, to);
+        double sum = 0;
+        int count = 0;
+        for (const auto& cycle : cycles) {
+            if (cycle.start >= to - final_stretch) {
+                sum += cycle.amplitude;
+                ++count;
+            }
+        }
+        if (count < fewest_final_cycles)
+            throw MeasureError(name + ": the tank does not run in the last 2 ns of its span (" +
+                               std::to_string(count) + " cycles)");
+        double swing = sum / count;
+        auto settled = std::find_if(cycles.begin(), cycles.end(),
+                                    [&](const Cycle& cycle) { return cycle.amplitude >= settled_part * swing; });
+        double begin = settled->start + wait, end = begin + window;
+        if (end > to)
+            throw MeasureError(name + ": the span ends at " + show(to) + " s, before its window closes at " +
+                               show(end) + " s");
+
+        auto clock = within(crossings(tank, 0, Slope::rising, begin), end);
+        double start_errors = 0;
+        for (const auto& lane : lanes) {
+            for (const auto& phase : lane) {
+                auto out = within(crossings(phase, vdd / 2, Slope::rising, begin), end);
+                start_errors += figure(measure_divide(clock, out, 2), "errors");
+            }
+        }
+        errors += start_errors;
+
+        figures.push_back({name + "_ns", (settled->start - from) * 1e9});
+        figures.push_back({name + "_swing_v", swing});
+        figures.push_back({name + "_errors", start_errors});
+        // The lanes' quadrature in the window tells a divider that runs with equal outputs from one that
+        // runs in order. It has no periods to time when a lane stops.
+        if (start_errors == 0)
+            figures.push_back(
+                {name + "_quad_error_deg", figure(measure_quad(lanes, vdd, begin, end), "quad_error_deg")});
+    }
+    figures.push_back({"phase_errors", errors});
+    return figures;
+}
+
+std::string start_text(const std::string& file, const std::string& plus, const std::string& minus,
+                       const std::vector<std::string>& lanes, double vdd, const std::vector<std::string>& spans)
+{
+    std::vector<Span> times;
+    for (const auto& span : spans) {
+        auto colon = span.find(':');
+        auto from = to_number(span.substr(0, colon));
+        auto to = colon == std::string::npos ? std::nullopt : to_number(span.substr(colon + 1));
+        if (!from || !to)
+            throw MeasureError("bad span " + span + ", FROM:TO in seconds expected");
+        times.push_back({*from, *to});
+    }
+
+    WaveTable table(file);
+    std::vector<Lane> signals;
+    for (const auto& lane : lanes) {
+        std::vector<std::string> phases;
+        std::size_t start = 0, stop = 0;
+        do {
+            stop = lane.find(',', start);
+            phases.push_back(lane.substr(start, stop == std::string::npos ? std::string::npos : stop - start));
+            start = stop + 1;
+        } while (stop != std::string::npos);
+        if (phases.size() != 4 || std::count(phases.begin(), phases.end(), "") > 0)
+            throw MeasureError("bad lane " + lane + ", four columns I,Q,IB,QB expected");
+        signals.push_back({table.signal(phases[0]), table.signal(phases[1]), table.signal(phases[2]),
+                           table.signal(phases[3])});
+    }
+
+    std::string text;
+    for (const auto& item : measure_start(table.difference(plus, minus), signals, vdd, times)) {
+        char value[32];
+        std::snprintf(value, sizeof value, "%.10g", item.value);
+        text += item.name + " = " + value + "\n";
+    }
+    return text;
+}
+
+}  // namespace sokmeas

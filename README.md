@@ -170,7 +170,7 @@ Each block is one subcircuit in `spice/`, with the reason for each device size b
 | pfd | tri-state PFD of two resettable flip-flops, starved reset gate for a 200 to 250 ps reset pulse; the up half drives four times harder, because the up switches are four times the down ones; a 4 um keeper on each armed node lets the arming pair win at ss and -40 C | REF FB UP UPB DN DNB VDD VSS |
 | cp | 200 uA current-steering pump, cascoded sources steered between VCP and a dummy node held at VCP by a unity-gain amplifier; UP and DN reach the switches through transmission gates, so with EN low or HOLD high both sources stay on the dummy; HOLD ties VCP to VDD/2 | UP UPB DN DNB IBCP EN HOLD VCP VDD VSS |
 | lpf | R2 13.6 k, C2 47.6 pF, C1 0.73 pF, R3 8.8 k, C3 with the oscillator port | VCP VCTRL VSS |
-| vco | complementary cross-coupled LC oscillator, 1.5 mA tail whose gate is low-passed near 500 kHz against the bias chain's noise, three varactor sections on offset biases, 4-bit binary MIM bank (code 0 highest) | OUTP OUTN VCTRL B0 B1 B2 B3 IBVCO EN VDD VSS |
+| vco | complementary cross-coupled LC oscillator, 1.5 mA tail whose gate is low-passed near 500 kHz against the bias chain's noise and bypassed for about 140 ns after EN rises so that the tank starts within about 40 ns, three varactor sections on offset biases, 4-bit binary MIM bank (code 0 highest) | OUTP OUTN VCTRL B0 B1 B2 B3 IBVCO EN VDD VSS |
 | coil | 2 nH differential pi model, Q = 10 at 4 GHz | P N VSS |
 | vcobuf | AC-coupled self-biased inverter chains of three stages, CKP/CKN for qdiv and a CKPRE driver as strong as the CKN driver for the prescaler | INP INN CKP CKN CKPRE VDD VSS |
 | prescaler | 4/5 dual-modulus prescaler of TSPC flip-flops with the modulus gating merged into the latch | CK MC OUT VDD VSS |
@@ -235,6 +235,7 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 | logic | the logic bench around the model and the Icarus reset test | failures cases unknown_outputs |
 | flow | the control logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`), then OpenSTA on the routed design at the slow and fast Liberty corners, each in its own session with a 5 % derate, and power at the typical one (no corners) | setup_slack_ns hold_slack_ns route_violations power_mw |
 | quad | bias, vco, coil, vcobuf and the prescaler, then clkgen (extracted qdiv and lanebuf, the monitor off) with 200 fF on each of the sixteen outputs; the code nearest 4.0 GHz from short runs in the same deck, VCTRL solved for 4.0 GHz, eight output periods measured after 5 ns; the corners and 20 fixed-seed mismatch samples at tt | quad_error_deg duty_pct, and the same on the driven phases |
+| start | bias, vco, coil, vcobuf, the prescaler and clkgen (extracted qdiv and lanebuf) with 200 fF on each output, from the operating point with EN of the oscillator low and no initial condition; code 8 at VDD/2, as the calibration starts; EN rises at 1 ns, falls 100 ns later and rises again after 20 ns; in each start every lane period of the 10 ns that begin 20 ns after the tank reaches 90 % of its swing is counted against the tank, at a 10 ps maximum step | phase_errors, the time to 90 % of the swing and the lanes' quadrature in each start |
 | monitor | the monitor fed by four phases through inverters like the phase drivers, Q and QB skewed by -8, -4, 0, 4 and 8 degrees, then I and IB both at 46 % and both at 54 % read through the duty selections | error_deg duty_error_pct |
 | clkpath (clkgen configuration) | extracted qdiv and lanebuf in clkgen, clocked at 4.0 GHz through kit inverters, 200 fF loads, no mismatch; then the clock raised until the extracted qdiv no longer divides by two | quad_error_deg qdiv_fmax_ghz qdiv_fmax_ratio |
 

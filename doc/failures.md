@@ -25,6 +25,8 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 
 - **The oscillator's phase noise was set by the bias chain, -93.0 / -86.0 / -84.4 dBc/Hz at 1 MHz at ss / tt / ff** (model bench, estimate). The tail mirror copies the bias core's noise 30 times, white up to the 4 pF tail gate's pole near 20 MHz, and a step of the tail current pulls the frequency by -41 to -95 MHz/mA. The tail gate is now fed through 80 kOhm, a pole near 500 kHz with a time constant of 0.32 us (computed, not simulated from EN), and the estimate reads -97.6 / -90.8 / -88.5 dBc/Hz (jitter 0.96 ps at ss, from 1.44). The estimate does not credit the filter above 500 kHz, and the oscillator's share stays over its budget.
 
+- **Enabled from its disabled state, the oscillator took about 0.45 us to start and 0.8 us to reach 90 % of its swing at tt,** because the tail gate charged through the 80 kOhm filter with its 0.32 us time constant (a 1.5 us run of vco and vcobuf from rest). One start then cost over 15 CPU minutes in the start bench. A switch now bypasses the filter for about 140 ns after EN rises, and a disable empties its delay, so a restart gets the same bypass. The tail gate charges from the 50 uA reference in about 40 ns, and the tank reaches 90 % of its swing 42 ns after EN in the start bench at tt. The filter and its noise in lock are unchanged, because the switch is off there.
+
 ## qdiv, phase drivers and lanebuf
 
 - **A stacked latch with a separate clock device in each half did not divide at 4 GHz at ss.** The two-device stacks drove a heavy self-load. One shared clock switch per rail halved the clock load.
@@ -34,6 +36,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Without initial conditions the divider sat at its symmetric mid-rail point for the whole run.** One keeper NMOS was made 0.43 um instead of 0.42 um as a simulation aid. The latch is symmetric again now, and every deck starts the four latch nets with .ic.
 - **Stronger keepers meant to correct duty broke division at 4.7 GHz at ss,** so they were not kept.
 - **With both clocks high at the start, both sides of each latch were pulled low alike and the divider never divided.** At its operating point vcobuf rests with CKP and CKN both near 1.77 V, and the shared clock switch then drives both halves of the symmetric latch alike. The decks now also start vcobuf's last stages by .ic with CKP and CKN apart, as the tank's starting crossing has them.
+- **With its clocks at rest qdiv runs free and the lanes carry it.** In the start bench the phases toggle at 1.17 GHz while CKP and CKN both rest high with EN low, and at 0.77 GHz while both sit low as the tank's common mode falls at tt. The divider takes up the tank within a few cycles once the tank swings, and every lane period of both starts spans two tank periods at tt, ss and ff. The lanes are therefore not quiet while the oscillator is off, which no row judges yet.
 - **The first drawn lanebuf had 2,432 off-grid errors on licon, li and mcon.** Contact rows were centred by integer halving and landed on 1 nm steps. Every cut is now snapped to the 5 nm grid.
 - **Each lane input stub coupled 0.20 fF to the output of the chain on its left, which switches with the next phase, and the first chain had no neighbour.** A VDD met2 line beside every input stub brings the coupling to 0.02 fF and the four inputs within 0.011 fF of each other.
 - **The first drawn qdiv added 16 fF to each latch net and divided only to 3.0 to 3.5 GHz at ss.** Eight full-width met2 tracks with shields, wide met1 columns across them and separate keepers made the load. The clocks moved to met3 at the gate rows, the four latch tracks became minimum width and trimmed to their taps, and the keepers share the drivers' gate bars (7.2 fF a net, 3.9 GHz at ss).
