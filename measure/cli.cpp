@@ -388,6 +388,22 @@ std::string phasenoise_command(const Options& options)
     return print(phase_noise(isf, points, coil, paths, setup));
 }
 
+// Without --band every period from --from counts.
+std::string quad_command(const Options& options)
+{
+    Settling settling;
+    if (options.has("band"))
+        settling.band = options.number("band");
+    if (options.has("periods")) {
+        auto periods = options.number("periods");
+        if (periods != std::floor(periods) || !(std::abs(periods) < 1e6))
+            throw MeasureError("--periods must be a whole number");
+        settling.periods = int(periods);
+    }
+    return quad_text(options.file(), options.texts("lane"), options.number("vdd"), options.number("from"),
+                     options.number("to"), settling);
+}
+
 struct Subcommand {
     std::set<std::string> valued;
     std::set<std::string> flags;
@@ -416,7 +432,8 @@ const std::map<std::string, Subcommand>& subcommands()
         {"isf", {{"kicked", "reference", "plus", "minus", "current", "kicks", "table"}, {}, isf_command}},
         {"points", {{"plus", "minus", "from", "count", "node"}, {}, points_command}},
         {"phasenoise", {{"isf", "coil", "point", "path", "freq", "qmax", "swing", "temperature", "pushing"}, {}, phasenoise_command}},
-        {"quad", {{"vdd", "from", "to", "lane"}, {}, [](const Options& o) { return quad_text(o.file(), o.texts("lane"), o.number("vdd"), o.number("from"), o.number("to")); }}},
+        {"quad", {{"vdd", "from", "to", "lane", "band", "periods"}, {}, quad_command}},
+        {"skew", {{"first", "second", "level", "from", "to"}, {}, [](const Options& o) { return skew_text(o.file(), o.text("first"), o.text("second"), o.number("level"), o.number("from"), o.number("to")); }}},
         {"pump", {{"up", "down"}, {}, pump_command<Options>}},
         {"hold", {{}, {}, hold_command<Options>}},
         {"port", {{"voltage", "current", "from", "step", "settle"}, {}, port_command<Options>}},
@@ -439,7 +456,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|quad|isf|points|phasenoise|cpu ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|quad|skew|isf|points|phasenoise|cpu ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());

@@ -162,6 +162,34 @@ Figures measure_lag(const std::vector<double>& first, const std::vector<double>&
     return {{"lag_deg", sum / count}, {"freq_hz", 1 / period}};
 }
 
+// SKEW OF A COMPLEMENTARY CLOCK
+// Each whole period of the first clock, from one rising edge to the next, takes the rising edge of the
+// second clock nearest its middle, and the skew is that edge less the middle, positive when the second
+// clock is late. The skews are averaged, and given in degrees of the first clock's mean period too.
+Figures measure_skew(const std::vector<double>& first, const std::vector<double>& second)
+{
+    if (first.size() < 3)
+        throw MeasureError("3 rising edges of the first clock needed, found " + std::to_string(first.size()));
+    double sum = 0;
+    for (std::size_t k = 0; k + 1 < first.size(); ++k) {
+        double period = first[k + 1] - first[k];
+        double middle = first[k] + period / 2;
+        auto after = std::lower_bound(second.begin(), second.end(), middle);
+        double nearest = infinity;
+        if (after != second.end())
+            nearest = *after - middle;
+        if (after != second.begin() && middle - *(after - 1) < std::abs(nearest))
+            nearest = *(after - 1) - middle;
+        if (!(std::abs(nearest) < period / 4))
+            throw MeasureError("no rising edge of the second clock within a quarter period of " + show(middle) + " s");
+        sum += nearest;
+    }
+    double periods = first.size() - 1;
+    double skew = sum / periods;
+    double period = (first.back() - first.front()) / periods;
+    return {{"skew_ps", skew * 1e12}, {"skew_deg", skew / period * 360}};
+}
+
 // COMMANDS
 std::string clock_text(const std::string& file, const std::string& signal, double level, double from, double to)
 {
@@ -191,6 +219,20 @@ std::string lag_text(const std::string& file, const std::string& first, const st
         return edges;
     };
     return print_figures(measure_lag(within(first), within(second)));
+}
+
+std::string skew_text(const std::string& file, const std::string& first, const std::string& second, double level,
+                      double from, double to)
+{
+    if (!(to > from))
+        throw MeasureError("time window " + show(from) + " to " + show(to) + " s is empty");
+    WaveTable table(file);
+    auto within = [&](const std::string& signal) {
+        auto edges = crossings(table.signal(signal), level, Slope::rising, from);
+        edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
+        return edges;
+    };
+    return print_figures(measure_skew(within(first), within(second)));
 }
 
 }  // namespace sokmeas

@@ -38,14 +38,40 @@ std::string where(std::size_t lane, int phase)
     return "lane " + std::to_string(lane) + " " + phase_names[phase];
 }
 
+// SETTLING
+// Each record holds the figures of one period in degrees of that period. The records settle at the
+// first one from which every later record stays within the band of the last, and records that never
+// leave it are settled from the start of the window.
+struct Record {
+    double time;
+    std::array<double, 4> value;
+};
+
+double settled_from(const std::vector<Record>& records, double band)
+{
+    const auto& last = records.back().value;
+    auto within = [&](const Record& record) {
+        for (std::size_t i = 0; i < last.size(); ++i)
+            if (!(std::abs(record.value[i] - last[i]) <= band))
+                return false;
+        return true;
+    };
+    std::size_t first = records.size() - 1;
+    while (first > 0 && within(records[first - 1]))
+        --first;
+    return first == 0 ? -INFINITY : records[first].time;
+}
+
 }  // namespace
 
 // QUADRATURE
 // Each output period runs from one rising I edge to the next. The chain I, Q, IB, QB and back to I
 // follows the first rising edge of each phase after the one before it, so a lane with its phases
-// out of order still gives four spacings (of 270 degrees, say) instead of a failed measurement. Every
-// spacing of every period is judged alone, not averaged over the window.
-Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, double to)
+// out of order still gives four spacings (of 270 degrees, say) instead of a failed measurement.
+// The lanes count as settled from the latest time at which any spacing or high time of any lane
+// settles, and only the periods that start there or later are judged, each spacing of each period
+// alone, not averaged.
+Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, double to, const Settling& settling)
 {
     if (lanes.empty())
         throw MeasureError("no lane given");
@@ -53,71 +79,120 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
         throw MeasureError("the supply must be positive");
     if (!(to > from))
         throw MeasureError("time window " + show(from) + " to " + show(to) + " s is empty");
+    if (!(settling.band > 0))
+        throw MeasureError("the settling band must be positive");
+    if (settling.periods < fewest_periods)
+        throw MeasureError("at least " + std::to_string(fewest_periods) + " settled periods must be asked for");
     double level = vdd / 2;
 
-    double worst_error = NAN, widest = -INFINITY, narrowest = INFINITY, worst_duty = NAN;
-    double periods = INFINITY;
+    struct Edges {
+        std::array<std::vector<double>, 4> rising, falling;
+        std::vector<Record> spacings;              // errors from 90 degrees
+        std::array<std::vector<Record>, 4> highs;  // high time of each phase
+    };
+    std::vector<Edges> edges(lanes.size());
+    double settled = -INFINITY;
     for (std::size_t lane = 0; lane < lanes.size(); ++lane) {
-        std::array<std::vector<double>, 4> rising;
-        for (int phase = 0; phase < 4; ++phase)
-            rising[phase] = window_edges(lanes[lane][phase], level, Slope::rising, from, to);
+        auto& found = edges[lane];
+        for (int phase = 0; phase < 4; ++phase) {
+            found.rising[phase] = window_edges(lanes[lane][phase], level, Slope::rising, from, to);
+            found.falling[phase] = window_edges(lanes[lane][phase], level, Slope::falling, from, to);
+        }
 
         // Phase spacings
-        const auto& start = rising[0];
-        int counted = 0;
+        const auto& start = found.rising[0];
         for (std::size_t k = 0; k + 1 < start.size(); ++k) {
             double period = start[k + 1] - start[k];
             double edge = start[k];
-            std::array<double, 4> spacing;
+            Record record{start[k], {}};
             for (int phase = 1; phase <= 4; ++phase) {
-                double next = next_edge(rising[phase % 4], edge);
-                spacing[phase - 1] = next - edge;
+                double next = next_edge(found.rising[phase % 4], edge);
+                record.value[phase - 1] = (next - edge) / period * 360 - 90;
                 edge = next;
             }
             if (std::isnan(edge))
                 break;
-            for (double step : spacing) {
-                double degrees = step / period * 360;
-                keep_worst(worst_error, degrees - 90, 0);
-                widest = std::max(widest, degrees);
-                narrowest = std::min(narrowest, degrees);
-            }
-            ++counted;
+            found.spacings.push_back(record);
         }
-        if (counted < fewest_periods)
+        if (found.spacings.size() < fewest_periods)
             throw MeasureError(std::to_string(fewest_periods) + " whole periods needed in lane " + std::to_string(lane)
-                               + ", found " + std::to_string(counted));
-        periods = std::min(periods, double(counted));
+                               + ", found " + std::to_string(found.spacings.size()));
+        settled = std::max(settled, settled_from(found.spacings, settling.band));
 
-        // Duty cycle
+        // High times
         for (int phase = 0; phase < 4; ++phase) {
-            const auto& up = rising[phase];
-            auto down = window_edges(lanes[lane][phase], level, Slope::falling, from, to);
+            const auto& up = found.rising[phase];
+            const auto& down = found.falling[phase];
             if (up.size() < fewest_periods + 1)
                 throw MeasureError(std::to_string(fewest_periods + 1) + " rising edges needed in " + where(lane, phase)
                                    + ", found " + std::to_string(up.size()));
-            double high = 0;
+            // A period with a runt pulse has no high time and never counts as settled.
             for (std::size_t k = 0; k + 1 < up.size(); ++k) {
                 auto first = std::lower_bound(down.begin(), down.end(), up[k]);
                 auto last = std::lower_bound(down.begin(), down.end(), up[k + 1]);
-                if (last - first != 1)
-                    throw MeasureError("the period at " + show(up[k]) + " s of " + where(lane, phase) + " has "
-                                       + std::to_string(last - first) + " falling edges");
-                high += *first - up[k];
+                double high = last - first == 1 ? (*first - up[k]) / (up[k + 1] - up[k]) * 360 : NAN;
+                found.highs[phase].push_back({up[k], {high, 0, 0, 0}});
             }
-            keep_worst(worst_duty, 100 * high / (up.back() - up.front()), 50);
+            settled = std::max(settled, settled_from(found.highs[phase], settling.band));
         }
     }
 
+    // Settled periods
+    std::array<double, 4> worst_spacing;
+    worst_spacing.fill(NAN);
+    double widest = -INFINITY, narrowest = INFINITY, worst_duty = NAN, periods = INFINITY;
+    for (std::size_t lane = 0; lane < lanes.size(); ++lane) {
+        const auto& found = edges[lane];
+        int counted = 0;
+        for (const auto& record : found.spacings) {
+            if (record.time < settled)
+                continue;
+            for (int spacing = 0; spacing < 4; ++spacing) {
+                keep_worst(worst_spacing[spacing], record.value[spacing], 0);
+                widest = std::max(widest, record.value[spacing] + 90);
+                narrowest = std::min(narrowest, record.value[spacing] + 90);
+            }
+            ++counted;
+        }
+        if (counted < settling.periods)
+            throw MeasureError(std::to_string(settling.periods) + " settled periods needed in lane "
+                               + std::to_string(lane) + " after " + show(settled) + " s, found "
+                               + std::to_string(counted));
+        periods = std::min(periods, double(counted));
+
+        // Duty over the whole periods of each phase from the settling time. The other phases start
+        // their periods after I, so they may hold one fewer.
+        for (int phase = 0; phase < 4; ++phase) {
+            const auto& up = found.rising[phase];
+            auto first = std::lower_bound(up.begin(), up.end(), settled);
+            if (up.end() - first < settling.periods)
+                throw MeasureError(std::to_string(settling.periods - 1) + " settled periods needed in "
+                                   + where(lane, phase) + ", found " + std::to_string(std::max<long>(0, up.end() - first - 1)));
+            const auto& down = found.falling[phase];
+            double high = 0;
+            for (auto edge = first; edge + 1 != up.end(); ++edge)
+                high += *std::lower_bound(down.begin(), down.end(), *edge) - *edge;
+            keep_worst(worst_duty, 100 * high / (up.back() - *first), 50);
+        }
+    }
+
+    double worst_error = NAN;
+    for (double error : worst_spacing)
+        keep_worst(worst_error, error, 0);
     return {{"quad_error_deg", worst_error},
             {"quad_spread_deg", widest - narrowest},
             {"duty_pct", worst_duty},
-            {"quad_periods", periods}};
+            {"quad_periods", periods},
+            {"settle_ns", std::max(settled, from) * 1e9},
+            {"i_q_error_deg", worst_spacing[0]},
+            {"q_ib_error_deg", worst_spacing[1]},
+            {"ib_qb_error_deg", worst_spacing[2]},
+            {"qb_i_error_deg", worst_spacing[3]}};
 }
 
 // COMMAND
 std::string quad_text(const std::string& file, const std::vector<std::string>& lanes, double vdd, double from,
-                      double to)
+                      double to, const Settling& settling)
 {
     std::vector<std::vector<std::string>> names;
     for (const auto& lane : lanes) {
@@ -140,7 +215,7 @@ std::string quad_text(const std::string& file, const std::vector<std::string>& l
                            table.signal(phases[3])});
 
     std::string text;
-    for (const auto& item : measure_quad(signals, vdd, from, to)) {
+    for (const auto& item : measure_quad(signals, vdd, from, to, settling)) {
         char value[32];
         std::snprintf(value, sizeof value, "%.10g", item.value);
         text += item.name + " = " + value + "\n";

@@ -4,6 +4,7 @@
 #include "measure/table.hpp"
 
 #include <array>
+#include <limits>
 #include <string>
 #include <vector>
 
@@ -11,9 +12,15 @@ namespace sokmeas {
 
 using Lane = std::array<Signal, 4>;  // I, Q, IB, QB
 
-Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, double to);
+struct Settling {
+    double band = std::numeric_limits<double>::infinity();  // degrees of the period
+    int periods = 2;                                        // settled periods needed in every lane
+};
+
+Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, double to,
+                     const Settling& settling = {});
 
 std::string quad_text(const std::string& file, const std::vector<std::string>& lanes, double vdd, double from,
-                      double to);
+                      double to, const Settling& settling);
 
 }  // namespace sokmeas

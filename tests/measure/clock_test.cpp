@@ -201,10 +201,43 @@ void test_lag()
     check::fails([&] { measure_lag(first, {second.back() + 1e-9}); }, "second clock after the first");
 }
 
+void test_skew()
+{
+    const double period = 250e-12;
+    std::vector<double> ckp, ckn;
+    for (int k = 0; k < 9; ++k)
+        ckp.push_back(1e-9 + k * period);
+    for (int k = -1; k < 9; ++k)
+        ckn.push_back(1e-9 + k * period + period / 2 + 3e-12);
+
+    // CKN 3 ps late is 4.32 degrees of the 4 GHz clock, and CKP is as early against CKN
+    auto late = measure_skew(ckp, ckn);
+    check::near(figure(late, "skew_ps"), 3, 1e-6, "CKN 3 ps late");
+    check::near(figure(late, "skew_deg"), 4.32, 1e-6, "CKN 3 ps late in degrees");
+    auto early = measure_skew(ckn, ckp);
+    check::near(figure(early, "skew_ps"), -3, 1e-6, "CKP against CKN");
+    check::near(figure(early, "skew_deg"), -4.32, 1e-6, "CKP against CKN in degrees");
+
+    // Skews that alternate average, in either order
+    auto alternating = ckn, reversed = ckn;
+    for (std::size_t k = 0; k < ckn.size(); ++k) {
+        alternating[k] += k % 2 ? 2e-12 : -2e-12;
+        reversed[k] += k % 2 ? -2e-12 : 2e-12;
+    }
+    check::near(figure(measure_skew(ckp, alternating), "skew_ps"), 3, 0.3, "alternating skews");
+    check::near(figure(measure_skew(ckp, reversed), "skew_ps"), 3, 0.3, "alternating skews reversed");
+
+    // Garbled or missing input
+    check::fails([&] { measure_skew({ckp.begin(), ckp.begin() + 2}, ckn); }, "two edges of the first clock");
+    check::fails([&] { measure_skew(ckp, {}); }, "no edge of the second clock");
+    check::fails([&] { measure_skew(ckp, ckp); }, "second clock in phase with the first");
+    check::fails([&] { measure_skew(ckp, {ckn.begin(), ckn.begin() + 4}); }, "second clock stops");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
-    const std::map<std::string, void (*)()> cases{{"clock", test_clock}, {"divide", test_divide}, {"lag", test_lag}};
-    return check::run(argc, argv, cases, "clock_tests clock|divide|lag");
+    const std::map<std::string, void (*)()> cases{{"clock", test_clock}, {"divide", test_divide}, {"lag", test_lag}, {"skew", test_skew}};
+    return check::run(argc, argv, cases, "clock_tests clock|divide|lag|skew");
 }

@@ -5,6 +5,7 @@
 #include "measure/quad.hpp"
 
 #include <array>
+#include <cmath>
 #include <cstdio>
 #include <map>
 #include <sstream>
@@ -20,8 +21,10 @@ constexpr double vdd = 1.8;
 constexpr double degree = period / 360;
 
 struct Phase {
-    double skew = 0;   // degrees, positive when late
-    double duty = 50;  // %
+    double skew = 0;      // degrees, positive when late
+    double duty = 50;     // %
+    double start = 0;     // degrees of skew added at the edge of period 0, halving every period
+    double duty_start = 0;  // % of duty added the same way
 };
 
 using Setup = std::array<Phase, 4>;
@@ -36,11 +39,19 @@ Lane lane(const Setup& setup)
 {
     Lane signals;
     for (int phase = 0; phase < 4; ++phase) {
-        std::vector<double> rising;
-        for (int k = -1; k < 11; ++k)
-            rising.push_back(100e-12 + k * period + (phase * 90 + setup[phase].skew) * degree);
-        double width = period * setup[phase].duty / 100;
-        signals[phase] = synth::sample(grid(), [&](double t) { return vdd * synth::clock(t, rising, width, 25e-12); });
+        const auto& spec = setup[phase];
+        std::vector<double> rising, widths;
+        for (int k = -1; k < 11; ++k) {
+            double decay = std::pow(0.5, k);
+            rising.push_back(100e-12 + k * period + (phase * 90 + spec.skew + spec.start * decay) * degree);
+            widths.push_back(period * (spec.duty + spec.duty_start * decay) / 100);
+        }
+        signals[phase] = synth::sample(grid(), [&](double t) {
+            double level = 0;
+            for (std::size_t k = 0; k < rising.size(); ++k)
+                level += synth::clock(t, {rising[k]}, widths[k], 25e-12);
+            return vdd * level;
+        });
     }
     return signals;
 }
@@ -112,6 +123,92 @@ void test_quad()
     check::that(run({glitch}, "quad_error_deg") > 90, "glitch in the high phase of I");
 }
 
+void test_spacings()
+{
+    // Q late by 2 degrees and IB by 0.5
+    Setup late{};
+    late[1].skew = 2;
+    late[2].skew = 0.5;
+    auto lagging = measure_quad({lane(late)}, vdd, 0.2e-9, 4.9e-9);
+    check::near(figure(lagging, "i_q_error_deg"), 2, 0.02, "I to Q, Q late");
+    check::near(figure(lagging, "q_ib_error_deg"), -1.5, 0.02, "Q to IB, Q late");
+    check::near(figure(lagging, "ib_qb_error_deg"), -0.5, 0.02, "IB to QB, IB late");
+    check::near(figure(lagging, "qb_i_error_deg"), 0, 0.02, "QB to I untouched");
+
+    // QB early by 1.2 degrees
+    Setup early{};
+    early[3].skew = -1.2;
+    auto leading = measure_quad({lane(early)}, vdd, 0.2e-9, 4.9e-9);
+    check::near(figure(leading, "ib_qb_error_deg"), -1.2, 0.02, "IB to QB, QB early");
+    check::near(figure(leading, "qb_i_error_deg"), 1.2, 0.02, "QB to I, QB early");
+    check::near(figure(leading, "i_q_error_deg"), 0, 0.02, "I to Q untouched");
+
+    // Each spacing keeps its own worst lane, in both orders
+    Setup first{};
+    first[2].skew = 1.5;  // Q to IB +1.5, IB to QB -1.5
+    Setup second{};
+    second[2].skew = -0.7;  // Q to IB -0.7, IB to QB +0.7
+    second[1].skew = -3;    // I to Q -3, Q to IB +3
+    for (const auto& lanes : {std::vector<Lane>{lane(first), lane(second)}, std::vector<Lane>{lane(second), lane(first)}}) {
+        auto both = measure_quad(lanes, vdd, 0.2e-9, 4.9e-9);
+        check::near(figure(both, "i_q_error_deg"), -3, 0.02, "I to Q of the second setup");
+        check::near(figure(both, "q_ib_error_deg"), 2.3, 0.02, "Q to IB of the second setup");
+        check::near(figure(both, "ib_qb_error_deg"), -1.5, 0.02, "IB to QB of the first setup");
+        check::near(figure(both, "qb_i_error_deg"), 0, 0.02, "QB to I of neither");
+        check::near(figure(both, "quad_error_deg"), -3, 0.02, "worst of the four");
+    }
+}
+
+void test_settling()
+{
+    // Q starts 8 degrees late and halves every period. The last whole period in the window starts at
+    // 4.1 ns with Q 0.03 degrees late, so a band of 0.1 degrees is met from the period at 3.1 ns
+    // (0.125 degrees) and a band of 0.05 from 3.6 ns.
+    Setup start{};
+    start[1].start = 8;
+    auto settled = measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {0.1, 3});
+    check::near(figure(settled, "settle_ns"), 3.1, 0.002, "settled within 0.1 degrees");
+    check::near(figure(settled, "quad_periods"), 3, 0, "periods from 3.1 ns");
+    check::near(figure(settled, "i_q_error_deg"), 0.125, 0.02, "I to Q at 3.1 ns");
+    check::near(figure(settled, "q_ib_error_deg"), -0.125, 0.02, "Q to IB at 3.1 ns");
+    check::near(figure(measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {0.05, 2}), "settle_ns"), 3.6, 0.002,
+                "settled within 0.05 degrees");
+    check::fails([&] { measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {0.1, 4}); }, "four settled periods asked for");
+
+    // With no band every period counts, the start included
+    auto unsettled = measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9);
+    check::near(figure(unsettled, "settle_ns"), 0.2, 1e-9, "window start");
+    check::near(figure(unsettled, "i_q_error_deg"), 4, 0.02, "first period in the window");
+
+    // The latest lane sets the time, in both orders
+    Setup quick{};
+    quick[2].start = 1;
+    check::near(figure(measure_quad({lane(quick)}, vdd, 0.2e-9, 4.9e-9, {0.1, 3}), "settle_ns"), 2.1, 0.002,
+                "IB from 1 degree");
+    for (const auto& lanes : {std::vector<Lane>{lane(start), lane(quick)}, std::vector<Lane>{lane(quick), lane(start)}})
+        check::near(figure(measure_quad(lanes, vdd, 0.2e-9, 4.9e-9, {0.1, 3}), "settle_ns"), 3.1, 0.002,
+                    "slower lane");
+
+    // A duty transient of IB counts too: 36 degrees of high time halving from 1.35 ns is within 1 degree
+    // of its last period from the period at 2.85 ns
+    Setup duty{};
+    duty[2].duty_start = 10;
+    auto high = measure_quad({lane(duty)}, vdd, 0.2e-9, 4.9e-9, {1, 2});
+    check::near(figure(high, "settle_ns"), 2.85, 0.002, "IB duty settled");
+    check::near(figure(high, "quad_error_deg"), 0, 0.02, "duty leaves the spacings");
+
+    // A glitch late in the window leaves too few settled periods
+    auto glitch = lane(Setup{});
+    for (std::size_t i = 0; i < grid().size(); ++i)
+        if (grid()[i] > 8 * period + 150e-12 && grid()[i] < 8 * period + 160e-12)
+            glitch[0].value[i] = 0;
+    check::fails([&] { measure_quad({glitch}, vdd, 0.2e-9, 4.9e-9, {0.1, 2}); }, "glitch in the last periods");
+
+    check::fails([&] { measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {0, 2}); }, "zero band");
+    check::fails([&] { measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {NAN, 2}); }, "band not a number");
+    check::fails([&] { measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {0.1, 1}); }, "one period asked for");
+}
+
 void test_duty()
 {
     // 47 % on one output and 52 % on another, in both orders and across lanes
@@ -168,7 +265,8 @@ void test_command()
     synth::write_table(path, {"v(i0)", "v(q0)", "v(ib0)", "v(qb0)", "v(i1)", "v(q1)", "v(ib1)", "v(qb1)"},
                        {first[0], first[1], first[2], first[3], second[0], second[1], second[2], second[3]});
 
-    std::vector<std::string> base{"quad", path, "--vdd", "1.8", "--from", "0.2e-9", "--to", "4.9e-9"};
+    std::vector<std::string> base{"quad", path, "--vdd", "1.8", "--from", "0.2e-9", "--to", "4.9e-9", "--band", "0.1",
+                                  "--periods", "4"};
     auto with = [&](std::vector<std::string> lanes) {
         auto args = base;
         for (auto& item : lanes) {
@@ -203,6 +301,7 @@ void test_command()
 int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{
-        {"quad", test_quad}, {"duty", test_duty}, {"failures", test_failures}, {"command", test_command}};
-    return check::run(argc, argv, cases, "quad_tests quad|duty|failures|command");
+        {"quad", test_quad},         {"spacings", test_spacings}, {"settling", test_settling},
+        {"duty", test_duty},         {"failures", test_failures}, {"command", test_command}};
+    return check::run(argc, argv, cases, "quad_tests quad|spacings|settling|duty|failures|command");
 }
