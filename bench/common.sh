@@ -73,6 +73,7 @@ simulate() {
     ln -sf "$root/spice/pll.spice" "$run/pll.spice"
     ln -sf "$decks/pll_deck.spice" "$run/pll_deck.spice"
     ln -sf "$decks/vco_deck.spice" "$run/vco_deck.spice"
+    ln -sf "$decks/quad_core.spice" "$run/quad_core.spice"
     for pair in "$@"; do
         case $pair in
             tran=*) stop=${pair#tran=} ;;

@@ -1,24 +1,31 @@
 # QUADRATURE AND DUTY OF THE LANE OUTPUTS
 # The clocks come from the oscillator at the searched code through vcobuf, so the CKP duty and the
-# CKP to CKN skew, with their mismatch, reach the lanes as in the chip. Every run is the quad deck
-# itself, started at the running state of the tank, so the search, the control voltage and the
-# measured run share one deck and one step. The vco deck is not used because at ff its operating
-# point, with or without the guess run, now falls back to a transient operating point that does not end.
+# CKP to CKN skew, with their mismatch, reach the lanes as in the chip. Every run shares the oscillator,
+# vcobuf, prescaler and start of quad_core.spice, started at the running state of the tank, so the
+# search, the control voltage and the measured run share one circuit and one step. The vco deck is
+# not used because at ff its operating point, with or without the guess run, now falls back to a
+# transient operating point that does not end.
 
 # TANK RUNS
-# Short runs measure the tank from 2 ns on, after the start.
+# Short runs measure the tank from 2 ns on, after the start. They leave out the clock path, which
+# costs seven eighths of a run and does not reach the tank through vcobuf: at code 6 at tt and code 9
+# at ff both decks gave the same frequency within 0.2 ppm and the same swing within 5 uV.
 tank_length=6e-9
 tank_from=2e-9
 
-# The input bias of vcobuf leaves its operating point with a time constant of about 0.5 ns at ss
-# and moves the CKP duty as it goes, so the window of eight output periods begins at 5 ns.
-quad_from=5e-9
-quad_to=9.1e-9
+# QUAD RUN
+# vcobuf, qdiv and the lanes start from rest, so the figures are read from the time at which every
+# spacing and high time of the lanes stays within settle_band degrees of the run's last period, and
+# at least settled_periods output periods must follow. The spacings keep drifting by about 0.01
+# degrees a nanosecond after that, with the tank's swing, so a longer run settles later.
+quad_to=13e-9
+settle_band=0.2
+settled_periods=8
 
-# quad_run RUN CODE VCTRL LENGTH: the quad deck from the tank state in cm and swing
+# quad_run RUN CODE VCTRL LENGTH [DECK]: the quad deck, or DECK, from the tank state in cm and swing
 quad_run() {
     # shellcheck disable=SC2046
-    simulate "$1" quad.sp tran="$4" vctrl="$3" cm="$cm" swing="$swing" $(bits "$2")
+    simulate "$1" "${5:-quad.sp}" tran="$4" vctrl="$3" cm="$cm" swing="$swing" $(bits "$2")
 }
 
 # tank_state RUN: frequency, common mode and differential peak of the tank in a short run
@@ -35,7 +42,7 @@ quad_calibrate() {
     cm=$vmid
     swing=1
     for pass in 1 2; do
-        quad_run "common_mode$pass" 7 "$vmid" "$tank_length"
+        quad_run "common_mode$pass" 7 "$vmid" "$tank_length" quad_tank.sp
         state=$(tank_state "common_mode$pass")
         cm=$(value common_mode_v <<< "$state")
         swing=$(value swing_v <<< "$state")
@@ -44,7 +51,7 @@ quad_calibrate() {
 }
 
 bank_tank() {
-    quad_run "search_code$1" "$1" "$vmid" "$tank_length"
+    quad_run "search_code$1" "$1" "$vmid" "$tank_length" quad_tank.sp
     tank_state "search_code$1" | value freq_hz
 }
 
@@ -76,7 +83,7 @@ quad_vctrl() {
     fi
     side=$(awk -v f="$freq" -v v="$vmid" 'BEGIN { printf "%.6g", (f < 4e9) ? v + 0.1 : v - 0.1 }')
     run=tune_code${code}_$side
-    quad_run "$run" "$code" "$side" "$tank_length"
+    quad_run "$run" "$code" "$side" "$tank_length" quad_tank.sp
     {
         echo "# vctrl freq_hz"
         echo "$vmid $freq"
@@ -87,7 +94,7 @@ quad_vctrl() {
 }
 
 bench_quad() {
-    local cm swing code vctrl wave=$work/quad/wave.txt
+    local cm swing code vctrl from wave=$work/quad/wave.txt
     quad_calibrate
 
     # The search runs must not be in a command substitution, which would lose their frequencies.
@@ -100,18 +107,25 @@ bench_quad() {
     quad_run quad "$code" "$vctrl" "$quad_to"
 
     # Lane outputs
-    "$meas" quad "$wave" --vdd "$vdd" --from "$quad_from" --to "$quad_to" "${lane_outputs[@]}"
+    local settling=(--from 0 --to "$quad_to" --band "$settle_band" --periods "$settled_periods")
+    "$meas" quad "$wave" --vdd "$vdd" "${settling[@]}" "${lane_outputs[@]}" > "$work/lanes.txt"
+    cat "$work/lanes.txt"
 
     # Upstream of the lanes, to place an error
-    "$meas" quad "$wave" --vdd "$vdd" --from "$quad_from" --to "$quad_to" "${driven_phases[@]}" | sed 's/^/phase_/'
-    "$meas" clock "$wave" --signal 'v(ckp)' --level "$vmid" --from "$quad_from" --to "$quad_to" \
+    "$meas" quad "$wave" --vdd "$vdd" "${settling[@]}" "${driven_phases[@]}" > "$work/phases.txt"
+    sed 's/^/phase_/' "$work/phases.txt"
+    from=$(awk '$1 == "settle_ns" && $3 > latest { latest = $3 } END { printf "%.6g", latest * 1e-9 }' \
+        "$work/lanes.txt" "$work/phases.txt")
+    "$meas" skew "$wave" --first 'v(ckp)' --second 'v(ckn)' --level "$vmid" --from "$from" --to "$quad_to" \
+        | sed 's/^skew_/ckn_skew_/'
+    "$meas" clock "$wave" --signal 'v(ckp)' --level "$vmid" --from "$from" --to "$quad_to" \
         | sed -n 's/^\(duty_pct\|swing_v\|edge_ps\) /ckp_\1 /p'
-    "$meas" clock "$wave" --signal 'v(ckn)' --level "$vmid" --from "$quad_from" --to "$quad_to" \
+    "$meas" clock "$wave" --signal 'v(ckn)' --level "$vmid" --from "$from" --to "$quad_to" \
         | sed -n 's/^\(duty_pct\|swing_v\|edge_ps\) /ckn_\1 /p'
-    "$meas" clock "$wave" --signal 'v(li0)' --level "$vmid" --from "$quad_from" --to "$quad_to" \
+    "$meas" clock "$wave" --signal 'v(li0)' --level "$vmid" --from "$from" --to "$quad_to" \
         | sed -n 's/^\(swing_v\|edge_ps\) /lane_\1 /p'
-    "$meas" freq "$wave" --signal 'v(outp)' --minus 'v(outn)' --from "$quad_from" | sed 's/^freq_hz /osc_freq_hz /'
-    "$meas" power "$wave" --vdd "$vdd" --from "$quad_from" --to "$quad_to" \
+    "$meas" freq "$wave" --signal 'v(outp)' --minus 'v(outn)' --from "$from" | sed 's/^freq_hz /osc_freq_hz /'
+    "$meas" power "$wave" --vdd "$vdd" --from "$from" --to "$quad_to" \
         'i(vdd_vcobuf)=vcobuf' 'i(vdd_qdiv)=qdiv' 'i(vdd_lane)=lanes' 'i(vdd_mon)=monitor'
 
     echo "code = $code"
