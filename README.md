@@ -63,6 +63,24 @@ Every figure below is from the whole `signoff run` of both configurations for co
 
 Other figures of the same run: the model takes code 7, 5 and 9 at tt, ss and ff. In the settle bench's lock run the up and down charges per cycle are 9.4 and -9.5 fC at tt, and the UP against DN skew at the reset edge is 4.2 ps at tt and -6.5 ps at ss. The drawn qdiv divides up to 5.0 GHz at ss, 4 % above 1.1 times the bank top there (stretch row met), and the drawn clock path's quadrature at ss, 2.10 degrees, misses the 1 degree goal (stretch). The routed logic meets setup by 1.37 ns at the slow Liberty corner and hold by 0.11 ns at the fast one. qdiv is 335.0 um2 and lanebuf 198.1 um2.
 
+The quad bench now starts the clock path from rest and reads its figures after the lanes settle. Its single-bench runs of this change (`signoff sim signoff/sokclk.toml quad`, commit 2fd5462) gave the figures below, against the whole run of df52330 in the table above. The skew is that of CKN's rising crossing against half a period after CKP's, in picoseconds and in degrees of the 4 GHz clock. The spacings are the worst of each adjacent pair over the lanes, as errors from 90 degrees.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| quad_error_deg, no mismatch | 1.912 (1.96) | 4.211 (4.507) | -1.534 (-1.544) |
+| duty_pct, no mismatch | 48.55 (48.54) | 53.90 (53.91) | 48.16 (48.15) |
+| settle_ns of the lanes | 5.77 | 6.37 | 5.42 |
+| I to Q, Q to IB, IB to QB, QB to I (deg) | 1.12, -1.70, 1.91, -1.33 | 1.21, -2.55, 4.21, -2.88 | 0.97, -1.53, 1.25, -0.70 |
+| same on the driven phases (deg) | 0.95, -1.50, 1.73, -1.18 | 0.49, -1.41, 2.65, -1.73 | 0.96, -1.52, 1.24, -0.69 |
+| CKN skew (ps, deg) | -1.44, -2.08 | -2.24, -3.22 | -1.13, -1.62 |
+| CKP and CKN duty (%) | 50.35, 50.30 | 51.97, 51.99 | 49.89, 49.86 |
+| quad_error_deg, worst of 20 samples at tt | 11.45, sample 5 (11.53, sample 5) |  |  |
+| duty_pct, worst of 20 samples at tt, 18 outside 48 to 52 % | 45.69, sample 7 (45.67, sample 7) |  |  |
+| settle_ns of the lanes, samples at tt | 5.27 to 7.17 |  |  |
+| CPU minutes of the bench | 24.9 (20 samples and the corner) | 1.4 | 1.4 |
+
+The figures in brackets are the whole run's. At every corner CKP and CKN have the same duty within 0.05 %. At ss the IB to QB error grows from 2.65 degrees at the driven phases to 4.21 at the lanes, beside 2.2 ps of CKN skew. In the worst sample (5) the four spacings alternate in sign at 8.8 to 11.4 degrees, so Q and QB move together against I and IB, and CKP and CKN duties are 52.2 and 48.9 % with CKN 1.2 ps late. In sample 7, the worst for duty, CKN is 7.5 ps early and the duties are 50.2 and 50.9 %.
+
 The settling run is a schematic run with transistor bias, PFD, pump and filter around an event-driven oscillator and divider fitted to the vco deck at the same corner. The reference cycles, the agreement runs and the quad bench are on transistors alone.
 
 Supply power of each block in the cycles run with no error at tt (schematic, qdiv and lanebuf extracted), averaged over eight reference cycles:
@@ -158,7 +176,7 @@ CPU time on this machine depends on what else runs. The same 14 ns oscillator ru
 - The agree bench runs its own bank search and the searched code's curve from VDD/2 to one grid point past the two around 4.0 GHz (five to seven tuning runs against 43). Its two whole-deck runs keep their nine REF edges, because the transistors' response to the step peaks in their last period (51.9 ns after the step at tt).
 - The bank search of the settle, cycles, agree and drift benches walks from code 7 to the two codes around 4.0 GHz, which ends on the pair of the calibration's binary search in two to four runs against six.
 
-Every figure of the run above is the same as in the run of df52330. The whole-deck runs of cycles and agree, about 480 simulated ns a corner, are half of the CPU time, and a ten-cycle run cannot be shortened without changing its row. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
+Every figure of the run above is the same as in the run of df52330. The quad bench has since changed (see Results): its tank runs leave out clkgen, and its 13 ns runs took 24.9 CPU minutes for the 20 samples and the corner at tt and 1.4 at each of ss and ff on the slower machine, against 58.1 and 2.8 to 3.3 above. The whole-deck runs of cycles and agree, about 480 simulated ns a corner, are half of the CPU time, and a ten-cycle run cannot be shortened without changing its row. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
 
 ## Blocks
 
@@ -234,12 +252,13 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 | pfd | bias, pfd and cp with equal REF and FB, 12 reference cycles at -40 C and 125 C and at 1.71 V and 1.89 V, at the corner's process and passives | missing_pulses, reset and skew of each condition |
 | logic | the logic bench around the model and the Icarus reset test | failures cases unknown_outputs |
 | flow | the control logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`), then OpenSTA on the routed design at the slow and fast Liberty corners, each in its own session with a 5 % derate, and power at the typical one (no corners) | setup_slack_ns hold_slack_ns route_violations power_mw |
-| quad | bias, vco, coil, vcobuf and the prescaler, then clkgen (extracted qdiv and lanebuf, the monitor off) with 200 fF on each of the sixteen outputs; the code nearest 4.0 GHz from short runs in the same deck, VCTRL solved for 4.0 GHz, eight output periods measured after 5 ns; the corners and 20 fixed-seed mismatch samples at tt | quad_error_deg duty_pct, and the same on the driven phases |
+| quad | bias, vco, coil, vcobuf and the prescaler, then clkgen (extracted qdiv and lanebuf, the monitor off) with 200 fF on each of the sixteen outputs; the code nearest 4.0 GHz from short tank runs of the same circuit without clkgen, VCTRL solved for 4.0 GHz; a 13 ns run with the clock path started from rest, read from the time at which every spacing and high time of every lane stays within 0.2 degrees of the last period's, with at least eight output periods after it; the corners and 20 fixed-seed mismatch samples at tt | quad_error_deg duty_pct settle_ns, the four adjacent spacings, the same on the driven phases, the CKN skew against CKP and both clock duties |
 | monitor | the monitor fed by four phases through inverters like the phase drivers, Q and QB skewed by -8, -4, 0, 4 and 8 degrees, then I and IB both at 46 % and both at 54 % read through the duty selections | error_deg duty_error_pct |
 | clkpath (clkgen configuration) | extracted qdiv and lanebuf in clkgen, clocked at 4.0 GHz through kit inverters, 200 fF loads, no mismatch; then the clock raised until the extracted qdiv no longer divides by two | quad_error_deg qdiv_fmax_ghz qdiv_fmax_ratio |
 
 Notes on what the benches leave out:
 
+- The quad bench's tank runs leave clkgen out, which costs seven eighths of a run. Its load does not reach the tank through vcobuf: at code 6 at tt and code 9 at ff the tank ran at the same frequency within 0.2 ppm and the same swing within 5 uV with and without it.
 - The vco bench's tuning runs leave the counters out to stay within the CPU budget. The counters load only the prescaler's output, which the tank does not see through vcobuf. The division runs carry them.
 - The settling run holds no tank. Its divider is an XSPICE oscillator at the divided frequency, whose edges are breakpoints, so a 1 ns maximum step resolves every FB edge. A 5 ps run at tt moved the hold error, offset and spur by 0.7 %, 2.6 % and 0.11 dB.
 - The whole-deck runs start from a hand-written `.nodeset` of the tank, the varactor gates and the clock nodes, with no guess run. At ff the operating point needs gmin stepping, during which ngspice reports overflows of the varactor model. The bench lets those reports pass only before the transient starts and only when gmin stepping completes.

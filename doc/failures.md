@@ -33,13 +33,14 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **With the monitor on the qdiv outputs, the divider stopped at 4.7 GHz at ss.** The monitor pins load about 15 fF each. The monitor now sits on the phase driver outputs.
 - **Without initial conditions the divider sat at its symmetric mid-rail point for the whole run.** One keeper NMOS was made 0.43 um instead of 0.42 um as a simulation aid. The latch is symmetric again now, and every deck starts the four latch nets with .ic.
 - **Stronger keepers meant to correct duty broke division at 4.7 GHz at ss,** so they were not kept.
-- **With both clocks high at the start, both sides of each latch were pulled low alike and the divider never divided.** At its operating point vcobuf rests with CKP and CKN both near 1.77 V, and the shared clock switch then drives both halves of the symmetric latch alike. The decks now also start vcobuf's last stages by .ic with CKP and CKN apart, as the tank's starting crossing has them.
+- **With both clocks high at the start, both sides of each latch were pulled low alike and the divider never divided.** At its operating point vcobuf rests with CKP and CKN both near 1.77 V, and the shared clock switch then drives both halves of the symmetric latch alike. The decks now also start vcobuf's last stages by .ic with CKP and CKN apart, as the tank's starting crossing has them. The quad deck no longer does. From rest, with only the tank started at its running state, the divider leaves the equal-output state by itself at tt, ss and ff (phases toggling from about 0.5, 0.8 and 0.9 ns), but only through the asymmetry of the start, and the start bench still has to show it for the oscillator's own start.
 - **The first drawn lanebuf had 2,432 off-grid errors on licon, li and mcon.** Contact rows were centred by integer halving and landed on 1 nm steps. Every cut is now snapped to the 5 nm grid.
 - **Each lane input stub coupled 0.20 fF to the output of the chain on its left, which switches with the next phase, and the first chain had no neighbour.** A VDD met2 line beside every input stub brings the coupling to 0.02 fF and the four inputs within 0.011 fF of each other.
 - **The first drawn qdiv added 16 fF to each latch net and divided only to 3.0 to 3.5 GHz at ss.** Eight full-width met2 tracks with shields, wide met1 columns across them and separate keepers made the load. The clocks moved to met3 at the gate rows, the four latch tracks became minimum width and trimmed to their taps, and the keepers share the drivers' gate bars (7.2 fF a net, 3.9 GHz at ss).
 - **The extracted qdiv still fell into a common-mode state at 4.0 GHz at ss** (master nets both near 0.3 V, slave nets both near 1.4 V). Each latch net carried the 4/8.8 um phase driver gate, about 16 fF with Miller, on top of its wiring. The phase drivers are now two stages with a quarter-size first stage, and the extracted qdiv divides to 5.0 GHz at ss.
 - **After that change the lane duty fell to 33 % at ss.** The drivers no longer invert, so the latch nets' 46 % high time reached the phases, and the lanes at ss roughly double a phase duty error. The first driver stage is skewed (nmos 1.24 um, pmos 1.98 um), which brings the extracted lanes to 48.8 to 51.1 % in the clkpath bench.
 - **Quadrature readings of 30 and 3.1 degrees with vcobuf in the deck came from measuring before the oscillator settled,** which takes up to 12 ns at ss. The clock benches measure from 20 ns.
+- **The quad bench measured from 5 ns, inside the start of the clock path.** Started from rest at ss, the lane spacings read 23 degrees at 2.4 ns and still 4.44 degrees at 5.4 ns, against 4.21 once settled. The bench now reads its figures from the time at which every spacing and high time of every lane stays within 0.2 degrees of the run's last period, prints that time (settle_ns), and fails with fewer than eight output periods after it. The spacings still drift by about 0.01 degrees a nanosecond at tt and ff after that, while the tank's swing falls by about 0.2 mV a nanosecond, so the tank is not quite at its running state yet.
 - **Under mismatch the lane quadrature reaches 10.43 degrees and the duty 45.45 % at tt** (20 fixed-seed samples of the quad bench). vcobuf (its coupling capacitors and first two stages), qdiv and the lanebuf input stage each reach 5 to 8 degrees alone, because the edges after qdiv take 150 to 200 ps and every 10 mV of trip offset costs 1.2 to 1.5 ps. Wider vcobuf stages, cross-coupling between its two paths and a self-biased second stage did not bring it within 3 degrees. This is open.
 - **At ss the extracted clock path reads 4.49 degrees and 53.89 % behind the real vcobuf**, against 2.26 degrees behind the clkpath bench's inverters. vcobuf gives CKP a duty of 52.0 % and 1.58 V of swing at ss. Stronger vcobuf drivers moved CKP towards 50 % but the lanes further out (58.1 %), because the qdiv driver skew was trimmed against the old CKP duty. This is open.
 
