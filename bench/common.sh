@@ -74,6 +74,8 @@ simulate() {
     ln -sf "$decks/pll_deck.spice" "$run/pll_deck.spice"
     ln -sf "$decks/vco_deck.spice" "$run/vco_deck.spice"
     ln -sf "$decks/quad_core.spice" "$run/quad_core.spice"
+    ln -sf "$decks/clock_path.spice" "$run/clock_path.spice"
+    ln -sf "$decks/vco_seed.spice" "$run/vco_seed.spice"
     for pair in "$@"; do
         case $pair in
             tran=*) stop=${pair#tran=} ;;

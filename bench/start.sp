@@ -3,13 +3,11 @@
 .include cells.spice
 .include run.spice
 .include clkgen.spice
+.include clock_path.spice
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vdd_vcobuf vdd_vcobuf vdd 0
-Vdd_qdiv vdd_qdiv vdd 0
-Vdd_lane vdd_lane vdd 0
-Vdd_mon vdd_mon vdd 0
 
 * CONTROLS
 * The bias runs throughout. EN of the oscillator rises at ton, falls at toff and rises again 20 ns later.
@@ -36,42 +34,11 @@ xvcobuf outp outn ckp ckn ckpre vdd_vcobuf 0 vcobuf
 xprescaler ckpre low pre vdd 0 prescaler
 cload_pre pre 0 5f
 
-* CLOCK PATH
-xclkgen ckp ckn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
-+ low low testp testn vdd_qdiv vdd_lane vdd_mon 0 clkgen
-
-* LANE LOADS
-cli0 li0 0 200f
-clib0 lib0 0 200f
-clq0 lq0 0 200f
-clqb0 lqb0 0 200f
-cli1 li1 0 200f
-clib1 lib1 0 200f
-clq1 lq1 0 200f
-clqb1 lqb1 0 200f
-cli2 li2 0 200f
-clib2 lib2 0 200f
-clq2 lq2 0 200f
-clqb2 lqb2 0 200f
-cli3 li3 0 200f
-clib3 lib3 0 200f
-clq3 lq3 0 200f
-clqb3 lqb3 0 200f
-ctestp testp 0 1p
-ctestn testn 0 1p
 * OPERATING POINT
 * Newton alone fails at ff on the AC-coupled varactor gates, so the oscillator's bias nodes are seeded at
 * their design values and the tank near VDD, where it rests with the tail off.
-.param tap_high={vdd*142.5/150} tap_middle={vdd*105/150} tap_low={vdd*64.5/150}
+.include vco_seed.spice
 .nodeset v(outp)={vdd-0.05} v(outn)={vdd-0.05}
-.nodeset v(xvco.bias_high)={tap_high} v(xvco.bias_middle)={tap_middle} v(xvco.bias_low)={tap_low}
-.nodeset v(xvco.gate1_p)={tap_low} v(xvco.gate1_n)={tap_low}
-.nodeset v(xvco.gate2_p)={tap_middle} v(xvco.gate2_n)={tap_middle}
-.nodeset v(xvco.gate3_p)={tap_high} v(xvco.gate3_n)={tap_high}
-.nodeset v(xvco.plate_bias0)={tap_low*(1-bit0)} v(xvco.plate0_p)={tap_low*(1-bit0)} v(xvco.plate0_n)={tap_low*(1-bit0)}
-.nodeset v(xvco.plate_bias1)={tap_low*(1-bit1)} v(xvco.plate1_p)={tap_low*(1-bit1)} v(xvco.plate1_n)={tap_low*(1-bit1)}
-.nodeset v(xvco.plate_bias2)={tap_low*(1-bit2)} v(xvco.plate2_p)={tap_low*(1-bit2)} v(xvco.plate2_n)={tap_low*(1-bit2)}
-.nodeset v(xvco.plate_bias3)={tap_low*(1-bit3)} v(xvco.plate3_p)={tap_low*(1-bit3)} v(xvco.plate3_n)={tap_low*(1-bit3)}
 .option method=trap
 
 .control
