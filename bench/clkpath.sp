@@ -50,7 +50,6 @@ cload_lib3 lib3 0 200f
 cload_lq3 lq3 0 200f
 cload_lqb3 lqb3 0 200f
 
-.ic v(xclkgen.xqdiv.master_p)={vdd} v(xclkgen.xqdiv.master_n)=0 v(xclkgen.xqdiv.slave_p)={vdd} v(xclkgen.xqdiv.slave_n)=0
 .option method=trap
 
 .control

@@ -36,7 +36,6 @@ cload_qb qb 0 75f
 cload_fb fb 0 10f
 cload_fb8 fb8 0 10f
 
-.ic v(xqdiv.master_p)={vdd} v(xqdiv.master_n)=0 v(xqdiv.slave_p)={vdd} v(xqdiv.slave_n)=0
 .option method=trap
 
 .control

@@ -16,7 +16,6 @@ Vmc mc 0 0
 .option method=trap
 
 * guess: .option rshunt=1e9
-* guess: .nodeset v(xqdiv.master_p)={vdd} v(xqdiv.master_n)=0 v(xqdiv.slave_p)={vdd} v(xqdiv.slave_n)=0
 * guess: .nodeset v(outp)={cm} v(outn)={cm}
 
 .control

@@ -15,12 +15,10 @@ Vmc mc 0 0
 .ic v(outp)={cm+0.0025} v(outn)={cm-0.0025}
 .option method=trap
 
-* The guess starts the tank, the varactor gates and the bank plates at their bias and the qdiv latches in the state
-* that the transient starts from, and ties every node to ground through 1 GOhm. Without them, Newton at
-* ff drives the AC-coupled gates out or stalls on the vcobuf stages or the symmetric latches held at
-* their trip points, and falls back to a transient operating point that rings without end.
+* The guess starts the tank, the varactor gates and the bank plates at their bias, and ties every node
+* to ground through 1 GOhm. Without them, Newton at ff drives the AC-coupled gates out and falls back
+* to a transient operating point that rings without end.
 * guess: .option rshunt=1e9
-* guess: .nodeset v(xqdiv.master_p)={vdd} v(xqdiv.master_n)=0 v(xqdiv.slave_p)={vdd} v(xqdiv.slave_n)=0
 * guess: .nodeset v(outp)={cm} v(outn)={cm}
 * guess: .nodeset v(xvco.gate1_p)={vdd*64.5/150} v(xvco.gate1_n)={vdd*64.5/150} v(xvco.bias_low)={vdd*64.5/150}
 * guess: .nodeset v(xvco.gate2_p)={vdd*105/150} v(xvco.gate2_n)={vdd*105/150} v(xvco.bias_middle)={vdd*105/150}

@@ -28,7 +28,3 @@ cload_i i 0 75f
 cload_ib ib 0 75f
 cload_q q 0 75f
 cload_qb qb 0 75f
-
-* DIVIDER START
-* The qdiv latches are symmetric, so they start from a set state.
-.ic v(xqdiv.master_p)={vdd} v(xqdiv.master_n)=0 v(xqdiv.slave_p)={vdd} v(xqdiv.slave_n)=0

@@ -10,7 +10,5 @@
 .nodeset v(xvco.plate_bias1)={0.43*vdd*(1-bit1)} v(xvco.plate1_p)={0.43*vdd*(1-bit1)} v(xvco.plate1_n)={0.43*vdd*(1-bit1)}
 .nodeset v(xvco.plate_bias2)={0.43*vdd*(1-bit2)} v(xvco.plate2_p)={0.43*vdd*(1-bit2)} v(xvco.plate2_n)={0.43*vdd*(1-bit2)}
 .nodeset v(xvco.plate_bias3)={0.43*vdd*(1-bit3)} v(xvco.plate3_p)={0.43*vdd*(1-bit3)} v(xvco.plate3_n)={0.43*vdd*(1-bit3)}
-* The qdiv latches as the transient starts them, and every node tied to ground through 1 GOhm. With the
-* symmetric latches free, the guess at ff falls back to a transient operating point.
-.nodeset v(xqdiv.master_p)={vdd} v(xqdiv.master_n)=0 v(xqdiv.slave_p)={vdd} v(xqdiv.slave_n)=0
+* Every node tied to ground through 1 GOhm.
 .option rshunt=1e9
