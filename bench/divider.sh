@@ -18,9 +18,9 @@ divide() {
     simulate "$run" divider.sp tran="$length" freq="$freq" amplitude="$amplitude" offset="$offset" treset=2e-9
     wave=$work/$run/wave.txt
 
-    figures=$("$meas" clock "$wave" --signal 'v(ckpre)' --level "$vmid" --from "$from")
+    figures=$("$meas" clock "$wave" --signal 'v(ckpre)' --level "$vmid" --from "$from" --vdd "$vdd")
     echo "$figures" | sed "s/^/$1_ckpre_/"
-    echo "ckpre_swing_v = $(echo "$figures" | value swing_v)"
+    echo "ckpre_swing_v = $(echo "$figures" | value rail_swing_v)"
     echo "ckpre_edge_ps = $(echo "$figures" | value edge_ps)"
     echo "ckpre_duty_pct = $(echo "$figures" | value duty_pct)"
     "$meas" clock "$wave" --signal 'v(ckp)' --level "$vmid" --from "$from" | sed "s/^/$1_ckp_/"

@@ -399,7 +399,7 @@ const std::map<std::string, Subcommand>& subcommands()
     static const std::map<std::string, Subcommand> table{
         {"freq", {{"signal", "minus", "level", "from", "to"}, {}, freq_command}},
         {"edges", {{"signal", "level", "from"}, {"falling"}, edges_command}},
-        {"clock", {{"signal", "level", "from", "to"}, {}, [](const Options& o) { return clock_text(o.file(), o.text("signal"), o.number("level"), o.number("from"), o.has("to") ? o.number("to") : std::numeric_limits<double>::infinity()); }}},
+        {"clock", {{"signal", "level", "from", "to", "vdd"}, {}, [](const Options& o) { return clock_text(o.file(), o.text("signal"), o.number("level"), o.number("from"), o.has("to") ? o.number("to") : std::numeric_limits<double>::infinity(), o.has("vdd") ? std::optional<double>(o.number("vdd")) : std::nullopt); }}},
         {"divide", {{"clock", "minus", "out", "level", "ratio", "from"}, {}, [](const Options& o) { return divide_text(o.file(), o.text("clock"), o.has("minus") ? o.text("minus") : "", o.text("out"), o.number("level"), o.number("ratio"), o.number("from")); }}},
         {"lag", {{"first", "second", "level", "from", "to"}, {}, [](const Options& o) { return lag_text(o.file(), o.text("first"), o.text("second"), o.number("level"), o.number("from"), o.has("to") ? o.number("to") : std::numeric_limits<double>::infinity()); }}},
         {"count", {{"osc", "minus", "fb", "level", "from"}, {}, count_command}},

@@ -47,8 +47,13 @@ std::string print_figures(const Figures& figures)
 // 80 % of its own excursion, from the extreme before it to the extreme after it, so that a clock
 // that barely crosses the level still gets its edges timed. The first rising edge is not timed,
 // because the low phase before it may lie outside the window.
-Figures measure_clock(const Signal& clock, double level, double from, double to)
+// With the supply given, each cycle's highest and lowest values are also taken no further than the
+// rails, and the smallest difference over the cycles is rail_swing_v. Overshoot beyond a rail then
+// cannot make up for a clock that stops short of the other one.
+Figures measure_clock(const Signal& clock, double level, double from, double to, std::optional<double> vdd)
 {
+    if (vdd && !(*vdd > level))
+        throw MeasureError("the supply " + show(*vdd) + " V must lie above the level " + show(level) + " V");
     auto rising = crossings(clock, level, Slope::rising, from);
     rising.erase(std::upper_bound(rising.begin(), rising.end(), to), rising.end());
     if (rising.size() < 3)
@@ -68,7 +73,7 @@ Figures measure_clock(const Signal& clock, double level, double from, double to)
         return first_crossing(clock, upper, slope, begin, after.first) - begin;
     };
 
-    double swing = infinity, low = -infinity, high = infinity;
+    double swing = infinity, rail_swing = infinity, low = -infinity, high = infinity;
     double high_time = 0, rise_sum = 0, fall_sum = 0;
     std::pair<double, double> previous_low;
     for (std::size_t k = 0; k + 1 < rising.size(); ++k) {
@@ -83,6 +88,8 @@ Figures measure_clock(const Signal& clock, double level, double from, double to)
         auto top = extreme(start, fall, true);
         auto bottom = extreme(fall, stop, false);
         swing = std::min(swing, top.second - bottom.second);
+        if (vdd)
+            rail_swing = std::min(rail_swing, std::min(top.second, *vdd) - std::max(bottom.second, 0.0));
         low = std::max(low, bottom.second);
         high = std::min(high, top.second);
         high_time += fall - start;
@@ -97,14 +104,17 @@ Figures measure_clock(const Signal& clock, double level, double from, double to)
     double span = rising.back() - rising.front();
     double rise = rise_sum / (cycles - 1);
     double fall = fall_sum / cycles;
-    return {{"swing_v", swing},
-            {"low_v", low},
-            {"high_v", high},
-            {"rise_ps", rise * 1e12},
-            {"fall_ps", fall * 1e12},
-            {"edge_ps", std::max(rise, fall) * 1e12},
-            {"duty_pct", 100 * high_time / span},
-            {"freq_hz", cycles / span}};
+    Figures figures{{"swing_v", swing},
+                    {"low_v", low},
+                    {"high_v", high},
+                    {"rise_ps", rise * 1e12},
+                    {"fall_ps", fall * 1e12},
+                    {"edge_ps", std::max(rise, fall) * 1e12},
+                    {"duty_pct", 100 * high_time / span},
+                    {"freq_hz", cycles / span}};
+    if (vdd)
+        figures.push_back({"rail_swing_v", rail_swing});
+    return figures;
 }
 
 // DIVISION
@@ -163,10 +173,11 @@ Figures measure_lag(const std::vector<double>& first, const std::vector<double>&
 }
 
 // COMMANDS
-std::string clock_text(const std::string& file, const std::string& signal, double level, double from, double to)
+std::string clock_text(const std::string& file, const std::string& signal, double level, double from, double to,
+                       std::optional<double> vdd)
 {
     WaveTable table(file);
-    return print_figures(measure_clock(table.signal(signal), level, from, to));
+    return print_figures(measure_clock(table.signal(signal), level, from, to, vdd));
 }
 
 std::string divide_text(const std::string& file, const std::string& clock, const std::string& minus,

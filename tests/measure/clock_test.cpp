@@ -101,6 +101,43 @@ void test_clock()
     check::fails([&] { measure_clock(trapezoid(even, period, 150e-12, 40e-12, 20e-12), 1.8, 0, 1); }, "level above the clock");
 }
 
+void test_rails()
+{
+    const double period = 250e-12, vdd = 1.8;
+    auto swing = [&](const std::vector<Cycle>& cycles, const std::string& name) {
+        return figure(measure_clock(trapezoid(cycles, period, 125e-12, 30e-12, 30e-12), 0.9, 0, 1, vdd), name);
+    };
+
+    // Rail to rail, and past both rails by 0.13 V, read the supply
+    check::near(swing(std::vector<Cycle>(8, {0, 1.8}), "rail_swing_v"), 1.8, 1e-3, "rail to rail");
+    check::near(swing(std::vector<Cycle>(8, {-0.13, 1.93}), "rail_swing_v"), 1.8, 1e-3, "overshoot on both rails");
+    check::near(swing(std::vector<Cycle>(8, {-0.13, 1.93}), "swing_v"), 2.06, 1e-3, "peak to peak with overshoot");
+
+    // 0.2 V short of one rail with 0.13 V of overshoot beyond the other
+    check::near(swing(std::vector<Cycle>(8, {-0.13, 1.6}), "rail_swing_v"), 1.6, 1e-3, "short of VDD");
+    check::near(swing(std::vector<Cycle>(8, {-0.13, 1.6}), "swing_v"), 1.73, 1e-3, "short of VDD peak to peak");
+    check::near(swing(std::vector<Cycle>(8, {0.2, 1.93}), "rail_swing_v"), 1.6, 1e-3, "short of ground");
+
+    // The weakest cycle counts, early or late in the run, and whichever rail it misses
+    std::vector<Cycle> short_high(8, {-0.1, 1.9}), short_low(8, {-0.1, 1.9});
+    short_high[2] = {-0.1, 1.65};
+    short_low[2] = {0.1, 1.9};
+    short_low[6] = {0.15, 1.9};
+    short_high[6] = {-0.1, 1.7};
+    check::near(swing(short_high, "rail_swing_v"), 1.65, 1e-3, "low high level early");
+    check::near(swing(short_low, "rail_swing_v"), 1.65, 1e-3, "high low level late");
+    std::reverse(short_high.begin(), short_high.end());
+    std::reverse(short_low.begin(), short_low.end());
+    check::near(swing(short_high, "rail_swing_v"), 1.65, 1e-3, "low high level late");
+    check::near(swing(short_low, "rail_swing_v"), 1.65, 1e-3, "high low level early");
+
+    // Without the supply the figure is not printed; a supply below the level is refused
+    auto plain = measure_clock(trapezoid(std::vector<Cycle>(8, {0, 1.8}), period, 125e-12, 30e-12, 30e-12), 0.9, 0, 1);
+    check::fails([&] { figure(plain, "rail_swing_v"); }, "rail swing without the supply");
+    check::fails([&] { measure_clock(trapezoid(std::vector<Cycle>(8, {0, 1.8}), period, 125e-12, 30e-12, 30e-12), 0.9, 0, 1, 0.5); },
+                 "supply below the level");
+}
+
 void test_divide()
 {
     std::vector<double> clock;
@@ -205,6 +242,6 @@ void test_lag()
 
 int main(int argc, char** argv)
 {
-    const std::map<std::string, void (*)()> cases{{"clock", test_clock}, {"divide", test_divide}, {"lag", test_lag}};
-    return check::run(argc, argv, cases, "clock_tests clock|divide|lag");
+    const std::map<std::string, void (*)()> cases{{"clock", test_clock}, {"rails", test_rails}, {"divide", test_divide}, {"lag", test_lag}};
+    return check::run(argc, argv, cases, "clock_tests clock|rails|divide|lag");
 }
