@@ -45,14 +45,21 @@ quadrature() {
         'i(vdd_monitor)=monitor'
 }
 
+# BANK TOP
+# Highest frequency of the bank at this corner, code 0 at the top of the control window, from the vco
+# deck as the vco and divider benches run it (sets top_ghz). This configuration lists only the drawn
+# cells, so the oscillator's other blocks are added from their schematics to the netlist of these runs.
+bank_top() {
+    local blocks=$work/tank_cells.spice block
+    cat "$SIGNOFF_NETLIST" > "$blocks"
+    for block in bias vco coil vcobuf prescaler; do
+        cat "$root/spice/$block.spice" >> "$blocks"
+    done
+    SIGNOFF_NETLIST=$blocks calibrate
+    top_ghz=$(calc "$(SIGNOFF_NETLIST=$blocks oscillator bank_top 0 "$vhigh")/1e9")
+}
+
 # SPEED OF QDIV
-# Highest oscillator frequency of the bank at each corner, fmax_ghz of the vco bench in the whole
-# sign-off run of 43007a1. A corner outside these three takes it from BANK_TOP_GHZ, the fmax_ghz
-# of the vco bench at that corner.
-declare -A bank_top_ghz=([tt]=4.450594344 [ss]=4.353034169 [ff]=4.523573538)
-if [ -z "${bank_top_ghz[$SIGNOFF_CORNER]:-}" ] && [ -n "${BANK_TOP_GHZ:-}" ]; then
-    bank_top_ghz[$SIGNOFF_CORNER]=$BANK_TOP_GHZ
-fi
 
 # divide_at MHZ: whether all four driven phases divide the clock by two in every period of a short run
 # (sets divided to 1 or 0). Twenty clock periods are counted after 3 ns, because the drawn qdiv at ss
@@ -74,8 +81,8 @@ divide_at() {
 # that fails at 4.0 GHz is followed down instead. At 10 GHz the search stops and prints
 # speed_capped = 1, because the 30 ps source edges take half the clock period there.
 speed() {
-    local mhz=4000 next step=100 top capped=0 divided
-    [ -n "${bank_top_ghz[$SIGNOFF_CORNER]:-}" ] || fail "no bank top for corner $SIGNOFF_CORNER"
+    local mhz=4000 next step=100 capped=0 divided top_ghz
+    bank_top
     echo "# clock_mhz errors" > "$work/speed.txt"
     divide_at $mhz
     if [ $divided -eq 1 ]; then
@@ -102,10 +109,9 @@ speed() {
         done
         [ $divided -eq 1 ] || fail "qdiv divides at no clock from 2.0 to 4.0 GHz"
     fi
-    top=${bank_top_ghz[$SIGNOFF_CORNER]}
     echo "qdiv_fmax_ghz = $(calc "$mhz/1000")"
-    echo "qdiv_fmax_ratio = $(calc "$mhz/1000/(1.1*$top)")"
-    echo "bank_top_ghz = $top"
+    echo "qdiv_fmax_ratio = $(calc "$mhz/1000/(1.1*$top_ghz)")"
+    echo "bank_top_ghz = $top_ghz"
     echo "speed_capped = $capped"
     echo "speed_runs = $(($(wc -l < "$work/speed.txt") - 1))"
 }
