@@ -28,7 +28,8 @@ xmn_data_qb QB D tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.3625 a
 xmp_data_qb QB D tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.914 pd=7.18 ps=14.36 nf=2 $ mirror of the q side
 
 * KEEPERS
-* The latch is symmetric, so every deck starts it with .ic on the latch nets of qdiv.
+* The latch is symmetric and rests with equal outputs while both clocks are high, so the first clock
+* edges must take it out of that state.
 xmn_keep_q Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
 xmp_keep_q Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
 xmn_keep_qb QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it

@@ -224,7 +224,7 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 | Bench | What it runs | Figures |
 |---|---|---|
 | vco | bias, vco and coil loaded by vcobuf, qdiv and the prescaler, all 16 codes at 0.4 V, VDD/2 and VDD - 0.4 V, the searched code every 0.1 V; then the counters added at the bank's lowest and highest frequency | fmin_ghz fmax_ghz overlap_mhz kvco_low_mhz_v kvco_high_mhz_v divide_errors |
-| divider | vcobuf driven by the tank's swing through 250 ohm a side, with the prescaler, counters and qdiv as its load, at the bank's lowest frequency and at 1.1 times its highest | ckpre_swing_v ckpre_edge_ps ckpre_duty_pct divide_errors |
+| divider | vcobuf driven by the tank's swing through 250 ohm a side, with the prescaler, counters and qdiv as its load, at the bank's lowest frequency and at 1.1 times its highest | ckpre_swing_v (between the rails) ckpre_edge_ps ckpre_duty_pct divide_errors |
 | drift | the code searched at -40 C and 1.89 V and kept at 125 C and 1.71 V, and the reverse, at the corner's process | vctrl_margin_v kvco_min_mhz_v kvco_max_mhz_v |
 | settle | transistor bias, pfd, cp and lpf around an event-driven oscillator and divider fitted to the searched code, from VCTRL = VDD/2 with a 1 ns phase error, 4 us; then 42 reference cycles in lock at 5 ps with an ammeter between cp and lpf | hold_error_ps lock_us offset_ps spur_dbc, up and down charge, skew |
 | cycles | the whole transistor deck started in lock: code search, VCTRL for 4.0 GHz from two tuning runs, the oscillator started at its running state, a placement run with the pump off, REF placed on its FB edges less the pump's static offset, then ten reference cycles with no error, 30 ps early and 30 ps late | count correction drift_ps power_mw and each block's current |
@@ -236,12 +236,14 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 | flow | the control logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`), then OpenSTA on the routed design at the slow and fast Liberty corners, each in its own session with a 5 % derate, and power at the typical one (no corners) | setup_slack_ns hold_slack_ns route_violations power_mw |
 | quad | bias, vco, coil, vcobuf and the prescaler, then clkgen (extracted qdiv and lanebuf, the monitor off) with 200 fF on each of the sixteen outputs; the code nearest 4.0 GHz from short runs in the same deck, VCTRL solved for 4.0 GHz, eight output periods measured after 5 ns; the corners and 20 fixed-seed mismatch samples at tt | quad_error_deg duty_pct, and the same on the driven phases |
 | monitor | the monitor fed by four phases through inverters like the phase drivers, Q and QB skewed by -8, -4, 0, 4 and 8 degrees, then I and IB both at 46 % and both at 54 % read through the duty selections | error_deg duty_error_pct |
-| clkpath (clkgen configuration) | extracted qdiv and lanebuf in clkgen, clocked at 4.0 GHz through kit inverters, 200 fF loads, no mismatch; then the clock raised until the extracted qdiv no longer divides by two | quad_error_deg qdiv_fmax_ghz qdiv_fmax_ratio |
+| clkpath (clkgen configuration) | extracted qdiv and lanebuf in clkgen, clocked at 4.0 GHz through kit inverters, 200 fF loads, no mismatch; then the bank top from a vco run at code 0 and the top of the window, and the clock raised until the extracted qdiv no longer divides by two | quad_error_deg qdiv_fmax_ghz qdiv_fmax_ratio bank_top_ghz |
 
 Notes on what the benches leave out:
 
 - The vco bench's tuning runs leave the counters out to stay within the CPU budget. The counters load only the prescaler's output, which the tank does not see through vcobuf. The division runs carry them.
 - The settling run holds no tank. Its divider is an XSPICE oscillator at the divided frequency, whose edges are breakpoints, so a 1 ns maximum step resolves every FB edge. A 5 ps run at tt moved the hold error, offset and spur by 0.7 %, 2.6 % and 0.11 dB.
+- The vco, divider and clkpath decks set no initial condition on vcobuf, qdiv or the lanes. At rest vcobuf holds CKP and CKN near 1.77 V and every qdiv latch net sits near 0.73 V at tt, and the extracted qdiv leaves that state within about 1 ns of the first full clock edges at tt, ss and ff.
+- prescaler_clock_swing takes each cycle's highest and lowest CKPRE value no further than the rails. Single divider runs read 1.80, 1.66 and 1.89 V at tt, ss and ff, where the peak-to-peak figures of the table above are 1.93, 1.72 and 2.04 V.
 - The whole-deck runs start from a hand-written `.nodeset` of the tank, the varactor gates and the clock nodes, with no guess run. At ff the operating point needs gmin stepping, during which ngspice reports overflows of the varactor model. The bench lets those reports pass only before the transient starts and only when gmin stepping completes.
 - Random jitter and phase noise are estimates from `.noise` runs and impulse sensitivities, shaped by the model (below). No transient run here carries device noise.
 

@@ -31,7 +31,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **A 4/10 um lane output stage swung only 0.26 to 1.30 V at ss.** The ss drive had been overestimated (about 320 uA/um for the NMOS). The output stage is now an LVT NMOS of 8.6 um and a PMOS of 18.5 um in four fingers, with a stronger input stage.
 - **Lane duty spread 46.2, 50.8 and 52.8 % over ss, tt and ff.** Incomplete swing at ss magnified every rise and fall imbalance. Every node now swings nearly fully at ss, and the PMOS ratios were trimmed.
 - **With the monitor on the qdiv outputs, the divider stopped at 4.7 GHz at ss.** The monitor pins load about 15 fF each. The monitor now sits on the phase driver outputs.
-- **Without initial conditions the divider sat at its symmetric mid-rail point for the whole run.** One keeper NMOS was made 0.43 um instead of 0.42 um as a simulation aid. The latch is symmetric again now, and every deck starts the four latch nets with .ic.
+- **Without initial conditions the divider sat at its symmetric mid-rail point for the whole run.** One keeper NMOS was made 0.43 um instead of 0.42 um as a simulation aid. The latch is symmetric again now, and the decks started its four latch nets with .ic until the start from rest was shown (below).
 - **Stronger keepers meant to correct duty broke division at 4.7 GHz at ss,** so they were not kept.
 - **With both clocks high at the start, both sides of each latch were pulled low alike and the divider never divided.** At its operating point vcobuf rests with CKP and CKN both near 1.77 V, and the shared clock switch then drives both halves of the symmetric latch alike. The decks now also start vcobuf's last stages by .ic with CKP and CKN apart, as the tank's starting crossing has them.
 - **The first drawn lanebuf had 2,432 off-grid errors on licon, li and mcon.** Contact rows were centred by integer halving and landed on 1 nm steps. Every cut is now snapped to the 5 nm grid.
@@ -108,6 +108,9 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **After the qdiv change the oscillator deck's guess at ff fell into a transient operating point again** and ran for over 15 CPU minutes in the vco, divider and model benches. The symmetric qdiv latches were left free in the guess, and Newton overflowed the varactor model's cosh. The guess now seeds the latch nets and the bank plates, as the whole deck does, and converges by source stepping in seconds.
 - **The settle bench's hold error and lock time move by about 0.3 ps and one reference cycle when a netlist changes only at roundoff level** (the pump's repeated units made one device with its multiplier). The 1 ns acquisition run then takes another step sequence and carries 1 to 1.5 ps of step noise a cycle. The lock run's offset and charges agree to eight digits, so this is noise of the acquisition run and is left as it is.
 - **The quadrature at the start of the extracted clock path at ss read 22.8 degrees at 3 ns and 3.2 at 7 ns.** The drawn qdiv leaves its start slowly at ss, so the clkpath bench measures from 8 ns and counts its speed runs from 3 ns.
+- **No bench showed the clock path leaving its resting state** (design review case 28). The vco, divider and clkpath decks set the qdiv latches by .ic, and the oscillator deck's guess seeded them too, while at rest vcobuf holds CKP and CKN near 1.77 V and every latch net sits at 0.73 V with equal outputs at tt. These decks now set nothing on vcobuf, qdiv or the lanes. The guesses converge by gmin stepping at tt, ss and ff, and the extracted qdiv divides within about 1 ns of the first full clock edges (the symmetric schematic qdiv within about 2 ns at tt in the clkpath deck).
+- **prescaler_clock_swing was read peak to peak, so CKPRE's overshoot counted** (1.93 V at a 1.8 V supply, case 37) and a clock 0.2 V short of one rail could pass. Each cycle's highest and lowest values are now taken no further than the rails (`sokmeas clock --vdd`, figure rail_swing_v).
+- **clkpath divided qdiv's speed by bank tops typed in from an old run** (4.451, 4.353 and 4.524 GHz, case 38). The bench now runs the vco deck at code 0 and the top of the window itself.
 - **The model bench wrote its own .spiceinit into each run folder to hold ngspice to one thread.** That file took the place of the one the sign-off command provides, which already holds one thread and also sets the kit's compatibility mode and switches off the model parameter check. Without them one bias device (XMKP, l = 20 um) failed the check at ss, and it looked like a kit fault. The bench now keeps the sign-off's settings, and the tables were made again.
 
 ## CI time
