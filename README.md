@@ -242,7 +242,7 @@ Notes on what the benches leave out:
 
 - The vco bench's tuning runs leave the counters out to stay within the CPU budget. The counters load only the prescaler's output, which the tank does not see through vcobuf. The division runs carry them.
 - The settling run holds no tank. Its divider is an XSPICE oscillator at the divided frequency, whose edges are breakpoints, so a 1 ns maximum step resolves every FB edge. A 5 ps run at tt moved the hold error, offset and spur by 0.7 %, 2.6 % and 0.11 dB.
-- The vco, divider and clkpath decks set no initial condition on vcobuf, qdiv or the lanes. At rest vcobuf holds CKP and CKN near 1.77 V and every qdiv latch net sits near 0.73 V at tt, and the extracted qdiv leaves that state within about 1 ns of the first full clock edges at tt, ss and ff.
+- The vco, divider and clkpath decks set no initial condition on vcobuf, qdiv or the lanes. At rest vcobuf holds CKP and CKN near 1.77 V and every qdiv latch net sits near 0.73 V at tt, and the extracted qdiv leaves that state within about 1 ns of the first full clock edges at tt, ss and ff. From rest the drawn qdiv divides up to 5.2 GHz at ss in the clkpath bench, where the set latches of the old start sent it into its common-mode state at 5.1 GHz.
 - prescaler_clock_swing takes each cycle's highest and lowest CKPRE value no further than the rails. Single divider runs read 1.80, 1.66 and 1.89 V at tt, ss and ff, where the peak-to-peak figures of the table above are 1.93, 1.72 and 2.04 V.
 - The whole-deck runs start from a hand-written `.nodeset` of the tank, the varactor gates and the clock nodes, with no guess run. At ff the operating point needs gmin stepping, during which ngspice reports overflows of the varactor model. The bench lets those reports pass only before the transient starts and only when gmin stepping completes.
 - Random jitter and phase noise are estimates from `.noise` runs and impulse sensitivities, shaped by the model (below). No transient run here carries device noise.

@@ -111,6 +111,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **No bench showed the clock path leaving its resting state** (design review case 28). The vco, divider and clkpath decks set the qdiv latches by .ic, and the oscillator deck's guess seeded them too, while at rest vcobuf holds CKP and CKN near 1.77 V and every latch net sits at 0.73 V with equal outputs at tt. These decks now set nothing on vcobuf, qdiv or the lanes. The guesses converge by gmin stepping at tt, ss and ff, and the extracted qdiv divides within about 1 ns of the first full clock edges (the symmetric schematic qdiv within about 2 ns at tt in the clkpath deck).
 - **prescaler_clock_swing was read peak to peak, so CKPRE's overshoot counted** (1.93 V at a 1.8 V supply, case 37) and a clock 0.2 V short of one rail could pass. Each cycle's highest and lowest values are now taken no further than the rails (`sokmeas clock --vdd`, figure rail_swing_v).
 - **clkpath divided qdiv's speed by bank tops typed in from an old run** (4.451, 4.353 and 4.524 GHz, case 38). The bench now runs the vco deck at code 0 and the top of the window itself.
+- **Started from set latches, the extracted qdiv fell into its common-mode state at 5.1 GHz at ss** (master nets both near 0.36 V, slave nets both near 1.3 V, for the whole run), so clkpath read 5.0 GHz. Started from rest it divides to 5.2 GHz there. Which starts or restarts lead into that state below 5.1 GHz is not known, so this is open for the start bench.
 - **The model bench wrote its own .spiceinit into each run folder to hold ngspice to one thread.** That file took the place of the one the sign-off command provides, which already holds one thread and also sets the kit's compatibility mode and switches off the model parameter check. Without them one bias device (XMKP, l = 20 um) failed the check at ss, and it looked like a kit fault. The bench now keeps the sign-off's settings, and the tables were made again.
 
 ## CI time
