@@ -60,7 +60,6 @@ bank_top() {
 }
 
 # SPEED OF QDIV
-
 # divide_at MHZ: whether all four driven phases divide the clock by two in every period of a short run
 # (sets divided to 1 or 0). Twenty clock periods are counted after 3 ns, because the drawn qdiv at ss
 # still skips an edge at 1 ns on its way from the start at 4.0 GHz. It is never called as a condition,
