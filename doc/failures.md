@@ -37,6 +37,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Stronger keepers meant to correct duty broke division at 4.7 GHz at ss,** so they were not kept.
 - **With both clocks high at the start, both sides of each latch were pulled low alike and the divider never divided.** At its operating point vcobuf rests with CKP and CKN both near 1.77 V, and the shared clock switch then drives both halves of the symmetric latch alike. The decks now also start vcobuf's last stages by .ic with CKP and CKN apart, as the tank's starting crossing has them. The quad deck no longer does. From rest, with only the tank started at its running state, the divider leaves the equal-output state by itself at tt, ss and ff (phases toggling from about 0.5, 0.8 and 0.9 ns), and the start bench shows the same for the oscillator's own start and a restart.
 - **With its clocks at rest qdiv runs free and the lanes carry it.** In the start bench the phases toggle at 1.17 GHz while CKP and CKN both rest high with EN low, and at 0.77 GHz while both sit low as the tank's common mode falls at tt. The divider takes up the tank within a few cycles once the tank swings, and every lane period of both starts spans two tank periods at tt, ss and ff. The lanes are therefore not quiet while the oscillator is off, which no row judges yet.
+- **Lane stages all on regular-threshold devices, which case 30 asks for, moved the nominal lane duty out of its window at tt and ff** (47.89 / 52.28 / 47.85 % at tt / ss / ff in the quad bench, against 48.54 / 53.91 / 48.15 %) and drew 1.8 mW more at tt. Behind clean clocks those lanes hold 48.4 to 48.6 % at every corner, so the spread is the phases' (50.5 / 53.0 / 49.4 % behind vcobuf), which no fixed lane offset fits within 4 %. At ss, 1.71 V and -40 C they read 41.35 % (40.81 % before), because the phases themselves arrive at 45.3 %. The design stays on a branch (issue14-lanes) until the phases are centred upstream.
 - **The first drawn lanebuf had 2,432 off-grid errors on licon, li and mcon.** Contact rows were centred by integer halving and landed on 1 nm steps. Every cut is now snapped to the 5 nm grid.
 - **Each lane input stub coupled 0.20 fF to the output of the chain on its left, which switches with the next phase, and the first chain had no neighbour.** A VDD met2 line beside every input stub brings the coupling to 0.02 fF and the four inputs within 0.011 fF of each other.
 - **The first drawn qdiv added 16 fF to each latch net and divided only to 3.0 to 3.5 GHz at ss.** Eight full-width met2 tracks with shields, wide met1 columns across them and separate keepers made the load. The clocks moved to met3 at the gate rows, the four latch tracks became minimum width and trimmed to their taps, and the keepers share the drivers' gate bars (7.2 fF a net, 3.9 GHz at ss).
