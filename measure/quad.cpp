@@ -191,8 +191,8 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
 }
 
 // COMMAND
-std::string quad_text(const std::string& file, const std::vector<std::string>& lanes, double vdd, double from,
-                      double to, const Settling& settling)
+// Each lane is named by its four columns, I,Q,IB,QB, with commas between them.
+std::vector<Lane> read_lanes(const WaveTable& table, const std::vector<std::string>& lanes)
 {
     std::vector<std::vector<std::string>> names;
     for (const auto& lane : lanes) {
@@ -208,11 +208,18 @@ std::string quad_text(const std::string& file, const std::vector<std::string>& l
         names.push_back(phases);
     }
 
-    WaveTable table(file);
     std::vector<Lane> signals;
     for (const auto& phases : names)
         signals.push_back({table.signal(phases[0]), table.signal(phases[1]), table.signal(phases[2]),
                            table.signal(phases[3])});
+    return signals;
+}
+
+std::string quad_text(const std::string& file, const std::vector<std::string>& lanes, double vdd, double from,
+                      double to, const Settling& settling)
+{
+    WaveTable table(file);
+    auto signals = read_lanes(table, lanes);
 
     std::string text;
     for (const auto& item : measure_quad(signals, vdd, from, to, settling)) {

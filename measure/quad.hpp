@@ -20,6 +20,8 @@ struct Settling {
 Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, double to,
                      const Settling& settling = {});
 
+std::vector<Lane> read_lanes(const WaveTable& table, const std::vector<std::string>& lanes);
+
 std::string quad_text(const std::string& file, const std::vector<std::string>& lanes, double vdd, double from,
                       double to, const Settling& settling);
 

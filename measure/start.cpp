@@ -125,20 +125,7 @@ std::string start_text(const std::string& file, const std::string& plus, const s
     }
 
     WaveTable table(file);
-    std::vector<Lane> signals;
-    for (const auto& lane : lanes) {
-        std::vector<std::string> phases;
-        std::size_t start = 0, stop = 0;
-        do {
-            stop = lane.find(',', start);
-            phases.push_back(lane.substr(start, stop == std::string::npos ? std::string::npos : stop - start));
-            start = stop + 1;
-        } while (stop != std::string::npos);
-        if (phases.size() != 4 || std::count(phases.begin(), phases.end(), "") > 0)
-            throw MeasureError("bad lane " + lane + ", four columns I,Q,IB,QB expected");
-        signals.push_back({table.signal(phases[0]), table.signal(phases[1]), table.signal(phases[2]),
-                           table.signal(phases[3])});
-    }
+    auto signals = read_lanes(table, lanes);
 
     std::string text;
     for (const auto& item : measure_start(table.difference(plus, minus), signals, vdd, times)) {
