@@ -317,3 +317,70 @@ Review of the plan for logic, model, corners and layout
        within a few cycles once the tank swings.
      - ``start.phase_errors`` (row ``clock_start``): 0 periods at tt, ss and ff in single-bench
        runs, 90 % of the swing 42.0 / 58.5 / 32.6 ns after EN in the first start
+   * - 29
+     - The quad bench measured from 5 to 9.1 ns, inside the divider's start, so a start-up residue
+       could sit in every quad figure.
+     - high
+     - The quad deck starts the clock path from rest and is read from the time at which every
+       spacing and high time of every lane stays within 0.2 degrees of the last period's, with at
+       least eight output periods after it. The bench prints that time.
+     - ``quad.settle_ns``: 5.77 / 6.37 / 5.42 ns at tt / ss / ff (quad bench of 3389d21 at each
+       corner alone); the figures moved by at most 0.3 degrees
+   * - 30
+     - The lane output stage pairs an lvt nmos with a regular pmos, so rise and fall drift apart
+       with temperature (40.81 % and -4.15 degrees at ss, 1.71 V, -40 C).
+     - high
+     - Lane stages on one threshold family. Regular-threshold stages hold 48.4 to 48.6 % behind
+       clean clocks at every corner, but behind vcobuf they take tt and ff out of the duty window,
+       so they wait on a branch until the phases are centred upstream.
+     - None yet in the product. ``quad.duty_pct`` and ``crossing_quadrature`` in
+       ``signoff/pending`` hold the attempt
+   * - 31
+     - Quadrature under mismatch is 11.5 degrees worst of 20 against 3 degrees, from vcobuf, qdiv
+       with its drivers and the lane input stages in about equal parts.
+     - high
+     - A continuous quadrature servo ahead of the divider, a shared first stage a phase, and
+       faster edges where the spread is set.
+     - None yet. Rows ``quadrature`` and ``duty`` are pending
+   * - 32
+     - The ss quadrature error was put down to CKP duty without the CKP to CKN skew ever being
+       printed.
+     - medium
+     - The quad bench prints the CKN skew against half a period after CKP, both clock duties and
+       the four adjacent spacings.
+     - ``quad.ckn_skew_ps`` and the clock duties: CKN 1.44 / 2.24 / 1.13 ps early, CKP at 50.35 /
+       51.97 / 49.89 % at tt / ss / ff (quad bench of 3389d21)
+   * - 37
+     - prescaler_clock_swing was peak to peak with overshoot, so a clock that stops 0.2 V short
+       of a rail still passed.
+     - medium
+     - The swing is the smallest over cycles of the high level held to VDD less the low level held
+       to ground.
+     - ``divider.ckpre_swing_v``: 1.80 / 1.66 / 1.89 V at tt / ss / ff; the planted fault
+       ``prescaler_driver_third`` reads 1.30 V at tt; ``measure.rails``
+   * - 38
+     - clkpath typed in the bank tops of an old run for its speed ratio.
+     - low
+     - clkpath measures the bank top in its own vco run at code 0 and VDD - 0.4 V.
+     - ``clkpath.qdiv_fmax_ratio``: bank top 4.438 / 4.345 / 4.511 GHz, ratio 1.373 / 1.088 /
+       1.774 at tt / ss / ff (clkpath of 850818b)
+   * - 40
+     - A servo that moves CKN against CKP leaves an error of one phase alone.
+     - critical
+     - The complementary pairs are held 180 degrees apart too, by SKI and SKQ from the servo or by
+       cross-coupled lines, and the lane output stages are sized for their spread.
+     - None yet. The quad bench prints the four adjacent spacings, which the servo will need
+   * - 41
+     - CKPRE is driven after the stage that CORN biases, so the servo would move the prescaler
+       clock's duty.
+     - medium
+     - CKPRE tapped ahead of the corrected stage.
+     - None yet (no servo)
+   * - 44
+     - The start bench and a larger quad bench add CPU time, and a quad run that shows a 2 us
+       settling would take about 66 CPU minutes.
+     - high
+     - The tank starts within about 60 ns, so one start bench run holds both starts. The quad
+       bench's tank runs leave the clock path out, which brings it to about 28 CPU minutes over its
+       corner runs and 20 samples.
+     - ``cpu_min`` of the start and quad benches, and the README's CPU summary of the whole run
