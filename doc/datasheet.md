@@ -67,6 +67,8 @@ The register bus runs in the CLK62 domain. Read data is combinational in the add
 
 A DIV write with M below 4 or A not below M is refused, DIV keeps its value and STATUS.div_refused is set. After reset the IP starts on its own: the bias is enabled, the oscillator follows 10 us later with VCTRL held at VDD/2, the bank is searched over windows of 2048 CLK62 cycles, HOLD is released and the pump enabled, and `locked` is set after two windows in a row within one count of 512. The control logic note describes the sequence, the loss-of-lock rules and the reference watchdog.
 
+When EN of the oscillator rises, a switch bypasses the tail filter for about 140 ns, so the tank reaches 90 % of its swing 42, 59 and 33 ns after EN at tt, ss and ff (start bench, code 8 at VDD/2, schematic with qdiv and lanebuf extracted). The clock path needs no reset. Every lane divides the tank by two from 20 ns after that, after power-up and after EN has been low for 20 ns while running. While the tank is still, qdiv runs free at 0.8 to 1.2 GHz, so the lanes are not quiet while the oscillator is off.
+
 ## Monitor
 
 MSEL selects what the test pair shows. The monitor is powered down at MSEL = 00.
