@@ -126,7 +126,7 @@ The oscillator's free-running phase noise at 1 MHz is -90.8, -97.6 and -88.5 dBc
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges: ss at 1.71 V and -40 C, ff at 1.71 V and 125 C, and the passives against the transistors (ss with low res and cap, ff with high res and cap). It writes `doc/crossings.md` with every figure and verdict. Its first run found the PFD stalling after its first reset at ss and -40 C, because a keeper beat the arming pair there. The keeper is now 4 um long, and the pfd bench holds the PFD at both ends of the temperature and supply ranges at every corner in CI (row `pfd_pulses`). In the run of df52330 the model bench runs through at every crossing, with bandwidth 1.81 to 2.24 MHz and phase margin 60.0 to 66.6 degrees. The misses stand in `signoff/pending`: the bank benches stop at ss and -40 C, where the high codes start only after about 75 ns; qdiv stops at 1.1 times the bank top behind vcobuf at ss with low passives; the lane quadrature and duty miss at ss and -40 C and at ss with low passives; the jitter estimate reads 2.32 ps at ff, 125 C and 1.71 V and 2.26 ps at ss with low passives (oscillator share, an upper estimate); and the monitor's duty reading misses as at the corners.
+`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges: ss at 1.71 V and -40 C, ff at 1.71 V and 125 C, and the passives against the transistors (ss with low res and cap, ff with high res and cap). It writes `doc/crossings.md` with every figure and verdict. Its first run found the PFD stalling after its first reset at ss and -40 C, because a keeper beat the arming pair there. The keeper is now 4 um long, and the pfd bench holds the PFD at both ends of the temperature and supply ranges at every corner in CI (row `pfd_pulses`). In the run of df52330 the model bench runs through at every crossing, with bandwidth 1.81 to 2.24 MHz and phase margin 60.0 to 66.6 degrees. The misses stand in `signoff/pending`: the bank benches stop at ss and -40 C, where the high codes start only after about 75 ns; qdiv stops at 1.1 times the bank top behind vcobuf at ss with low passives; the lane quadrature and duty miss at ss and -40 C and at ss with low passives; the jitter estimate reads 2.32 ps at ff, 125 C and 1.71 V and 2.26 ps at ss with low passives (oscillator share, an upper estimate); and the monitor's duty reading misses as at the corners. The start bench, added since, was run at ss and -40 C alone (commit a2a3ccf): the tank at code 8 reaches 90 % of its swing 118 and 127 ns after EN, so the bench fell back to 400 ns spans, and every lane divides by two in both starts. `doc/crossings.md` is not yet regenerated with it.
 
 ## Running it
 
