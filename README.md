@@ -15,7 +15,7 @@ The control logic (CTRL, SystemVerilog in `rtl/`) starts the IP, searches the ba
 
 ## Results
 
-Every figure below is from the whole `signoff run` of both configurations for commit df52330 in a clean clone (`.ci/run`, empty HOME). The benches have since been made cheaper (see CPU and CI time below), and the whole run of a47207a gave every figure the same. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. The jitter is an estimate (see below). "pending" means the row stands in `signoff/pending` with its attempts. sokclk ends SIGNOFF OPEN with 31 of 37 spec items passed and its 3 planted faults caught, and clkgen ends SIGNOFF PASS.
+Every figure below is from the whole `signoff run` of both configurations for commit a2a3ccf in a clean clone (`.ci/run`, empty HOME), except the jitter estimates at tt and ff, which come from `make jitter` of df52330 (CI holds the jitter row at ss only). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. The jitter is an estimate (see below). "pending" means the row stands in `signoff/pending` with its attempts. sokclk ends SIGNOFF OPEN with 32 of 38 spec items passed and its 3 planted faults caught, and clkgen ends SIGNOFF PASS. Against the run of df52330, the quad bench is now read after the phases settle and prescaler_clock_swing is judged between the rails (both described under Benches), the decks start the clock path from rest, and the oscillator gained the switch that bypasses its tail filter at EN. The mismatch samples are new draws: the nominal quad figures equal those of single-bench runs to every printed digit, but the vco gained eleven devices ahead of the clock path, and the kit's mismatch values are drawn device by device, so sample 5 now reads 5.60 degrees where it read 11.45.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -24,19 +24,19 @@ Every figure below is from the whole `signoff run` of both configurations for co
 | bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 85.54 MHz | 60.23 MHz | 109.2 MHz | vco | schematic, qdiv extracted |
 | divider_range, division errors at both ends of the bank | 0 | 0 | 0 | 0 | vco | schematic, qdiv extracted |
 | prescaler_division, division errors, lowest and 1.1 times highest frequency (own row) | 0 | 0 periods | 0 periods | 0 periods | divider | schematic, qdiv extracted |
-| prescaler_clock_swing, CKPRE swing (own row) | at least 1.5 V | 1.928 V | 1.717 V | 2.036 V | divider | schematic, qdiv extracted |
+| prescaler_clock_swing, CKPRE swing between the rails (own row) | at least 1.5 V | 1.8 V | 1.66 V | 1.89 V | divider | schematic, qdiv extracted |
 | prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.05 % | 53.23 % | 51.1 % | divider | schematic, qdiv extracted |
 | prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 33.53 ps | 38.23 ps | 27.65 ps | divider | schematic, qdiv extracted |
 | drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.2879 V | 0.3004 V | 0.2953 V | drift | schematic, qdiv extracted |
 | drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 140.9 MHz/V | 130.3 MHz/V | 157.4 MHz/V | drift | schematic, qdiv extracted |
 | drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 158 MHz/V | 143.5 MHz/V | 171.4 MHz/V | drift | schematic, qdiv extracted |
-| lock_settle, hold error over the last 2 us | at most 20 ps | 5.539 ps | 4.554 ps | 8.23 ps | settle | schematic, qdiv extracted |
-| offset_goal, static phase offset (stretch) | -8 to 8 ps | -3.587 ps | -3.539 ps | -6.619 ps | settle | schematic, qdiv extracted |
+| lock_settle, hold error over the last 2 us | at most 20 ps | 5.504 ps | 4.432 ps | 8.219 ps | settle | schematic, qdiv extracted |
+| offset_goal, static phase offset (stretch) | -8 to 8 ps | -3.585 ps | -3.536 ps | -6.619 ps | settle | schematic, qdiv extracted |
 | lock_time_goal, lock time (stretch) | at most 5 us | 1.29 us | 1.882 us | 1.154 us | settle | schematic, qdiv extracted |
-| spur, reference spur | at most -40 dBc | -84.47 dBc | -86.03 dBc | -83.48 dBc | settle | schematic, qdiv extracted |
+| spur, reference spur | at most -40 dBc | -84.46 dBc | -86.03 dBc | -83.49 dBc | settle | schematic, qdiv extracted |
 | lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 | 32 | 32 | cycles | schematic, qdiv and lanebuf extracted |
 | lock_correction, correction of a 30 ps lead and lag | 1 | 1 | 1 | 1 | cycles | schematic, qdiv and lanebuf extracted |
-| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -9.455 ps | -5.062 ps | -13.37 ps | cycles | schematic, qdiv and lanebuf extracted |
+| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -9.473 ps | -5.074 ps | -13.38 ps | cycles | schematic, qdiv and lanebuf extracted |
 | power, supply power, monitor off (tt only) | at most 39.5 mW | 37.32 mW |  |  | cycles | schematic, qdiv and lanebuf extracted |
 | bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.909 MHz | 1.92 MHz | 2.039 MHz | model | model, qdiv extracted in its block runs |
 | phase_margin, phase margin | at least 55 deg | 64.79 deg | 63.72 deg | 64.2 deg | model | model |
@@ -45,25 +45,26 @@ Every figure below is from the whole `signoff run` of both configurations for co
 | logic_bench, failed checks of the logic bench | 0 | 0 |  |  | logic | model |
 | logic_cases, cases of the logic bench | at least 5 | 16 |  |  | logic | model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic | Icarus |
-| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 1.96 deg | 4.507 deg | -1.544 deg | quad | schematic, qdiv and lanebuf extracted |
-| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.54 % | 53.91 % | 48.15 % | quad | schematic, qdiv and lanebuf extracted |
-| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | 11.53 deg (sample 5) |  |  | quad | schematic, qdiv and lanebuf extracted |
-| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 45.67 % (sample 7) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 1.912 deg | 4.211 deg | -1.534 deg | quad | schematic, qdiv and lanebuf extracted |
+| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.55 % | 53.9 % | 48.16 % | quad | schematic, qdiv and lanebuf extracted |
+| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | 13.31 deg (sample 19) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 45.14 % (sample 19) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| clock_start, lane periods not spanning two tank periods, clock path started from rest and restarted | 0 | 0 periods | 0 periods | 0 periods | start | schematic, qdiv and lanebuf extracted |
 | monitor, monitor reading error over -8 to +8 degrees | at most 1.5 deg | 0.2068 deg | 0.5506 deg | 0.0756 deg | monitor | schematic |
 | monitor_duty, monitor duty reading error, duty shared by both phases of a pair (own row) (pending) | at most 0.5 % | 0.8931 % | 1.216 % | 1.408 % | monitor | schematic |
-| quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7748 deg | 2.101 deg | -0.627 deg | clkpath | extracted |
-| qdiv_speed, highest clock that the drawn qdiv divides (clkgen, own row) | at least 4.4 GHz | 6.7 GHz | 5 GHz | 8.8 GHz | clkpath | extracted |
-| jitter, integrated jitter at ss, estimate | at most 2.0 ps |  | 0.9613 ps |  | model | model on schematic noise runs, estimate |
-| jitter_goal, integrated jitter, estimate (stretch) | at most 0.5 ps | 1.872 ps | 0.9613 ps | 2.332 ps | model | model on schematic noise runs, estimate |
+| quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7892 deg | 2.117 deg | -0.6406 deg | clkpath | extracted |
+| qdiv_speed, highest clock that the drawn qdiv divides (clkgen, own row) | at least 4.4 GHz | 6.7 GHz | 5.2 GHz | 8.8 GHz | clkpath | extracted |
+| jitter, integrated jitter at ss, estimate | at most 2.0 ps |  | 0.9607 ps |  | model | model on schematic noise runs, estimate |
+| jitter_goal, integrated jitter, estimate (stretch) | at most 0.5 ps | 1.872 ps | 0.9607 ps | 2.332 ps | model | model on schematic noise runs, estimate |
 | pfd_pulses, cycles without an UP or DN pulse, -40 and 125 C, 1.71 and 1.89 V (own row) | 0 | 0 | 0 | 0 | pfd | schematic |
 | setup_slack, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.372 ns |  |  | flow | routed logic |
 | hold_slack, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.1093 ns |  |  | flow | routed logic |
 | route_violations, detailed-route and antenna violations | 0 | 0 |  |  | flow | routed logic |
 | logic_power_goal, logic power at 62.5 MHz, tt Liberty (stretch) | at most 0.5 mW | 0.7213 mW |  |  | flow | routed logic |
 
-Other figures of the same run: the model takes code 7, 5 and 9 at tt, ss and ff. In the settle bench's lock run the up and down charges per cycle are 9.4 and -9.5 fC at tt, and the UP against DN skew at the reset edge is 4.2 ps at tt and -6.5 ps at ss. The drawn qdiv divides up to 5.0 GHz at ss, 4 % above 1.1 times the bank top there (stretch row met), and the drawn clock path's quadrature at ss, 2.10 degrees, misses the 1 degree goal (stretch). The routed logic meets setup by 1.37 ns at the slow Liberty corner and hold by 0.11 ns at the fast one. qdiv is 335.0 um2 and lanebuf 198.1 um2.
+Other figures of the same run: the model takes code 7, 5 and 9 at tt, ss and ff. In the settle bench's lock run the up and down charges per cycle are 9.4 and -9.5 fC at tt, and the UP against DN skew at the reset edge is 4.2 ps at tt and -6.5 ps at ss. The drawn qdiv divides up to 5.2 GHz at ss, 8.8 % above 1.1 times the bank top that clkpath measures there (4.345 GHz, stretch row met), and the drawn clock path's quadrature at ss, 2.12 degrees, misses the 1 degree goal (stretch). The start bench finds 90 % of the tank's swing 42.0 / 58.5 / 32.6 ns after EN in the first start at tt / ss / ff. The routed logic meets setup by 1.37 ns at the slow Liberty corner and hold by 0.11 ns at the fast one. qdiv is 335.0 um2 and lanebuf 198.1 um2.
 
-The quad bench now starts the clock path from rest and reads its figures after the lanes settle. Its single-bench runs of this change (`signoff sim signoff/sokclk.toml quad`, commit 2fd5462) gave the figures below, against the whole run of df52330 in the table above. The skew is that of CKN's rising crossing against half a period after CKP's, in picoseconds and in degrees of the 4 GHz clock. The spacings are the worst of each adjacent pair over the lanes, as errors from 90 degrees.
+The quad bench now starts the clock path from rest and reads its figures after the lanes settle. Its single-bench runs (`signoff sim signoff/sokclk.toml quad`, commit 2fd5462, before the vco's start switch) gave the figures below, against the whole run of df52330 in brackets. The whole run of a2a3ccf gave the same nominal figures to every printed digit and drew new mismatch samples (worst 13.31 degrees and 45.14 %, both sample 19, 13 of 20 outside the duty window). The skew is that of CKN's rising crossing against half a period after CKP's, in picoseconds and in degrees of the 4 GHz clock. The spacings are the worst of each adjacent pair over the lanes, as errors from 90 degrees.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -79,7 +80,7 @@ The quad bench now starts the clock path from rest and reads its figures after t
 | settle_ns of the lanes, samples at tt | 5.27 to 7.17 |  |  |
 | CPU minutes of the bench | 24.9 (20 samples and the corner) | 1.4 | 1.4 |
 
-The figures in brackets are the whole run's. At every corner CKP and CKN have the same duty within 0.05 %. At ss the IB to QB error grows from 2.65 degrees at the driven phases to 4.21 at the lanes, beside 2.2 ps of CKN skew. In the worst sample (5) the four spacings alternate in sign at 8.8 to 11.4 degrees, so Q and QB move together against I and IB, and CKP and CKN duties are 52.2 and 48.9 % with CKN 1.2 ps late. In sample 7, the worst for duty, CKN is 7.5 ps early and the duties are 50.2 and 50.9 %.
+At every corner CKP and CKN have the same duty within 0.05 %. At ss the IB to QB error grows from 2.65 degrees at the driven phases to 4.21 at the lanes, beside 2.2 ps of CKN skew. Among the samples of 2fd5462, in the worst (5) the four spacings alternate in sign at 8.8 to 11.4 degrees, so Q and QB move together against I and IB, and CKP and CKN duties are 52.2 and 48.9 % with CKN 1.2 ps late. In sample 7, the worst for duty, CKN is 7.5 ps early and the duties are 50.2 and 50.9 %.
 
 The settling run is a schematic run with transistor bias, PFD, pump and filter around an event-driven oscillator and divider fitted to the vco deck at the same corner. The reference cycles, the agreement runs and the quad bench are on transistors alone.
 
@@ -150,33 +151,36 @@ The project needs these tools on the machine:
 
 ### CPU and CI time
 
-The whole CI run of a47207a in a clean clone (`.ci/run`, empty HOME) on an 8-core machine with a 2.0 GHz processor ran the rows of `sokclk.toml` in 101.6 minutes (SIGNOFF OPEN, 31 of 38 spec items passed, every failure on the pending list, every figure as before), with 625 CPU minutes in the benches of its rows and 23 in `clkgen.toml` (SIGNOFF PASS) beside them. Its planted faults were still running when these notes were written. For its first 68 minutes `make` ran beside it in another clean clone and shared its run slots (73 CPU minutes). On the same kind of machine the run of aa0fb73 took 103 minutes and 674 CPU minutes in all, and on a faster machine the run of df52330 took 59.8 minutes and about 415 CPU minutes. The budget table's 40 minutes and 250 CPU minutes on the faster machine (about 65 minutes and 400 CPU minutes on this one) are not met, and `signoff/pending` holds this under `ci_budget`.
+The whole CI run of a2a3ccf in a clean clone (`.ci/run`, empty HOME) on an 8-core machine with a 2.0 GHz processor passed in 84.6 minutes of wall time (5070 s), with 536 CPU minutes of user time in all: 453 CPU minutes in the benches of the rows of `sokclk.toml`, 45 in its planted faults and 17 in `clkgen.toml`, whose sign-off ran beside it. The spec check of `sokclk.toml` took 73.3 minutes (SIGNOFF OPEN, 32 of 38 spec items passed, every failure on the pending list). For its first 17 minutes the start bench at ss, 1.71 V and -40 C ran beside it, and the monitor bench runs of a trial branch shared its run slots for about an hour. On the same kind of machine the run of a47207a took 101.6 minutes for its rows alone with 648 CPU minutes in its benches, and the run of aa0fb73 103 minutes and 674 CPU minutes in all. The budget table's 50 minutes and 320 CPU minutes on the faster machine (about 80 minutes and 510 CPU minutes on this one) are not met, and `signoff/pending` holds this under `ci_budget`.
 
 `make test` ends with the CPU minutes of every bench and corner, summed over its ngspice runs from their cpu.txt files by `sokmeas cpu`. Its summary of the rows of the run above, with the longest single run in brackets:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| agree | 36.0 (12.6) | 35.0 (12.7) | 44.4 (14.2) |
-| clkpath (clkgen) | 7.1 (0.7) | 5.3 (0.6) | 10.4 (0.7) |
-| cycles | 64.6 (18.9) | 69.1 (19.4) | 73.8 (19.4) |
-| divider | 4.6 (2.1) | 4.1 (1.9) | 5.4 (2.1) |
-| drift | 4.5 (0.4) | 5.1 (0.3) | 5.3 (0.3) |
-| model | 13.1 (0.5) | 17.5 (2.6) | 14.2 (0.5) |
-| monitor | 12.6 (1.6) | 12.0 (1.8) | 13.4 (2.2) |
-| pfd | 2.8 (0.8) | 2.8 (0.8) | 3.3 (0.9) |
-| quad | 2.8 (0.7) | 3.3 (0.7) | 3.2 (0.7) |
-| quad, 20 samples at tt | 58.1 (0.8) |  |  |
-| settle | 12.4 (5.4) | 12.7 (5.6) | 13.8 (5.6) |
-| vco | 24.6 (3.4) | 22.0 (3.0) | 28.4 (3.9) |
+| agree | 26.9 (9.7) | 31.8 (10.4) | 35.6 (11.6) |
+| clkpath (clkgen) | 5.0 (0.6) | 4.5 (0.4) | 7.3 (0.4) |
+| cycles | 46.0 (13.1) | 47.9 (13.1) | 57.1 (15.7) |
+| divider | 3.5 (1.3) | 2.8 (1.2) | 3.6 (1.9) |
+| drift | 3.5 (0.3) | 3.4 (0.3) | 3.7 (0.3) |
+| model | 8.0 (0.3) | 13.7 (2.3) | 9.3 (0.3) |
+| monitor | 9.8 (1.5) | 9.3 (1.4) | 9.8 (1.9) |
+| pfd | 2.2 (0.7) | 2.3 (0.7) | 1.9 (0.6) |
+| quad | 1.0 (0.6) | 1.0 (0.5) | 1.3 (0.8) |
+| quad, 20 samples at tt | 19.0 (0.9) |  |  |
+| settle | 9.7 (4.3) | 9.4 (4.2) | 9.8 (4.0) |
+| start | 5.6 (5.6) | 3.9 (3.9) | 4.5 (4.5) |
+| vco | 19.2 (2.5) | 16.5 (2.4) | 20.0 (3.0) |
 
-CPU time on this machine depends on what else runs. The same 14 ns oscillator run takes 13.5 s of CPU with four runs on the machine and 23.3 s with twenty-one, and a ten-cycle whole-deck run takes 13.4 to 13.7 CPU minutes beside a few small runs, 17.3 to 19.4 minutes beside six other whole-deck runs, and up to 29 minutes among eight, which hold about 750 MB each. The cuts made for the slower machine:
+The planted faults took 32.0 CPU minutes in the lpf fault's model benches and 12.7 in the prescaler fault's divider benches. CPU time on this machine depends on what else runs. The same 14 ns oscillator run takes 13.5 s of CPU with four runs on the machine and 23.3 s with twenty-one, and a ten-cycle whole-deck run takes 13.4 to 13.7 CPU minutes beside a few small runs, 17.3 to 19.4 minutes beside six other whole-deck runs, and up to 29 minutes among eight, which hold about 750 MB each. The cuts made for the slower machine:
 
 - Every ngspice run first takes one of the machine's slots, one a core (`bench/common.sh`), so that at most eight runs share the eight cores whatever signoff starts. signoff starts twelve benches at once, so that the agree benches start while the cycles benches run.
 - The model bench runs every code at VDD/2, where the calibration holds VCTRL, and only the searched code and its two neighbours across the window (30 tuning runs against 43). Its noise runs are made at ss only, and `make jitter` makes them at the other corners.
 - The agree bench runs its own bank search and the searched code's curve from VDD/2 to one grid point past the two around 4.0 GHz (five to seven tuning runs against 43). Its two whole-deck runs keep their nine REF edges, because the transistors' response to the step peaks in their last period (51.9 ns after the step at tt).
 - The bank search of the settle, cycles, agree and drift benches walks from code 7 to the two codes around 4.0 GHz, which ends on the pair of the calibration's binary search in two to four runs against six.
+- The quad bench's tank runs leave out clkgen, which vcobuf keeps from the tank (the same frequency within 0.2 ppm), so its 13 ns runs read after settling cost 22.3 CPU minutes in all against 67 for its 9.1 ns runs before.
+- The oscillator starts within about 60 ns of EN, so one start bench run of 221 ns holds both starts.
 
-Every figure of the run above is the same as in the run of df52330. The quad bench has since changed (see Results): its tank runs leave out clkgen, and its 13 ns runs took 24.9 CPU minutes for the 20 samples and the corner at tt and 1.4 at each of ss and ff on the slower machine, against 58.1 and 2.8 to 3.3 above. The whole-deck runs of cycles and agree, about 480 simulated ns a corner, are half of the CPU time, and a ten-cycle run cannot be shortened without changing its row. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
+The whole-deck runs of cycles and agree, about 480 simulated ns a corner, are 245 of the 453 CPU minutes, and their ten-cycle runs take 13 to 16 CPU minutes each, over the 10 that one run may take. A ten-cycle run cannot be shortened without changing its row. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
 
 ## Blocks
 

@@ -82,7 +82,7 @@ MSEL selects what the test pair shows. The monitor is powered down at MSEL = 00.
 
 ## Performance
 
-The figures are from the whole `signoff run` of commit df52330 in a clean clone, the same run as the README's. "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that qdiv and lanebuf are simulated from their extracted layouts (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. Rows marked pending are not met and stand in `signoff/pending` with their attempts. Rows marked stretch are goals beyond the specification.
+The figures are from the whole `signoff run` of commit a2a3ccf in a clean clone, the same run as the README's, except the jitter estimates at tt and ff (`make jitter` of df52330). The mismatch samples of that run are new draws, because the vco gained devices ahead of the clock path. "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that qdiv and lanebuf are simulated from their extracted layouts (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. Rows marked pending are not met and stand in `signoff/pending` with their attempts. Rows marked stretch are goals beyond the specification.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -91,19 +91,19 @@ The figures are from the whole `signoff run` of commit df52330 in a clean clone,
 | bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 85.54 MHz | 60.23 MHz | 109.2 MHz | vco | schematic, qdiv extracted |
 | divider_range, division errors at both ends of the bank | 0 | 0 | 0 | 0 | vco | schematic, qdiv extracted |
 | prescaler_division, division errors, lowest and 1.1 times highest frequency (own row) | 0 | 0 periods | 0 periods | 0 periods | divider | schematic, qdiv extracted |
-| prescaler_clock_swing, CKPRE swing (own row) | at least 1.5 V | 1.928 V | 1.717 V | 2.036 V | divider | schematic, qdiv extracted |
+| prescaler_clock_swing, CKPRE swing between the rails (own row) | at least 1.5 V | 1.8 V | 1.66 V | 1.89 V | divider | schematic, qdiv extracted |
 | prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.05 % | 53.23 % | 51.1 % | divider | schematic, qdiv extracted |
 | prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 33.53 ps | 38.23 ps | 27.65 ps | divider | schematic, qdiv extracted |
 | drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.2879 V | 0.3004 V | 0.2953 V | drift | schematic, qdiv extracted |
 | drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 140.9 MHz/V | 130.3 MHz/V | 157.4 MHz/V | drift | schematic, qdiv extracted |
 | drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 158 MHz/V | 143.5 MHz/V | 171.4 MHz/V | drift | schematic, qdiv extracted |
-| lock_settle, hold error over the last 2 us | at most 20 ps | 5.539 ps | 4.554 ps | 8.23 ps | settle | schematic, qdiv extracted |
-| offset_goal, static phase offset (stretch) | -8 to 8 ps | -3.587 ps | -3.539 ps | -6.619 ps | settle | schematic, qdiv extracted |
+| lock_settle, hold error over the last 2 us | at most 20 ps | 5.504 ps | 4.432 ps | 8.219 ps | settle | schematic, qdiv extracted |
+| offset_goal, static phase offset (stretch) | -8 to 8 ps | -3.585 ps | -3.536 ps | -6.619 ps | settle | schematic, qdiv extracted |
 | lock_time_goal, lock time (stretch) | at most 5 us | 1.29 us | 1.882 us | 1.154 us | settle | schematic, qdiv extracted |
-| spur, reference spur | at most -40 dBc | -84.47 dBc | -86.03 dBc | -83.48 dBc | settle | schematic, qdiv extracted |
+| spur, reference spur | at most -40 dBc | -84.46 dBc | -86.03 dBc | -83.49 dBc | settle | schematic, qdiv extracted |
 | lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 | 32 | 32 | cycles | schematic, qdiv and lanebuf extracted |
 | lock_correction, correction of a 30 ps lead and lag | 1 | 1 | 1 | 1 | cycles | schematic, qdiv and lanebuf extracted |
-| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -9.455 ps | -5.062 ps | -13.37 ps | cycles | schematic, qdiv and lanebuf extracted |
+| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -9.473 ps | -5.074 ps | -13.38 ps | cycles | schematic, qdiv and lanebuf extracted |
 | power, supply power, monitor off (tt only) | at most 39.5 mW | 37.32 mW |  |  | cycles | schematic, qdiv and lanebuf extracted |
 | bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.909 MHz | 1.92 MHz | 2.039 MHz | model | model, qdiv extracted in its block runs |
 | phase_margin, phase margin | at least 55 deg | 64.79 deg | 63.72 deg | 64.2 deg | model | model |
@@ -112,16 +112,17 @@ The figures are from the whole `signoff run` of commit df52330 in a clean clone,
 | logic_bench, failed checks of the logic bench | 0 | 0 |  |  | logic | model |
 | logic_cases, cases of the logic bench | at least 5 | 16 |  |  | logic | model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic | Icarus |
-| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 1.96 deg | 4.507 deg | -1.544 deg | quad | schematic, qdiv and lanebuf extracted |
-| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.54 % | 53.91 % | 48.15 % | quad | schematic, qdiv and lanebuf extracted |
-| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | 11.53 deg (sample 5) |  |  | quad | schematic, qdiv and lanebuf extracted |
-| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 45.67 % (sample 7) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 1.912 deg | 4.211 deg | -1.534 deg | quad | schematic, qdiv and lanebuf extracted |
+| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.55 % | 53.9 % | 48.16 % | quad | schematic, qdiv and lanebuf extracted |
+| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | 13.31 deg (sample 19) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 45.14 % (sample 19) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| clock_start, lane periods not spanning two tank periods, clock path started from rest and restarted | 0 | 0 periods | 0 periods | 0 periods | start | schematic, qdiv and lanebuf extracted |
 | monitor, monitor reading error over -8 to +8 degrees | at most 1.5 deg | 0.2068 deg | 0.5506 deg | 0.0756 deg | monitor | schematic |
 | monitor_duty, monitor duty reading error, duty shared by both phases of a pair (own row) (pending) | at most 0.5 % | 0.8931 % | 1.216 % | 1.408 % | monitor | schematic |
-| quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7748 deg | 2.101 deg | -0.627 deg | clkpath | extracted |
-| qdiv_speed, highest clock that the drawn qdiv divides (clkgen, own row) | at least 4.4 GHz | 6.7 GHz | 5 GHz | 8.8 GHz | clkpath | extracted |
-| jitter, integrated jitter at ss, estimate | at most 2.0 ps |  | 0.9613 ps |  | model | model on schematic noise runs, estimate |
-| jitter_goal, integrated jitter, estimate (stretch) | at most 0.5 ps | 1.872 ps | 0.9613 ps | 2.332 ps | model | model on schematic noise runs, estimate |
+| quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7892 deg | 2.117 deg | -0.6406 deg | clkpath | extracted |
+| qdiv_speed, highest clock that the drawn qdiv divides (clkgen, own row) | at least 4.4 GHz | 6.7 GHz | 5.2 GHz | 8.8 GHz | clkpath | extracted |
+| jitter, integrated jitter at ss, estimate | at most 2.0 ps |  | 0.9607 ps |  | model | model on schematic noise runs, estimate |
+| jitter_goal, integrated jitter, estimate (stretch) | at most 0.5 ps | 1.872 ps | 0.9607 ps | 2.332 ps | model | model on schematic noise runs, estimate |
 | pfd_pulses, cycles without an UP or DN pulse, -40 and 125 C, 1.71 and 1.89 V (own row) | 0 | 0 | 0 | 0 | pfd | schematic |
 | setup_slack, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.372 ns |  |  | flow | routed logic |
 | hold_slack, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.1093 ns |  |  | flow | routed logic |

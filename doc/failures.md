@@ -59,6 +59,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Driven by phase drivers with 70 to 100 ps edges, the pass-gate XORs read -14.6 degrees for -8 at tt, and the duty readings were 2.0 to 2.3 % low.** The 114 to 136 ps XOR pulses never reached a rail, and the pass gates tied the phases together at each select change. Each phase is now squared by a NAND gated by the monitor enable and an inverter.
 - **Buffered phases into the same XORs still read 10.1 degrees for 8 at tt.** Each XOR output had to settle within its pulse, so wide pulses grew wider. The two XORs are now four tri-state NANDs (I.QB and IB.Q against Q.I and QB.IB), each low for a quarter period with three quarters to recover, giving 0.21, 0.55 and 0.08 degrees at tt, ss and ff.
 - **The duty reading follows the first buffer stage's threshold against the phases' slow edges.** The error moves by about 1.35 % for each um of that stage's pmos at tt, and ss reads about 2.5 % lower than ff. With the pmos at 6.2 um the error is +0.89, -1.22 and +1.41 % against the 0.5 % of the own row. This is open.
+- **A servo that held the monitor's first buffer stages at a static trip point of 7/15 of VDD, through a trim branch beside each nmos stack, made the duty reading worse: 1.69 % at tt and 4.29 % at ss** (monitor bench, branch issue14-monitor; ff not run in the bench, -1.97 % for I at 46 % in a run by hand). The old stage trips near 0.85 V at every corner and its edges balance only by switching speed, which a trim set for a static target changes, and the servo hit its limit at ss. Split with I at 46 %, the first stage gives -0.13 / -0.80 / +0.13 % at tt / ss / ff and the duty units against the static reference +0.71 / -0.42 / +1.06 %, so the averaging path is the larger part at tt and ff. The servo was not kept. A reference path through replicas of the same stages is the next step.
 
 ## bias, cp and lpf
 
