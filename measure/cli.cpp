@@ -128,9 +128,8 @@ std::string freq_command(const Options& options)
     double to = options.has("to") ? options.number("to") : std::numeric_limits<double>::infinity();
 
     WaveTable table(options.file());
-    auto edges = crossings(differential ? table.difference(signal, options.text("minus")) : table.signal(signal), level,
-                           Slope::rising, from);
-    edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
+    auto wave = differential ? table.difference(signal, options.text("minus")) : table.signal(signal);
+    auto edges = crossings_between(wave, level, Slope::rising, from, to);
     return print(measure_freq(edges));
 }
 

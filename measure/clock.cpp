@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <limits>
+#include <utility>
 
 namespace sokmeas {
 
@@ -40,6 +41,16 @@ std::string print_figures(const Figures& figures)
     return text;
 }
 
+// Rising edges of two columns from one file within one window
+std::pair<std::vector<double>, std::vector<double>> rising_pair(const std::string& file, const std::string& first,
+                                                                const std::string& second, double level, double from,
+                                                                double to)
+{
+    WaveTable table(file);
+    return {crossings_between(table.signal(first), level, Slope::rising, from, to),
+            crossings_between(table.signal(second), level, Slope::rising, from, to)};
+}
+
 }  // namespace
 
 // SINGLE-ENDED CLOCK
@@ -54,8 +65,7 @@ Figures measure_clock(const Signal& clock, double level, double from, double to,
 {
     if (vdd && !(*vdd > level))
         throw MeasureError("the supply " + show(*vdd) + " V must lie above the level " + show(level) + " V");
-    auto rising = crossings(clock, level, Slope::rising, from);
-    rising.erase(std::upper_bound(rising.begin(), rising.end(), to), rising.end());
+    auto rising = crossings_between(clock, level, Slope::rising, from, to);
     if (rising.size() < 3)
         throw MeasureError("3 rising edges needed, found " + std::to_string(rising.size()));
     auto falling = crossings(clock, level, Slope::falling, rising.front());
@@ -184,12 +194,7 @@ Figures measure_skew(const std::vector<double>& first, const std::vector<double>
     for (std::size_t k = 0; k + 1 < first.size(); ++k) {
         double period = first[k + 1] - first[k];
         double middle = first[k] + period / 2;
-        auto after = std::lower_bound(second.begin(), second.end(), middle);
-        double nearest = infinity;
-        if (after != second.end())
-            nearest = *after - middle;
-        if (after != second.begin() && middle - *(after - 1) < std::abs(nearest))
-            nearest = *(after - 1) - middle;
+        double nearest = nearest_edge(second, middle);
         if (!(std::abs(nearest) < period / 4))
             throw MeasureError("no rising edge of the second clock within a quarter period of " + show(middle) + " s");
         sum += nearest;
@@ -223,13 +228,8 @@ std::string divide_text(const std::string& file, const std::string& clock, const
 std::string lag_text(const std::string& file, const std::string& first, const std::string& second, double level,
                      double from, double to)
 {
-    WaveTable table(file);
-    auto within = [&](const std::string& signal) {
-        auto edges = crossings(table.signal(signal), level, Slope::rising, from);
-        edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
-        return edges;
-    };
-    return print_figures(measure_lag(within(first), within(second)));
+    auto [first_edges, second_edges] = rising_pair(file, first, second, level, from, to);
+    return print_figures(measure_lag(first_edges, second_edges));
 }
 
 std::string skew_text(const std::string& file, const std::string& first, const std::string& second, double level,
@@ -237,13 +237,8 @@ std::string skew_text(const std::string& file, const std::string& first, const s
 {
     if (!(to > from))
         throw MeasureError("time window " + show(from) + " to " + show(to) + " s is empty");
-    WaveTable table(file);
-    auto within = [&](const std::string& signal) {
-        auto edges = crossings(table.signal(signal), level, Slope::rising, from);
-        edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
-        return edges;
-    };
-    return print_figures(measure_skew(within(first), within(second)));
+    auto [first_edges, second_edges] = rising_pair(file, first, second, level, from, to);
+    return print_figures(measure_skew(first_edges, second_edges));
 }
 
 }  // namespace sokmeas

@@ -5,7 +5,6 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
-#include <limits>
 #include <set>
 #include <sstream>
 
@@ -40,12 +39,7 @@ std::vector<double> lags(const std::vector<double>& reference, const std::vector
 {
     std::vector<double> lag;
     for (double edge : reference) {
-        auto next = std::lower_bound(kicked.begin(), kicked.end(), edge);
-        double best = std::numeric_limits<double>::infinity();
-        if (next != kicked.end())
-            best = *next - edge;
-        if (next != kicked.begin() && edge - *(next - 1) < std::abs(best))
-            best = *(next - 1) - edge;
+        double best = nearest_edge(kicked, edge);
         if (!(std::abs(best) < period / 4))
             throw MeasureError("the kicked run is more than a quarter period off the reference at " + show(edge) + " s");
         lag.push_back(best);

@@ -13,13 +13,6 @@ namespace {
 constexpr int fewest_periods = 2;
 const char* const phase_names[4] = {"I", "Q", "IB", "QB"};
 
-std::vector<double> window_edges(const Signal& signal, double level, Slope slope, double from, double to)
-{
-    auto edges = crossings(signal, level, slope, from);
-    edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
-    return edges;
-}
-
 double next_edge(const std::vector<double>& edges, double after)
 {
     auto found = std::upper_bound(edges.begin(), edges.end(), after);
@@ -95,8 +88,8 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
     for (std::size_t lane = 0; lane < lanes.size(); ++lane) {
         auto& found = edges[lane];
         for (int phase = 0; phase < 4; ++phase) {
-            found.rising[phase] = window_edges(lanes[lane][phase], level, Slope::rising, from, to);
-            found.falling[phase] = window_edges(lanes[lane][phase], level, Slope::falling, from, to);
+            found.rising[phase] = crossings_between(lanes[lane][phase], level, Slope::rising, from, to);
+            found.falling[phase] = crossings_between(lanes[lane][phase], level, Slope::falling, from, to);
         }
 
         // Phase spacings

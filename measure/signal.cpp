@@ -29,6 +29,24 @@ std::vector<double> crossings(const Signal& signal, double level, Slope slope, d
     return edges;
 }
 
+std::vector<double> crossings_between(const Signal& signal, double level, Slope slope, double from, double to)
+{
+    auto edges = crossings(signal, level, slope, from);
+    edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
+    return edges;
+}
+
+double nearest_edge(const std::vector<double>& edges, double time)
+{
+    auto after = std::lower_bound(edges.begin(), edges.end(), time);
+    double nearest = INFINITY;
+    if (after != edges.end())
+        nearest = *after - time;
+    if (after != edges.begin() && time - *(after - 1) < std::abs(nearest))
+        nearest = *(after - 1) - time;
+    return nearest;
+}
+
 double value_at(const Signal& signal, double time)
 {
     const auto& t = signal.time;

@@ -24,8 +24,7 @@ struct Cycle {
 
 std::vector<Cycle> tank_cycles(const Signal& tank, double from, double to)
 {
-    auto edges = crossings(tank, 0, Slope::rising, from);
-    edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
+    auto edges = crossings_between(tank, 0, Slope::rising, from, to);
     std::vector<Cycle> cycles;
     for (std::size_t k = 1; k < edges.size(); ++k) {
         auto first = std::lower_bound(tank.time.begin(), tank.time.end(), edges[k - 1]);
@@ -38,12 +37,6 @@ std::vector<Cycle> tank_cycles(const Signal& tank, double from, double to)
         cycles.push_back({edges[k - 1], (*high - *low) / 2});
     }
     return cycles;
-}
-
-std::vector<double> within(std::vector<double> edges, double to)
-{
-    edges.erase(std::upper_bound(edges.begin(), edges.end(), to), edges.end());
-    return edges;
 }
 
 }  // namespace
@@ -88,11 +81,11 @@ Figures measure_start(const Signal& tank, const std::vector<Lane>& lanes, double
             throw MeasureError(name + ": the span ends at " + show(to) + " s, before its window closes at " +
                                show(end) + " s");
 
-        auto clock = within(crossings(tank, 0, Slope::rising, begin), end);
+        auto clock = crossings_between(tank, 0, Slope::rising, begin, end);
         double start_errors = 0;
         for (const auto& lane : lanes) {
             for (const auto& phase : lane) {
-                auto out = within(crossings(phase, vdd / 2, Slope::rising, begin), end);
+                auto out = crossings_between(phase, vdd / 2, Slope::rising, begin, end);
                 start_errors += figure(measure_divide(clock, out, 2), "errors");
             }
         }

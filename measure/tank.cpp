@@ -23,9 +23,7 @@ std::vector<double> zero_crossings(const Signal& plus, const Signal& minus, Slop
     Signal difference = plus;
     for (std::size_t i = 0; i < plus.value.size(); ++i)
         difference.value[i] = plus.value[i] - minus.value[i];
-    auto found = crossings(difference, 0, slope, from);
-    while (!found.empty() && found.back() > to)
-        found.pop_back();
+    auto found = crossings_between(difference, 0, slope, from, to);
     if (found.size() < 3)
         throw MeasureError("3 zero crossings of the tank needed between --from and --to, found "
                            + std::to_string(found.size()));

@@ -60,6 +60,19 @@ void test_edges()
     compare(crossings(wave, 0.9, Slope::falling, 0), falling, "falling");
     compare(crossings(wave, 0.9, Slope::rising, 1.5e-9), {3.2e-9, 5.05e-9}, "rising after 1.5 ns");
     compare(crossings(wave, 0.9, Slope::falling, 4.4e-9 - 1e-13), {4.4e-9, 6.3e-9}, "falling after 4.4 ns");
+    compare(crossings_between(wave, 0.9, Slope::rising, 1.5e-9, 5.05e-9 + 1e-13), {3.2e-9, 5.05e-9},
+            "rising in a window");
+    compare(crossings_between(wave, 0.9, Slope::falling, 0, 4.4e-9 - 1e-13), {2.1e-9}, "falling before 4.4 ns");
+
+    // Nearest edge, signed, the later one on a tie
+    const std::vector<double> edges{1, 3, 7};
+    check::near(nearest_edge(edges, 3.8), -0.8, 1e-12, "earlier edge nearer");
+    check::near(nearest_edge(edges, 2.4), 0.6, 1e-12, "later edge nearer");
+    check::near(nearest_edge(edges, 5), 2, 0, "tie goes to the later edge");
+    check::near(nearest_edge(edges, 0), 1, 0, "before the first edge");
+    check::near(nearest_edge(edges, 9), -2, 0, "after the last edge");
+    check::near(nearest_edge(edges, 3), 0, 0, "on an edge");
+    check::that(std::isinf(nearest_edge({}, 1)), "no edges");
 }
 
 namespace {

@@ -56,58 +56,54 @@ Lane lane(const Setup& setup)
     return signals;
 }
 
-double run(const std::vector<Lane>& lanes, const std::string& name, double from = 0.2e-9, double to = 4.9e-9)
+// Q, IB and QB late by the given degrees against I
+Setup skewed(double q, double ib = 0, double qb = 0)
 {
-    return figure(measure_quad(lanes, vdd, from, to), name);
+    Setup setup{};
+    setup[1].skew = q;
+    setup[2].skew = ib;
+    setup[3].skew = qb;
+    return setup;
+}
+
+Figures quad(const std::vector<Lane>& lanes, const Settling& settling = {})
+{
+    return measure_quad(lanes, vdd, 0.2e-9, 4.9e-9, settling);
+}
+
+double run(const std::vector<Lane>& lanes, const std::string& name)
+{
+    return figure(quad(lanes), name);
 }
 
 void test_quad()
 {
     // Q late by 2 degrees and IB by 0.5: spacings +2, -1.5, -0.5, 0
-    Setup late{};
-    late[1].skew = 2;
-    late[2].skew = 0.5;
-    auto lagging = measure_quad({lane(late)}, vdd, 0.2e-9, 4.9e-9);
+    auto late = skewed(2, 0.5);
+    auto lagging = quad({lane(late)});
     check::near(figure(lagging, "quad_error_deg"), 2, 0.02, "Q late");
     check::near(figure(lagging, "quad_spread_deg"), 3.5, 0.03, "Q late spread");
     check::near(figure(lagging, "duty_pct"), 50, 0.02, "even duty");
     check::near(figure(lagging, "quad_periods"), 8, 0, "periods in the window");
 
-    Setup early{};
-    early[1].skew = -2;
-    early[2].skew = -0.5;
-    check::near(run({lane(early)}, "quad_error_deg"), -2, 0.02, "Q early");
+    check::near(run({lane(skewed(-2, -0.5))}, "quad_error_deg"), -2, 0.02, "Q early");
 
     // The last spacing, QB to the next I
-    Setup last{};
-    last[3].skew = -1.2;
-    check::near(run({lane(last)}, "quad_error_deg"), 1.2, 0.02, "QB early widens QB to I");
+    check::near(run({lane(skewed(0, 0, -1.2))}, "quad_error_deg"), 1.2, 0.02, "QB early widens QB to I");
 
     // Q and QB swapped: every spacing is 270 degrees
-    Setup swapped{};
-    swapped[1].skew = 180;
-    swapped[3].skew = -180;
-    check::near(run({lane(swapped)}, "quad_error_deg"), 180, 0.02, "Q and QB swapped");
+    check::near(run({lane(skewed(180, 0, -180))}, "quad_error_deg"), 180, 0.02, "Q and QB swapped");
 
     // Two lanes with unequal errors, in both orders (IB moves too, so no two spacings tie)
-    Setup small{};
-    small[1].skew = 1;
-    small[2].skew = 0.5;
-    Setup large{};
-    large[1].skew = -2.5;
-    large[2].skew = -0.5;
-    check::near(run({lane(small), lane(large)}, "quad_error_deg"), -2.5, 0.02, "worst lane second");
-    check::near(run({lane(large), lane(small)}, "quad_error_deg"), -2.5, 0.02, "worst lane first");
-    large[1].skew = 2.5;
-    large[2].skew = 0.5;
-    check::near(run({lane(small), lane(large)}, "quad_error_deg"), 2.5, 0.02, "worst lane positive");
+    auto small = lane(skewed(1, 0.5));
+    auto large = lane(skewed(-2.5, -0.5));
+    check::near(run({small, large}, "quad_error_deg"), -2.5, 0.02, "worst lane second");
+    check::near(run({large, small}, "quad_error_deg"), -2.5, 0.02, "worst lane first");
+    check::near(run({small, lane(skewed(2.5, 0.5))}, "quad_error_deg"), 2.5, 0.02, "worst lane positive");
 
     // A single skewed period in the middle of the window is not averaged away
     auto one_off = lane(Setup{});
-    Setup skewed{};
-    skewed[1].skew = 3;
-    skewed[2].skew = 1;
-    auto other = lane(skewed);
+    auto other = lane(skewed(3, 1));
     for (std::size_t i = 0; i < grid().size(); ++i)
         if (grid()[i] > 5 * period && grid()[i] < 6 * period) {
             one_off[1].value[i] = other[1].value[i];
@@ -126,31 +122,24 @@ void test_quad()
 void test_spacings()
 {
     // Q late by 2 degrees and IB by 0.5
-    Setup late{};
-    late[1].skew = 2;
-    late[2].skew = 0.5;
-    auto lagging = measure_quad({lane(late)}, vdd, 0.2e-9, 4.9e-9);
+    auto late = skewed(2, 0.5);
+    auto lagging = quad({lane(late)});
     check::near(figure(lagging, "i_q_error_deg"), 2, 0.02, "I to Q, Q late");
     check::near(figure(lagging, "q_ib_error_deg"), -1.5, 0.02, "Q to IB, Q late");
     check::near(figure(lagging, "ib_qb_error_deg"), -0.5, 0.02, "IB to QB, IB late");
     check::near(figure(lagging, "qb_i_error_deg"), 0, 0.02, "QB to I untouched");
 
     // QB early by 1.2 degrees
-    Setup early{};
-    early[3].skew = -1.2;
-    auto leading = measure_quad({lane(early)}, vdd, 0.2e-9, 4.9e-9);
+    auto leading = quad({lane(skewed(0, 0, -1.2))});
     check::near(figure(leading, "ib_qb_error_deg"), -1.2, 0.02, "IB to QB, QB early");
     check::near(figure(leading, "qb_i_error_deg"), 1.2, 0.02, "QB to I, QB early");
     check::near(figure(leading, "i_q_error_deg"), 0, 0.02, "I to Q untouched");
 
     // Each spacing keeps its own worst lane, in both orders
-    Setup first{};
-    first[2].skew = 1.5;  // Q to IB +1.5, IB to QB -1.5
-    Setup second{};
-    second[2].skew = -0.7;  // Q to IB -0.7, IB to QB +0.7
-    second[1].skew = -3;    // I to Q -3, Q to IB +3
-    for (const auto& lanes : {std::vector<Lane>{lane(first), lane(second)}, std::vector<Lane>{lane(second), lane(first)}}) {
-        auto both = measure_quad(lanes, vdd, 0.2e-9, 4.9e-9);
+    auto first = lane(skewed(0, 1.5));      // Q to IB +1.5, IB to QB -1.5
+    auto second = lane(skewed(-3, -0.7));  // I to Q -3, Q to IB +2.3, IB to QB +0.7
+    for (const auto& lanes : {std::vector<Lane>{first, second}, std::vector<Lane>{second, first}}) {
+        auto both = quad(lanes);
         check::near(figure(both, "i_q_error_deg"), -3, 0.02, "I to Q of the second setup");
         check::near(figure(both, "q_ib_error_deg"), 2.3, 0.02, "Q to IB of the second setup");
         check::near(figure(both, "ib_qb_error_deg"), -1.5, 0.02, "IB to QB of the first setup");
@@ -166,34 +155,31 @@ void test_settling()
     // (0.125 degrees) and a band of 0.05 from 3.6 ns.
     Setup start{};
     start[1].start = 8;
-    auto settled = measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {0.1, 3});
+    auto settled = quad({lane(start)}, {0.1, 3});
     check::near(figure(settled, "settle_ns"), 3.1, 0.002, "settled within 0.1 degrees");
     check::near(figure(settled, "quad_periods"), 3, 0, "periods from 3.1 ns");
     check::near(figure(settled, "i_q_error_deg"), 0.125, 0.02, "I to Q at 3.1 ns");
     check::near(figure(settled, "q_ib_error_deg"), -0.125, 0.02, "Q to IB at 3.1 ns");
-    check::near(figure(measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {0.05, 2}), "settle_ns"), 3.6, 0.002,
-                "settled within 0.05 degrees");
-    check::fails([&] { measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {0.1, 4}); }, "four settled periods asked for");
+    check::near(figure(quad({lane(start)}, {0.05, 2}), "settle_ns"), 3.6, 0.002, "settled within 0.05 degrees");
+    check::fails([&] { quad({lane(start)}, {0.1, 4}); }, "four settled periods asked for");
 
     // With no band every period counts, the start included
-    auto unsettled = measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9);
+    auto unsettled = quad({lane(start)});
     check::near(figure(unsettled, "settle_ns"), 0.2, 1e-9, "window start");
     check::near(figure(unsettled, "i_q_error_deg"), 4, 0.02, "first period in the window");
 
     // The latest lane sets the time, in both orders
     Setup quick{};
     quick[2].start = 1;
-    check::near(figure(measure_quad({lane(quick)}, vdd, 0.2e-9, 4.9e-9, {0.1, 3}), "settle_ns"), 2.1, 0.002,
-                "IB from 1 degree");
+    check::near(figure(quad({lane(quick)}, {0.1, 3}), "settle_ns"), 2.1, 0.002, "IB from 1 degree");
     for (const auto& lanes : {std::vector<Lane>{lane(start), lane(quick)}, std::vector<Lane>{lane(quick), lane(start)}})
-        check::near(figure(measure_quad(lanes, vdd, 0.2e-9, 4.9e-9, {0.1, 3}), "settle_ns"), 3.1, 0.002,
-                    "slower lane");
+        check::near(figure(quad(lanes, {0.1, 3}), "settle_ns"), 3.1, 0.002, "slower lane");
 
     // A duty transient of IB counts too: 36 degrees of high time halving from 1.35 ns is within 1 degree
     // of its last period from the period at 2.85 ns
     Setup duty{};
     duty[2].duty_start = 10;
-    auto high = measure_quad({lane(duty)}, vdd, 0.2e-9, 4.9e-9, {1, 2});
+    auto high = quad({lane(duty)}, {1, 2});
     check::near(figure(high, "settle_ns"), 2.85, 0.002, "IB duty settled");
     check::near(figure(high, "quad_error_deg"), 0, 0.02, "duty leaves the spacings");
 
@@ -202,11 +188,11 @@ void test_settling()
     for (std::size_t i = 0; i < grid().size(); ++i)
         if (grid()[i] > 8 * period + 150e-12 && grid()[i] < 8 * period + 160e-12)
             glitch[0].value[i] = 0;
-    check::fails([&] { measure_quad({glitch}, vdd, 0.2e-9, 4.9e-9, {0.1, 2}); }, "glitch in the last periods");
+    check::fails([&] { quad({glitch}, {0.1, 2}); }, "glitch in the last periods");
 
-    check::fails([&] { measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {0, 2}); }, "zero band");
-    check::fails([&] { measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {NAN, 2}); }, "band not a number");
-    check::fails([&] { measure_quad({lane(start)}, vdd, 0.2e-9, 4.9e-9, {0.1, 1}); }, "one period asked for");
+    check::fails([&] { quad({lane(start)}, {0, 2}); }, "zero band");
+    check::fails([&] { quad({lane(start)}, {NAN, 2}); }, "band not a number");
+    check::fails([&] { quad({lane(start)}, {0.1, 1}); }, "one period asked for");
 }
 
 void test_duty()
@@ -235,7 +221,7 @@ void test_duty()
 void test_failures()
 {
     auto good = lane(Setup{});
-    check::fails([&] { measure_quad({}, vdd, 0.2e-9, 4.9e-9); }, "no lane");
+    check::fails([&] { quad({}); }, "no lane");
     check::fails([&] { measure_quad({good}, vdd, 0.2e-9, 0.2e-9 + 1.5 * period); }, "one and a half periods");
     check::fails([&] { measure_quad({good}, vdd, 4.9e-9, 0.2e-9); }, "window backwards");
     check::fails([&] { measure_quad({good}, 4, 0.2e-9, 4.9e-9); }, "level above the outputs");
@@ -243,7 +229,7 @@ void test_failures()
     auto stopped = good;
     for (auto& value : stopped[2].value)
         value = 0;
-    check::fails([&] { measure_quad({good, stopped}, vdd, 0.2e-9, 4.9e-9); }, "IB stopped in the second lane");
+    check::fails([&] { quad({good, stopped}); }, "IB stopped in the second lane");
 }
 
 std::pair<int, std::string> call(const std::vector<std::string>& args)
@@ -255,12 +241,8 @@ std::pair<int, std::string> call(const std::vector<std::string>& args)
 
 void test_command()
 {
-    Setup late{};
-    late[1].skew = 2;
-    late[2].skew = 0.5;
-    Setup even{};
-    auto first = lane(even);
-    auto second = lane(late);
+    auto first = lane(Setup{});
+    auto second = lane(skewed(2, 0.5));
     std::string path = "quad_command.txt";
     synth::write_table(path, {"v(i0)", "v(q0)", "v(ib0)", "v(qb0)", "v(i1)", "v(q1)", "v(ib1)", "v(qb1)"},
                        {first[0], first[1], first[2], first[3], second[0], second[1], second[2], second[3]});
