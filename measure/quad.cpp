@@ -64,6 +64,10 @@ double settled_from(const std::vector<Record>& records, double band)
 // The lanes count as settled from the latest time at which any spacing or high time of any lane
 // settles, and only the periods that start there or later are judged, each spacing of each period
 // alone, not averaged.
+// The balance and pair figures come from each lane's spacings s1 (I to Q) to s4 (QB to I) averaged over
+// its settled periods. The I/Q balance (s1 + s3 - s2 - s4) / 4 is the part that moving CKN against CKP
+// corrects, positive when I to Q is too wide. The pairs (s1 + s2 - 180) / 2 and (s2 + s3 - 180) / 2
+// place IB against I and QB against Q, positive when IB or QB is late.
 Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, double to, const Settling& settling)
 {
     if (lanes.empty())
@@ -134,9 +138,11 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
     std::array<double, 4> worst_spacing;
     worst_spacing.fill(NAN);
     double widest = -INFINITY, narrowest = INFINITY, worst_duty = NAN, periods = INFINITY;
+    double balance = NAN, pair_i = NAN, pair_q = NAN;
     for (std::size_t lane = 0; lane < lanes.size(); ++lane) {
         const auto& found = edges[lane];
         int counted = 0;
+        std::array<double, 4> sum{};  // errors from 90 degrees
         for (const auto& record : found.spacings) {
             if (record.time < settled)
                 continue;
@@ -144,6 +150,7 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
                 keep_worst(worst_spacing[spacing], record.value[spacing], 0);
                 widest = std::max(widest, record.value[spacing] + 90);
                 narrowest = std::min(narrowest, record.value[spacing] + 90);
+                sum[spacing] += record.value[spacing];
             }
             ++counted;
         }
@@ -152,6 +159,14 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
                                + std::to_string(lane) + " after " + show(settled) + " s, found "
                                + std::to_string(counted));
         periods = std::min(periods, double(counted));
+
+        // Mean spacings
+        std::array<double, 4> mean;
+        for (int spacing = 0; spacing < 4; ++spacing)
+            mean[spacing] = sum[spacing] / counted;
+        keep_worst(balance, (mean[0] + mean[2] - mean[1] - mean[3]) / 4, 0);
+        keep_worst(pair_i, (mean[0] + mean[1]) / 2, 0);
+        keep_worst(pair_q, (mean[1] + mean[2]) / 2, 0);
 
         // Duty over the whole periods of each phase from the settling time. The other phases start
         // their periods after I, so they may hold one fewer.
@@ -180,7 +195,10 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
             {"i_q_error_deg", worst_spacing[0]},
             {"q_ib_error_deg", worst_spacing[1]},
             {"ib_qb_error_deg", worst_spacing[2]},
-            {"qb_i_error_deg", worst_spacing[3]}};
+            {"qb_i_error_deg", worst_spacing[3]},
+            {"iq_balance_deg", balance},
+            {"pair_i_deg", pair_i},
+            {"pair_q_deg", pair_q}};
 }
 
 // COMMAND

@@ -195,6 +195,55 @@ void test_settling()
     check::fails([&] { quad({lane(start)}, {0.1, 1}); }, "one period asked for");
 }
 
+void test_balance()
+{
+    // Q late by 5 degrees: spacings +5, -5, 0, 0
+    auto q_late = quad({lane(skewed(5))});
+    check::near(figure(q_late, "iq_balance_deg"), 2.5, 0.001, "balance, Q late");
+    check::near(figure(q_late, "pair_i_deg"), 0, 0.001, "IB pair, Q late");
+    check::near(figure(q_late, "pair_q_deg"), -2.5, 0.001, "QB pair, Q late");
+
+    // IB late by 3 degrees: spacings 0, +3, -3, 0
+    auto ib_late = quad({lane(skewed(0, 3))});
+    check::near(figure(ib_late, "iq_balance_deg"), -1.5, 0.001, "balance, IB late");
+    check::near(figure(ib_late, "pair_i_deg"), 1.5, 0.001, "IB pair, IB late");
+    check::near(figure(ib_late, "pair_q_deg"), 0, 0.001, "QB pair, IB late");
+
+    // QB late by 2 degrees: spacings 0, 0, +2, -2
+    auto qb_late = quad({lane(skewed(0, 0, 2))});
+    check::near(figure(qb_late, "iq_balance_deg"), 1, 0.001, "balance, QB late");
+    check::near(figure(qb_late, "pair_i_deg"), 0, 0.001, "IB pair, QB late");
+    check::near(figure(qb_late, "pair_q_deg"), 1, 0.001, "QB pair, QB late");
+
+    // Q and QB late together, as CKN late against CKP: balance alone
+    auto both_late = quad({lane(skewed(2, 0, 2))});
+    check::near(figure(both_late, "iq_balance_deg"), 2, 0.001, "balance, Q and QB late");
+    check::near(figure(both_late, "pair_i_deg"), 0, 0.001, "IB pair, Q and QB late");
+    check::near(figure(both_late, "pair_q_deg"), 0, 0.001, "QB pair, Q and QB late");
+
+    // Two lanes in both orders. The first gives balance -3, IB pair +1 and QB pair +2, the second
+    // +3.5, -2.5 and +1, so each worst is the larger magnitude with its sign.
+    auto first = lane(skewed(-4, 2));
+    auto second = lane(skewed(0, -5, 2));
+    for (const auto& lanes : {std::vector<Lane>{first, second}, std::vector<Lane>{second, first}}) {
+        auto both = quad(lanes);
+        check::near(figure(both, "iq_balance_deg"), 3.5, 0.001, "balance of the second setup");
+        check::near(figure(both, "pair_i_deg"), -2.5, 0.001, "IB pair of the second setup");
+        check::near(figure(both, "pair_q_deg"), 2, 0.001, "QB pair of the first setup");
+    }
+
+    // Each lane's mean over the periods judged, not its worst period. Q is 4 degrees late in the first
+    // period of the window, halving every period over 8 periods, so its mean lateness is 0.99609 degrees.
+    // From 3.1 ns the three settled periods have 0.125, 0.0625 and 0.03125.
+    Setup start{};
+    start[1].start = 8;
+    auto unsettled = quad({lane(start)});
+    check::near(figure(unsettled, "iq_balance_deg"), 0.99609375 / 2, 0.001, "balance over every period");
+    check::near(figure(unsettled, "pair_q_deg"), -0.99609375 / 2, 0.001, "QB pair over every period");
+    auto settled = quad({lane(start)}, {0.1, 3});
+    check::near(figure(settled, "iq_balance_deg"), 0.21875 / 3 / 2, 0.001, "balance over the settled periods");
+}
+
 void test_duty()
 {
     // 47 % on one output and 52 % on another, in both orders and across lanes
@@ -263,6 +312,12 @@ void test_command()
     double error = NAN;
     std::sscanf(text.c_str(), "quad_error_deg = %lf", &error);
     check::near(error, 2, 0.02, "second lane read");
+    auto balance = text.find("iq_balance_deg = ");
+    check::that(balance != std::string::npos, "balance printed: " + text);
+    if (balance != std::string::npos)
+        check::near(std::stod(text.substr(balance + 17)), 0.75, 0.02, "balance of the second lane");
+    check::that(text.find("\npair_i_deg = ") != std::string::npos, "IB pair printed: " + text);
+    check::that(text.find("\npair_q_deg = ") != std::string::npos, "QB pair printed: " + text);
 
     // Phases given out of order are measured as given
     auto [reorder_status, reordered] = with({"v(i1),v(ib1),v(q1),v(qb1)"});
@@ -284,6 +339,7 @@ int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{
         {"quad", test_quad},         {"spacings", test_spacings}, {"settling", test_settling},
-        {"duty", test_duty},         {"failures", test_failures}, {"command", test_command}};
-    return check::run(argc, argv, cases, "quad_tests quad|spacings|settling|duty|failures|command");
+        {"balance", test_balance},   {"duty", test_duty},         {"failures", test_failures},
+        {"command", test_command}};
+    return check::run(argc, argv, cases, "quad_tests quad|spacings|settling|balance|duty|failures|command");
 }
