@@ -404,6 +404,16 @@ std::string quad_command(const Options& options)
                      options.number("to"), settling);
 }
 
+// The servo is optional, but its three options go together.
+std::string start_command(const Options& options)
+{
+    std::optional<ServoColumns> servo;
+    if (options.has("servo") || options.has("servo-minus") || options.has("servo-band"))
+        servo = ServoColumns{options.text("servo"), options.text("servo-minus"), options.number("servo-band")};
+    return start_text(options.file(), options.text("plus"), options.text("minus"), options.texts("lane"),
+                      options.number("vdd"), options.texts("span"), servo);
+}
+
 struct Subcommand {
     std::set<std::string> valued;
     std::set<std::string> flags;
@@ -434,7 +444,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"phasenoise", {{"isf", "coil", "point", "path", "freq", "qmax", "swing", "temperature", "pushing"}, {}, phasenoise_command}},
         {"quad", {{"vdd", "from", "to", "lane", "band", "periods"}, {}, quad_command}},
         {"skew", {{"first", "second", "level", "from", "to"}, {}, [](const Options& o) { return skew_text(o.file(), o.text("first"), o.text("second"), o.number("level"), o.number("from"), o.number("to")); }}},
-        {"start", {{"plus", "minus", "vdd", "lane", "span"}, {}, [](const Options& o) { return start_text(o.file(), o.text("plus"), o.text("minus"), o.texts("lane"), o.number("vdd"), o.texts("span")); }}},
+        {"start", {{"plus", "minus", "vdd", "lane", "span", "servo", "servo-minus", "servo-band"}, {}, start_command}},
         {"pump", {{"up", "down"}, {}, pump_command<Options>}},
         {"hold", {{}, {}, hold_command<Options>}},
         {"port", {{"voltage", "current", "from", "step", "settle"}, {}, port_command<Options>}},

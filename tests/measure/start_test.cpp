@@ -4,11 +4,13 @@
 #include "measure/cli.hpp"
 #include "measure/start.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 using namespace sokmeas;
@@ -78,6 +80,34 @@ const std::vector<Start> slow_then_quick{{1e-9, 1e-9, 20e-9}, {55e-9, 2e-9, 10e-
 constexpr double stop_first = 52e-9;
 const std::vector<Span> spans{{0, 52e-9}, {55e-9, 110e-9}};
 
+// Servo in one span: held size volts off its final value until let go, then settling with time
+// constant tau
+struct Settle {
+    double begin;  // span start
+    double release;
+    double size;
+    double tau;
+    double final;
+};
+
+Signal servo(const std::vector<Settle>& settles)
+{
+    return synth::sample(grid(), [&](double t) {
+        auto settle = settles.front();
+        for (const auto& each : settles)
+            if (t >= each.begin)
+                settle = each;
+        double decay = t < settle.release ? 1 : std::exp(-(t - settle.release) / settle.tau);
+        return settle.final + settle.size * decay;
+    });
+}
+
+// Time at which an exponential settling enters the band
+double settled_at(const Settle& settle, double band)
+{
+    return settle.release + settle.tau * std::log(settle.size / band);
+}
+
 void test_start()
 {
     // 90 % of a linear growth: EN, delay and 0.9 of the growth, within one tank period
@@ -130,6 +160,68 @@ void test_failures()
     check::fails([&] { measure_start(flat, {lane()}, vdd, {spans[0]}); }, "tank never starts");
 }
 
+void test_servo()
+{
+    // One start from 1 ns with a span to 110 ns, and a servo let go 0.3 V off at 15 ns with a time
+    // constant of 10 ns. A band of 20 mV is reached 10 ln(15) = 27.1 ns later, at 42.1 ns.
+    auto single = tank({{1e-9, 1e-9, 10e-9}}, INFINITY);
+    Settle slow_servo{0, 15e-9, 0.3, 10e-9, 0.2};
+    auto alone = measure_start(single, {lane()}, vdd, {{0, 110e-9}}, Servo{servo({slow_servo}), 0.02});
+    double ninety = figure(alone, "start1_ns");
+    check::near(settled_at(slow_servo, 0.02), 42.08e-9, 0.01e-9, "exponential reaches the band");
+    check::near(figure(alone, "servo_settle_ns1"), settled_at(slow_servo, 0.02) * 1e9 - ninety, 0.5,
+                "exponential settling from the 90 % time");
+    check::near(figure(alone, "servo_settle_ns"), figure(alone, "servo_settle_ns1"), 0, "one start is the worst");
+    check::near(figure(alone, "servo_final_v1"), 0.2, 1e-3, "final value");
+
+    // Settled before the tank reaches 90 %
+    Settle early{0, 5e-9, 0.3, 0.5e-9, 0.2};
+    auto before = measure_start(single, {lane()}, vdd, {{0, 110e-9}}, Servo{servo({early}), 0.02});
+    check::near(figure(before, "servo_settle_ns1"), 0, 0, "servo settled at the 90 % time");
+
+    // Two starts, 90 % at 11 and 75 ns, and servos let go at 15 and 78 ns that reach the band 3.2 or
+    // 6.4 ns later, in both orders
+    auto starts = tank(quick_then_slow, stop_first);
+    Settle quick1{0, 15e-9, 0.1, 2e-9, 0.45}, slow1{0, 15e-9, 0.1, 4e-9, 0.45};
+    Settle quick2{55e-9, 78e-9, 0.1, 2e-9, 0.4}, slow2{55e-9, 78e-9, 0.1, 4e-9, 0.4};
+    for (const auto& [first, second] : {std::pair{quick1, slow2}, std::pair{slow1, quick2}}) {
+        auto both = measure_start(starts, {lane()}, vdd, spans, Servo{servo({first, second}), 0.02});
+        double one = settled_at(first, 0.02) * 1e9 - figure(both, "start1_ns");
+        double two = settled_at(second, 0.02) * 1e9 - 55 - figure(both, "start2_ns");
+        check::near(figure(both, "servo_settle_ns1"), one, 0.5, "first servo");
+        check::near(figure(both, "servo_settle_ns2"), two, 0.5, "second servo");
+        check::near(figure(both, "servo_settle_ns"), std::max(one, two), 0.5, "slower servo");
+        check::that(std::abs(one - two) > 2, "servos settle far apart");
+        check::near(figure(both, "servo_final_v1"), 0.45, 1e-3, "first final value");
+        check::near(figure(both, "servo_final_v2"), 0.4, 1e-3, "second final value");
+    }
+
+    // Still ramping at the end of the second span, 10 mV/ns through a band of 20 mV
+    auto ramp = servo({quick1, quick2});
+    for (std::size_t i = 0; i < ramp.time.size(); ++i)
+        if (ramp.time[i] > 80e-9)
+            ramp.value[i] += 0.01e9 * (ramp.time[i] - 80e-9);
+    std::string message;
+    try {
+        measure_start(starts, {lane()}, vdd, spans, Servo{ramp, 0.02});
+    } catch (const MeasureError& error) {
+        message = error.what();
+    }
+    check::that(message.find("start2: the servo is still moving") != std::string::npos,
+                "a servo still moving fails, naming its start: " + message);
+    check::near(figure(measure_start(starts, {lane()}, vdd, {spans[0]}, Servo{ramp, 0.02}), "servo_settle_ns"),
+                settled_at(quick1, 0.02) * 1e9 - 11, 0.5, "the first span alone has settled");
+
+    Signal rising = ramp;
+    for (std::size_t i = 0; i < rising.time.size(); ++i)
+        rising.value[i] = 0.01e9 * rising.time[i];
+    check::fails([&] { measure_start(starts, {lane()}, vdd, {spans[0]}, Servo{rising, 0.02}); },
+                 "servo ramping throughout");
+    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servo{servo({quick1, quick2}), 0}); }, "zero band");
+    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servo{servo({quick1, quick2}), NAN}); },
+                 "band not a number");
+}
+
 std::pair<int, std::string> call(const std::vector<std::string>& args)
 {
     std::ostringstream out, err;
@@ -142,9 +234,13 @@ void test_command()
     auto plus = tank(quick_then_slow, stop_first);
     Signal minus{plus.time, std::vector<double>(plus.time.size(), 0.0)};
     auto phases = lane();
+    auto level = servo({{0, 15e-9, 0.1, 2e-9, 0.45}, {55e-9, 78e-9, 0.1, 4e-9, 0.4}});
+    Signal reference{level.time, std::vector<double>(level.time.size(), 0.3)};
+    for (auto& value : level.value)
+        value += 0.3;
     std::string path = "start_command.txt";
-    synth::write_table(path, {"v(outp)", "v(outn)", "v(i)", "v(q)", "v(ib)", "v(qb)"},
-                       {plus, minus, phases[0], phases[1], phases[2], phases[3]});
+    synth::write_table(path, {"v(outp)", "v(outn)", "v(i)", "v(q)", "v(ib)", "v(qb)", "v(servo)", "v(vref)"},
+                       {plus, minus, phases[0], phases[1], phases[2], phases[3], level, reference});
 
     auto with = [&](std::vector<std::string> extra) {
         std::vector<std::string> args{"start", path, "--plus", "v(outp)", "--minus", "v(outn)", "--vdd", "1.8",
@@ -160,6 +256,36 @@ void test_command()
     check::that(second != std::string::npos, "second start printed: " + text);
     if (second != std::string::npos)
         check::near(std::stod(text.substr(second + 12)), 20, 0.26, "second start read");
+
+    check::that(text.find("servo") == std::string::npos, "no servo figures without --servo: " + text);
+
+    // Servo settling, the second start at 78 + 4 ln(5) ns against 90 % at 75 ns
+    std::vector<std::string> span_options{"--span", "0:52e-9", "--span", "55e-9:110e-9"};
+    auto with_servo = [&](std::vector<std::string> extra) {
+        extra.insert(extra.begin(), span_options.begin(), span_options.end());
+        return with(extra);
+    };
+    auto [servo_status, servo_text] =
+        with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)", "--servo-band", "0.02"});
+    check::that(servo_status == 0, "servo: " + servo_text);
+    auto worst = servo_text.find("servo_settle_ns = ");
+    check::that(worst != std::string::npos, "servo settling printed: " + servo_text);
+    if (worst != std::string::npos)
+        check::near(std::stod(servo_text.substr(worst + 18)), 78 + 4 * std::log(5.0) - 75, 0.5, "slower servo read");
+    check::that(servo_text.find("\nservo_settle_ns1 = ") != std::string::npos, "first servo printed");
+    check::that(servo_text.find("\nservo_final_v1 = 0.45") != std::string::npos, "reference taken off: " + servo_text);
+    check::that(servo_text.find("\nservo_final_v2 = 0.4") != std::string::npos, "second final value");
+    check::that(with_servo({"--servo", "v(servox)", "--servo-minus", "v(vref)", "--servo-band", "0.02"}).first == 2,
+                "missing servo column");
+    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vrefx)", "--servo-band", "0.02"}).first == 2,
+                "missing servo reference column");
+    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)"}).first == 2, "servo without a band");
+    check::that(with_servo({"--servo", "v(servo)", "--servo-band", "0.02"}).first == 2, "servo without a reference");
+    check::that(with_servo({"--servo-minus", "v(vref)", "--servo-band", "0.02"}).first == 2, "band without a servo");
+    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)", "--servo-band", "20mV"}).first == 2,
+                "band with a unit");
+    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)", "--servo-band", "-0.02"}).first == 2,
+                "negative band");
 
     check::that(with({}).first == 2, "no span");
     check::that(with({"--span", "0-52e-9"}).first == 2, "span without a colon");
@@ -178,6 +304,7 @@ void test_command()
 int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{
-        {"start", test_start}, {"errors", test_errors}, {"failures", test_failures}, {"command", test_command}};
-    return check::run(argc, argv, cases, "start_tests start|errors|failures|command");
+        {"start", test_start},       {"errors", test_errors},   {"servo", test_servo},
+        {"failures", test_failures}, {"command", test_command}};
+    return check::run(argc, argv, cases, "start_tests start|errors|servo|failures|command");
 }
