@@ -4,6 +4,7 @@
 clock_run() {
     mkdir -p "$work/$1"
     ln -sf "$root/spice/monitor.spice" "$work/$1/monitor.spice"
+    ln -sf "$root/spice/qservo.spice" "$work/$1/qservo.spice"
     simulate "$1" clkpath.sp tran="$3" freq="$2"
 }
 

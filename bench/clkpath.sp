@@ -3,6 +3,7 @@
 .include cells.spice
 .include clkgen.spice
 .include monitor.spice
+.include qservo.spice
 .include run.spice
 
 * SUPPLIES
@@ -11,6 +12,7 @@ Vdd_clock vdd_clock vdd 0
 Vdd_qdiv vdd_qdiv vdd 0
 Vdd_lane vdd_lane vdd 0
 Vdd_monitor vdd_monitor vdd 0
+Vdd_servo vdd_servo vdd 0
 
 * CLOCK SOURCES
 * Exactly complementary edges at {freq}, 30 ps from rail to rail, each through 50 ohm
@@ -29,8 +31,8 @@ xdrive_nn ckn drive_n 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 
 * CLOCK PATH, MONITOR POWERED DOWN
 Vmsel msel 0 0
-xclkgen ckp ckn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
-+ msel msel testp testn vdd_qdiv vdd_lane vdd_monitor 0 clkgen
+xclkgen ckp ckn msel corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
++ msel msel testp testn vdd_qdiv vdd_lane vdd_monitor vdd_servo 0 clkgen
 
 * LANE LOADS
 cload_li0 li0 0 200f

@@ -2,10 +2,11 @@
 Vdd_qdiv vdd_qdiv vdd 0
 Vdd_lane vdd_lane vdd 0
 Vdd_mon vdd_mon vdd 0
+Vdd_servo vdd_servo vdd 0
 
 * CLOCK PATH
-xclkgen ckp ckn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
-+ low low testp testn vdd_qdiv vdd_lane vdd_mon 0 clkgen
+xclkgen ckp ckn en_vco corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
++ low low testp testn vdd_qdiv vdd_lane vdd_mon vdd_servo 0 clkgen
 
 * LANE LOADS
 cli0 li0 0 200f

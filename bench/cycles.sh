@@ -31,7 +31,7 @@ bench_cycles() {
     "$meas" power "$work/base/wave.txt" --vdd "$vdd" --from "$(calc "$last-8*$period")" --to "$last" \
         'i(vdd_bias)=bias' 'i(vdd_pfd)=pfd' 'i(vdd_cp)=cp' 'i(vdd_vco)=vco' 'i(vdd_vcobuf)=vcobuf' \
         'i(vdd_pre)=prescaler' 'i(vdd_cnt)=counters' 'i(vdd_ref)=refdiv' 'i(vdd_qdiv)=qdiv' \
-        'i(vdd_lane)=lanes' 'i(vdd_mon)=monitor'
+        'i(vdd_lane)=lanes' 'i(vdd_mon)=monitor' 'i(vdd_servo)=servo'
 
     start_figures base
     echo "code = $code"

@@ -11,11 +11,18 @@ tank() {
     amplitude=$(calc "$("$meas" clock "$wave" --signal 'v(outp)' --level "$offset" --from 7e-9 | value swing_v)/2")
 }
 
-# divide NAME: the divider run at freq, offset and amplitude, and its figures
+# SERVO RANGE
+# The low run holds CORP above CORN by servo_range and the fast run below it, the two ends of the
+# correction that the servo covers, so CKPRE, which is tapped ahead of it, is shown at both.
+servo_range=0.25
+
+# divide NAME CORRECTION: the divider run at freq, offset and amplitude with CORP - CORN at CORRECTION,
+# and its figures
 divide() {
     local run=divider_$1 wave from=4e-9 length errors=0 figures pair output
     length=$(calc "$from+3.3*32/$freq")
-    simulate "$run" divider.sp tran="$length" freq="$freq" amplitude="$amplitude" offset="$offset" treset=2e-9
+    simulate "$run" divider.sp tran="$length" freq="$freq" amplitude="$amplitude" offset="$offset" treset=2e-9 \
+        correction="$2"
     wave=$work/$run/wave.txt
 
     figures=$("$meas" clock "$wave" --signal 'v(ckpre)' --level "$vmid" --from "$from" --vdd "$vdd")
@@ -48,12 +55,12 @@ bench_divider() {
     tank low 15 "$vlow"
     echo "low_freq_ghz = $(calc "$freq/1e9")"
     echo "low_amplitude_v = $amplitude"
-    divide low
+    divide low "$servo_range"
 
     # 1.1 times the highest, at the swing of the highest
     tank high 0 "$vhigh"
     echo "high_freq_ghz = $(calc "$freq/1e9")"
     echo "high_amplitude_v = $amplitude"
     freq=$(calc "1.1*$freq")
-    divide fast
+    divide fast "$(calc "-$servo_range")"
 }

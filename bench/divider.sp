@@ -10,6 +10,8 @@ Vdd_vcobuf vdd_vcobuf vdd 0
 Vm3 m3 0 {vdd}
 Vlow low 0 0
 Vrstn rstn 0 pwl(0 0 {treset} 0 {treset+30p} {vdd})
+Vcorp corp 0 {vdd/2+correction/2}
+Vcorn corn 0 {vdd/2-correction/2}
 
 * TANK SWING
 * Each side comes through the tank's own parallel resistance at 4 GHz (2 nH with Q of 10, 500 ohm
@@ -20,7 +22,7 @@ Rtankp tankp inp 250
 Rtankn tankn inn 250
 
 * DIVIDERS, M = 8, A = 0
-xvcobuf inp inn ckp ckn ckpre vdd_vcobuf 0 vcobuf
+xvcobuf inp inn corp corn ckp ckn ckpre vdd_vcobuf 0 vcobuf
 xprescaler ckpre mc pre vdd 0 prescaler
 xcounters pre mc fb fb8 low low low m3 low low low rstn vdd 0 counters
 xqdiv ckp ckn i ib q qb vdd 0 qdiv

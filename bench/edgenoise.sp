@@ -26,7 +26,7 @@ Rref refsource ref 50
 * DIVIDER CHAIN INTO THE PFD AND PUMP
 * M = 2 and A = 0 bring the first FB edge within 3 ns of the reset. The edge comes through the
 * feedback flop's own clock branch and gates, which are the same for every M.
-xvcobuf inp inn ckp ckn ckpre vdd 0 vcobuf
+xvcobuf inp inn corp corn ckp ckn ckpre vdd 0 vcobuf
 xprescaler ckpre mc pre vdd 0 prescaler
 xcounters pre mc fb fb8 low m1 low low low low low rstn vdd 0 counters
 xbias vdd 0 en ibcp ibvco bias
@@ -36,8 +36,8 @@ XMtail ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=10.58 
 Vvcp vcp 0 {vdd/2}
 
 * CLOCK PATH, MONITOR POWERED DOWN
-xclkgen ckp ckn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
-+ low low testp testn vdd vdd vdd 0 clkgen
+xclkgen ckp ckn low corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
++ low low testp testn vdd vdd vdd vdd 0 clkgen
 
 * ESTIMATED WIRING, AS IN THE PLL LEVEL
 cwire_ref ref 0 6f
@@ -81,7 +81,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save v(xvcobuf.first_n) v(xvcobuf.second_n) v(xvcobuf.third_n) v(ckn) v(ckpre) v(xclkgen.xqdiv.master_p)
+save v(xvcobuf.pre_first) v(xvcobuf.pre_second) v(xvcobuf.pre_third) v(xvcobuf.first_n) v(xvcobuf.second_n) v(xvcobuf.third_n) v(ckn) v(ckpre) v(xclkgen.xqdiv.master_p)
 + v(xclkgen.xqdiv.xdriver_i_mid) v(xclkgen.phase_i) v(xclkgen.xlane0.xchain_i_middle) v(li0)
 + v(xprescaler.state_two_bar) v(xprescaler.state_two) v(xprescaler.out_bar) v(pre) v(xcounters.clock_bar)
 + v(xcounters.clock_feedback) v(xcounters.feedback_bar) v(xcounters.feedback_drive)
@@ -89,7 +89,7 @@ save v(xvcobuf.first_n) v(xvcobuf.second_n) v(xvcobuf.third_n) v(ckn) v(ckpre) v
 + v(xpfd.xdn.to_out) v(dn) v(ref) v(xpfd.up_set_n) v(xpfd.xup.state) v(xpfd.xup.state_n) v(xpfd.xup.to_outb)
 + v(upb)
 run
-wrdata wave.txt v(xvcobuf.first_n) v(xvcobuf.second_n) v(xvcobuf.third_n) v(ckn) v(ckpre) v(xclkgen.xqdiv.master_p)
+wrdata wave.txt v(xvcobuf.pre_first) v(xvcobuf.pre_second) v(xvcobuf.pre_third) v(xvcobuf.first_n) v(xvcobuf.second_n) v(xvcobuf.third_n) v(ckn) v(ckpre) v(xclkgen.xqdiv.master_p)
 + v(xclkgen.xqdiv.xdriver_i_mid) v(xclkgen.phase_i) v(xclkgen.xlane0.xchain_i_middle) v(li0)
 + v(xprescaler.state_two_bar) v(xprescaler.state_two) v(xprescaler.out_bar) v(pre) v(xcounters.clock_bar)
 + v(xcounters.clock_feedback) v(xcounters.feedback_bar) v(xcounters.feedback_drive)

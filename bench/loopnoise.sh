@@ -24,10 +24,10 @@ noise_run() {
 # path runs from the tank to the rising edge of lane 0's I output.
 edge_stages() {
     cat <<'EOF'
-vcobuf divider_first xvcobuf.first_n falling xvcobuf.in_n=1
-vcobuf divider_second xvcobuf.second_n rising xvcobuf.first_n=0
-vcobuf divider_third xvcobuf.third_n falling xvcobuf.second_n=1
-vcobuf divider_driver ckpre rising xvcobuf.third_n=0
+vcobuf divider_first xvcobuf.pre_first falling xvcobuf.pre_in=1
+vcobuf divider_second xvcobuf.pre_second rising xvcobuf.pre_first=0
+vcobuf divider_third xvcobuf.pre_third falling xvcobuf.pre_second=1
+vcobuf divider_driver ckpre rising xvcobuf.pre_third=0
 vcobuf prescaler_state xprescaler.state_two_bar falling ckpre=1 xprescaler.middle_two=1
 vcobuf prescaler_inverter xprescaler.state_two rising xprescaler.state_two_bar=0
 vcobuf prescaler_buffer xprescaler.out_bar falling xprescaler.state_two=1

@@ -12,6 +12,7 @@ Vdd_ref vdd_ref vdd 0
 Vdd_qdiv vdd_qdiv vdd 0
 Vdd_lane vdd_lane vdd 0
 Vdd_mon vdd_mon vdd 0
+Vdd_servo vdd_servo vdd 0
 
 * STATIC CONTROLS
 * Mission mode: M = 8, A = 0, monitor off, HOLD low.
@@ -34,7 +35,7 @@ Rref refsource ref 50
 xpll ref b0 b1 b2 b3 en_bias en_vco en_cp hold rstn low low low m3 low low low low low
 + li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
 + testp testn fb8 clk62 vctrl
-+ vdd_bias vdd_pfd vdd_cp vdd_vco vdd_vcobuf vdd_pre vdd_cnt vdd_ref vdd_qdiv vdd_lane vdd_mon 0 pll
++ vdd_bias vdd_pfd vdd_cp vdd_vco vdd_vcobuf vdd_pre vdd_cnt vdd_ref vdd_qdiv vdd_lane vdd_mon vdd_servo 0 pll
 
 * OPERATING POINT
 * Newton alone drives the AC-coupled varactor gates far out at ff, where the varactor model overflows.
@@ -86,3 +87,8 @@ cfb8 fb8 0 10f
 cclk62 clk62 0 10f
 ctestp testp 0 1p
 ctestn testn 0 1p
+
+* QUADRATURE SERVO
+* It starts at mid-scale, the level that it holds while EN is low, and the start bench shows its settling
+* from there. CKPRE is tapped ahead of the correction, so the loop's figures do not depend on it.
+.ic v(xpll.corp)={vdd/2} v(xpll.corn)={vdd/2}

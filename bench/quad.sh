@@ -13,12 +13,17 @@
 tank_length=6e-9
 tank_from=2e-9
 
+# SERVO
+# The closed run holds CORP and CORN at mid-scale while qdiv starts, releases them at servo_release,
+# and the servo settles from there within the run.
+servo_release=7e-9
+
 # QUAD RUN
 # vcobuf, qdiv and the lanes start from rest, so the figures are read from the time at which every
 # spacing and high time of the lanes stays within settle_band degrees of the run's last period, and
 # at least settled_periods output periods must follow. The spacings keep drifting by about 0.01
 # degrees a nanosecond after that, with the tank's swing, so a longer run settles later.
-quad_to=13e-9
+quad_to=32e-9
 settle_band=0.2
 settled_periods=8
 
@@ -94,7 +99,7 @@ quad_vctrl() {
 }
 
 bench_quad() {
-    local cm swing code vctrl from wave=$work/quad/wave.txt
+    local cm swing code vctrl from corp corn wave=$work/quad/wave.txt
     quad_calibrate
 
     # The search runs must not be in a command substitution, which would lose their frequencies.
@@ -104,7 +109,9 @@ bench_quad() {
     if [ "$code" != 7 ]; then
         swing=$(tank_state "search_code$code" | value swing_v)
     fi
-    quad_run quad "$code" "$vctrl" "$quad_to"
+    # shellcheck disable=SC2046
+    simulate quad quad.sp tran="$quad_to" vctrl="$vctrl" cm="$cm" swing="$swing" $(bits "$code") \
+        trelease="$servo_release"
 
     # Lane outputs
     local settling=(--from 0 --to "$quad_to" --band "$settle_band" --periods "$settled_periods")
@@ -126,7 +133,13 @@ bench_quad() {
         | sed -n 's/^\(swing_v\|edge_ps\) /lane_\1 /p'
     "$meas" freq "$wave" --signal 'v(outp)' --minus 'v(outn)' --from "$from" | sed 's/^freq_hz /osc_freq_hz /'
     "$meas" power "$wave" --vdd "$vdd" --from "$from" --to "$quad_to" \
-        'i(vdd_vcobuf)=vcobuf' 'i(vdd_qdiv)=qdiv' 'i(vdd_lane)=lanes' 'i(vdd_mon)=monitor'
+        'i(vdd_vcobuf)=vcobuf' 'i(vdd_qdiv)=qdiv' 'i(vdd_lane)=lanes' 'i(vdd_mon)=monitor' 'i(vdd_servo)=servo'
+
+    # Servo: its own offset is the balance left at the driven phases, which it senses
+    awk '$1 == "iq_balance_deg" { print "servo_offset_deg = " $3 }' "$work/phases.txt"
+    corp=$("$meas" mean "$wave" --signal 'v(corp)' --from "$from" --to "$quad_to" | value mean_v)
+    corn=$("$meas" mean "$wave" --signal 'v(corn)' --from "$from" --to "$quad_to" | value mean_v)
+    echo "servo_held_v = $(calc "$corp - $corn")"
 
     echo "code = $code"
     echo "vctrl_v = $vctrl"

@@ -9,21 +9,20 @@ Vb0 b0 0 {vdd*bit0}
 Vb1 b1 0 {vdd*bit1}
 Vb2 b2 0 {vdd*bit2}
 Vb3 b3 0 {vdd*bit3}
-Ven en 0 {vdd}
+Ven en_vco 0 {vdd}
 Vlow low 0 0
 
 * BIAS
 * The pump's input mirror device is the load of the IBCP output.
-xbias vdd 0 en ibcp ibvco bias
+xbias vdd 0 en_vco ibcp ibvco bias
 XMpump ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OSCILLATOR
-xvco outp outn vctrl b0 b1 b2 b3 ibvco en vdd 0 vco
+xvco outp outn vctrl b0 b1 b2 b3 ibvco en_vco vdd 0 vco
 xcoil outp outn 0 coil
-xvcobuf outp outn ckp ckn ckpre vdd_vcobuf 0 vcobuf
+xvcobuf outp outn corp corn ckp ckn ckpre vdd_vcobuf 0 vcobuf
 
 * PRESCALER
-* It loads CKPRE, whose driver hangs on third_n only, so it stays for the CKP against CKN balance.
 xprescaler ckpre low pre vdd 0 prescaler
 cload_pre pre 0 5f
 

@@ -4,6 +4,10 @@
 .include run.spice
 .include quad_core.spice
 
+* SERVO OUTPUTS AT MID-SCALE
+Vcorp corp 0 {vdd/2}
+Vcorn corn 0 {vdd/2}
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,7 +24,9 @@ Vtankp tankp 0 {offset}
 Vtankn tankn 0 {offset}
 Rtankp tankp inp 250
 Rtankn tankn inn 250
-xvcobuf inp inn ckp ckn ckpre vdd 0 vcobuf
+xvcobuf inp inn corp corn ckp ckn ckpre vdd 0 vcobuf
+Vcorp corp 0 {vdd/2}
+Vcorn corn 0 {vdd/2}
 xprescaler ckpre mc pre vdd 0 prescaler
 xqdiv ckp ckn i ib q qb vdd 0 qdiv
 cload_i i 0 75f $ four lanes, the monitor and wire, as in the divider bench
@@ -90,8 +92,8 @@ Vckpsource ckpsource 0 {vdd}
 Rckp ckpsource ckp 50
 Vcknsource cknsource 0 0
 Rckn cknsource ckn 50
-xclkgen ckp ckn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
-+ low low testp testn vdd vdd vdd 0 clkgen
+xclkgen ckp ckn low corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
++ low low testp testn vdd vdd vdd vdd 0 clkgen
 cwire_ckp ckp 0 5f
 cwire_ckn ckn 0 5f
 cload_li0 li0 0 200f

@@ -7,6 +7,10 @@
 start_code=8
 start_on=1e-9
 
+# The servo starts from mid-scale at each EN rise, and it has settled once CORP - CORN stays within
+# servo_band of its mean over the last 5 ns of the span, about 0.15 deg of I to Q.
+servo_band=5e-3
+
 # Where the tank starts too slowly for 100 ns spans (ss, 1.71 V and -40 C), the run is made once more
 # with spans of 400 ns.
 bench_start() {
@@ -51,7 +55,8 @@ start_figures() {
         lanes+=(--lane "v(li$lane),v(lq$lane),v(lib$lane),v(lqb$lane)")
     done
     "$meas" start "$wave" --plus 'v(outp)' --minus 'v(outn)' --vdd "$vdd" "${lanes[@]}" \
-        --span "$start_on:$off" --span "$again:$stop" || return 1
+        --span "$start_on:$off" --span "$again:$stop" \
+        --servo 'v(corp)' --servo-minus 'v(corn)' --servo-band "$servo_band" || return 1
     # The driven phases, where a divider that starts in a state with equal outputs shows first
     "$meas" start "$wave" --plus 'v(outp)' --minus 'v(outn)' --vdd "$vdd" \
         --lane 'v(xclkgen.phase_i),v(xclkgen.phase_q),v(xclkgen.phase_ib),v(xclkgen.phase_qb)' \

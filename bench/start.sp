@@ -28,7 +28,7 @@ XMpump ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * OSCILLATOR
 xvco outp outn vctrl b0 b1 b2 b3 ibvco en_vco vdd 0 vco
 xcoil outp outn 0 coil
-xvcobuf outp outn ckp ckn ckpre vdd_vcobuf 0 vcobuf
+xvcobuf outp outn corp corn ckp ckn ckpre vdd_vcobuf 0 vcobuf
 
 * PRESCALER
 xprescaler ckpre low pre vdd 0 prescaler
@@ -46,8 +46,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=7
-save v(en_vco) v(outp) v(outn) v(ckp) v(ckn) v(xclkgen.phase_i) v(xclkgen.phase_ib) v(xclkgen.phase_q) v(xclkgen.phase_qb) v(li0) v(lib0) v(lq0) v(lqb0) v(li1) v(lib1) v(lq1) v(lqb1) v(li2) v(lib2) v(lq2) v(lqb2) v(li3) v(lib3) v(lq3) v(lqb3) v(xvco.mirror)
+save v(en_vco) v(outp) v(outn) v(ckp) v(ckn) v(xclkgen.phase_i) v(xclkgen.phase_ib) v(xclkgen.phase_q) v(xclkgen.phase_qb) v(li0) v(lib0) v(lq0) v(lqb0) v(li1) v(lib1) v(lq1) v(lqb1) v(li2) v(lib2) v(lq2) v(lqb2) v(li3) v(lib3) v(lq3) v(lqb3) v(xvco.mirror) v(corp) v(corn)
 run
-wrdata wave.txt v(en_vco) v(outp) v(outn) v(ckp) v(ckn) v(xclkgen.phase_i) v(xclkgen.phase_ib) v(xclkgen.phase_q) v(xclkgen.phase_qb) v(li0) v(lib0) v(lq0) v(lqb0) v(li1) v(lib1) v(lq1) v(lqb1) v(li2) v(lib2) v(lq2) v(lqb2) v(li3) v(lib3) v(lq3) v(lqb3) v(xvco.mirror)
+wrdata wave.txt v(en_vco) v(outp) v(outn) v(ckp) v(ckn) v(xclkgen.phase_i) v(xclkgen.phase_ib) v(xclkgen.phase_q) v(xclkgen.phase_qb) v(li0) v(lib0) v(lq0) v(lqb0) v(li1) v(lib1) v(lq1) v(lqb1) v(li2) v(lib2) v(lq2) v(lqb2) v(li3) v(lib3) v(lq3) v(lqb3) v(xvco.mirror) v(corp) v(corn)
 .endc
 .end

@@ -16,7 +16,9 @@ XMpump ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * OSCILLATOR
 xvco outp outn vctrl b0 b1 b2 b3 ibvco en vdd 0 vco
 xcoil outp outn 0 coil
-xvcobuf outp outn ckp ckn ckpre vdd 0 vcobuf
+xvcobuf outp outn corp corn ckp ckn ckpre vdd 0 vcobuf
+Vcorp corp 0 {vdd/2}
+Vcorn corn 0 {vdd/2}
 
 * DIVIDERS
 xprescaler ckpre mc pre vdd 0 prescaler

@@ -341,7 +341,11 @@ Review of the plan for logic, model, corners and layout
      - high
      - A continuous quadrature servo ahead of the divider, a shared first stage a phase, and
        faster edges where the spread is set.
-     - None yet. Rows ``quadrature`` and ``duty`` are pending
+     - ``quad.quad_error_deg`` and ``quad.duty_pct`` under mismatch (rows ``quadrature`` and
+       ``duty``, pending). With the servo closed the worst of 20 samples at tt is -8.93 degrees and
+       46.67 % (quad bench of branch issue14-servo at tt alone), against 13.31 degrees and 45.14 %
+       without it, because the servo's own offset reaches 3.5 degrees (row ``servo_offset``,
+       pending). The shared first stage a phase is not built
    * - 32
      - The ss quadrature error was put down to CKP duty without the CKP to CKN skew ever being
        printed.
@@ -369,13 +373,21 @@ Review of the plan for logic, model, corners and layout
      - critical
      - The complementary pairs are held 180 degrees apart too, by SKI and SKQ from the servo or by
        cross-coupled lines, and the lane output stages are sized for their spread.
-     - None yet. The quad bench prints the four adjacent spacings, which the servo will need
+     - Not built. qservo has SKI and SKQ ports and holds them at mid-scale, and a drawn trim of
+       qdiv's phase drivers is on branch issue14-skew, not merged (``qservo_pairs`` in
+       ``signoff/pending``). The quad bench prints the four adjacent spacings, their I to Q
+       balance and the two pair errors (``pair_i_deg``, ``pair_q_deg``)
    * - 41
      - CKPRE is driven after the stage that CORN biases, so the servo would move the prescaler
        clock's duty.
      - medium
-     - CKPRE tapped ahead of the corrected stage.
-     - None yet (no servo)
+     - CKPRE has its own coupling capacitor and chain from INN, ahead of the injectors that CORP
+       and CORN drive, and the same coupling and first stage load INP.
+     - Divider bench with CORP 0.25 V above CORN at the bank's lowest frequency and 0.25 V below
+       it at 1.1 times its highest (rows ``prescaler_division`` and ``prescaler_clock_*``). At ss
+       a difference of 0.4 V left CKP at 77 % and qdiv stopped there, so the bench holds the
+       0.25 V that the samples at tt stay within (their settled differences), not the servo's
+       whole output swing
    * - 44
      - The start bench and a larger quad bench add CPU time, and a quad run that shows a 2 us
        settling would take about 66 CPU minutes.

@@ -1,7 +1,7 @@
 .subckt pll REF B0 B1 B2 B3 EN_BIAS EN_VCO EN_CP HOLD RSTN M0 M1 M2 M3 A0 A1 A2 MSEL0 MSEL1
 + LI0 LIB0 LQ0 LQB0 LI1 LIB1 LQ1 LQB1 LI2 LIB2 LQ2 LQB2 LI3 LIB3 LQ3 LQB3
 + TESTP TESTN FB8 CLK62 VCTRL
-+ VDD_BIAS VDD_PFD VDD_CP VDD_VCO VDD_VCOBUF VDD_PRE VDD_CNT VDD_REF VDD_QDIV VDD_LANE VDD_MON VSS
++ VDD_BIAS VDD_PFD VDD_CP VDD_VCO VDD_VCOBUF VDD_PRE VDD_CNT VDD_REF VDD_QDIV VDD_LANE VDD_MON VDD_SERVO VSS
 
 * REFERENCE PATH
 xrefdiv REF CLK62 VDD_REF VSS refdiv
@@ -15,15 +15,15 @@ xlpf VCP VCTRL VSS lpf
 * OSCILLATOR
 xvco OUTP OUTN VCTRL B0 B1 B2 B3 IBVCO EN_VCO VDD_VCO VSS vco
 xcoil OUTP OUTN VSS coil
-xvcobuf OUTP OUTN CKP CKN CKPRE VDD_VCOBUF VSS vcobuf
+xvcobuf OUTP OUTN CORP CORN CKP CKN CKPRE VDD_VCOBUF VSS vcobuf
 
 * FEEDBACK DIVIDER
 xprescaler CKPRE MC PRE VDD_PRE VSS prescaler
 xcounters PRE MC FB FB8 M0 M1 M2 M3 A0 A1 A2 RSTN VDD_CNT VSS counters
 
 * CLOCK OUTPUTS
-xclkgen CKP CKN LI0 LIB0 LQ0 LQB0 LI1 LIB1 LQ1 LQB1 LI2 LIB2 LQ2 LQB2 LI3 LIB3 LQ3 LQB3
-+ MSEL0 MSEL1 TESTP TESTN VDD_QDIV VDD_LANE VDD_MON VSS clkgen
+xclkgen CKP CKN EN_VCO CORP CORN LI0 LIB0 LQ0 LQB0 LI1 LIB1 LQ1 LQB1 LI2 LIB2 LQ2 LQB2 LI3 LIB3 LQ3 LQB3
++ MSEL0 MSEL1 TESTP TESTN VDD_QDIV VDD_LANE VDD_MON VDD_SERVO VSS clkgen
 
 * ESTIMATED WIRING
 * Routes are taken at 0.15 fF/um over the floorplan distances until the blocks are drawn.
@@ -41,6 +41,8 @@ cwire_outn OUTN VSS 5f
 cwire_ckp CKP VSS 5f $ 30 um vcobuf to qdiv
 cwire_ckn CKN VSS 5f
 cwire_ckpre CKPRE VSS 3f $ 20 um vcobuf to prescaler
+cwire_corp CORP VSS 15f $ 100 um servo to vcobuf
+cwire_corn CORN VSS 15f
 cwire_pre PRE VSS 2f $ 15 um prescaler to counters
 cwire_mc MC VSS 2f
 cwire_fb FB VSS 8f $ 50 um counters to pfd

@@ -184,7 +184,7 @@ The whole-deck runs of cycles and agree, about 480 simulated ns a corner, are 24
 
 ## Blocks
 
-Each block is one subcircuit in `spice/`, with the reason for each device size beside it. `spice/clkgen.spice` (qdiv with its phase drivers, four lanes, monitor, and the estimated wires between them) and `spice/pll.spice` (the whole IP, each block on its own supply pin so that its current can be read) are levels that the decks include.
+Each block is one subcircuit in `spice/`, with the reason for each device size beside it. `spice/clkgen.spice` (qdiv with its phase drivers, four lanes, the monitor, the quadrature servo, and the estimated wires between them) and `spice/pll.spice` (the whole IP, each block on its own supply pin so that its current can be read) are levels that the decks include.
 
 | Block | Function | Ports |
 |---|---|---|
@@ -194,12 +194,13 @@ Each block is one subcircuit in `spice/`, with the reason for each device size b
 | lpf | R2 13.6 k, C2 47.6 pF, C1 0.73 pF, R3 8.8 k, C3 with the oscillator port | VCP VCTRL VSS |
 | vco | complementary cross-coupled LC oscillator, 1.5 mA tail whose gate is low-passed near 500 kHz against the bias chain's noise and bypassed for about 140 ns after EN rises so that the tank starts within about 40 ns, three varactor sections on offset biases, 4-bit binary MIM bank (code 0 highest) | OUTP OUTN VCTRL B0 B1 B2 B3 IBVCO EN VDD VSS |
 | coil | 2 nH differential pi model, Q = 10 at 4 GHz | P N VSS |
-| vcobuf | AC-coupled self-biased inverter chains of three stages, CKP/CKN for qdiv and a CKPRE driver as strong as the CKN driver for the prescaler | INP INN CKP CKN CKPRE VDD VSS |
+| vcobuf | AC-coupled self-biased inverter chains of three stages for CKP and CKN, whose input bias CORP and CORN move through weak injectors; a chain of its own from INN for CKPRE, ahead of the correction, with a matched load on INP | INP INN CORP CORN CKP CKN CKPRE VDD VSS |
 | prescaler | 4/5 dual-modulus prescaler of TSPC flip-flops with the modulus gating merged into the latch | CK MC OUT VDD VSS |
 | counters | pulse-swallow counters at 1 GHz, N = 4M + A, FB and FB8 = FB/8 | CK MC FB FB8 M0 M1 M2 M3 A0 A1 A2 RSTN VDD VSS |
 | refdiv | toggle flip-flop, CLK62 = REF/2 | REF CLK62 VDD VSS |
 | qdiv | master-slave divide-by-two of two symmetric latches in a ring, with a shared clock switch on each rail, and four two-stage phase drivers whose quarter-size first stage keeps the latch nets light | CKP CKN I IB Q QB VDD VSS |
 | lanebuf | one lane: four two-stage inverter chains into 200 fF | I IB Q QB LI LIB LQ LQB VDD VSS |
+| qservo | quadrature servo, a continuous circuit with no stored code: each driven phase squared by a NAND gated by EN, four NOR products low-to-high from one phase's rising edge to the next one's, the I to Q and IB to QB products against the other two through RC sums, a pmos integrator whose outputs CORP and CORN move apart and whose common level a common-mode loop holds at VDD/2; every current off and both outputs at mid-scale while EN is low. SKI and SKQ, which are to trim the complementary pairs in qdiv, are held at mid-scale and not yet used | I IB Q QB EN CORP CORN SKI SKQ VDD VSS |
 | monitor | each phase squared by a gated NAND and an inverter; four tri-state NAND products (I.QB and IB.Q against Q.I and QB.IB) averaged by RC filters for quadrature; I and Q through tri-state inverter units against a matched VDD/2 reference for duty; powered down at MSEL = 00 | I IB Q QB MSEL0 MSEL1 TESTP TESTN VDD VSS |
 
 The prescaler uses the D-latch that merges the OR gate of the 4/5 loop into the first stage of a TSPC flip-flop (Xu Yong et al., "Design of Down Scalers in Mixed-Signal GHz Frequency Synthesizer", Chinese Journal of Semiconductors, 2005, section 3), which saves a gate delay in the 4 GHz loop.
@@ -246,7 +247,7 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 | Bench | What it runs | Figures |
 |---|---|---|
 | vco | bias, vco and coil loaded by vcobuf, qdiv and the prescaler, all 16 codes at 0.4 V, VDD/2 and VDD - 0.4 V, the searched code every 0.1 V; then the counters added at the bank's lowest and highest frequency | fmin_ghz fmax_ghz overlap_mhz kvco_low_mhz_v kvco_high_mhz_v divide_errors |
-| divider | vcobuf driven by the tank's swing through 250 ohm a side, with the prescaler, counters and qdiv as its load, at the bank's lowest frequency and at 1.1 times its highest | ckpre_swing_v (between the rails) ckpre_edge_ps ckpre_duty_pct divide_errors |
+| divider | vcobuf driven by the tank's swing through 250 ohm a side, with the prescaler, counters and qdiv as its load, at the bank's lowest frequency with CORP 0.4 V above CORN and at 1.1 times its highest with CORP 0.4 V below CORN, the two ends of the servo's correction | ckpre_swing_v (between the rails) ckpre_edge_ps ckpre_duty_pct divide_errors |
 | drift | the code searched at -40 C and 1.89 V and kept at 125 C and 1.71 V, and the reverse, at the corner's process | vctrl_margin_v kvco_min_mhz_v kvco_max_mhz_v |
 | settle | transistor bias, pfd, cp and lpf around an event-driven oscillator and divider fitted to the searched code, from VCTRL = VDD/2 with a 1 ns phase error, 4 us; then 42 reference cycles in lock at 5 ps with an ammeter between cp and lpf | hold_error_ps lock_us offset_ps spur_dbc, up and down charge, skew |
 | cycles | the whole transistor deck started in lock: code search, VCTRL for 4.0 GHz from two tuning runs, the oscillator started at its running state, a placement run with the pump off, REF placed on its FB edges less the pump's static offset, then ten reference cycles with no error, 30 ps early and 30 ps late | count correction drift_ps power_mw and each block's current |
@@ -256,8 +257,8 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 | pfd | bias, pfd and cp with equal REF and FB, 12 reference cycles at -40 C and 125 C and at 1.71 V and 1.89 V, at the corner's process and passives | missing_pulses, reset and skew of each condition |
 | logic | the logic bench around the model and the Icarus reset test | failures cases unknown_outputs |
 | flow | the control logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`), then OpenSTA on the routed design at the slow and fast Liberty corners, each in its own session with a 5 % derate, and power at the typical one (no corners) | setup_slack_ns hold_slack_ns route_violations power_mw |
-| quad | bias, vco, coil, vcobuf and the prescaler, then clkgen (extracted qdiv and lanebuf, the monitor off) with 200 fF on each of the sixteen outputs; the code nearest 4.0 GHz from short tank runs of the same circuit without clkgen, VCTRL solved for 4.0 GHz; a 13 ns run with the clock path started from rest, read from the time at which every spacing and high time of every lane stays within 0.2 degrees of the last period's, with at least eight output periods after it; the corners and 20 fixed-seed mismatch samples at tt | quad_error_deg duty_pct settle_ns, the four adjacent spacings, the same on the driven phases, the CKN skew against CKP and both clock duties |
-| start | bias, vco, coil, vcobuf, the prescaler and clkgen (extracted qdiv and lanebuf) with 200 fF on each output, from the operating point with EN of the oscillator low and no initial condition; code 8 at VDD/2, as the calibration starts; EN rises at 1 ns, falls 100 ns later and rises again after 20 ns; in each start every lane period of the 10 ns that begin 20 ns after the tank reaches 90 % of its swing is counted against the tank, at a 10 ps maximum step | phase_errors, the time to 90 % of the swing and the lanes' quadrature in each start |
+| quad | bias, vco, coil, vcobuf and the prescaler, then clkgen (extracted qdiv and lanebuf, the monitor off) with 200 fF on each of the sixteen outputs; the code nearest 4.0 GHz from short tank runs of the same circuit without clkgen, VCTRL solved for 4.0 GHz; a 32 ns run with the clock path started from rest and the servo held at mid-scale until 7 ns and closed after, read from the time at which every spacing and high time of every lane stays within 0.2 degrees of the last period's, with at least eight output periods after it; the corners and 20 fixed-seed mismatch samples at tt | quad_error_deg duty_pct settle_ns, the four adjacent spacings and their I to Q balance, the same on the driven phases, servo_offset_deg (the balance left at the driven phases), the CKN skew against CKP and both clock duties |
+| start | bias, vco, coil, vcobuf, the prescaler and clkgen (extracted qdiv and lanebuf) with 200 fF on each output, from the operating point with EN of the oscillator low and no initial condition; code 8 at VDD/2, as the calibration starts; EN rises at 1 ns, falls 100 ns later and rises again after 20 ns; in each start every lane period of the 10 ns that begin 20 ns after the tank reaches 90 % of its swing is counted against the tank, and the servo, released from mid-scale at each EN rise, is timed from the tank's 90 % swing until CORP - CORN stays within 5 mV of its mean over the span's last 5 ns, at a 10 ps maximum step | phase_errors servo_settle_ns, the time to 90 % of the swing and the lanes' quadrature in each start |
 | monitor | the monitor fed by four phases through inverters like the phase drivers, Q and QB skewed by -8, -4, 0, 4 and 8 degrees, then I and IB both at 46 % and both at 54 % read through the duty selections | error_deg duty_error_pct |
 | clkpath (clkgen configuration) | extracted qdiv and lanebuf in clkgen, clocked at 4.0 GHz through kit inverters, 200 fF loads, no mismatch; then the bank top from a vco run at code 0 and the top of the window, and the clock raised until the extracted qdiv no longer divides by two | quad_error_deg qdiv_fmax_ghz qdiv_fmax_ratio bank_top_ghz |
 
@@ -268,6 +269,7 @@ Notes on what the benches leave out:
 - The settling run holds no tank. Its divider is an XSPICE oscillator at the divided frequency, whose edges are breakpoints, so a 1 ns maximum step resolves every FB edge. A 5 ps run at tt moved the hold error, offset and spur by 0.7 %, 2.6 % and 0.11 dB.
 - The vco, divider and clkpath decks set no initial condition on vcobuf, qdiv or the lanes. At rest vcobuf holds CKP and CKN near 1.77 V and every qdiv latch net sits near 0.73 V at tt, and the extracted qdiv leaves that state within about 1 ns of the first full clock edges at tt, ss and ff. From rest the drawn qdiv divides up to 5.2 GHz at ss in the clkpath bench, where the set latches of the old start sent it into its common-mode state at 5.1 GHz.
 - prescaler_clock_swing takes each cycle's highest and lowest CKPRE value no further than the rails. Single divider runs read 1.80, 1.66 and 1.89 V at tt, ss and ff, where the peak-to-peak figures of the table above are 1.93, 1.72 and 2.04 V.
+- The whole-deck runs start the servo at mid-scale by `.ic`, the level that it holds while EN is low and from which the start bench shows it settling, not at a settled level found in the same bench. CKPRE is tapped ahead of the correction, so the loop's figures do not depend on it.
 - The whole-deck runs start from a hand-written `.nodeset` of the tank, the varactor gates and the clock nodes, with no guess run. At ff the operating point needs gmin stepping, during which ngspice reports overflows of the varactor model. The bench lets those reports pass only before the transient starts and only when gmin stepping completes.
 - Random jitter and phase noise are estimates from `.noise` runs and impulse sensitivities, shaped by the model (below). No transient run here carries device noise.
 

@@ -80,6 +80,19 @@ MSEL selects what the test pair shows. The monitor is powered down at MSEL = 00.
 | 10 | duty of I = 50 % + 100 % x (TESTP - TESTN) / VDD |
 | 11 | duty of Q, as for I |
 
+## Quadrature servo
+
+The servo is a continuous circuit with no stored code, so every figure below is taken before any trim. It squares each driven phase, forms four products from one phase's rising edge to the next one's, and integrates the I to Q and IB to QB spacings against the other two. Its outputs CORP and CORN move the input bias of vcobuf's CKP and CKN paths apart, about 32 degrees of I to Q a volt of CORP against CORN at tt, and their common level is held at VDD/2. CKPRE has its own input chain ahead of the correction, so the prescaler clock does not move with it. While the oscillator's EN is low every current of the servo is off and both outputs sit at mid-scale.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| settling from mid-scale after the tank reaches 90 % of its swing | 19.3 ns | 34.5 ns | 19.5 ns | start bench, schematic, qdiv and lanebuf extracted |
+| balance left at the driven phases, no mismatch | 0.050 deg | 0.076 deg | 0.042 deg | quad bench, same |
+| balance left at the driven phases, 20 samples at tt | -3.51 to +2.95 deg | | | quad bench, same (pending) |
+| supply power | 0.99 mW | | | quad bench, same |
+
+The servo corrects the I to Q spacing only. SKI and SKQ, with which it is to hold the complementary pairs, are held at mid-scale and not yet used. The figures come from single bench runs of the servo's branch (issue14-servo).
+
 ## Performance
 
 The figures are from the whole `signoff run` of commit a2a3ccf in a clean clone, the same run as the README's, except the jitter estimates at tt and ff (`make jitter` of df52330). The mismatch samples of that run are new draws, because the vco gained devices ahead of the clock path. "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that qdiv and lanebuf are simulated from their extracted layouts (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. Rows marked pending are not met and stand in `signoff/pending` with their attempts. Rows marked stretch are goals beyond the specification.

@@ -48,6 +48,18 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Under mismatch the lane quadrature reaches 10.43 degrees and the duty 45.45 % at tt** (20 fixed-seed samples of the quad bench). vcobuf (its coupling capacitors and first two stages), qdiv and the lanebuf input stage each reach 5 to 8 degrees alone, because the edges after qdiv take 150 to 200 ps and every 10 mV of trip offset costs 1.2 to 1.5 ps. Wider vcobuf stages, cross-coupling between its two paths and a self-biased second stage did not bring it within 3 degrees. This is open.
 - **At ss the extracted clock path reads 4.49 degrees and 53.89 % behind the real vcobuf**, against 2.26 degrees behind the clkpath bench's inverters. vcobuf gives CKP a duty of 52.0 % and 1.58 V of swing at ss. Stronger vcobuf drivers moved CKP towards 50 % but the lanes further out (58.1 %), because the qdiv driver skew was trimmed against the old CKP duty. This is open.
 
+## qservo and the correction in vcobuf
+
+- **Injectors with a regular pmos shifted every phase's duty at mid-scale.** A long regular pmos has a threshold near 1 V, so the first 1.26/2 um injector tripped at about 0.7 V and, held at VDD/2, pulled in_p and in_n down by 39 mV. That moved the phases' duty from 50.6 to 52.2 % at tt. The injectors' pmos is lvt, which puts their trip point near 0.9 V.
+- **The first lvt injectors moved I to Q by 143 degrees a volt of CORP against CORN,** so a millivolt of ripple or offset on the servo's outputs was 0.14 degrees. They are now 0.42/2 um lvt pmos against a 0.42/4 um nmos, about 32 degrees a volt at tt.
+- **Products of I and QB, as in the monitor, made a weak and duty-dependent sensor.** A NAND of I and QB is low from I rising to QB falling, so each product mixes rising and falling edges, and the sums moved 2.3 mV a degree against 10 expected. Each product is now a NOR of the leading phase inverted and the lagging phase squared, low-to-high on rising edges alone.
+- **An nmos integrator on NAND sums near 1.35 V had no headroom once the outputs fell to 0.66 V,** so the servo stopped with 5 mV at its input. The NOR sums sit near VDD/4 and the pair is pmos.
+- **A duty loop through the common level of CORP and CORN rang and crashed at start-up.** A higher common level lengthens every phase's high time (about 9 % a volt at tt), so the loop set the phases to 50.3 %. But while the phases rest before the tank starts, the duty sum sat at 1.28 V, the common level fell to 0.17 V, and it overshot to 0.98 V before settling about 70 ns after EN. The common level is now held at VDD/2 by a common-mode loop, and the lanes' duty is left as it was.
+- **With EN low the running integrator pushed 20 uA into the mid-scale divider,** which rose by 0.56 V, and CORP and CORN followed to 1.78 V. Every current of the servo is now off while EN is low.
+- **A regular pmos tail at L = 1 to 2 um sat in triode** (tail node at 1.6 V with the gate at 0.34 V), so the tail current followed the products and the outputs' common level wandered by 30 mV over 10 ns. The tail, the pair and the mirrors are lvt pmos.
+- **Operating points solved from two open-loop levels missed by up to a factor of two.** The quad bench first held CORP and CORN at two differences for 6 ns each and solved a straight line through the servo's error, read from the phases and then from its own sums. Both were still settling from the divider's start and the input bias of vcobuf (about 1.6 ns), and the closed runs then took more than 20 ns to settle in 9 of 20 samples. The quad bench now holds the servo at mid-scale until 7 ns and runs closed to 32 ns, where the lanes settle within 12.8 to 24.3 ns.
+- **The servo's own offset under mismatch reaches -3.51 and +2.95 degrees over the 20 samples at tt,** against 0.5 (0.05 degrees without mismatch). Each squarer's threshold moves the rising edge of its phase by about 0.7 ps against the phases' 120 ps edges (the NAND's devices are 1 and 1.5 um), and each NOR adds its own delay mismatch. This is open (servo_offset in signoff/pending).
+
 ## monitor
 
 - **The plan compared the average of I with the average of IB for duty, which cannot see a duty error shared by both phases.** With I and IB both high 46 % of the period, the two averages were 0.828008 and 0.828002 V at tt, so the reading was 50.00 %. Each of I and Q is now compared with a VDD/2 reference built from the same resistors and switch units, and the same case reads 45.95 %.
