@@ -22,7 +22,9 @@ XMpump ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * Copies of vco and vcobuf whose tail, varactor gates and buffer inputs are ports. The prescaler
 * and qdiv are left out, because their noise reaches the tank only back through three inverters.
 xvco outp outn vctrl b0 b1 b2 b3 ibvco en vdd 0 tail gate1_p gate1_n gate2_p gate2_n gate3_p gate3_n vco_held
-xvcobuf outp outn ckp ckn ckpre vdd 0 in_p in_n vcobuf_held
+xvcobuf outp outn corp corn ckp ckn ckpre vdd 0 in_p in_n vcobuf_held
+Vcorp corp 0 {vdd/2}
+Vcorn corn 0 {vdd/2}
 cload_ckp ckp 0 15f
 cload_ckn ckn 0 15f
 cload_ckpre ckpre 0 18f
