@@ -1,6 +1,6 @@
 # sokclk
 
-sokclk is a 4.0 GHz integer-N LC charge-pump PLL on SKY130 that gives four-phase 2.0 GHz clocks (I, Q, IB, QB) to four 4 Gb/s half-rate SerDes receive lanes. It multiplies a 125 MHz reference by 32, runs from one 1.8 V supply (1.71 to 1.89 V) from -40 to 125 C, and carries a monitor that reports quadrature error and duty cycle as differential DC voltages on a test pair. Every block is a hand-written transistor subcircuit on the kit's devices; only the coil is a pi model, kept outside the drawn cells. The clock path cells qdiv and lanebuf are drawn, and every bench simulates their extracted netlists.
+sokclk is a 4.0 GHz integer-N LC charge-pump PLL on SKY130 that gives four-phase 2.0 GHz clocks (I, Q, IB, QB) to four 4 Gb/s half-rate SerDes receive lanes. It multiplies a 125 MHz reference by 32, runs from one 1.8 V supply (1.71 to 1.89 V) from -40 to 125 C, and carries a monitor that reports quadrature error and duty cycle as differential DC voltages on a test pair. Every block is a hand-written transistor subcircuit on the kit's devices; only the coil is a pi model, kept outside the drawn cells. The clock path cells qdiv and lanebuf are drawn, and every bench simulates their extracted netlists. A continuous quadrature servo (qservo, no stored code) senses the driven phases and moves CKN against CKP in vcobuf.
 
 ```
  REF 125M ─┬──────────────► PFD ─UP/DN─► CP ─► LPF (R2 C2 C1, R3 C3) ─VCTRL─► VCO ◄─► coil (pi, Q 10)
@@ -8,7 +8,8 @@ sokclk is a 4.0 GHz integer-N LC charge-pump PLL on SKY130 that gives four-phase
            └► REFDIV ─CLK62─┐ │ FB 125M    │ IBCP        BIAS ─IBVCO───────────┘
                             ▼ │            │                                   ▼
    register bus ─► CTRL (SystemVerilog) ◄─FB8── COUNTERS ◄─1G─ PRESCALER 4/5 ◄─ VCOBUF ─► QDIV ÷2 ─► LANEBUF x4 ─► 16 outputs, 200 fF each
-                   BANK, HOLD, EN, M, A, MSEL                  (M, A, MC)                        └─► MONITOR ─► TESTP/TESTN
+                   BANK, HOLD, EN, M, A, MSEL                  (M, A, MC)          ▲             ├─► MONITOR ─► TESTP/TESTN
+                                                                         CORP, CORN└── QSERVO ◄──┘
 ```
 
 The control logic (CTRL, SystemVerilog in `rtl/`) starts the IP, searches the bank, detects lock and holds the registers. The C++ loop model in `model/` runs around the Verilated logic, and takes every loop value from block runs at the corner being judged. The transistor decks hold the bank code, enables, HOLD, M = 8, A = 0 and MSEL = 00 as static levels, because no logic acts within their runs.
