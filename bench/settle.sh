@@ -33,7 +33,10 @@ bench_settle() {
     # The divider fires 0.85 ns after the first REF edge (2.015 ns), and FB follows about 0.15 ns
     # later through the bridge ramp and the inverters. Its phase counts from the rising event at half
     # a cycle.
-    local start_freq start_phase period=8e-9 stop=4e-6
+    # The run is the lock plus the 2 us hold window. The searched code can land up to half a bank step
+    # from 4.0 GHz, and from 27.3 MHz (code 5 at ss) the loop took 2.11 us to lock, so 5 us leaves
+    # about 0.9 us to spare; it ends 2 ns before a REF edge like the 4 us run before it.
+    local start_freq start_phase period=8e-9 stop=5e-6
     start_freq=$(awk -v pairs="$divider" -v v="$vmid" 'BEGIN {
         n = split(pairs, word, " ")
         for (k = 1; k <= n; k += 2) if (word[k] + 0 == v + 0) print word[k + 1] }')

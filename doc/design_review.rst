@@ -194,8 +194,9 @@ clone, the settle and cycles waveforms at tt and ss, and one DC run of cp alone 
      - high
      - The settling run's divider is an event-driven oscillator at the divided frequency, fitted to
        the corner's tuning curve, whose edges are breakpoints. Two kit inverters sized like the
-       counters' FB driver drive the PFD. The run is 4 us long. Against a 5 ps run at tt, the hold
-       error, offset and spur moved by 0.7 %, 2.6 % and 0.11 dB.
+       counters' FB driver drive the PFD. The run was 4 us long when this was checked: against a
+       5 ps run at tt, the hold error, offset and spur moved by 0.7 %, 2.6 % and 0.11 dB. It is now
+       5 us, the lock from half a bank step at ss (2.11 us) plus the 2 us hold window.
      - ``settle.hold_error_ps`` at every corner (row ``lock_settle``)
    * - 17
      - Behind vcobuf the divider chain miscounted at ss (FB every 71 to 72 cycles in the whole

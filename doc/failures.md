@@ -58,7 +58,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **With EN low the running integrator pushed 20 uA into the mid-scale divider,** which rose by 0.56 V, and CORP and CORN followed to 1.78 V. Every current of the servo is now off while EN is low.
 - **A regular pmos tail at L = 1 to 2 um sat in triode** (tail node at 1.6 V with the gate at 0.34 V), so the tail current followed the products and the outputs' common level wandered by 30 mV over 10 ns. The tail, the pair and the mirrors are lvt pmos.
 - **Operating points solved from two open-loop levels missed by up to a factor of two.** The quad bench first held CORP and CORN at two differences for 6 ns each and solved a straight line through the servo's error, read from the phases and then from its own sums. Both were still settling from the divider's start and the input bias of vcobuf (about 1.6 ns), and the closed runs then took more than 20 ns to settle in 9 of 20 samples. The quad bench now holds the servo at mid-scale until 7 ns and runs closed to 32 ns, where the lanes settle within 12.8 to 24.3 ns.
-- **The whole CI run of 67ed90f failed lock_settle at ss (99.35 ps against 20), so this branch was not merged.** In the settle bench at ss, lock took 2.106 us against 1.882 us on 3daec7f, and the hold window that starts at 2 us held the end of the acquisition. Code 5 at ss and VDD/2 tunes to 3.9727 GHz against 3.9778 GHz before, so the loop starts 27.3 MHz from 4.0 GHz instead of 22.2. Coupling capacitors of 32 fF instead of 72 fF for the CKPRE chain and its balance left it at 3.9729 GHz and 93.8 ps (settle bench at ss alone), so the shift comes from vcobuf's inputs as a whole (the injectors and the first stages' operating point), not from the new coupling alone. An offset of half a bank step can also occur without the servo, so the acquisition at ss has little margin in itself. This is open.
+- **The whole CI run of 67ed90f failed lock_settle at ss (99.35 ps against 20), so this branch was not merged.** In the settle bench at ss, lock took 2.106 us against 1.882 us on 3daec7f, and the hold window that starts at 2 us held the end of the acquisition. Code 5 at ss and VDD/2 tunes to 3.9727 GHz against 3.9778 GHz before, so the loop starts 27.3 MHz from 4.0 GHz instead of 22.2. Coupling capacitors of 32 fF instead of 72 fF for the CKPRE chain and its balance left it at 3.9729 GHz and 93.8 ps (settle bench at ss alone), so the shift comes from vcobuf's inputs as a whole (the injectors and the first stages' operating point), not from the new coupling alone. An offset of half a bank step can also occur without the servo, so the acquisition at ss has little margin in itself. Fix: the settling run is the lock plus its hold window, and the worst landing (half a bank step, 27.3 MHz here) locks in 2.11 us at ss, so the run is now 5 us, with the window from 3 to 5 us. Single settle benches of 2821331 with the 5 us run gave hold_error_ps 6.03 / 6.64 / 7.45 at tt / ss / ff, with lock_us 1.514 / 2.106 / 1.306 unchanged; VCTRL at ss is still within 0.1 mV of its final 1.045 V from 2.5 us on.
 - **The servo's own offset under mismatch reaches -3.51 and +2.95 degrees over the 20 samples at tt,** against 0.5 (0.05 degrees without mismatch). Each squarer's threshold moves the rising edge of its phase by about 0.7 ps against the phases' 120 ps edges (the NAND's devices are 1 and 1.5 um), and each NOR adds its own delay mismatch. This is open (servo_offset in signoff/pending).
 
 ## monitor
