@@ -39,20 +39,38 @@ slots=${SOKBENCH_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 slot_folder=${SOKBENCH_SLOT_FOLDER:-/tmp/sokclk-slots}
 mkdir -p "$slot_folder" || fail "cannot make the run slots in $slot_folder"
 
+# A run of the whole deck holds about 1 GB, and its CPU time grows with the whole-deck runs beside it:
+# the same 6 ns whole-deck run took 75 CPU seconds alone, 85 to 89 with four of them at once and 112 to
+# 154 with eight on the eight cores. So a whole-deck run also takes one of half as many heavy slots,
+# and the other cores serve the smaller decks.
+heavy_decks="cycles.sp"
+heavy_slots=${SOKBENCH_HEAVY_SLOTS:-$(( slots > 1 ? slots / 2 : 1 ))}
+
 # ngspice_in RUN DECK LOG CPU: ngspice on DECK in RUN, its output in RUN/LOG and its user and system
-# seconds in RUN/CPU, once a slot is free; the exit status is ngspice's
+# seconds in RUN/CPU, once a slot is free, and for a deck of heavy_decks a heavy slot too; the exit
+# status is ngspice's
 ngspice_in() {
-    local run=$1 deck=$2 log=$3 cpu=$4 slot status TIMEFORMAT='%U %S'
+    local run=$1 deck=$2 log=$3 cpu=$4 slot heavy locks status TIMEFORMAT='%U %S'
+    local pool=0
+    case " $heavy_decks " in
+        *" $(basename "$deck") "*) pool=$heavy_slots ;;
+    esac
     while :; do
         for slot in $(seq 1 "$slots"); do
-            status=0
-            { time flock -n -E 200 "$slot_folder/$slot" \
-                sh -c 'cd "$1" && exec ngspice -b "$2" > "$3" 2>&1' ngspice "$run" "$deck" "$log"; } 2> "$run/$cpu.wait" \
-                || status=$?
-            if [ "$status" -ne 200 ]; then
-                mv "$run/$cpu.wait" "$run/$cpu"
-                return "$status"
-            fi
+            for heavy in $(seq 0 "$pool"); do
+                # Heavy slot 0 means none; a heavy deck tries heavy slots 1 to pool only.
+                if [ "$pool" -gt 0 ] && [ "$heavy" -eq 0 ]; then continue; fi
+                locks=()
+                [ "$heavy" -eq 0 ] || locks=(flock -n -E 200 "$slot_folder/heavy$heavy")
+                status=0
+                { time "${locks[@]}" flock -n -E 200 "$slot_folder/$slot" \
+                    sh -c 'cd "$1" && exec ngspice -b "$2" > "$3" 2>&1' ngspice "$run" "$deck" "$log"; } 2> "$run/$cpu.wait" \
+                    || status=$?
+                if [ "$status" -ne 200 ]; then
+                    mv "$run/$cpu.wait" "$run/$cpu"
+                    return "$status"
+                fi
+            done
         done
         sleep 2
     done
@@ -168,6 +186,15 @@ bits() {
     echo "bit0=$((code & 1)) bit1=$(((code >> 1) & 1)) bit2=$(((code >> 2) & 1)) bit3=$(((code >> 3) & 1))"
 }
 
+# OSCILLATOR RUNS OF THE VCO DECK
+# Each run lasts 8 ns and is read from 4 ns on, 16 cycles. In the 14 ns runs of the vco bench at tt,
+# ss and ff (read from 7 ns before) the tank held at least 89 % of its final swing by 4 ns at every
+# code, and the frequency read from 4 to 8 ns lay within 0.41 MHz of the one read from 7 to 14 ns
+# (about 3 mV of VCTRL at the bank's gain), because the varactor gates still creep by about 0.1 MHz
+# every 2 ns.
+vco_length=8e-9
+vco_from=4e-9
+
 # COMMON MODE OF THE RUNNING OSCILLATOR
 # Two runs in the middle of the bank, each started at the common mode that the one before found.
 # Every later run starts its kick there. Sets cm.
@@ -177,8 +204,8 @@ calibrate() {
     local pass
     for pass in 1 2; do
         # shellcheck disable=SC2046
-        simulate "common_mode$pass" vco.sp tran=14e-9 vctrl="$vmid" cm="$cm" $(bits 7)
-        cm=$("$meas" mean "$work/common_mode$pass/wave.txt" --signal 'v(outp)' --from 7e-9 --to 14e-9 | value mean_v)
+        simulate "common_mode$pass" vco.sp tran=$vco_length vctrl="$vmid" cm="$cm" $(bits 7)
+        cm=$("$meas" mean "$work/common_mode$pass/wave.txt" --signal 'v(outp)' --from $vco_from --to $vco_length | value mean_v)
     done
 }
 
@@ -187,8 +214,8 @@ oscillator() {
     local run=$1 code=$2 vctrl=$3
     [ -n "$cm" ] || fail "the oscillator common mode is not calibrated"
     # shellcheck disable=SC2046
-    simulate "$run" vco.sp tran=14e-9 vctrl="$vctrl" cm="$cm" $(bits "$code")
-    "$meas" freq "$work/$run/wave.txt" --signal 'v(outp)' --minus 'v(outn)' --from 7e-9 | value freq_hz
+    simulate "$run" vco.sp tran=$vco_length vctrl="$vctrl" cm="$cm" $(bits "$code")
+    "$meas" freq "$work/$run/wave.txt" --signal 'v(outp)' --minus 'v(outn)' --from $vco_from | value freq_hz
 }
 
 # grid_voltages: the control voltages of a tuning curve, rising: the window's ends, VDD/2 and every
@@ -346,7 +373,7 @@ lock_start() {
 
     # First start: the tank of the vco deck, gates on their taps, slow nodes at their operating point
     {
-        "$meas" tank "$work/$tank_run/wave.txt" --plus 'v(outp)' --minus 'v(outn)' --from 7e-9 --to 14e-9 \
+        "$meas" tank "$work/$tank_run/wave.txt" --plus 'v(outp)' --minus 'v(outn)' --from $vco_from --to $vco_length \
             | awk '$1 == "swing_v" { print "swing", $3 }'
         echo "cm $cm"
         echo "vctrl_ripple 0"

@@ -26,8 +26,8 @@ calibrate_at() {
     cm=$vmid
     for pass in 1 2; do
         # shellcheck disable=SC2046
-        simulate "drift_$1_common_mode$pass" vco.sp tran=14e-9 vctrl="$vmid" cm="$cm" $(bits 7)
-        cm=$("$meas" mean "$work/drift_$1_common_mode$pass/wave.txt" --signal 'v(outp)' --from 7e-9 --to 14e-9 | value mean_v)
+        simulate "drift_$1_common_mode$pass" vco.sp tran=$vco_length vctrl="$vmid" cm="$cm" $(bits 7)
+        cm=$("$meas" mean "$work/drift_$1_common_mode$pass/wave.txt" --signal 'v(outp)' --from $vco_from --to $vco_length | value mean_v)
     done
 }
 
