@@ -39,39 +39,67 @@ slots=${SOKBENCH_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 slot_folder=${SOKBENCH_SLOT_FOLDER:-/tmp/sokclk-slots}
 mkdir -p "$slot_folder" || fail "cannot make the run slots in $slot_folder"
 
-# A run of the whole deck holds about 1 GB, and its CPU time grows with the whole-deck runs beside it:
-# the same 6 ns whole-deck run took 75 CPU seconds alone, 85 to 89 with four of them at once and 112 to
-# 154 with eight on the eight cores. So a whole-deck run also takes one of half as many heavy slots,
-# and the other cores serve the smaller decks.
+# A run of the whole deck holds about 1 GB, and its CPU time grows with the runs beside it: the same
+# 6 ns whole-deck run took 75 CPU seconds alone, 85 to 89 with four of them at once and 112 to 154
+# with eight on the eight cores. The whole-deck runs of cycles and agree are the longest chain of a
+# whole run, so a whole-deck run that waits for a slot goes before the smaller runs, and at most all
+# but two slots hold whole-deck runs, so that the smaller benches' chains keep moving.
 heavy_decks="cycles.sp"
-heavy_slots=${SOKBENCH_HEAVY_SLOTS:-$(( slots > 1 ? slots / 2 : 1 ))}
+heavy_slots=${SOKBENCH_HEAVY_SLOTS:-$(( slots > 2 ? slots - 2 : 1 ))}
+
+# waiting_heavy: true while a whole-deck run of a live process waits for its slot and a heavy slot is free
+waiting_heavy() {
+    local mark pid found=1 heavy
+    for mark in "$slot_folder"/waiting.*; do
+        [ -e "$mark" ] || continue
+        pid=${mark##*.}
+        if kill -0 "$pid" 2> /dev/null; then
+            found=0
+        else
+            rm -f "$mark"
+        fi
+    done
+    [ "$found" -eq 0 ] || return 1
+    for heavy in $(seq 1 "$heavy_slots"); do
+        flock -n -E 200 "$slot_folder/heavy$heavy" true && return 0
+    done
+    return 1
+}
 
 # ngspice_in RUN DECK LOG CPU: ngspice on DECK in RUN, its output in RUN/LOG and its user and system
 # seconds in RUN/CPU, once a slot is free, and for a deck of heavy_decks a heavy slot too; the exit
 # status is ngspice's
 ngspice_in() {
-    local run=$1 deck=$2 log=$3 cpu=$4 slot heavy locks status TIMEFORMAT='%U %S'
-    local pool=0
+    local run=$1 deck=$2 log=$3 cpu=$4 slot heavy first locks status TIMEFORMAT='%U %S'
+    local pool=0 mark=""
     case " $heavy_decks " in
         *" $(basename "$deck") "*) pool=$heavy_slots ;;
     esac
+    if [ "$pool" -gt 0 ]; then
+        mark=$slot_folder/waiting.$BASHPID
+        : > "$mark"
+    fi
+    # Heavy slot 0 means none: a smaller run takes no heavy slot, and a whole-deck run one of 1 to pool.
+    first=$(( pool > 0 ? 1 : 0 ))
     while :; do
-        for slot in $(seq 1 "$slots"); do
-            for heavy in $(seq 0 "$pool"); do
-                # Heavy slot 0 means none; a heavy deck tries heavy slots 1 to pool only.
-                if [ "$pool" -gt 0 ] && [ "$heavy" -eq 0 ]; then continue; fi
-                locks=()
-                [ "$heavy" -eq 0 ] || locks=(flock -n -E 200 "$slot_folder/heavy$heavy")
-                status=0
-                { time "${locks[@]}" flock -n -E 200 "$slot_folder/$slot" \
-                    sh -c 'cd "$1" && exec ngspice -b "$2" > "$3" 2>&1' ngspice "$run" "$deck" "$log"; } 2> "$run/$cpu.wait" \
-                    || status=$?
-                if [ "$status" -ne 200 ]; then
-                    mv "$run/$cpu.wait" "$run/$cpu"
-                    return "$status"
-                fi
+        if [ "$pool" -gt 0 ] || ! waiting_heavy; then
+            for slot in $(seq 1 "$slots"); do
+                for heavy in $(seq "$first" "$pool"); do
+                    locks=()
+                    [ "$heavy" -eq 0 ] || locks=(flock -n -E 200 "$slot_folder/heavy$heavy")
+                    status=0
+                    { time "${locks[@]}" flock -n -E 200 "$slot_folder/$slot" \
+                        sh -c '[ -z "$4" ] || rm -f "$4"; cd "$1" && exec ngspice -b "$2" > "$3" 2>&1' \
+                        ngspice "$run" "$deck" "$log" "$mark"; } 2> "$run/$cpu.wait" \
+                        || status=$?
+                    if [ "$status" -ne 200 ]; then
+                        [ -z "$mark" ] || rm -f "$mark"
+                        mv "$run/$cpu.wait" "$run/$cpu"
+                        return "$status"
+                    fi
+                done
             done
-        done
+        fi
         sleep 2
     done
 }
