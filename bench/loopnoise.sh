@@ -176,8 +176,8 @@ loop_noise() {
     # near the first FB edge.
     local tank=$work/tuning_code${code}_$vmid/wave.txt offset amplitude
     [ -s "$tank" ] || fail "no tuning run $tank for the tank swing"
-    offset=$("$meas" mean "$tank" --signal 'v(outp)' --from 7e-9 --to 14e-9 | value mean_v)
-    amplitude=$(calc "$("$meas" clock "$tank" --signal 'v(outp)' --level "$offset" --from 7e-9 | value swing_v)/2")
+    offset=$("$meas" mean "$tank" --signal 'v(outp)' --from "$vco_from" --to "$vco_length" | value mean_v)
+    amplitude=$(calc "$("$meas" clock "$tank" --signal 'v(outp)' --level "$offset" --from "$vco_from" | value swing_v)/2")
     simulate edge_noise edgenoise.sp tran=5e-9 freq=4e9 amplitude="$amplitude" offset="$offset" treset=0.3e-9 \
         tref=2.85e-9
     local group

@@ -172,9 +172,28 @@ The whole CI run of a2a3ccf in a clean clone (`.ci/run`, empty HOME) on an 8-cor
 | start | 5.6 (5.6) | 3.9 (3.9) | 4.5 (4.5) |
 | vco | 19.2 (2.5) | 16.5 (2.4) | 20.0 (3.0) |
 
-The planted faults took 32.0 CPU minutes in the lpf fault's model benches and 12.7 in the prescaler fault's divider benches. CPU time on this machine depends on what else runs. The same 14 ns oscillator run takes 13.5 s of CPU with four runs on the machine and 23.3 s with twenty-one, and a ten-cycle whole-deck run takes 13.4 to 13.7 CPU minutes beside a few small runs, 17.3 to 19.4 minutes beside six other whole-deck runs, and up to 29 minutes among eight, which hold about 750 MB each. The cuts made for the slower machine:
+The whole CI run of 727def8 (the cuts below, with `make` in a second clone beside it for its first 68 minutes) ran the rows in about 90 minutes of signoff with 558 CPU minutes in the rows of `sokclk.toml` and 23 in `clkgen.toml`, and failed: the model bench's noise runs at ss read the tank of an 8 ns tuning run from 7 to 14 ns. That is mended, and the model bench at ss, run again alone (`signoff sim`, 12.1 CPU minutes), meets its rows: jitter 0.922 ps (estimate), bandwidth 1.920 MHz, phase margin 63.75 degrees, cold start 337.82 us. The mended commit has had no whole run yet. Its summary of the rows (model at ss without its noise runs):
 
-- Every ngspice run first takes one of the machine's slots, one a core (`bench/common.sh`), so that at most eight runs share the eight cores whatever signoff starts. signoff starts twelve benches at once, so that the agree benches start while the cycles benches run.
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| agree | 42.5 (14.2) | 37.5 (12.0) | 46.2 (14.6) |
+| clkpath (clkgen) | 7.1 (0.5) | 6.3 (0.4) | 9.9 (0.6) |
+| cycles | 67.2 (18.4) | 62.0 (16.6) | 67.8 (17.4) |
+| divider | 4.4 (1.9) | 3.9 (1.8) | 4.3 (1.7) |
+| drift | 3.0 (0.3) | 3.7 (0.3) | 3.7 (0.3) |
+| model | 7.2 (0.3) | 6.9 (0.3) | 8.1 (0.4) |
+| monitor | 8.6 (1.9) | 9.9 (1.7) | 9.5 (1.3) |
+| pfd | 2.4 (0.7) | 2.3 (0.6) | 2.8 (1.2) |
+| quad | 2.3 (2.0) | 2.4 (1.9) | 2.8 (2.4) |
+| quad, 20 samples at tt | 48.9 (2.4) |  |  |
+| settle | 10.4 (4.7) | 9.3 (4.9) | 10.6 (5.1) |
+| start | 7.1 (7.1) | 6.5 (6.5) | 8.5 (8.5) |
+| vco | 17.3 (3.1) | 12.5 (2.0) | 15.3 (2.4) |
+
+In the run of a2a3ccf the planted faults took 32.0 CPU minutes in the lpf fault's model benches and 12.7 in the prescaler fault's divider benches. CPU time on this machine depends on what else runs. The same 14 ns oscillator run takes 13.5 s of CPU with four runs on the machine and 23.3 s with twenty-one, and a ten-cycle whole-deck run takes 13.4 to 13.7 CPU minutes beside a few small runs, 17.3 to 19.4 minutes beside six other whole-deck runs, and up to 29 minutes among eight, which hold about 750 MB each. The cuts made for the slower machine:
+
+- Every ngspice run first takes one of the machine's slots, one a core (`bench/common.sh`), so that at most eight runs share the eight cores whatever signoff starts. A whole-deck run that waits goes before the smaller runs, and at most six of the eight slots hold whole-deck runs, so that the smaller benches' chains keep moving. signoff starts sixteen benches at once, so that every corner of the vco, settle, cycles, model and agree benches starts at once (with twelve the agree benches started 14 to 19 minutes into the run).
+- The oscillator runs of the vco deck (calibration, bank search, tuning curves, drift) last 8 ns and are read from 4 ns, against 14 ns read from 7 ns before. In the 14 ns runs of the vco bench at tt, ss and ff the tank held at least 89 % of its final swing by 4 ns at every code, and the two readings of the frequency lay within 0.41 MHz of each other. Single-bench runs at tt of 598e787 against the same benches of ee8151a: the vco bench took 14.7 CPU minutes against 20.1, and drift 2.7 against 4.0 (each beside two to four other benches, so these times are rough); bank_high 4.43237 to 4.43186 GHz, bank_overlap 85.515 to 85.426 MHz, the lock VCTRL of the searched code 1.0442 to 1.0463 V, drift_vctrl 0.2601 to 0.2575 V, drift_kvco_low 148.70 to 148.55 MHz/V and drift_kvco_high 157.98 to 157.85 MHz/V. In the rows of the whole run of 727def8 (which failed on the model bench at ss, see below), against the whole run of bc086fa, lock_settle moved from 6.03 / 6.64 / 7.45 to 6.34 / 6.31 / 7.84 ps and cycles_drift from -10.30 / -4.83 / -13.18 to -10.19 / -6.64 / -11.24 ps at tt / ss / ff, so the drift at ss, 0.17 ps inside its limit before, is now outside it by 1.64 ps (pending); model_agreement reads 16.74 / 19.03 / 18.06 %. The results table above still holds the run of a2a3ccf.
 - The model bench runs every code at VDD/2, where the calibration holds VCTRL, and only the searched code and its two neighbours across the window (30 tuning runs against 43). Its noise runs are made at ss only, and `make jitter` makes them at the other corners.
 - The agree bench runs its own bank search and the searched code's curve from VDD/2 to one grid point past the two around 4.0 GHz (five to seven tuning runs against 43). Its two whole-deck runs keep their nine REF edges, because the transistors' response to the step peaks in their last period (51.9 ns after the step at tt).
 - The bank search of the settle, cycles, agree and drift benches walks from code 7 to the two codes around 4.0 GHz, which ends on the pair of the calibration's binary search in two to four runs against six.

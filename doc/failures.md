@@ -140,6 +140,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The first run with slots ran one ngspice process at a time,** because signoff sets OMP_NUM_THREADS=1 for its tools and nproc counts that as the cores. The slots are counted with that variable unset.
 - **Serving the whole-deck runs first made the run slower.** With signoff starting sixteen benches and the cycles and agree runs taking every free slot first, eight whole-deck runs ran together for about an hour. Each holds about 750 MB against 150 MB for an oscillator run, so together they are held up by the memory. The ten-cycle runs then took 24 to 29 CPU minutes each, the agree runs 20 to 22, and the other benches waited, so that run was stopped after 60 minutes with 496 CPU minutes spent. The slots serve every run alike again, and signoff starts twelve benches, so that the agree benches start while the cycles benches run.
 - **Whole-deck runs held to half the slots kept their CPU time and waited behind the smaller runs.** The run of 598e787 let at most four of the eight slots hold whole-deck runs. Its ten-cycle runs at tt still took 16.5 to 17.4 CPU minutes (16.2 in the whole run of bc086fa, about 13 with three whole-deck runs and a few small runs beside them), so the smaller runs slow a whole-deck run about as much as other whole-deck runs do. 56 minutes into signoff the agree bench at tt waited for a slot while three heavy slots were in use and the other five held quad samples and monitor runs, and the whole-deck runs of agree at ss and ff had not reached their placement runs. That run was stopped 66 minutes into signoff. A whole-deck run that waits now goes before the smaller runs, and at most six of the eight slots hold whole-deck runs.
+- **The whole CI run of 727def8 failed on the model bench at ss.** The oscillator runs of the vco deck had become 8 ns long, read from 4 ns, but the noise runs (bench/loopnoise.sh) still read the searched code's tuning run from 7 to 14 ns for the tank's swing and common mode, and sokmeas stopped on a window outside the run. The grep for the old window had found those lines and they were left as the noise runs' own. They now read the same window as every other oscillator run.
 - **With signoff starting eight benches, the agree benches started only 35 minutes into the run,** behind the settle, cycles and model benches, and their whole-deck runs made the run's tail.
 - **The agree bench's two whole-deck runs were not shortened.** At tt the transistors' response to the 100 ps step peaks 51.9 ns after the step, in the last of the seven periods that the nine REF edges give, so a shorter run moves step_error_pct. The bench now runs its own bank search and the searched code's curve around lock (five to seven tuning runs against 43 from the model bench). At tt it gives the same step_error_pct (15.638 %) and model VCTRL (1.0168 V) as before, in 31.1 CPU minutes against 41.3 for the same bench of aa0fb73 on the same machine.
 - **The model bench ran 13 tuning runs at the window end of codes that the loop never takes.** It now runs every code at VDD/2 only, and the searched code and its two neighbours across the window. At tt bandwidth, phase margin and cold start stay at 1.9094 MHz, 64.791 degrees and 337.82 us, and the bench takes 6.5 CPU minutes without the noise runs, which CI now makes at ss only.
