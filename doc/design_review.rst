@@ -333,7 +333,7 @@ Review of the plan for logic, model, corners and layout
      - high
      - Lane stages on one threshold family. Regular-threshold stages hold 48.4 to 48.6 % behind
        clean clocks at every corner, but behind vcobuf they take tt and ff out of the duty window,
-       so they wait on a branch until the phases are centred upstream.
+       so they are left out of the design until the phases are centred upstream.
      - None yet in the product. ``quad.duty_pct`` and ``crossing_quadrature`` in
        ``signoff/pending`` hold the attempt
    * - 31
@@ -344,7 +344,7 @@ Review of the plan for logic, model, corners and layout
        faster edges where the spread is set.
      - ``quad.quad_error_deg`` and ``quad.duty_pct`` under mismatch (rows ``quadrature`` and
        ``duty``, pending). With the servo closed the worst of 20 samples at tt is -8.93 degrees and
-       46.67 % (quad bench of branch issue14-servo at tt alone), against 13.31 degrees and 45.14 %
+       46.67 % (quad bench with the servo at tt alone), against 13.31 degrees and 45.14 %
        without it, because the servo's own offset reaches 3.5 degrees (row ``servo_offset``,
        pending). The shared first stage a phase is not built
    * - 32
@@ -375,7 +375,7 @@ Review of the plan for logic, model, corners and layout
      - The complementary pairs are held 180 degrees apart too, by SKI and SKQ from the servo or by
        cross-coupled lines, and the lane output stages are sized for their spread.
      - Not built. qservo has SKI and SKQ ports and holds them at mid-scale, and a drawn trim of
-       qdiv's phase drivers is on branch issue14-skew, not merged (``qservo_pairs`` in
+       qdiv's phase drivers was tried and not kept in the design (``qservo_pairs`` in
        ``signoff/pending``). The quad bench prints the four adjacent spacings, their I to Q
        balance and the two pair errors (``pair_i_deg``, ``pair_q_deg``)
    * - 41

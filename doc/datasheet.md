@@ -91,7 +91,7 @@ The servo is a continuous circuit with no stored code, so every figure below is 
 | balance left at the driven phases, 20 samples at tt | -3.51 to +2.95 deg | | | quad bench, same (pending) |
 | supply power | 0.99 mW | | | quad bench, same |
 
-The servo corrects the I to Q spacing only. SKI and SKQ, with which it is to hold the complementary pairs, are held at mid-scale and not yet used. The figures come from single bench runs of the servo's branch (issue14-servo).
+The servo corrects the I to Q spacing only. SKI and SKQ, with which it is to hold the complementary pairs, are held at mid-scale and not yet used. The figures come from single bench runs made when the servo was added.
 
 ## Performance
 

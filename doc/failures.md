@@ -37,7 +37,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Stronger keepers meant to correct duty broke division at 4.7 GHz at ss,** so they were not kept.
 - **With both clocks high at the start, both sides of each latch were pulled low alike and the divider never divided.** At its operating point vcobuf rests with CKP and CKN both near 1.77 V, and the shared clock switch then drives both halves of the symmetric latch alike. The decks now also start vcobuf's last stages by .ic with CKP and CKN apart, as the tank's starting crossing has them. The quad deck no longer does. From rest, with only the tank started at its running state, the divider leaves the equal-output state by itself at tt, ss and ff (phases toggling from about 0.5, 0.8 and 0.9 ns), and the start bench shows the same for the oscillator's own start and a restart.
 - **With its clocks at rest qdiv runs free and the lanes carry it.** In the start bench the phases toggle at 1.17 GHz while CKP and CKN both rest high with EN low, and at 0.77 GHz while both sit low as the tank's common mode falls at tt. The divider takes up the tank within a few cycles once the tank swings, and every lane period of both starts spans two tank periods at tt, ss and ff. The lanes are therefore not quiet while the oscillator is off, which no row judges yet.
-- **Lane stages all on regular-threshold devices, which case 30 asks for, moved the nominal lane duty out of its window at tt and ff** (47.89 / 52.28 / 47.85 % at tt / ss / ff in the quad bench, against 48.54 / 53.91 / 48.15 %) and drew 1.8 mW more at tt. Behind clean clocks those lanes hold 48.4 to 48.6 % at every corner, so the spread is the phases' (50.5 / 53.0 / 49.4 % behind vcobuf), which no fixed lane offset fits within 4 %. At ss, 1.71 V and -40 C they read 41.35 % (40.81 % before), because the phases themselves arrive at 45.3 %. The design stays on a branch (issue14-lanes) until the phases are centred upstream.
+- **Lane stages all on regular-threshold devices, which case 30 asks for, moved the nominal lane duty out of its window at tt and ff** (47.89 / 52.28 / 47.85 % at tt / ss / ff in the quad bench, against 48.54 / 53.91 / 48.15 %) and drew 1.8 mW more at tt. Behind clean clocks those lanes hold 48.4 to 48.6 % at every corner, so the spread is the phases' (50.5 / 53.0 / 49.4 % behind vcobuf), which no fixed lane offset fits within 4 %. At ss, 1.71 V and -40 C they read 41.35 % (40.81 % before), because the phases themselves arrive at 45.3 %. These stages were left out of the design until the phases are centred upstream.
 - **The first drawn lanebuf had 2,432 off-grid errors on licon, li and mcon.** Contact rows were centred by integer halving and landed on 1 nm steps. Every cut is now snapped to the 5 nm grid.
 - **Each lane input stub coupled 0.20 fF to the output of the chain on its left, which switches with the next phase, and the first chain had no neighbour.** A VDD met2 line beside every input stub brings the coupling to 0.02 fF and the four inputs within 0.011 fF of each other.
 - **The first drawn qdiv added 16 fF to each latch net and divided only to 3.0 to 3.5 GHz at ss.** Eight full-width met2 tracks with shields, wide met1 columns across them and separate keepers made the load. The clocks moved to met3 at the gate rows, the four latch tracks became minimum width and trimmed to their taps, and the keepers share the drivers' gate bars (7.2 fF a net, 3.9 GHz at ss).
@@ -58,7 +58,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **With EN low the running integrator pushed 20 uA into the mid-scale divider,** which rose by 0.56 V, and CORP and CORN followed to 1.78 V. Every current of the servo is now off while EN is low.
 - **A regular pmos tail at L = 1 to 2 um sat in triode** (tail node at 1.6 V with the gate at 0.34 V), so the tail current followed the products and the outputs' common level wandered by 30 mV over 10 ns. The tail, the pair and the mirrors are lvt pmos.
 - **Operating points solved from two open-loop levels missed by up to a factor of two.** The quad bench first held CORP and CORN at two differences for 6 ns each and solved a straight line through the servo's error, read from the phases and then from its own sums. Both were still settling from the divider's start and the input bias of vcobuf (about 1.6 ns), and the closed runs then took more than 20 ns to settle in 9 of 20 samples. The quad bench now holds the servo at mid-scale until 7 ns and runs closed to 32 ns, where the lanes settle within 12.8 to 24.3 ns.
-- **The whole CI run of 67ed90f failed lock_settle at ss (99.35 ps against 20), so this branch was not merged.** In the settle bench at ss, lock took 2.106 us against 1.882 us on 3daec7f, and the hold window that starts at 2 us held the end of the acquisition. Code 5 at ss and VDD/2 tunes to 3.9727 GHz against 3.9778 GHz before, so the loop starts 27.3 MHz from 4.0 GHz instead of 22.2. Coupling capacitors of 32 fF instead of 72 fF for the CKPRE chain and its balance left it at 3.9729 GHz and 93.8 ps (settle bench at ss alone), so the shift comes from vcobuf's inputs as a whole (the injectors and the first stages' operating point), not from the new coupling alone. An offset of half a bank step can also occur without the servo, so the acquisition at ss has little margin in itself. Fix: the settling run is the lock plus its hold window, and the worst landing (half a bank step, 27.3 MHz here) locks in 2.11 us at ss, so the run is now 5 us, with the window from 3 to 5 us. Single settle benches of 2821331 with the 5 us run gave hold_error_ps 6.03 / 6.64 / 7.45 at tt / ss / ff, with lock_us 1.514 / 2.106 / 1.306 unchanged; VCTRL at ss is still within 0.1 mV of its final 1.045 V from 2.5 us on.
+- **The whole CI run of 67ed90f failed lock_settle at ss (99.35 ps against 20), so the servo was not taken into the design until this was mended.** In the settle bench at ss, lock took 2.106 us against 1.882 us on 3daec7f, and the hold window that starts at 2 us held the end of the acquisition. Code 5 at ss and VDD/2 tunes to 3.9727 GHz against 3.9778 GHz before, so the loop starts 27.3 MHz from 4.0 GHz instead of 22.2. Coupling capacitors of 32 fF instead of 72 fF for the CKPRE chain and its balance left it at 3.9729 GHz and 93.8 ps (settle bench at ss alone), so the shift comes from vcobuf's inputs as a whole (the injectors and the first stages' operating point), not from the new coupling alone. An offset of half a bank step can also occur without the servo, so the acquisition at ss has little margin in itself. Fix: the settling run is the lock plus its hold window, and the worst landing (half a bank step, 27.3 MHz here) locks in 2.11 us at ss, so the run is now 5 us, with the window from 3 to 5 us. Single settle benches of 2821331 with the 5 us run gave hold_error_ps 6.03 / 6.64 / 7.45 at tt / ss / ff, with lock_us 1.514 / 2.106 / 1.306 unchanged; VCTRL at ss is still within 0.1 mV of its final 1.045 V from 2.5 us on.
 - **The servo's own offset under mismatch reaches -3.51 and +2.95 degrees over the 20 samples at tt,** against 0.5 (0.05 degrees without mismatch). Each squarer's threshold moves the rising edge of its phase by about 0.7 ps against the phases' 120 ps edges (the NAND's devices are 1 and 1.5 um), and each NOR adds its own delay mismatch. This is open (servo_offset in signoff/pending).
 
 ## monitor
@@ -72,7 +72,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Driven by phase drivers with 70 to 100 ps edges, the pass-gate XORs read -14.6 degrees for -8 at tt, and the duty readings were 2.0 to 2.3 % low.** The 114 to 136 ps XOR pulses never reached a rail, and the pass gates tied the phases together at each select change. Each phase is now squared by a NAND gated by the monitor enable and an inverter.
 - **Buffered phases into the same XORs still read 10.1 degrees for 8 at tt.** Each XOR output had to settle within its pulse, so wide pulses grew wider. The two XORs are now four tri-state NANDs (I.QB and IB.Q against Q.I and QB.IB), each low for a quarter period with three quarters to recover, giving 0.21, 0.55 and 0.08 degrees at tt, ss and ff.
 - **The duty reading follows the first buffer stage's threshold against the phases' slow edges.** The error moves by about 1.35 % for each um of that stage's pmos at tt, and ss reads about 2.5 % lower than ff. With the pmos at 6.2 um the error is +0.89, -1.22 and +1.41 % against the 0.5 % of the own row. This is open.
-- **A servo that held the monitor's first buffer stages at a static trip point of 7/15 of VDD, through a trim branch beside each nmos stack, made the duty reading worse: 1.69 % at tt and 4.29 % at ss** (monitor bench, branch issue14-monitor; ff not run in the bench, -1.97 % for I at 46 % in a run by hand). The old stage trips near 0.85 V at every corner and its edges balance only by switching speed, which a trim set for a static target changes, and the servo hit its limit at ss. Split with I at 46 %, the first stage gives -0.13 / -0.80 / +0.13 % at tt / ss / ff and the duty units against the static reference +0.71 / -0.42 / +1.06 %, so the averaging path is the larger part at tt and ff. The servo was not kept. A reference path through replicas of the same stages is the next step.
+- **A servo that held the monitor's first buffer stages at a static trip point of 7/15 of VDD, through a trim branch beside each nmos stack, made the duty reading worse: 1.69 % at tt and 4.29 % at ss** (monitor bench; ff not run in the bench, -1.97 % for I at 46 % in a run by hand). The old stage trips near 0.85 V at every corner and its edges balance only by switching speed, which a trim set for a static target changes, and the servo hit its limit at ss. Split with I at 46 %, the first stage gives -0.13 / -0.80 / +0.13 % at tt / ss / ff and the duty units against the static reference +0.71 / -0.42 / +1.06 %, so the averaging path is the larger part at tt and ff. The servo was not kept. A reference path through replicas of the same stages is the next step.
 
 ## bias, cp and lpf
 
