@@ -53,10 +53,8 @@ unit: tools
 
 # The configurations run side by side, each with its own log, so that the short clkgen run fills
 # cores that the long sokclk run leaves idle near its end. Each log is printed when its run ends.
-# signoff starts up to SIGNOFF_JOBS benches at once. With twelve it started the agree benches only
-# when a settle bench ended, 14 to 19 minutes into the run, while their whole-deck runs end the run;
-# sixteen start every corner of vco, settle, cycles, model and agree at once. The benches share the
-# machine's cores through their own run slots (bench/common.sh).
+# signoff starts up to SIGNOFF_JOBS benches at once, so that every corner of the long benches starts at
+# once, and the benches share the machine's cores through their own run slots (bench/common.sh).
 SIGNOFF_JOBS ?= 16
 signoff: tools layout
 	@mkdir -p $(BUILD)

@@ -41,16 +41,18 @@ mkdir -p "$slot_folder" || fail "cannot make the run slots in $slot_folder"
 
 # A run of the whole deck holds about 1 GB, and its CPU time grows with the runs beside it: the same
 # 6 ns whole-deck run took 75 CPU seconds alone, 85 to 89 with four of them at once and 112 to 154
-# with eight on the eight cores. The whole-deck runs of cycles and agree are the longest chain of a
-# whole run, so a whole-deck run that waits for a slot goes before the smaller runs, and at most all
-# but two slots hold whole-deck runs, so that the smaller benches' chains keep moving.
+# with eight on the eight cores. The cycles bench's chain of runs (its block runs, then its whole-deck
+# runs) is the longest of a whole run, so a waiting run goes first in this order: a whole-deck run,
+# then a smaller run of the chain, then the rest. At most all but two slots hold whole-deck runs, so
+# that the smaller benches' chains keep moving.
 heavy_decks="cycles.sp"
+chain_benches="cycles"
 heavy_slots=${SOKBENCH_HEAVY_SLOTS:-$(( slots > 2 ? slots - 2 : 1 ))}
 
-# waiting_heavy: true while a whole-deck run of a live process waits for its slot and a heavy slot is free
-waiting_heavy() {
-    local mark pid found=1 heavy
-    for mark in "$slot_folder"/waiting.*; do
+# live_mark KIND: true while a run of a live process has left a mark KIND.PID while it waits for its slot
+live_mark() {
+    local mark pid found=1
+    for mark in "$slot_folder/$1".*; do
         [ -e "$mark" ] || continue
         pid=${mark##*.}
         if kill -0 "$pid" 2> /dev/null; then
@@ -59,7 +61,13 @@ waiting_heavy() {
             rm -f "$mark"
         fi
     done
-    [ "$found" -eq 0 ] || return 1
+    return $found
+}
+
+# waiting_heavy: true while a whole-deck run waits for its slot and a heavy slot is free
+waiting_heavy() {
+    local heavy
+    live_mark waiting || return 1
     for heavy in $(seq 1 "$heavy_slots"); do
         flock -n -E 200 "$slot_folder/heavy$heavy" true && return 0
     done
@@ -71,18 +79,23 @@ waiting_heavy() {
 # status is ngspice's
 ngspice_in() {
     local run=$1 deck=$2 log=$3 cpu=$4 slot heavy first locks status TIMEFORMAT='%U %S'
-    local pool=0 mark=""
+    local pool=0 mark="" chain=0
     case " $heavy_decks " in
         *" $(basename "$deck") "*) pool=$heavy_slots ;;
     esac
+    case " $chain_benches " in
+        *" ${bench:-} "*) chain=1 ;;
+    esac
     if [ "$pool" -gt 0 ]; then
         mark=$slot_folder/waiting.$BASHPID
-        : > "$mark"
+    elif [ "$chain" -eq 1 ]; then
+        mark=$slot_folder/chain.$BASHPID
     fi
+    [ -z "$mark" ] || : > "$mark"
     # Heavy slot 0 means none: a smaller run takes no heavy slot, and a whole-deck run one of 1 to pool.
     first=$(( pool > 0 ? 1 : 0 ))
     while :; do
-        if [ "$pool" -gt 0 ] || ! waiting_heavy; then
+        if [ "$pool" -gt 0 ] || { ! waiting_heavy && { [ "$chain" -eq 1 ] || ! live_mark chain; }; }; then
             for slot in $(seq 1 "$slots"); do
                 for heavy in $(seq "$first" "$pool"); do
                     locks=()

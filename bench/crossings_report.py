@@ -157,7 +157,7 @@ def main():
           f"of bench/crossings_corners.toml. {len(ran)} of {len(runs)} bench runs were made, and their ngspice "
           f"runs took {ngspice_total:.1f} CPU minutes. Every verdict below is the one that signoff wrote for the "
           f"run. qdiv and lanebuf are simulated from their extracted layouts in every "
-          f"bench that holds them, and the other blocks from their schematics. The settle, cycles, agree, drift and logic benches were not run "
+          f"bench that holds them, and the other blocks from their schematics. The settle, cycles, drift and logic benches were not run "
           f"at the crossings.")
     write("")
     write("| Crossing | Process | Supply | Temperature | Resistors and capacitors |")

@@ -275,6 +275,9 @@ std::string response_command(const Options& options)
     auto index = options.number("index");
     if (index != std::floor(index) || index < 0)
         throw MeasureError("--index must be a whole number from 0");
+    double count = options.has("edges") ? options.number("edges") : 0;
+    if (count != std::floor(count) || count < 0 || (options.has("edges") && count < 1))
+        throw MeasureError("--edges must be a whole number from 1");
 
     // The model prints one row for each reference period from its time zero, where its REF edge 0 lies.
     std::vector<double> model;
@@ -290,8 +293,8 @@ std::string response_command(const Options& options)
     WaveTable step(options.text("step"));
     StepRuns runs{base.signal(options.text("ref")), base.signal(options.text("vctrl")),
                   step.signal(options.text("vctrl"))};
-    auto transistors = step_response(runs, level, int(index));
-    auto edges = crossings(runs.base_ref, level, Slope::rising);
+    auto transistors = step_response(runs, level, int(index), int(count));
+    auto edges = step_edges(runs, level, int(count));
     double period = (edges.back() - edges.front()) / double(edges.size() - 1);
 
     return print(measure_response(transistors, model, period));
@@ -437,7 +440,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"power", {{"vdd", "from", "to"}, {}, power_command}},
         {"tank", {{"plus", "minus", "from", "to"}, {}, tank_command}},
         {"phase", {{"plus", "minus", "signal", "from", "to"}, {}, phase_command}},
-        {"response", {{"base", "step", "model", "ref", "vctrl", "level", "index"}, {}, response_command}},
+        {"response", {{"base", "step", "model", "ref", "vctrl", "level", "index", "edges"}, {}, response_command}},
         {"offset", {{"ref", "fb", "current", "level"}, {}, offset_command}},
         {"isf", {{"kicked", "reference", "plus", "minus", "current", "kicks", "table"}, {}, isf_command}},
         {"points", {{"plus", "minus", "from", "count", "node"}, {}, points_command}},

@@ -7,9 +7,22 @@
 
 namespace sokmeas {
 
-std::vector<double> step_response(const StepRuns& runs, double level, int first_index)
+std::vector<double> step_edges(const StepRuns& runs, double level, int edge_count)
 {
     auto edges = crossings(runs.base_ref, level, Slope::rising);
+    if (edge_count < 0)
+        throw MeasureError("a count of REF edges cannot be negative");
+    if (edge_count > 0) {
+        if (edges.size() < std::size_t(edge_count))
+            throw MeasureError(std::to_string(edge_count) + " REF edges needed, found " + std::to_string(edges.size()));
+        edges.resize(std::size_t(edge_count));
+    }
+    return edges;
+}
+
+std::vector<double> step_response(const StepRuns& runs, double level, int first_index, int edge_count)
+{
+    auto edges = step_edges(runs, level, edge_count);
     if (first_index < 0 || edges.size() < std::size_t(first_index) + 3)
         throw MeasureError("2 periods after REF edge " + std::to_string(first_index) + " needed, found "
                            + std::to_string(edges.size()) + " REF edges");

@@ -59,8 +59,20 @@ void test_response()
     check::near(figure(compared, "step_error_pct"), 15, 0.6, "worst difference first");
     check::near(figure(compared, "model_peak_mv"), -20, 0.1, "model peak");
 
+    // The first six of the eleven REF edges: periods 2 to 4 only, and the later ones are left out
+    auto counted = step_response(runs, 0.9, 2, 6);
+    check::that(counted.size() == 3, "three periods from edge 2 to edge 5");
+    for (std::size_t k = 0; k < counted.size(); ++k)
+        check::near(counted[k], offsets[k], 0.1e-3, "counted period " + std::to_string(k));
+    check::that(step_edges(runs, 0.9, 6).size() == 6, "six edges kept");
+    check::near(step_edges(runs, 0.9, 6).back(), 50e-9, 50e-12, "the sixth edge");
+    check::that(step_edges(runs, 0.9).size() == 11, "every edge without a count");
+
     // Failures
     check::fails([&] { step_response(runs, 0.9, 9); }, "one period after the step edge");
+    check::fails([&] { step_response(runs, 0.9, 2, 12); }, "more edges asked than the run holds");
+    check::fails([&] { step_response(runs, 0.9, 2, 4); }, "too few counted edges for two periods");
+    check::fails([&] { step_edges(runs, 0.9, -1); }, "negative count");
     check::fails([&] { measure_response(response, {offsets.begin(), offsets.begin() + 3}, period); }, "short model");
     check::fails([&] { measure_response(std::vector<double>(4, 0.0), {}, period); }, "flat response");
 }
