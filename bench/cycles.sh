@@ -1,31 +1,33 @@
 # REFERENCE CYCLES AND PHASE STEP ON TRANSISTORS
-# One preparation (calibration, bank search in tuning runs, the model's block runs at the searched
-# code, the lock start, the placement of REF and the static offset), then four whole-deck runs in
-# lock side by side: no error, a 30 ps lead, a 30 ps lag, and every REF edge from edge 1 on 100 ps
-# later. The step's response is read against the first nine REF edges of the run with no error.
 # shellcheck source=bench/model.sh
 source "$decks/model.sh"
 
+# Every REF edge from edge 1 on is 100 ps later. The response is read over the first nine REF edges
+# of the run with no error, because the transistors' response peaks in the last of those periods.
 step_size=100e-12
 step_index=1
 step_edges=9
 
-# step_tuning: the bank search of the calibration in tuning runs, then the searched code's curve on the
-# model bench's grid, from VDD/2 toward 4.0 GHz until two points lie around it, and one point past
-# each of them (sets code). The step response moves VCTRL by millivolts, so the model reads only the
-# segments around the lock point.
-step_tuning() {
+# step_search: the bank search of the calibration in tuning runs (sets code)
+step_search() {
     : > "$work/tuning_rows.txt"
-    tuned() {
-        if ! awk -v code="$1" -v vctrl="$2" '$1 == code && $2 == vctrl { found = 1 } END { exit !found }' "$work/tuning_rows.txt"; then
-            tuning_point "$1" "$2"
-            cat "$work/tuning_code$1_$2/row.txt" >> "$work/tuning_rows.txt"
-        fi
-        tabled "$1" "$2"
-    }
     search tuned > "$work/search.txt"
     code=$(tail -n 1 "$work/search.txt")
+}
 
+# tuned CODE VCTRL: the frequency of a tuning run, made once
+tuned() {
+    if ! awk -v code="$1" -v vctrl="$2" '$1 == code && $2 == vctrl { found = 1 } END { exit !found }' "$work/tuning_rows.txt"; then
+        tuning_point "$1" "$2"
+        cat "$work/tuning_code$1_$2/row.txt" >> "$work/tuning_rows.txt"
+    fi
+    tabled "$1" "$2"
+}
+
+# step_curve: the searched code's curve on the model bench's grid, from VDD/2 toward 4.0 GHz until two
+# points lie around it, and one point past each of them. The step response moves VCTRL by
+# millivolts, so the model reads only the segments around the lock point.
+step_curve() {
     local grid middle index step freq below above
     mapfile -t grid < <(grid_voltages)
     for index in "${!grid[@]}"; do
@@ -53,15 +55,17 @@ step_tuning() {
 
 bench_cycles() {
     local code vstart first period freq offset cport
-    local tables=$work/tables model=$root/build/sokmodel vmodel blocks
+    local tables=$work/tables model=$root/build/sokmodel vmodel blocks curve
     [ -x "$model" ] || fail "no loop model at $model; run make first"
     mkdir -p "$tables"
 
     # PREPARATION
-    # The model's block runs need only the code, so they run beside the lock start.
+    # The model's curve and block runs need only the code, so they run beside the lock start.
     seed_vco
     calibrate
-    step_tuning
+    step_search
+    step_curve > "$work/step_curve.txt" &
+    curve=$!
     loop_blocks "$code" > "$work/loop_blocks.txt" &
     blocks=$!
     lock_start "$code" "tuning_code${code}_$vmid"
@@ -85,6 +89,7 @@ bench_cycles() {
     reference "$ref_first" "$period" 0 "$step_edges" "$step_index" "$step_size" > "$work/reference_step.spice"
     lock_run step "$work/state.txt" "$vstart" "$step_stop" 1 "$work/reference_step.spice" &
     jobs+=($!)
+    wait "$curve" || fail "the model's tuning runs failed (see $work/step_curve.txt)"
     wait "$blocks" || fail "the model's block runs failed (see $work/loop_blocks.txt)"
     for run in "${jobs[@]}"; do
         wait "$run" || fail "a reference cycles run failed"
