@@ -75,32 +75,29 @@ divide_at() {
     divided=$((errors == 0))
 }
 
-# The clock rises from 4.0 GHz until qdiv first fails, in steps of 100 MHz up to 5.0 GHz, which holds
-# 1.1 times the bank top at every corner, and of 400 MHz above, the last of them followed by steps of
-# 100 MHz from the last pass. The figure is the top of the range that divides on that grid. A qdiv
-# that fails at 4.0 GHz is followed down instead. At 10 GHz the search stops and prints
-# speed_capped = 1, because the 30 ps source edges take half the clock period there.
+# The clock is bisected on a 100 MHz grid between 4.0 GHz, which divides, and a failure taken to lie
+# one step above 10 GHz. The figure is the top of the range that divides on that grid. A qdiv that
+# fails at 4.0 GHz is followed down instead. At 10 GHz the search stops and prints speed_capped = 1,
+# because the 30 ps source edges take half the clock period there.
+# Bisection assumes one edge between the clocks that divide and those that fail. It ends only on a
+# pair of runs one step apart, the top dividing and the next step failing, so the figure always lies
+# on an edge seen from both sides, though a second, lower edge could go unseen.
 speed() {
-    local mhz=4000 next step=100 capped=0 divided top_ghz
+    local mhz=4000 high=10100 middle capped=0 divided top_ghz
     bank_top
     echo "# clock_mhz errors" > "$work/speed.txt"
     divide_at $mhz
     if [ $divided -eq 1 ]; then
-        while [ $mhz -lt 10000 ]; do
-            step=$((mhz < 5000 ? 100 : 400))
-            next=$((mhz + step > 10000 ? 10000 : mhz + step))
-            divide_at $next
-            [ $divided -eq 1 ] || break
-            mhz=$next
+        while [ $((high - mhz)) -gt 100 ]; do
+            middle=$((mhz + (high - mhz) / 200 * 100))
+            divide_at $middle
+            if [ $divided -eq 1 ]; then
+                mhz=$middle
+            else
+                high=$middle
+            fi
         done
         [ $mhz -lt 10000 ] || capped=1
-        if [ $step -gt 100 ] && [ $capped -eq 0 ]; then
-            while [ $((mhz + 100)) -lt $next ]; do
-                divide_at $((mhz + 100))
-                [ $divided -eq 1 ] || break
-                mhz=$((mhz + 100))
-            done
-        fi
     else
         while [ $mhz -gt 2000 ]; do
             mhz=$((mhz - 100))
