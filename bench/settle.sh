@@ -6,7 +6,13 @@ bench_settle() {
     code=$(search bank_oscillator | tail -n 1)
     echo "# vctrl freq_hz" > "$curve"
     for vctrl in $vlow $(calc "$vlow+0.2") $(calc "$vlow+0.4") $vmid $(calc "$vlow+0.6") $(calc "$vlow+0.8") $vhigh; do
-        freq=$(oscillator "curve_code${code}_$vctrl" "$code" "$vctrl")
+        # The bank search has run the searched code at VDD/2 already.
+        if [ "$vctrl" = "$vmid" ]; then
+            freq=$("$meas" freq "$work/search_code${code}_$vmid/wave.txt" --signal 'v(outp)' --minus 'v(outn)' \
+                --from $vco_from | value freq_hz)
+        else
+            freq=$(oscillator "curve_code${code}_$vctrl" "$code" "$vctrl")
+        fi
         echo "$vctrl $freq" >> "$curve"
     done
     sort -n -k1,1 -u -o "$curve" "$curve"
