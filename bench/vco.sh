@@ -4,21 +4,14 @@ bench_vco() {
     calibrate
     echo "# code vctrl freq_hz" > "$table"
 
-    # Window ends and middle of every code
+    # Window ends of every code
     for code in $(seq 0 15); do
-        for vctrl in $vlow $vmid $vhigh; do
+        for vctrl in $vlow $vhigh; do
             freq=$(oscillator "code${code}_$vctrl" "$code" "$vctrl")
             echo "$code $vctrl $freq" >> "$table"
         done
     done
-
-    # Denser curve of the code that the search takes, for the gain where lock lands
-    code=$("$meas" tuning "$table" --vdd "$vdd" --target 4e9 --landing 35e6 | value code)
-    for vctrl in $(grid_voltages | sed -e 1d -e '$d' | grep -vx -- "$vmid"); do
-        freq=$(oscillator "code${code}_$vctrl" "$code" "$vctrl")
-        echo "$code $vctrl $freq" >> "$table"
-    done
-    "$meas" tuning "$table" --vdd "$vdd" --target 4e9 --landing 35e6
+    "$meas" tuning "$table" --vdd "$vdd"
 
     # Division by 32 at both ends of the bank
     # The division deck starts from the operating point of the tuning deck. Its own guess at ff

@@ -182,9 +182,12 @@ std::string settle_command(const Options& options)
     return print(measure_settle(ref_edges, fb_edges, table.signal(vctrl), setup));
 }
 
+// Without the search's target and landing, only the bank's range is measured, from the window ends.
 std::string tuning_command(const Options& options)
 {
     double vdd = options.number("vdd");
+    if (!options.has("target") && !options.has("landing"))
+        return print(measure_bank(read_rows(options.file(), 3), vdd));
     double target = options.number("target");
     double landing = options.number("landing");
     return print(measure_tuning(read_rows(options.file(), 3), vdd, target, landing));

@@ -264,11 +264,11 @@ Figures measure_cycles(const LoopRun& base, const LoopRun& lead, const LoopRun& 
 
 // TUNING TABLES
 
-Figures measure_tuning(const Rows& rows, double vdd, double target, double landing)
-{
-    if (!(landing > 0))
-        throw MeasureError("--landing must be positive");
+namespace {
 
+// Curves of the 16 codes, each sorted and rising with vctrl
+std::vector<Curve> bank_curves(const Rows& rows)
+{
     const int codes = 16;
     std::vector<Curve> curves(codes);
     for (const auto& row : rows) {
@@ -276,26 +276,57 @@ Figures measure_tuning(const Rows& rows, double vdd, double target, double landi
             throw MeasureError("code " + show(row[0]) + " is not 0 to 15");
         curves[int(row[0])].push_back({row[1], row[2]});
     }
-
-    std::vector<double> bottom(codes), centre(codes), top(codes);
     for (int code = 0; code < codes; ++code) {
         std::string label = "code " + std::to_string(code);
         auto& curve = curves[code];
         curve = sorted_curve(curve, label);
         if (curve.size() < 2)
-            throw MeasureError(label + " needs rows at 0.4 V, vdd/2 and vdd - 0.4 V");
+            throw MeasureError(label + " needs rows at 0.4 V and vdd - 0.4 V");
         for (std::size_t i = 1; i < curve.size(); ++i)
             if (curve[i].freq <= curve[i - 1].freq)
                 throw MeasureError(label + " does not rise with vctrl at " + show(curve[i].vctrl) + " V");
-        bottom[code] = row_freq(curve, 0.4, label);
-        centre[code] = row_freq(curve, vdd / 2, label);
-        top[code] = row_freq(curve, vdd - 0.4, label);
+    }
+    return curves;
+}
+
+Figures bank_figures(const std::vector<Curve>& curves, double vdd)
+{
+    std::vector<double> bottom, top;
+    for (std::size_t code = 0; code < curves.size(); ++code) {
+        std::string label = "code " + std::to_string(code);
+        bottom.push_back(row_freq(curves[code], 0.4, label));
+        top.push_back(row_freq(curves[code], vdd - 0.4, label));
     }
 
     // Bank range
     double overlap = std::numeric_limits<double>::infinity();
-    for (int code = 0; code + 1 < codes; ++code)
+    for (std::size_t code = 0; code + 1 < curves.size(); ++code)
         overlap = std::min(overlap, top[code + 1] - bottom[code]);
+
+    return {
+        {"fmin_ghz", *std::min_element(bottom.begin(), bottom.end()) / 1e9},
+        {"fmax_ghz", *std::max_element(top.begin(), top.end()) / 1e9},
+        {"overlap_mhz", overlap / 1e6},
+    };
+}
+
+}  // namespace
+
+Figures measure_bank(const Rows& rows, double vdd)
+{
+    return bank_figures(bank_curves(rows), vdd);
+}
+
+Figures measure_tuning(const Rows& rows, double vdd, double target, double landing)
+{
+    if (!(landing > 0))
+        throw MeasureError("--landing must be positive");
+
+    auto curves = bank_curves(rows);
+    auto figures = bank_figures(curves, vdd);
+    std::vector<double> centre;
+    for (std::size_t code = 0; code < curves.size(); ++code)
+        centre.push_back(row_freq(curves[code], vdd / 2, "code " + std::to_string(code)));
 
     // Searched code
     int code = std::min_element(centre.begin(), centre.end(),
@@ -309,15 +340,13 @@ Figures measure_tuning(const Rows& rows, double vdd, double target, double landi
     check_reach(curve, low, label);
     check_reach(curve, high, label);
 
-    return {
-        {"fmin_ghz", *std::min_element(bottom.begin(), bottom.end()) / 1e9},
-        {"fmax_ghz", *std::max_element(top.begin(), top.end()) / 1e9},
-        {"overlap_mhz", overlap / 1e6},
+    figures.insert(figures.end(), {
         {"code", double(code)},
         {"vctrl_lock_v", vctrl_on(curve, segment(curve, target), target)},
         {"kvco_low_mhz_v", slope_at(curve, low) / 1e6},
         {"kvco_high_mhz_v", slope_at(curve, high) / 1e6},
-    };
+    });
+    return figures;
 }
 
 Figures measure_solve(const Rows& rows, double target)

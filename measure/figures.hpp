@@ -47,6 +47,7 @@ Figures measure_count(const std::vector<double>& osc, const std::vector<double>&
 Figures measure_settle(const std::vector<double>& ref, const std::vector<double>& fb, const Signal& vctrl,
                        const SettleSetup& setup);
 Figures measure_cycles(const LoopRun& base, const LoopRun& lead, const LoopRun& lag, double level, double from);
+Figures measure_bank(const Rows& rows, double vdd);
 Figures measure_tuning(const Rows& rows, double vdd, double target, double landing);
 Figures measure_solve(const Rows& rows, double target);
 Figures measure_mean(const Signal& signal, double from, double to);

@@ -184,6 +184,25 @@ void tables()
     check::near(single(tuning, "kvco_high_mhz_v"), 100, 1e-6, "cli kvco_high_mhz_v");
     check::that(tuning.out.find("code = 11\n") != std::string::npos, "code printed as an integer");
 
+    // Window ends only
+    std::string ends;
+    for (int c = 0; c < 16; ++c) {
+        double low = 4.40e9 - 40e6 * c;
+        for (double v : {0.4, 1.4})
+            ends += std::to_string(c) + " " + std::to_string(v) + " " + std::to_string(low + 100e6 * (v - 0.4)) + "\n";
+    }
+    write_text("cli_bank.txt", ends);
+    auto bank = call({"tuning", "cli_bank.txt", "--vdd", "1.8"});
+    check::near(single(bank, "fmin_ghz"), 3.80, 1e-9, "cli bank fmin_ghz");
+    check::near(single(bank, "fmax_ghz"), 4.50, 1e-9, "cli bank fmax_ghz");
+    check::near(single(bank, "overlap_mhz"), 60, 1e-6, "cli bank overlap_mhz");
+    check::that(bank.out.find("code") == std::string::npos, "cli bank prints no searched code");
+    expect_failure({"tuning", "cli_bank.txt", "--vdd", "1.8", "--target", "4.0e9", "--landing", "40e6"},
+                   "tuning search with no vdd/2 rows");
+    expect_failure({"tuning", "cli_tuning.txt", "--vdd", "1.8", "--target", "4.0e9"}, "tuning target without landing");
+    expect_failure({"tuning", "cli_tuning.txt", "--vdd", "1.8", "--landing", "40e6"}, "tuning landing without target");
+    expect_failure({"tuning", "cli_bank.txt"}, "tuning without vdd");
+
     write_text("cli_solve.txt", "0.4 3.9e9\n\n# middle\n0.9 4.0e9\n1.4 4.2e9\n");
     check::near(single(call({"solve", "cli_solve.txt", "--target", "4.05e9"}), "vctrl_v"), 1.025, 1e-9, "cli solve");
     check::near(single(call({"solve", "cli_solve.txt", "--target", "4.05e9"}), "kvco_hz_v"), 4e8, 1e-9, "cli solve gain of the upper segment");

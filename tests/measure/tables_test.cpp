@@ -92,6 +92,69 @@ void test_tuning()
     check::fails([] { measure_tuning(rows_of(bank()), 1.8, 4.0e9, 150e6); }, "landing beyond the rows");
 }
 
+// Window ends only, as the vco bench runs them
+void test_bank()
+{
+    auto ends = [](const std::vector<Code>& codes) {
+        Rows rows;
+        for (const auto& row : rows_of(codes))
+            if (row[1] != 0.9)
+                rows.push_back(row);
+        return rows;
+    };
+    auto figures = measure_bank(ends(bank()), 1.8);
+    check::near(figure(figures, "fmin_ghz"), 3.80, 1e-9, "bank fmin_ghz");
+    check::near(figure(figures, "fmax_ghz"), 4.50, 1e-9, "bank fmax_ghz");
+    check::near(figure(figures, "overlap_mhz"), 60, 1e-6, "bank even overlap_mhz");
+    check::that(figures.size() == 3, "bank figures only");
+    check::near(figure(measure_bank(rows_of(bank()), 1.8), "overlap_mhz"), 60, 1e-6, "bank with rows at vdd/2");
+
+    // Extremes and smallest overlap away from the ends of the bank
+    auto spread = bank();
+    spread[3].low = 3.70e9;
+    spread[9].high = 4.61e9;
+    spread[5].high -= 25e6;
+    auto spread_figures = measure_bank(ends(spread), 1.8);
+    check::near(figure(spread_figures, "fmin_ghz"), 3.70, 1e-9, "bank fmin_ghz at code 3");
+    check::near(figure(spread_figures, "fmax_ghz"), 4.61, 1e-9, "bank fmax_ghz at code 9");
+    check::near(figure(spread_figures, "overlap_mhz"), 35, 1e-6, "bank overlap at codes 4 and 5");
+    auto gap = bank();
+    gap[0].low += 80e6;
+    check::near(figure(measure_bank(ends(gap), 1.8), "overlap_mhz"), -20, 1e-6, "bank gap at codes 0 and 1");
+
+    // Another supply moves the top row
+    Rows low_supply;
+    for (auto row : ends(bank())) {
+        if (row[1] == 1.4)
+            row[1] = 1.22;
+        low_supply.push_back(row);
+    }
+    check::near(figure(measure_bank(low_supply, 1.62), "fmax_ghz"), 4.50, 1e-9, "bank top at vdd 1.62");
+    check::fails([&] { measure_bank(low_supply, 1.8); }, "bank with no row at vdd - 0.4 V");
+
+    // Failures
+    auto falling = bank();
+    falling[6].high = falling[6].low - 1e6;
+    check::fails([&] { measure_bank(ends(falling), 1.8); }, "bank falling curve");
+    auto one_end = ends(bank());
+    one_end.erase(std::remove_if(one_end.begin(), one_end.end(), [](auto& row) { return row[0] == 5 && row[1] == 0.4; }),
+                  one_end.end());
+    check::fails([&] { measure_bank(one_end, 1.8); }, "bank code 5 on one row");
+    auto no_bottom = rows_of(bank());
+    for (auto& row : no_bottom)
+        if (row[0] == 7 && row[1] == 0.4)
+            row[1] = 0.5;
+    check::fails([&] { measure_bank(no_bottom, 1.8); }, "bank code 7 with no row at 0.4 V");
+    auto no_code = ends(bank());
+    no_code.resize(no_code.size() - 2);
+    check::fails([&] { measure_bank(no_code, 1.8); }, "bank code 0 missing");
+    auto code_16 = ends(bank());
+    code_16.push_back({16, 0.4, 3.7e9});
+    check::fails([&] { measure_bank(code_16, 1.8); }, "bank code 16");
+    check::fails([] { measure_bank({}, 1.8); }, "bank with no rows");
+    check::fails([&] { measure_tuning(ends(bank()), 1.8, 4.0e9, 40e6); }, "search with no vdd/2 rows");
+}
+
 void test_solve()
 {
     const Rows rising{{0.9, 4.0e9}, {0.4, 3.9e9}, {1.4, 4.2e9}};
