@@ -256,7 +256,38 @@ oscillator() {
     [ -n "$cm" ] || fail "the oscillator common mode is not calibrated"
     # shellcheck disable=SC2046
     simulate "$run" vco.sp tran=$vco_length vctrl="$vctrl" cm="$cm" $(bits "$code")
-    "$meas" freq "$work/$run/wave.txt" --signal 'v(outp)' --minus 'v(outn)' --from $vco_from | value freq_hz
+    oscillator_freq "$run"
+}
+
+# oscillator_freq RUN: the frequency of an oscillator run made before
+oscillator_freq() {
+    "$meas" freq "$work/$1/wave.txt" --signal 'v(outp)' --minus 'v(outn)' --from $vco_from | value freq_hz
+}
+
+# tuning_point CODE VCTRL: one oscillator run, its row "code vctrl freq" in its folder's row.txt
+tuning_point() {
+    local run=tuning_code$1_$2 freq
+    freq=$(oscillator "$run" "$1" "$2")
+    echo "$1 $2 $freq" > "$work/$run/row.txt"
+}
+
+# tuning_points CODE:VCTRL...: the tuning runs four at a time, their rows added in the order given.
+# SOKBENCH_JOBS sets another count, for a bench that must share fewer cores.
+tuning_jobs=${SOKBENCH_JOBS:-4}
+tuning_points() {
+    local point running=() rows=() pid
+    for point in "$@"; do
+        tuning_point "${point%:*}" "${point#*:}" &
+        running+=($!)
+        rows+=("$work/tuning_code${point%:*}_${point#*:}/row.txt")
+        if [ ${#running[@]} -ge "$tuning_jobs" ] || [ "$point" = "${*: -1}" ]; then
+            for pid in "${running[@]}"; do
+                wait "$pid" || fail "a tuning run failed"
+            done
+            running=()
+        fi
+    done
+    cat "${rows[@]}" >> "$work/tuning_rows.txt"
 }
 
 # grid_voltages: the control voltages of a tuning curve, rising: the window's ends, VDD/2 and every

@@ -49,31 +49,6 @@ seed_vco() {
     cp "$work/nodeset_vco.spice" "$work/nodeset_port.spice"
 }
 
-tuning_point() {
-    local run=tuning_code$1_$2 freq
-    freq=$(oscillator "$run" "$1" "$2")
-    echo "$1 $2 $freq" > "$work/$run/row.txt"
-}
-
-# tuning_points CODE:VCTRL...: the tuning runs four at a time, their rows added in the order given.
-# SOKBENCH_JOBS sets another count, for a bench that must share fewer cores.
-tuning_jobs=${SOKBENCH_JOBS:-4}
-tuning_points() {
-    local point running=() rows=() pid
-    for point in "$@"; do
-        tuning_point "${point%:*}" "${point#*:}" &
-        running+=($!)
-        rows+=("$work/tuning_code${point%:*}_${point#*:}/row.txt")
-        if [ ${#running[@]} -ge "$tuning_jobs" ] || [ "$point" = "${*: -1}" ]; then
-            for pid in "${running[@]}"; do
-                wait "$pid" || fail "a tuning run failed"
-            done
-            running=()
-        fi
-    done
-    cat "${rows[@]}" >> "$work/tuning_rows.txt"
-}
-
 # The search reads the frequencies at VDD/2 that are already in the table.
 tabled() {
     awk -v code="$1" -v vctrl="$2" '$1 == code && $2 == vctrl { print $3; found = 1 } END { exit !found }' \

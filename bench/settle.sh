@@ -8,8 +8,7 @@ bench_settle() {
     for vctrl in $vlow $(calc "$vlow+0.2") $(calc "$vlow+0.4") $vmid $(calc "$vlow+0.6") $(calc "$vlow+0.8") $vhigh; do
         # The bank search has run the searched code at VDD/2 already.
         if [ "$vctrl" = "$vmid" ]; then
-            freq=$("$meas" freq "$work/search_code${code}_$vmid/wave.txt" --signal 'v(outp)' --minus 'v(outn)' \
-                --from $vco_from | value freq_hz)
+            freq=$(oscillator_freq "search_code${code}_$vmid")
         else
             freq=$(oscillator "curve_code${code}_$vctrl" "$code" "$vctrl")
         fi

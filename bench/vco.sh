@@ -1,16 +1,14 @@
 # OSCILLATOR BANK AND DIVISION
 bench_vco() {
-    local table=$work/tuning.txt code vctrl freq
+    local table=$work/tuning.txt code
     calibrate
     echo "# code vctrl freq_hz" > "$table"
 
     # Window ends of every code
-    for code in $(seq 0 15); do
-        for vctrl in $vlow $vhigh; do
-            freq=$(oscillator "code${code}_$vctrl" "$code" "$vctrl")
-            echo "$code $vctrl $freq" >> "$table"
-        done
-    done
+    : > "$work/tuning_rows.txt"
+    # shellcheck disable=SC2046
+    tuning_points $(for code in $(seq 0 15); do echo "$code:$vlow $code:$vhigh"; done)
+    cat "$work/tuning_rows.txt" >> "$table"
     "$meas" tuning "$table" --vdd "$vdd"
 
     # Division by 32 at both ends of the bank
@@ -30,4 +28,5 @@ bench_vco() {
         [ "$(grep -c '^count' "$work/divide_code$1/count.txt")" -ge 2 ] || fail "too few feedback cycles in divide_code$1"
     done
     echo "divide_errors = $errors"
+    cpu_figures
 }
