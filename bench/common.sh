@@ -365,13 +365,32 @@ start_lines() {
         $1 in tap { printf ".ic v(xpll.xvco.%s)={%s-(%s)}\n", $1, tap[$1], $2 }' "$1"
 }
 
+# seed_lines RUN > SEED: the initial transient solution that RUN printed to its log, as .nodeset lines of
+# every circuit node (device internal nodes cannot be named)
+seed_lines() {
+    local log=$work/$1/ngspice.log
+    awk '
+        /^Initial Transient Solution/ { table = 1; next }
+        table && /^No\. of Data Rows/ { exit }
+        table && NF == 2 && $1 !~ /#/ && $2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { printf ".nodeset v(%s)=%s\n", $1, $2 }' "$log"
+    grep -q '^Initial Transient Solution' "$log" || fail "no operating point in $log to seed later runs"
+}
+
 # lock_run RUN STATE VSTART LENGTH PUMP REFERENCE: the whole deck from the state, VCTRL at VSTART,
 # REFERENCE holding the REF source
+# From the design values alone the whole deck's operating point takes 1900 (pump off) to 3300 (pump on)
+# iterations of dynamic gmin stepping. A run starts instead from $work/seed_pumpPUMP.spice when that
+# exists, the operating point of an earlier run with the pump in the same state, and Newton then reaches
+# the same point in about ten iterations. A seed with the pump in the other state is too far off, and
+# gmin stepping starts again.
 lock_run() {
-    local run=$1 state=$2 vstart=$3 length=$4 pump=$5 reference=$6
+    local run=$1 state=$2 vstart=$3 length=$4 pump=$5 reference=$6 seed=$work/seed_pump$5.spice
     mkdir -p "$work/$run"
     cp "$reference" "$work/$run/reference.spice"
-    start_lines "$state" > "$work/$run/start.spice"
+    {
+        start_lines "$state"
+        [ ! -s "$seed" ] || cat "$seed"
+    } > "$work/$run/start.spice"
     # shellcheck disable=SC2046
     simulate "$run" cycles.sp tran="$length" vstart="$vstart" pump="$pump" treset=$treset \
         cm="$(state_value cm "$state")" swing="$(state_value swing "$state")" \
@@ -442,6 +461,7 @@ lock_start() {
     [ -s "$work/$tank_run/wave.txt" ] || fail "no vco run $tank_run for the lock start"
     local rough=$work/state_rough.txt quiet=$work/quiet.spice gate run jobs=()
     echo "Vrefsource refsource 0 0" > "$quiet"
+    rm -f "$work"/seed_pump*.spice
 
     # First start: the tank of the vco deck, gates on their taps, slow nodes at their operating point
     {
@@ -460,6 +480,7 @@ lock_start() {
     for run in "${jobs[@]}"; do
         wait "$run" || fail "a tuning run failed"
     done
+    seed_lines tune_low > "$work/seed_pump0.spice"
     measure_state tune_low "$rough" > "$work/state_low.txt"
     measure_state tune_high "$rough" > "$work/state_high.txt"
 
@@ -496,9 +517,15 @@ reference() {
 # place_reference: a free run of the deck from the lock start with the pump off. Its first feedback
 # edge and 32 periods of its oscillator place REF (sets first, period and freq). The oscillator
 # settles on its frequency within about 2 ns, so the later feedback edges follow its period from there.
+# Beside it, a run of 5 ps with the pump on finds the operating point of the runs in lock, which start
+# from the same state, as their seed.
 place_reference() {
-    local wave=$work/placement/wave.txt
+    local wave=$work/placement/wave.txt job
+    lock_run lock_seed "$work/state.txt" "$vstart" 5e-12 1 "$work/quiet.spice" &
+    job=$!
     lock_run placement "$work/state.txt" "$vstart" "$placement_length" 0 "$work/quiet.spice"
+    wait "$job" || fail "the operating point of the runs in lock failed"
+    seed_lines lock_seed > "$work/seed_pump1.spice"
     first=$("$meas" edges "$wave" --signal 'v(xpll.fb)' --level "$vmid" --from "$treset" | value edge | head -n 1)
     freq=$("$meas" tank "$wave" "${tank_sides[@]}" --from 3e-9 --to "$placement_length" | value freq_hz)
     period=$(calc "32/$freq")
