@@ -89,6 +89,26 @@ tuning_table() {
     } > "$work/tables/tuning.txt"
 }
 
+# pulse_train NAME ERROR VCP: the bias, PFD, pump and filter of the offset deck at VCP, with FB off REF by
+# ERROR on the last seven of eleven edges, 8 ns apart with 30 ps edges; prints the current of the source
+# that the error leaves on alone
+pulse_train() {
+    local run=$work/$1
+    mkdir -p "$run"
+    awk -v error="$2" -v vdd="$vdd" '
+        function clock(name, shift,   k, t) {
+            printf "V%ssource %ssource 0 pwl(0 0\n", name, name
+            for (k = 0; k < 11; k++) {
+                t = 4e-9 + k * 8e-9 + (shift && k >= 4 ? error : 0)
+                printf "+ %.12e 0 %.12e %.6g %.12e %.6g %.12e 0\n", t - 15e-12, t + 15e-12, vdd, t + 4e-9 - 15e-12, vdd, t + 4e-9 + 15e-12
+            }
+            print "+ )"
+        }
+        BEGIN { clock("ref", 0); clock("fb", 1) }' > "$run/clocks.spice"
+    simulate "$1" offset.sp tran=92e-9 step=10p vstart="$3"
+    "$meas" pulses "$run/wave.txt" --ref 'v(ref)' --fb 'v(fb)' --current 'i(vpump)' --level "$vmid" | value alone_ua
+}
+
 # LOOP BLOCKS AT A CODE
 # loop_blocks CODE: the control port at CODE, the pump, the HOLD divider, the filter and the PFD as
 # the model's pump and loop tables (sets cport)
@@ -112,6 +132,16 @@ loop_blocks() {
         echo "# pump current magnitudes against VCP, $SIGNOFF_CORNER"
         "$meas" pump --up "$work/pump_up/wave.txt" --down "$work/pump_down/wave.txt"
     } > "$tables/pump.txt"
+
+    # Pump sources on alone
+    # A train of 100 ps errors, the size of the phase step, each way at the lock point of the code's
+    # curve. Seven pulses in a row carry the charge that the pump's own nodes hold back or give up, which
+    # the DC sweep cannot show.
+    local lock up_alone down_alone
+    awk -v code="$code" '!/^#/ && $1 == code { print $2, $3 }' "$tables/tuning.txt" > "$work/lock_curve.txt"
+    lock=$("$meas" solve "$work/lock_curve.txt" --target 4e9 | value vctrl_v)
+    up_alone=$(pulse_train pulses_up 100e-12 "$lock")
+    down_alone=$(pulse_train pulses_down -100e-12 "$lock")
 
     # HOLD resistance
     # As in the bank search: pump disabled, HOLD high.
@@ -143,6 +173,9 @@ loop_blocks() {
             echo "$name = $(value "$name" < "$work/pfd/timing.txt")"
         done
         echo "hold_ohm = $hold"
+        echo "alone_vcp_v = $lock"
+        echo "up_alone_a = $(calc "$up_alone*1e-6")"
+        echo "down_alone_a = $(calc "$down_alone*1e-6")"
     } > "$tables/loop.txt"
     "$meas" corner "$tables" > /dev/null
 }

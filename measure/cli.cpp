@@ -297,6 +297,15 @@ std::string response_command(const Options& options)
     return print(measure_response(transistors, model, period));
 }
 
+std::string pulses_command(const Options& options)
+{
+    double level = options.number("level");
+    WaveTable table(options.file());
+    return print(measure_pulses(crossings(table.signal(options.text("ref")), level, Slope::rising),
+                                crossings(table.signal(options.text("fb")), level, Slope::rising),
+                                table.signal(options.text("current"))));
+}
+
 std::string offset_command(const Options& options)
 {
     double level = options.number("level");
@@ -439,6 +448,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"phase", {{"plus", "minus", "signal", "from", "to"}, {}, phase_command}},
         {"response", {{"base", "step", "model", "ref", "vctrl", "level", "index"}, {}, response_command}},
         {"offset", {{"ref", "fb", "current", "level"}, {}, offset_command}},
+        {"pulses", {{"ref", "fb", "current", "level"}, {}, pulses_command}},
         {"isf", {{"kicked", "reference", "plus", "minus", "current", "kicks", "table"}, {}, isf_command}},
         {"points", {{"plus", "minus", "from", "count", "node"}, {}, points_command}},
         {"phasenoise", {{"isf", "coil", "point", "path", "freq", "qmax", "swing", "temperature", "pushing"}, {}, phasenoise_command}},
@@ -467,7 +477,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|quad|skew|isf|points|phasenoise|cpu ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|pulses|quad|skew|isf|points|phasenoise|cpu ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());

@@ -439,9 +439,10 @@ Figures check_corner(const std::string& folder)
             throw MeasureError(where(pump_path, number) + "a current magnitude is not positive");
     }
 
-    // Loop values: each name exactly once
+    // Loop values: each name exactly once, the pulsed pump currents all three or none
     const std::set<std::string> names{"fref_hz", "n", "vdd_v", "r2_ohm", "c1_f", "c2_f",
                                       "r3_ohm", "c3_f", "reset_s", "skew_s", "hold_ohm"};
+    const std::set<std::string> pulsed{"alone_vcp_v", "up_alone_a", "down_alone_a"};
     auto loop_path = folder + "/loop.txt";
     auto in = open_file(loop_path);
     std::set<std::string> seen;
@@ -452,7 +453,7 @@ Figures check_corner(const std::string& folder)
             continue;
         if (words.size() != 3 || words[1] != "=")
             throw MeasureError(where(loop_path, number) + "name = value expected");
-        if (!names.count(words[0]))
+        if (!names.count(words[0]) && !pulsed.count(words[0]))
             throw MeasureError(where(loop_path, number) + "unknown name " + words[0]);
         if (!seen.insert(words[0]).second)
             throw MeasureError(where(loop_path, number) + words[0] + " is given twice");
@@ -461,6 +462,11 @@ Figures check_corner(const std::string& folder)
     for (const auto& name : names)
         if (!seen.count(name))
             throw MeasureError(loop_path + ": " + name + " is missing");
+    std::size_t given = 0;
+    for (const auto& name : pulsed)
+        given += seen.count(name);
+    if (given != 0 && given != pulsed.size())
+        throw MeasureError(loop_path + ": alone_vcp_v, up_alone_a and down_alone_a go together");
 
     return {{"codes", double(codes.size())}, {"tuning_rows", double(tuning.size())}, {"pump_rows", double(pump.size())}};
 }

@@ -144,6 +144,17 @@ Loop::Loop(Corner corner, Control& control)
 {
     up_delay_ = std::max(0.0, -corner_.loop.skew_s);
     down_delay_ = std::max(0.0, corner_.loop.skew_s);
+
+    // A source on alone gives its pulsed current, scaled along VCP as the DC table.
+    const auto& loop = corner_.loop;
+    if (loop.alone_vcp_v > 0) {
+        double up = corner_.pump.up_at(loop.alone_vcp_v, loop.vdd_v);
+        double down = corner_.pump.down_at(loop.alone_vcp_v);
+        if (!(up > 0 && down > 0))
+            throw ModelError("the pump tables give no current at alone_vcp_v");
+        up_alone_ = loop.up_alone_a / up;
+        down_alone_ = loop.down_alone_a / down;
+    }
     levels_ = control_.outputs();
     divide_ = levels_.divide();
 }
@@ -181,7 +192,9 @@ double Loop::pump_current() const
     if (!pump_running())
         return 0;
     double vdd = corner_.loop.vdd_v, vcp = state_[Filter::vcp];
-    return (up_ ? corner_.pump.up_at(vcp, vdd) : 0.0) - (down_ ? corner_.pump.down_at(vcp) : 0.0);
+    if (up_ && down_)
+        return corner_.pump.up_at(vcp, vdd) - corner_.pump.down_at(vcp);
+    return up_ ? up_alone_ * corner_.pump.up_at(vcp, vdd) : -down_alone_ * corner_.pump.down_at(vcp);
 }
 
 void Loop::read_control()

@@ -99,6 +99,7 @@ private:
     double up_on_at_ = never, down_on_at_ = never;
     double reset_at_ = never;
     double up_delay_ = 0, down_delay_ = 0;
+    double up_alone_ = 1, down_alone_ = 1;    // pulsed current of a source on alone, over its DC table
 
     double next_reference_ = never;
     double next_sample_ = never;

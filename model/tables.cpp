@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 
 namespace sokmodel {
@@ -57,10 +58,11 @@ std::vector<double> numbers(const std::string& path, const Line& line, std::size
     return values;
 }
 
-// name = value lines, each field exactly once. Names that start with ignored (when it is not
-// empty) may be added freely and are skipped. Returns the line of every field.
+// name = value lines, each field exactly once, apart from the optional ones. Names that start with
+// ignored (when it is not empty) may be added freely and are skipped. Returns the line of every field.
 std::map<std::string, std::size_t> read_named(const std::string& path, const std::map<std::string, double*>& fields,
-                                              const std::string& ignored = "")
+                                              const std::string& ignored = "",
+                                              const std::set<std::string>& optional = {})
 {
     std::map<std::string, std::size_t> seen;
     for (const auto& line : read_lines(path)) {
@@ -79,7 +81,7 @@ std::map<std::string, std::size_t> read_named(const std::string& path, const std
         *field->second = to_number(line.words[2], where(path, line.number));
     }
     for (const auto& [name, field] : fields)
-        if (!seen.count(name))
+        if (!seen.count(name) && !optional.count(name))
             throw ModelError(path + ": " + name + " is missing");
     return seen;
 }
@@ -272,13 +274,20 @@ LoopValues read_loop(const std::string& path)
         {"fref_hz", &loop.fref_hz}, {"n", &loop.n},           {"vdd_v", &loop.vdd_v},     {"r2_ohm", &loop.r2_ohm},
         {"c1_f", &loop.c1_f},       {"c2_f", &loop.c2_f},     {"r3_ohm", &loop.r3_ohm},   {"c3_f", &loop.c3_f},
         {"reset_s", &loop.reset_s}, {"skew_s", &loop.skew_s}, {"hold_ohm", &loop.hold_ohm},
+        {"alone_vcp_v", &loop.alone_vcp_v}, {"up_alone_a", &loop.up_alone_a}, {"down_alone_a", &loop.down_alone_a},
     };
-    auto seen = read_named(path, fields);
+    const std::set<std::string> alone{"alone_vcp_v", "up_alone_a", "down_alone_a"};
+    auto seen = read_named(path, fields, "", alone);
     for (const auto& [name, field] : fields)
-        if (name != "skew_s" && *field <= 0)
+        if (name != "skew_s" && seen.count(name) && *field <= 0)
             throw ModelError(where(path, seen[name]) + ": " + name + " must be positive");
     if (loop.n != std::floor(loop.n))
         throw ModelError(where(path, seen["n"]) + ": n must be a whole number");
+    std::size_t given = 0;
+    for (const auto& name : alone)
+        given += seen.count(name);
+    if (given != 0 && given != alone.size())
+        throw ModelError(path + ": alone_vcp_v, up_alone_a and down_alone_a go together");
     return loop;
 }
 

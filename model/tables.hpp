@@ -78,6 +78,12 @@ struct LoopValues {
     double reset_s = 0;
     double skew_s = 0;
     double hold_ohm = 0;
+
+    // Pump current while one source is on alone, from pulses at alone_vcp_v. All zero when absent,
+    // and the DC tables hold then.
+    double alone_vcp_v = 0;
+    double up_alone_a = 0;
+    double down_alone_a = 0;
 };
 
 struct Corner {

@@ -252,6 +252,11 @@ void test_corner()
     message(make("missing", tuning, pump, replace(loop, "hold_ohm = 35000\n", "")), "hold_ohm is missing",
             "missing name");
     message(make("unknown", tuning, pump, loop + "icp_a = 2e-4\n"), "unknown name icp_a", "unknown name");
+    const std::string pulsed = "alone_vcp_v = 0.9\nup_alone_a = 1.8e-4\ndown_alone_a = 1.3e-4\n";
+    auto with_pulsed = check_corner(make("pulsed", tuning, pump, loop + pulsed));
+    check::near(figure(with_pulsed, "pump_rows"), 2, 0, "pump rows with pulsed currents");
+    message(make("pulsed_partial", tuning, pump, loop + "alone_vcp_v = 0.9\ndown_alone_a = 1.3e-4\n"), "go together",
+            "pulsed currents without the up one");
     message(make("twice", tuning, pump, loop + "n = 32\n"), "n is given twice", "name given twice");
     message(make("garbled", tuning, pump, replace(loop, "c2_f = 4.76e-11", "c2_f = 47.6p")), "bad number 47.6p",
             "garbled value");

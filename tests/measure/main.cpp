@@ -19,6 +19,7 @@ void test_cli();
 void test_tank();
 void test_response();
 void test_offset();
+void test_pulses();
 
 int main(int argc, char** argv)
 {
@@ -28,6 +29,7 @@ int main(int argc, char** argv)
         {"solve", test_solve},   {"power", test_power},   {"mean", test_mean},
         {"cli", test_cli},       {"tank", test_tank},     {"response", test_response},
         {"offset", test_offset},
+        {"pulses", test_pulses},
     };
-    return check::run(argc, argv, cases, "measure_tests freq|edges|count|settle|lock|cycles|tuning|solve|power|mean|cli|tank|response|offset");
+    return check::run(argc, argv, cases, "measure_tests freq|edges|count|settle|lock|cycles|tuning|solve|power|mean|cli|tank|response|offset|pulses");
 }

@@ -63,3 +63,31 @@ void test_offset()
     auto short_run = offset_case({0, 20e-12, -20e-12}, 3e-15, 200e-6);
     check::fails([&] { measure_offset(short_run.ref, short_run.fb, short_run.current); }, "three REF edges");
 }
+
+void test_pulses()
+{
+    // Three quiet periods, then seven of a 100 ps error. 2 fC flows at no error, and each pulse
+    // carries 2 fC plus 130 uA times its error, so the source on alone gives 130 uA.
+    std::vector<double> down{0, 0, 0, 0};
+    for (int k = 0; k < 7; ++k)
+        down.push_back(-100e-12);
+    auto train = offset_case(down, 2e-15, 130e-6);
+    auto figures = measure_pulses(train.ref, train.fb, train.current);
+    check::near(figure(figures, "alone_ua"), 130, 2, "down source alone");
+    check::near(figure(figures, "pulses"), 7, 0, "pulses counted");
+
+    // The same train the other way with a stronger source
+    std::vector<double> up = down;
+    for (auto& error : up)
+        error = -error;
+    auto rising = offset_case(up, 2e-15, 180e-6);
+    check::near(figure(measure_pulses(rising.ref, rising.fb, rising.current), "alone_ua"), 180, 3, "up source alone");
+
+    // Failures
+    auto mixed = offset_case({0, 0, 0, 100e-12, -100e-12, 100e-12, -100e-12}, 0, 130e-6);
+    check::fails([&] { measure_pulses(mixed.ref, mixed.fb, mixed.current); }, "errors of both signs");
+    auto no_quiet = offset_case(std::vector<double>(8, -100e-12), 0, 130e-6);
+    check::fails([&] { measure_pulses(no_quiet.ref, no_quiet.fb, no_quiet.current); }, "no period of no error");
+    auto against = offset_case(down, 0, -130e-6);
+    check::fails([&] { measure_pulses(against.ref, against.fb, against.current); }, "charge against the error");
+}

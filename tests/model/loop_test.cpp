@@ -116,5 +116,18 @@ void test_loop()
     near(offset(with_pump(190e-6, 200e-6, 0)), -200e-12 * (200.0 / 190 - 1), 0.2e-12, "REF leads with a weak up current");
     near(offset(with_pump(200e-6, 190e-6, 0)), 200e-12 * (200.0 / 190 - 1), 0.2e-12, "FB leads with a weak down current");
     near(offset(with_pump(200e-6, 200e-6, 5e-12)), 5e-12, 0.2e-12, "FB leads by the DN skew");
+
+    // A source on alone gives its pulsed current. The -2 fC of the overlap is then made up by the
+    // up source alone at half its DC current, over twice the time.
+    auto weak_alone = with_pump(190e-6, 200e-6, 0);
+    weak_alone.loop.alone_vcp_v = 0.9;
+    weak_alone.loop.up_alone_a = 95e-6;
+    weak_alone.loop.down_alone_a = 200e-6;
+    near(offset(weak_alone), -400e-12 * (200.0 / 190 - 1), 0.4e-12, "REF leads further with a weak up source alone");
+    auto strong_alone = with_pump(200e-6, 190e-6, 0);
+    strong_alone.loop.alone_vcp_v = 0.9;
+    strong_alone.loop.up_alone_a = 200e-6;
+    strong_alone.loop.down_alone_a = 380e-6;
+    near(offset(strong_alone), 100e-12 * (200.0 / 190 - 1), 0.2e-12, "FB leads less with a strong down source alone");
     near(offset(with_pump(200e-6, 200e-6, -5e-12)), -5e-12, 0.2e-12, "REF leads by a negative skew");
 }

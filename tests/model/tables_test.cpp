@@ -33,6 +33,14 @@ void test_tables()
     near(curve.slope(1.5), 0, 0, "no slope past the end");
     that(curve.segment(0.3) == -1 && curve.segment(0.4) == 0 && curve.segment(1.4) == 2, "segments");
     near(tt.pump.up_at(1.8, 1.8), 0, 0, "up current at VDD");
+
+    // PULSED CURRENTS
+    // Optional, and zero when the table leaves them out
+    auto alone = read_loop(cases("loop_alone.txt"));
+    near(alone.alone_vcp_v, 0.9, 0, "pulsed currents taken at 0.9 V");
+    near(alone.up_alone_a, 180e-6, 0, "up current alone");
+    near(alone.down_alone_a, 130e-6, 0, "down current alone");
+    near(tt.loop.alone_vcp_v + tt.loop.up_alone_a + tt.loop.down_alone_a, 0, 0, "no pulsed currents in the tt table");
     near(tt.pump.down_at(0), 0, 0, "down current at ground");
     near(tt.pump.down_at(-0.1), 0, 0, "down current below ground");
 
@@ -52,6 +60,8 @@ void test_tables()
     fails([&] { read_loop(broken + "loop_unknown.txt"); }, "unknown loop value", {"loop_unknown.txt line 12", "unknown name kvco_hz_v"});
     fails([&] { read_loop(broken + "loop_missing.txt"); }, "missing loop value", {"loop_missing.txt", "hold_ohm is missing"});
     fails([&] { read_loop(broken + "loop_garbled.txt"); }, "garbled loop value", {"loop_garbled.txt line 5", "bad number 0.73p"});
+    fails([&] { read_loop(broken + "loop_alone_partial.txt"); }, "pulsed currents without the up one",
+          {"loop_alone_partial.txt", "go together"});
     fails([&] { read_corner(broken + "corner_falling"); }, "corner with a falling curve", {"corner_falling/tuning.txt line 9"});
     fails([&] { read_corner(broken + "absent"); }, "missing corner", {"cannot open", "absent/tuning.txt"});
 }
