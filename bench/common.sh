@@ -100,10 +100,13 @@ ngspice_in() {
                 for heavy in $(seq "$first" "$pool"); do
                     locks=()
                     [ "$heavy" -eq 0 ] || locks=(flock -n -E 200 "$slot_folder/heavy$heavy")
+                    # The run is timed in a subshell of its own, because bash's time counts every child
+                    # that the timing shell reaps meanwhile, and a bench's background runs ending then
+                    # were counted twice.
                     status=0
-                    { time "${locks[@]}" flock -n -E 200 "$slot_folder/$slot" \
+                    ( time "${locks[@]}" flock -n -E 200 "$slot_folder/$slot" \
                         sh -c '[ -z "$4" ] || rm -f "$4"; cd "$1" && exec ngspice -b "$2" > "$3" 2>&1' \
-                        ngspice "$run" "$deck" "$log" "$mark"; } 2> "$run/$cpu.wait" \
+                        ngspice "$run" "$deck" "$log" "$mark" ) 2> "$run/$cpu.wait" \
                         || status=$?
                     if [ "$status" -ne 200 ]; then
                         [ -z "$mark" ] || rm -f "$mark"

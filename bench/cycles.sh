@@ -55,18 +55,17 @@ step_curve() {
 
 bench_cycles() {
     local code vstart first period freq offset cport
-    local tables=$work/tables model=$root/build/sokmodel vmodel blocks curve
+    local tables=$work/tables model=$root/build/sokmodel vmodel blocks
     [ -x "$model" ] || fail "no loop model at $model; run make first"
     mkdir -p "$tables"
 
     # PREPARATION
-    # The model's curve and block runs need only the code, so they run beside the lock start.
+    # The model's curve and block runs need only the code, so they run beside the lock start. The
+    # block runs read the lock point from the curve, so they follow it.
     seed_vco
     calibrate
     step_search
-    step_curve > "$work/step_curve.txt" &
-    curve=$!
-    loop_blocks "$code" > "$work/loop_blocks.txt" &
+    ( step_curve; loop_blocks "$code" ) > "$work/loop_blocks.txt" &
     blocks=$!
     lock_start "$code" "tuning_code${code}_$vmid"
     place_reference
@@ -89,7 +88,6 @@ bench_cycles() {
     reference "$ref_first" "$period" 0 "$step_edges" "$step_index" "$step_size" > "$work/reference_step.spice"
     lock_run step "$work/state.txt" "$vstart" "$step_stop" 1 "$work/reference_step.spice" &
     jobs+=($!)
-    wait "$curve" || fail "the model's tuning runs failed (see $work/step_curve.txt)"
     wait "$blocks" || fail "the model's block runs failed (see $work/loop_blocks.txt)"
     for run in "${jobs[@]}"; do
         wait "$run" || fail "a reference cycles run failed"
