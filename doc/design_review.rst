@@ -35,8 +35,9 @@ does.
      - V_REF/R_B bias with V_REF held within 8 %, Icp R2 within 10 %, Kvco held within 128 to
        172 MHz/V wherever lock can land (split varactors on offset biases), final code chosen over
        four windows.
-     - ``vco.kvco_low_mhz_v`` and ``vco.kvco_high_mhz_v`` at every corner; ``model.bw_mhz`` at
-       every corner (row ``bandwidth``)
+     - ``drift.kvco_min_mhz_v`` and ``drift.kvco_max_mhz_v`` at every corner (rows
+       ``drift_kvco_low`` and ``drift_kvco_high``); ``model.bw_mhz`` at every corner (row
+       ``bandwidth``). The vco bench runs only the window ends and prints no gain
    * - 3
      - Because Icp follows 1/R_B, the crossing stays put while the zero and poles move with R C.
        Fast transistors with high passives and the 4 ns sampling delay leave 50 to 56 degrees.
@@ -397,3 +398,58 @@ Review of the plan for logic, model, corners and layout
        bench's tank runs leave the clock path out, which brings it to about 28 CPU minutes over its
        corner runs and 20 samples.
      - ``cpu_min`` of the start and quad benches, and the README's CPU summary of the whole run
+
+Review of CI time and the model's agreement
+-------------------------------------------
+
+The landing of a0fdefa was read from the run folders and CPU files of one whole CI run of a
+clean clone, and from short single-thread runs of a copy of a whole-deck run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 49
+     - The cycles and agree benches ran byte-identical calibration, search, tuning, start,
+       placement and offset runs at every corner, and agree's run with no step was the first
+       73.2 ns of the cycles run with no error, about 36 of 267.5 CPU minutes. Every bench's
+       time-out was 300 minutes, past CI's 120, so a hung bench got no verdict.
+     - high
+     - One preparation in the cycles bench, then four whole-deck runs side by side (no error,
+       30 ps lead, 30 ps lag, the 100 ps step); the step's response is read against the first
+       nine REF edges of the run with no error, and the locked figure is now
+       ``cycles.step_error_pct``. Time-outs of 10 to 100 minutes.
+     - The CPU summary of the whole CI run of ee9df11 (AMD EPYC, 2.45 GHz): 213.8 CPU minutes
+       and 34.3 minutes against 313.0 and 48.0 for a0fdefa on the same machine, cycles 87.7 CPU
+       minutes against 163.7 for cycles and agree. The longest bench took 26.6 minutes, and
+       every time-out is at least three times its bench's wall time in that run
+   * - 50
+     - A whole-deck run's operating point cost 28 of the 48 CPU seconds of a 6 ns run at tt
+       (dynamic gmin stepping, 1880 iterations), and each corner made about ten. ``.options klu``
+       fails that operating point, and ``bypass=1`` moved the tank's period by 1.7 % in 6 ns.
+     - medium
+     - Every whole-deck run after the first starts from a nodeset of every node of an earlier
+       run's operating point with the pump in the same state (the tuning run at VDD/2 for the
+       runs with the pump off, a 5 ps run beside the placement run for the runs in lock), and
+       Newton converges in about ten iterations. A seed with the pump in the other state does not
+       help. No solver option was taken.
+     - The cycles figures at tt, ss and ff of the same run against a0fdefa's: every row the same
+       but ``cycles_drift``, which moved by at most 0.0002 ps. At tt a 1.5 ns start check took
+       8.5 CPU seconds seeded against 36.2 unseeded
+   * - 56
+     - The model's agreement with the transistors eroded to 16.74 / 19.03 / 18.06 % at tt / ss /
+       ff. At tt the model's response peaked at -26.0 mV after 43.9 ns and the transistors' at
+       -23.5 mV after 51.9 ns.
+     - medium
+     - Traced to the pump. With one source on alone for 100 ps the pump carries 169 uA (DN) and
+       187 uA (UP) at tt against about 200 uA in its DC sweep, and the step leaves DN working
+       alone. The model now takes the current of each source on alone from two trains of 100 ps
+       errors. Kvco at the lock point, the filter fit and the sampling delay each moved the share
+       by less than one point and were left as they were.
+     - ``cycles.step_error_pct`` 4.94 / 4.43 / 5.14 % at tt / ss / ff in the whole CI run of
+       ee9df11 (model against schematic, qdiv and lanebuf extracted)

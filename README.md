@@ -16,54 +16,54 @@ The control logic (CTRL, SystemVerilog in `rtl/`) starts the IP, searches the ba
 
 ## Results
 
-Every figure below is from the whole `signoff run` of both configurations for commit a2a3ccf in a clean clone (`.ci/run`, empty HOME), except the jitter estimates at tt and ff, which come from `make jitter` of df52330 (CI holds the jitter row at ss only). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. The jitter is an estimate (see below). "pending" means the row stands in `signoff/pending` with its attempts. sokclk ends SIGNOFF OPEN with 32 of 38 spec items passed and its 3 planted faults caught, and clkgen ends SIGNOFF PASS. Against the run of df52330, the quad bench is now read after the phases settle and prescaler_clock_swing is judged between the rails (both described under Benches), the decks start the clock path from rest, and the oscillator gained the switch that bypasses its tail filter at EN. The mismatch samples are new draws: the nominal quad figures equal those of single-bench runs to every printed digit, but the vco gained eleven devices ahead of the clock path, and the kit's mismatch values are drawn device by device, so sample 5 now reads 5.60 degrees where it read 11.45.
+Every figure below is from the whole `signoff run` of both configurations for commit ee9df11 in a clean clone (`.ci/run`, empty HOME), except the jitter estimates at tt and ff, which come from `make jitter` of df52330 (CI holds the jitter row at ss only). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high res and cap) and ff (1.89 V, -40 C, low res and cap). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that the drawn qdiv and lanebuf are simulated from their extracted netlists (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. The jitter is an estimate (see below). "pending" means the row stands in `signoff/pending` with its attempts. sokclk ends SIGNOFF OPEN with 34 of 40 spec items passed and its 3 planted faults caught, and clkgen ends SIGNOFF PASS. Against the whole run of a0fdefa on the same machine, every row reads the same except model_agreement, which was 16.74 / 19.03 / 18.06 % at tt / ss / ff before the model took the pump's pulsed currents, and cycles_drift, which moved by at most 0.0002 ps with the seeded operating points.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| bank_low, lowest frequency of the bank | at most 3.90 GHz | 3.598 GHz | 3.477 GHz | 3.702 GHz | vco | schematic, qdiv extracted |
-| bank_high, highest frequency of the bank | at least 4.10 GHz | 4.438 GHz | 4.345 GHz | 4.511 GHz | vco | schematic, qdiv extracted |
-| bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 85.54 MHz | 60.23 MHz | 109.2 MHz | vco | schematic, qdiv extracted |
+| bank_low, lowest frequency of the bank | at most 3.90 GHz | 3.595 GHz | 3.473 GHz | 3.697 GHz | vco | schematic, qdiv extracted |
+| bank_high, highest frequency of the bank | at least 4.10 GHz | 4.432 GHz | 4.339 GHz | 4.503 GHz | vco | schematic, qdiv extracted |
+| bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 85.43 MHz | 60.3 MHz | 108.8 MHz | vco | schematic, qdiv extracted |
 | divider_range, division errors at both ends of the bank | 0 | 0 | 0 | 0 | vco | schematic, qdiv extracted |
 | prescaler_division, division errors, lowest and 1.1 times highest frequency (own row) | 0 | 0 periods | 0 periods | 0 periods | divider | schematic, qdiv extracted |
-| prescaler_clock_swing, CKPRE swing between the rails (own row) | at least 1.5 V | 1.8 V | 1.66 V | 1.89 V | divider | schematic, qdiv extracted |
-| prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.05 % | 53.23 % | 51.1 % | divider | schematic, qdiv extracted |
-| prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 33.53 ps | 38.23 ps | 27.65 ps | divider | schematic, qdiv extracted |
-| drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.2879 V | 0.3004 V | 0.2953 V | drift | schematic, qdiv extracted |
-| drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 140.9 MHz/V | 130.3 MHz/V | 157.4 MHz/V | drift | schematic, qdiv extracted |
-| drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 158 MHz/V | 143.5 MHz/V | 171.4 MHz/V | drift | schematic, qdiv extracted |
-| lock_settle, hold error over the last 2 us | at most 20 ps | 5.504 ps | 4.432 ps | 8.219 ps | settle | schematic, qdiv extracted |
-| offset_goal, static phase offset (stretch) | -8 to 8 ps | -3.585 ps | -3.536 ps | -6.619 ps | settle | schematic, qdiv extracted |
-| lock_time_goal, lock time (stretch) | at most 5 us | 1.29 us | 1.882 us | 1.154 us | settle | schematic, qdiv extracted |
-| spur, reference spur | at most -40 dBc | -84.46 dBc | -86.03 dBc | -83.49 dBc | settle | schematic, qdiv extracted |
-| lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 | 32 | 32 | cycles | schematic, qdiv and lanebuf extracted |
+| prescaler_clock_swing, CKPRE swing between the rails (own row) | at least 1.5 V | 1.8 V | 1.71 V | 1.89 V | divider | schematic, qdiv extracted |
+| prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.09 % | 54.03 % | 51.21 % | divider | schematic, qdiv extracted |
+| prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 32.39 ps | 38.96 ps | 26.67 ps | divider | schematic, qdiv extracted |
+| drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.2575 V | 0.2677 V | 0.2663 V | drift | schematic, qdiv extracted |
+| drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 148.6 MHz/V | 130.2 MHz/V | 156.6 MHz/V | drift | schematic, qdiv extracted |
+| drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 157.9 MHz/V | 138.8 MHz/V | 170.7 MHz/V | drift | schematic, qdiv extracted |
+| lock_settle, hold error over the last 2 us | at most 20 ps | 6.342 ps | 6.313 ps | 7.842 ps | settle | schematic, qdiv extracted |
+| offset_goal, static phase offset (stretch) | -8 to 8 ps | -4.799 ps | -5.234 ps | -7.66 ps | settle | schematic, qdiv extracted |
+| lock_time_goal, lock time (stretch) | at most 5 us | 1.53 us | 2.09 us | 1.45 us | settle | schematic, qdiv extracted |
+| spur, reference spur | at most -40 dBc | -83.99 dBc | -85.37 dBc | -82.89 dBc | settle | schematic, qdiv extracted |
+| lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 cycles | 32 cycles | 32 cycles | cycles | schematic, qdiv and lanebuf extracted |
 | lock_correction, correction of a 30 ps lead and lag | 1 | 1 | 1 | 1 | cycles | schematic, qdiv and lanebuf extracted |
-| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -9.473 ps | -5.074 ps | -13.38 ps | cycles | schematic, qdiv and lanebuf extracted |
-| power, supply power, monitor off (tt only) | at most 39.5 mW | 37.32 mW |  |  | cycles | schematic, qdiv and lanebuf extracted |
-| bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.909 MHz | 1.92 MHz | 2.039 MHz | model | model, qdiv extracted in its block runs |
-| phase_margin, phase margin | at least 55 deg | 64.79 deg | 63.72 deg | 64.2 deg | model | model |
+| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -10.19 ps | -6.635 ps | -11.24 ps | cycles | schematic, qdiv and lanebuf extracted |
+| power, supply power, monitor off (tt only) | at most 39.5 mW | 38.71 mW |  |  | cycles | schematic, qdiv and lanebuf extracted |
+| bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.898 MHz | 1.92 MHz | 2.034 MHz | model | model, qdiv extracted in its block runs |
+| phase_margin, phase margin | at least 55 deg | 64.85 deg | 63.75 deg | 64.17 deg | model | model |
 | cold_start, reset to lock | at most 500 us | 337.8 us | 337.8 us | 337.8 us | model | model |
-| model_agreement, model against transistors, phase step | at most 20 % | 15.64 % | 17.29 % | 16.68 % | agree | model and schematic, qdiv and lanebuf extracted |
+| model_agreement, model against transistors, phase step | at most 20 % | 4.937 % | 4.431 % | 5.139 % | cycles | model and schematic, qdiv and lanebuf extracted |
 | logic_bench, failed checks of the logic bench | 0 | 0 |  |  | logic | model |
 | logic_cases, cases of the logic bench | at least 5 | 16 |  |  | logic | model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic | Icarus |
-| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 1.912 deg | 4.211 deg | -1.534 deg | quad | schematic, qdiv and lanebuf extracted |
-| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.55 % | 53.9 % | 48.16 % | quad | schematic, qdiv and lanebuf extracted |
-| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | 13.31 deg (sample 19) |  |  | quad | schematic, qdiv and lanebuf extracted |
-| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 45.14 % (sample 19) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 0.6112 deg | 1.79 deg | -0.6269 deg | quad | schematic, qdiv and lanebuf extracted |
+| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.88 % | 53.21 % | 48.55 % | quad | schematic, qdiv and lanebuf extracted |
+| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | -8.925 deg (sample 2) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 46.67 % (sample 18) |  |  | quad | schematic, qdiv and lanebuf extracted |
 | clock_start, lane periods not spanning two tank periods, clock path started from rest and restarted | 0 | 0 periods | 0 periods | 0 periods | start | schematic, qdiv and lanebuf extracted |
 | monitor, monitor reading error over -8 to +8 degrees | at most 1.5 deg | 0.2068 deg | 0.5506 deg | 0.0756 deg | monitor | schematic |
 | monitor_duty, monitor duty reading error, duty shared by both phases of a pair (own row) (pending) | at most 0.5 % | 0.8931 % | 1.216 % | 1.408 % | monitor | schematic |
-| quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7892 deg | 2.117 deg | -0.6406 deg | clkpath | extracted |
+| quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7959 deg | 2.143 deg | -0.6566 deg | clkpath | extracted |
 | qdiv_speed, highest clock that the drawn qdiv divides (clkgen, own row) | at least 4.4 GHz | 6.7 GHz | 5.2 GHz | 8.8 GHz | clkpath | extracted |
-| jitter, integrated jitter at ss, estimate | at most 2.0 ps |  | 0.9607 ps |  | model | model on schematic noise runs, estimate |
+| jitter, integrated jitter at ss, estimate | at most 2.0 ps |  | 0.9218 ps |  | model | model on schematic noise runs, estimate |
 | jitter_goal, integrated jitter, estimate (stretch) | at most 0.5 ps | 1.872 ps | 0.9607 ps | 2.332 ps | model | model on schematic noise runs, estimate |
-| pfd_pulses, cycles without an UP or DN pulse, -40 and 125 C, 1.71 and 1.89 V (own row) | 0 | 0 | 0 | 0 | pfd | schematic |
+| pfd_pulses, cycles without an UP or DN pulse, -40 and 125 C, 1.71 and 1.89 V (own row) | 0 | 0 cycles | 0 cycles | 0 cycles | pfd | schematic |
 | setup_slack, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.372 ns |  |  | flow | routed logic |
 | hold_slack, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.1093 ns |  |  | flow | routed logic |
 | route_violations, detailed-route and antenna violations | 0 | 0 |  |  | flow | routed logic |
 | logic_power_goal, logic power at 62.5 MHz, tt Liberty (stretch) | at most 0.5 mW | 0.7213 mW |  |  | flow | routed logic |
 
-Other figures of the same run: the model takes code 7, 5 and 9 at tt, ss and ff. In the settle bench's lock run the up and down charges per cycle are 9.4 and -9.5 fC at tt, and the UP against DN skew at the reset edge is 4.2 ps at tt and -6.5 ps at ss. The drawn qdiv divides up to 5.2 GHz at ss, 8.8 % above 1.1 times the bank top that clkpath measures there (4.345 GHz, stretch row met), and the drawn clock path's quadrature at ss, 2.12 degrees, misses the 1 degree goal (stretch). The start bench finds 90 % of the tank's swing 42.0 / 58.5 / 32.6 ns after EN in the first start at tt / ss / ff. The routed logic meets setup by 1.37 ns at the slow Liberty corner and hold by 0.11 ns at the fast one. qdiv is 335.0 um2 and lanebuf 198.1 um2.
+Other figures of the same run: the model takes code 7, 5 and 9 at tt, ss and ff. After the 100 ps phase step VCTRL peaks at -23.47 / -22.13 / -23.62 mV after 51.9 / 51.9 / 43.9 ns in the whole deck and at -22.57 / -21.15 / -22.92 mV in the model (cycles bench). The drawn qdiv divides up to 5.2 GHz at ss, 8.9 % above 1.1 times the bank top that clkpath measures there (4.339 GHz, stretch row met), and the drawn clock path's quadrature at ss, 2.14 degrees, misses the 1 degree goal (stretch). The start bench finds 90 % of the tank's swing 41.3 ns after EN in the first start at tt. The routed logic meets setup by 1.37 ns at the slow Liberty corner and hold by 0.11 ns at the fast one. qdiv is 335.0 um2 and lanebuf 198.1 um2. The settle bench's up and down charges and the PFD skew were last read in the run of a2a3ccf (9.4 and -9.5 fC a cycle at tt, skew 4.2 ps at tt and -6.5 ps at ss).
 
 The quad bench now starts the clock path from rest and reads its figures after the lanes settle. Its single-bench runs (`signoff sim signoff/sokclk.toml quad`, commit 2fd5462, before the vco's start switch) gave the figures below, against the whole run of df52330 in brackets. The whole run of a2a3ccf gave the same nominal figures to every printed digit and drew new mismatch samples (worst 13.31 degrees and 45.14 %, both sample 19, 13 of 20 outside the duty window). The skew is that of CKN's rising crossing against half a period after CKP's, in picoseconds and in degrees of the 4 GHz clock. The spacings are the worst of each adjacent pair over the lanes, as errors from 90 degrees.
 
@@ -83,7 +83,7 @@ The quad bench now starts the clock path from rest and reads its figures after t
 
 At every corner CKP and CKN have the same duty within 0.05 %. At ss the IB to QB error grows from 2.65 degrees at the driven phases to 4.21 at the lanes, beside 2.2 ps of CKN skew. Among the samples of 2fd5462, in the worst (5) the four spacings alternate in sign at 8.8 to 11.4 degrees, so Q and QB move together against I and IB, and CKP and CKN duties are 52.2 and 48.9 % with CKN 1.2 ps late. In sample 7, the worst for duty, CKN is 7.5 ps early and the duties are 50.2 and 50.9 %.
 
-The settling run is a schematic run with transistor bias, PFD, pump and filter around an event-driven oscillator and divider fitted to the vco deck at the same corner. The reference cycles, the agreement runs and the quad bench are on transistors alone.
+The settling run is a schematic run with transistor bias, PFD, pump and filter around an event-driven oscillator and divider fitted to the vco deck at the same corner. The reference cycles with the phase step and the quad bench are on transistors alone.
 
 Supply power of each block in the cycles run with no error at tt (schematic, qdiv and lanebuf extracted), averaged over eight reference cycles:
 
@@ -152,55 +152,35 @@ The project needs these tools on the machine:
 
 ### CPU and CI time
 
-The whole CI run of a2a3ccf in a clean clone (`.ci/run`, empty HOME) on an 8-core machine with a 2.0 GHz processor passed in 84.6 minutes of wall time (5070 s), with 536 CPU minutes of user time in all: 453 CPU minutes in the benches of the rows of `sokclk.toml`, 45 in its planted faults and 17 in `clkgen.toml`, whose sign-off ran beside it. The spec check of `sokclk.toml` took 73.3 minutes (SIGNOFF OPEN, 32 of 38 spec items passed, every failure on the pending list). For its first 17 minutes the start bench at ss, 1.71 V and -40 C ran beside it, and the monitor bench runs of a trial branch shared its run slots for about an hour. On the same kind of machine the run of a47207a took 101.6 minutes for its rows alone with 648 CPU minutes in its benches, and the run of aa0fb73 103 minutes and 674 CPU minutes in all. The budget table's 50 minutes and 320 CPU minutes on the faster machine (about 80 minutes and 510 CPU minutes on this one) are not met, and `signoff/pending` holds this under `ci_budget`.
+The whole CI run of ee9df11 in a clean clone (`.ci/run`, empty HOME) on an 8-core machine with an AMD EPYC processor (family 25 model 1, 2.45 GHz) passed in 34.3 minutes of wall time, with 213.8 CPU minutes in its ngspice runs (230.4 minutes of user time in all): 192.6 in the rows of `sokclk.toml`, 17.4 in its planted faults and 3.7 in `clkgen.toml`. The whole CI run of a0fdefa on the same machine took 48.0 minutes and 313.0 CPU minutes (331.6 of user time), so the run now takes 68 % of its CPU minutes. Other bench runs shared the machine for about the first 25 minutes of the a0fdefa run, which raised its CPU time too: the benches that did not change read 5 to 30 % more there (quad samples 25.3 against 23.6, start 9.5 against 7.2). With a0fdefa's figure taken 10 % lower the share is still 76 %. Both runs are within the budget table of the architecture (about 250 CPU minutes and 40 minutes on the faster machine). Machines of this kind differ by up to 2.4 times, so a run of about 82 minutes is to be expected on the slowest.
 
-`make test` ends with the CPU minutes of every bench and corner, summed over its ngspice runs from their cpu.txt files by `sokmeas cpu`. Its summary of the rows of the run above, with the longest single run in brackets:
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| agree | 26.9 (9.7) | 31.8 (10.4) | 35.6 (11.6) |
-| clkpath (clkgen) | 5.0 (0.6) | 4.5 (0.4) | 7.3 (0.4) |
-| cycles | 46.0 (13.1) | 47.9 (13.1) | 57.1 (15.7) |
-| divider | 3.5 (1.3) | 2.8 (1.2) | 3.6 (1.9) |
-| drift | 3.5 (0.3) | 3.4 (0.3) | 3.7 (0.3) |
-| model | 8.0 (0.3) | 13.7 (2.3) | 9.3 (0.3) |
-| monitor | 9.8 (1.5) | 9.3 (1.4) | 9.8 (1.9) |
-| pfd | 2.2 (0.7) | 2.3 (0.7) | 1.9 (0.6) |
-| quad | 1.0 (0.6) | 1.0 (0.5) | 1.3 (0.8) |
-| quad, 20 samples at tt | 19.0 (0.9) |  |  |
-| settle | 9.7 (4.3) | 9.4 (4.2) | 9.8 (4.0) |
-| start | 5.6 (5.6) | 3.9 (3.9) | 4.5 (4.5) |
-| vco | 19.2 (2.5) | 16.5 (2.4) | 20.0 (3.0) |
-
-The whole CI run of 727def8 (the cuts below, with `make` in a second clone beside it for its first 68 minutes) ran the rows in about 90 minutes of signoff with 558 CPU minutes in the rows of `sokclk.toml` and 23 in `clkgen.toml`, and failed: the model bench's noise runs at ss read the tank of an 8 ns tuning run from 7 to 14 ns. That is mended, and the model bench at ss, run again alone (`signoff sim`, 12.1 CPU minutes), meets its rows: jitter 0.922 ps (estimate), bandwidth 1.920 MHz, phase margin 63.75 degrees, cold start 337.82 us. The mended commit has had no whole run yet. Its summary of the rows (model at ss without its noise runs):
+`make test` ends with the CPU minutes of every bench and corner, summed over its ngspice runs from their cpu.txt files by `sokmeas cpu`. In CPU minutes, with the longest single run in brackets and a0fdefa's figure after the slash:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| agree | 42.5 (14.2) | 37.5 (12.0) | 46.2 (14.6) |
-| clkpath (clkgen) | 7.1 (0.5) | 6.3 (0.4) | 9.9 (0.6) |
-| cycles | 67.2 (18.4) | 62.0 (16.6) | 67.8 (17.4) |
-| divider | 4.4 (1.9) | 3.9 (1.8) | 4.3 (1.7) |
-| drift | 3.0 (0.3) | 3.7 (0.3) | 3.7 (0.3) |
-| model | 7.2 (0.3) | 6.9 (0.3) | 8.1 (0.4) |
-| monitor | 8.6 (1.9) | 9.9 (1.7) | 9.5 (1.3) |
-| pfd | 2.4 (0.7) | 2.3 (0.6) | 2.8 (1.2) |
-| quad | 2.3 (2.0) | 2.4 (1.9) | 2.8 (2.4) |
-| quad, 20 samples at tt | 48.9 (2.4) |  |  |
-| settle | 10.4 (4.7) | 9.3 (4.9) | 10.6 (5.1) |
-| start | 7.1 (7.1) | 6.5 (6.5) | 8.5 (8.5) |
-| vco | 17.3 (3.1) | 12.5 (2.0) | 15.3 (2.4) |
+| cycles (a0fdefa: cycles and agree) | 29.3 (6.7) / 52.8 | 27.4 (6.0) / 53.5 | 31.0 (7.0) / 57.4 |
+| clkpath (clkgen) | 1.2 (0.2) / 3.1 | 1.2 (0.2) / 2.4 | 1.3 (0.2) / 4.7 |
+| divider | 1.7 (0.7) / 1.9 | 1.6 (0.7) / 1.6 | 1.6 (0.7) / 1.7 |
+| drift | 1.3 (0.1) / 1.4 | 1.4 (0.1) / 1.4 | 1.5 (0.1) / 1.5 |
+| model | 3.4 (0.2) / 3.6 | 6.4 (1.1) / 6.6 | 3.9 (0.2) / 3.8 |
+| monitor | 5.0 (0.7) / 5.5 | 4.9 (0.7) / 5.2 | 5.1 (0.7) / 5.5 |
+| pfd | 1.1 (0.3) / 1.1 | 1.0 (0.3) / 1.1 | 1.1 (0.3) / 1.2 |
+| quad | 1.4 (1.2) / 1.3 | 1.0 (0.7) / 1.4 | 1.2 (0.9) / 1.3 |
+| quad, 20 samples at tt | 23.6 (1.3) / 25.3 |  |  |
+| settle | 4.4 (2.4) / 5.4 | 4.0 (2.2) / 4.8 | 4.7 (2.5) / 5.4 |
+| start | 2.2 (2.2) / 3.1 | 2.0 (2.0) / 2.7 | 3.0 (3.0) / 3.7 |
+| vco | 5.8 (1.5) / 7.7 | 5.0 (1.3) / 6.7 | 5.7 (1.6) / 7.9 |
 
-In the run of a2a3ccf the planted faults took 32.0 CPU minutes in the lpf fault's model benches and 12.7 in the prescaler fault's divider benches. CPU time on this machine depends on what else runs. The same 14 ns oscillator run takes 13.5 s of CPU with four runs on the machine and 23.3 s with twenty-one, and a ten-cycle whole-deck run takes 13.4 to 13.7 CPU minutes beside a few small runs, 17.3 to 19.4 minutes beside six other whole-deck runs, and up to 29 minutes among eight, which hold about 750 MB each. The cuts made for the slower machine:
+The planted faults took 12.8 CPU minutes in the lpf fault's model benches and 4.7 in the prescaler fault's divider benches (13.8 and 5.5 for a0fdefa). The cuts:
 
-- Every ngspice run first takes one of the machine's slots, one a core (`bench/common.sh`), so that at most eight runs share the eight cores whatever signoff starts. A whole-deck run that waits goes before the smaller runs, and at most six of the eight slots hold whole-deck runs, so that the smaller benches' chains keep moving. signoff starts sixteen benches at once, so that every corner of the vco, settle, cycles, model and agree benches starts at once (with twelve the agree benches started 14 to 19 minutes into the run).
-- The oscillator runs of the vco deck (calibration, bank search, tuning curves, drift) last 8 ns and are read from 4 ns, against 14 ns read from 7 ns before. In the 14 ns runs of the vco bench at tt, ss and ff the tank held at least 89 % of its final swing by 4 ns at every code, and the two readings of the frequency lay within 0.41 MHz of each other. Single-bench runs at tt of 598e787 against the same benches of ee8151a: the vco bench took 14.7 CPU minutes against 20.1, and drift 2.7 against 4.0 (each beside two to four other benches, so these times are rough); bank_high 4.43237 to 4.43186 GHz, bank_overlap 85.515 to 85.426 MHz, the lock VCTRL of the searched code 1.0442 to 1.0463 V, drift_vctrl 0.2601 to 0.2575 V, drift_kvco_low 148.70 to 148.55 MHz/V and drift_kvco_high 157.98 to 157.85 MHz/V. In the rows of the whole run of 727def8 (which failed on the model bench at ss, see below), against the whole run of bc086fa, lock_settle moved from 6.03 / 6.64 / 7.45 to 6.34 / 6.31 / 7.84 ps and cycles_drift from -10.30 / -4.83 / -13.18 to -10.19 / -6.64 / -11.24 ps at tt / ss / ff, so the drift at ss, 0.17 ps inside its limit before, is now outside it by 1.64 ps (pending); model_agreement reads 16.74 / 19.03 / 18.06 %. The results table above still holds the run of a2a3ccf.
-- The model bench runs every code at VDD/2, where the calibration holds VCTRL, and only the searched code and its two neighbours across the window (30 tuning runs against 43). Its noise runs are made at ss only, and `make jitter` makes them at the other corners.
-- The agree bench runs its own bank search and the searched code's curve from VDD/2 to one grid point past the two around 4.0 GHz (five to seven tuning runs against 43). Its two whole-deck runs keep their nine REF edges, because the transistors' response to the step peaks in their last period (51.9 ns after the step at tt).
-- The bank search of the settle, cycles, agree and drift benches walks from code 7 to the two codes around 4.0 GHz, which ends on the pair of the calibration's binary search in two to four runs against six.
-- The quad bench's tank runs leave out clkgen, which vcobuf keeps from the tank (the same frequency within 0.2 ppm), so its 13 ns runs read after settling cost 22.3 CPU minutes in all against 67 for its 9.1 ns runs before.
-- The oscillator starts within about 60 ns of EN, so one start bench run of 221 ns holds both starts.
+- The cycles bench holds the phase step. One preparation (calibration, bank search, the model's curve and block runs, lock start, placement, static offset) serves four whole-deck runs side by side: no error, 30 ps lead, 30 ps lag and the step. The model's curve and block runs run beside the lock start.
+- Every whole-deck run after the first starts from a nodeset of every node of an earlier run's operating point with the pump in the same state: the tuning run at VDD/2 for the runs with the pump off, and a 5 ps run beside the placement run for the runs in lock. Newton then converges in about ten iterations instead of 1900 to 3300 of dynamic gmin stepping (a 1.5 ns start check took 8.5 CPU seconds against 36.2 at tt). Every figure of the cycles bench at tt, ss and ff is the same as in the run of a0fdefa, but the drift of the run with no error, which moved by at most 0.0002 ps.
+- The vco bench runs only the window ends of every code, four at a time, which is all that its rows read. The tuning plot takes VDD/2 and the searched code's curve from the model bench.
+- clkpath bisects qdiv's speed on its 100 MHz grid and ends on a pair of runs one step apart that pass and fail (7 runs at each corner against 15 to 24).
+- The settle bench reads its curve point at VDD/2 from the bank search's run of the same code.
+- Every ngspice run takes one of the machine's slots, one a core (`bench/common.sh`). A waiting whole-deck run goes first, then a smaller run of the cycles bench, then the rest, and at most six of the eight slots hold whole-deck runs. Each run is timed in a subshell of its own, so that a background run ending meanwhile is not counted twice.
 
-The whole-deck runs of cycles and agree, about 480 simulated ns a corner, are 245 of the 453 CPU minutes, and their ten-cycle runs take 13 to 16 CPU minutes each, over the 10 that one run may take. A ten-cycle run cannot be shortened without changing its row. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
+Each bench's time-out (`minutes` in `signoff/sokclk.toml`) is at least three times its longest wall time at one corner in the run of ee9df11 and at most 100 minutes: cycles 16.7 minutes (time-out 100), model 26.6 (100), vco 23.9 (80), settle 22.9 (75), clkpath 15.9 (60), quad 9.2 a sample (60), monitor 8.7 (60), start 8.9 (30), drift 4.3 (30), divider 4.0 (30), flow 4.3 (30), pfd 2.1 (20), logic 0.1 (10). The vco, settle and model benches wait for slots behind the whole-deck runs for most of their time. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
 
 ## Blocks
 
@@ -266,21 +246,20 @@ One script, `bench/sokbench`, runs every bench through `$SIGNOFF_HEADER` and `$S
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| vco | bias, vco and coil loaded by vcobuf, qdiv and the prescaler, all 16 codes at 0.4 V, VDD/2 and VDD - 0.4 V, the searched code every 0.1 V; then the counters added at the bank's lowest and highest frequency | fmin_ghz fmax_ghz overlap_mhz kvco_low_mhz_v kvco_high_mhz_v divide_errors |
+| vco | bias, vco and coil loaded by vcobuf, qdiv and the prescaler, all 16 codes at 0.4 V and VDD - 0.4 V, four runs at a time; then the counters added at the bank's lowest and highest frequency | fmin_ghz fmax_ghz overlap_mhz divide_errors |
 | divider | vcobuf driven by the tank's swing through 250 ohm a side, with the prescaler, counters and qdiv as its load, at the bank's lowest frequency with CORP 0.4 V above CORN and at 1.1 times its highest with CORP 0.4 V below CORN, the two ends of the servo's correction | ckpre_swing_v (between the rails) ckpre_edge_ps ckpre_duty_pct divide_errors |
 | drift | the code searched at -40 C and 1.89 V and kept at 125 C and 1.71 V, and the reverse, at the corner's process | vctrl_margin_v kvco_min_mhz_v kvco_max_mhz_v |
 | settle | transistor bias, pfd, cp and lpf around an event-driven oscillator and divider fitted to the searched code, from VCTRL = VDD/2 with a 1 ns phase error, 5 us (the lock from half a bank step plus the 2 us hold window); then 42 reference cycles in lock at 5 ps with an ammeter between cp and lpf | hold_error_ps lock_us offset_ps spur_dbc, up and down charge, skew |
-| cycles | the whole transistor deck started in lock: code search, VCTRL for 4.0 GHz from two tuning runs, the oscillator started at its running state, a placement run with the pump off, REF placed on its FB edges less the pump's static offset, then ten reference cycles with no error, 30 ps early and 30 ps late | count correction drift_ps power_mw and each block's current |
+| cycles | the bank search in tuning runs, the searched code's curve from VDD/2 to one grid point past the two around 4.0 GHz and the model bench's block runs at that code, beside them the whole transistor deck started in lock: VCTRL for 4.0 GHz from two tuning runs, the oscillator started at its running state, a placement run with the pump off, REF placed on its FB edges less the pump's static offset; then four runs side by side, ten reference cycles with no error, 30 ps early and 30 ps late, and nine with every REF edge from edge 1 on 100 ps later, whose VCTRL averaged over each reference period is compared with the model's response | count correction drift_ps step_error_pct power_mw and each block's current |
 | gating | pfd, cp and lpf with the pump stopped by EN and then by HOLD while the PFD runs | VCTRL movement in each part |
-| model | block runs at the corner (every code at VDD/2, where the calibration holds VCTRL, the searched code every 0.1 V across the window and its two neighbours at both ends of it, control port, pump DC curves, HOLD resistance, AC fit of lpf, PFD reset and skew), at ss the noise runs of the jitter estimate (below), then the model | bw_mhz pm_deg cold_lock_us, jitter_ps at ss, the loop values and the noise sources |
-| agree | the bank search in tuning runs, the searched code's curve from VDD/2 to one grid point past the two around 4.0 GHz, and the model bench's other block runs at that code; then the whole deck started in lock as in cycles, with and without a 100 ps REF step, nine REF edges, VCTRL averaged over each reference period against the model's response | step_error_pct |
+| model | block runs at the corner (every code at VDD/2, where the calibration holds VCTRL, the searched code every 0.1 V across the window and its two neighbours at both ends of it, control port, pump DC curves, two trains of 100 ps errors for the current of each pump source on alone, HOLD resistance, AC fit of lpf, PFD reset and skew), at ss the noise runs of the jitter estimate (below), then the model | bw_mhz pm_deg cold_lock_us, jitter_ps at ss, the loop values and the noise sources |
 | pfd | bias, pfd and cp with equal REF and FB, 12 reference cycles at -40 C and 125 C and at 1.71 V and 1.89 V, at the corner's process and passives | missing_pulses, reset and skew of each condition |
 | logic | the logic bench around the model and the Icarus reset test | failures cases unknown_outputs |
 | flow | the control logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`), then OpenSTA on the routed design at the slow and fast Liberty corners, each in its own session with a 5 % derate, and power at the typical one (no corners) | setup_slack_ns hold_slack_ns route_violations power_mw |
 | quad | bias, vco, coil, vcobuf and the prescaler, then clkgen (extracted qdiv and lanebuf, the monitor off) with 200 fF on each of the sixteen outputs; the code nearest 4.0 GHz from short tank runs of the same circuit without clkgen, VCTRL solved for 4.0 GHz; a 32 ns run with the clock path started from rest and the servo held at mid-scale until 7 ns and closed after, read from the time at which every spacing and high time of every lane stays within 0.2 degrees of the last period's, with at least eight output periods after it; the corners and 20 fixed-seed mismatch samples at tt | quad_error_deg duty_pct settle_ns, the four adjacent spacings and their I to Q balance, the same on the driven phases, servo_offset_deg (the balance left at the driven phases), the CKN skew against CKP and both clock duties |
 | start | bias, vco, coil, vcobuf, the prescaler and clkgen (extracted qdiv and lanebuf) with 200 fF on each output, from the operating point with EN of the oscillator low and no initial condition; code 8 at VDD/2, as the calibration starts; EN rises at 1 ns, falls 100 ns later and rises again after 20 ns; in each start every lane period of the 10 ns that begin 20 ns after the tank reaches 90 % of its swing is counted against the tank, and the servo, released from mid-scale at each EN rise, is timed from the tank's 90 % swing until CORP - CORN stays within 5 mV of its mean over the span's last 5 ns, at a 10 ps maximum step | phase_errors servo_settle_ns, the time to 90 % of the swing and the lanes' quadrature in each start |
 | monitor | the monitor fed by four phases through inverters like the phase drivers, Q and QB skewed by -8, -4, 0, 4 and 8 degrees, then I and IB both at 46 % and both at 54 % read through the duty selections | error_deg duty_error_pct |
-| clkpath (clkgen configuration) | extracted qdiv and lanebuf in clkgen, clocked at 4.0 GHz through kit inverters, 200 fF loads, no mismatch; then the bank top from a vco run at code 0 and the top of the window, and the clock raised until the extracted qdiv no longer divides by two | quad_error_deg qdiv_fmax_ghz qdiv_fmax_ratio bank_top_ghz |
+| clkpath (clkgen configuration) | extracted qdiv and lanebuf in clkgen, clocked at 4.0 GHz through kit inverters, 200 fF loads, no mismatch; then the bank top from a vco run at code 0 and the top of the window, and the highest clock at which the extracted qdiv still divides by two, bisected on a 100 MHz grid to a pair of runs one step apart that pass and fail | quad_error_deg qdiv_fmax_ghz qdiv_fmax_ratio bank_top_ghz |
 
 Notes on what the benches leave out:
 

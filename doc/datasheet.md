@@ -95,54 +95,54 @@ The servo corrects the I to Q spacing only. SKI and SKQ, with which it is to hol
 
 ## Performance
 
-The figures are from the whole `signoff run` of commit a2a3ccf in a clean clone, the same run as the README's, except the jitter estimates at tt and ff (`make jitter` of df52330). The mismatch samples of that run are new draws, because the vco gained devices ahead of the clock path. "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that qdiv and lanebuf are simulated from their extracted layouts (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. Rows marked pending are not met and stand in `signoff/pending` with their attempts. Rows marked stretch are goals beyond the specification.
+The figures are from the whole `signoff run` of commit ee9df11 in a clean clone, the same run as the README's, except the jitter estimates at tt and ff (`make jitter` of df52330). "schematic" is a simulation of the hand-written netlists with estimated wire loads between blocks, "extracted" means that qdiv and lanebuf are simulated from their extracted layouts (capacitance only), "model" is the loop model on block runs of the same corner, and "routed logic" is the control logic after the OpenROAD flow. Rows marked pending are not met and stand in `signoff/pending` with their attempts. Rows marked stretch are goals beyond the specification.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| bank_low, lowest frequency of the bank | at most 3.90 GHz | 3.598 GHz | 3.477 GHz | 3.702 GHz | vco | schematic, qdiv extracted |
-| bank_high, highest frequency of the bank | at least 4.10 GHz | 4.438 GHz | 4.345 GHz | 4.511 GHz | vco | schematic, qdiv extracted |
-| bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 85.54 MHz | 60.23 MHz | 109.2 MHz | vco | schematic, qdiv extracted |
+| bank_low, lowest frequency of the bank | at most 3.90 GHz | 3.595 GHz | 3.473 GHz | 3.697 GHz | vco | schematic, qdiv extracted |
+| bank_high, highest frequency of the bank | at least 4.10 GHz | 4.432 GHz | 4.339 GHz | 4.503 GHz | vco | schematic, qdiv extracted |
+| bank_overlap, smallest overlap of adjacent codes | at least 5 MHz | 85.43 MHz | 60.3 MHz | 108.8 MHz | vco | schematic, qdiv extracted |
 | divider_range, division errors at both ends of the bank | 0 | 0 | 0 | 0 | vco | schematic, qdiv extracted |
 | prescaler_division, division errors, lowest and 1.1 times highest frequency (own row) | 0 | 0 periods | 0 periods | 0 periods | divider | schematic, qdiv extracted |
-| prescaler_clock_swing, CKPRE swing between the rails (own row) | at least 1.5 V | 1.8 V | 1.66 V | 1.89 V | divider | schematic, qdiv extracted |
-| prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.05 % | 53.23 % | 51.1 % | divider | schematic, qdiv extracted |
-| prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 33.53 ps | 38.23 ps | 27.65 ps | divider | schematic, qdiv extracted |
-| drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.2879 V | 0.3004 V | 0.2953 V | drift | schematic, qdiv extracted |
-| drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 140.9 MHz/V | 130.3 MHz/V | 157.4 MHz/V | drift | schematic, qdiv extracted |
-| drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 158 MHz/V | 143.5 MHz/V | 171.4 MHz/V | drift | schematic, qdiv extracted |
-| lock_settle, hold error over the last 2 us | at most 20 ps | 5.504 ps | 4.432 ps | 8.219 ps | settle | schematic, qdiv extracted |
-| offset_goal, static phase offset (stretch) | -8 to 8 ps | -3.585 ps | -3.536 ps | -6.619 ps | settle | schematic, qdiv extracted |
-| lock_time_goal, lock time (stretch) | at most 5 us | 1.29 us | 1.882 us | 1.154 us | settle | schematic, qdiv extracted |
-| spur, reference spur | at most -40 dBc | -84.46 dBc | -86.03 dBc | -83.49 dBc | settle | schematic, qdiv extracted |
-| lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 | 32 | 32 | cycles | schematic, qdiv and lanebuf extracted |
+| prescaler_clock_swing, CKPRE swing between the rails (own row) | at least 1.5 V | 1.8 V | 1.71 V | 1.89 V | divider | schematic, qdiv extracted |
+| prescaler_clock_duty, CKPRE duty (own row) | 45 to 55 % | 52.09 % | 54.03 % | 51.21 % | divider | schematic, qdiv extracted |
+| prescaler_clock_edge, CKPRE 20 to 80 % edge (own row) | at most 52 ps | 32.39 ps | 38.96 ps | 26.67 ps | divider | schematic, qdiv extracted |
+| drift_vctrl, VCTRL margin after a -40 to 125 C move (own row) | at least 0 V | 0.2575 V | 0.2677 V | 0.2663 V | drift | schematic, qdiv extracted |
+| drift_kvco_low, lower Kvco after the move (own row) | at least 128 MHz/V | 148.6 MHz/V | 130.2 MHz/V | 156.6 MHz/V | drift | schematic, qdiv extracted |
+| drift_kvco_high, higher Kvco after the move (own row) | at most 172 MHz/V | 157.9 MHz/V | 138.8 MHz/V | 170.7 MHz/V | drift | schematic, qdiv extracted |
+| lock_settle, hold error over the last 2 us | at most 20 ps | 6.342 ps | 6.313 ps | 7.842 ps | settle | schematic, qdiv extracted |
+| offset_goal, static phase offset (stretch) | -8 to 8 ps | -4.799 ps | -5.234 ps | -7.66 ps | settle | schematic, qdiv extracted |
+| lock_time_goal, lock time (stretch) | at most 5 us | 1.53 us | 2.09 us | 1.45 us | settle | schematic, qdiv extracted |
+| spur, reference spur | at most -40 dBc | -83.99 dBc | -85.37 dBc | -82.89 dBc | settle | schematic, qdiv extracted |
+| lock_count, oscillator edges between FB edges, ten cycles | 32 | 32 cycles | 32 cycles | 32 cycles | cycles | schematic, qdiv and lanebuf extracted |
 | lock_correction, correction of a 30 ps lead and lag | 1 | 1 | 1 | 1 | cycles | schematic, qdiv and lanebuf extracted |
-| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -9.473 ps | -5.074 ps | -13.38 ps | cycles | schematic, qdiv and lanebuf extracted |
-| power, supply power, monitor off (tt only) | at most 39.5 mW | 37.32 mW |  |  | cycles | schematic, qdiv and lanebuf extracted |
-| bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.909 MHz | 1.92 MHz | 2.039 MHz | model | model, qdiv extracted in its block runs |
-| phase_margin, phase margin | at least 55 deg | 64.79 deg | 63.72 deg | 64.2 deg | model | model |
+| cycles_drift, drift of the run with no error (own row) (pending) | -5 to 5 ps | -10.19 ps | -6.635 ps | -11.24 ps | cycles | schematic, qdiv and lanebuf extracted |
+| power, supply power, monitor off (tt only) | at most 39.5 mW | 38.71 mW |  |  | cycles | schematic, qdiv and lanebuf extracted |
+| bandwidth, unity-gain frequency | 1.4 to 2.6 MHz | 1.898 MHz | 1.92 MHz | 2.034 MHz | model | model, qdiv extracted in its block runs |
+| phase_margin, phase margin | at least 55 deg | 64.85 deg | 63.75 deg | 64.17 deg | model | model |
 | cold_start, reset to lock | at most 500 us | 337.8 us | 337.8 us | 337.8 us | model | model |
-| model_agreement, model against transistors, phase step | at most 20 % | 15.64 % | 17.29 % | 16.68 % | agree | model and schematic, qdiv and lanebuf extracted |
+| model_agreement, model against transistors, phase step | at most 20 % | 4.937 % | 4.431 % | 5.139 % | cycles | model and schematic, qdiv and lanebuf extracted |
 | logic_bench, failed checks of the logic bench | 0 | 0 |  |  | logic | model |
 | logic_cases, cases of the logic bench | at least 5 | 16 |  |  | logic | model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic | Icarus |
-| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 1.912 deg | 4.211 deg | -1.534 deg | quad | schematic, qdiv and lanebuf extracted |
-| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.55 % | 53.9 % | 48.16 % | quad | schematic, qdiv and lanebuf extracted |
-| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | 13.31 deg (sample 19) |  |  | quad | schematic, qdiv and lanebuf extracted |
-| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 45.14 % (sample 19) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| quadrature_corners, quadrature error of the lane outputs, no mismatch (pending) | -3 to 3 deg | 0.6112 deg | 1.79 deg | -0.6269 deg | quad | schematic, qdiv and lanebuf extracted |
+| duty_corners, duty of the lane outputs, no mismatch (pending) | 48 to 52 % | 48.88 % | 53.21 % | 48.55 % | quad | schematic, qdiv and lanebuf extracted |
+| quadrature, quadrature error under mismatch, worst of 20 samples at tt (pending) | -3 to 3 deg | -8.925 deg (sample tt sample 2) |  |  | quad | schematic, qdiv and lanebuf extracted |
+| duty, duty under mismatch, worst of 20 samples at tt (pending) | 48 to 52 % | 46.67 % (sample tt sample 18) |  |  | quad | schematic, qdiv and lanebuf extracted |
 | clock_start, lane periods not spanning two tank periods, clock path started from rest and restarted | 0 | 0 periods | 0 periods | 0 periods | start | schematic, qdiv and lanebuf extracted |
 | monitor, monitor reading error over -8 to +8 degrees | at most 1.5 deg | 0.2068 deg | 0.5506 deg | 0.0756 deg | monitor | schematic |
 | monitor_duty, monitor duty reading error, duty shared by both phases of a pair (own row) (pending) | at most 0.5 % | 0.8931 % | 1.216 % | 1.408 % | monitor | schematic |
-| quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7892 deg | 2.117 deg | -0.6406 deg | clkpath | extracted |
+| quadrature_drawn, quadrature of the drawn clock path (clkgen configuration) | -3 to 3 deg | 0.7959 deg | 2.143 deg | -0.6566 deg | clkpath | extracted |
 | qdiv_speed, highest clock that the drawn qdiv divides (clkgen, own row) | at least 4.4 GHz | 6.7 GHz | 5.2 GHz | 8.8 GHz | clkpath | extracted |
-| jitter, integrated jitter at ss, estimate | at most 2.0 ps |  | 0.9607 ps |  | model | model on schematic noise runs, estimate |
+| jitter, integrated jitter at ss, estimate | at most 2.0 ps |  | 0.9218 ps |  | model | model on schematic noise runs, estimate |
 | jitter_goal, integrated jitter, estimate (stretch) | at most 0.5 ps | 1.872 ps | 0.9607 ps | 2.332 ps | model | model on schematic noise runs, estimate |
-| pfd_pulses, cycles without an UP or DN pulse, -40 and 125 C, 1.71 and 1.89 V (own row) | 0 | 0 | 0 | 0 | pfd | schematic |
+| pfd_pulses, cycles without an UP or DN pulse, -40 and 125 C, 1.71 and 1.89 V (own row) | 0 | 0 cycles | 0 cycles | 0 cycles | pfd | schematic |
 | setup_slack, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.372 ns |  |  | flow | routed logic |
 | hold_slack, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.1093 ns |  |  | flow | routed logic |
 | route_violations, detailed-route and antenna violations | 0 | 0 |  |  | flow | routed logic |
 | logic_power_goal, logic power at 62.5 MHz, tt Liberty (stretch) | at most 0.5 mW | 0.7213 mW |  |  | flow | routed logic |
 
-The loop is judged in two parts, because a whole closed-loop transistor run from a phase error to lock would take far longer than a CI run allows. The settle bench locks bias, PFD, pump and filter on transistors around an event-driven oscillator and divider fitted to the vco bench at the same corner. The cycles bench runs ten reference cycles of the whole transistor deck, started in lock, and counts every division and the correction of a 30 ps lead and lag. Cold start, calibration and long runs use the model, whose phase-step response stays within 17.3 % of the transistor deck's.
+The loop is judged in two parts, because a whole closed-loop transistor run from a phase error to lock would take far longer than a CI run allows. The settle bench locks bias, PFD, pump and filter on transistors around an event-driven oscillator and divider fitted to the vco bench at the same corner. The cycles bench runs ten reference cycles of the whole transistor deck, started in lock, and counts every division and the correction of a 30 ps lead and lag. Cold start, calibration and long runs use the model. The same bench steps REF by 100 ps in a fourth whole-deck run, and the model's response stays within 4.9 / 4.4 / 5.1 % of the transistor deck's peak at tt / ss / ff. The model takes each pump source's current for short pulses from two trains of 100 ps errors, because with one source on alone the pump carries less than in its DC sweep (169 uA for DN and 187 uA for UP at tt, against about 200 uA).
 
 ## Power
 
@@ -211,4 +211,4 @@ qdiv (335.0 um2) and lanebuf (198.1 um2) are drawn, clean in KLayout's and Magic
 
 ![Phase-step response at tt, model over transistors](step_tt.png)
 
-The tuning curves and the lock transient come from the vco and settle benches at tt, the step response from the agree bench at tt, and the phase noise from the model bench at ss, all of the same whole run (`make plots`).
+The tuning curves and the lock transient come from the vco and settle benches at tt, the step response from the cycles bench at tt, and the phase noise from the model bench at ss, all of the same whole run (`make plots`).

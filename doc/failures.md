@@ -144,6 +144,9 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **With signoff starting eight benches, the agree benches started only 35 minutes into the run,** behind the settle, cycles and model benches, and their whole-deck runs made the run's tail.
 - **The agree bench's two whole-deck runs were not shortened.** At tt the transistors' response to the 100 ps step peaks 51.9 ns after the step, in the last of the seven periods that the nine REF edges give, so a shorter run moves step_error_pct. The bench now runs its own bank search and the searched code's curve around lock (five to seven tuning runs against 43 from the model bench). At tt it gives the same step_error_pct (15.638 %) and model VCTRL (1.0168 V) as before, in 31.1 CPU minutes against 41.3 for the same bench of aa0fb73 on the same machine.
 - **The model bench ran 13 tuning runs at the window end of codes that the loop never takes.** It now runs every code at VDD/2 only, and the searched code and its two neighbours across the window. At tt bandwidth, phase margin and cold start stay at 1.9094 MHz, 64.791 degrees and 337.82 us, and the bench takes 6.5 CPU minutes without the noise runs, which CI now makes at ss only.
+- **The first cycles bench that took the phase step stopped on its model tables at tt.** Its block runs started beside the lock start before the searched code's curve was written, and the pump's pulse trains read their lock point from that curve. The block runs now follow the curve in one background job.
+- **The CPU time of a run started in the foreground counted the background runs that ended while it ran.** bash's `time` reports what the timing shell reaps meanwhile, so in the cycles bench the start check read 61.8 CPU seconds at tt where a copy run alone took 8.5, because the model's block runs ended during it, and the placement run counted the seed run beside it. Each ngspice run is now timed in a subshell of its own. Older CPU figures of benches with background jobs may hold the same error. They were not checked run by run.
+- **A nodeset of every node from a run with the pump off did not help a run with the pump on.** Newton went back into about 2600 iterations of dynamic gmin stepping, and a seed without the pump's nodes took 3300. The runs in lock are seeded from a 5 ps run with the pump on that runs beside the placement run, and every seeded run found the same operating point (FB edges within 1e-16 s, VCTRL within 0.6 uV at tt and ff).
 
 ## control logic and model
 
@@ -158,6 +161,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The clock tree took 43 % of the logic's 0.90 mW,** because the flow builds it from clkbuf_16 by default. It is built from clkbuf_2 and clkbuf_4, and the logic draws 0.72 mW.
 - **Detailed routing at 50 % utilisation needed extra passes** (10.5 CPU minutes for the whole flow). The floorplan is at 45 % with a placement density of 0.6.
 - **The self-check failed 2 of 54 checks on the flow's netlists** because it read the applied code at the instant `cal_done` rose, while on a gate netlist `bank` settles a few cell delays later. It now reads the code 1 ns later, and `make flow-gates` passes.
+- **The model's response to the 100 ps phase step was 16.7 / 19.0 / 18.1 % off the transistors' at tt / ss / ff,** peaking at -26.0 mV after 43.9 ns where the whole deck peaks at -23.5 mV after 51.9 ns at tt. The model took each pump source's current from the DC sweep (about 200 uA at tt), but with one source on alone for 100 ps pulses the pump carries less: 169 uA with DN and 187 uA with UP at tt, 137 and 162 uA at ss. The step delays REF, so DN works alone through the whole response. The model bench and the cycles bench now run a train of seven 100 ps errors each way on the pump deck at the model's lock point, and the event model uses those currents while one source is on alone (the linear model and the model's bandwidth still use the DC currents). The model's Kvco, the filter fit and the sampling delay were traced and left as they were, because correcting each moved the share by less than one point.
 
 ## noise estimate
 
