@@ -303,22 +303,25 @@ std::string response_command(const Options& options)
     return print(measure_response(transistors, model, period));
 }
 
-std::string pulses_command(const Options& options)
+// pump_edges_command: a pump measure on the REF and FB rising edges and the pump current of one run
+template <typename Measure>
+std::string pump_edges_command(const Options& options, Measure measure)
 {
     double level = options.number("level");
     WaveTable table(options.file());
-    return print(measure_pulses(crossings(table.signal(options.text("ref")), level, Slope::rising),
-                                crossings(table.signal(options.text("fb")), level, Slope::rising),
-                                table.signal(options.text("current"))));
+    return print(measure(crossings(table.signal(options.text("ref")), level, Slope::rising),
+                         crossings(table.signal(options.text("fb")), level, Slope::rising),
+                         table.signal(options.text("current"))));
+}
+
+std::string pulses_command(const Options& options)
+{
+    return pump_edges_command(options, measure_pulses);
 }
 
 std::string offset_command(const Options& options)
 {
-    double level = options.number("level");
-    WaveTable table(options.file());
-    return print(measure_offset(crossings(table.signal(options.text("ref")), level, Slope::rising),
-                                crossings(table.signal(options.text("fb")), level, Slope::rising),
-                                table.signal(options.text("current"))));
+    return pump_edges_command(options, measure_offset);
 }
 
 std::string isf_command(const Options& options)
