@@ -136,7 +136,7 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: builds the measurement tool, the model and the drawn cells, then runs the settling run and the ten reference cycles on transistors at tt (`CORNER=ss` or `ff` for another). It shows each run as it starts and each figure as it comes, and ends with the rows met and missed. It exits non-zero only when a run fails. In a clean clone of 17ae780 with an empty HOME it ran through alone in 26 minutes and 50 CPU minutes of user time on the slower machine, every row of its two benches at tt met except power_goal (stretch) and cycles_drift (pending). |
+| `make` | the main job: builds the measurement tool, the model and the drawn cells, then runs the settling run and the ten reference cycles on transistors at tt (`CORNER=ss` or `ff` for another). It shows each run as it starts and each figure as it comes, and ends with the rows met and missed. It exits non-zero only when a run fails. In a clean clone of ee9df11 with an empty HOME it ran through in 24.1 minutes and 36 CPU minutes of user time on the 2.45 GHz machine, beside a whole CI run, every row of its two benches at tt met except power_goal (stretch) and cycles_drift (pending), with the cycles bench now holding the phase step. |
 | `make model` | the loop model alone at tt, with its block runs and the noise runs of the jitter estimate |
 | `make test` | builds the tools and the two drawn layouts, runs the ctest tests of the measurement tool and the model, then `signoff run` whole on both configurations in `signoff/` side by side (`sokclk.toml`, the whole IP, and `clkgen.toml`, the drawn clock path), and prints the open items; `.ci/run` installs what it needs and calls this |
 
