@@ -180,7 +180,7 @@ The planted faults took 12.8 CPU minutes in the lpf fault's model benches and 4.
 - The settle bench reads its curve point at VDD/2 from the bank search's run of the same code.
 - Every ngspice run takes one of the machine's slots, one a core (`bench/common.sh`). A waiting whole-deck run goes first, then a smaller run of the cycles bench, then the rest, and at most six of the eight slots hold whole-deck runs. Each run is timed in a subshell of its own, so that a background run ending meanwhile is not counted twice.
 
-Each bench's time-out (`minutes` in `signoff/sokclk.toml`) is at least three times its longest wall time at one corner in the run of ee9df11 and at most 100 minutes: cycles 16.7 minutes (time-out 100), model 26.6 (100), vco 23.9 (80), settle 22.9 (75), clkpath 15.9 (60), quad 9.2 a sample (60), monitor 8.7 (60), start 8.9 (30), drift 4.3 (30), divider 4.0 (30), flow 4.3 (30), pfd 2.1 (20), logic 0.1 (10). The vco, settle and model benches wait for slots behind the whole-deck runs for most of their time. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
+Each bench's time-out (`minutes` in `signoff/sokclk.toml`) is at least three times its longest wall time at one corner in the run of ee9df11 and at most 100 minutes: cycles 16.7 minutes (time-out 100), model 26.6 (100), vco 23.9 (100), settle 22.9 (100), clkpath 15.9 (60), quad 9.2 a sample (60), monitor 8.7 (60), start 8.9 (30), drift 4.3 (30), divider 4.0 (30), flow 4.3 (30), pfd 2.1 (20), logic 0.1 (10). The vco, settle and model benches wait for slots behind the whole-deck runs for most of their time, and a second whole run of 3adbfe9 with `make` beside it for its first 29 minutes (37.5 minutes, 208.4 CPU minutes, the same figures and verdicts) took them to 31.3, 25.1 and 29.6 minutes, so their time-outs are 100. The gating bench (`signoff sim signoff/sokclk.toml gating --corner tt`) has no row and does not run in CI.
 
 ## Blocks
 
