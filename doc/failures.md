@@ -171,3 +171,15 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The pump's on-state noise times the duty gave 1.7 ps of jitter at ss, over the 0.8 ps budget.** Most of that noise lies below 1/t_on, where the pulsed output carries it at the duty squared. The pump figure for the model is now the pulsed output's, from the on-state spectrum through the pulse train's coefficients, and gives about 0.4 ps.
 - **The ISF was refused at ss with a gap of 1.06 rad between kicks,** because the kicks covered only 0.89 of a cycle at the ss period. The kicks now step by 0.085 of a cycle beyond nine cycles each and cover 1.7 cycles.
 - **The oscillator's noise deck at ff fell back to a transient operating point** and gave another spectrum at the crossing point. It now starts from the vco deck's operating point, and the bench fails on a transient operating point.
+
+## qservo on the distribution nodes (falling edges, three loops)
+
+- **CORP against CORN moves the falling node edges with the same sign as the rising ones.** The injectors in vcobuf change each clock's high time, not its delay, so a higher CORP makes CKP rise later and fall earlier. In the quad deck with the servo held, CORP - CORN at +0.2 V and -0.2 V gave a falling-edge balance of -4.59 and +4.28 deg (rising edges -5.35 and +5.78), which is -22.2 deg a volt, and a 0.2 V step settles with a time constant near 1.7 ns. The balance loop keeps the old sign, and the scratch model of vcobuf is 31 ps a volt with a 1.7 ns lag.
+- **Regular pmos mirrors left the integrators' nmos input pairs without headroom.** A pfet_01v8 diode at L = 2 to 8 um needs over 1.5 V at a few uA, so the mirror node sat near 0.3 to 0.6 V, below the pairs' tail. The mirrors and the second stages are lvt, 4/2 um and 8/1 um at the same current density.
+- **An output stage that sinks less than the first stage's tail current stalls the Miller integrator.** With a 10 uA tail and a 5 uA load, CORN stayed 0.4 V from its target while the first stage pushed its whole current through the capacitor. The load carries twice the tail current.
+- **A second stage with a large gate put the integrators' second pole near 20 to 40 MHz,** and every loop rang with a period of 35 to 45 ns. The second stage is 8/1 um at 20 uA, which moves the pole near 150 MHz, and the balance loop settles without overshoot.
+- **A follower for CORN built from split gates in weak inversion locked at the wrong point.** The pair adds the exponentials of its gate voltages, so with CORP 50 mV above half it balanced only with CORN far below half. CORN is now tied to half, and the balance moves CKP alone (22.2 deg a volt of CORP at tt).
+- **While qdiv holds, the products rest at VDD and the integrators' input pairs do not work,** so the Miller nodes and the outputs drifted and the weak mid-scale divider sagged by up to 0.5 V before release. The products are floated by a header and a footer, the averages are held at a tap near their running level, each Miller node is held at a replica of its output stage's gate level, and the outputs at half.
+- **The products' start kicked every integrator by 0.3 to 1.5 deg.** Each product starts at its own point of the cycle, and the averages take about 10 ns to forget it. The products now start when the nodes toggle and the integrators about 6 ns later.
+- **qdiv holds I and IB high and Q and QB low, not every node high.** An activity detector on the levels would have released the loops while qdiv held. It now needs I or IB low and Q or QB high within the last few nanoseconds.
+- **The servo's own offset is 0.40 / 0.44 / 0.38 deg sigma (balance / pair I / pair Q) over 20 mismatch samples at tt, worst -0.70 / -1.16 / +0.79 deg,** against 0.4 deg sigma and 0.5 deg worst. The squarers' first stage takes the 10 fF allowed on each node. Removing the mismatch of all but one part at a time (12 samples, with an earlier sizing) gave 0.34 / 0.28 / 0.20 deg for the first squarer stage, 0.21 / 0.09 / 0.18 for the second, 0.23 / 0.24 / 0.23 for the products and 0.23 / 0.19 / 0.25 for the integrators, so no single part can be sized to close it. This is open; chopped sensing is the next step.
