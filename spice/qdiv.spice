@@ -2,8 +2,8 @@
 
 * MASTER AND SLAVE
 * The slave feeds back crossed, so the master opens on CKP and inverts the slave state.
-xmaster slave_n slave_p master_p master_n CKP CKN hold VDD VSS qdiv_latch
-xslave master_p master_n slave_p slave_n CKN CKP hold VDD VSS qdiv_latch
+xmaster slave_n slave_p master_p master_n CKP CKN hold hold_b VDD VSS qdiv_latch
+xslave master_p master_n slave_p slave_n CKN CKP hold hold_b VDD VSS qdiv_latch
 
 * PHASE DRIVERS
 * Three inverting stages, so node I is the inverse of master_p and the lanes keep their phases.
@@ -21,21 +21,35 @@ xcap_reference reference VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, holds t
 xswing CKP CKN EN hold VDD VSS qdiv_swing
 
 * HOLD
-* While held, every latch net is low, so every node rests high and every lane low. The n side is
-* released two gate delays after the p side. Released together, the latches would leave the hold
-* with equal outputs, a state that a circuit without mismatch can keep for many periods.
-xmn_hold_b hold_b hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, a gate delay
-xmp_hold_b hold_b hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_hold_late hold_late hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, drives the two n-side hold devices
-xmp_hold_late hold_late hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_hold_master_p master_p hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ holds its latch net low against the clock switches' leakage while the clocks rest, 1 fF on the net
-xmn_hold_master_n master_n hold_late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as on master_p, so the latch nets stay balanced
-xmn_hold_slave_p slave_p hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as on master_p
-xmn_hold_slave_n slave_n hold_late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as on master_p
+* While held, the master's nets are low and the slave's high, which is what each latch's data pair
+* drives at any clock level, so the held state draws no current whether the clocks rest high or low.
+* Nodes I and IB rest high, Q and QB low.
+xmn_hold_b hold_b hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum, drives two hold devices and the latches
+xmp_hold_b hold_b hold VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ 2x the nmos
+xmn_hold_master_p master_p hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds its latch net against leakage only, 1 fF on the net
+xmn_hold_master_n master_n hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on master_p, so the pair stays balanced
+xmp_hold_slave_p slave_p hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as the master side, 1 fF on the net
+xmp_hold_slave_n slave_n hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on slave_p
+
+* START KICK
+* Released from equal outputs, the divider can keep them for many periods at ss, so for about a
+* nanosecond after the release an extra keeper pulls slave_n down while slave_p is high. It acts only
+* on the equal state and never against a legal one. Its disabled twin on slave_p, and a disabled pair
+* on the master nets, give all four latch nets the same load.
+xmn_kick_delay kick_end hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long and weak, ends the kick about 1 ns after the release
+xmp_kick_delay kick_end hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ sets kick_end again at once while held
+xmn_kick slave_n slave_p kick VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ the only kick device on the latch nets, 2 fF of drain and gate
+xmn_kick_window kick kick_end kick_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ 2x, so the stack is near a 0.75 um device
+xmn_kick_enable kick_stack hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ off while held, when the slave nets are held high
+xmn_kick_dummy slave_p slave_n kick_dummy VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick, the same load on the other net
+xmn_kick_dummy_off kick_dummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ keeps the twin off
+xmn_balance_p master_p master_n balance VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick, on the master nets
+xmn_balance_n master_n master_p balance VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick, on the master nets
+xmn_balance_off balance VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ keeps the pair off
 
 .ends qdiv
 
-.subckt qdiv_latch D DB Q QB CLK CLKB HOLD VDD VSS
+.subckt qdiv_latch D DB Q QB CLK CLKB HOLD HOLD_B VDD VSS
 
 * CLOCK SWITCHES
 * One switch per rail serves both halves, since only one data device conducts at a time.
@@ -50,13 +64,14 @@ xmp_data_qb QB D tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.9
 
 * KEEPERS
 * The latch is symmetric and rests with equal outputs while both clocks are high, so the first clock
-* edges must take it out of that state. The keepers' supply is cut while qdiv is held, so that
-* they do not fight the hold devices.
-xmn_keep_q Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
+* edges must take it out of that state. The keepers' supply and return are cut while qdiv is
+* held, so that they do not fight the hold devices.
+xmn_keep_q Q QB keep_return VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
 xmp_keep_q Q QB keep_supply VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
-xmn_keep_qb QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
+xmn_keep_qb QB Q keep_return VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
 xmp_keep_qb QB Q keep_supply VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
 xmp_keep_supply keep_supply HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=3.1 ps=6.2 nf=2 $ 2x a keeper pmos, only one of which conducts at a time
+xmn_keep_return keep_return HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x a keeper nmos
 
 .ends qdiv_latch
 
@@ -76,27 +91,36 @@ xmn_skew trim SKEW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd
 .subckt qdiv_swing CKP CKN EN HOLD VDD VSS
 
 * EDGE PULSES
-* Each rising clock edge couples a short pulse onto its pulse node. Edges are counted rather than
-* levels, because the clocks can rest at either rail and flip once while CORP and CORN settle.
-xcap_edge_p CKP pulse_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, pulses near 1.3 V on the node's own 1.5 fF
-xcap_edge_n CKN pulse_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as on CKP, so both clocks see the same load
-xres_settle_p pulse_p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ about 19 kOhm, the pulse decays within about 0.1 ns
-xres_settle_n pulse_n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ as on CKP
-xmn_clamp_p VSS VSS pulse_p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ catches the falling edge near -0.4 V, so the next rising edge lifts the node about 1 V
-xmn_clamp_n VSS VSS pulse_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
+* Each rising clock edge opens a stack for the delay of three inverters, which takes a fixed charge
+* from count. Edges are counted rather than levels, because the clocks can rest at either rail and
+* flip once while CORP and CORN settle.
+xmn_delay1_p delay1_p CKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, about 1.5 fF on the clock with the stack gate
+xmp_delay1_p delay1_p CKP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_delay2_p delay2_p delay1_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+xmp_delay2_p delay2_p delay1_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_delay3_p late_p delay2_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, three gates set a pulse near 50 ps at tt
+xmp_delay3_p late_p delay2_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_edge_p count CKP edge_p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ with the delay, about 0.07 V from count for each edge
+xmn_late_p edge_p late_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as the upper device
+xmn_delay1_n delay1_n CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP, so both clocks see the same load
+xmp_delay1_n delay1_n CKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
+xmn_delay2_n delay2_n delay1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
+xmp_delay2_n delay2_n delay1_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
+xmn_delay3_n late_n delay2_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
+xmp_delay3_n late_n delay2_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
+xmn_edge_n count CKN edge_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
+xmn_late_n edge_n late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
 
 * COUNT
 * The pulses pull count down against a weak pull-up, so a few clock periods of edges release the
 * divider while a single flip of the clocks every few ns does not.
-xmn_count_p count pulse_p VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ takes about 0.1 V from count for each edge
-xmn_count_n count pulse_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as on CKP
-xmp_leak count VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, about 1 uA, recovers count at 20 mV/ns
-xcap_count count VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, sets the count of edges with the pull-up
+xmp_leak count VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, about 2 uA, recovers a flip within a few ns
+xcap_count count VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about 14 edges to the release
 xmp_clear count EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ sets count high at once while EN is low
 
 * RELEASE
 xmn_swinging swinging count VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ static, minimum
 xmp_swinging swinging count VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_release HOLD swinging VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ releases two hold devices, two keeper supplies and the delay within a clock period
+xmn_release HOLD swinging VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives two hold devices, two keeper supplies and the kick
 xmp_release HOLD swinging VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 1.5x the nmos
 .ends qdiv_swing
