@@ -36,7 +36,7 @@ xmp_hold_slave_n slave_n hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 * nanosecond after the release an extra keeper pulls slave_n down while slave_p is high. It acts only
 * on the equal state and never against a legal one. Its disabled twin on slave_p, and a disabled pair
 * on the master nets, give all four latch nets the same load.
-xmn_kick_delay kick_end hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long and weak, ends the kick about 1 ns after the release
+xmn_kick_delay kick_end hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long and weak, ends the kick 1.3 to 3 ns after the release
 xmp_kick_delay kick_end hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ sets kick_end again at once while held
 xmn_kick slave_n slave_p kick VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ the only kick device on the latch nets, 2 fF of drain and gate
 xmn_kick_window kick kick_end kick_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ 2x, so the stack is near a 0.75 um device
@@ -80,12 +80,12 @@ xmn_first first IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.
 xmp_first first IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 nf=1 $ 1.6x the nmos, leans against the latch nets' short high time
 xmn_second second first VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ fan-out near 3 from the first stage
 xmp_second second first VDD VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.914 pd=7.18 ps=14.36 nf=2 $ 2.2x the nmos
-xmn_last OUT second VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=1.74 pd=9.16 ps=13.74 nf=4 $ the node's falling edge, which is the lanes' rising edge, near 90 ps into about 220 fF
-xmp_last OUT second VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=0.15 ad=2.552 as=3.828 pd=18.76 ps=28.14 nf=4 $ rising node edge near the falling one with the trim branch at mid-scale
+xmn_last OUT second VSS VSS sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=0.9715 as=1.45725 pd=7.86 ps=11.79 nf=4 $ with the trim branch, the node's falling edge (the lanes' rising edge) near 75 ps at tt into about 207 fF
+xmp_last OUT second VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=0.15 ad=2.552 as=3.828 pd=18.76 ps=28.14 nf=4 $ rising node edge near 90 ps at tt, 104 ps at ss
 
 * PAIR TRIM
-xmn_trim OUT second trim VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16 nf=2 $ follows the last stage's input, so the branch pulls down only on the falling edge
-xmn_skew trim SKEW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16 nf=2 $ gate on the pair trim, about 20 ps/V of the falling edge at tt
+xmn_trim OUT second trim VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=1.015 as=2.03 pd=7.58 ps=15.16 nf=2 $ follows the last stage's input, so the branch pulls down only on the falling edge; wide, so the trim device sets its current
+xmn_skew trim SKEW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.725 as=1.45 pd=5.58 ps=11.16 nf=2 $ 22 ps/V of the falling edge at tt; lvt, so it still conducts 0.3 V below mid-scale and the range is near symmetric
 .ends qdiv_driver
 
 .subckt qdiv_swing CKP CKN EN HOLD VDD VSS
