@@ -15,7 +15,14 @@ xdriver_qb slave_n QB reference VDD VSS qdiv_driver
 * MID-SCALE REFERENCE
 xres_reference_top VDD reference VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ 56 kOhm, 16 uA through the pair
 xres_reference_bottom reference VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ equal half
-xcap_reference reference VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, holds the reference against the trim devices' gate coupling
+xcap_reference reference VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF for two trim gates, so the reference ripples as SKI and SKQ do
+
+* TRIM INPUTS
+* Each trim gate couples the falling edge of its branch back onto its control. Without a local
+* capacitor, SKI from a 10 kOhm source rippled +-75 mV in step with the edge and left 1.3 degrees of
+* pair error, so every trim gate sees the same capacitance whatever drives it.
+xcap_ski SKI VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, as the reference's share
+xcap_skq SKQ VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as on SKI
 
 * SWING DETECTOR
 xswing CKP CKN EN hold VDD VSS qdiv_swing
