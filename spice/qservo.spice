@@ -158,9 +158,10 @@ XIO0 i_x avg_i_q i_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 XIO1 i_x avg_q_ib i_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as XID0
 XIMD i_mirror i_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ lvt, a regular pmos needs over 1.5 V here
 XIMO i_x i_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
-XIOUTP SKI i_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ the mirror's current density at twice the tail current, so that the second pole sits near 150 MHz
-XIOUTN SKI bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XIINT SKI i_x sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 24 fF, loop time constant near 7 ns at 20 ps/V
+XIOUTP ski_out i_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ the mirror's current density at twice the tail current, so that the second pole sits near 150 MHz
+XIOUTN ski_out bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
+XIINT ski_out i_x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, loop time constant near 7 ns at 20 ps/V
+XIISO ski_out SKI VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ 10 kOhm, keeps qdiv's 0.1 pF out of the integrator's loop
 
 * pair Q: a late QB widens Q to IB and IB to QB and lowers SKQ, which makes Q fall later
 XQTAIL q_tail bias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 10 uA
@@ -170,8 +171,9 @@ XQO0 q_x avg_q_ib q_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=
 XQO1 q_x avg_ib_qb q_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as XQD0
 XQMD q_mirror q_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ lvt, a regular pmos needs over 1.5 V here
 XQMO q_x q_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
-XQOUTP SKQ q_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ the mirror's current density at twice the tail current, so that the second pole sits near 150 MHz
-XQOUTN SKQ bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XQINT SKQ q_x sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ as XIINT
+XQOUTP skq_out q_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ the mirror's current density at twice the tail current, so that the second pole sits near 150 MHz
+XQOUTN skq_out bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
+XQINT skq_out q_x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as XIINT
+XQISO skq_out SKQ VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ as XIISO
 
 .ends qservo

@@ -189,3 +189,5 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The products' start kicked every integrator by 0.3 to 1.5 deg.** Each product starts at its own point of the cycle, and the averages take about 10 ns to forget it. The products now start when the nodes toggle and the integrators about 6 ns later.
 - **qdiv holds I and IB high and Q and QB low, not every node high.** An activity detector on the levels would have released the loops while qdiv held. It now needs I or IB low and Q or QB high within the last few nanoseconds.
 - **The servo's own offset is 0.40 / 0.44 / 0.38 deg sigma (balance / pair I / pair Q) over 20 mismatch samples at tt, worst -0.70 / -1.16 / +0.79 deg,** against 0.4 deg sigma and 0.5 deg worst. The squarers' first stage takes the 10 fF allowed on each node. Removing the mismatch of all but one part at a time (12 samples, with an earlier sizing) gave 0.34 / 0.28 / 0.20 deg for the first squarer stage, 0.21 / 0.09 / 0.18 for the second, 0.23 / 0.24 / 0.23 for the products and 0.23 / 0.19 / 0.25 for the integrators, so no single part can be sized to close it. This is open; chopped sensing is the next step.
+- **Scratch decks run by hand without signoff's start-up file (ngbehavior=hsa, ng_nomodcheck) gave offsets that do not hold.** The figures of the two entries above come from such runs. With the start-up file, and the sizes below, the 20 samples at tt give 0.47 / 0.32 / 0.41 deg sigma (balance / pair I / pair Q), mean +0.34 / +0.03 / -0.04 deg, worst +1.12 / +0.64 / -0.91 deg. This is open.
+- **qdiv's 0.1 pF on SKI and SKQ put the pair integrators' second pole near 40 MHz,** and the pair loops rang with a 25 to 30 ns period in the quad deck at tt. Each integrator drives SKI or SKQ through 10 kOhm, so that the capacitor lies outside its loop, and its Miller capacitor is 50 fF.
