@@ -144,8 +144,8 @@ XBMD b_mirror b_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.
 XBMO b_x b_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
 XBOUTP CORP b_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ the mirror's current density at twice the tail current, so that the second pole sits near 150 MHz
 XBOUTN CORP bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XBINT b_zero b_x sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, loop time constant near 7 ns at tt
-XBZERO CORP b_zero VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ zero near the averaging pole, against the lag of vcobuf's input
+XBINT b_zero b_x sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, loop time constant near 10 ns at tt
+XBZERO CORP b_zero VSS sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kOhm, a zero near 5 ns against the lags of the averages and of vcobuf's input
 * The pair trims each move one node, so they move the balance too. SKI and SKQ reach the balance
 * integrator through capacitors, so that CORP follows them at once, and only at once.
 XBFFI ski_out b_mirror sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ on the diode side, a higher SKI raises CORP by about 0.47 of its step
@@ -164,7 +164,7 @@ XIMD i_mirror i_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.
 XIMO i_x i_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
 XIOUTP ski_out i_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ the mirror's current density at twice the tail current, so that the second pole sits near 150 MHz
 XIOUTN ski_out bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XIINT ski_out i_x sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, loop time constant near 7 ns at 20 ps/V
+XIINT ski_out i_x sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, loop time constant near 10 ns at the 29 ps/V of qdiv at tt
 XIISO ski_out SKI VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ 10 kOhm, keeps qdiv's 0.1 pF out of the integrator's loop
 
 * pair Q: a late QB widens Q to IB and IB to QB and lowers SKQ, which makes Q fall later

@@ -191,3 +191,6 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The servo's own offset is 0.40 / 0.44 / 0.38 deg sigma (balance / pair I / pair Q) over 20 mismatch samples at tt, worst -0.70 / -1.16 / +0.79 deg,** against 0.4 deg sigma and 0.5 deg worst. The squarers' first stage takes the 10 fF allowed on each node. Removing the mismatch of all but one part at a time (12 samples, with an earlier sizing) gave 0.34 / 0.28 / 0.20 deg for the first squarer stage, 0.21 / 0.09 / 0.18 for the second, 0.23 / 0.24 / 0.23 for the products and 0.23 / 0.19 / 0.25 for the integrators, so no single part can be sized to close it. This is open; chopped sensing is the next step.
 - **Scratch decks run by hand without signoff's start-up file (ngbehavior=hsa, ng_nomodcheck) gave offsets that do not hold.** The figures of the two entries above come from such runs. With the start-up file, and the sizes below, the 20 samples at tt give 0.47 / 0.32 / 0.41 deg sigma (balance / pair I / pair Q), mean +0.34 / +0.03 / -0.04 deg, worst +1.12 / +0.64 / -0.91 deg. This is open.
 - **qdiv's 0.1 pF on SKI and SKQ put the pair integrators' second pole near 40 MHz,** and the pair loops rang with a 25 to 30 ns period in the quad deck at tt. Each integrator drives SKI or SKQ through 10 kOhm, so that the capacitor lies outside its loop, and its Miller capacitor is 50 fF.
+- **qdiv's trims move one node each, so the pair loops drove the balance, and the loops' transients ran into each other.** In the quad deck at tt with the servo open, SKI 0.1 V above mid-scale gave +1.04 deg of pair I and +1.02 deg of balance, and SKQ 0.1 V below gave -1.16 deg of pair Q and +1.1 deg of balance, so the trims are near 29 ps/V rather than 20. After a step the balance overshot by 0.5 deg and settled in about 45 ns. SKI and SKQ now reach the balance integrator through 112 fF each, so that CORP moves by 0.47 of each trim step at once and the step settles within about 25 ns in the scratch deck. The pair integrators have 98 fF for the higher trim gain.
+- **At ss the balance loop overshot from -1.3 to +0.8 deg in the quad deck with its zero at 2.2 ns.** The zero resistor is 20 kOhm (a zero near 5 ns), which leaves -1.05 to +0.30 deg at ss and +0.13 deg of overshoot at tt.
+- **The loops do not settle within 30 ns of release.** In quad decks run by hand to 60 ns, the servo releases near 12 ns; without mismatch every figure is within 0.1 deg from about 45 ns at tt and 50 ns at ff, and still moves by 0.1 deg at 60 ns at ss. With mismatch at tt, samples with 1 to 2 deg to correct are still moving at 60 ns. The scratch offset of the final sizes is 0.48 / 0.37 / 0.50 deg sigma (balance / pair I / pair Q), mean +0.34 / -0.01 / -0.04 deg, worst +1.13 / +0.74 / +1.11 deg over 20 samples at tt. This is open.
