@@ -194,3 +194,5 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **qdiv's trims move one node each, so the pair loops drove the balance, and the loops' transients ran into each other.** In the quad deck at tt with the servo open, SKI 0.1 V above mid-scale gave +1.04 deg of pair I and +1.02 deg of balance, and SKQ 0.1 V below gave -1.16 deg of pair Q and +1.1 deg of balance, so the trims are near 29 ps/V rather than 20. After a step the balance overshot by 0.5 deg and settled in about 45 ns. SKI and SKQ now reach the balance integrator through 112 fF each, so that CORP moves by 0.47 of each trim step at once and the step settles within about 25 ns in the scratch deck. The pair integrators have 98 fF for the higher trim gain.
 - **At ss the balance loop overshot from -1.3 to +0.8 deg in the quad deck with its zero at 2.2 ns.** The zero resistor is 20 kOhm (a zero near 5 ns), which leaves -1.05 to +0.30 deg at ss and +0.13 deg of overshoot at tt.
 - **The loops do not settle within 30 ns of release.** In quad decks run by hand to 60 ns, the servo releases near 12 ns; without mismatch every figure is within 0.1 deg from about 45 ns at tt and 50 ns at ff, and still moves by 0.1 deg at 60 ns at ss. With mismatch at tt, samples with 1 to 2 deg to correct are still moving at 60 ns. The scratch offset of the final sizes is 0.48 / 0.37 / 0.50 deg sigma (balance / pair I / pair Q), mean +0.34 / -0.01 / -0.04 deg, worst +1.13 / +0.74 / +1.11 deg over 20 samples at tt. This is open.
+- **In the quad deck under mismatch the servo's own offset is larger than in the scratch deck.** Five samples at tt (seeds 201 to 205, run by hand to 120 ns, the search of the nominal run) settle by about 80 ns to a balance at the nodes of +0.79, -1.61, +0.12, -0.84 deg and pair figures up to 0.6 deg. The real nodes' falling edges differ from one another by up to 6 ps of 20-80 % time (71 to 77 ps in seed 202), and each squarer, like a lane, turns a different slope into a different delay. This is open.
+- **Enabled while the nodes already toggle, the servo releases before its bias and Miller nodes have settled,** and in the scratch deck the balance ran to +13 deg before it recovered 40 ns later. In the chip EN rises 30 to 120 ns before the tank swings and qdiv holds until then, which leaves about 20 ns for the servo. A hold through a pair in each integrator, in place of the switched Miller nodes, let the outputs drift by 0.1 V before release and was not kept. This is open.
