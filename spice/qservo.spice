@@ -94,9 +94,9 @@ XACTP2 act_b seen_high VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XACTN act act_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ static
 XACTP act act_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ static
 * The integrators are released once the averages have settled from the products' start.
-XDLYP delay act_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ weak, about 4 ns into the capacitor
+XDLYP delay act_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ weak, about 3 ns into the capacitor
 XDLYN delay act_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ clears at once
-XCDLY delay VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ delay capacitor
+XCDLY delay VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ delay capacitor, about 3 ns
 XRUNBN hold delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ static
 XRUNBP hold delay VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ static
 XRUNN run hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ static
@@ -109,14 +109,14 @@ XRUNP run hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XRHALFA VDD tap VSS sky130_fd_pr__res_high_po w=0.35 l=43.3 $ 40 kOhm, with XRHALFT 56 kOhm, 16 uA through the divider
 XRHALFT tap half VSS sky130_fd_pr__res_high_po w=0.35 l=16.7 $ tap at 0.64 VDD, near the averages while the products run
 XRHALFB half VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ equal half
-XCHALF half VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds half against the outputs' switches
+XCHALF half VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, small so that half recovers within about 1.5 ns of release and CORN with it
 XHOLDCORPN CORP hold half VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ every output at mid-scale until release
 XHOLDCORPP CORP run half VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ equal to the nmos, so that their charges at release cancel
 XHOLDSKIN SKI hold half VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as XHOLDCORPN
 XHOLDSKIP SKI run half VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as XHOLDCORPP
 XHOLDSKQN SKQ hold half VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as XHOLDCORPN
 XHOLDSKQP SKQ run half VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as XHOLDCORPP
-XREFP xref xref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ replica of an output stage
+XREFP xref xref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=0.5 ad=1.247 as=1.247 pd=9.18 ps=9.18 nf=1 $ replica of an output stage, a little wider because its drain sits higher than the outputs
 XREFN xref bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica of its load
 XRSTBN b_x hold xref VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ small, its charge at release is a few mV on the output
 XRSTBP b_x run xref VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as the nmos
@@ -133,6 +133,9 @@ XMBIAS bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * INTEGRATORS
 * Each is an nmos pair of split devices, one per average, into a pmos mirror, then a pmos stage whose
 * Miller capacitor integrates. An output rises as the averages on its mirror's diode side fall.
+* Each output stage also drives the control's own load (qdiv's 0.1 pF on SKI and SKQ beyond
+* 10 kOhm), which puts the second pole near the loop's crossing. A resistor in series with each
+* Miller capacitor adds a zero against it.
 
 * balance: narrower Q to IB and QB to I raise CORP, which makes I and IB fall later and Q and QB earlier
 XBTAIL b_tail bias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 10 uA
@@ -142,16 +145,17 @@ XBO0 b_x avg_q_ib b_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=
 XBO1 b_x avg_qb_i b_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as XBD0
 XBMD b_mirror b_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ lvt, a regular pmos needs over 1.5 V here
 XBMO b_x b_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
-XBOUTP CORP b_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ the mirror's current density at twice the tail current, so that the second pole sits near 150 MHz
+XBOUTP CORP b_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ short, so that its gate adds little to the Miller node
 XBOUTN CORP bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XBINT b_zero b_x sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, loop time constant near 10 ns at tt
-XBZERO CORP b_zero VSS sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kOhm, a zero near 5 ns against the lags of the averages and of vcobuf's input
+XBINT b_zero b_x sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, sized for the loop gain at ss
+XBZERO CORP b_zero VSS sky130_fd_pr__res_high_po w=0.35 l=33 $ 30 kOhm, a zero near 7 ns, at ss vcobuf gives about 80 deg a volt against 33 at tt
 * The pair trims each move one node, so they move the balance too. SKI and SKQ reach the balance
 * integrator through capacitors, so that CORP follows them at once, and only at once.
-XBFFI ski_out b_mirror sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ on the diode side, a higher SKI raises CORP by about 0.47 of its step
-XBFFQ skq_out b_x sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ on the output side, a higher SKQ lowers CORP as much
+XBFFI ski_out b_mirror sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF on the diode side, a higher SKI raises CORP by about 0.2 of its step, between the 0.31 that tt needs and the 0.13 of ss
+XBFFQ skq_out b_x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ on the output side, a higher SKQ lowers CORP as much
 
-* CORN stays at half, so the balance moves CKP alone and every control keeps its own range
+* CORN stays at half and the balance moves CKP alone. A follower that drove CORN opposite to CORP
+* locked at the wrong point, and a second amplifier for it would spend the rest of the power budget.
 XRCORN half CORN VSS sky130_fd_pr__res_high_po w=0.35 l=2 $ CORN carries only the gates of vcobuf
 
 * pair I: a late IB widens I to Q and Q to IB and lowers SKI, which makes I fall later
@@ -162,9 +166,10 @@ XIO0 i_x avg_i_q i_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 XIO1 i_x avg_q_ib i_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as XID0
 XIMD i_mirror i_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ lvt, a regular pmos needs over 1.5 V here
 XIMO i_x i_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
-XIOUTP ski_out i_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ the mirror's current density at twice the tail current, so that the second pole sits near 150 MHz
+XIOUTP ski_out i_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XBOUTP, the output carries the trim capacitors through XIISO
 XIOUTN ski_out bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XIINT ski_out i_x sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, loop time constant near 10 ns at the 29 ps/V of qdiv at tt
+XIINT i_zero i_x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
+XIZERO ski_out i_zero VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ 60 kOhm, a zero near 3 ns against the second pole
 XIISO ski_out SKI VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ 10 kOhm, keeps qdiv's 0.1 pF out of the integrator's loop
 
 * pair Q: a late QB widens Q to IB and IB to QB and lowers SKQ, which makes Q fall later
@@ -175,9 +180,10 @@ XQO0 q_x avg_q_ib q_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=
 XQO1 q_x avg_ib_qb q_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as XQD0
 XQMD q_mirror q_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ lvt, a regular pmos needs over 1.5 V here
 XQMO q_x q_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
-XQOUTP skq_out q_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ the mirror's current density at twice the tail current, so that the second pole sits near 150 MHz
+XQOUTP skq_out q_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XIOUTP
 XQOUTN skq_out bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XQINT skq_out q_x sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as XIINT
+XQINT q_zero q_x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as XIINT
+XQZERO skq_out q_zero VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ as XIZERO
 XQISO skq_out SKQ VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ as XIISO
 
 .ends qservo

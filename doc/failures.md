@@ -196,3 +196,9 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The loops do not settle within 30 ns of release.** In quad decks run by hand to 60 ns, the servo releases near 12 ns; without mismatch every figure is within 0.1 deg from about 45 ns at tt and 50 ns at ff, and still moves by 0.1 deg at 60 ns at ss. With mismatch at tt, samples with 1 to 2 deg to correct are still moving at 60 ns. The scratch offset of the final sizes is 0.48 / 0.37 / 0.50 deg sigma (balance / pair I / pair Q), mean +0.34 / -0.01 / -0.04 deg, worst +1.13 / +0.74 / +1.11 deg over 20 samples at tt. This is open.
 - **In the quad deck under mismatch the servo's own offset is larger than in the scratch deck.** Five samples at tt (seeds 201 to 205, run by hand to 120 ns, the search of the nominal run) settle by about 80 ns to a balance at the nodes of +0.79, -1.61, +0.12, -0.84 deg and pair figures up to 0.6 deg. The real nodes' falling edges differ from one another by up to 6 ps of 20-80 % time (71 to 77 ps in seed 202), and each squarer, like a lane, turns a different slope into a different delay. This is open.
 - **Enabled while the nodes already toggle, the servo releases before its bias and Miller nodes have settled,** and in the scratch deck the balance ran to +13 deg before it recovered 40 ns later. In the chip EN rises 30 to 120 ns before the tank swings and qdiv holds until then, which leaves about 20 ns for the servo. A hold through a pair in each integrator, in place of the switched Miller nodes, let the outputs drift by 0.1 V before release and was not kept. This is open.
+- **The pair loops rang with a period near 40 ns even with the balance loop open.** The output stage drives qdiv's 0.1 pF on SKI and SKQ, and 10 kOhm does not isolate it below about 140 MHz, so with the large 8/1 um output gate the integrator's second pole sat near 4 ns. In the scratch deck the output moved about 5 ns after its input. The output stages are 4/0.5 um at the same current (the replica 4.3/0.5 um), and each pair's Miller capacitor (50 fF) has 60 kOhm in series. The pairs now settle within about 15 ns of release at tt, ss and ff in the quad deck.
+- **Halving the pair capacitors alone made the pair loops ring harder** (overshoot from -1.8 to +0.9 deg), because the faster integral met the same second pole. A 20 kOhm zero with 25 fF was no better.
+- **The balance plant has about 2.5 times the gain at ss that it has at tt.** With CORP held at mid-scale plus and minus 30 mV in the quad deck, the falling-edge balance moved by about 33 deg a volt at tt and 81 at ss (the 22.2 deg a volt above came from 0.2 V steps). Balance integrators fast enough for tt (80 to 120 fF) rang at ss with an overshoot of 40 to 70 %. The balance keeps 0.24 pF with a 30 kOhm zero. The feedforward from SKI and SKQ is 50 fF, about 0.2 of each step, because the 0.47 sized at tt over-corrected the balance at ss.
+- **CORN on its own divider kicked the balance at release.** The held outputs push about 2 uA into half, which sat 60 mV above VDD/2 with the short output stages, so CORP started 60 mV from CORN (1.3 deg at tt, 4 deg at ss). The same load made half, and CORN with it, drift by 16 mV for about 20 ns after release. CORN stays on half, the replica is a little wider so that half is held within about 10 mV, and half has 50 fF so that it recovers within about 1.5 ns.
+- **Short averages (4.7 kOhm, about 1 ns) helped the scratch deck but the quad deck's operating point failed at ff** (gmin and source stepping, then a transient operating point running for over 10 CPU minutes). The same happened with the larger half capacitor and the longer delay. The averages stay at 9.3 kOhm, with which the operating point converges at ff.
+- **The balance still does not settle within 30 ns of release.** In quad decks run by hand to 50 ns (release near 9 ns at tt, 13 ns at ss, 5 ns at ff), the pairs are within 0.1 deg of their final values from about 25, 30 and 18 ns. The balance peaks at -0.84 deg (tt), -1.57 deg (ss) and -0.61 deg (ff) after release, and then leaves a slow wave of about 0.25 deg that has not settled within 0.1 deg by 46 ns at tt and ss. The scratch offset is unchanged, 0.48 / 0.37 / 0.50 deg sigma (balance / pair I / pair Q), mean +0.28 / +0.06 / +0.03 deg, worst +1.07 / +0.80 / +1.17 deg over 20 samples at tt. This is open.
