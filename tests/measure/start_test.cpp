@@ -102,6 +102,11 @@ Signal servo(const std::vector<Settle>& settles)
     });
 }
 
+Servos one(const Signal& level, double band)
+{
+    return {{{"balance", level}}, band};
+}
+
 // Time at which an exponential settling enters the band
 double settled_at(const Settle& settle, double band)
 {
@@ -166,17 +171,17 @@ void test_servo()
     // constant of 10 ns. A band of 20 mV is reached 10 ln(15) = 27.1 ns later, at 42.1 ns.
     auto single = tank({{1e-9, 1e-9, 10e-9}}, INFINITY);
     Settle slow_servo{0, 15e-9, 0.3, 10e-9, 0.2};
-    auto alone = measure_start(single, {lane()}, vdd, {{0, 110e-9}}, Servo{servo({slow_servo}), 0.02});
+    auto alone = measure_start(single, {lane()}, vdd, {{0, 110e-9}}, one(servo({slow_servo}), 0.02));
     double ninety = figure(alone, "start1_ns");
     check::near(settled_at(slow_servo, 0.02), 42.08e-9, 0.01e-9, "exponential reaches the band");
     check::near(figure(alone, "servo_settle_ns1"), settled_at(slow_servo, 0.02) * 1e9 - ninety, 0.5,
                 "exponential settling from the 90 % time");
     check::near(figure(alone, "servo_settle_ns"), figure(alone, "servo_settle_ns1"), 0, "one start is the worst");
-    check::near(figure(alone, "servo_final_v1"), 0.2, 1e-3, "final value");
+    check::near(figure(alone, "servo_balance_final_v1"), 0.2, 1e-3, "final value");
 
     // Settled before the tank reaches 90 %
     Settle early{0, 5e-9, 0.3, 0.5e-9, 0.2};
-    auto before = measure_start(single, {lane()}, vdd, {{0, 110e-9}}, Servo{servo({early}), 0.02});
+    auto before = measure_start(single, {lane()}, vdd, {{0, 110e-9}}, one(servo({early}), 0.02));
     check::near(figure(before, "servo_settle_ns1"), 0, 0, "servo settled at the 90 % time");
 
     // Two starts, 90 % at 11 and 75 ns, and servos let go at 15 and 78 ns that reach the band 3.2 or
@@ -185,15 +190,15 @@ void test_servo()
     Settle quick1{0, 15e-9, 0.1, 2e-9, 0.45}, slow1{0, 15e-9, 0.1, 4e-9, 0.45};
     Settle quick2{55e-9, 78e-9, 0.1, 2e-9, 0.4}, slow2{55e-9, 78e-9, 0.1, 4e-9, 0.4};
     for (const auto& [first, second] : {std::pair{quick1, slow2}, std::pair{slow1, quick2}}) {
-        auto both = measure_start(starts, {lane()}, vdd, spans, Servo{servo({first, second}), 0.02});
+        auto both = measure_start(starts, {lane()}, vdd, spans, one(servo({first, second}), 0.02));
         double one = settled_at(first, 0.02) * 1e9 - figure(both, "start1_ns");
         double two = settled_at(second, 0.02) * 1e9 - 55 - figure(both, "start2_ns");
         check::near(figure(both, "servo_settle_ns1"), one, 0.5, "first servo");
         check::near(figure(both, "servo_settle_ns2"), two, 0.5, "second servo");
         check::near(figure(both, "servo_settle_ns"), std::max(one, two), 0.5, "slower servo");
         check::that(std::abs(one - two) > 2, "servos settle far apart");
-        check::near(figure(both, "servo_final_v1"), 0.45, 1e-3, "first final value");
-        check::near(figure(both, "servo_final_v2"), 0.4, 1e-3, "second final value");
+        check::near(figure(both, "servo_balance_final_v1"), 0.45, 1e-3, "first final value");
+        check::near(figure(both, "servo_balance_final_v2"), 0.4, 1e-3, "second final value");
     }
 
     // Still ramping at the end of the second span, 10 mV/ns through a band of 20 mV
@@ -203,22 +208,22 @@ void test_servo()
             ramp.value[i] += 0.01e9 * (ramp.time[i] - 80e-9);
     std::string message;
     try {
-        measure_start(starts, {lane()}, vdd, spans, Servo{ramp, 0.02});
+        measure_start(starts, {lane()}, vdd, spans, one(ramp, 0.02));
     } catch (const MeasureError& error) {
         message = error.what();
     }
-    check::that(message.find("start2: the servo is still moving") != std::string::npos,
+    check::that(message.find("start2 balance: the servo is still moving") != std::string::npos,
                 "a servo still moving fails, naming its start: " + message);
-    check::near(figure(measure_start(starts, {lane()}, vdd, {spans[0]}, Servo{ramp, 0.02}), "servo_settle_ns"),
+    check::near(figure(measure_start(starts, {lane()}, vdd, {spans[0]}, one(ramp, 0.02)), "servo_settle_ns"),
                 settled_at(quick1, 0.02) * 1e9 - 11, 0.5, "the first span alone has settled");
 
     Signal rising = ramp;
     for (std::size_t i = 0; i < rising.time.size(); ++i)
         rising.value[i] = 0.01e9 * rising.time[i];
-    check::fails([&] { measure_start(starts, {lane()}, vdd, {spans[0]}, Servo{rising, 0.02}); },
+    check::fails([&] { measure_start(starts, {lane()}, vdd, {spans[0]}, one(rising, 0.02)); },
                  "servo ramping throughout");
-    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servo{servo({quick1, quick2}), 0}); }, "zero band");
-    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servo{servo({quick1, quick2}), NAN}); },
+    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, one(servo({quick1, quick2}), 0)); }, "zero band");
+    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, one(servo({quick1, quick2}), NAN)); },
                  "band not a number");
 }
 
@@ -266,26 +271,40 @@ void test_command()
         return with(extra);
     };
     auto [servo_status, servo_text] =
-        with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)", "--servo-band", "0.02"});
+        with_servo({"--servo", "balance=v(servo),v(vref)", "--servo-band", "0.02"});
     check::that(servo_status == 0, "servo: " + servo_text);
     auto worst = servo_text.find("servo_settle_ns = ");
     check::that(worst != std::string::npos, "servo settling printed: " + servo_text);
     if (worst != std::string::npos)
         check::near(std::stod(servo_text.substr(worst + 18)), 78 + 4 * std::log(5.0) - 75, 0.5, "slower servo read");
     check::that(servo_text.find("\nservo_settle_ns1 = ") != std::string::npos, "first servo printed");
-    check::that(servo_text.find("\nservo_final_v1 = 0.45") != std::string::npos, "reference taken off: " + servo_text);
-    check::that(servo_text.find("\nservo_final_v2 = 0.4") != std::string::npos, "second final value");
-    check::that(with_servo({"--servo", "v(servox)", "--servo-minus", "v(vref)", "--servo-band", "0.02"}).first == 2,
-                "missing servo column");
-    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vrefx)", "--servo-band", "0.02"}).first == 2,
-                "missing servo reference column");
-    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)"}).first == 2, "servo without a band");
-    check::that(with_servo({"--servo", "v(servo)", "--servo-band", "0.02"}).first == 2, "servo without a reference");
-    check::that(with_servo({"--servo-minus", "v(vref)", "--servo-band", "0.02"}).first == 2, "band without a servo");
-    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)", "--servo-band", "20mV"}).first == 2,
-                "band with a unit");
-    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)", "--servo-band", "-0.02"}).first == 2,
-                "negative band");
+    check::that(servo_text.find("\nservo_balance_settle_ns1 = ") != std::string::npos, "named servo printed");
+    check::that(servo_text.find("\nservo_balance_final_v1 = 0.45") != std::string::npos,
+                "reference taken off: " + servo_text);
+    check::that(servo_text.find("\nservo_balance_final_v2 = 0.4") != std::string::npos, "second final value");
+
+    // A servo without a reference keeps its level, and the later of two sets the figure
+    auto [pair_status, pair_text] = with_servo(
+        {"--servo", "trim=v(servo)", "--servo", "balance=v(servo),v(vref)", "--servo-band", "0.02"});
+    check::that(pair_status == 0, "two servos: " + pair_text);
+    check::that(pair_text.find("\nservo_trim_final_v1 = 0.75") != std::string::npos, "level kept: " + pair_text);
+    check::that(pair_text.find("\nservo_balance_final_v1 = 0.45") != std::string::npos, "reference taken off");
+
+    auto fails = [&](std::vector<std::string> extra, const std::string& what) {
+        check::that(with_servo(extra).first == 2, what);
+    };
+    fails({"--servo", "balance=v(servox),v(vref)", "--servo-band", "0.02"}, "missing servo column");
+    fails({"--servo", "balance=v(servo),v(vrefx)", "--servo-band", "0.02"}, "missing servo reference column");
+    fails({"--servo", "balance=v(servo),v(vref)"}, "servo without a band");
+    fails({"--servo-band", "0.02"}, "band without a servo");
+    fails({"--servo", "v(servo)", "--servo-band", "0.02"}, "servo without a name");
+    fails({"--servo", "=v(servo)", "--servo-band", "0.02"}, "empty name");
+    fails({"--servo", "bal-ance=v(servo)", "--servo-band", "0.02"}, "name not a word");
+    fails({"--servo", "balance=", "--servo-band", "0.02"}, "no column");
+    fails({"--servo", "balance=v(servo),", "--servo-band", "0.02"}, "empty reference");
+    fails({"--servo", "trim=v(servo)", "--servo", "trim=v(vref)", "--servo-band", "0.02"}, "name given twice");
+    fails({"--servo", "balance=v(servo),v(vref)", "--servo-band", "20mV"}, "band with a unit");
+    fails({"--servo", "balance=v(servo),v(vref)", "--servo-band", "-0.02"}, "negative band");
 
     check::that(with({}).first == 2, "no span");
     check::that(with({"--span", "0-52e-9"}).first == 2, "span without a colon");
