@@ -65,6 +65,25 @@ Signal phase(int index, double ratio = 2, double stop = INFINITY)
     });
 }
 
+// A lane that divides only from each on time to its off time and rests low between them
+Lane gated_lane(const std::vector<std::pair<double, double>>& runs)
+{
+    Lane signals;
+    for (int index = 0; index < 4; ++index) {
+        std::vector<double> rising;
+        for (const auto& [on, off] : runs)
+            for (double edge = on + 60e-12 + index * period / 2; edge < off; edge += 2 * period)
+                rising.push_back(edge);
+        signals[index] = synth::sample(grid(), [&](double t) {
+            for (const auto& [on, off] : runs)
+                if (t >= on && t < off)
+                    return vdd * synth::clock(t, rising, period, 20e-12);
+            return 0.0;
+        });
+    }
+    return signals;
+}
+
 Lane lane(double ratio = 2, int stopped_phase = -1, double stop = INFINITY)
 {
     Lane signals;
@@ -149,6 +168,109 @@ void test_errors()
     // period is wrong and about 9 are missing
     auto four = measure_start(starts, {lane(4)}, vdd, {spans[0]});
     check::near(figure(four, "start1_errors"), 4 * 18, 4, "a lane that divides by four");
+}
+
+void test_idle()
+{
+    // EN rises at 1 and 55 ns. The tank reaches 10 % of its swing in the cycle from 3 ns (amplitude
+    // 0.1125 against 0.0875 in the one before) and in the one from 59 ns, and it stops at once at 52 ns.
+    auto starts = tank(quick_then_slow, stop_first);
+    const std::vector<Span> enabled{{1e-9, 52e-9}, {55e-9, 110e-9}};
+
+    // A lane that runs only while the tank does and stops just before it
+    auto good = gated_lane({{3.5e-9, 51.9e-9}, {59.5e-9, 110e-9}});
+    auto quiet = measure_start(starts, {good}, vdd, enabled);
+    check::near(figure(quiet, "idle_transitions"), 0, 0, "a lane that rests while the tank does");
+    check::near(figure(quiet, "start1_wake_ns"), 2, 0.01, "10 % of the first swing");
+    check::near(figure(quiet, "start2_wake_ns"), 4, 0.01, "10 % of the second swing");
+    check::near(figure(quiet, "start1_stop_ns"), 0, 0.01, "the tank stops at once");
+    check::near(figure(quiet, "start1_stop_transitions"), 0, 0, "stopped with the tank");
+    check::near(figure(quiet, "phase_errors"), 0, 0, "and divides by two");
+
+    // A lane that runs throughout crosses every 125 ps from 60 ps (I), 185 ps (Q), 310 ps (IB) and
+    // 435 ps (QB): 14 crossings before 1 ns, 32 from 1 to 3 ns, 48 from 52 to 55 ns and 64 from 55 to 59 ns.
+    auto free = lane();
+    for (const auto& lanes : {std::vector<Lane>{good, free}, std::vector<Lane>{free, good}}) {
+        auto busy = measure_start(starts, lanes, vdd, enabled);
+        check::near(figure(busy, "start1_off_transitions"), 14, 0, "before the first EN rise");
+        check::near(figure(busy, "start1_wake_transitions"), 32, 0, "until the tank's first 10 %");
+        check::near(figure(busy, "start2_off_transitions"), 48, 0, "while EN is low");
+        check::near(figure(busy, "start2_wake_transitions"), 64, 0, "until the tank's second 10 %");
+        check::near(figure(busy, "idle_transitions"), 158, 0, "every idle window");
+        check::near(figure(busy, "start1_stop_transitions"), 0, 0, "no stop window");
+    }
+
+    // A lane that starts with EN, before the tank swings, only wakes too early: from 1.06 ns, 8 crossings
+    // of I and Q and 7 of IB and QB before 3 ns, and from 55.06 ns 16 and 15 before 59 ns
+    auto early = gated_lane({{1e-9, 51.9e-9}, {55e-9, 110e-9}});
+    auto woken = measure_start(starts, {early}, vdd, enabled);
+    check::near(figure(woken, "start1_off_transitions"), 0, 0, "rests while EN is low");
+    check::near(figure(woken, "start1_wake_transitions"), 30, 0, "runs from the first EN rise");
+    check::near(figure(woken, "start2_wake_transitions"), 62, 0, "runs from the second EN rise");
+    check::near(figure(woken, "idle_transitions"), 92, 0, "both wakes");
+
+    // A tank that rings down with 1 ns after EN falls rests once its cycles fall below 10 %, ln(10) ns
+    // later. A lane that runs on for 1 ns in that ring (16 crossings, and IB and QB falling to rest at
+    // 53 ns) is not counted.
+    auto ringing = synth::sample(grid(), [&](double t) {
+        double level = envelope(t, quick_then_slow, INFINITY);
+        if (t > stop_first && t < 55e-9)
+            level = swing * std::exp(-(t - stop_first) / 1e-9);
+        return level * std::sin(2 * synth::pi * t / period);
+    });
+    auto ring = measure_start(ringing, {gated_lane({{3.5e-9, 53e-9}, {59.5e-9, 110e-9}})}, vdd, enabled);
+    check::near(figure(ring, "start1_stop_ns"), std::log(10.0), 0.26, "ring down to 10 %");
+    check::near(figure(ring, "start1_stop_transitions"), 18, 0, "a lane running on into the ring");
+    check::near(figure(ring, "start2_off_transitions"), 0, 0, "rests after the ring");
+    check::near(figure(ring, "idle_transitions"), 0, 0, "no idle crossing");
+
+    check::fails([&] { measure_start(starts, {good}, vdd, {{1e-9, 56e-9}, {55e-9, 110e-9}}); }, "spans overlap");
+}
+
+void test_servos()
+{
+    // Three controls in two starts: the balance settles 3.2 ns after its release in the first start, a
+    // pair trim 6.4 ns after it, and the other trim never moves. The later sets each start, in both orders.
+    auto starts = tank(quick_then_slow, stop_first);
+    Settle quick1{0, 15e-9, 0.1, 2e-9, 0.45}, slow1{0, 15e-9, 0.1, 4e-9, 0.9};
+    Settle quick2{55e-9, 78e-9, 0.1, 2e-9, 0.4}, slow2{55e-9, 78e-9, 0.1, 4e-9, 0.9};
+    auto balance = servo({quick1, slow2});
+    auto trim = servo({slow1, quick2});
+    auto held = synth::sample(grid(), [](double) { return 0.9; });
+    double quick = 2 * std::log(0.1 / 0.005), slow = 4 * std::log(0.1 / 0.005);
+    for (const auto& levels : {std::vector<Servo>{{"balance", balance}, {"ski", trim}, {"skq", held}},
+                               std::vector<Servo>{{"skq", held}, {"ski", trim}, {"balance", balance}}}) {
+        auto both = measure_start(starts, {lane()}, vdd, spans, Servos{levels, 0.005});
+        double ninety1 = figure(both, "start1_ns"), ninety2 = figure(both, "start2_ns") + 55;
+        check::near(figure(both, "servo_balance_settle_ns1"), 15 + quick - ninety1, 0.5, "balance, first start");
+        check::near(figure(both, "servo_ski_settle_ns1"), 15 + slow - ninety1, 0.5, "trim, first start");
+        check::near(figure(both, "servo_skq_settle_ns1"), 0, 0, "held trim");
+        check::near(figure(both, "servo_settle_ns1"), 15 + slow - ninety1, 0.5, "later of the first start");
+        check::near(figure(both, "servo_balance_settle_ns2"), 78 + slow - ninety2, 0.5, "balance, second start");
+        check::near(figure(both, "servo_ski_settle_ns2"), 78 + quick - ninety2, 0.5, "trim, second start");
+        check::near(figure(both, "servo_settle_ns2"), 78 + slow - ninety2, 0.5, "later of the second start");
+        check::near(figure(both, "servo_balance_settle_ns"), 78 + slow - ninety2, 0.5, "balance, later start");
+        check::near(figure(both, "servo_ski_settle_ns"), 15 + slow - ninety1, 0.5, "trim, later start");
+        check::near(figure(both, "servo_settle_ns"),
+                    std::max(15 + slow - ninety1, 78 + slow - ninety2), 0.5, "latest of all");
+        check::near(figure(both, "servo_ski_final_v1"), 0.9, 1e-3, "trim final value");
+        check::near(figure(both, "servo_skq_final_v2"), 0.9, 1e-6, "held final value");
+    }
+
+    // A trim still moving fails and names itself
+    auto ramp = trim;
+    for (std::size_t i = 0; i < ramp.time.size(); ++i)
+        if (ramp.time[i] > 40e-9)
+            ramp.value[i] += 0.01e9 * (ramp.time[i] - 40e-9);
+    std::string message;
+    try {
+        measure_start(starts, {lane()}, vdd, spans, Servos{{{"balance", balance}, {"skq", ramp}}, 0.005});
+    } catch (const MeasureError& error) {
+        message = error.what();
+    }
+    check::that(message.find("start1 skq: the servo is still moving") != std::string::npos,
+                "a trim still moving fails, naming itself: " + message);
+    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servos{{}, 0.005}); }, "no servo");
 }
 
 void test_failures()
@@ -264,6 +386,15 @@ void test_command()
 
     check::that(text.find("servo") == std::string::npos, "no servo figures without --servo: " + text);
 
+    // The lane runs throughout: 46 crossings from EN at 0 to the tank's 10 % at 3 ns, 48 from the stop
+    // at 52 ns to EN at 55 ns and 64 from there to 10 % at 59 ns
+    check::that(text.find("\nstart1_off_transitions = 0\nstart1_wake_transitions = 46\n") != std::string::npos,
+                "first windows printed: " + text);
+    auto idle = text.find("\nidle_transitions = ");
+    check::that(idle != std::string::npos, "idle transitions printed: " + text);
+    if (idle != std::string::npos)
+        check::near(std::stod(text.substr(idle + 20)), 46 + 48 + 64, 0, "idle transitions read");
+
     // Servo settling, the second start at 78 + 4 ln(5) ns against 90 % at 75 ns
     std::vector<std::string> span_options{"--span", "0:52e-9", "--span", "55e-9:110e-9"};
     auto with_servo = [&](std::vector<std::string> extra) {
@@ -324,6 +455,7 @@ int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{
         {"start", test_start},       {"errors", test_errors},   {"servo", test_servo},
-        {"failures", test_failures}, {"command", test_command}};
-    return check::run(argc, argv, cases, "start_tests start|errors|servo|failures|command");
+        {"idle", test_idle},         {"servos", test_servos},   {"failures", test_failures},
+        {"command", test_command}};
+    return check::run(argc, argv, cases, "start_tests start|errors|servo|idle|servos|failures|command");
 }
