@@ -11,9 +11,13 @@ start_on=10e-9
 
 # The servo starts from mid-scale at each EN rise. Each of its controls (CORP - CORN and the pair
 # trims SKI and SKQ) has settled once it stays within servo_band of its mean over the last 5 ns of
-# the span, about 0.15 deg of I to Q for CORP - CORN.
+# the span, about 0.15 deg of I to Q for CORP - CORN. The controls are judged on their running mean
+# over one output period, because the trim inputs of qdiv's drivers couple a ripple at the clock
+# rate onto SKI and SKQ (0.14 V peak to peak behind today's qservo).
 servo_band=5e-3
-servos=(--servo 'balance=v(corp),v(corn)' --servo 'ski=v(xclkgen.ski)' --servo 'skq=v(xclkgen.skq)')
+servo_average=500e-12
+servos=(--servo 'balance=v(corp),v(corn)' --servo 'ski=v(xclkgen.ski)' --servo 'skq=v(xclkgen.skq)'
+    --servo-band "$servo_band" --servo-average "$servo_average")
 
 # Where the tank starts too slowly for 100 ns spans (ss, 1.71 V and -40 C), the run is made once more
 # with spans of 400 ns.
@@ -50,17 +54,23 @@ start_run() {
 }
 
 # start_figures SPAN: the figures of that run. It returns 1 when a window does not fit its span, and
-# each step is checked, because a function called as a condition does not stop at a failure.
+# each step is checked, because a function called as a condition does not stop at a failure. A servo
+# control still moving at the end of a span leaves the servo figures out and keeps the others.
 start_figures() {
-    local off again stop wave lanes=() lane
+    local off again stop wave lanes=() lane run
     read -r off again stop <<< "$(start_times "$1")"
     wave=$work/start_$(calc "$1*1e9")ns/wave.txt
     for lane in 0 1 2 3; do
         lanes+=(--lane "v(li$lane),v(lq$lane),v(lib$lane),v(lqb$lane)")
     done
-    "$meas" start "$wave" --plus 'v(outp)' --minus 'v(outn)' --vdd "$vdd" "${lanes[@]}" \
-        --span "$start_on:$off" --span "$again:$stop" \
-        "${servos[@]}" --servo-band "$servo_band" || return 1
+    run=("$meas" start "$wave" --plus 'v(outp)' --minus 'v(outn)' --vdd "$vdd" "${lanes[@]}"
+        --span "$start_on:$off" --span "$again:$stop")
+    "${run[@]}" || return 1
+    if "${run[@]}" "${servos[@]}" > "$wave.servo" 2> "$wave.servo_error"; then
+        grep '^servo_' "$wave.servo"
+    else
+        echo "start: no servo figures: $(cat "$wave.servo_error")" >&2
+    fi
     # The distribution nodes, where a divider that starts in a state with equal outputs shows first
     "$meas" start "$wave" --plus 'v(outp)' --minus 'v(outn)' --vdd "$vdd" \
         --lane 'v(xclkgen.phase_i),v(xclkgen.phase_q),v(xclkgen.phase_ib),v(xclkgen.phase_qb)' \

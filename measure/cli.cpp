@@ -453,12 +453,13 @@ std::string controls_command(const Options& options)
     return print(measure_controls(controls, vdd, window, from, to));
 }
 
-// The servos are optional, but they need their band.
+// The servos are optional, but they need their band. Without --servo-average each is judged as it is.
 std::string start_command(const Options& options)
 {
     std::optional<ServoColumns> servos;
-    if (options.has("servo") || options.has("servo-band"))
-        servos = ServoColumns{options.texts("servo"), options.number("servo-band")};
+    if (options.has("servo") || options.has("servo-band") || options.has("servo-average"))
+        servos = ServoColumns{options.texts("servo"), options.number("servo-band"),
+                              options.has("servo-average") ? options.number("servo-average") : 0};
     return start_text(options.file(), options.text("plus"), options.text("minus"), options.texts("lane"),
                       options.number("vdd"), options.texts("span"), servos);
 }
@@ -495,7 +496,7 @@ const std::map<std::string, Subcommand>& subcommands()
         {"quad", {{"vdd", "from", "to", "lane", "band", "periods"}, {"falling"}, quad_command}},
         {"controls", {{"vdd", "window", "from", "to"}, {}, controls_command}},
         {"skew", {{"first", "second", "level", "from", "to"}, {}, [](const Options& o) { return skew_text(o.file(), o.text("first"), o.text("second"), o.number("level"), o.number("from"), o.number("to")); }}},
-        {"start", {{"plus", "minus", "vdd", "lane", "span", "servo", "servo-band"}, {}, start_command}},
+        {"start", {{"plus", "minus", "vdd", "lane", "span", "servo", "servo-band", "servo-average"}, {}, start_command}},
         {"pump", {{"up", "down"}, {}, pump_command<Options>}},
         {"hold", {{}, {}, hold_command<Options>}},
         {"port", {{"voltage", "current", "from", "step", "settle"}, {}, port_command<Options>}},

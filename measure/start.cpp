@@ -47,6 +47,33 @@ struct ServoSettling {
     double final;
 };
 
+// Mean of each sample with those of the width before it, the start of the run taken as it comes
+Signal running_mean(const Signal& signal, double width)
+{
+    if (!(width > 0))
+        return signal;
+    const auto& t = signal.time;
+    std::vector<double> area(t.size(), 0.0);
+    for (std::size_t i = 1; i < t.size(); ++i)
+        area[i] = area[i - 1] + (t[i] - t[i - 1]) * (signal.value[i] + signal.value[i - 1]) / 2;
+    auto area_at = [&](double time) {
+        std::size_t i = std::upper_bound(t.begin(), t.end(), time) - t.begin();
+        if (i == 0)
+            return 0.0;
+        if (i == t.size())
+            return area.back();
+        double share = (time - t[i - 1]) / (t[i] - t[i - 1]);
+        double value = signal.value[i - 1] + share * (signal.value[i] - signal.value[i - 1]);
+        return area[i - 1] + (time - t[i - 1]) * (signal.value[i - 1] + value) / 2;
+    };
+    Signal mean{t, signal.value};
+    for (std::size_t i = 1; i < t.size(); ++i) {
+        double start = std::max(t.front(), t[i] - width);
+        mean.value[i] = (area[i] - area_at(start)) / (t[i] - start);
+    }
+    return mean;
+}
+
 // A servo that still moves in the last 5 ns of the span fails rather than settling to a value it
 // has not reached.
 ServoSettling settle_servo(const Signal& level, double band, double from, double to, const std::string& name)
@@ -116,7 +143,9 @@ double tank_rest(const Signal& tank, double swing, double from, double to)
 // an EN fall and the tank's rest are printed apart and not counted, because half the lane outputs
 // must fall to their rest level there.
 // Each servo's settling time runs from the same 90 % cycle to the first time after which it stays
-// within the band of its final value, the mean over the last 5 ns of the span.
+// within the band of its final value, the mean over the last 5 ns of the span. A control that
+// carries ripple at the clock rate is judged on its running mean instead, and its ripple over the
+// last 5 ns is printed.
 Figures measure_start(const Signal& tank, const std::vector<Lane>& lanes, double vdd, const std::vector<Span>& spans,
                       const std::optional<Servos>& servos)
 {
@@ -128,6 +157,8 @@ Figures measure_start(const Signal& tank, const std::vector<Lane>& lanes, double
         throw MeasureError("no servo given");
     if (servos && !(servos->band > 0))
         throw MeasureError("the servo band must be positive");
+    if (servos && !(servos->average >= 0 && servos->average < servo_stretch))
+        throw MeasureError("the servo average must lie from 0 to 5 ns");
     if (tank.time.empty())
         throw MeasureError("the run is empty");
     for (std::size_t index = 1; index < spans.size(); ++index)
@@ -137,6 +168,10 @@ Figures measure_start(const Signal& tank, const std::vector<Lane>& lanes, double
     Figures figures;
     double errors = 0, idle = 0, rest = tank.time.front();
     std::vector<double> slowest(servos ? servos->levels.size() : 0, -INFINITY);
+    std::vector<Signal> averaged;
+    if (servos)
+        for (const auto& level : servos->levels)
+            averaged.push_back(running_mean(level.level, servos->average));
     for (std::size_t index = 0; index < spans.size(); ++index) {
         auto [from, to] = spans[index];
         std::string name = "start" + std::to_string(index + 1);
@@ -201,13 +236,17 @@ Figures measure_start(const Signal& tank, const std::vector<Lane>& lanes, double
             double latest = -INFINITY;
             for (std::size_t servo = 0; servo < servos->levels.size(); ++servo) {
                 const auto& level = servos->levels[servo];
-                auto settling = settle_servo(level.level, servos->band, settled->start, to, name + " " + level.name);
+                auto settling = settle_servo(averaged[servo], servos->band, settled->start, to,
+                                             name + " " + level.name);
                 double time = (settling.time - settled->start) * 1e9;
                 slowest[servo] = std::max(slowest[servo], time);
                 latest = std::max(latest, time);
                 auto label = "servo_" + level.name;
+                auto last = slice(level.level, to - servo_stretch, to);
+                auto [low, high] = std::minmax_element(last.value.begin(), last.value.end());
                 figures.push_back({label + "_settle_ns" + std::to_string(index + 1), time});
                 figures.push_back({label + "_final_v" + std::to_string(index + 1), settling.final});
+                figures.push_back({label + "_ripple_v" + std::to_string(index + 1), *high - *low});
             }
             figures.push_back({"servo_settle_ns" + std::to_string(index + 1), latest});
         }
@@ -268,7 +307,7 @@ std::string start_text(const std::string& file, const std::string& plus, const s
     auto signals = read_lanes(table, lanes);
     std::optional<Servos> levels;
     if (servos) {
-        levels = Servos{{}, servos->band};
+        levels = Servos{{}, servos->band, servos->average};
         for (const auto& named : columns)
             levels->levels.push_back({named.name, named.minus.empty() ? table.signal(named.plus)
                                                                       : table.difference(named.plus, named.minus)});

@@ -22,7 +22,8 @@ struct Servo {
 
 struct Servos {
     std::vector<Servo> levels;
-    double band;  // V about each final value
+    double band;         // V about each final value
+    double average = 0;  // s of running mean before the band is judged, none at 0
 };
 
 Figures measure_start(const Signal& tank, const std::vector<Lane>& lanes, double vdd, const std::vector<Span>& spans,
@@ -32,6 +33,7 @@ Figures measure_start(const Signal& tank, const std::vector<Lane>& lanes, double
 struct ServoColumns {
     std::vector<std::string> servos;
     double band;
+    double average = 0;
 };
 
 std::string start_text(const std::string& file, const std::string& plus, const std::string& minus,

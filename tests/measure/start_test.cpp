@@ -271,6 +271,25 @@ void test_servos()
     check::that(message.find("start1 skq: the servo is still moving") != std::string::npos,
                 "a trim still moving fails, naming itself: " + message);
     check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servos{{}, 0.005}); }, "no servo");
+
+    // A ripple of 0.1 V peak to peak at 2 GHz on the trim fails as it is and settles on its running
+    // mean over one output period, about half a period later than the trim without it
+    auto rippled = trim;
+    for (std::size_t i = 0; i < rippled.time.size(); ++i)
+        rippled.value[i] += 0.05 * std::sin(2 * synth::pi * rippled.time[i] / (2 * period));
+    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servos{{{"ski", rippled}}, 0.005}); },
+                 "ripple judged as it is");
+    auto smooth = measure_start(starts, {lane()}, vdd, spans, Servos{{{"ski", rippled}}, 0.005, 2 * period});
+    auto plain = measure_start(starts, {lane()}, vdd, spans, Servos{{{"ski", trim}}, 0.005});
+    check::near(figure(smooth, "servo_ski_settle_ns1"), figure(plain, "servo_ski_settle_ns1") + 0.25, 0.05,
+                "ripple averaged out");
+    check::near(figure(smooth, "servo_ski_final_v1"), 0.9, 1e-3, "final value under ripple");
+    check::near(figure(smooth, "servo_ski_ripple_v1"), 0.1, 0.002, "ripple over the last 5 ns");
+    check::near(figure(plain, "servo_ski_ripple_v1"), 0, 1e-4, "no ripple beyond the settling tail");
+    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servos{{{"ski", trim}}, 0.005, -1e-9}); },
+                 "negative average");
+    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servos{{{"ski", trim}}, 0.005, 5e-9}); },
+                 "average as long as the final stretch");
 }
 
 void test_failures()
@@ -436,6 +455,12 @@ void test_command()
     fails({"--servo", "trim=v(servo)", "--servo", "trim=v(vref)", "--servo-band", "0.02"}, "name given twice");
     fails({"--servo", "balance=v(servo),v(vref)", "--servo-band", "20mV"}, "band with a unit");
     fails({"--servo", "balance=v(servo),v(vref)", "--servo-band", "-0.02"}, "negative band");
+    fails({"--servo", "balance=v(servo),v(vref)", "--servo-band", "0.02", "--servo-average", "1ns"},
+          "average with a unit");
+    fails({"--servo-average", "1e-9", "--servo-band", "0.02"}, "average without a servo");
+    check::that(with_servo({"--servo", "balance=v(servo),v(vref)", "--servo-band", "0.02", "--servo-average", "0.5e-9"})
+                        .first == 0,
+                "average taken");
 
     check::that(with({}).first == 2, "no span");
     check::that(with({"--span", "0-52e-9"}).first == 2, "span without a colon");
