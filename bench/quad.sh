@@ -21,8 +21,9 @@ servo_release=7e-9
 # QUAD RUN
 # vcobuf, qdiv and the lanes start from rest, so the figures are read from the time at which every
 # spacing and high time of the lanes and of the distribution nodes stays within settle_band degrees
-# of the run's last period, and at least settled_periods output periods must follow. The spacings keep drifting by about 0.01
-# degrees a nanosecond after that, with the tank's swing, so a longer run settles later.
+# of the run's last period, and at least settled_periods output periods must follow. The spacings
+# keep drifting by about 0.01 degrees a nanosecond after that, with the tank's swing, so a longer
+# run settles later.
 quad_to=32e-9
 settle_band=0.2
 settled_periods=8
