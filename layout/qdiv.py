@@ -4,29 +4,58 @@ import klayout.db as db
 
 from sky130_layers import (
     NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LVTN, LI, MCON, MET1, MET1_LABEL, MET1_PIN,
-    VIA1, MET2, VIA2, MET3, MET3_LABEL, MET3_PIN,
+    VIA1, MET2, MET2_LABEL, MET2_PIN, VIA2, MET3, MET3_LABEL, MET3_PIN, VIA3, MET4, MET4_LABEL,
+    MET4_PIN, CAPM, RPM, POLY_RES,
 )
+
+# DEVICE SIZES (um), as in spice/qdiv.spice: total width and drawn fingers
+LAST_N = (8.0, 4)
+LAST_P = (17.6, 4)
+SECOND_N = (3.0, 2)
+SECOND_P = (6.6, 2)
+FIRST_N = (1.24, 1)
+FIRST_P = (1.98, 1)
+TRIM = 2.0  # the trim and skew devices, one finger each
+KEEP_N = 0.42
+KEEP_P = 1.26
+KEEP_SUPPLY = (2.52, 2)  # a finger beside each keeper pmos of the latch
+HOLD = 1.0  # one finger each
+DATA_N = (2.5, 2)
+DATA_P = (6.6, 2)
+CLOCK_N = (4.0, 2)
+CLOCK_P = (10.5, 4)
+
+
+def finger(size):
+    return round(size[0] / size[1], 3)
+
+
+N_HEIGHT = max(finger(LAST_N), finger(SECOND_N), finger(DATA_N), finger(CLOCK_N), TRIM, HOLD)
+P_HEIGHT = max(finger(LAST_P), finger(SECOND_P), finger(DATA_P), finger(CLOCK_P))  # the tallest pmos fingers
 
 # Gate pitch: a 0.17 um contact between two gates 0.055 um away on each side
 PITCH = 0.46
 GATE_L = 0.15
-SLOTS = 60  # the right half is the left half mirrored about slot 30
 X0 = 1.0
 
 # ROWS (um)
 VSS_RAIL = (0.0, 0.8)
 PTAP = (0.2, 0.61)
-N_TOP = 3.0  # every nmos diffusion ends here, on the channel side
+N_TOP = 1.0 + N_HEIGHT  # every nmos diffusion ends here, on the channel side
 N_PAD = N_TOP + 0.3  # the closest a poly contact may come to diffusion
 TRACK_Y = N_PAD + 0.46
 TRACK_PITCH = 0.5
 P_PAD = N_PAD + 2.42
 P_BOTTOM = P_PAD + 0.33  # poly contacts keep 0.235 um from p diffusion
-P_HEIGHT = 4.4  # the drivers' pmos fingers, the tallest
 NTAP = (P_BOTTOM + P_HEIGHT + 0.4, P_BOTTOM + P_HEIGHT + 0.81)
 VDD_RAIL = (P_BOTTOM + P_HEIGHT + 0.2, P_BOTTOM + P_HEIGHT + 1.0)
-N_TAIL_Y = 2.4
+N_TAIL_Y = N_TOP - 0.6
 P_TAIL_Y = P_BOTTOM + 0.75
+REFERENCE_Y = 1.15  # met2 under the nmos row
+HOLD_Y = 1.7  # met3 under the nmos row
+HOLD_LATE_Y = 1.1  # met4
+KEEP_Y = P_BOTTOM + KEEP_P + 0.45  # met2 over the pmos row
+assert finger(KEEP_SUPPLY) == KEEP_P
 
 # Latch nets from the bottom of the channel. Master and slave alternate, so a net's
 # neighbours stand still while it switches, and the two outputs of one latch, which
@@ -37,6 +66,24 @@ TRACKS = ["master_n", "slave_p", "master_p", "slave_n"]
 def track_y(net):
     return TRACK_Y + TRACK_PITCH * TRACKS.index(net)
 
+
+# SLOTS OF THE LEFT HALF
+# A driver is the skew and trim devices on the outer end of the last stage's nmos, the three
+# stages and the keeper of its latch net, and ends in a spare slot.
+LAST_START = 2  # from the driver's first slot
+LAST_PAD = LAST_START + LAST_N[1] + 1
+SECOND_START = LAST_PAD + 1
+SECOND_PAD = SECOND_START + SECOND_N[1] + 1
+FIRST_START = SECOND_PAD + 1
+FIRST_PAD = FIRST_START + 2
+KEEP_START = FIRST_PAD + 1
+DRIVER = KEEP_START + 4
+DRIVER_OUTER, DRIVER_INNER = 0, DRIVER
+DATA = 2 * DRIVER
+HOLD_START = DATA + 6
+CLOCK = DATA + 8
+CENTRE = CLOCK + 4
+SLOTS = 2 * CENTRE
 
 TAPS = {}  # x of every tap onto each latch track
 
@@ -72,12 +119,25 @@ def spread(low, high, size, pitch):
     return [(first + i * round(pitch * 200)) / 200 for i in range(count)]
 
 
+def via_stack(x, y, top_layer):
+    """Met1 pad up to met2 or met3 at one point."""
+    box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    square(VIA1, x, y, 0.15)
+    if top_layer == MET2:
+        box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    else:
+        square(MET2, x, y, 0.37)
+        square(VIA2, x, y, 0.2)
+        square(MET3, x, y, 0.4)
+
+
 class Half:
     """One side of the cell; slot s of the left half is slot SLOTS - s of the right."""
 
     def __init__(self, mirrored):
         self.mirrored = mirrored
         self.sign = -1 if mirrored else 1
+        self.hold_stubs = []
 
     def x(self, slot):
         return X0 + PITCH * (SLOTS - slot if self.mirrored else slot)
@@ -111,6 +171,20 @@ class Half:
         box(LI, x - 0.165, row - 0.125, x + 0.165, row + 0.125)
         square(MCON, x, row, 0.17)
 
+    def inverter(self, first, size_n, size_p, pad):
+        """Both rows of one stage, drains on even strips from first; the pad is its gate contact."""
+        fingers = size_n[1]
+        assert size_p[1] == fingers
+        ndiff = self.strip(first, fingers, True, finger(size_n))
+        pdiff = self.strip(first, fingers, False, finger(size_p))
+        slots = [first + index + 0.5 for index in range(fingers)]
+        self.gate(slots, pad, True, ndiff)
+        self.gate(slots, pad, False, pdiff)
+        rails = [first + index for index in range(1, fingers + 1, 2)]
+        drains = [first + index for index in range(0, fingers + 1, 2)]
+        self.rail_columns(rails, ndiff=ndiff, pdiff=pdiff)
+        return ndiff, pdiff, drains
+
     # WIRES
 
     def column(self, slot, y1, y2, contacts=(), vias=(), narrow=False):
@@ -127,10 +201,19 @@ class Half:
             square(VIA1, x, y, 0.15)
             box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
+    def bar(self, first, last, y):
+        """Met1 along a gate contact row, joining the columns of one net."""
+        box(MET1, self.x(first) - 0.13 * self.sign, y - 0.145, self.x(last) + 0.13 * self.sign, y + 0.145)
+
     def pad_column(self, slot, net):
         TAPS.setdefault(net, []).append(self.x(slot))
         self.column(slot, N_PAD - 0.145, P_PAD + 0.145, contacts=[(N_PAD - 0.145, N_PAD + 0.145)],
                     vias=[track_y(net)], narrow=True)
+        box(MET1, self.x(slot) - 0.13, P_PAD - 0.145, self.x(slot) + 0.13, P_PAD + 0.145)
+
+    def gate_column(self, slot):
+        """A gate contact column across the channel, joining its nmos and pmos pads."""
+        self.column(slot, N_PAD - 0.145, P_PAD + 0.145, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
         box(MET1, self.x(slot) - 0.13, P_PAD - 0.145, self.x(slot) + 0.13, P_PAD + 0.145)
 
     def drain_column(self, slot, net, ndiff, pdiff):
@@ -140,6 +223,20 @@ class Half:
         near_n = (ndiff[1] - 0.4, ndiff[1])
         near_p = (pdiff[0], pdiff[0] + 0.4)
         self.column(slot, near_n[0], near_p[1], contacts=[near_n, near_p], vias=[track_y(net)], narrow=True)
+
+    def tap_column(self, slot, net, ndiff):
+        """An nmos drain up to its latch track only."""
+        TAPS.setdefault(net, []).append(self.x(slot))
+        near_n = (ndiff[1] - 0.4, ndiff[1])
+        self.column(slot, near_n[0], track_y(net) + 0.16, contacts=[near_n], vias=[track_y(net)], narrow=True)
+
+    def drain_stubs(self, slots, ndiff, pdiff, near=False):
+        """Drains strapped to the gate contact rows beside their diffusions."""
+        for slot in slots:
+            low = (ndiff[1] - 0.4) if near else ndiff[0]
+            high = (pdiff[0] + 0.4) if near else pdiff[1]
+            self.column(slot, low, N_PAD + 0.145, contacts=[(low, ndiff[1])])
+            self.column(slot, P_PAD - 0.145, high, contacts=[(pdiff[0], high)])
 
     def rail_columns(self, slots, ndiff=None, pdiff=None):
         for slot in slots:
@@ -160,41 +257,91 @@ class Half:
 
     # CIRCUITS
 
-    def driver(self, v, net_in, net_out, kept):
-        """The output stage is contacted at v + 3 and fed from the first stage's drain beside it.
-        The latch keeper whose gate is the latch net sits on the first stage's gate bar, which is
-        contacted between them at v + 6, and drains net kept."""
-        ndiff = self.strip(v, 2, True, 2.0)
-        pdiff = self.strip(v, 2, False, P_HEIGHT)
-        nfirst = self.strip(v + 4, 1, True, 1.24)
-        pfirst = self.strip(v + 4, 1, False, 1.98)
-        nkeep = self.strip(v + 7, 1, True, 0.42)
-        pkeep = self.strip(v + 7, 1, False, 1.26)
-        for nmos, diffusion, first, keeper in ((True, ndiff, nfirst, nkeep), (False, pdiff, pfirst, pkeep)):
-            self.gate([v + 0.5, v + 1.5], v + 3, nmos, diffusion)
-            self.gate([v + 4.5], v + 6, nmos, first, more=[(v + 7.5, keeper)])
-        self.rail_columns([v, v + 2], ndiff=ndiff, pdiff=pdiff)
-        self.rail_columns([v + 5], ndiff=nfirst, pdiff=pfirst)
-        self.rail_columns([v + 8], ndiff=nkeep, pdiff=pkeep)
-        self.column(v + 1, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
-        label(MET1_LABEL, MET1_PIN, net_out, self.x(v + 1), (N_TOP + N_PAD) / 2)
+    def driver(self, v, net_in, net_out, kept, skew):
+        """Three inverting stages from the latch net to the node, with the pair trim on the outer
+        end of the last stage's nmos diffusion (skew device at v, trim device at v + 1) and the
+        keeper whose gate is the latch net on the first stage's gate bar."""
+        # last stage, with the trim branch in its nmos diffusion
+        last = v + LAST_START
+        fingers = LAST_N[1]
+        assert finger(LAST_N) == TRIM
+        ndiff = self.strip(v, fingers + 2, True, TRIM)
+        pdiff = self.strip(last, fingers, False, finger(LAST_P))
+        slots = [last + index + 0.5 for index in range(fingers)]
+        self.gate(slots + [v + 1.5], v + LAST_PAD, True, ndiff)
+        self.gate(slots, v + LAST_PAD, False, pdiff)
+        self.gate([v + 0.5], v, True, ndiff)
+        self.rail_columns([v], ndiff=ndiff)
+        self.rail_columns([last + index for index in range(1, fingers + 1, 2)], ndiff=ndiff, pdiff=pdiff)
+        nodes = [last + index for index in range(0, fingers + 1, 2)]
+        self.drain_stubs(nodes, ndiff, pdiff)
+        self.bar(nodes[0], nodes[-1], N_PAD)
+        self.bar(nodes[0], nodes[-1], P_PAD)
+        middle = nodes[len(nodes) // 2]
+        self.column(middle, N_PAD, P_PAD, narrow=True)
+        label(MET1_LABEL, MET1_PIN, net_out, self.x(middle), (N_TOP + N_PAD) / 2)
+        self.skew_pad = self.x(v)
+        via_stack(self.skew_pad, N_PAD, MET2)
+        box(MET1, self.skew_pad - 0.13, N_PAD - 0.145, self.skew_pad + 0.13, N_PAD + 0.16)
 
-        # first stage output to the output stage's gates, joined on the gate contact row
-        self.column(v + 3, N_PAD - 0.145, P_PAD + 0.145, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
-        box(MET1, self.x(v + 3) - 0.13, P_PAD - 0.145, self.x(v + 3) + 0.13, P_PAD + 0.145)
-        near_n = (nfirst[1] - 0.4, nfirst[1])
-        near_p = (pfirst[0], pfirst[0] + 0.4)
-        self.column(v + 4, near_n[0], near_p[1], contacts=[near_n, near_p], narrow=True)
-        box(MET1, self.x(v + 3) - 0.13 * self.sign, N_PAD - 0.145, self.x(v + 4) + 0.13 * self.sign, N_PAD + 0.145)
+        # second stage, its drains joined to the last stage's gate column
+        self.gate_column(v + LAST_PAD)
+        second = v + SECOND_START
+        ndiff, pdiff, drains = self.inverter(second, SECOND_N, SECOND_P, v + SECOND_PAD)
+        self.drain_stubs(drains, ndiff, pdiff)
+        self.bar(v + LAST_PAD, drains[-1], N_PAD)
+        self.bar(v + LAST_PAD, drains[-1], P_PAD)
 
-        self.pad_column(v + 6, net_in)
-        self.drain_column(v + 7, kept, nkeep, pkeep)
+        # first stage and keeper on one gate bar, contacted between them
+        self.gate_column(v + SECOND_PAD)
+        first = v + FIRST_START
+        nfirst = self.strip(first, 1, True, finger(FIRST_N))
+        pfirst = self.strip(first, 1, False, finger(FIRST_P))
+        keep = v + KEEP_START
+        nkeep = self.strip(keep, 1, True, KEEP_N)
+        pkeep = (P_BOTTOM, P_BOTTOM + KEEP_P)
+        for nmos, diffusion, keeper in ((True, nfirst, nkeep), (False, pfirst, pkeep)):
+            self.gate([first + 0.5], v + FIRST_PAD, nmos, diffusion, more=[(keep + 0.5, keeper)])
+        self.rail_columns([first + 1], ndiff=nfirst, pdiff=pfirst)
+        self.rail_columns([keep + 1], ndiff=nkeep)
+        self.drain_stubs([first], nfirst, pfirst, near=True)
+        self.bar(v + SECOND_PAD, first, N_PAD)
+        self.bar(v + SECOND_PAD, first, P_PAD)
+        self.pad_column(v + FIRST_PAD, net_in)
+        self.drain_column(keep, kept, nkeep, pkeep)
+
+        # keeper supply: one finger of the latch's switch beside each keeper pmos, gate on hold
+        supply = self.strip(keep, 2, False, KEEP_P)
+        self.gate([keep + 1.5], keep + 2, False, supply)
+        self.rail_columns([keep + 2], pdiff=supply)
+        self.column(keep + 1, supply[0], KEEP_Y + 0.16, contacts=[supply], vias=[KEEP_Y])
+        self.column(keep + 2, HOLD_Y, P_PAD + 0.145)
+        via_stack(self.x(keep + 2), HOLD_Y, MET3)
+
+    def hold(self, net_a, net_b, late):
+        """Two hold devices on one gate bar with the contact between them; the late pair's gate
+        goes on to met4."""
+        s = HOLD_START
+        ndiff = self.strip(s, 2, True, HOLD)
+        self.gate([s + 0.5, s + 1.5], s + 1, True, ndiff)
+        self.rail_columns([s + 1], ndiff=ndiff)
+        self.tap_column(s, net_a, ndiff)
+        self.tap_column(s + 2, net_b, ndiff)
+        x = self.x(s + 1)
+        via_stack(x, N_PAD, MET3)
+        if late:
+            square(VIA3, x, N_PAD, 0.2)
+            box(MET3, x - 0.2, N_PAD - 0.3, x + 0.2, N_PAD + 0.3)
+            box(MET4, x - 0.165, HOLD_LATE_Y - 0.165, x + 0.165, N_PAD + 0.2)
+            self.hold_late_stub = x
+        else:
+            self.hold_stubs.append(x)
 
     def latch(self, d, c, q, qb, data, data_b, flip=False):
         """A flipped data pair has its QB side outermost."""
         # data pair: tail, Q, tail, QB, tail
-        ndiff = self.strip(d, 4, True, 1.25)
-        pdiff = self.strip(d, 4, False, 3.3)
+        ndiff = self.strip(d, DATA_N[1] * 2, True, finger(DATA_N))
+        pdiff = self.strip(d, DATA_P[1] * 2, False, finger(DATA_P))
         inner, outer = (d + 4, d) if flip else (d, d + 4)
         for nmos, diffusion in ((True, ndiff), (False, pdiff)):
             self.gate([d + 0.5, d + 1.5], d, nmos, diffusion)
@@ -208,8 +355,8 @@ class Half:
             self.column(slot, pdiff[0], pdiff[1], contacts=[pdiff], vias=[P_TAIL_Y])
 
         # clock switches; their diffusions run on into the other half and share the centre rail contact
-        ndiff = (N_TOP - 2.0, N_TOP)
-        pdiff = (P_BOTTOM, P_BOTTOM + 2.625)
+        ndiff = (N_TOP - finger(CLOCK_N), N_TOP)
+        pdiff = (P_BOTTOM, P_BOTTOM + finger(CLOCK_P))
         self.gate([c + 2.5, c + 3.5], c + 3, True, ndiff)
         self.gate([c + 0.5, c + 1.5, c + 2.5, c + 3.5], c + 2, False, pdiff)
         self.rail_columns([c + 2], ndiff=ndiff)
@@ -221,23 +368,26 @@ class Half:
         self.strap(d, c + 3, P_TAIL_Y)
 
 
-# PLACEMENT (slots of the left half)
-DRIVER_OUTER, DRIVER_INNER, DATA, CLOCK = 0, 10, 20, 26
-CENTRE = CLOCK + 4
-
+# PLACEMENT
 left = Half(False)
 right = Half(True)
-left.driver(DRIVER_OUTER, "master_p", "I", "master_n")
-left.driver(DRIVER_INNER, "master_n", "IB", "master_p")
+left.driver(DRIVER_OUTER, "master_p", "I", "master_n", "SKI")
+skew_i = left.skew_pad
+left.driver(DRIVER_INNER, "master_n", "IB", "master_p", "reference")
+reference_left = left.skew_pad
 left.latch(DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
-right.driver(DRIVER_OUTER, "slave_p", "Q", "slave_n")
-right.driver(DRIVER_INNER, "slave_n", "QB", "slave_p")
+left.hold("master_p", "slave_p", False)
+right.driver(DRIVER_OUTER, "slave_p", "Q", "slave_n", "SKQ")
+skew_q = right.skew_pad
+right.driver(DRIVER_INNER, "slave_n", "QB", "slave_p", "reference")
+reference_right = right.skew_pad
 right.latch(DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", flip=True)
+right.hold("master_n", "slave_n", True)
 
 # CLOCK SWITCH DIFFUSIONS, shared by both halves at the centre
 centre = left.x(CENTRE)
-ndiff = left.strip(CLOCK + 2, 4, True, 2.0)
-pdiff = left.strip(CLOCK, 8, False, 2.625)
+ndiff = left.strip(CLOCK + 2, 4, True, finger(CLOCK_N))
+pdiff = left.strip(CLOCK, 8, False, finger(CLOCK_P))
 left.rail_columns([CENTRE], ndiff=ndiff, pdiff=pdiff)
 
 # CLOCKS
@@ -268,8 +418,96 @@ for net, xs in TAPS.items():
         last = first + length
     box(MET2, first - 0.16, track_y(net) - 0.07, last + 0.16, track_y(net) + 0.07)
 
-# RAILS, TAPS AND WELLS
+# CONTROLS
+# SKI and SKQ end on their skew pads; the mid-scale reference and hold run the whole width under
+# the nmos row, so that every node crosses them alike.
 west, east = left.x(-1.5), right.x(-1.5)
+label(MET2_LABEL, MET2_PIN, "SKI", skew_i, N_PAD)
+label(MET2_LABEL, MET2_PIN, "SKQ", skew_q, N_PAD)
+box(MET2, west + 0.2, REFERENCE_Y - 0.15, east, REFERENCE_Y + 0.15)
+for x in (reference_left, reference_right):
+    box(MET2, x - 0.1, REFERENCE_Y, x + 0.1, N_PAD)
+box(MET3, west + 0.2, HOLD_Y - 0.15, east - 0.2, HOLD_Y + 0.15)
+for x in left.hold_stubs + right.hold_stubs:
+    box(MET3, x - 0.15, HOLD_Y - 0.15, x + 0.15, N_PAD)
+box(MET4, right.hold_late_stub - 0.165, HOLD_LATE_Y - 0.165, east - 0.2, HOLD_LATE_Y + 0.165)
+
+# KEEPER SUPPLIES, one a latch, over both drivers of its half
+for half in (left, right):
+    half.strap(DRIVER_OUTER, DRIVER_INNER + KEEP_START + 1, KEEP_Y)
+
+# RESISTORS AND CAPACITORS
+
+RUN_PITCH = 0.65  # p+ poly resistor runs, 0.35 um wide
+HEAD = 2.08  # poly of a contact head beyond the body
+FIELD = (1.15, 11.0)  # y range of the resistor runs
+
+
+def head(x, y, up):
+    """Contact head of a p+ poly resistor whose body ends at y; returns the y range of its met1."""
+    s = 1 if up else -1
+    box(LICON, x - 0.095, y, x + 0.095, y + 2.0 * s)
+    box(LI, x - 0.175, y - 0.08 * s, x + 0.175, y + 2.16 * s)
+    for y1 in spread(min(y, y + 2.0 * s) + 0.01, max(y, y + 2.0 * s) - 0.01, 0.17, 0.36):
+        square(MCON, x, y1, 0.17)
+    box(MET1, x - 0.125, y - 0.055 * s, x + 0.125, y + 2.05 * s)
+    return sorted((y - 0.055 * s, y + 2.05 * s))
+
+
+def resistor(x0, runs, length, bottom_first=True):
+    """A p+ poly resistor of 0.35 um width folded into vertical runs from x0 to the right, first
+    run's head at the bottom. The runs are as tall as the length needs; returns both heads as
+    (x, met1 range) and the x after the last run."""
+    bends = runs - 1
+    height = (length + 2 * HEAD - bends * (RUN_PITCH - 0.35)) / runs
+    height = round(height * 200) / 200
+    low = FIELD[0]
+    high = low + height
+    xs = [x0 + index * RUN_PITCH for index in range(runs)]
+    for x in xs:
+        box(POLY, x - 0.175, low, x + 0.175, high)
+    for index in range(bends):
+        y = high - 0.35 if index % 2 == 0 else low
+        box(POLY, xs[index] - 0.175, y, xs[index + 1] + 0.175, y + 0.35)
+    first = head(xs[0], low + HEAD, False)
+    last_up = runs % 2 == 1
+    last = head(xs[-1], high - HEAD if last_up else low + HEAD, last_up)
+    box(POLY_RES, xs[0] - 0.175, low + HEAD, xs[0] + 0.175, high)
+    box(POLY_RES, xs[-1] - 0.175, low if last_up else low + HEAD, xs[-1] + 0.175, high - HEAD if last_up else high)
+    for x in xs[1:-1]:
+        box(POLY_RES, x - 0.175, low, x + 0.175, high)
+    for index in range(bends):
+        y = high - 0.35 if index % 2 == 0 else low
+        box(POLY_RES, xs[index] + 0.175, y, xs[index + 1] - 0.175, y + 0.35)
+    return (xs[0], first), (xs[-1], last), xs[-1] + RUN_PITCH
+
+
+def mim(x, y, size):
+    """MIM capacitor with its capm from (x, y); the met3 bottom plate is 0.2 um larger, the met4
+    top plate covers the via3 array."""
+    box(MET3, x - 0.2, y - 0.2, x + size + 0.2, y + size + 0.2)
+    box(CAPM, x, y, x + size, y + size)
+    for vx in spread(x + 0.3, x + size - 0.3, 0.2, 0.4):
+        for vy in spread(y + 0.3, y + size - 0.3, 0.2, 0.4):
+            square(VIA3, vx, vy, 0.2)
+    box(MET4, x + 0.135, y + 0.135, x + size - 0.135, y + size - 0.135)
+
+
+# REFERENCE FIELD
+# The resistors lie out of the well, beyond the detector, with the capacitors over them.
+field = east + 1.0
+box(MET2, east - 0.2, REFERENCE_Y - 0.15, field + 14.0, REFERENCE_Y + 0.15)
+pulse_p_low, pulse_p_high, x = resistor(field, 3, 24.0)
+pulse_n_low, pulse_n_high, x = resistor(x, 3, 24.0)
+top_low, top_high, x = resistor(x, 7, 60.0)
+bottom_first, bottom_last, x = resistor(x, 8, 60.0)
+field_end = x - RUN_PITCH + 0.175
+box(RPM, field - 0.635, FIELD[0] - 0.2, field_end + 0.46, FIELD[1] + 0.2)
+box(PSDM, field - 0.285, FIELD[0] - 0.11, field_end + 0.11, FIELD[1] + 0.11)
+box(NPC, field - 0.27, FIELD[0] - 0.095, field_end + 0.095, FIELD[1] + 0.095)
+east = field_end + 1.0
+
+# RAILS, TAPS AND WELLS
 box(MET1, west, VSS_RAIL[0], east, VSS_RAIL[1])
 box(MET1, west, VDD_RAIL[0], east, VDD_RAIL[1])
 label(MET1_LABEL, MET1_PIN, "VSS", centre, sum(VSS_RAIL) / 2)
@@ -283,11 +521,14 @@ for (y1, y2), implant in ((PTAP, PSDM), (NTAP, NSDM)):
         square(MCON, left.x(slot), (y1 + y2) / 2, 0.17)
 box(NWELL, west, P_BOTTOM - 0.2, east, NTAP[1] + 0.3)
 
-# Implants over the device rows; the lvt nmos are the data pairs and the clock switches.
+# Implants over the device rows; the lvt nmos are the data pairs and the clock switches, and the
+# hold devices between them stay regular.
 inner_west, inner_east = left.x(0) - 0.27, right.x(0) + 0.27
-box(NSDM, inner_west, N_TOP - 2.125, inner_east, N_TOP + 0.125)
+box(NSDM, inner_west, N_TOP - N_HEIGHT - 0.125, inner_east, N_TOP + 0.125)
 box(PSDM, inner_west, P_BOTTOM - 0.125, inner_east, P_BOTTOM + P_HEIGHT + 0.125)
-box(LVTN, left.x(DATA) - 0.345, N_TOP - 2.2, right.x(DATA) + 0.345, N_TOP + 0.2)
+for half in (left, right):
+    box(LVTN, half.x(DATA) - 0.345 * half.sign, N_TOP - N_HEIGHT - 0.2, half.x(DATA + 4) + 0.345 * half.sign, N_TOP + 0.2)
+box(LVTN, left.x(CLOCK + 2) - 0.345, N_TOP - N_HEIGHT - 0.2, right.x(CLOCK + 2) + 0.345, N_TOP + 0.2)
 box(NPC, inner_west, N_PAD - 0.185, inner_east, N_PAD + 0.185)
 box(NPC, inner_west, P_PAD - 0.185, inner_east, P_PAD + 0.185)
 
