@@ -8,8 +8,8 @@ from sky130_layers import (
 )
 
 # DEVICE SIZES (nm), as in spice/lanebuf.spice
-N_WIDTH = 10800
-P_WIDTH = 20000
+N_WIDTH = 10000
+P_WIDTH = 22000
 FINGERS = 4  # even, so that both outer strips go to the rails
 N_FINGER = N_WIDTH // FINGERS
 P_FINGER = P_WIDTH // FINGERS

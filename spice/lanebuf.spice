@@ -1,10 +1,13 @@
 .subckt lanebuf I IB Q QB LI LIB LQ LQB VDD VSS
-xmn_i LI I VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=1.566 as=2.349 pd=11.96 ps=17.94 nf=4 $ provisional
-xmp_i LI I VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=2.9 as=4.35 pd=21.16 ps=31.74 nf=4 $ provisional
-xmn_ib LIB IB VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=1.566 as=2.349 pd=11.96 ps=17.94 nf=4 $ provisional
-xmp_ib LIB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=2.9 as=4.35 pd=21.16 ps=31.74 nf=4 $ provisional
-xmn_q LQ Q VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=1.566 as=2.349 pd=11.96 ps=17.94 nf=4 $ provisional
-xmp_q LQ Q VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=2.9 as=4.35 pd=21.16 ps=31.74 nf=4 $ provisional
-xmn_qb LQB QB VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=1.566 as=2.349 pd=11.96 ps=17.94 nf=4 $ provisional
-xmp_qb LQB QB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=2.9 as=4.35 pd=21.16 ps=31.74 nf=4 $ provisional
+
+* INVERTERS
+xmn_i LI I VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.175 pd=11.16 ps=16.74 nf=4 $ 200 fF within the spec at ss with a regular-threshold device
+xmp_i LI I VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=4.785 pd=23.16 ps=34.74 nf=4 $ sets the lane's rising edge and its spread, 0.5 ps sigma on a 90 ps node edge
+xmn_ib LIB IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.175 pd=11.16 ps=16.74 nf=4 $ as on I
+xmp_ib LIB IB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=4.785 pd=23.16 ps=34.74 nf=4 $ as on I
+xmn_q LQ Q VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.175 pd=11.16 ps=16.74 nf=4 $ as on I
+xmp_q LQ Q VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=4.785 pd=23.16 ps=34.74 nf=4 $ as on I
+xmn_qb LQB QB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.175 pd=11.16 ps=16.74 nf=4 $ as on I
+xmp_qb LQB QB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=4.785 pd=23.16 ps=34.74 nf=4 $ as on I
+
 .ends lanebuf
