@@ -20,10 +20,28 @@ KEEP_N = 0.42
 KEEP_P = 1.26
 KEEP_SUPPLY = (2.52, 2)  # a finger beside each keeper pmos of the latch
 HOLD = 1.0  # one finger each
+HOLD_B_N, HOLD_B_P = 0.42, 0.84
+HOLD_LATE_N, HOLD_LATE_P = 0.42, 0.84
 DATA_N = (2.5, 2)
 DATA_P = (6.6, 2)
 CLOCK_N = (4.0, 2)
 CLOCK_P = (10.5, 4)
+
+
+# Swing detector
+CLAMP = 0.42
+COUNT_W, COUNT_L = 0.42, 0.5
+LEAK = (0.42, 8.0)  # width and length
+RESET = 1.0
+RUN_N, RUN_P = 0.42, 0.84
+RELEASE_N, RELEASE_P = 0.84, 1.68
+SETTLE_L = 24.0
+COUPLER_C = 2.0
+COUNT_C = 4.0
+
+# Mid-scale reference
+REFERENCE_L = 60.0
+REFERENCE_C = 5.0
 
 
 def finger(size):
@@ -424,17 +442,8 @@ for net, xs in TAPS.items():
 west, east = left.x(-1.5), right.x(-1.5)
 label(MET2_LABEL, MET2_PIN, "SKI", skew_i, N_PAD)
 label(MET2_LABEL, MET2_PIN, "SKQ", skew_q, N_PAD)
-box(MET2, west + 0.2, REFERENCE_Y - 0.15, east, REFERENCE_Y + 0.15)
 for x in (reference_left, reference_right):
     box(MET2, x - 0.1, REFERENCE_Y, x + 0.1, N_PAD)
-box(MET3, west + 0.2, HOLD_Y - 0.15, east - 0.2, HOLD_Y + 0.15)
-for x in left.hold_stubs + right.hold_stubs:
-    box(MET3, x - 0.15, HOLD_Y - 0.15, x + 0.15, N_PAD)
-box(MET4, right.hold_late_stub - 0.165, HOLD_LATE_Y - 0.165, east - 0.2, HOLD_LATE_Y + 0.165)
-
-# KEEPER SUPPLIES, one a latch, over both drivers of its half
-for half in (left, right):
-    half.strap(DRIVER_OUTER, DRIVER_INNER + KEEP_START + 1, KEEP_Y)
 
 # RESISTORS AND CAPACITORS
 
@@ -459,7 +468,7 @@ def resistor(x0, runs, length, bottom_first=True):
     run's head at the bottom. The runs are as tall as the length needs; returns both heads as
     (x, met1 range) and the x after the last run."""
     bends = runs - 1
-    height = (length + 2 * HEAD - bends * (RUN_PITCH - 0.35)) / runs
+    height = (length + 2 * HEAD + bends * 0.05) / runs  # Magic counts 0.05 um less at each bend
     height = round(height * 200) / 200
     low = FIELD[0]
     high = low + height
@@ -493,37 +502,268 @@ def mim(x, y, size):
     box(MET4, x + 0.135, y + 0.135, x + size - 0.135, y + size - 0.135)
 
 
+# SWING DETECTOR AND HOLD INVERTERS
+# Their own group beyond the right end of the drivers, in the same rows. Slots are counted from
+# the left; the edge counter's long devices are placed by length.
+class End(Half):
+    def __init__(self, x0):
+        super().__init__(False)
+        self.x0 = x0
+
+    def x(self, slot):
+        return self.x0 + PITCH * slot
+
+
+def end_track(index):
+    return TRACK_Y + TRACK_PITCH * index
+
+
+def track_column(half, x, y1, y2, contacts=()):
+    """A narrow met1 column at an absolute x, with a via onto the met2 track at y2."""
+    box(MET1, x - 0.07, y1, x + 0.07, y2 + 0.16)
+    for low, high in contacts:
+        box(MET1, x - 0.13, low, x + 0.13, high)
+        for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
+            square(MCON, x, y, 0.17)
+    box(MET1, x - 0.13, y2 - 0.16, x + 0.13, y2 + 0.16)
+    square(VIA1, x, y2, 0.15)
+    box(MET2, x - 0.16, y2 - 0.13, x + 0.16, y2 + 0.13)
+
+
+def poly_pad(x, y):
+    square(LICON, x, y, 0.17)
+    box(LI, x - 0.165, y - 0.125, x + 0.165, y + 0.125)
+    square(MCON, x, y, 0.17)
+    box(MET1, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+
+
+end = End(right.x(-2))
+PULSE_P_Y, PULSE_N_Y, HOLD_B_Y = end_track(0), end_track(1), end_track(2)
+CKN_Y, CKP_Y = VDD_RAIL[0] + 0.1, VDD_RAIL[0] + 0.7  # met4 over the VDD rail
+
+# hold_late inverter, its output down to met4
+ndiff = end.strip(0, 1, True, HOLD_LATE_N)
+pdiff = end.strip(0, 1, False, HOLD_LATE_P)
+end.gate([0.5], 0, True, ndiff)
+end.gate([0.5], 0, False, pdiff)
+end.rail_columns([0], ndiff=ndiff, pdiff=pdiff)
+end.gate_column(0)
+end.column(1, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
+hold_late_x = end.x(1)
+via_stack(hold_late_x, N_PAD, MET3)
+square(VIA3, hold_late_x, N_PAD, 0.2)
+box(MET3, hold_late_x - 0.2, N_PAD - 0.3, hold_late_x + 0.2, N_PAD + 0.3)
+box(MET4, hold_late_x - 0.165, HOLD_LATE_Y - 0.165, hold_late_x + 0.165, N_PAD + 0.2)
+track_column(end, end.x(0), P_PAD - 0.5, HOLD_B_Y)
+
+# hold_b inverter, its gate on hold
+ndiff = end.strip(3, 1, True, HOLD_B_N)
+pdiff = end.strip(3, 1, False, HOLD_B_P)
+end.gate([3.5], 3, True, ndiff)
+end.gate([3.5], 3, False, pdiff)
+end.rail_columns([3], ndiff=ndiff, pdiff=pdiff)
+end.gate_column(3)
+end.column(4, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
+track_column(end, end.x(4), P_PAD - 0.5, HOLD_B_Y)
+box(MET2, end.x(0) - 0.16, HOLD_B_Y - 0.07, end.x(4) + 0.16, HOLD_B_Y + 0.07)
+via_stack(end.x(3), N_PAD, MET3)
+hold_stubs = left.hold_stubs + right.hold_stubs + [end.x(3)]
+
+# clamps, gates on VSS through the rail column of their shared source
+ndiff = end.strip(6, 2, True, CLAMP)
+end.gate([6.5, 7.5], 7, True, ndiff)
+end.column(7, sum(VSS_RAIL) / 2, N_PAD + 0.145, contacts=[ndiff])
+track_column(end, end.x(6), ndiff[1] - 0.4, PULSE_P_Y, contacts=[(ndiff[0], ndiff[1])])
+track_column(end, end.x(8), ndiff[1] - 0.4, PULSE_N_Y, contacts=[(ndiff[0], ndiff[1])])
+
+# reset pmos, gate on EN
+pdiff = end.strip(6, 1, False, RESET)
+end.gate([6.5], 6, False, pdiff)
+end.rail_columns([6], pdiff=pdiff)
+box(MET1, end.x(6) - 0.13, P_PAD - 0.175, end.x(6) + 0.13, P_PAD + 0.175)
+label(MET1_LABEL, MET1_PIN, "EN", end.x(6), P_PAD)
+leak_low = P_BOTTOM + P_HEIGHT - LEAK[0]
+end.column(7, P_PAD - 0.145, P_BOTTOM + P_HEIGHT, contacts=[pdiff, (leak_low, P_BOTTOM + P_HEIGHT)])
+
+# counting pair, gates on the pulses; sources at both ends, count between
+source = end.x(10)
+strips = [source, source + COUNT_L + 0.31, source + 2 * COUNT_L + 0.62]
+low = N_TOP - COUNT_W
+box(DIFF, strips[0] - 0.145, low, strips[2] + 0.145, N_TOP)
+for x in strips:
+    box(LI, x - 0.085, low, x + 0.085, N_TOP)
+    for y in spread(low + 0.08, N_TOP - 0.08, 0.17, 0.34):
+        square(LICON, x, y, 0.17)
+gates = [strips[0] + 0.155 + COUNT_L / 2, strips[1] + 0.155 + COUNT_L / 2]
+for x in gates:
+    box(POLY, x - COUNT_L / 2, low - 0.13, x + COUNT_L / 2, N_PAD + 0.165)
+box(POLY, strips[0] - 0.135, N_PAD - 0.165, gates[0] + COUNT_L / 2, N_PAD + 0.165)
+box(POLY, gates[1] - COUNT_L / 2, N_PAD - 0.165, strips[2] + 0.135, N_PAD + 0.165)
+for x, y in ((strips[0], PULSE_P_Y), (strips[2], PULSE_N_Y)):
+    poly_pad(x, N_PAD)
+    box(MET1, x - 0.13, sum(VSS_RAIL) / 2, x + 0.13, N_TOP)
+    for y1 in spread(low + 0.06, N_TOP - 0.06, 0.17, 0.36):
+        square(MCON, x, y1, 0.17)
+    track_column(end, x, N_PAD, y)
+box(MET1, strips[1] - 0.07, N_TOP - 0.4, strips[1] + 0.07, P_PAD)
+box(MET1, strips[1] - 0.13, low, strips[1] + 0.13, N_TOP)
+for y1 in spread(low + 0.06, N_TOP - 0.06, 0.17, 0.36):
+    square(MCON, strips[1], y1, 0.17)
+
+# run inverter, gate on count
+ndiff = end.strip(15, 1, True, RUN_N)
+pdiff = end.strip(15, 1, False, RUN_P)
+end.gate([15.5], 15, True, ndiff)
+end.gate([15.5], 15, False, pdiff)
+end.rail_columns([15], ndiff=ndiff, pdiff=pdiff)
+end.gate_column(15)
+end.column(16, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
+end.bar(7, 15, P_PAD)
+count_x = end.x(12)
+via_stack(count_x, P_PAD, MET3)
+square(VIA3, count_x, P_PAD, 0.2)
+box(MET3, count_x - 0.2, P_PAD - 0.3, count_x + 0.2, P_PAD + 0.3)
+
+# release inverter, its output on hold
+ndiff = end.strip(18, 1, True, RELEASE_N)
+pdiff = end.strip(18, 1, False, RELEASE_P)
+end.gate([18.5], 18, True, ndiff)
+end.gate([18.5], 18, False, pdiff)
+end.rail_columns([18], ndiff=ndiff, pdiff=pdiff)
+end.gate_column(18)
+end.bar(16, 18, N_PAD)
+end.bar(16, 18, P_PAD)
+end.column(19, HOLD_Y, pdiff[1], contacts=[ndiff, pdiff], narrow=True)
+via_stack(end.x(19), HOLD_Y, MET3)
+hold_end = end.x(19)
+
+# leak pmos along the top of the pmos row, gate on VSS through its own rail column
+drain = end.x(7)
+x1, x2 = drain + 0.155, drain + 0.155 + LEAK[1]
+box(DIFF, drain - 0.145, leak_low, x2 + 0.155 + 0.145, P_BOTTOM + P_HEIGHT)
+for x in (drain, x2 + 0.155):
+    box(LI, x - 0.085, leak_low, x + 0.085, P_BOTTOM + P_HEIGHT)
+    for y in spread(leak_low + 0.08, P_BOTTOM + P_HEIGHT - 0.08, 0.17, 0.34):
+        square(LICON, x, y, 0.17)
+box(POLY, x1, leak_low - 0.13, x2, P_BOTTOM + P_HEIGHT + 0.13)
+leak_pad = end.x(21), leak_low - 0.33
+box(POLY, leak_pad[0] - 0.135, leak_pad[1] - 0.165, leak_pad[0] + 0.135, leak_low)
+poly_pad(*leak_pad)
+box(NPC, leak_pad[0] - 0.185, leak_pad[1] - 0.185, leak_pad[0] + 0.185, leak_pad[1] + 0.185)
+box(MET1, leak_pad[0] - 0.13, sum(VSS_RAIL) / 2, leak_pad[0] + 0.13, leak_pad[1])
+vdd_strip = x2 + 0.155
+box(MET1, vdd_strip - 0.13, leak_low, vdd_strip + 0.13, sum(VDD_RAIL) / 2)
+for y in spread(leak_low + 0.06, P_BOTTOM + P_HEIGHT - 0.06, 0.17, 0.36):
+    square(MCON, vdd_strip, y, 0.17)
+end_east = vdd_strip + 0.145 + 0.6
+
 # REFERENCE FIELD
 # The resistors lie out of the well, beyond the detector, with the capacitors over them.
-field = east + 1.0
-box(MET2, east - 0.2, REFERENCE_Y - 0.15, field + 14.0, REFERENCE_Y + 0.15)
-pulse_p_low, pulse_p_high, x = resistor(field, 3, 24.0)
-pulse_n_low, pulse_n_high, x = resistor(x, 3, 24.0)
-top_low, top_high, x = resistor(x, 7, 60.0)
-bottom_first, bottom_last, x = resistor(x, 8, 60.0)
+field = end_east + 1.2
+pulse_n_low, pulse_n_high, x = resistor(field, 4, SETTLE_L)
+pulse_p_low, pulse_p_high, x = resistor(x, 4, SETTLE_L)
+top_low, top_high, x = resistor(x, 7, REFERENCE_L)
+bottom_first, bottom_last, x = resistor(x, 8, REFERENCE_L)
 field_end = x - RUN_PITCH + 0.175
 box(RPM, field - 0.635, FIELD[0] - 0.2, field_end + 0.46, FIELD[1] + 0.2)
-box(PSDM, field - 0.285, FIELD[0] - 0.11, field_end + 0.11, FIELD[1] + 0.11)
+box(PSDM, field - 0.285, PTAP[1], field_end + 0.11, FIELD[1] + 0.11)
 box(NPC, field - 0.27, FIELD[0] - 0.095, field_end + 0.095, FIELD[1] + 0.095)
 east = field_end + 1.0
+
+# resistor heads: VSS down to the rail, VDD up to its rail, the reference onto its line
+for x, (y1, y2) in (pulse_n_low, pulse_p_low, bottom_last):
+    box(MET1, x - 0.125, sum(VSS_RAIL) / 2, x + 0.125, y1 + 0.1)
+x, (y1, y2) = top_high
+box(MET1, x - 0.125, y2 - 0.1, x + 0.125, sum(VDD_RAIL) / 2)
+for x, (y1, y2) in (top_low, bottom_first):
+    box(MET1, x - 0.14, REFERENCE_Y - 0.16, x + 0.14, y1 + 0.3)
+    square(VIA1, x, REFERENCE_Y, 0.15)
+
+# capacitors: count and reference on one VSS plate, the clock couplers above
+plate_top = FIELD[0] + 0.45 + REFERENCE_C
+box(MET3, field - 0.1, 0.15, field + 0.6 + COUNT_C + 0.9 + REFERENCE_C + 0.3, plate_top + 0.2)
+count_cap = (field + 0.3, FIELD[0] + 0.45)
+reference_cap = (field + 0.3 + COUNT_C + 0.9, FIELD[0] + 0.45)
+for (x, y), size in ((count_cap, COUNT_C), (reference_cap, REFERENCE_C)):
+    box(CAPM, x, y, x + size, y + size)
+    for vx in spread(x + 0.3, x + size - 0.3, 0.2, 0.4):
+        for vy in spread(y + 0.3, y + size - 0.3, 0.2, 0.4):
+            square(VIA3, vx, vy, 0.2)
+    box(MET4, x + 0.135, y + 0.135, x + size - 0.135, y + size - 0.135)
+for x in spread(field + 0.2, field + COUNT_C + REFERENCE_C, 0.2, 1.0):
+    square(VIA2, x, 0.45, 0.2)
+    square(MET2, x, 0.45, 0.37)
+    square(VIA1, x, 0.45, 0.15)
+box(MET4, count_x - 0.165, P_PAD - 0.165, count_cap[0] + 1.0, P_PAD + 0.165)
+box(MET4, count_cap[0] + 0.135, count_cap[1] + COUNT_C - 0.5, count_cap[0] + 1.0, P_PAD + 0.165)
+island = (reference_cap[0] + REFERENCE_C - 1.0, plate_top + 1.9)
+box(MET4, island[0] - 0.3, reference_cap[1] + REFERENCE_C - 0.5, island[0] + 0.3, island[1] + 0.3)
+square(VIA3, *island, 0.2)
+box(MET3, island[0] - 0.3, island[1] - 0.3, island[0] + 0.3, island[1] + 0.3)
+square(VIA2, *island, 0.2)
+box(MET2, island[0] - 0.15, REFERENCE_Y, island[0] + 0.15, island[1] + 0.185)
+box(MET2, west + 0.2, REFERENCE_Y - 0.15, max(bottom_first[0] + 0.3, island[0] + 0.15), REFERENCE_Y + 0.15)
+
+coupler_y = plate_top + 1.6
+couplers = {"pulse_n": field, "pulse_p": field + COUPLER_C + 1.6}
+for net, x in couplers.items():
+    box(MET3, x - 0.2, coupler_y - 0.2, x + COUPLER_C + 0.2, coupler_y + COUPLER_C + 0.7)
+    box(CAPM, x, coupler_y, x + COUPLER_C, coupler_y + COUPLER_C)
+    for vx in spread(x + 0.3, x + COUPLER_C - 0.3, 0.2, 0.4):
+        for vy in spread(coupler_y + 0.3, coupler_y + COUPLER_C - 0.3, 0.2, 0.4):
+            square(VIA3, vx, vy, 0.2)
+    box(MET4, x + 0.135, coupler_y + 0.135, x + COUPLER_C - 0.135, coupler_y + COUPLER_C - 0.135)
+
+# pulses: tracks into the field, down to the resistor's head and up over the coupler's plate
+contact_y = coupler_y + COUPLER_C + 0.4
+for (x, (y1, y2)), y, net in ((pulse_n_high, PULSE_N_Y, "pulse_n"), (pulse_p_high, PULSE_P_Y, "pulse_p")):
+    box(MET2, end.x(6 if net == "pulse_p" else 8) - 0.16, y - 0.07, x + 0.07, y + 0.07)
+    box(MET1, x - 0.125, y1, x + 0.125, y)
+    box(MET1, x - 0.14, y - 0.16, x + 0.14, y + 0.16)
+    square(VIA1, x, y, 0.15)
+    box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    box(MET2, x - 0.07, y, x + 0.07, contact_y)
+    plate = couplers[net] + COUPLER_C / 2
+    box(MET2, min(x, plate) - 0.185, contact_y - 0.185, max(x, plate) + 0.185, contact_y + 0.185)
+    square(VIA2, plate, contact_y, 0.2)
+
+# CLOCKS TO THE COUPLERS
+# Met4 spurs leave the clock lines at the centre and run over the VDD rail; the CKN line stops at
+# its coupler before the CKP line turns down to its own.
+for y, spur, line_y, net in ((N_PAD, centre - PITCH, CKP_Y, "pulse_p"), (P_PAD, centre + PITCH, CKN_Y, "pulse_n")):
+    square(VIA3, spur, y, 0.2)
+    box(MET4, spur - 0.165, y - 0.165, spur + 0.165, line_y + 0.15)
+    drop = couplers[net] + COUPLER_C / 2
+    box(MET4, spur - 0.165, line_y - 0.15, drop + 0.3, line_y + 0.15)
+    box(MET4, drop - 0.3, coupler_y + COUPLER_C - 0.5, drop + 0.3, line_y + 0.15)
+
+# HOLD LINES
+box(MET3, west + 0.2, HOLD_Y - 0.15, hold_end + 0.2, HOLD_Y + 0.15)
+for x in hold_stubs:
+    box(MET3, x - 0.15, HOLD_Y - 0.15, x + 0.15, N_PAD)
+box(MET4, right.hold_late_stub - 0.165, HOLD_LATE_Y - 0.165, hold_late_x + 0.165, HOLD_LATE_Y + 0.165)
+
+# KEEPER SUPPLIES, one a latch, over both drivers of its half
+for half in (left, right):
+    half.strap(DRIVER_OUTER, DRIVER_INNER + KEEP_START + 1, KEEP_Y)
 
 # RAILS, TAPS AND WELLS
 box(MET1, west, VSS_RAIL[0], east, VSS_RAIL[1])
 box(MET1, west, VDD_RAIL[0], east, VDD_RAIL[1])
 label(MET1_LABEL, MET1_PIN, "VSS", centre, sum(VSS_RAIL) / 2)
 label(MET1_LABEL, MET1_PIN, "VDD", centre, sum(VDD_RAIL) / 2)
-for (y1, y2), implant in ((PTAP, PSDM), (NTAP, NSDM)):
-    box(TAP, west + 0.3, y1, east - 0.3, y2)
-    box(implant, west + 0.175, y1 - 0.125, east - 0.175, y2 + 0.125)
-    box(LI, west + 0.25, y1 - 0.05, east - 0.25, y2 + 0.05)
-    for slot in range(SLOTS + 1):
-        square(LICON, left.x(slot), (y1 + y2) / 2, 0.17)
-        square(MCON, left.x(slot), (y1 + y2) / 2, 0.17)
-box(NWELL, west, P_BOTTOM - 0.2, east, NTAP[1] + 0.3)
+for (y1, y2), implant, last in ((PTAP, PSDM, east), (NTAP, NSDM, end_east)):
+    box(TAP, west + 0.3, y1, last - 0.3, y2)
+    box(implant, west + 0.175, y1 - 0.125, last - 0.175, y2 + 0.125)
+    box(LI, west + 0.25, y1 - 0.05, last - 0.25, y2 + 0.05)
+    for x in spread(west + 0.4, last - 0.4, 0.17, PITCH):
+        square(LICON, x, (y1 + y2) / 2, 0.17)
+        square(MCON, x, (y1 + y2) / 2, 0.17)
+box(NWELL, west, P_BOTTOM - 0.2, end_east, NTAP[1] + 0.3)
 
 # Implants over the device rows; the lvt nmos are the data pairs and the clock switches, and the
 # hold devices between them stay regular.
-inner_west, inner_east = left.x(0) - 0.27, right.x(0) + 0.27
+inner_west, inner_east = left.x(0) - 0.27, end_east - 0.4
 box(NSDM, inner_west, N_TOP - N_HEIGHT - 0.125, inner_east, N_TOP + 0.125)
 box(PSDM, inner_west, P_BOTTOM - 0.125, inner_east, P_BOTTOM + P_HEIGHT + 0.125)
 for half in (left, right):
