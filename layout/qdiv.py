@@ -71,7 +71,7 @@ N_TAIL_Y = N_TOP - 0.6
 P_TAIL_Y = P_BOTTOM + 0.75
 REFERENCE_Y = 1.15  # met2 under the nmos row
 HOLD_Y = 1.7  # met3 under the nmos row
-HOLD_LATE_Y = 1.1  # met4
+HOLD_LATE_Y = 2.4  # met3, over the nmos row
 KEEP_Y = P_BOTTOM + KEEP_P + 0.45  # met2 over the pmos row
 assert finger(KEEP_SUPPLY) == KEEP_P
 
@@ -337,8 +337,7 @@ class Half:
         via_stack(self.x(keep + 2), HOLD_Y, MET3)
 
     def hold(self, net_a, net_b, late):
-        """Two hold devices on one gate bar with the contact between them; the late pair's gate
-        goes on to met4."""
+        """Two hold devices on one gate bar with the contact between them."""
         s = HOLD_START
         ndiff = self.strip(s, 2, True, HOLD)
         self.gate([s + 0.5, s + 1.5], s + 1, True, ndiff)
@@ -348,9 +347,7 @@ class Half:
         x = self.x(s + 1)
         via_stack(x, N_PAD, MET3)
         if late:
-            square(VIA3, x, N_PAD, 0.2)
-            box(MET3, x - 0.2, N_PAD - 0.3, x + 0.2, N_PAD + 0.3)
-            box(MET4, x - 0.165, HOLD_LATE_Y - 0.165, x + 0.165, N_PAD + 0.2)
+            box(MET3, x - 0.15, HOLD_LATE_Y - 0.15, x + 0.15, N_PAD)
             self.hold_late_stub = x
         else:
             self.hold_stubs.append(x)
@@ -491,20 +488,10 @@ def resistor(x0, runs, length, bottom_first=True):
     return (xs[0], first), (xs[-1], last), xs[-1] + RUN_PITCH
 
 
-def mim(x, y, size):
-    """MIM capacitor with its capm from (x, y); the met3 bottom plate is 0.2 um larger, the met4
-    top plate covers the via3 array."""
-    box(MET3, x - 0.2, y - 0.2, x + size + 0.2, y + size + 0.2)
-    box(CAPM, x, y, x + size, y + size)
-    for vx in spread(x + 0.3, x + size - 0.3, 0.2, 0.4):
-        for vy in spread(y + 0.3, y + size - 0.3, 0.2, 0.4):
-            square(VIA3, vx, vy, 0.2)
-    box(MET4, x + 0.135, y + 0.135, x + size - 0.135, y + size - 0.135)
-
-
 # SWING DETECTOR AND HOLD INVERTERS
-# Their own group beyond the right end of the drivers, in the same rows. Slots are counted from
-# the left; the edge counter's long devices are placed by length.
+# Their own group beyond the right end of the drivers, in the same rows, with the resistors and
+# capacitors beyond it. Slots are counted from the left; the edge counter's long devices are placed
+# by length.
 class End(Half):
     def __init__(self, x0):
         super().__init__(False)
@@ -518,9 +505,9 @@ def end_track(index):
     return TRACK_Y + TRACK_PITCH * index
 
 
-def track_column(half, x, y1, y2, contacts=()):
+def track_column(x, y1, y2, contacts=()):
     """A narrow met1 column at an absolute x, with a via onto the met2 track at y2."""
-    box(MET1, x - 0.07, y1, x + 0.07, y2 + 0.16)
+    box(MET1, x - 0.07, min(y1, y2), x + 0.07, max(y1, y2))
     for low, high in contacts:
         box(MET1, x - 0.13, low, x + 0.13, high)
         for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
@@ -537,56 +524,56 @@ def poly_pad(x, y):
     box(MET1, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
 
 
+def inverter_1(half, slot, size_n, size_p, pad):
+    """A one-finger inverter on slot and slot + 1, gate contacted at pad, the other strip its rail."""
+    ndiff = half.strip(slot, 1, True, size_n)
+    pdiff = half.strip(slot, 1, False, size_p)
+    half.gate([slot + 0.5], pad, True, ndiff)
+    half.gate([slot + 0.5], pad, False, pdiff)
+    half.rail_columns([pad], ndiff=ndiff, pdiff=pdiff)
+    half.gate_column(pad)
+    return ndiff, pdiff
+
+
 end = End(right.x(-2))
-PULSE_P_Y, PULSE_N_Y, HOLD_B_Y = end_track(0), end_track(1), end_track(2)
-CKN_Y, CKP_Y = VDD_RAIL[0] + 0.1, VDD_RAIL[0] + 0.7  # met4 over the VDD rail
+PULSE_P_Y, HOLD_B_Y, PULSE_N_Y = end_track(0), end_track(1), end_track(3)
+CKP_Y, CKN_Y = sum(VSS_RAIL) / 2, VDD_RAIL[0] + 0.1  # met4 over the rails, far apart
 
 # hold_late inverter, its output down to met4
-ndiff = end.strip(0, 1, True, HOLD_LATE_N)
-pdiff = end.strip(0, 1, False, HOLD_LATE_P)
-end.gate([0.5], 0, True, ndiff)
-end.gate([0.5], 0, False, pdiff)
-end.rail_columns([0], ndiff=ndiff, pdiff=pdiff)
-end.gate_column(0)
+ndiff, pdiff = inverter_1(end, 0, HOLD_LATE_N, HOLD_LATE_P, 0)
 end.column(1, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
 hold_late_x = end.x(1)
 via_stack(hold_late_x, N_PAD, MET3)
-square(VIA3, hold_late_x, N_PAD, 0.2)
-box(MET3, hold_late_x - 0.2, N_PAD - 0.3, hold_late_x + 0.2, N_PAD + 0.3)
-box(MET4, hold_late_x - 0.165, HOLD_LATE_Y - 0.165, hold_late_x + 0.165, N_PAD + 0.2)
-track_column(end, end.x(0), P_PAD - 0.5, HOLD_B_Y)
+box(MET3, hold_late_x - 0.15, HOLD_LATE_Y - 0.15, hold_late_x + 0.15, N_PAD)
+track_column(end.x(0), P_PAD - 0.5, HOLD_B_Y)
 
 # hold_b inverter, its gate on hold
-ndiff = end.strip(3, 1, True, HOLD_B_N)
-pdiff = end.strip(3, 1, False, HOLD_B_P)
-end.gate([3.5], 3, True, ndiff)
-end.gate([3.5], 3, False, pdiff)
-end.rail_columns([3], ndiff=ndiff, pdiff=pdiff)
-end.gate_column(3)
+ndiff, pdiff = inverter_1(end, 3, HOLD_B_N, HOLD_B_P, 3)
 end.column(4, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
-track_column(end, end.x(4), P_PAD - 0.5, HOLD_B_Y)
+track_column(end.x(4), P_PAD - 0.5, HOLD_B_Y)
 box(MET2, end.x(0) - 0.16, HOLD_B_Y - 0.07, end.x(4) + 0.16, HOLD_B_Y + 0.07)
 via_stack(end.x(3), N_PAD, MET3)
 hold_stubs = left.hold_stubs + right.hold_stubs + [end.x(3)]
 
-# clamps, gates on VSS through the rail column of their shared source
-ndiff = end.strip(6, 2, True, CLAMP)
-end.gate([6.5, 7.5], 7, True, ndiff)
-end.column(7, sum(VSS_RAIL) / 2, N_PAD + 0.145, contacts=[ndiff])
-track_column(end, end.x(6), ndiff[1] - 0.4, PULSE_P_Y, contacts=[(ndiff[0], ndiff[1])])
-track_column(end, end.x(8), ndiff[1] - 0.4, PULSE_N_Y, contacts=[(ndiff[0], ndiff[1])])
+# release inverter (hold on slot 6) and run inverter (run on slot 9), gates contacted on their rails
+ndiff, pdiff = inverter_1(end, 6, RELEASE_N, RELEASE_P, 7)
+end.column(6, HOLD_Y, pdiff[1], contacts=[ndiff, pdiff], narrow=True)
+via_stack(end.x(6), HOLD_Y, MET3)
+hold_end = end.x(6)
+ndiff, pdiff = inverter_1(end, 9, RUN_N, RUN_P, 10)
+end.column(9, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
+end.bar(7, 9, N_PAD)
+end.bar(7, 9, P_PAD)
 
-# reset pmos, gate on EN
-pdiff = end.strip(6, 1, False, RESET)
-end.gate([6.5], 6, False, pdiff)
-end.rail_columns([6], pdiff=pdiff)
-box(MET1, end.x(6) - 0.13, P_PAD - 0.175, end.x(6) + 0.13, P_PAD + 0.175)
-label(MET1_LABEL, MET1_PIN, "EN", end.x(6), P_PAD)
-leak_low = P_BOTTOM + P_HEIGHT - LEAK[0]
-end.column(7, P_PAD - 0.145, P_BOTTOM + P_HEIGHT, contacts=[pdiff, (leak_low, P_BOTTOM + P_HEIGHT)])
+# clamps, gates on VSS through the rail column of their shared source
+ndiff = end.strip(12, 2, True, CLAMP)
+end.gate([12.5, 13.5], 13, True, ndiff)
+end.column(13, sum(VSS_RAIL) / 2, N_PAD + 0.145, contacts=[ndiff])
+track_column(end.x(12), ndiff[1] - 0.4, PULSE_P_Y, contacts=[ndiff])
+track_column(end.x(14), ndiff[1] - 0.4, PULSE_N_Y, contacts=[ndiff])
 
 # counting pair, gates on the pulses; sources at both ends, count between
-source = end.x(10)
+source = end.x(16)
 strips = [source, source + COUNT_L + 0.31, source + 2 * COUNT_L + 0.62]
 low = N_TOP - COUNT_W
 box(DIFF, strips[0] - 0.145, low, strips[2] + 0.145, N_TOP)
@@ -604,64 +591,53 @@ for x, y in ((strips[0], PULSE_P_Y), (strips[2], PULSE_N_Y)):
     box(MET1, x - 0.13, sum(VSS_RAIL) / 2, x + 0.13, N_TOP)
     for y1 in spread(low + 0.06, N_TOP - 0.06, 0.17, 0.36):
         square(MCON, x, y1, 0.17)
-    track_column(end, x, N_PAD, y)
+    track_column(x, N_PAD, y)
 box(MET1, strips[1] - 0.07, N_TOP - 0.4, strips[1] + 0.07, P_PAD)
 box(MET1, strips[1] - 0.13, low, strips[1] + 0.13, N_TOP)
 for y1 in spread(low + 0.06, N_TOP - 0.06, 0.17, 0.36):
     square(MCON, strips[1], y1, 0.17)
 
-# run inverter, gate on count
-ndiff = end.strip(15, 1, True, RUN_N)
-pdiff = end.strip(15, 1, False, RUN_P)
-end.gate([15.5], 15, True, ndiff)
-end.gate([15.5], 15, False, pdiff)
-end.rail_columns([15], ndiff=ndiff, pdiff=pdiff)
-end.gate_column(15)
-end.column(16, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
-end.bar(7, 15, P_PAD)
-count_x = end.x(12)
+# reset pmos (count on slot 20, gate on EN) and the count wiring along the pmos contact row
+pdiff = end.strip(20, 1, False, RESET)
+end.gate([20.5], 21, False, pdiff)
+end.rail_columns([21], pdiff=pdiff)
+box(MET1, end.x(21) - 0.13, P_PAD - 0.175, end.x(21) + 0.13, P_PAD + 0.175)
+label(MET1_LABEL, MET1_PIN, "EN", end.x(21), P_PAD)
+leak_low = P_BOTTOM + P_HEIGHT - LEAK[0]
+end.column(20, P_PAD - 0.145, P_BOTTOM + P_HEIGHT, contacts=[pdiff, (leak_low, P_BOTTOM + P_HEIGHT)])
+end.bar(10, 20, P_PAD)
+count_x = end.x(11)
 via_stack(count_x, P_PAD, MET3)
 square(VIA3, count_x, P_PAD, 0.2)
 box(MET3, count_x - 0.2, P_PAD - 0.3, count_x + 0.2, P_PAD + 0.3)
 
-# release inverter, its output on hold
-ndiff = end.strip(18, 1, True, RELEASE_N)
-pdiff = end.strip(18, 1, False, RELEASE_P)
-end.gate([18.5], 18, True, ndiff)
-end.gate([18.5], 18, False, pdiff)
-end.rail_columns([18], ndiff=ndiff, pdiff=pdiff)
-end.gate_column(18)
-end.bar(16, 18, N_PAD)
-end.bar(16, 18, P_PAD)
-end.column(19, HOLD_Y, pdiff[1], contacts=[ndiff, pdiff], narrow=True)
-via_stack(end.x(19), HOLD_Y, MET3)
-hold_end = end.x(19)
-
-# leak pmos along the top of the pmos row, gate on VSS through its own rail column
-drain = end.x(7)
-x1, x2 = drain + 0.155, drain + 0.155 + LEAK[1]
-box(DIFF, drain - 0.145, leak_low, x2 + 0.155 + 0.145, P_BOTTOM + P_HEIGHT)
-for x in (drain, x2 + 0.155):
+# leak pmos along the top of the pmos row, from its VDD strip to the reset's drain, gate on VSS
+# through its own column in the spare slot 5
+drain = end.x(20)
+vdd_strip = drain - LEAK[1] - 0.31
+box(DIFF, vdd_strip - 0.145, leak_low, drain + 0.145, P_BOTTOM + P_HEIGHT)
+for x in (vdd_strip, drain):
     box(LI, x - 0.085, leak_low, x + 0.085, P_BOTTOM + P_HEIGHT)
     for y in spread(leak_low + 0.08, P_BOTTOM + P_HEIGHT - 0.08, 0.17, 0.34):
         square(LICON, x, y, 0.17)
-box(POLY, x1, leak_low - 0.13, x2, P_BOTTOM + P_HEIGHT + 0.13)
-leak_pad = end.x(21), leak_low - 0.33
+box(POLY, vdd_strip + 0.155, leak_low - 0.13, drain - 0.155, P_BOTTOM + P_HEIGHT + 0.13)
+leak_pad = end.x(5), leak_low - 0.33
 box(POLY, leak_pad[0] - 0.135, leak_pad[1] - 0.165, leak_pad[0] + 0.135, leak_low)
 poly_pad(*leak_pad)
 box(NPC, leak_pad[0] - 0.185, leak_pad[1] - 0.185, leak_pad[0] + 0.185, leak_pad[1] + 0.185)
 box(MET1, leak_pad[0] - 0.13, sum(VSS_RAIL) / 2, leak_pad[0] + 0.13, leak_pad[1])
-vdd_strip = x2 + 0.155
 box(MET1, vdd_strip - 0.13, leak_low, vdd_strip + 0.13, sum(VDD_RAIL) / 2)
 for y in spread(leak_low + 0.06, P_BOTTOM + P_HEIGHT - 0.06, 0.17, 0.36):
     square(MCON, vdd_strip, y, 0.17)
-end_east = vdd_strip + 0.145 + 0.6
+end_east = end.x(21) + 0.145 + 0.6
 
 # REFERENCE FIELD
-# The resistors lie out of the well, beyond the detector, with the capacitors over them.
+# The resistors lie out of the well, with the capacitors over them: the clock couplers in a
+# column at the near end, CKP's at the bottom and CKN's at the top, then one VSS plate for the
+# count and reference capacitors.
 field = end_east + 1.2
-pulse_n_low, pulse_n_high, x = resistor(field, 4, SETTLE_L)
-pulse_p_low, pulse_p_high, x = resistor(x, 4, SETTLE_L)
+pulse_p_low, pulse_p_high, x = resistor(field, 4, SETTLE_L)
+pulse_n_low, pulse_n_high, x = resistor(x, 4, SETTLE_L)
 top_low, top_high, x = resistor(x, 7, REFERENCE_L)
 bottom_first, bottom_last, x = resistor(x, 8, REFERENCE_L)
 field_end = x - RUN_PITCH + 0.175
@@ -671,7 +647,7 @@ box(NPC, field - 0.27, FIELD[0] - 0.095, field_end + 0.095, FIELD[1] + 0.095)
 east = field_end + 1.0
 
 # resistor heads: VSS down to the rail, VDD up to its rail, the reference onto its line
-for x, (y1, y2) in (pulse_n_low, pulse_p_low, bottom_last):
+for x, (y1, y2) in (pulse_p_low, pulse_n_low, bottom_last):
     box(MET1, x - 0.125, sum(VSS_RAIL) / 2, x + 0.125, y1 + 0.1)
 x, (y1, y2) = top_high
 box(MET1, x - 0.125, y2 - 0.1, x + 0.125, sum(VDD_RAIL) / 2)
@@ -679,24 +655,54 @@ for x, (y1, y2) in (top_low, bottom_first):
     box(MET1, x - 0.14, REFERENCE_Y - 0.16, x + 0.14, y1 + 0.3)
     square(VIA1, x, REFERENCE_Y, 0.15)
 
-# capacitors: count and reference on one VSS plate, the clock couplers above
-plate_top = FIELD[0] + 0.45 + REFERENCE_C
-box(MET3, field - 0.1, 0.15, field + 0.6 + COUNT_C + 0.9 + REFERENCE_C + 0.3, plate_top + 0.2)
-count_cap = (field + 0.3, FIELD[0] + 0.45)
-reference_cap = (field + 0.3 + COUNT_C + 0.9, FIELD[0] + 0.45)
-for (x, y), size in ((count_cap, COUNT_C), (reference_cap, REFERENCE_C)):
+
+def mim(x, y, size, plate):
+    """Capm from (x, y) with its via3 array and met4 top plate; plate is the met3 bottom plate's
+    (left, bottom, right, top), or None where it is drawn apart."""
+    if plate:
+        box(MET3, *plate)
     box(CAPM, x, y, x + size, y + size)
     for vx in spread(x + 0.3, x + size - 0.3, 0.2, 0.4):
         for vy in spread(y + 0.3, y + size - 0.3, 0.2, 0.4):
             square(VIA3, vx, vy, 0.2)
     box(MET4, x + 0.135, y + 0.135, x + size - 0.135, y + size - 0.135)
-for x in spread(field + 0.2, field + COUNT_C + REFERENCE_C, 0.2, 1.0):
+
+
+# clock couplers and the pulses
+coupler_x = field
+coupler_p_y = FIELD[0] - 0.15
+coupler_n_y = VDD_RAIL[0] - 0.65 - COUPLER_C
+mim(coupler_x, coupler_p_y, COUPLER_C, (coupler_x - 0.2, coupler_p_y - 0.2, coupler_x + COUPLER_C + 0.2, PULSE_P_Y + 0.3))
+mim(coupler_x, coupler_n_y, COUPLER_C, (coupler_x - 0.8, coupler_n_y - 0.2, coupler_x + COUPLER_C + 0.2, coupler_n_y + COUPLER_C + 0.2))
+box(MET2, end.x(12) - 0.16, PULSE_P_Y - 0.07, pulse_p_high[0] + 0.07, PULSE_P_Y + 0.07)
+square(VIA2, coupler_x + COUPLER_C / 2, PULSE_P_Y, 0.2)
+square(MET2, coupler_x + COUPLER_C / 2, PULSE_P_Y, 0.37)
+box(MET2, end.x(14) - 0.16, PULSE_N_Y - 0.07, pulse_n_high[0] + 0.07, PULSE_N_Y + 0.07)
+riser = coupler_x - 0.5
+box(MET2, riser - 0.07, PULSE_N_Y, riser + 0.07, coupler_n_y + 0.5)
+square(VIA2, riser, coupler_n_y + 0.5, 0.2)
+box(MET2, riser - 0.185, coupler_n_y + 0.5 - 0.185, riser + 0.185, coupler_n_y + 0.5 + 0.185)
+for (x, (y1, y2)), y in ((pulse_p_high, PULSE_P_Y), (pulse_n_high, PULSE_N_Y)):
+    box(MET1, x - 0.125, y1, x + 0.125, y)
+    box(MET1, x - 0.14, y - 0.16, x + 0.14, y + 0.16)
+    square(VIA1, x, y, 0.15)
+    box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+# count and reference capacitors on one VSS plate, joined to the rail along its bottom
+plate_left = coupler_x + COUPLER_C + 0.2 + 1.2
+count_cap = (plate_left + 0.2, FIELD[0] + 0.45)
+reference_cap = (count_cap[0] + COUNT_C + 0.9, FIELD[0] + 0.45)
+plate_top = reference_cap[1] + REFERENCE_C + 0.2
+box(MET3, plate_left, 0.15, reference_cap[0] + REFERENCE_C + 0.2, plate_top)
+mim(*count_cap, COUNT_C, None)
+mim(*reference_cap, REFERENCE_C, None)
+for x in spread(plate_left + 0.3, reference_cap[0] + REFERENCE_C - 0.1, 0.2, 1.0):
     square(VIA2, x, 0.45, 0.2)
     square(MET2, x, 0.45, 0.37)
     square(VIA1, x, 0.45, 0.15)
 box(MET4, count_x - 0.165, P_PAD - 0.165, count_cap[0] + 1.0, P_PAD + 0.165)
 box(MET4, count_cap[0] + 0.135, count_cap[1] + COUNT_C - 0.5, count_cap[0] + 1.0, P_PAD + 0.165)
-island = (reference_cap[0] + REFERENCE_C - 1.0, plate_top + 1.9)
+island = (reference_cap[0] + REFERENCE_C - 1.0, plate_top + 1.7)
 box(MET4, island[0] - 0.3, reference_cap[1] + REFERENCE_C - 0.5, island[0] + 0.3, island[1] + 0.3)
 square(VIA3, *island, 0.2)
 box(MET3, island[0] - 0.3, island[1] - 0.3, island[0] + 0.3, island[1] + 0.3)
@@ -704,44 +710,21 @@ square(VIA2, *island, 0.2)
 box(MET2, island[0] - 0.15, REFERENCE_Y, island[0] + 0.15, island[1] + 0.185)
 box(MET2, west + 0.2, REFERENCE_Y - 0.15, max(bottom_first[0] + 0.3, island[0] + 0.15), REFERENCE_Y + 0.15)
 
-coupler_y = plate_top + 1.6
-couplers = {"pulse_n": field, "pulse_p": field + COUPLER_C + 1.6}
-for net, x in couplers.items():
-    box(MET3, x - 0.2, coupler_y - 0.2, x + COUPLER_C + 0.2, coupler_y + COUPLER_C + 0.7)
-    box(CAPM, x, coupler_y, x + COUPLER_C, coupler_y + COUPLER_C)
-    for vx in spread(x + 0.3, x + COUPLER_C - 0.3, 0.2, 0.4):
-        for vy in spread(coupler_y + 0.3, coupler_y + COUPLER_C - 0.3, 0.2, 0.4):
-            square(VIA3, vx, vy, 0.2)
-    box(MET4, x + 0.135, coupler_y + 0.135, x + COUPLER_C - 0.135, coupler_y + COUPLER_C - 0.135)
-
-# pulses: tracks into the field, down to the resistor's head and up over the coupler's plate
-contact_y = coupler_y + COUPLER_C + 0.4
-for (x, (y1, y2)), y, net in ((pulse_n_high, PULSE_N_Y, "pulse_n"), (pulse_p_high, PULSE_P_Y, "pulse_p")):
-    box(MET2, end.x(6 if net == "pulse_p" else 8) - 0.16, y - 0.07, x + 0.07, y + 0.07)
-    box(MET1, x - 0.125, y1, x + 0.125, y)
-    box(MET1, x - 0.14, y - 0.16, x + 0.14, y + 0.16)
-    square(VIA1, x, y, 0.15)
-    box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    box(MET2, x - 0.07, y, x + 0.07, contact_y)
-    plate = couplers[net] + COUPLER_C / 2
-    box(MET2, min(x, plate) - 0.185, contact_y - 0.185, max(x, plate) + 0.185, contact_y + 0.185)
-    square(VIA2, plate, contact_y, 0.2)
-
 # CLOCKS TO THE COUPLERS
-# Met4 spurs leave the clock lines at the centre and run over the VDD rail; the CKN line stops at
-# its coupler before the CKP line turns down to its own.
-for y, spur, line_y, net in ((N_PAD, centre - PITCH, CKP_Y, "pulse_p"), (P_PAD, centre + PITCH, CKN_Y, "pulse_n")):
+# Met4 spurs leave the clock lines at the centre, CKP's down over the VSS rail and CKN's up over
+# the VDD rail, far apart, since the clocks switch in opposite directions.
+drop = coupler_x + COUPLER_C / 2
+for y, spur, line_y, plate in ((N_PAD, centre - PITCH, CKP_Y, coupler_p_y + 0.5), (P_PAD, centre + PITCH, CKN_Y, coupler_n_y + COUPLER_C - 0.5)):
     square(VIA3, spur, y, 0.2)
-    box(MET4, spur - 0.165, y - 0.165, spur + 0.165, line_y + 0.15)
-    drop = couplers[net] + COUPLER_C / 2
+    box(MET4, spur - 0.165, min(y, line_y) - 0.2, spur + 0.165, max(y, line_y) + 0.2)
     box(MET4, spur - 0.165, line_y - 0.15, drop + 0.3, line_y + 0.15)
-    box(MET4, drop - 0.3, coupler_y + COUPLER_C - 0.5, drop + 0.3, line_y + 0.15)
+    box(MET4, drop - 0.3, min(plate, line_y) - 0.15, drop + 0.3, max(plate, line_y) + 0.15)
 
 # HOLD LINES
 box(MET3, west + 0.2, HOLD_Y - 0.15, hold_end + 0.2, HOLD_Y + 0.15)
 for x in hold_stubs:
     box(MET3, x - 0.15, HOLD_Y - 0.15, x + 0.15, N_PAD)
-box(MET4, right.hold_late_stub - 0.165, HOLD_LATE_Y - 0.165, hold_late_x + 0.165, HOLD_LATE_Y + 0.165)
+box(MET3, right.hold_late_stub - 0.15, HOLD_LATE_Y - 0.15, hold_late_x + 0.15, HOLD_LATE_Y + 0.15)
 
 # KEEPER SUPPLIES, one a latch, over both drivers of its half
 for half in (left, right):
