@@ -8,36 +8,42 @@ from sky130_layers import (
     MET4_PIN, CAPM, RPM, POLY_RES,
 )
 
-# DEVICE SIZES (um), as in spice/qdiv.spice: total width and drawn fingers
-LAST_N = (8.0, 4)
+# DEVICE SIZES (um), as in spice/qdiv.spice: total width and drawn fingers; a single number is
+# one finger
+LAST_N = (6.7, 4)
 LAST_P = (17.6, 4)
 SECOND_N = (3.0, 2)
 SECOND_P = (6.6, 2)
 FIRST_N = (1.24, 1)
 FIRST_P = (1.98, 1)
-TRIM = 2.0  # the trim and skew devices, one finger each
+TRIM = (7.0, 4)
+SKEW = (5.0, 4)  # lvt
 KEEP_N = 0.42
 KEEP_P = 1.26
 KEEP_SUPPLY = (2.52, 2)  # a finger beside each keeper pmos of the latch
-HOLD = 1.0  # one finger each
-HOLD_B_N, HOLD_B_P = 0.42, 0.84
-HOLD_LATE_N, HOLD_LATE_P = 0.42, 0.84
+KEEP_RETURN = (0.84, 2)  # a finger beside each keeper nmos of the latch
+HOLD_N = 0.42  # master nets
+HOLD_P = 0.42  # slave nets
+BALANCE = 1.5  # the master nets' pair and its tail
+KICK = 1.5  # the slave nets' pair and the dummy's tail
+KICK_WINDOW = (3.0, 2)
+KICK_ENABLE = (3.0, 2)
+KICK_DELAY_N = (0.42, 8.0)  # width and length
+KICK_DELAY_P = 0.84
+HOLD_B_N, HOLD_B_P = 0.84, 1.68
 DATA_N = (2.5, 2)
 DATA_P = (6.6, 2)
 CLOCK_N = (4.0, 2)
 CLOCK_P = (10.5, 4)
 
-
 # Swing detector
-CLAMP = 0.42
-COUNT_W, COUNT_L = 0.42, 0.5
-LEAK = (0.42, 8.0)  # width and length
-RESET = 1.0
-RUN_N, RUN_P = 0.42, 0.84
-RELEASE_N, RELEASE_P = 0.84, 1.68
-SETTLE_L = 24.0
-COUPLER_C = 2.0
-COUNT_C = 4.0
+DELAY_N, DELAY_P = 0.42, 0.84
+EDGE = 0.84  # the edge and late stacks
+LEAK = (0.42, 4.0)  # width and length
+CLEAR = 1.0
+SWINGING_N, SWINGING_P = 0.42, 0.84
+RELEASE_N, RELEASE_P = 0.84, 1.26
+COUNT_C = 5.0
 
 # Mid-scale reference
 REFERENCE_L = 60.0
@@ -48,7 +54,9 @@ def finger(size):
     return round(size[0] / size[1], 3)
 
 
-N_HEIGHT = max(finger(LAST_N), finger(SECOND_N), finger(DATA_N), finger(CLOCK_N), TRIM, HOLD)
+N_HEIGHT = 2.0  # the tallest nmos fingers
+assert max(finger(LAST_N), finger(SECOND_N), finger(DATA_N), finger(CLOCK_N), finger(TRIM), finger(SKEW),
+           BALANCE, KICK, finger(KICK_WINDOW), finger(KICK_ENABLE)) <= N_HEIGHT
 P_HEIGHT = max(finger(LAST_P), finger(SECOND_P), finger(DATA_P), finger(CLOCK_P))  # the tallest pmos fingers
 
 # Gate pitch: a 0.17 um contact between two gates 0.055 um away on each side
@@ -69,11 +77,14 @@ NTAP = (P_BOTTOM + P_HEIGHT + 0.4, P_BOTTOM + P_HEIGHT + 0.81)
 VDD_RAIL = (P_BOTTOM + P_HEIGHT + 0.2, P_BOTTOM + P_HEIGHT + 1.0)
 N_TAIL_Y = N_TOP - 0.6
 P_TAIL_Y = P_BOTTOM + 0.75
-REFERENCE_Y = 1.15  # met2 under the nmos row
-HOLD_Y = 1.7  # met3 under the nmos row
-HOLD_LATE_Y = 2.4  # met3, over the nmos row
+KICK_Y = 1.15  # met2 under the nmos row
+HOLD_Y = 2.4  # met3 over the nmos row
+HOLD_B_Y = 1.7  # met3 under the nmos row
+KEEP_RETURN_Y = 2.2  # met2 under the keepers
+OUT_Y = N_TOP - 0.25  # met2 from the trim drains to the last stage
 KEEP_Y = P_BOTTOM + KEEP_P + 0.45  # met2 over the pmos row
-assert finger(KEEP_SUPPLY) == KEEP_P
+REFERENCE_Y = P_BOTTOM + 3.45  # met2 over the pmos row
+assert finger(KEEP_SUPPLY) == KEEP_P and finger(KEEP_RETURN) == KEEP_N
 
 # Latch nets from the bottom of the channel. Master and slave alternate, so a net's
 # neighbours stand still while it switches, and the two outputs of one latch, which
@@ -86,20 +97,26 @@ def track_y(net):
 
 
 # SLOTS OF THE LEFT HALF
-# A driver is the skew and trim devices on the outer end of the last stage's nmos, the three
-# stages and the keeper of its latch net, and ends in a spare slot.
-LAST_START = 2  # from the driver's first slot
+# A driver is the skew and trim devices, the three stages and the keeper of its latch net with
+# one finger each of the latch's keeper switches. The centre of each half holds the data pair,
+# the hold devices of two latch nets (nmos on the master's in the left half, pmos on the slave's
+# in the right) and the cross pair that starts the divider (balance on the left, kick on the
+# right) ahead of the clock switches.
+SKEW_START = 0  # from the driver's first slot
+TRIM_START = SKEW_START + SKEW[1] + 2
+LAST_START = TRIM_START + TRIM[1] + 2
 LAST_PAD = LAST_START + LAST_N[1] + 1
 SECOND_START = LAST_PAD + 1
 SECOND_PAD = SECOND_START + SECOND_N[1] + 1
 FIRST_START = SECOND_PAD + 1
 FIRST_PAD = FIRST_START + 2
 KEEP_START = FIRST_PAD + 1
-DRIVER = KEEP_START + 4
+DRIVER = KEEP_START + 5
 DRIVER_OUTER, DRIVER_INNER = 0, DRIVER
 DATA = 2 * DRIVER
 HOLD_START = DATA + 6
-CLOCK = DATA + 8
+PAIR = DATA + 11
+CLOCK = DATA + 18
 CENTRE = CLOCK + 4
 SLOTS = 2 * CENTRE
 
@@ -275,32 +292,53 @@ class Half:
 
     # CIRCUITS
 
-    def driver(self, v, net_in, net_out, kept, skew):
-        """Three inverting stages from the latch net to the node, with the pair trim on the outer
-        end of the last stage's nmos diffusion (skew device at v, trim device at v + 1) and the
-        keeper whose gate is the latch net on the first stage's gate bar."""
-        # last stage, with the trim branch in its nmos diffusion
+    def driver(self, v, net_in, net_out, kept, outer):
+        """Three inverting stages from the latch net to the node. The skew device is outermost,
+        then the trim device on the last stage's gate bar; their shared net runs on met1 along
+        the gate contact row, and the trim drains reach the last stage on met2. The keeper whose
+        gate is the latch net sits on the first stage's gate bar, beside one finger of each
+        keeper switch."""
+        # skew and trim devices
+        fingers = SKEW[1]
+        skew = self.strip(v, fingers, True, finger(SKEW))
+        self.gate([v + index + 0.5 for index in range(fingers)], v, True, skew)
+        self.rail_columns([v + index for index in range(0, fingers + 1, 2)], ndiff=skew)
+        trims = [v + index for index in range(1, fingers, 2)]
+        t0 = v + TRIM_START
+        trim = self.strip(t0, TRIM[1], True, finger(TRIM))
+        trims += [t0 + index for index in range(1, TRIM[1], 2)]
+        outs = [t0 + index for index in range(0, TRIM[1] + 1, 2)]
+        for slot in trims:
+            diffusion = skew if slot < t0 else trim
+            self.column(slot, diffusion[0], N_PAD + 0.145, contacts=[diffusion])
+        self.bar(trims[0], trims[-1], N_PAD)
+        for slot in outs:
+            self.column(slot, trim[0], OUT_Y + 0.16, contacts=[trim], vias=[OUT_Y])
+        self.skew_pad = self.x(v)
+        box(MET1, self.skew_pad - 0.13, N_PAD - 0.145, self.skew_pad + 0.13, N_PAD + 0.2)
+        if outer:
+            label(MET1_LABEL, MET1_PIN, outer, self.skew_pad, N_PAD)
+        else:
+            self.column(v, N_PAD, REFERENCE_Y + 0.16, narrow=True, vias=[REFERENCE_Y])
+
+        # last stage, the trim fingers on its nmos gate bar
         last = v + LAST_START
         fingers = LAST_N[1]
-        assert finger(LAST_N) == TRIM
-        ndiff = self.strip(v, fingers + 2, True, TRIM)
+        ndiff = self.strip(last, fingers, True, finger(LAST_N))
         pdiff = self.strip(last, fingers, False, finger(LAST_P))
         slots = [last + index + 0.5 for index in range(fingers)]
-        self.gate(slots + [v + 1.5], v + LAST_PAD, True, ndiff)
+        self.gate(slots, v + LAST_PAD, True, ndiff, more=[(t0 + index + 0.5, trim) for index in range(TRIM[1])])
         self.gate(slots, v + LAST_PAD, False, pdiff)
-        self.gate([v + 0.5], v, True, ndiff)
-        self.rail_columns([v], ndiff=ndiff)
         self.rail_columns([last + index for index in range(1, fingers + 1, 2)], ndiff=ndiff, pdiff=pdiff)
         nodes = [last + index for index in range(0, fingers + 1, 2)]
         self.drain_stubs(nodes, ndiff, pdiff)
+        self.column(nodes[0], OUT_Y, OUT_Y, vias=[OUT_Y])
+        self.strap(outs[0], nodes[0], OUT_Y)
         self.bar(nodes[0], nodes[-1], N_PAD)
         self.bar(nodes[0], nodes[-1], P_PAD)
         middle = nodes[len(nodes) // 2]
         self.column(middle, N_PAD, P_PAD, narrow=True)
         label(MET1_LABEL, MET1_PIN, net_out, self.x(middle), (N_TOP + N_PAD) / 2)
-        self.skew_pad = self.x(v)
-        via_stack(self.skew_pad, N_PAD, MET2)
-        box(MET1, self.skew_pad - 0.13, N_PAD - 0.145, self.skew_pad + 0.13, N_PAD + 0.16)
 
         # second stage, its drains joined to the last stage's gate column
         self.gate_column(v + LAST_PAD)
@@ -316,41 +354,78 @@ class Half:
         nfirst = self.strip(first, 1, True, finger(FIRST_N))
         pfirst = self.strip(first, 1, False, finger(FIRST_P))
         keep = v + KEEP_START
-        nkeep = self.strip(keep, 1, True, KEEP_N)
-        pkeep = (P_BOTTOM, P_BOTTOM + KEEP_P)
+        nkeep = self.strip(keep, 2, True, KEEP_N)
+        pkeep = self.strip(keep, 2, False, KEEP_P)
         for nmos, diffusion, keeper in ((True, nfirst, nkeep), (False, pfirst, pkeep)):
             self.gate([first + 0.5], v + FIRST_PAD, nmos, diffusion, more=[(keep + 0.5, keeper)])
         self.rail_columns([first + 1], ndiff=nfirst, pdiff=pfirst)
-        self.rail_columns([keep + 1], ndiff=nkeep)
         self.drain_stubs([first], nfirst, pfirst, near=True)
         self.bar(v + SECOND_PAD, first, N_PAD)
         self.bar(v + SECOND_PAD, first, P_PAD)
         self.pad_column(v + FIRST_PAD, net_in)
         self.drain_column(keep, kept, nkeep, pkeep)
 
-        # keeper supply: one finger of the latch's switch beside each keeper pmos, gate on hold
-        supply = self.strip(keep, 2, False, KEEP_P)
-        self.gate([keep + 1.5], keep + 2, False, supply)
-        self.rail_columns([keep + 2], pdiff=supply)
-        self.column(keep + 1, supply[0], KEEP_Y + 0.16, contacts=[supply], vias=[KEEP_Y])
-        self.column(keep + 2, HOLD_Y, P_PAD + 0.145)
-        via_stack(self.x(keep + 2), HOLD_Y, MET3)
+        # keeper switches: return on hold_b beside the nmos, supply on hold beside the pmos
+        self.gate([keep + 1.5], keep + 3, True, nkeep)
+        self.gate([keep + 1.5], keep + 2, False, pkeep)
+        self.rail_columns([keep + 2], ndiff=nkeep, pdiff=pkeep)
+        self.column(keep + 1, KEEP_RETURN_Y - 0.16, nkeep[1], contacts=[nkeep], vias=[KEEP_RETURN_Y])
+        self.column(keep + 1, pkeep[0], KEEP_Y + 0.16, contacts=[pkeep], vias=[KEEP_Y])
+        self.column(keep + 3, HOLD_B_Y, N_PAD + 0.145)
+        via_stack(self.x(keep + 3), HOLD_B_Y, MET3)
+        via_stack(self.x(keep + 2), P_PAD, MET3)
+        self.hold_stubs.append((self.x(keep + 2), P_PAD))
 
-    def hold(self, net_a, net_b, late):
-        """Two hold devices on one gate bar with the contact between them."""
+    def p_tap_column(self, slot, net, pdiff):
+        """A pmos drain down to its latch track only."""
+        TAPS.setdefault(net, []).append(self.x(slot))
+        near_p = (pdiff[0], pdiff[0] + 0.4)
+        self.column(slot, track_y(net) - 0.16, near_p[1], contacts=[near_p], vias=[track_y(net)], narrow=True)
+
+    def hold(self, net_a, net_b, nmos):
+        """Two hold devices on one gate bar with the contact between them, over their rail."""
         s = HOLD_START
-        ndiff = self.strip(s, 2, True, HOLD)
-        self.gate([s + 0.5, s + 1.5], s + 1, True, ndiff)
-        self.rail_columns([s + 1], ndiff=ndiff)
-        self.tap_column(s, net_a, ndiff)
-        self.tap_column(s + 2, net_b, ndiff)
+        diffusion = self.strip(s, 2, nmos, HOLD_N if nmos else HOLD_P)
+        self.gate([s + 0.5, s + 1.5], s + 1, nmos, diffusion)
         x = self.x(s + 1)
-        via_stack(x, N_PAD, MET3)
-        if late:
-            box(MET3, x - 0.15, HOLD_LATE_Y - 0.15, x + 0.15, N_PAD)
-            self.hold_late_stub = x
+        if nmos:
+            self.rail_columns([s + 1], ndiff=diffusion)
+            self.tap_column(s, net_a, diffusion)
+            self.tap_column(s + 2, net_b, diffusion)
+            via_stack(x, N_PAD, MET3)
+            self.hold_stubs.append((x, N_PAD))
         else:
-            self.hold_stubs.append(x)
+            self.rail_columns([s + 1], pdiff=diffusion)
+            self.p_tap_column(s, net_a, diffusion)
+            self.p_tap_column(s + 2, net_b, diffusion)
+            self.column(s + 1, HOLD_B_Y, P_PAD + 0.145)
+            via_stack(x, HOLD_B_Y, MET3)
+
+    def pair(self, net_x, net_y, tail_a, tail_b):
+        """The start pair: x drains through a device gated by y into tail_a, y through one gated by
+        x into tail_b. Each gate is contacted outward, and tail_b goes on to a tail device with its
+        gate on VSS."""
+        b = PAIR
+        first = self.strip(b, 1, True, BALANCE)
+        second = self.strip(b + 3, 1, True, BALANCE)
+        self.gate([b + 0.5], b - 1, True, first)
+        self.gate([b + 3.5], b + 5, True, second)
+        self.pad_column(b - 1, net_y)
+        self.pad_column(b + 5, net_x)
+        self.tap_column(b, net_x, first)
+        self.tap_column(b + 4, net_y, second)
+        off = self.strip(b + 6, 1, True, BALANCE)
+        self.gate([b + 6.5], b + 7, True, off)
+        self.column(b + 7, sum(VSS_RAIL) / 2, N_PAD + 0.145, contacts=[off])
+        self.column(b + 3, second[0], N_PAD + 0.145, contacts=[second], vias=[N_PAD])
+        self.column(b + 6, off[0], N_PAD + 0.145, contacts=[off], vias=[N_PAD])
+        self.strap(b + 3, b + 6, N_PAD)
+        if tail_a == tail_b:
+            self.column(b + 1, first[0], N_PAD + 0.145, contacts=[first])
+            self.bar(b + 1, b + 3, N_PAD)
+        else:
+            self.column(b + 1, KICK_Y - 0.16, first[1], contacts=[first], vias=[KICK_Y])
+            self.kick_x = self.x(b + 1)
 
     def latch(self, d, c, q, qb, data, data_b, flip=False):
         """A flipped data pair has its QB side outermost."""
@@ -383,66 +458,7 @@ class Half:
         self.strap(d, c + 3, P_TAIL_Y)
 
 
-# PLACEMENT
-left = Half(False)
-right = Half(True)
-left.driver(DRIVER_OUTER, "master_p", "I", "master_n", "SKI")
-skew_i = left.skew_pad
-left.driver(DRIVER_INNER, "master_n", "IB", "master_p", "reference")
-reference_left = left.skew_pad
-left.latch(DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
-left.hold("master_p", "slave_p", False)
-right.driver(DRIVER_OUTER, "slave_p", "Q", "slave_n", "SKQ")
-skew_q = right.skew_pad
-right.driver(DRIVER_INNER, "slave_n", "QB", "slave_p", "reference")
-reference_right = right.skew_pad
-right.latch(DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", flip=True)
-right.hold("master_n", "slave_n", True)
-
-# CLOCK SWITCH DIFFUSIONS, shared by both halves at the centre
-centre = left.x(CENTRE)
-ndiff = left.strip(CLOCK + 2, 4, True, finger(CLOCK_N))
-pdiff = left.strip(CLOCK, 8, False, finger(CLOCK_P))
-left.rail_columns([CENTRE], ndiff=ndiff, pdiff=pdiff)
-
-# CLOCKS
-# Each clock runs on met3 along the gate contact row of its nearer switch. The slave's two
-# contacts reach across the channel, so each latch track is crossed once by either clock.
-master_n_clock, master_p_clock = CLOCK + 3, CLOCK + 2
-left.clock_stack(master_n_clock, N_PAD)
-left.clock_stack(master_p_clock, P_PAD)
-right.column(master_n_clock, N_PAD - 0.145, P_PAD + 0.16, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
-right.column(master_p_clock, N_PAD - 0.16, P_PAD + 0.145, contacts=[(P_PAD - 0.145, P_PAD + 0.145)], narrow=True)
-right.clock_stack(master_n_clock, P_PAD)
-right.clock_stack(master_p_clock, N_PAD)
-for net, y, first, last in (("CKP", N_PAD, master_n_clock, master_p_clock),
-                            ("CKN", P_PAD, master_p_clock, master_n_clock)):
-    box(MET3, left.x(first) - 0.2, y - 0.2, right.x(last) + 0.2, y + 0.2)
-    label(MET3_LABEL, MET3_PIN, net, (left.x(first) + right.x(last)) / 2, y)
-
-# LATCH TRACKS
-# A latch track is crossed by every column in its span, so it is minimum width between taps
-# and ends at its outermost taps. The slave's data pair is flipped and the drivers ordered so
-# that the four spans differ by two slots, and the shorter two are drawn out at their outer end.
-length = max(max(xs) - min(xs) for xs in TAPS.values())
-for net, xs in TAPS.items():
-    first, last = min(xs), max(xs)
-    if abs(first - centre) > abs(last - centre):
-        first = last - length
-    else:
-        last = first + length
-    box(MET2, first - 0.16, track_y(net) - 0.07, last + 0.16, track_y(net) + 0.07)
-
-# CONTROLS
-# SKI and SKQ end on their skew pads; the mid-scale reference and hold run the whole width under
-# the nmos row, so that every node crosses them alike.
-west, east = left.x(-1.5), right.x(-1.5)
-label(MET2_LABEL, MET2_PIN, "SKI", skew_i, N_PAD)
-label(MET2_LABEL, MET2_PIN, "SKQ", skew_q, N_PAD)
-for x in (reference_left, reference_right):
-    box(MET2, x - 0.1, REFERENCE_Y, x + 0.1, N_PAD)
-
-# RESISTORS AND CAPACITORS
+# RESISTORS, CAPACITORS AND THE GROUP AT THE END
 
 RUN_PITCH = 0.65  # p+ poly resistor runs, 0.35 um wide
 HEAD = 2.08  # poly of a contact head beyond the body
@@ -488,10 +504,6 @@ def resistor(x0, runs, length, bottom_first=True):
     return (xs[0], first), (xs[-1], last), xs[-1] + RUN_PITCH
 
 
-# SWING DETECTOR AND HOLD INVERTERS
-# Their own group beyond the right end of the drivers, in the same rows, with the resistors and
-# capacitors beyond it. Slots are counted from the left; the edge counter's long devices are placed
-# by length.
 class End(Half):
     def __init__(self, x0):
         super().__init__(False)
@@ -535,127 +547,6 @@ def inverter_1(half, slot, size_n, size_p, pad):
     return ndiff, pdiff
 
 
-end = End(right.x(-2))
-PULSE_P_Y, HOLD_B_Y, PULSE_N_Y = end_track(0), end_track(1), end_track(3)
-CKP_Y, CKN_Y = sum(VSS_RAIL) / 2, VDD_RAIL[0] + 0.1  # met4 over the rails, far apart
-
-# hold_late inverter, its output down to met4
-ndiff, pdiff = inverter_1(end, 0, HOLD_LATE_N, HOLD_LATE_P, 0)
-end.column(1, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
-hold_late_x = end.x(1)
-via_stack(hold_late_x, N_PAD, MET3)
-box(MET3, hold_late_x - 0.15, HOLD_LATE_Y - 0.15, hold_late_x + 0.15, N_PAD)
-track_column(end.x(0), P_PAD - 0.5, HOLD_B_Y)
-
-# hold_b inverter, its gate on hold
-ndiff, pdiff = inverter_1(end, 3, HOLD_B_N, HOLD_B_P, 3)
-end.column(4, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
-track_column(end.x(4), P_PAD - 0.5, HOLD_B_Y)
-box(MET2, end.x(0) - 0.16, HOLD_B_Y - 0.07, end.x(4) + 0.16, HOLD_B_Y + 0.07)
-via_stack(end.x(3), N_PAD, MET3)
-hold_stubs = left.hold_stubs + right.hold_stubs + [end.x(3)]
-
-# release inverter (hold on slot 6) and run inverter (run on slot 9), gates contacted on their rails
-ndiff, pdiff = inverter_1(end, 6, RELEASE_N, RELEASE_P, 7)
-end.column(6, HOLD_Y, pdiff[1], contacts=[ndiff, pdiff], narrow=True)
-via_stack(end.x(6), HOLD_Y, MET3)
-hold_end = end.x(6)
-ndiff, pdiff = inverter_1(end, 9, RUN_N, RUN_P, 10)
-end.column(9, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
-end.bar(7, 9, N_PAD)
-end.bar(7, 9, P_PAD)
-
-# clamps, gates on VSS through the rail column of their shared source
-ndiff = end.strip(12, 2, True, CLAMP)
-end.gate([12.5, 13.5], 13, True, ndiff)
-end.column(13, sum(VSS_RAIL) / 2, N_PAD + 0.145, contacts=[ndiff])
-track_column(end.x(12), ndiff[1] - 0.4, PULSE_P_Y, contacts=[ndiff])
-track_column(end.x(14), ndiff[1] - 0.4, PULSE_N_Y, contacts=[ndiff])
-
-# counting pair, gates on the pulses; sources at both ends, count between
-source = end.x(16)
-strips = [source, source + COUNT_L + 0.31, source + 2 * COUNT_L + 0.62]
-low = N_TOP - COUNT_W
-box(DIFF, strips[0] - 0.145, low, strips[2] + 0.145, N_TOP)
-for x in strips:
-    box(LI, x - 0.085, low, x + 0.085, N_TOP)
-    for y in spread(low + 0.08, N_TOP - 0.08, 0.17, 0.34):
-        square(LICON, x, y, 0.17)
-gates = [strips[0] + 0.155 + COUNT_L / 2, strips[1] + 0.155 + COUNT_L / 2]
-for x in gates:
-    box(POLY, x - COUNT_L / 2, low - 0.13, x + COUNT_L / 2, N_PAD + 0.165)
-box(POLY, strips[0] - 0.135, N_PAD - 0.165, gates[0] + COUNT_L / 2, N_PAD + 0.165)
-box(POLY, gates[1] - COUNT_L / 2, N_PAD - 0.165, strips[2] + 0.135, N_PAD + 0.165)
-for x, y in ((strips[0], PULSE_P_Y), (strips[2], PULSE_N_Y)):
-    poly_pad(x, N_PAD)
-    box(MET1, x - 0.13, sum(VSS_RAIL) / 2, x + 0.13, N_TOP)
-    for y1 in spread(low + 0.06, N_TOP - 0.06, 0.17, 0.36):
-        square(MCON, x, y1, 0.17)
-    track_column(x, N_PAD, y)
-box(MET1, strips[1] - 0.07, N_TOP - 0.4, strips[1] + 0.07, P_PAD)
-box(MET1, strips[1] - 0.13, low, strips[1] + 0.13, N_TOP)
-for y1 in spread(low + 0.06, N_TOP - 0.06, 0.17, 0.36):
-    square(MCON, strips[1], y1, 0.17)
-
-# reset pmos (count on slot 20, gate on EN) and the count wiring along the pmos contact row
-pdiff = end.strip(20, 1, False, RESET)
-end.gate([20.5], 21, False, pdiff)
-end.rail_columns([21], pdiff=pdiff)
-box(MET1, end.x(21) - 0.13, P_PAD - 0.175, end.x(21) + 0.13, P_PAD + 0.175)
-label(MET1_LABEL, MET1_PIN, "EN", end.x(21), P_PAD)
-leak_low = P_BOTTOM + P_HEIGHT - LEAK[0]
-end.column(20, P_PAD - 0.145, P_BOTTOM + P_HEIGHT, contacts=[pdiff, (leak_low, P_BOTTOM + P_HEIGHT)])
-end.bar(10, 20, P_PAD)
-count_x = end.x(11)
-via_stack(count_x, P_PAD, MET3)
-square(VIA3, count_x, P_PAD, 0.2)
-box(MET3, count_x - 0.2, P_PAD - 0.3, count_x + 0.2, P_PAD + 0.3)
-
-# leak pmos along the top of the pmos row, from its VDD strip to the reset's drain, gate on VSS
-# through its own column in the spare slot 5
-drain = end.x(20)
-vdd_strip = drain - LEAK[1] - 0.31
-box(DIFF, vdd_strip - 0.145, leak_low, drain + 0.145, P_BOTTOM + P_HEIGHT)
-for x in (vdd_strip, drain):
-    box(LI, x - 0.085, leak_low, x + 0.085, P_BOTTOM + P_HEIGHT)
-    for y in spread(leak_low + 0.08, P_BOTTOM + P_HEIGHT - 0.08, 0.17, 0.34):
-        square(LICON, x, y, 0.17)
-box(POLY, vdd_strip + 0.155, leak_low - 0.13, drain - 0.155, P_BOTTOM + P_HEIGHT + 0.13)
-leak_pad = end.x(5), leak_low - 0.33
-box(POLY, leak_pad[0] - 0.135, leak_pad[1] - 0.165, leak_pad[0] + 0.135, leak_low)
-poly_pad(*leak_pad)
-box(NPC, leak_pad[0] - 0.185, leak_pad[1] - 0.185, leak_pad[0] + 0.185, leak_pad[1] + 0.185)
-box(MET1, leak_pad[0] - 0.13, sum(VSS_RAIL) / 2, leak_pad[0] + 0.13, leak_pad[1])
-box(MET1, vdd_strip - 0.13, leak_low, vdd_strip + 0.13, sum(VDD_RAIL) / 2)
-for y in spread(leak_low + 0.06, P_BOTTOM + P_HEIGHT - 0.06, 0.17, 0.36):
-    square(MCON, vdd_strip, y, 0.17)
-end_east = end.x(21) + 0.145 + 0.6
-
-# REFERENCE FIELD
-# The resistors lie out of the well, with the capacitors over them: the clock couplers in a
-# column at the near end, CKP's at the bottom and CKN's at the top, then one VSS plate for the
-# count and reference capacitors.
-field = end_east + 1.2
-pulse_p_low, pulse_p_high, x = resistor(field, 4, SETTLE_L)
-pulse_n_low, pulse_n_high, x = resistor(x, 4, SETTLE_L)
-top_low, top_high, x = resistor(x, 7, REFERENCE_L)
-bottom_first, bottom_last, x = resistor(x, 8, REFERENCE_L)
-field_end = x - RUN_PITCH + 0.175
-box(RPM, field - 0.635, FIELD[0] - 0.2, field_end + 0.46, FIELD[1] + 0.2)
-box(PSDM, field - 0.285, PTAP[1], field_end + 0.11, FIELD[1] + 0.11)
-box(NPC, field - 0.27, FIELD[0] - 0.095, field_end + 0.095, FIELD[1] + 0.095)
-east = field_end + 1.0
-
-# resistor heads: VSS down to the rail, VDD up to its rail, the reference onto its line
-for x, (y1, y2) in (pulse_p_low, pulse_n_low, bottom_last):
-    box(MET1, x - 0.125, sum(VSS_RAIL) / 2, x + 0.125, y1 + 0.1)
-x, (y1, y2) = top_high
-box(MET1, x - 0.125, y2 - 0.1, x + 0.125, sum(VDD_RAIL) / 2)
-for x, (y1, y2) in (top_low, bottom_first):
-    box(MET1, x - 0.14, REFERENCE_Y - 0.16, x + 0.14, y1 + 0.3)
-    square(VIA1, x, REFERENCE_Y, 0.15)
-
-
 def mim(x, y, size, plate):
     """Capm from (x, y) with its via3 array and met4 top plate; plate is the met3 bottom plate's
     (left, bottom, right, top), or None where it is drawn apart."""
@@ -668,67 +559,297 @@ def mim(x, y, size, plate):
     box(MET4, x + 0.135, y + 0.135, x + size - 0.135, y + size - 0.135)
 
 
-# clock couplers and the pulses
-coupler_x = field
-coupler_p_y = FIELD[0] - 0.15
-coupler_n_y = VDD_RAIL[0] - 0.65 - COUPLER_C
-mim(coupler_x, coupler_p_y, COUPLER_C, (coupler_x - 0.2, coupler_p_y - 0.2, coupler_x + COUPLER_C + 0.2, PULSE_P_Y + 0.3))
-mim(coupler_x, coupler_n_y, COUPLER_C, (coupler_x - 0.8, coupler_n_y - 0.2, coupler_x + COUPLER_C + 0.2, coupler_n_y + COUPLER_C + 0.2))
-box(MET2, end.x(12) - 0.16, PULSE_P_Y - 0.07, pulse_p_high[0] + 0.07, PULSE_P_Y + 0.07)
-square(VIA2, coupler_x + COUPLER_C / 2, PULSE_P_Y, 0.2)
-square(MET2, coupler_x + COUPLER_C / 2, PULSE_P_Y, 0.37)
-box(MET2, end.x(14) - 0.16, PULSE_N_Y - 0.07, pulse_n_high[0] + 0.07, PULSE_N_Y + 0.07)
-riser = coupler_x - 0.5
-box(MET2, riser - 0.07, PULSE_N_Y, riser + 0.07, coupler_n_y + 0.5)
-square(VIA2, riser, coupler_n_y + 0.5, 0.2)
-box(MET2, riser - 0.185, coupler_n_y + 0.5 - 0.185, riser + 0.185, coupler_n_y + 0.5 + 0.185)
-for (x, (y1, y2)), y in ((pulse_p_high, PULSE_P_Y), (pulse_n_high, PULSE_N_Y)):
-    box(MET1, x - 0.125, y1, x + 0.125, y)
-    box(MET1, x - 0.14, y - 0.16, x + 0.14, y + 0.16)
-    square(VIA1, x, y, 0.15)
-    box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
-# count and reference capacitors on one VSS plate, joined to the rail along its bottom
-plate_left = coupler_x + COUPLER_C + 0.2 + 1.2
+# PLACEMENT
+left = Half(False)
+right = Half(True)
+left.driver(DRIVER_OUTER, "master_p", "I", "master_n", "SKI")
+left.driver(DRIVER_INNER, "master_n", "IB", "master_p", None)
+left.latch(DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
+left.hold("master_p", "master_n", True)
+left.pair("master_p", "master_n", "balance", "balance")
+right.driver(DRIVER_OUTER, "slave_p", "Q", "slave_n", "SKQ")
+right.driver(DRIVER_INNER, "slave_n", "QB", "slave_p", None)
+right.latch(DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", flip=True)
+right.hold("slave_p", "slave_n", False)
+right.pair("slave_n", "slave_p", "kick", "kick_dummy")
+
+# CLOCK SWITCH DIFFUSIONS, shared by both halves at the centre
+centre = left.x(CENTRE)
+ndiff = left.strip(CLOCK + 2, 4, True, finger(CLOCK_N))
+pdiff = left.strip(CLOCK, 8, False, finger(CLOCK_P))
+left.rail_columns([CENTRE], ndiff=ndiff, pdiff=pdiff)
+
+# CLOCKS
+# Each clock runs on met3 along the gate contact row of its nearer switch. The slave's two
+# contacts reach across the channel, so each latch track is crossed once by either clock.
+master_n_clock, master_p_clock = CLOCK + 3, CLOCK + 2
+left.clock_stack(master_n_clock, N_PAD)
+left.clock_stack(master_p_clock, P_PAD)
+right.column(master_n_clock, N_PAD - 0.145, P_PAD + 0.16, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
+right.column(master_p_clock, N_PAD - 0.16, P_PAD + 0.145, contacts=[(P_PAD - 0.145, P_PAD + 0.145)], narrow=True)
+right.clock_stack(master_n_clock, P_PAD)
+right.clock_stack(master_p_clock, N_PAD)
+for net, y, first, last in (("CKP", N_PAD, master_n_clock, master_p_clock),
+                            ("CKN", P_PAD, master_p_clock, master_n_clock)):
+    box(MET3, left.x(first) - 0.2, y - 0.2, right.x(last) + 0.2, y + 0.2)
+    label(MET3_LABEL, MET3_PIN, net, (left.x(first) + right.x(last)) / 2, y)
+
+# LATCH TRACKS
+# A latch track is crossed by every column in its span, so it is minimum width between taps
+# and ends at its outermost taps. The slave's data pair is flipped and the drivers ordered so
+# that the four spans differ by two slots, and the shorter two are drawn out at their outer end.
+length = max(max(xs) - min(xs) for xs in TAPS.values())
+for net, xs in TAPS.items():
+    first, last = min(xs), max(xs)
+    if abs(first - centre) > abs(last - centre):
+        first = last - length
+    else:
+        last = first + length
+    box(MET2, first - 0.16, track_y(net) - 0.07, last + 0.16, track_y(net) + 0.07)
+west = left.x(-1.5)
+
+# SWING DETECTOR, HOLD_B AND KICK DELAY
+# Their own group beyond the right end of the drivers, in the same rows, with its own tracks in
+# the channel. Each inverter has its rail strip and gate contact on one slot and its output on
+# the next; the inverters of the CKN chain are drawn mirrored.
+end = End(right.x(-2))
+COUNT_T, HOLD_B_T, HOLD_T, KICK_END_T = (end_track(index) for index in range(4))
+CKP_Y, CKN_Y = sum(VSS_RAIL) / 2, VDD_RAIL[0] + 0.1  # met4 over the rails, far apart
+
+
+def unit(slot, size_n, size_p, mirrored=False):
+    """A one-finger inverter: rail and gate contact on slot, output on the slot beside it."""
+    out, rail = (slot, slot + 1) if mirrored else (slot + 1, slot)
+    ndiff = end.strip(min(out, rail), 1, True, size_n) if size_n else None
+    pdiff = end.strip(min(out, rail), 1, False, size_p) if size_p else None
+    if ndiff:
+        end.gate([min(out, rail) + 0.5], rail, True, ndiff)
+    if pdiff:
+        end.gate([min(out, rail) + 0.5], rail, False, pdiff)
+    end.rail_columns([rail], ndiff=ndiff, pdiff=pdiff)
+    if ndiff and pdiff:
+        end.gate_column(rail)
+        end.column(out, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
+    return ndiff, pdiff, out, rail
+
+
+def track_via(slot, y):
+    square(VIA1, end.x(slot), y, 0.15)
+    box(MET1, end.x(slot) - 0.13, y - 0.16, end.x(slot) + 0.13, y + 0.16)
+    box(MET2, end.x(slot) - 0.16, y - 0.13, end.x(slot) + 0.16, y + 0.13)
+
+
+def clock_pad(slot, line_y):
+    """A clock gate contact on the nmos row taken up to met4 and on to its line over a rail."""
+    x = end.x(slot)
+    via_stack(x, N_PAD, MET3)
+    square(VIA3, x, N_PAD, 0.2)
+    box(MET3, x - 0.2, N_PAD - 0.3, x + 0.2, N_PAD + 0.3)
+    box(MET4, x - 0.165, min(N_PAD, line_y) - 0.2, x + 0.165, max(N_PAD, line_y) + 0.2)
+
+
+# hold_b inverter, its gate on hold and its output on the hold_b line and track
+ndiff, pdiff, out, rail = unit(0, HOLD_B_N, HOLD_B_P)
+via_stack(end.x(0), N_PAD, MET3)
+hold_stubs = left.hold_stubs + right.hold_stubs + [(end.x(0), N_PAD)]
+track_via(0, HOLD_T)
+end.column(1, HOLD_B_Y, ndiff[0], narrow=True)
+via_stack(end.x(1), HOLD_B_Y, MET3)
+track_via(1, HOLD_B_T)
+hold_b_end = end.x(1)
+
+# kick delay: its pmos here, its long nmos under the detector
+ndiff, pdiff, out, rail = unit(3, None, KICK_DELAY_P)
+end.column(3, HOLD_B_T - 0.16, P_PAD + 0.145, narrow=True)
+box(MET1, end.x(3) - 0.13, P_PAD - 0.145, end.x(3) + 0.13, P_PAD + 0.145)
+track_via(3, HOLD_B_T)
+end.column(4, N_PAD - 0.145, pdiff[1], contacts=[pdiff], narrow=True)
+track_via(4, KICK_END_T)
+end.bar(4, 5, N_PAD)
+
+# kick window and enable in one diffusion: kick, window, stack, enable, VSS, enable, stack,
+# window, kick
+stack = end.strip(6, 4, True, finger(KICK_WINDOW))
+end.gate([6.5], 5, True, stack)
+end.gate([7.5, 8.5], 8, True, stack)
+end.gate([9.5], 11, True, stack)
+end.rail_columns([8], ndiff=stack)
+for slot in (6, 10):
+    end.column(slot, KICK_Y - 0.16, stack[1], contacts=[stack], vias=[KICK_Y])
+for slot in (7, 9):
+    end.column(slot, stack[0], N_PAD + 0.145, contacts=[stack], vias=[N_PAD])
+end.strap(7, 9, N_PAD)
+box(MET1, end.x(5) - 0.13, N_PAD - 0.145, end.x(5) + 0.13, N_PAD + 0.145)
+end.column(8, N_PAD - 0.145, HOLD_B_T, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
+track_via(8, HOLD_B_T)
+end.column(11, N_PAD - 0.145, KICK_END_T, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
+track_via(11, KICK_END_T)
+box(MET2, end.x(1) - 0.16, HOLD_B_T - 0.07, end.x(15) + 0.16, HOLD_B_T + 0.07)
+
+# CKP delay chain and edge stack
+for slot in (13, 16, 19):
+    unit(slot, DELAY_N, DELAY_P)
+end.bar(14, 16, P_PAD)
+end.bar(17, 19, P_PAD)
+end.bar(20, 22, N_PAD)
+clock_pad(13, CKP_Y)
+edge = end.strip(22, 2, True, EDGE)
+end.gate([22.5], 22, True, edge)
+end.gate([23.5], 25, True, edge)
+end.rail_columns([22], ndiff=edge)
+clock_pad(25, CKP_Y)
+box(MET1, end.x(25) - 0.13, N_PAD - 0.145, end.x(25) + 0.13, N_PAD + 0.145)
+
+# CKN edge stack and delay chain, mirrored
+edge = end.strip(28, 2, True, EDGE)
+end.gate([28.5], 27, True, edge)
+end.gate([29.5], 30, True, edge)
+end.rail_columns([30], ndiff=edge)
+clock_pad(27, CKN_Y)
+box(MET1, end.x(27) - 0.13, N_PAD - 0.145, end.x(27) + 0.13, N_PAD + 0.145)
+for slot in (33, 36, 39):
+    unit(slot, DELAY_N, DELAY_P, mirrored=True)
+end.bar(30, 33, N_PAD)
+end.bar(34, 36, P_PAD)
+end.bar(37, 39, P_PAD)
+clock_pad(40, CKN_Y)
+for slot in (24, 28):
+    end.column(slot, edge[0], COUNT_T + 0.16, contacts=[edge], vias=[COUNT_T], narrow=True)
+
+# swinging and release inverters, the release's output on hold
+unit(42, SWINGING_N, SWINGING_P)
+track_via(42, COUNT_T)
+unit(45, RELEASE_N, RELEASE_P)
+end.bar(43, 45, P_PAD)
+track_via(46, HOLD_T)
+box(MET2, end.x(0) - 0.16, HOLD_T - 0.07, end.x(46) + 0.16, HOLD_T + 0.07)
+
+# clear pmos, gate on EN, and the leak pmos along the top of the pmos row from the clear's drain,
+# its gate on VSS through its own column in slot 41
+pdiff = end.strip(48, 1, False, CLEAR)
+end.gate([48.5], 49, False, pdiff)
+end.rail_columns([49], pdiff=pdiff)
+box(MET1, end.x(49) - 0.13, P_PAD - 0.175, end.x(49) + 0.13, P_PAD + 0.175)
+label(MET1_LABEL, MET1_PIN, "EN", end.x(49), P_PAD)
+leak_low = P_BOTTOM + P_HEIGHT - LEAK[0]
+end.column(48, COUNT_T - 0.16, P_BOTTOM + P_HEIGHT, contacts=[pdiff, (leak_low, P_BOTTOM + P_HEIGHT)], vias=[COUNT_T])
+box(MET2, end.x(24) - 0.16, COUNT_T - 0.07, end.x(48) + 0.16, COUNT_T + 0.07)
+drain = end.x(48)
+vdd_strip = drain - LEAK[1] - 0.31
+box(DIFF, vdd_strip - 0.145, leak_low, drain + 0.145, P_BOTTOM + P_HEIGHT)
+for x in (vdd_strip, drain):
+    box(LI, x - 0.085, leak_low, x + 0.085, P_BOTTOM + P_HEIGHT)
+    for y in spread(leak_low + 0.08, P_BOTTOM + P_HEIGHT - 0.08, 0.17, 0.34):
+        square(LICON, x, y, 0.17)
+box(POLY, vdd_strip + 0.155, leak_low - 0.13, drain - 0.155, P_BOTTOM + P_HEIGHT + 0.13)
+leak_pad = end.x(41), leak_low - 0.33
+box(POLY, leak_pad[0] - 0.135, leak_pad[1] - 0.165, leak_pad[0] + 0.135, leak_low)
+poly_pad(*leak_pad)
+box(NPC, leak_pad[0] - 0.185, leak_pad[1] - 0.185, leak_pad[0] + 0.185, leak_pad[1] + 0.185)
+box(MET1, leak_pad[0] - 0.13, sum(VSS_RAIL) / 2, leak_pad[0] + 0.13, leak_pad[1])
+box(MET1, vdd_strip - 0.13, leak_low, vdd_strip + 0.13, sum(VDD_RAIL) / 2)
+for y in spread(leak_low + 0.06, P_BOTTOM + P_HEIGHT - 0.06, 0.17, 0.36):
+    square(MCON, vdd_strip, y, 0.17)
+count_y = leak_low - 1.2
+via_stack(drain, count_y, MET3)
+square(VIA3, drain, count_y, 0.2)
+box(MET3, drain - 0.2, count_y - 0.3, drain + 0.2, count_y + 0.3)
+
+# long kick delay nmos under the detector, gate on hold_b through slot 15
+source, drain_x = end.x(12), end.x(12) + KICK_DELAY_N[1] + 0.31
+low, high = N_TOP - N_HEIGHT, N_TOP - N_HEIGHT + KICK_DELAY_N[0]
+box(DIFF, source - 0.145, low, drain_x + 0.145, high)
+for x in (source, drain_x):
+    box(LI, x - 0.085, low, x + 0.085, high)
+    for y in spread(low + 0.08, high - 0.08, 0.17, 0.34):
+        square(LICON, x, y, 0.17)
+box(POLY, source + 0.155, low - 0.13, drain_x - 0.155, high + 0.13)
+gate_pad = end.x(15), high + 0.3
+box(POLY, gate_pad[0] - 0.135, high, gate_pad[0] + 0.135, gate_pad[1] + 0.165)
+poly_pad(*gate_pad)
+box(NPC, gate_pad[0] - 0.185, gate_pad[1] - 0.185, gate_pad[0] + 0.185, gate_pad[1] + 0.185)
+end.column(15, gate_pad[1], HOLD_B_T, narrow=True)
+track_via(15, HOLD_B_T)
+box(MET1, source - 0.13, low, source + 0.13, KICK_END_T + 0.16)
+for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
+    square(MCON, source, y, 0.17)
+track_via(12, KICK_END_T)
+box(MET2, end.x(4) - 0.16, KICK_END_T - 0.07, end.x(12) + 0.16, KICK_END_T + 0.07)
+box(MET1, drain_x - 0.13, sum(VSS_RAIL) / 2, drain_x + 0.13, high)
+for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
+    square(MCON, drain_x, y, 0.17)
+end_east = end.x(49) + 0.145 + 0.6
+
+# REFERENCE FIELD
+# The two resistors lie out of the well, with the count and reference capacitors on one VSS
+# plate over them.
+field = end_east + 1.2
+top_low, top_high, x = resistor(field, 7, REFERENCE_L)
+bottom_first, bottom_last, x = resistor(x, 8, REFERENCE_L)
+field_end = x - RUN_PITCH + 0.175
+plate_left = field - 0.2
 count_cap = (plate_left + 0.2, FIELD[0] + 0.45)
 reference_cap = (count_cap[0] + COUNT_C + 0.9, FIELD[0] + 0.45)
+plate_right = reference_cap[0] + REFERENCE_C + 0.2
+field_end = max(field_end, plate_right)
+box(RPM, field - 0.635, FIELD[0] - 0.2, field_end + 0.46, FIELD[1] + 0.2)
+box(PSDM, field - 0.285, PTAP[1], field_end + 0.11, FIELD[1] + 0.11)
+box(NPC, field - 0.27, FIELD[0] - 0.095, field_end + 0.095, FIELD[1] + 0.095)
+east = field_end + 1.0
+
+# resistor heads: VSS down to the rail, VDD up to its rail, the reference onto a met2 line
+x, (y1, y2) = bottom_last
+box(MET1, x - 0.125, sum(VSS_RAIL) / 2, x + 0.125, y1 + 0.1)
+x, (y1, y2) = top_high
+box(MET1, x - 0.125, y2 - 0.1, x + 0.125, sum(VDD_RAIL) / 2)
+reference_low = FIELD[0] - 0.05
+for x, (y1, y2) in (top_low, bottom_first):
+    box(MET1, x - 0.14, reference_low - 0.16, x + 0.14, y1 + 0.3)
+    square(VIA1, x, reference_low, 0.15)
+box(MET2, top_low[0] - 0.25, reference_low - 0.15, bottom_first[0] + 0.25, reference_low + 0.15)
+
+# count and reference capacitors on one VSS plate, joined to the rail along its bottom
 plate_top = reference_cap[1] + REFERENCE_C + 0.2
-box(MET3, plate_left, 0.15, reference_cap[0] + REFERENCE_C + 0.2, plate_top)
+box(MET3, plate_left, 0.15, plate_right, plate_top)
 mim(*count_cap, COUNT_C, None)
 mim(*reference_cap, REFERENCE_C, None)
-for x in spread(plate_left + 0.3, reference_cap[0] + REFERENCE_C - 0.1, 0.2, 1.0):
+for x in spread(plate_left + 0.3, plate_right - 0.3, 0.2, 1.0):
     square(VIA2, x, 0.45, 0.2)
     square(MET2, x, 0.45, 0.37)
     square(VIA1, x, 0.45, 0.15)
-box(MET4, count_x - 0.165, P_PAD - 0.165, count_cap[0] + 1.0, P_PAD + 0.165)
-box(MET4, count_cap[0] + 0.135, count_cap[1] + COUNT_C - 0.5, count_cap[0] + 1.0, P_PAD + 0.165)
-island = (reference_cap[0] + REFERENCE_C - 1.0, plate_top + 1.7)
+box(MET4, end.x(48) - 0.165, count_y - 0.165, count_cap[0] + 1.0, count_y + 0.165)
+box(MET4, count_cap[0] + 0.135, count_cap[1] + COUNT_C - 0.5, count_cap[0] + 1.0, count_y + 0.165)
+island = (reference_cap[0] + REFERENCE_C - 1.0, plate_top + 1.5)
 box(MET4, island[0] - 0.3, reference_cap[1] + REFERENCE_C - 0.5, island[0] + 0.3, island[1] + 0.3)
 square(VIA3, *island, 0.2)
 box(MET3, island[0] - 0.3, island[1] - 0.3, island[0] + 0.3, island[1] + 0.3)
 square(VIA2, *island, 0.2)
-box(MET2, island[0] - 0.15, REFERENCE_Y, island[0] + 0.15, island[1] + 0.185)
-box(MET2, west + 0.2, REFERENCE_Y - 0.15, max(bottom_first[0] + 0.3, island[0] + 0.15), REFERENCE_Y + 0.15)
+square(MET2, *island, 0.4)
+riser = top_low[0]
+box(MET2, riser - 0.15, reference_low, riser + 0.15, REFERENCE_Y + 0.15)
+box(MET2, west + 0.2, REFERENCE_Y - 0.15, island[0] + 0.2, REFERENCE_Y + 0.15)
+box(MET2, island[0] - 0.15, min(island[1], REFERENCE_Y), island[0] + 0.15, max(island[1], REFERENCE_Y))
 
-# CLOCKS TO THE COUPLERS
+# CLOCKS TO THE DETECTOR
 # Met4 spurs leave the clock lines at the centre, CKP's down over the VSS rail and CKN's up over
 # the VDD rail, far apart, since the clocks switch in opposite directions.
-drop = coupler_x + COUPLER_C / 2
-for y, spur, line_y, plate in ((N_PAD, centre - PITCH, CKP_Y, coupler_p_y + 0.5), (P_PAD, centre + PITCH, CKN_Y, coupler_n_y + COUPLER_C - 0.5)):
+for y, spur, line_y, last in ((N_PAD, centre - PITCH, CKP_Y, end.x(25)), (P_PAD, centre + PITCH, CKN_Y, end.x(40))):
     square(VIA3, spur, y, 0.2)
     box(MET4, spur - 0.165, min(y, line_y) - 0.2, spur + 0.165, max(y, line_y) + 0.2)
-    box(MET4, spur - 0.165, line_y - 0.15, drop + 0.3, line_y + 0.15)
-    box(MET4, drop - 0.3, min(plate, line_y) - 0.15, drop + 0.3, max(plate, line_y) + 0.15)
+    box(MET4, spur - 0.165, line_y - 0.15, last + 0.165, line_y + 0.15)
 
 # HOLD LINES
-box(MET3, west + 0.2, HOLD_Y - 0.15, hold_end + 0.2, HOLD_Y + 0.15)
-for x in hold_stubs:
-    box(MET3, x - 0.15, HOLD_Y - 0.15, x + 0.15, N_PAD)
-box(MET3, right.hold_late_stub - 0.15, HOLD_LATE_Y - 0.15, hold_late_x + 0.15, HOLD_LATE_Y + 0.15)
+box(MET3, west + 0.2, HOLD_Y - 0.15, end.x(0) + 0.2, HOLD_Y + 0.15)
+for x, y in hold_stubs:
+    box(MET3, x - 0.15, HOLD_Y - 0.15, x + 0.15, y)
+box(MET3, west + 0.2, HOLD_B_Y - 0.15, hold_b_end + 0.2, HOLD_B_Y + 0.15)
+box(MET2, right.kick_x - 0.1, KICK_Y - 0.1, end.x(10) + 0.1, KICK_Y + 0.1)
 
-# KEEPER SUPPLIES, one a latch, over both drivers of its half
+# KEEPER SWITCHES, one pair a latch, over both drivers of its half
 for half in (left, right):
     half.strap(DRIVER_OUTER, DRIVER_INNER + KEEP_START + 1, KEEP_Y)
+    half.strap(DRIVER_INNER - DRIVER + KEEP_START + 1, DRIVER_INNER + KEEP_START + 1, KEEP_RETURN_Y)
 
 # RAILS, TAPS AND WELLS
 box(MET1, west, VSS_RAIL[0], east, VSS_RAIL[1])
@@ -744,13 +865,16 @@ for (y1, y2), implant, last in ((PTAP, PSDM, east), (NTAP, NSDM, end_east)):
         square(MCON, x, (y1 + y2) / 2, 0.17)
 box(NWELL, west, P_BOTTOM - 0.2, end_east, NTAP[1] + 0.3)
 
-# Implants over the device rows; the lvt nmos are the data pairs and the clock switches, and the
-# hold devices between them stay regular.
+# Implants over the device rows; the lvt nmos are the skew devices, the data pairs and the clock
+# switches.
 inner_west, inner_east = left.x(0) - 0.27, end_east - 0.4
 box(NSDM, inner_west, N_TOP - N_HEIGHT - 0.125, inner_east, N_TOP + 0.125)
 box(PSDM, inner_west, P_BOTTOM - 0.125, inner_east, P_BOTTOM + P_HEIGHT + 0.125)
 for half in (left, right):
     box(LVTN, half.x(DATA) - 0.345 * half.sign, N_TOP - N_HEIGHT - 0.2, half.x(DATA + 4) + 0.345 * half.sign, N_TOP + 0.2)
+for half in (left, right):
+    for v in (DRIVER_OUTER, DRIVER_INNER):
+        box(LVTN, half.x(v) - 0.345 * half.sign, N_TOP - finger(SKEW) - 0.2, half.x(v + SKEW[1]) + 0.345 * half.sign, N_TOP + 0.2)
 box(LVTN, left.x(CLOCK + 2) - 0.345, N_TOP - N_HEIGHT - 0.2, right.x(CLOCK + 2) + 0.345, N_TOP + 0.2)
 box(NPC, inner_west, N_PAD - 0.185, inner_east, N_PAD + 0.185)
 box(NPC, inner_west, P_PAD - 0.185, inner_east, P_PAD + 0.185)
