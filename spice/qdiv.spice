@@ -31,16 +31,16 @@ xswing CKP CKN EN hold VDD VSS qdiv_swing
 * While held, the master's nets are low and the slave's high, which is what each latch's data pair
 * drives at any clock level, so the held state draws no current whether the clocks rest high or low.
 * Nodes I and IB rest high, Q and QB low.
-xmn_hold_b hold_b hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum, drives two hold devices and the latches
+xmn_hold_b hold_b hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives four hold devices, the keeper switches and the kick
 xmp_hold_b hold_b hold VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ 2x the nmos
-xmn_hold_master_p master_p hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds its latch net against leakage only, 1 fF on the net
+xmn_hold_master_p master_p hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds its latch net against leakage only, about 0.5 fF on the net
 xmn_hold_master_n master_n hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on master_p, so the pair stays balanced
-xmp_hold_slave_p slave_p hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as the master side, 1 fF on the net
+xmp_hold_slave_p slave_p hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as the master side
 xmp_hold_slave_n slave_n hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on slave_p
 
 * START KICK
-* Released from equal outputs, the divider can keep them for many periods at ss, so for about a
-* nanosecond after the release an extra keeper pulls slave_n down while slave_p is high. It acts only
+* Released from equal outputs, the divider can keep them for many periods at ss, so for 1.3 to 3 ns
+* after the release an extra keeper pulls slave_n down while slave_p is high. It acts only
 * on the equal state and never against a legal one. Its disabled twin on slave_p, and a disabled pair
 * on the master nets, give all four latch nets the same load.
 xmn_kick_delay kick_end hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long and weak, ends the kick 1.3 to 3 ns after the release
@@ -83,7 +83,7 @@ xmn_keep_return keep_return HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 .ends qdiv_latch
 
 .subckt qdiv_driver IN OUT SKEW VDD VSS
-xmn_first first IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 nf=1 $ as the first stage before, so each latch net keeps its 3.2 um of gate load
+xmn_first first IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 nf=1 $ a quarter-size first stage, 3.2 um of gate on each latch net
 xmp_first first IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 nf=1 $ 1.6x the nmos, leans against the latch nets' short high time
 xmn_second second first VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ fan-out near 3 from the first stage
 xmp_second second first VDD VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.914 pd=7.18 ps=14.36 nf=2 $ 2.2x the nmos
@@ -107,7 +107,7 @@ xmn_delay2_p delay2_p delay1_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xmp_delay2_p delay2_p delay1_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
 xmn_delay3_p late_p delay2_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, three gates set a pulse near 50 ps at tt
 xmp_delay3_p late_p delay2_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_edge_p count CKP edge_p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ with the delay, about 0.15 V from count for each full edge
+xmn_edge_p count CKP edge_p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ with the delay, about 0.2 V from count for each full edge
 xmn_late_p edge_p late_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as the upper device
 xmn_delay1_n delay1_n CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP, so both clocks see the same load
 xmp_delay1_n delay1_n CKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
@@ -121,13 +121,13 @@ xmn_late_n edge_n late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436
 * COUNT
 * The pulses pull count down against a weak pull-up, so a few clock periods of edges release the
 * divider while a single flip of the clocks every few ns does not.
-xmp_leak count VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, about 2 uA, recovers a flip of both clocks within about 5 ns
-xcap_count count VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about 8 full edges to the release
+xmp_leak count VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, about 2 uA; flips of both clocks every 3 ns leave count above the trip point at tt, ff and ss -40 C
+xcap_count count VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about five full edges to the release
 xmp_clear count EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ sets count high at once while EN is low
 
 * RELEASE
 xmn_swinging swinging count VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ static, minimum
 xmp_swinging swinging count VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_release HOLD swinging VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives two hold devices, two keeper supplies and the kick
+xmn_release HOLD swinging VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives two hold devices, two keeper supplies and hold_b
 xmp_release HOLD swinging VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 1.5x the nmos
 .ends qdiv_swing
