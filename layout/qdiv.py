@@ -100,26 +100,27 @@ def track_y(net):
 
 
 # SLOTS OF THE LEFT HALF
-# A driver is the skew and trim devices, the three stages and the keeper of its latch net with
-# one finger each of the latch's keeper switches. The centre of each half holds the data pair,
-# the hold devices of two latch nets (nmos on the master's in the left half, pmos on the slave's
-# in the right) and the cross pair that starts the divider (balance on the left, kick on the
-# right) ahead of the clock switches.
+# A driver's body is its skew and trim devices and its last two stages; its head, nearer the
+# latch, is the first stage and the keeper of its latch net with one finger each of the latch's
+# keeper switches. Between the heads and the data pair lie the hold devices of two latch nets
+# (nmos on the master's in the left half, pmos on the slave's in the right) and the cross pair
+# that starts the divider (balance on the left, kick on the right), so that the stretch where
+# the four latch tracks run side by side holds only the data pairs and the clock switches.
 SKEW_START = 0  # from the driver's first slot
 TRIM_START = SKEW_START + SKEW[1] + 2
 LAST_START = TRIM_START + TRIM[1] + 2
 LAST_PAD = LAST_START + LAST_N[1] + 1
 SECOND_START = LAST_PAD + 1
 SECOND_PAD = SECOND_START + SECOND_N[1] + 1
-FIRST_START = SECOND_PAD + 1
-FIRST_PAD = FIRST_START + 2
-KEEP_START = FIRST_PAD + 1
-DRIVER = KEEP_START + 5
-DRIVER_OUTER, DRIVER_INNER = 0, DRIVER
-DATA = 2 * DRIVER
-HOLD_START = DATA + 6
-PAIR = DATA + 11
-CLOCK = DATA + 18
+BODY = SECOND_PAD + 2
+HEAD_PAD, HEAD_KEEP, HEAD = 2, 3, 8  # first stage, its gate contact and the keeper, from the head's first slot
+BODY_OUTER, BODY_INNER = 0, BODY
+HEAD_OUTER, HEAD_INNER = 2 * BODY, 2 * BODY + HEAD
+HOLD_START = 2 * BODY + 2 * HEAD
+PAIR = HOLD_START + 5
+DATA = PAIR + 9
+FIRST_OUTER_Y, FIRST_INNER_Y = P_BOTTOM + 2.4, P_BOTTOM + 2.9  # met2 over the pmos row
+CLOCK = DATA + 6
 CENTRE = CLOCK + 4
 SLOTS = 2 * CENTRE
 
@@ -295,7 +296,7 @@ class Half:
 
     # CIRCUITS
 
-    def driver(self, v, net_in, net_out, kept, outer):
+    def driver(self, v, h, net_in, net_out, kept, outer, first_y, first_from):
         """Three inverting stages from the latch net to the node. The skew device is outermost,
         then the trim device on the last stage's gate bar; their shared net runs on met1 along
         the gate contact row, and the trim drains reach the last stage on met2. The keeper whose
@@ -351,21 +352,24 @@ class Half:
         self.bar(v + LAST_PAD, drains[-1], N_PAD)
         self.bar(v + LAST_PAD, drains[-1], P_PAD)
 
-        # first stage and keeper on one gate bar, contacted between them
+        # first stage and keeper near the latch, on one gate bar contacted between them; the
+        # first stage's drain goes back to the second stage on met2 over the pmos row
         self.gate_column(v + SECOND_PAD)
-        first = v + FIRST_START
+        self.column(v + SECOND_PAD, P_PAD, first_y + 0.16, narrow=True, vias=[first_y])
+        first = h
         nfirst = self.strip(first, 1, True, finger(FIRST_N))
         pfirst = self.strip(first, 1, False, finger(FIRST_P))
-        keep = v + KEEP_START
+        keep = h + HEAD_KEEP
         nkeep = self.strip(keep, 2, True, KEEP_N)
         pkeep = self.strip(keep, 2, False, KEEP_P)
         for nmos, diffusion, keeper in ((True, nfirst, nkeep), (False, pfirst, pkeep)):
-            self.gate([first + 0.5], v + FIRST_PAD, nmos, diffusion, more=[(keep + 0.5, keeper)])
+            self.gate([first + 0.5], h + HEAD_PAD, nmos, diffusion, more=[(keep + 0.5, keeper)])
         self.rail_columns([first + 1], ndiff=nfirst, pdiff=pfirst)
-        self.drain_stubs([first], nfirst, pfirst, near=True)
-        self.bar(v + SECOND_PAD, first, N_PAD)
-        self.bar(v + SECOND_PAD, first, P_PAD)
-        self.pad_column(v + FIRST_PAD, net_in)
+        near_n = (nfirst[1] - 0.4, nfirst[1])
+        self.column(first, near_n[0], first_y + 0.16, contacts=[near_n, pfirst], vias=[first_y], narrow=True)
+        ends = [self.x(v + SECOND_PAD), self.x(first), self.x(first_from)]
+        box(MET2, min(ends) - 0.16, first_y - 0.15, max(ends) + 0.16, first_y + 0.15)
+        self.pad_column(h + HEAD_PAD, net_in)
         self.drain_column(keep, kept, nkeep, pkeep)
 
         # keeper switches: return on hold_b beside the nmos, supply on hold beside the pmos
@@ -566,13 +570,15 @@ def mim(x, y, size, plate):
 # PLACEMENT
 left = Half(False)
 right = Half(True)
-left.driver(DRIVER_OUTER, "master_p", "I", "master_n", "SKI")
-left.driver(DRIVER_INNER, "master_n", "IB", "master_p", None)
+# The first stage's drain runs back to its second stage over the same length in both drivers.
+first_length = HEAD_OUTER - SECOND_PAD
+for half, nets in ((left, ("master_p", "I", "master_n", "SKI", "master_n", "IB", "master_p")),
+                   (right, ("slave_p", "Q", "slave_n", "SKQ", "slave_n", "QB", "slave_p"))):
+    half.driver(BODY_OUTER, HEAD_OUTER, *nets[:4], FIRST_OUTER_Y, SECOND_PAD)
+    half.driver(BODY_INNER, HEAD_INNER, *nets[4:], None, FIRST_INNER_Y, HEAD_INNER - first_length)
 left.latch(DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
 left.hold("master_p", "master_n", True)
 left.pair("master_p", "master_n", "balance", "balance")
-right.driver(DRIVER_OUTER, "slave_p", "Q", "slave_n", "SKQ")
-right.driver(DRIVER_INNER, "slave_n", "QB", "slave_p", None)
 right.latch(DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", flip=True)
 right.hold("slave_p", "slave_n", False)
 right.pair("slave_n", "slave_p", "kick", "kick_dummy")
@@ -890,8 +896,8 @@ box(MET2, right.kick_x - 0.1, KICK_Y - 0.1, end.x(10) + 0.1, KICK_Y + 0.1)
 
 # KEEPER SWITCHES, one pair a latch, over both drivers of its half
 for half in (left, right):
-    half.strap(DRIVER_OUTER, DRIVER_INNER + KEEP_START + 1, KEEP_Y)
-    half.strap(DRIVER_INNER - DRIVER + KEEP_START + 1, DRIVER_INNER + KEEP_START + 1, KEEP_RETURN_Y)
+    half.strap(HEAD_OUTER + HEAD_KEEP + 1, HEAD_INNER + HEAD_KEEP + 1, KEEP_Y)
+    half.strap(HEAD_OUTER + HEAD_KEEP + 1, HEAD_INNER + HEAD_KEEP + 1, KEEP_RETURN_Y)
 
 # RAILS, TAPS AND WELLS
 box(MET1, west, VSS_RAIL[0], east, VSS_RAIL[1])
@@ -915,7 +921,7 @@ box(PSDM, inner_west, P_BOTTOM - 0.125, inner_east, P_BOTTOM + P_HEIGHT + 0.125)
 for half in (left, right):
     box(LVTN, half.x(DATA) - 0.345 * half.sign, N_TOP - N_HEIGHT - 0.2, half.x(DATA + 4) + 0.345 * half.sign, N_TOP + 0.2)
 for half in (left, right):
-    for v in (DRIVER_OUTER, DRIVER_INNER):
+    for v in (BODY_OUTER, BODY_INNER):
         box(LVTN, half.x(v) - 0.345 * half.sign, N_TOP - finger(SKEW) - 0.2, half.x(v + SKEW[1]) + 0.345 * half.sign, N_TOP + 0.2)
 box(LVTN, left.x(CLOCK + 2) - 0.345, N_TOP - N_HEIGHT - 0.2, right.x(CLOCK + 2) + 0.345, N_TOP + 0.2)
 box(NPC, inner_west, N_PAD - 0.185, inner_east, N_PAD + 0.185)
