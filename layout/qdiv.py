@@ -86,7 +86,7 @@ HOLD_B_Y = 1.7  # met3 under the nmos row
 KEEP_RETURN_Y = 2.2  # met2 under the keepers
 OUT_Y = N_TOP - 0.25  # met2 from the trim drains to the last stage
 KEEP_Y = P_BOTTOM + KEEP_P + 0.45  # met2 over the pmos row
-REFERENCE_Y = P_BOTTOM + 3.45  # met2 over the pmos row
+REFERENCE_Y = P_BOTTOM + 4.2  # met2 along the top of the pmos row
 assert finger(KEEP_SUPPLY) == KEEP_P and finger(KEEP_RETURN) == KEEP_N
 
 # Latch nets from the bottom of the channel. Master and slave alternate, so a net's
@@ -570,12 +570,12 @@ def mim(x, y, size, plate):
 # PLACEMENT
 left = Half(False)
 right = Half(True)
-# The first stage's drain runs back to its second stage over the same length in both drivers.
-first_length = HEAD_OUTER - SECOND_PAD
+# The first stage's drain runs back to its second stage on a strap over the same stretch in both
+# drivers.
 for half, nets in ((left, ("master_p", "I", "master_n", "SKI", "master_n", "IB", "master_p")),
                    (right, ("slave_p", "Q", "slave_n", "SKQ", "slave_n", "QB", "slave_p"))):
-    half.driver(BODY_OUTER, HEAD_OUTER, *nets[:4], FIRST_OUTER_Y, SECOND_PAD)
-    half.driver(BODY_INNER, HEAD_INNER, *nets[4:], None, FIRST_INNER_Y, HEAD_INNER - first_length)
+    half.driver(BODY_OUTER, HEAD_OUTER, *nets[:4], FIRST_OUTER_Y, HEAD_INNER)
+    half.driver(BODY_INNER, HEAD_INNER, *nets[4:], None, FIRST_INNER_Y, SECOND_PAD)
 left.latch(DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
 left.hold("master_p", "master_n", True)
 left.pair("master_p", "master_n", "balance", "balance")
