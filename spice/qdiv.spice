@@ -98,24 +98,36 @@ xmn_skew trim SKEW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.725 as=1.
 .subckt qdiv_swing CKP CKN EN HOLD VDD VSS
 
 * EDGE PULSES
-* Each clock is coupled into its own node, held at VSS by a resistor, so only edges reach the counter.
-xcap_p CKP pulse_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, a small load on the clock
-xres_p pulse_p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24 $ 22 kOhm, pulses of about 0.25 ns
-xclamp_p VSS VSS pulse_p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ clamps the falling edge's dip
-xcap_n CKN pulse_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as on CKP
-xres_n pulse_n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24 $ as on CKP
-xclamp_n VSS VSS pulse_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ as on CKP
+* Each rising clock edge opens a stack for the delay of three inverters, which takes a fixed charge
+* from count. Edges are counted rather than levels, because the clocks can rest at either rail and
+* flip once while CORP and CORN settle.
+xmn_delay1_p delay1_p CKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, about 1.5 fF on the clock with the stack gate
+xmp_delay1_p delay1_p CKP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_delay2_p delay2_p delay1_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+xmp_delay2_p delay2_p delay1_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_delay3_p late_p delay2_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, three gates set a pulse near 50 ps at tt
+xmp_delay3_p late_p delay2_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_edge_p count CKP edge_p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ with the delay, about 0.2 V from count for each full edge
+xmn_late_p edge_p late_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as the upper device
+xmn_delay1_n delay1_n CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP, so both clocks see the same load
+xmp_delay1_n delay1_n CKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
+xmn_delay2_n delay2_n delay1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
+xmp_delay2_n delay2_n delay1_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
+xmn_delay3_n late_n delay2_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
+xmp_delay3_n late_n delay2_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
+xmn_edge_n count CKN edge_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
+xmn_late_n edge_n late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
 
-* COUNTER
-xmn_count_p count pulse_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 $ long, a few uA a pulse
-xmn_count_n count pulse_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 $ as on CKP
-xmp_leak count VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 $ about 1 uA, recovers from single edges
-xmp_reset count EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ count held high while EN is low
-xcap_count count VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF
+* COUNT
+* The pulses pull count down against a weak pull-up, so a few clock periods of edges release the
+* divider while a single flip of the clocks every few ns does not.
+xmp_leak count VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, about 2 uA; flips of both clocks every 3 ns leave count above the trip point at tt, ff and ss -40 C
+xcap_count count VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about five full edges to the release
+xmp_clear count EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ sets count high at once while EN is low
 
 * RELEASE
-xmn_run run count VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmp_run run count VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xmn_hold HOLD run VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmp_hold HOLD run VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+xmn_swinging swinging count VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ static, minimum
+xmp_swinging swinging count VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_release HOLD swinging VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives two hold devices, two keeper supplies and hold_b
+xmp_release HOLD swinging VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 1.5x the nmos
 .ends qdiv_swing
