@@ -37,15 +37,13 @@ CLOCK_N = (4.0, 2)
 CLOCK_P = (10.5, 4)
 
 # Swing detector
-CLAMP = 0.42
-COUNT_W, COUNT_L = 0.42, 0.5
-LEAK = (0.42, 8.0)  # width and length
-RESET = 1.0
-RUN_N, RUN_P = 0.42, 0.84
-RELEASE_N, RELEASE_P = 0.84, 1.68
-SETTLE_L = 24.0
-COUPLER_C = 2.0
-COUNT_C = 4.0
+DELAY_N, DELAY_P = 0.42, 0.84
+EDGE = 0.84  # the edge and late stacks
+LEAK = (0.42, 4.0)  # width and length
+CLEAR = 1.0
+SWINGING_N, SWINGING_P = 0.42, 0.84
+RELEASE_N, RELEASE_P = 0.84, 1.26
+COUNT_C = 5.0
 
 # Mid-scale reference and the trim capacitors
 REFERENCE_L = 60.0
@@ -643,58 +641,64 @@ west = left.x(-7.5)
 # SWING DETECTOR, HOLD_B AND KICK DELAY
 # Their own group beyond the right end of the drivers, in the same rows, with its own tracks in
 # the channel. Each inverter has its rail strip and gate contact on one slot and its output on
-# the next.
+# the next; the inverters of the CKN chain are drawn mirrored.
 end = End(right.x(-8.5))
-HOLD_T = COUNT_T = end_track(0)
-PULSE_P_T, KICK_END_T, PULSE_N_T = end_track(1), end_track(2), end_track(3)
+COUNT_T, HOLD_B_T, HOLD_T, KICK_END_T = (end_track(index) for index in range(4))
 CKP_Y, CKN_Y = sum(VSS_RAIL) / 2, VDD_RAIL[1] - 0.07  # met4 over the rails, far apart
 
 
 def unit(slot, size_n, size_p, mirrored=False):
-    """A one-finger inverter: rail and gate contact on one slot, output on the other."""
+    """A one-finger inverter: rail and gate contact on slot, output on the slot beside it."""
     out, rail = (slot, slot + 1) if mirrored else (slot + 1, slot)
-    ndiff = end.strip(slot, 1, True, size_n) if size_n else None
-    pdiff = end.strip(slot, 1, False, size_p) if size_p else None
+    ndiff = end.strip(min(out, rail), 1, True, size_n) if size_n else None
+    pdiff = end.strip(min(out, rail), 1, False, size_p) if size_p else None
     if ndiff:
-        end.gate([slot + 0.5], rail, True, ndiff)
+        end.gate([min(out, rail) + 0.5], rail, True, ndiff)
     if pdiff:
-        end.gate([slot + 0.5], rail, False, pdiff)
+        end.gate([min(out, rail) + 0.5], rail, False, pdiff)
     end.rail_columns([rail], ndiff=ndiff, pdiff=pdiff)
     if ndiff and pdiff:
         end.gate_column(rail)
         end.column(out, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
-    return ndiff, pdiff
+    return ndiff, pdiff, out, rail
 
 
 def track_via(slot, y):
+    square(VIA1, end.x(slot), y, 0.15)
+    box(MET1, end.x(slot) - 0.13, y - 0.16, end.x(slot) + 0.13, y + 0.16)
+    box(MET2, end.x(slot) - 0.16, y - 0.13, end.x(slot) + 0.16, y + 0.13)
+
+
+def clock_pad(slot, line_y):
+    """A clock gate contact on the nmos row taken up to met4 and on to its line over a rail."""
     x = end.x(slot)
-    square(VIA1, x, y, 0.15)
-    box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    via_stack(x, N_PAD, MET3)
+    square(VIA3, x, N_PAD, 0.2)
+    box(MET3, x - 0.2, N_PAD - 0.3, x + 0.2, N_PAD + 0.3)
+    box(MET4, x - 0.165, min(N_PAD, line_y) - 0.2, x + 0.165, max(N_PAD, line_y) + 0.2)
 
 
-def track(first, last, y):
-    box(MET2, end.x(first) - 0.16, y - 0.07, end.x(last) + 0.16, y + 0.07)
-
-
-# hold_b inverter, its gate on hold and its output on the hold_b line
-ndiff, pdiff = unit(0, HOLD_B_N, HOLD_B_P)
+# hold_b inverter, its gate on hold and its output on the hold_b line and track
+ndiff, pdiff, out, rail = unit(0, HOLD_B_N, HOLD_B_P)
 via_stack(end.x(0), N_PAD, MET3)
 hold_stubs = left.hold_stubs + right.hold_stubs + [(end.x(0), N_PAD)]
 track_via(0, HOLD_T)
 end.column(1, HOLD_B_Y, ndiff[0], narrow=True)
 via_stack(end.x(1), HOLD_B_Y, MET3)
+track_via(1, HOLD_B_T)
+hold_b_end = end.x(1)
 
 # kick delay: its pmos here, its long nmos under the detector
-ndiff, pdiff = unit(3, None, KICK_DELAY_P)
-end.column(3, HOLD_B_Y, P_PAD + 0.145)
-via_stack(end.x(3), HOLD_B_Y, MET3)
+ndiff, pdiff, out, rail = unit(3, None, KICK_DELAY_P)
+end.column(3, HOLD_B_T - 0.16, P_PAD + 0.145, narrow=True)
+box(MET1, end.x(3) - 0.13, P_PAD - 0.145, end.x(3) + 0.13, P_PAD + 0.145)
+track_via(3, HOLD_B_T)
 end.column(4, N_PAD - 0.145, pdiff[1], contacts=[pdiff], narrow=True)
 track_via(4, KICK_END_T)
 end.bar(4, 5, N_PAD)
 
 # kick window and enable in one diffusion: kick, window, stack, enable, VSS, enable, stack,
-# window, kick; the two stack strips are joined by li under the diffusion
+# window, kick
 stack = end.strip(6, 4, True, finger(KICK_WINDOW))
 end.gate([6.5], 5, True, stack)
 end.gate([7.5, 8.5], 8, True, stack)
@@ -703,68 +707,64 @@ end.rail_columns([8], ndiff=stack)
 for slot in (6, 10):
     end.column(slot, KICK_Y - 0.16, stack[1], contacts=[stack], vias=[KICK_Y])
 for slot in (7, 9):
-    box(LI, end.x(slot) - 0.085, 0.9, end.x(slot) + 0.085, stack[0])
-box(LI, end.x(7) - 0.085, 0.9, end.x(9) + 0.085, 1.07)
+    end.column(slot, stack[0], N_PAD + 0.145, contacts=[stack], vias=[N_PAD])
+end.strap(7, 9, N_PAD)
 box(MET1, end.x(5) - 0.13, N_PAD - 0.145, end.x(5) + 0.13, N_PAD + 0.145)
-via_stack(end.x(8), N_PAD, MET3)
-hold_b_stubs = [end.x(8)]
+end.column(8, N_PAD - 0.145, HOLD_B_T, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
+track_via(8, HOLD_B_T)
 end.column(11, N_PAD - 0.145, KICK_END_T, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
 track_via(11, KICK_END_T)
+box(MET2, end.x(1) - 0.16, HOLD_B_T - 0.07, end.x(15) + 0.16, HOLD_B_T + 0.07)
 
-# release inverter (hold on slot 14) and run inverter (run on slot 17), mirrored
-unit(14, RELEASE_N, RELEASE_P, mirrored=True)
-track_via(14, HOLD_T)
-track(0, 14, HOLD_T)
-unit(17, RUN_N, RUN_P, mirrored=True)
-end.bar(15, 17, N_PAD)
-end.bar(15, 17, P_PAD)
-track_via(18, COUNT_T)
+# CKP delay chain and edge stack
+for slot in (13, 16, 19):
+    unit(slot, DELAY_N, DELAY_P)
+end.bar(14, 16, P_PAD)
+end.bar(17, 19, P_PAD)
+end.bar(20, 22, N_PAD)
+clock_pad(13, CKP_Y)
+edge = end.strip(22, 2, True, EDGE)
+end.gate([22.5], 22, True, edge)
+end.gate([23.5], 25, True, edge)
+end.rail_columns([22], ndiff=edge)
+clock_pad(25, CKP_Y)
+box(MET1, end.x(25) - 0.13, N_PAD - 0.145, end.x(25) + 0.13, N_PAD + 0.145)
 
-# clamps, gates on VSS through the rail column of their shared source
-ndiff = end.strip(21, 2, True, CLAMP)
-end.gate([21.5, 22.5], 22, True, ndiff)
-end.column(22, sum(VSS_RAIL) / 2, N_PAD + 0.145, contacts=[ndiff])
-track_column(end.x(21), ndiff[1] - 0.4, PULSE_P_T, contacts=[ndiff])
-track_column(end.x(23), ndiff[1] - 0.4, PULSE_N_T, contacts=[ndiff])
+# CKN edge stack and delay chain, mirrored
+edge = end.strip(28, 2, True, EDGE)
+end.gate([28.5], 27, True, edge)
+end.gate([29.5], 30, True, edge)
+end.rail_columns([30], ndiff=edge)
+clock_pad(27, CKN_Y)
+box(MET1, end.x(27) - 0.13, N_PAD - 0.145, end.x(27) + 0.13, N_PAD + 0.145)
+for slot in (33, 36, 39):
+    unit(slot, DELAY_N, DELAY_P, mirrored=True)
+end.bar(30, 33, N_PAD)
+end.bar(34, 36, P_PAD)
+end.bar(37, 39, P_PAD)
+clock_pad(40, CKN_Y)
+for slot in (24, 28):
+    end.column(slot, edge[0], COUNT_T + 0.16, contacts=[edge], vias=[COUNT_T], narrow=True)
 
-# counting pair, gates on the pulses; sources at both ends, count between
-source = end.x(25)
-strips = [source, source + COUNT_L + 0.31, source + 2 * COUNT_L + 0.62]
-low = N_TOP - COUNT_W
-box(DIFF, strips[0] - 0.145, low, strips[2] + 0.145, N_TOP)
-for x in strips:
-    box(LI, x - 0.085, low, x + 0.085, N_TOP)
-    for y in spread(low + 0.08, N_TOP - 0.08, 0.17, 0.34):
-        square(LICON, x, y, 0.17)
-gates = [strips[0] + 0.155 + COUNT_L / 2, strips[1] + 0.155 + COUNT_L / 2]
-for x in gates:
-    box(POLY, x - COUNT_L / 2, low - 0.13, x + COUNT_L / 2, N_PAD + 0.165)
-box(POLY, strips[0] - 0.135, N_PAD - 0.165, gates[0] + COUNT_L / 2, N_PAD + 0.165)
-box(POLY, gates[1] - COUNT_L / 2, N_PAD - 0.165, strips[2] + 0.135, N_PAD + 0.165)
-for x, y in ((strips[0], PULSE_P_T), (strips[2], PULSE_N_T)):
-    poly_pad(x, N_PAD)
-    box(MET1, x - 0.13, sum(VSS_RAIL) / 2, x + 0.13, N_TOP)
-    for y1 in spread(low + 0.06, N_TOP - 0.06, 0.17, 0.36):
-        square(MCON, x, y1, 0.17)
-    track_column(x, N_PAD, y)
-track_column(strips[1], N_TOP - 0.4, COUNT_T, contacts=[(low, N_TOP)])
+# swinging and release inverters, the release's output on hold
+unit(42, SWINGING_N, SWINGING_P)
+track_via(42, COUNT_T)
+unit(45, RELEASE_N, RELEASE_P)
+end.bar(43, 45, P_PAD)
+track_via(46, HOLD_T)
+box(MET2, end.x(0) - 0.16, HOLD_T - 0.07, end.x(46) + 0.16, HOLD_T + 0.07)
 
-# reset pmos, count on slot 30 and gate on EN
-pdiff = end.strip(30, 1, False, RESET)
-end.gate([30.5], 31, False, pdiff)
-end.rail_columns([31], pdiff=pdiff)
-box(MET1, end.x(31) - 0.16, P_PAD - 0.145, end.x(31) + 0.16, P_PAD + 0.145)
-label(MET1_LABEL, MET1_PIN, "EN", end.x(31), P_PAD)
+# clear pmos, gate on EN, and the leak pmos along the top of the pmos row from the clear's drain,
+# its gate on VSS through its own column in slot 41
+pdiff = end.strip(48, 1, False, CLEAR)
+end.gate([48.5], 49, False, pdiff)
+end.rail_columns([49], pdiff=pdiff)
+box(MET1, end.x(49) - 0.13, P_PAD - 0.175, end.x(49) + 0.13, P_PAD + 0.175)
+label(MET1_LABEL, MET1_PIN, "EN", end.x(49), P_PAD)
 leak_low = P_BOTTOM + P_HEIGHT - LEAK[0]
-end.column(30, COUNT_T - 0.16, P_BOTTOM + P_HEIGHT, contacts=[pdiff, (leak_low, P_BOTTOM + P_HEIGHT)], vias=[COUNT_T])
-track(18, 30, COUNT_T)
-count_x = end.x(30)
-via_stack(count_x, P_PAD, MET3)
-square(VIA3, count_x, P_PAD, 0.2)
-box(MET3, count_x - 0.2, P_PAD - 0.3, count_x + 0.2, P_PAD + 0.3)
-
-# leak pmos along the top of the pmos row from the reset's drain, gate on VSS through slot 13
-drain = end.x(30)
+end.column(48, COUNT_T - 0.16, P_BOTTOM + P_HEIGHT, contacts=[pdiff, (leak_low, P_BOTTOM + P_HEIGHT)], vias=[COUNT_T])
+box(MET2, end.x(24) - 0.16, COUNT_T - 0.07, end.x(48) + 0.16, COUNT_T + 0.07)
+drain = end.x(48)
 vdd_strip = drain - LEAK[1] - 0.31
 box(DIFF, vdd_strip - 0.145, leak_low, drain + 0.145, P_BOTTOM + P_HEIGHT)
 for x in (vdd_strip, drain):
@@ -772,7 +772,7 @@ for x in (vdd_strip, drain):
     for y in spread(leak_low + 0.08, P_BOTTOM + P_HEIGHT - 0.08, 0.17, 0.34):
         square(LICON, x, y, 0.17)
 box(POLY, vdd_strip + 0.155, leak_low - 0.13, drain - 0.155, P_BOTTOM + P_HEIGHT + 0.13)
-leak_pad = end.x(13), leak_low - 0.33
+leak_pad = end.x(41), leak_low - 0.33
 box(POLY, leak_pad[0] - 0.135, leak_pad[1] - 0.165, leak_pad[0] + 0.135, leak_low)
 poly_pad(*leak_pad)
 box(NPC, leak_pad[0] - 0.185, leak_pad[1] - 0.185, leak_pad[0] + 0.185, leak_pad[1] + 0.185)
@@ -780,62 +780,46 @@ box(MET1, leak_pad[0] - 0.13, sum(VSS_RAIL) / 2, leak_pad[0] + 0.13, leak_pad[1]
 box(MET1, vdd_strip - 0.13, leak_low, vdd_strip + 0.13, sum(VDD_RAIL) / 2)
 for y in spread(leak_low + 0.06, P_BOTTOM + P_HEIGHT - 0.06, 0.17, 0.36):
     square(MCON, vdd_strip, y, 0.17)
+count_y = leak_low - 1.2
+via_stack(drain, count_y, MET3)
+square(VIA3, drain, count_y, 0.2)
+box(MET3, drain - 0.2, count_y - 0.3, drain + 0.2, count_y + 0.3)
 
-# long kick delay nmos under the detector, from the VSS column in slot 13, gate on hold_b
-source, drain_x = end.x(13), end.x(13) + KICK_DELAY_N[1] + 0.31
+# long kick delay nmos under the detector, gate on hold_b through slot 15
+source, drain_x = end.x(12), end.x(12) + KICK_DELAY_N[1] + 0.31
 low, high = N_TOP - N_HEIGHT, N_TOP - N_HEIGHT + KICK_DELAY_N[0]
 box(DIFF, source - 0.145, low, drain_x + 0.145, high)
 for x in (source, drain_x):
     box(LI, x - 0.085, low, x + 0.085, high)
     for y in spread(low + 0.08, high - 0.08, 0.17, 0.34):
         square(LICON, x, y, 0.17)
-    for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
-        square(MCON, x, y, 0.17)
 box(POLY, source + 0.155, low - 0.13, drain_x - 0.155, high + 0.13)
-gate_pad = end.x(19), HOLD_B_Y
+gate_pad = end.x(15), high + 0.3
 box(POLY, gate_pad[0] - 0.135, high, gate_pad[0] + 0.135, gate_pad[1] + 0.165)
 poly_pad(*gate_pad)
 box(NPC, gate_pad[0] - 0.185, gate_pad[1] - 0.185, gate_pad[0] + 0.185, gate_pad[1] + 0.185)
-via_stack(*gate_pad, MET3)
-hold_b_end = gate_pad[0]
-box(MET1, drain_x - 0.13, low, drain_x + 0.13, KICK_END_T + 0.16)
-track_column(drain_x, low, KICK_END_T)
-box(MET2, end.x(4) - 0.16, KICK_END_T - 0.07, drain_x + 0.16, KICK_END_T + 0.07)
-end_east = end.x(31) + 0.145 + 0.6
+end.column(15, gate_pad[1], HOLD_B_T, narrow=True)
+track_via(15, HOLD_B_T)
+box(MET1, source - 0.13, low, source + 0.13, KICK_END_T + 0.16)
+for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
+    square(MCON, source, y, 0.17)
+track_via(12, KICK_END_T)
+box(MET2, end.x(4) - 0.16, KICK_END_T - 0.07, end.x(12) + 0.16, KICK_END_T + 0.07)
+box(MET1, drain_x - 0.13, sum(VSS_RAIL) / 2, drain_x + 0.13, high)
+for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
+    square(MCON, drain_x, y, 0.17)
+end_east = end.x(49) + 0.145 + 0.6
 
 # REFERENCE FIELD
-# The resistors lie out of the well, with the capacitors over them: the clock couplers in a
-# column at the near end, CKP's at the bottom and CKN's at the top, then one VSS plate for the
-# count and reference capacitors.
+# The two resistors lie out of the well, with the count and reference capacitors on one VSS plate
+# over them.
 field = end_east + 1.2
-pulse_p_low, pulse_p_high, x = resistor(field, 4, SETTLE_L)
-pulse_n_low, pulse_n_high, x = resistor(x, 4, SETTLE_L)
-top_low, top_high, x = resistor(x, 7, REFERENCE_L)
+top_low, top_high, x = resistor(field, 7, REFERENCE_L)
 bottom_first, bottom_last, x = resistor(x, 8, REFERENCE_L)
 runs_end = x - RUN_PITCH + 0.175
 
-coupler_x = field
-coupler_p_y = FIELD[0] - 0.15
-coupler_n_y = VDD_RAIL[0] - 0.65 - COUPLER_C
-mim(coupler_x, coupler_p_y, COUPLER_C, (coupler_x - 0.2, coupler_p_y - 0.2, coupler_x + COUPLER_C + 0.2, PULSE_P_T + 0.3))
-mim(coupler_x, coupler_n_y, COUPLER_C, (coupler_x - 0.8, coupler_n_y - 0.2, coupler_x + COUPLER_C + 0.2, coupler_n_y + COUPLER_C + 0.2))
-track(21, 21, PULSE_P_T)
-box(MET2, end.x(21) - 0.16, PULSE_P_T - 0.07, pulse_p_high[0] + 0.07, PULSE_P_T + 0.07)
-square(VIA2, coupler_x + COUPLER_C / 2, PULSE_P_T, 0.2)
-square(MET2, coupler_x + COUPLER_C / 2, PULSE_P_T, 0.37)
-box(MET2, end.x(23) - 0.16, PULSE_N_T - 0.07, pulse_n_high[0] + 0.07, PULSE_N_T + 0.07)
-riser = coupler_x - 0.5
-box(MET2, riser - 0.07, PULSE_N_T, riser + 0.07, coupler_n_y + 0.5)
-square(VIA2, riser, coupler_n_y + 0.5, 0.2)
-box(MET2, riser - 0.185, coupler_n_y + 0.5 - 0.185, riser + 0.185, coupler_n_y + 0.5 + 0.185)
-for (x, (y1, y2)), y in ((pulse_p_high, PULSE_P_T), (pulse_n_high, PULSE_N_T)):
-    box(MET1, x - 0.125, y1, x + 0.125, y)
-    box(MET1, x - 0.14, y - 0.16, x + 0.14, y + 0.16)
-    square(VIA1, x, y, 0.15)
-    box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-
 # count and reference capacitors on one VSS plate, joined to the rail along its bottom
-plate_left = coupler_x + COUPLER_C + 0.2 + 1.2
+plate_left = field - 0.2
 count_cap = (plate_left + 0.2, FIELD[0] + 0.45)
 reference_cap = (count_cap[0] + COUNT_C + 0.9, 0.6)
 plate_top = reference_cap[1] + REFERENCE_C + 0.2
@@ -847,8 +831,8 @@ for x in spread(plate_left + 0.3, plate_right - 0.3, 0.2, 1.0):
     square(VIA2, x, 0.35, 0.2)
     square(MET2, x, 0.35, 0.37)
     square(VIA1, x, 0.35, 0.15)
-box(MET4, count_x - 0.165, P_PAD - 0.165, count_cap[0] + 1.0, P_PAD + 0.165)
-box(MET4, count_cap[0] + 0.135, count_cap[1] + COUNT_C - 0.5, count_cap[0] + 1.0, P_PAD + 0.165)
+box(MET4, end.x(48) - 0.165, count_y - 0.165, count_cap[0] + 1.0, count_y + 0.165)
+box(MET4, count_cap[0] + 0.135, count_cap[1] + COUNT_C - 0.5, count_cap[0] + 1.0, count_y + 0.165)
 island = (plate_right + 1.5, REFERENCE_Y)
 box(MET4, reference_cap[0] + REFERENCE_C - 0.5, island[1] - 0.3, island[0] + 0.3, island[1] + 0.3)
 square(VIA3, *island, 0.2)
@@ -862,8 +846,8 @@ box(NPC, field - 0.27, FIELD[0] - 0.095, runs_end + 0.095, FIELD[1] + 0.095)
 east = field_end + 1.0
 
 # resistor heads: VSS down to the rail, VDD up to its rail, the reference onto a met2 line
-for x, (y1, y2) in (pulse_p_low, pulse_n_low, bottom_last):
-    box(MET1, x - 0.125, sum(VSS_RAIL) / 2, x + 0.125, y1 + 0.1)
+x, (y1, y2) = bottom_last
+box(MET1, x - 0.125, sum(VSS_RAIL) / 2, x + 0.125, y1 + 0.1)
 x, (y1, y2) = top_high
 box(MET1, x - 0.125, y2 - 0.1, x + 0.125, sum(VDD_RAIL) / 2)
 reference_low = FIELD[0] - 0.05
@@ -875,23 +859,19 @@ riser = top_low[0]
 box(MET2, riser - 0.15, reference_low, riser + 0.15, REFERENCE_Y + 0.15)
 box(MET2, west + 0.2, REFERENCE_Y - 0.15, island[0] + 0.2, REFERENCE_Y + 0.15)
 
-# CLOCKS TO THE COUPLERS
+# CLOCKS TO THE DETECTOR
 # Met4 spurs leave the clock lines at the centre, CKP's down over the VSS rail and CKN's up over
 # the VDD rail, far apart, since the clocks switch in opposite directions.
-drop = coupler_x + COUPLER_C / 2
-for y, spur, line_y, plate in ((N_PAD, centre - PITCH, CKP_Y, coupler_p_y + 0.5), (P_PAD, centre + PITCH, CKN_Y, coupler_n_y + COUPLER_C - 0.5)):
+for y, spur, line_y, last in ((N_PAD, centre - PITCH, CKP_Y, end.x(25)), (P_PAD, centre + PITCH, CKN_Y, end.x(40))):
     square(VIA3, spur, y, 0.2)
     box(MET4, spur - 0.165, min(y, line_y) - 0.2, spur + 0.165, max(y, line_y) + 0.2)
-    box(MET4, spur - 0.165, line_y - 0.15, drop + 0.3, line_y + 0.15)
-    box(MET4, drop - 0.3, min(plate, line_y) - 0.15, drop + 0.3, max(plate, line_y) + 0.15)
+    box(MET4, spur - 0.165, line_y - 0.15, last + 0.165, line_y + 0.15)
 
 # HOLD LINES
 box(MET3, west + 0.2, HOLD_Y - 0.15, end.x(0) + 0.2, HOLD_Y + 0.15)
 for x, y in hold_stubs:
     box(MET3, x - 0.15, HOLD_Y - 0.15, x + 0.15, y)
 box(MET3, west + 0.2, HOLD_B_Y - 0.15, hold_b_end + 0.2, HOLD_B_Y + 0.15)
-for x in hold_b_stubs:
-    box(MET3, x - 0.15, HOLD_B_Y - 0.15, x + 0.15, N_PAD)
 box(MET2, right.kick_x - 0.1, KICK_Y - 0.1, end.x(10) + 0.1, KICK_Y + 0.1)
 
 # KEEPER SWITCHES, one pair a latch, over both drivers of its half
