@@ -645,6 +645,7 @@ west = left.x(-7.5)
 end = End(right.x(-8.5))
 COUNT_T, HOLD_B_T, HOLD_T, KICK_END_T = (end_track(index) for index in range(4))
 CKP_Y, CKN_Y = sum(VSS_RAIL) / 2, VDD_RAIL[1] - 0.07  # met4 over the rails, far apart
+CKP_TRIM = 17.0  # um
 
 
 def unit(slot, size_n, size_p, mirrored=False):
@@ -669,13 +670,13 @@ def track_via(slot, y):
     box(MET2, end.x(slot) - 0.16, y - 0.13, end.x(slot) + 0.16, y + 0.13)
 
 
-def clock_pad(slot, line_y):
-    """A clock gate contact on the nmos row taken up to met4 and on to its line over a rail."""
+def clock_pad(slot, line_y, y=N_PAD):
+    """A clock gate contact taken up to met4 at a gate contact row and on to its line over a rail."""
     x = end.x(slot)
-    via_stack(x, N_PAD, MET3)
-    square(VIA3, x, N_PAD, 0.2)
-    box(MET3, x - 0.2, N_PAD - 0.3, x + 0.2, N_PAD + 0.3)
-    box(MET4, x - 0.165, min(N_PAD, line_y) - 0.2, x + 0.165, max(N_PAD, line_y) + 0.2)
+    via_stack(x, y, MET3)
+    square(VIA3, x, y, 0.2)
+    box(MET3, x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+    box(MET4, x - 0.165, min(y, line_y) - 0.2, x + 0.165, max(y, line_y) + 0.2)
 
 
 # hold_b inverter, its gate on hold and its output on the hold_b line and track
@@ -735,14 +736,15 @@ edge = end.strip(28, 2, True, EDGE)
 end.gate([28.5], 27, True, edge)
 end.gate([29.5], 30, True, edge)
 end.rail_columns([30], ndiff=edge)
-clock_pad(27, CKN_Y)
+end.column(27, N_PAD, P_PAD, narrow=True)
+clock_pad(27, CKN_Y, P_PAD)
 box(MET1, end.x(27) - 0.13, N_PAD - 0.145, end.x(27) + 0.13, N_PAD + 0.145)
 for slot in (33, 36, 39):
     unit(slot, DELAY_N, DELAY_P, mirrored=True)
 end.bar(30, 33, N_PAD)
 end.bar(34, 36, P_PAD)
 end.bar(37, 39, P_PAD)
-clock_pad(40, CKN_Y)
+clock_pad(40, CKN_Y, P_PAD)
 for slot in (24, 28):
     end.column(slot, edge[0], COUNT_T + 0.16, contacts=[edge], vias=[COUNT_T], narrow=True)
 
@@ -861,11 +863,14 @@ box(MET2, west + 0.2, REFERENCE_Y - 0.15, island[0] + 0.2, REFERENCE_Y + 0.15)
 
 # CLOCKS TO THE DETECTOR
 # Met4 spurs leave the clock lines at the centre, CKP's down over the VSS rail and CKN's up over
-# the VDD rail, far apart, since the clocks switch in opposite directions.
-for y, spur, line_y, last in ((N_PAD, centre - PITCH, CKP_Y, end.x(25)), (P_PAD, centre + PITCH, CKN_Y, end.x(40))):
+# the VDD rail, far apart, since the clocks switch in opposite directions. CKN's route is the
+# longer, so CKP's line runs on beyond its spur by CKP_TRIM to give both clocks the same load, as
+# extracted, and so the same edges.
+for y, spur, line_y, first, last in ((N_PAD, centre - PITCH, CKP_Y, centre - PITCH - CKP_TRIM, end.x(25)),
+                                     (P_PAD, centre + PITCH, CKN_Y, centre + PITCH, end.x(40))):
     square(VIA3, spur, y, 0.2)
     box(MET4, spur - 0.165, min(y, line_y) - 0.2, spur + 0.165, max(y, line_y) + 0.2)
-    box(MET4, spur - 0.165, line_y - 0.15, last + 0.165, line_y + 0.15)
+    box(MET4, first - 0.165, line_y - 0.15, last + 0.165, line_y + 0.15)
 
 # HOLD LINES
 box(MET3, west + 0.2, HOLD_Y - 0.15, end.x(0) + 0.2, HOLD_Y + 0.15)
