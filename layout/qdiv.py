@@ -118,6 +118,7 @@ HOLD_START = 2 * BODY + 2 * HEAD
 PAIR = HOLD_START + 5
 DATA = PAIR + 9
 FIRST_OUTER_Y, FIRST_INNER_Y = P_BOTTOM + 2.4, P_BOTTOM + 2.9  # met2 over the pmos row
+FIRST_TRIM = 2.3  # um of the outer strap beyond its second stage, for the inner strap's load
 CLOCK = DATA + 6
 CENTRE = CLOCK + 4
 SLOTS = 2 * CENTRE
@@ -366,6 +367,8 @@ class Half:
         near_n = (nfirst[1] - 0.4, nfirst[1])
         self.column(first, near_n[0], first_y + 0.16, contacts=[near_n, pfirst], vias=[first_y], narrow=True)
         ends = [self.x(v + SECOND_PAD), self.x(first), self.x(first_from)]
+        if v == BODY_OUTER:
+            ends.append(self.x(v + SECOND_PAD) - FIRST_TRIM * self.sign)
         box(MET2, min(ends) - 0.16, first_y - 0.15, max(ends) + 0.16, first_y + 0.15)
         self.pad_column(h + HEAD_PAD, net_in)
         self.drain_column(keep, kept, nkeep, pkeep)
