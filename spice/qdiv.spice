@@ -39,20 +39,26 @@ xmp_hold_slave_p slave_p hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 xmp_hold_slave_n slave_n hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on slave_p
 
 * START KICK
-* Released from equal outputs, the divider can keep them for many periods at ss, so for 1.3 to 3 ns
-* after the release an extra keeper pulls slave_n down while slave_p is high. It acts only
-* on the equal state and never against a legal one. Its disabled twin on slave_p, and a disabled pair
-* on the master nets, give all four latch nets the same load.
-xmn_kick_delay kick_end hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long and weak, ends the kick 1.3 to 3 ns after the release
+* Released from equal outputs, or thrown into the other equal state by a start on weak clocks, the
+* divider can keep them for good at ss. For 1.5 to 3 ns after the release two extra keepers break
+* either state: one pulls slave_n down while slave_p is high, the other master_n while master_p is
+* high. Neither acts on a legal state, though both bend its edges while the window lasts. Their
+* disabled twins give all four latch nets the same load.
+xmn_kick_delay kick_end hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long and weak, ends the kick 1.5 to 3 ns after the release
 xmp_kick_delay kick_end hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ sets kick_end again at once while held
-xmn_kick slave_n slave_p kick VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ the only kick device on the latch nets, 2 fF of drain and gate
-xmn_kick_window kick kick_end kick_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ 2x, so the stack is near a 0.75 um device
-xmn_kick_enable kick_stack hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ off while held, when the slave nets are held high
+xmn_kick_sharp kick_stop kick_end VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ squares the slow kick_end, so the window closes at once
+xmp_kick_sharp kick_stop kick_end VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_kick_open kick_open kick_stop VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, drives the two window gates
+xmp_kick_open kick_open kick_stop VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_kick slave_n slave_p kick VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 2 fF of drain and gate on the latch nets, breaks the held equal state at ss
+xmn_kick_master master_n master_p kick_master VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick, breaks the other equal state
+xmn_kick_window kick kick_open kick_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ 2x, so each path is near a 0.75 um device
+xmn_kick_window_master kick_master kick_open kick_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ as xmn_kick_window; a stack of its own, so the two kick devices never join master_n to slave_n
+xmn_kick_enable kick_stack hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ off while held, when the equal state is the hold
 xmn_kick_dummy slave_p slave_n kick_dummy VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick, the same load on the other net
+xmn_kick_dummy_master master_p master_n kick_dummy_master VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick_master, on the other master net
 xmn_kick_dummy_off kick_dummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ keeps the twin off
-xmn_balance_p master_p master_n balance VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick, on the master nets
-xmn_balance_n master_n master_p balance VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick, on the master nets
-xmn_balance_off balance VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ keeps the pair off
+xmn_kick_dummy_master_off kick_dummy_master VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ keeps the master twin off, on a node of its own, so the twins never join master_p to slave_p
 
 .ends qdiv
 
@@ -99,7 +105,7 @@ xmn_skew trim SKEW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.725 as=1.
 
 * EDGE PULSES
 * Each rising clock edge opens a stack for the delay of three inverters, which takes a fixed charge
-* from count. Edges are counted rather than levels, because the clocks can rest at either rail and
+* from that clock's count. Edges are counted rather than levels, because the clocks can rest at either rail and
 * flip once while CORP and CORN settle.
 xmn_delay1_p delay1_p CKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, about 1.5 fF on the clock with the stack gate
 xmp_delay1_p delay1_p CKP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
@@ -107,7 +113,7 @@ xmn_delay2_p delay2_p delay1_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xmp_delay2_p delay2_p delay1_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
 xmn_delay3_p late_p delay2_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, three gates set a pulse near 50 ps at tt
 xmp_delay3_p late_p delay2_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_edge_p count CKP edge_p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ with the delay, about 0.2 V from count for each full edge
+xmn_edge_p count_p CKP edge_p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ with the delay, about 0.2 V from count_p for each full edge
 xmn_late_p edge_p late_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as the upper device
 xmn_delay1_n delay1_n CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP, so both clocks see the same load
 xmp_delay1_n delay1_n CKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
@@ -115,19 +121,25 @@ xmn_delay2_n delay2_n delay1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xmp_delay2_n delay2_n delay1_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
 xmn_delay3_n late_n delay2_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
 xmp_delay3_n late_n delay2_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
-xmn_edge_n count CKN edge_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
+xmn_edge_n count_n CKN edge_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
 xmn_late_n edge_n late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
 
 * COUNT
-* The pulses pull count down against a weak pull-up, so a few clock periods of edges release the
-* divider while a single flip of the clocks every few ns does not.
-xmp_leak count VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, about 2 uA; flips of both clocks every 3 ns leave count above the trip point at tt, ff and ss -40 C
-xcap_count count VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about five full edges to the release
-xmp_clear count EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ sets count high at once while EN is low
+* Each clock has its own count, pulled down by its pulses against a weak pull-up, and the divider is
+* released only once both clocks have swung for a few periods. A single flip every few ns does not
+* release it, nor one clock swinging alone while the servo holds the other at a rail.
+xmp_leak_p count_p VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long, about 2 uA; flips of both clocks every 3 ns leave count_p above 1.4 V at ff
+xmp_leak_n count_n VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
+xcap_count_p count_p VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about five full edges to the release
+xcap_count_n count_n VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as on CKP
+xmp_clear_p count_p EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ sets count_p high at once while EN is low
+xmp_clear_n count_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as on CKP
 
 * RELEASE
-xmn_swinging swinging count VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ static, minimum
-xmp_swinging swinging count VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_swinging_p swinging count_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ NOR of the two counts, static, minimum
+xmn_swinging_n swinging count_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
+xmp_swinging_p swinging_stack count_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ stack of two, 4x the nmos
+xmp_swinging_n swinging count_n swinging_stack VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ as the upper device
 xmn_release HOLD swinging VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives two hold devices, two keeper supplies and hold_b
 xmp_release HOLD swinging VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 1.5x the nmos
 .ends qdiv_swing
