@@ -48,10 +48,11 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Under mismatch the lane quadrature reaches 10.43 degrees and the duty 45.45 % at tt** (20 fixed-seed samples of the quad bench). vcobuf (its coupling capacitors and first two stages), qdiv and the lanebuf input stage each reach 5 to 8 degrees alone, because the edges after qdiv take 150 to 200 ps and every 10 mV of trip offset costs 1.2 to 1.5 ps. Wider vcobuf stages, cross-coupling between its two paths and a self-biased second stage did not bring it within 3 degrees. This is open.
 - **At ss the extracted clock path reads 4.49 degrees and 53.89 % behind the real vcobuf**, against 2.26 degrees behind the clkpath bench's inverters. vcobuf gives CKP a duty of 52.0 % and 1.58 V of swing at ss. Stronger vcobuf drivers moved CKP towards 50 % but the lanes further out (58.1 %), because the qdiv driver skew was trimmed against the old CKP duty. This is open.
 - **A hold with all four latch nets low drew 2.3 mW at tt with both clocks resting low.** The clocks rest at either rail, and a latch whose pmos switch is on then pulls its held nets up through its data pmos (they sat at 0.34 V). Even with both clocks high the keepers fought the hold devices (1.3 mW). The hold now sets the master nets low and the slave nets high, which is what each latch's data pair drives at any clock level, and the keepers' supply and return are cut while held. Held, qdiv draws 21 to 34 uW (the mid-scale divider) with the clocks at any of the four rail pairs at ss, ss -40 C and ff. Nodes I and IB rest high and Q and QB low, so lanes LQ and LQB rest high.
-- **Released from that equal state, the schematic divider kept it at ss for all of a 12 ns run** (master nets 0.1 to 0.5 V, slave nets 1.35 to 1.6 V). Neither a 1 fF imbalance nor releasing the n side two gate delays late broke it. A timed pull-down on slave_n did at ss, but at ss, 1.71 V and -40 C it went on to flip a legal state into the mirror equal state. The kick is now an extra keeper that pulls slave_n down only while slave_p is high, for 1.3 to 3 ns after the release, so it cannot act against a legal state.
+- **Released from that equal state, the schematic divider kept it at ss for all of a 12 ns run** (master nets 0.1 to 0.5 V, slave nets 1.35 to 1.6 V). Neither a 1 fF imbalance nor releasing the n side two gate delays late broke it. A timed pull-down on slave_n did at ss, but at ss, 1.71 V and -40 C it went on to flip a legal state into the mirror equal state. The kick is now an extra keeper that pulls slave_n down only while slave_p is high, for 1.5 to 3 ns after the release, so it cannot act against a legal state.
 - **The first kick devices skewed I to Q by 10 degrees at tt**, because they loaded only the slave nets (about 3 fF on 15 fF). A disabled twin on slave_p and a disabled pair on the master nets give all four latch nets the same load, and 0.42 um hold devices keep the nmos and pmos hold drains close; the nodes' falling edges now sit within 0.6 degrees of quadrature at tt, ss and ff.
-- **A swing detector coupled through 8 fF MIM capacitors did not release within 10 ns at ss.** The pulse nodes swung about +-0.7 V around ground, because a resistor to ground makes them a high-pass of the clock, and the first long-nmos resistor added its own channel capacitance. The detector now counts rising edges with a stack that each clock opens for three gate delays.
-- **With today's qservo the start bench at tt released the divider 28 ns late and counted 288 periods in error.** While qdiv is held the servo runs CORP and CORN to the rails, and vcobuf then swings CKP only from 0 to 1.1 V and CKN from 1.2 to 1.9 V, which barely opens the edge stacks. Twice the count device width fixed that start, but a stronger pull-up for flip immunity (10 uA) stopped the release at tt altogether. The pull-up is about 2 uA, a compromise that the servo's own hold until the nodes toggle should make unnecessary.
+- **A start on weak clocks left the divider in the other equal state** (master nets high, slave nets low) about 4 ns after the release at tt, once the kick window had closed, and it stayed there with both clocks swinging fully. A second kick pulls master_n down while master_p is high, in the same window. A kick that stayed on bent the legal edges by up to 10 degrees, and a window closed by a long nmos alone left a tail of the same size, so the window is squared by two inverters. Sharing one source node, the two kicks (and their twins) joined master_n to slave_n through two devices, which also cost 10 degrees; each has a node of its own.
+- **A swing detector coupled through 8 fF MIM capacitors did not release within 10 ns at ss** behind the clkpath deck's inverter drivers. A resistor to ground makes each pulse node a high-pass of its clock, so it swings about +-0.7 V around ground and the counting devices barely conduct. A larger detector of the same kind with a clamp on each pulse node released 8.2 ns after EN behind ideal clocks with 12 ps edges at tt, but had not released 40 ns after EN behind the 38 ps edges of the vcobuf-type drivers. The detector now has a count for each clock, discharged through a stack that each rising edge of that clock opens for three gate delays. It releases 1.1 to 1.4 ns after EN there at tt, ss and ss -40 C, and flips of both clocks every 3 ns leave each count above 1.4 V at ff.
+- **With today's qservo the clock path does not start reliably.** While qdiv is held, the servo runs CORP and CORN to the rails (1.65 and 0 V at tt), and vcobuf then swings CKP only from 0 to 1.1 V and CKN from 1.2 to 1.9 V at tt, and not at all at ss, 1.71 V and -40 C in two 400 ns spans. A detector that counts either clock released on CKP alone at tt, and the divider then fell into the other equal state; the detector now waits for both clocks, and with this servo it never releases at tt. With CORP and CORN held at mid-scale in a copy of the start deck, it releases as the tank's clocks swing in both starts and the lanes stay quiet until then. The servo must hold CORP and CORN at mid-scale until the nodes toggle.
 - **A regular-threshold pair trim device gave a one-sided range** (+4.8 / -10.7 ps at ss and +4.0 / -6.4 ps at ff for -0.3 / +0.3 V), because it nearly turns off 0.3 V below mid-scale. The trim device is lvt. Putting the trim device on the node side of the branch instead of the ground side doubled the movement of the rising edges and was dropped.
 
 ## qservo and the correction in vcobuf
