@@ -24,11 +24,12 @@ KEEP_SUPPLY = (2.52, 2)  # a finger beside each keeper pmos of the latch
 KEEP_RETURN = (0.84, 2)  # a finger beside each keeper nmos of the latch
 HOLD_N = 0.42  # master nets
 HOLD_P = 0.42  # slave nets
-BALANCE = 1.5  # the master nets' pair and its tail
-KICK = 1.5  # the slave nets' pair and the dummy's tail
+BALANCE = 1.5  # both start pairs and their dummies' tails
 KICK_WINDOW = (3.0, 2)
 KICK_ENABLE = (3.0, 2)
-KICK_DELAY_N = (0.42, 8.0)  # width and length
+KICK_DELAY_N = (0.42, 16.0)  # width and length
+KICK_SHARP_N, KICK_SHARP_P = 0.42, 0.84
+KICK_OPEN_N, KICK_OPEN_P = 0.42, 0.84
 KICK_DELAY_P = 0.84
 HOLD_B_N, HOLD_B_P = 0.84, 1.68
 DATA_N = (2.5, 2)
@@ -41,7 +42,7 @@ DELAY_N, DELAY_P = 0.42, 0.84
 EDGE = 0.84  # the edge and late stacks
 LEAK = (0.42, 4.0)  # width and length
 CLEAR = 1.0
-SWINGING_N, SWINGING_P = 0.42, 0.84
+SWINGING_N, SWINGING_P = 0.42, 1.68  # the NOR: nmos in parallel, pmos in series
 RELEASE_N, RELEASE_P = 0.84, 1.26
 COUNT_C = 5.0
 
@@ -57,7 +58,7 @@ def finger(size):
 
 N_HEIGHT = 2.0  # the tallest nmos fingers
 assert max(finger(LAST_N), finger(SECOND_N), finger(DATA_N), finger(CLOCK_N), finger(TRIM), finger(SKEW),
-           BALANCE, KICK, finger(KICK_WINDOW), finger(KICK_ENABLE)) <= N_HEIGHT
+           BALANCE, finger(KICK_WINDOW), finger(KICK_ENABLE)) <= N_HEIGHT
 P_HEIGHT = max(finger(LAST_P), finger(SECOND_P), finger(DATA_P), finger(CLOCK_P))  # the tallest pmos fingers
 
 # Gate pitch: a 0.17 um contact between two gates 0.055 um away on each side
@@ -78,10 +79,10 @@ NTAP = (P_BOTTOM + P_HEIGHT + 0.4, P_BOTTOM + P_HEIGHT + 0.81)
 VDD_RAIL = (P_BOTTOM + P_HEIGHT + 0.2, P_BOTTOM + P_HEIGHT + 1.0)
 N_TAIL_Y = N_TOP - 0.6
 P_TAIL_Y = P_BOTTOM + 0.75
-KICK_Y = 1.15  # met2 under the nmos row
-HOLD_Y = 2.4  # met3 over the nmos row
-HOLD_B_Y = 1.7  # met3 under the nmos row
-KEEP_RETURN_Y = 2.2  # met2 under the keepers
+KICK_Y, KICK_MASTER_Y = 1.1, 1.47  # met2 under the nmos row
+HOLD_Y = 2.6  # met3 over the nmos row
+HOLD_B_Y = 1.95  # met3 under the nmos row
+KEEP_RETURN_Y = 2.45  # met2 under the keepers
 OUT_Y = N_TOP - 0.25  # met2 from the trim drains to the last stage
 KEEP_Y = P_BOTTOM + KEEP_P + 0.45  # met2 over the pmos row
 REFERENCE_Y = P_BOTTOM + 4.2  # met2 along the top of the pmos row
@@ -409,10 +410,10 @@ class Half:
             self.column(s + 1, HOLD_B_Y, P_PAD + 0.145)
             via_stack(x, HOLD_B_Y, MET3)
 
-    def pair(self, net_x, net_y, tail_a, tail_b):
-        """The start pair: x drains through a device gated by y into tail_a, y through one gated by
-        x into tail_b. Each gate is contacted outward, and tail_b goes on to a tail device with its
-        gate on VSS."""
+    def pair(self, net_x, net_y, kick_y):
+        """A start pair: x drains through a device gated by y into the kick tail, taken down to its
+        met2 line at kick_y, and y through one gated by x into a dummy tail that goes on to a
+        device with its gate on VSS. Each gate is contacted outward."""
         b = PAIR
         first = self.strip(b, 1, True, BALANCE)
         second = self.strip(b + 3, 1, True, BALANCE)
@@ -428,12 +429,8 @@ class Half:
         self.column(b + 3, second[0], N_PAD + 0.145, contacts=[second], vias=[N_PAD])
         self.column(b + 6, off[0], N_PAD + 0.145, contacts=[off], vias=[N_PAD])
         self.strap(b + 3, b + 6, N_PAD)
-        if tail_a == tail_b:
-            self.column(b + 1, first[0], N_PAD + 0.145, contacts=[first])
-            self.bar(b + 1, b + 3, N_PAD)
-        else:
-            self.column(b + 1, KICK_Y - 0.16, first[1], contacts=[first], vias=[KICK_Y])
-            self.kick_x = self.x(b + 1)
+        self.column(b + 1, kick_y - 0.16, first[1], contacts=[first], vias=[kick_y])
+        self.kick_x = self.x(b + 1)
 
     def latch(self, d, c, q, qb, data, data_b, flip=False):
         """A flipped data pair has its QB side outermost."""
@@ -579,10 +576,10 @@ for half, nets in ((left, ("master_p", "I", "master_n", "SKI", "master_n", "IB",
     half.driver(BODY_INNER, HEAD_INNER, *nets[4:], None, FIRST_INNER_Y, SECOND_PAD)
 left.latch(DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
 left.hold("master_p", "master_n", True)
-left.pair("master_p", "master_n", "balance", "balance")
+left.pair("master_n", "master_p", KICK_MASTER_Y)
 right.latch(DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", flip=True)
 right.hold("slave_p", "slave_n", False)
-right.pair("slave_n", "slave_p", "kick", "kick_dummy")
+right.pair("slave_n", "slave_p", KICK_Y)
 
 # CLOCK SWITCH DIFFUSIONS, shared by both halves at the centre
 centre = left.x(CENTRE)
@@ -634,43 +631,49 @@ for half in (left, right):
     strap_y = low + 1.6
     box(MET4, min(island, edge + half.sign) - 0.3, strap_y - 0.3, max(island, edge + half.sign) + 0.3, strap_y + 0.3)
     box(MET4, island - 0.3, N_PAD - 0.3, island + 0.3, strap_y + 0.3)
-    square(VIA3, island, N_PAD, 0.2)
-    box(MET3, island - 0.3, N_PAD - 0.3, island + 0.3, N_PAD + 0.3)
-    square(VIA2, island, N_PAD, 0.2)
-    box(MET2, min(island, half.x(0)) - 0.185, N_PAD - 0.185, max(island, half.x(0)) + 0.185, N_PAD + 0.185)
+    square(VIA3, island, N_PAD + 0.05, 0.2)
+    box(MET3, island - 0.25, N_PAD - 0.2, island + 0.25, N_PAD + 0.3)
+    square(VIA2, island, N_PAD + 0.05, 0.2)
+    box(MET2, min(island, half.x(0)) - 0.185, N_PAD - 0.185, max(island, half.x(0)) + 0.185, N_PAD + 0.235)
     square(VIA1, half.x(0), N_PAD, 0.15)
 west = left.x(-7.5)
 
-# SWING DETECTOR, HOLD_B AND KICK DELAY
+# SWING DETECTOR, HOLD_B AND THE KICK WINDOW
 # Their own group beyond the right end of the drivers, in the same rows, with its own tracks in
 # the channel. Each inverter has its rail strip and gate contact on one slot and its output on
-# the next; the inverters of the CKN chain are drawn mirrored.
+# the next; the CKN side of the detector is drawn mirrored.
 end = End(right.x(-8.5))
-COUNT_T, HOLD_B_T, HOLD_T, KICK_END_T = (end_track(index) for index in range(4))
-CKP_Y, CKN_Y = sum(VSS_RAIL) / 2, VDD_RAIL[1] - 0.07  # met4 over the rails, far apart
+HOLD_T, KICK_END_T, KICK_OPEN_T, COUNT_P_T = (end_track(index) for index in range(4))
+COUNT_N_T = KICK_OPEN_T  # beyond the window devices
+CKP_Y, CKN_Y = sum(VSS_RAIL) / 2, VDD_RAIL[1] + 0.15  # met4 over the rails, far apart
 CKP_TRIM = 17.0  # um
 
 
 def unit(slot, size_n, size_p, mirrored=False):
-    """A one-finger inverter: rail and gate contact on slot, output on the slot beside it."""
+    """A one-finger inverter: rail and gate contact on one slot, output on the other."""
     out, rail = (slot, slot + 1) if mirrored else (slot + 1, slot)
-    ndiff = end.strip(min(out, rail), 1, True, size_n) if size_n else None
-    pdiff = end.strip(min(out, rail), 1, False, size_p) if size_p else None
+    ndiff = end.strip(slot, 1, True, size_n) if size_n else None
+    pdiff = end.strip(slot, 1, False, size_p) if size_p else None
     if ndiff:
-        end.gate([min(out, rail) + 0.5], rail, True, ndiff)
+        end.gate([slot + 0.5], rail, True, ndiff)
     if pdiff:
-        end.gate([min(out, rail) + 0.5], rail, False, pdiff)
+        end.gate([slot + 0.5], rail, False, pdiff)
     end.rail_columns([rail], ndiff=ndiff, pdiff=pdiff)
     if ndiff and pdiff:
         end.gate_column(rail)
         end.column(out, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
-    return ndiff, pdiff, out, rail
+    return ndiff, pdiff
 
 
 def track_via(slot, y):
-    square(VIA1, end.x(slot), y, 0.15)
-    box(MET1, end.x(slot) - 0.13, y - 0.16, end.x(slot) + 0.13, y + 0.16)
-    box(MET2, end.x(slot) - 0.16, y - 0.13, end.x(slot) + 0.16, y + 0.13)
+    x = end.x(slot)
+    square(VIA1, x, y, 0.15)
+    box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def track(first, last, y):
+    box(MET2, end.x(first) - 0.16, y - 0.07, end.x(last) + 0.16, y + 0.07)
 
 
 def clock_pad(slot, line_y, y=N_PAD):
@@ -682,138 +685,172 @@ def clock_pad(slot, line_y, y=N_PAD):
     box(MET4, x - 0.165, min(y, line_y) - 0.2, x + 0.165, max(y, line_y) + 0.2)
 
 
-# hold_b inverter, its gate on hold and its output on the hold_b line and track
-ndiff, pdiff, out, rail = unit(0, HOLD_B_N, HOLD_B_P)
+def long_pmos(drain, length, vss_slot):
+    """A weak pmos along the top of the pmos row from drain over length (negative: to the left),
+    its source strapped to the VDD rail and its gate contacted below it on a VSS column."""
+    low, high = P_BOTTOM + P_HEIGHT - LEAK[0], P_BOTTOM + P_HEIGHT
+    source = drain + (length + 0.31 * (1 if length > 0 else -1))
+    x1, x2 = sorted((drain, source))
+    box(DIFF, x1 - 0.145, low, x2 + 0.145, high)
+    for x in (drain, source):
+        box(LI, x - 0.085, low, x + 0.085, high)
+        for y in spread(low + 0.08, high - 0.08, 0.17, 0.34):
+            square(LICON, x, y, 0.17)
+    box(POLY, x1 + 0.155, low - 0.13, x2 - 0.155, high + 0.13)
+    pad = end.x(vss_slot), low - 0.33
+    box(POLY, pad[0] - 0.135, pad[1] - 0.165, pad[0] + 0.135, low)
+    poly_pad(*pad)
+    box(NPC, pad[0] - 0.185, pad[1] - 0.185, pad[0] + 0.185, pad[1] + 0.185)
+    box(MET1, pad[0] - 0.13, sum(VSS_RAIL) / 2, pad[0] + 0.13, pad[1])
+    box(MET1, source - 0.13, low, source + 0.13, sum(VDD_RAIL) / 2)
+    for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
+        square(MCON, source, y, 0.17)
+    return low
+
+
+# hold_b inverter, its gate on hold and its output on the hold_b line
+ndiff, pdiff = unit(0, HOLD_B_N, HOLD_B_P)
 via_stack(end.x(0), N_PAD, MET3)
 hold_stubs = left.hold_stubs + right.hold_stubs + [(end.x(0), N_PAD)]
 track_via(0, HOLD_T)
-end.column(1, HOLD_B_Y, ndiff[0], narrow=True)
+end.column(1, HOLD_B_Y, ndiff[0])
 via_stack(end.x(1), HOLD_B_Y, MET3)
-track_via(1, HOLD_B_T)
-hold_b_end = end.x(1)
 
-# kick delay: its pmos here, its long nmos under the detector
-ndiff, pdiff, out, rail = unit(3, None, KICK_DELAY_P)
-end.column(3, HOLD_B_T - 0.16, P_PAD + 0.145, narrow=True)
-box(MET1, end.x(3) - 0.13, P_PAD - 0.145, end.x(3) + 0.13, P_PAD + 0.145)
-track_via(3, HOLD_B_T)
-end.column(4, N_PAD - 0.145, pdiff[1], contacts=[pdiff], narrow=True)
+# kick delay: its pmos here, its long nmos under the detector; then the two inverters that square
+# its slow edge into kick_open
+ndiff, pdiff = unit(3, None, KICK_DELAY_P)
+end.column(3, HOLD_B_Y, P_PAD + 0.145)
+via_stack(end.x(3), HOLD_B_Y, MET3)
+end.column(4, KICK_END_T - 0.16, pdiff[1], contacts=[pdiff], narrow=True)
 track_via(4, KICK_END_T)
-end.bar(4, 5, N_PAD)
+unit(6, KICK_SHARP_N, KICK_SHARP_P)
+track_via(6, KICK_END_T)
+unit(9, KICK_OPEN_N, KICK_OPEN_P)
+end.bar(7, 9, N_PAD)
+end.bar(7, 9, P_PAD)
+track_via(10, KICK_OPEN_T)
 
-# kick window and enable in one diffusion: kick, window, stack, enable, VSS, enable, stack,
-# window, kick
-stack = end.strip(6, 4, True, finger(KICK_WINDOW))
-end.gate([6.5], 5, True, stack)
-end.gate([7.5, 8.5], 8, True, stack)
-end.gate([9.5], 11, True, stack)
-end.rail_columns([8], ndiff=stack)
-for slot in (6, 10):
-    end.column(slot, KICK_Y - 0.16, stack[1], contacts=[stack], vias=[KICK_Y])
-for slot in (7, 9):
-    end.column(slot, stack[0], N_PAD + 0.145, contacts=[stack], vias=[N_PAD])
-end.strap(7, 9, N_PAD)
-box(MET1, end.x(5) - 0.13, N_PAD - 0.145, end.x(5) + 0.13, N_PAD + 0.145)
-end.column(8, N_PAD - 0.145, HOLD_B_T, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
-track_via(8, HOLD_B_T)
-end.column(11, N_PAD - 0.145, KICK_END_T, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
-track_via(11, KICK_END_T)
-box(MET2, end.x(1) - 0.16, HOLD_B_T - 0.07, end.x(15) + 0.16, HOLD_B_T + 0.07)
+# kick windows in one diffusion on the kick_open bar: kick, stack, kick_master, stack, kick; the
+# enable beside it drains both stack strips, which are joined along the gate contact row
+windows = end.strip(13, 4, True, finger(KICK_WINDOW))
+end.gate([13.5, 14.5, 15.5, 16.5], 12, True, windows)
+end.column(12, N_PAD - 0.145, KICK_OPEN_T, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
+track_via(12, KICK_OPEN_T)
+for slot, y in ((13, KICK_Y), (17, KICK_Y), (15, KICK_MASTER_Y)):
+    end.column(slot, y - 0.16, windows[1], contacts=[windows], vias=[y])
+enable = end.strip(19, 2, True, finger(KICK_ENABLE))
+end.gate([19.5, 20.5], 22, True, enable)
+end.rail_columns([20], ndiff=enable)
+for slot, diffusion in ((14, windows), (16, windows), (19, enable), (21, enable)):
+    end.column(slot, diffusion[0], N_PAD + 0.145, contacts=[diffusion])
+end.bar(14, 21, N_PAD)
+via_stack(end.x(22), N_PAD, MET3)
+hold_b_stubs = [end.x(22)]
 
-# CKP delay chain and edge stack
-for slot in (13, 16, 19):
+# CKP delay chain and edge stack into count_p
+for slot in (24, 27, 30):
     unit(slot, DELAY_N, DELAY_P)
-end.bar(14, 16, P_PAD)
-end.bar(17, 19, P_PAD)
-end.bar(20, 22, N_PAD)
-clock_pad(13, CKP_Y)
-edge = end.strip(22, 2, True, EDGE)
-end.gate([22.5], 22, True, edge)
-end.gate([23.5], 25, True, edge)
-end.rail_columns([22], ndiff=edge)
-clock_pad(25, CKP_Y)
-box(MET1, end.x(25) - 0.13, N_PAD - 0.145, end.x(25) + 0.13, N_PAD + 0.145)
+end.bar(25, 27, P_PAD)
+end.bar(28, 30, P_PAD)
+end.bar(31, 33, N_PAD)
+clock_pad(24, CKP_Y)
+edge = end.strip(33, 2, True, EDGE)
+end.gate([33.5], 33, True, edge)
+end.gate([34.5], 36, True, edge)
+end.rail_columns([33], ndiff=edge)
+box(MET1, end.x(36) - 0.13, N_PAD - 0.145, end.x(36) + 0.13, N_PAD + 0.145)
+clock_pad(36, CKP_Y)
+end.column(35, edge[0], COUNT_P_T + 0.16, contacts=[edge], vias=[COUNT_P_T], narrow=True)
 
-# CKN edge stack and delay chain, mirrored
-edge = end.strip(28, 2, True, EDGE)
-end.gate([28.5], 27, True, edge)
-end.gate([29.5], 30, True, edge)
-end.rail_columns([30], ndiff=edge)
-end.column(27, N_PAD, P_PAD, narrow=True)
-clock_pad(27, CKN_Y, P_PAD)
-box(MET1, end.x(27) - 0.13, N_PAD - 0.145, end.x(27) + 0.13, N_PAD + 0.145)
-for slot in (33, 36, 39):
+# CKN edge stack into count_n and delay chain, mirrored
+edge = end.strip(39, 2, True, EDGE)
+end.gate([39.5], 38, True, edge)
+end.gate([40.5], 41, True, edge)
+end.rail_columns([41], ndiff=edge)
+box(MET1, end.x(38) - 0.13, N_PAD - 0.145, end.x(38) + 0.13, N_PAD + 0.145)
+end.column(38, N_PAD, P_PAD, narrow=True)
+clock_pad(38, CKN_Y, P_PAD)
+end.column(39, edge[0], COUNT_N_T + 0.16, contacts=[edge], vias=[COUNT_N_T], narrow=True)
+for slot in (44, 47, 50):
     unit(slot, DELAY_N, DELAY_P, mirrored=True)
-end.bar(30, 33, N_PAD)
-end.bar(34, 36, P_PAD)
-end.bar(37, 39, P_PAD)
-clock_pad(40, CKN_Y, P_PAD)
-for slot in (24, 28):
-    end.column(slot, edge[0], COUNT_T + 0.16, contacts=[edge], vias=[COUNT_T], narrow=True)
+end.bar(41, 44, N_PAD)
+end.bar(45, 47, P_PAD)
+end.bar(48, 50, P_PAD)
+clock_pad(51, CKN_Y, P_PAD)
 
-# swinging and release inverters, the release's output on hold
-unit(42, SWINGING_N, SWINGING_P)
-track_via(42, COUNT_T)
-unit(45, RELEASE_N, RELEASE_P)
-end.bar(43, 45, P_PAD)
-track_via(46, HOLD_T)
-box(MET2, end.x(0) - 0.16, HOLD_T - 0.07, end.x(46) + 0.16, HOLD_T + 0.07)
+# NOR of the counts: nmos swinging, VSS, swinging; pmos VDD, stack, swinging; count_p's gate
+# contacted on slot 53 and count_n's on slot 57
+nor_n = end.strip(54, 2, True, SWINGING_N)
+nor_p = end.strip(54, 2, False, SWINGING_P)
+for nmos, diffusion in ((True, nor_n), (False, nor_p)):
+    end.gate([54.5], 53, nmos, diffusion)
+    end.gate([55.5], 57, nmos, diffusion)
+end.rail_columns([55], ndiff=nor_n)
+end.rail_columns([54], pdiff=nor_p)
+end.gate_column(53)
+end.gate_column(57)
+track_via(53, COUNT_P_T)
+track_via(57, COUNT_N_T)
+end.column(54, nor_n[0], N_PAD + 0.145, contacts=[nor_n])
+end.column(56, nor_n[0], nor_p[1], contacts=[nor_n, nor_p], narrow=True)
+end.bar(54, 56, N_PAD)
 
-# clear pmos, gate on EN, and the leak pmos along the top of the pmos row from the clear's drain,
-# its gate on VSS through its own column in slot 41
-pdiff = end.strip(48, 1, False, CLEAR)
-end.gate([48.5], 49, False, pdiff)
-end.rail_columns([49], pdiff=pdiff)
-box(MET1, end.x(49) - 0.13, P_PAD - 0.175, end.x(49) + 0.13, P_PAD + 0.175)
-label(MET1_LABEL, MET1_PIN, "EN", end.x(49), P_PAD)
-leak_low = P_BOTTOM + P_HEIGHT - LEAK[0]
-end.column(48, COUNT_T - 0.16, P_BOTTOM + P_HEIGHT, contacts=[pdiff, (leak_low, P_BOTTOM + P_HEIGHT)], vias=[COUNT_T])
-box(MET2, end.x(24) - 0.16, COUNT_T - 0.07, end.x(48) + 0.16, COUNT_T + 0.07)
-drain = end.x(48)
-vdd_strip = drain - LEAK[1] - 0.31
-box(DIFF, vdd_strip - 0.145, leak_low, drain + 0.145, P_BOTTOM + P_HEIGHT)
-for x in (vdd_strip, drain):
-    box(LI, x - 0.085, leak_low, x + 0.085, P_BOTTOM + P_HEIGHT)
-    for y in spread(leak_low + 0.08, P_BOTTOM + P_HEIGHT - 0.08, 0.17, 0.34):
-        square(LICON, x, y, 0.17)
-box(POLY, vdd_strip + 0.155, leak_low - 0.13, drain - 0.155, P_BOTTOM + P_HEIGHT + 0.13)
-leak_pad = end.x(41), leak_low - 0.33
-box(POLY, leak_pad[0] - 0.135, leak_pad[1] - 0.165, leak_pad[0] + 0.135, leak_low)
-poly_pad(*leak_pad)
-box(NPC, leak_pad[0] - 0.185, leak_pad[1] - 0.185, leak_pad[0] + 0.185, leak_pad[1] + 0.185)
-box(MET1, leak_pad[0] - 0.13, sum(VSS_RAIL) / 2, leak_pad[0] + 0.13, leak_pad[1])
-box(MET1, vdd_strip - 0.13, leak_low, vdd_strip + 0.13, sum(VDD_RAIL) / 2)
-for y in spread(leak_low + 0.06, P_BOTTOM + P_HEIGHT - 0.06, 0.17, 0.36):
-    square(MCON, vdd_strip, y, 0.17)
-count_y = leak_low - 1.2
-via_stack(drain, count_y, MET3)
-square(VIA3, drain, count_y, 0.2)
-box(MET3, drain - 0.2, count_y - 0.3, drain + 0.2, count_y + 0.3)
+# release inverter, swinging in over a met2 jumper past count_n's gate contact, hold out
+unit(59, RELEASE_N, RELEASE_P)
+for slot in (56, 59):
+    track_via(slot, N_PAD)
+track(56, 59, N_PAD)
+track_via(60, HOLD_T)
+track(0, 60, HOLD_T)
 
-# long kick delay nmos under the detector, gate on hold_b through slot 15
-source, drain_x = end.x(12), end.x(12) + KICK_DELAY_N[1] + 0.31
+# clears on EN, their drains on the counts, and the two leaks along the top of the pmos row
+clear = end.strip(62, 1, False, CLEAR)
+end.gate([62.5], 63, False, clear)
+clear_n = end.strip(65, 1, False, CLEAR)
+end.gate([65.5], 65, False, clear_n)
+end.rail_columns([63], pdiff=clear)
+end.rail_columns([65], pdiff=clear_n)
+end.bar(63, 65, P_PAD)
+label(MET1_LABEL, MET1_PIN, "EN", end.x(64), P_PAD)
+leak_low = long_pmos(end.x(62), -LEAK[1], 58)
+long_pmos(end.x(66), LEAK[1], 69)
+for slot, y in ((62, COUNT_P_T), (66, COUNT_N_T)):
+    diffusion = clear if slot == 62 else clear_n
+    end.column(slot, y - 0.16, P_BOTTOM + P_HEIGHT, contacts=[diffusion, (leak_low, P_BOTTOM + P_HEIGHT)], vias=[y])
+track(35, 62, COUNT_P_T)
+track(39, 66, COUNT_N_T)
+track(4, 6, KICK_END_T)
+track(10, 12, KICK_OPEN_T)
+count_lines = {}
+for slot, y in ((62, leak_low - 1.2), (66, leak_low - 2.5)):
+    x = end.x(slot)
+    via_stack(x, y, MET3)
+    square(VIA3, x, y, 0.2)
+    box(MET3, x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+    count_lines[slot] = (x, y)
+
+# long kick delay nmos under the detector, gate on hold_b, kick_end drain on slot 61
+drain_x = end.x(61)
+source = drain_x - KICK_DELAY_N[1] - 0.31
 low, high = N_TOP - N_HEIGHT, N_TOP - N_HEIGHT + KICK_DELAY_N[0]
 box(DIFF, source - 0.145, low, drain_x + 0.145, high)
 for x in (source, drain_x):
     box(LI, x - 0.085, low, x + 0.085, high)
     for y in spread(low + 0.08, high - 0.08, 0.17, 0.34):
         square(LICON, x, y, 0.17)
+    for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
+        square(MCON, x, y, 0.17)
 box(POLY, source + 0.155, low - 0.13, drain_x - 0.155, high + 0.13)
-gate_pad = end.x(15), high + 0.3
+gate_pad = end.x(42), HOLD_B_Y
 box(POLY, gate_pad[0] - 0.135, high, gate_pad[0] + 0.135, gate_pad[1] + 0.165)
 poly_pad(*gate_pad)
 box(NPC, gate_pad[0] - 0.185, gate_pad[1] - 0.185, gate_pad[0] + 0.185, gate_pad[1] + 0.185)
-end.column(15, gate_pad[1], HOLD_B_T, narrow=True)
-track_via(15, HOLD_B_T)
-box(MET1, source - 0.13, low, source + 0.13, KICK_END_T + 0.16)
-for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
-    square(MCON, source, y, 0.17)
-track_via(12, KICK_END_T)
-box(MET2, end.x(4) - 0.16, KICK_END_T - 0.07, end.x(12) + 0.16, KICK_END_T + 0.07)
-box(MET1, drain_x - 0.13, sum(VSS_RAIL) / 2, drain_x + 0.13, high)
-for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
-    square(MCON, drain_x, y, 0.17)
-end_east = end.x(49) + 0.145 + 0.6
+via_stack(*gate_pad, MET3)
+hold_b_end = gate_pad[0]
+box(MET1, source - 0.13, sum(VSS_RAIL) / 2, source + 0.13, high)
+track_column(drain_x, low, KICK_END_T, contacts=[(low, high)])
+box(MET2, end.x(6) - 0.16, KICK_END_T - 0.07, drain_x + 0.16, KICK_END_T + 0.07)
+end_east = end.x(69) + 3.5
 
 # REFERENCE FIELD
 # The two resistors lie out of the well, with the count and reference capacitors on one VSS plate
@@ -822,22 +859,23 @@ field = end_east + 1.2
 top_low, top_high, x = resistor(field, 7, REFERENCE_L)
 bottom_first, bottom_last, x = resistor(x, 8, REFERENCE_L)
 runs_end = x - RUN_PITCH + 0.175
-
-# count and reference capacitors on one VSS plate, joined to the rail along its bottom
 plate_left = field - 0.2
-count_cap = (plate_left + 0.2, FIELD[0] + 0.45)
-reference_cap = (count_cap[0] + COUNT_C + 0.9, 0.6)
+count_n_cap = (plate_left + 0.2, FIELD[0] + 0.45)
+count_p_cap = (count_n_cap[0] + COUNT_C + 0.9, FIELD[0] + 0.45)
+reference_cap = (count_p_cap[0] + COUNT_C + 0.9, 0.6)
 plate_top = reference_cap[1] + REFERENCE_C + 0.2
 plate_right = reference_cap[0] + REFERENCE_C + 0.2
 box(MET3, plate_left, 0.15, plate_right, plate_top)
-mim(*count_cap, COUNT_C, None)
-mim(*reference_cap, REFERENCE_C, None)
+for corner, size in ((count_n_cap, COUNT_C), (count_p_cap, COUNT_C), (reference_cap, REFERENCE_C)):
+    mim(*corner, size, None)
 for x in spread(plate_left + 0.3, plate_right - 0.3, 0.2, 1.0):
     square(VIA2, x, 0.35, 0.2)
     square(MET2, x, 0.35, 0.37)
     square(VIA1, x, 0.35, 0.15)
-box(MET4, end.x(48) - 0.165, count_y - 0.165, count_cap[0] + 1.0, count_y + 0.165)
-box(MET4, count_cap[0] + 0.135, count_cap[1] + COUNT_C - 0.5, count_cap[0] + 1.0, count_y + 0.165)
+for slot, corner in ((66, count_n_cap), (62, count_p_cap)):
+    x, y = count_lines[slot]
+    box(MET4, x - 0.165, y - 0.165, corner[0] + 1.0, y + 0.165)
+    box(MET4, corner[0] + 0.135, corner[1] + COUNT_C - 0.5, corner[0] + 1.0, y + 0.165)
 island = (plate_right + 1.5, REFERENCE_Y)
 box(MET4, reference_cap[0] + REFERENCE_C - 0.5, island[1] - 0.3, island[0] + 0.3, island[1] + 0.3)
 square(VIA3, *island, 0.2)
@@ -869,18 +907,21 @@ box(MET2, west + 0.2, REFERENCE_Y - 0.15, island[0] + 0.2, REFERENCE_Y + 0.15)
 # the VDD rail, far apart, since the clocks switch in opposite directions. CKN's route is the
 # longer, so CKP's line runs on beyond its spur by CKP_TRIM to give both clocks the same load, as
 # extracted, and so the same edges.
-for y, spur, line_y, first, last in ((N_PAD, centre - PITCH, CKP_Y, centre - PITCH - CKP_TRIM, end.x(25)),
-                                     (P_PAD, centre + PITCH, CKN_Y, centre + PITCH, end.x(40))):
+for y, spur, line_y, first, last in ((N_PAD, centre - PITCH, CKP_Y, centre - PITCH - CKP_TRIM, end.x(36)),
+                                     (P_PAD, centre + PITCH, CKN_Y, centre + PITCH, end.x(51))):
     square(VIA3, spur, y, 0.2)
     box(MET4, spur - 0.165, min(y, line_y) - 0.2, spur + 0.165, max(y, line_y) + 0.2)
     box(MET4, first - 0.165, line_y - 0.15, last + 0.165, line_y + 0.15)
 
-# HOLD LINES
+# HOLD LINES AND KICK TAILS
 box(MET3, west + 0.2, HOLD_Y - 0.15, end.x(0) + 0.2, HOLD_Y + 0.15)
 for x, y in hold_stubs:
     box(MET3, x - 0.15, HOLD_Y - 0.15, x + 0.15, y)
 box(MET3, west + 0.2, HOLD_B_Y - 0.15, hold_b_end + 0.2, HOLD_B_Y + 0.15)
-box(MET2, right.kick_x - 0.1, KICK_Y - 0.1, end.x(10) + 0.1, KICK_Y + 0.1)
+for x in hold_b_stubs:
+    box(MET3, x - 0.15, HOLD_B_Y - 0.15, x + 0.15, N_PAD)
+box(MET2, right.kick_x - 0.16, KICK_Y - 0.07, end.x(17) + 0.16, KICK_Y + 0.07)
+box(MET2, left.kick_x - 0.16, KICK_MASTER_Y - 0.07, end.x(15) + 0.16, KICK_MASTER_Y + 0.07)
 
 # KEEPER SWITCHES, one pair a latch, over both drivers of its half
 for half in (left, right):
