@@ -30,8 +30,10 @@ xdrive_pn ckn drive_n vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 a
 xdrive_nn ckn drive_n 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as XDRIVENN of vcobuf
 
 * CLOCK PATH, MONITOR POWERED DOWN
+* EN is high, so qdiv starts once the clocks toggle and the servo trims the pairs. CORP and CORN
+* drive nothing here, so the I to Q balance is that of the drawn cells alone.
 Vmsel msel 0 0
-xclkgen ckp ckn msel corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
+xclkgen ckp ckn vdd corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
 + msel msel testp testn vdd_qdiv vdd_lane vdd_monitor vdd_servo 0 clkgen
 
 * LANE LOADS
