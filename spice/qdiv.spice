@@ -104,23 +104,16 @@ xmn_skew trim SKEW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.725 as=1.
 .subckt qdiv_swing CKP CKN EN HOLD VDD VSS
 
 * EDGE PULSES
-* Each rising clock edge opens a stack for the delay of three inverters, which takes a fixed charge
-* from that clock's count. Edges are counted rather than levels, because the clocks can rest at either rail and
-* flip once while CORP and CORN settle.
-xmn_delay1_p delay1_p CKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, about 1.5 fF on the clock with the stack gate
-xmp_delay1_p delay1_p CKP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_delay2_p delay2_p delay1_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
-xmp_delay2_p delay2_p delay1_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_delay3_p late_p delay2_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, three gates set a pulse near 50 ps at tt
-xmp_delay3_p late_p delay2_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_edge_p count_p CKP edge_p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ with the delay, about 0.2 V from count_p for each full edge
+* Each rising clock edge opens a stack until one inverter behind it has fallen, which takes a fixed
+* charge from that clock's count. A chain of three minimum inverters did not follow a 5.5 GHz clock
+* behind the extracted drivers, so the count stopped and qdiv stayed held. Edges are counted rather
+* than levels, because the clocks can rest at either rail and flip once while CORP and CORN settle.
+xmn_delay_p late_p CKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, about 1 fF on the clock with the stack gate
+xmp_delay_p late_p CKP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
+xmn_edge_p count_p CKP edge_p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ with the inverter's delay, about 0.1 V from count_p for each full edge
 xmn_late_p edge_p late_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as the upper device
-xmn_delay1_n delay1_n CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP, so both clocks see the same load
-xmp_delay1_n delay1_n CKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
-xmn_delay2_n delay2_n delay1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
-xmp_delay2_n delay2_n delay1_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
-xmn_delay3_n late_n delay2_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
-xmp_delay3_n late_n delay2_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
+xmn_delay_n late_n CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP, so both clocks see the same load
+xmp_delay_n late_n CKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
 xmn_edge_n count_n CKN edge_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
 xmn_late_n edge_n late_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as on CKP
 
