@@ -646,7 +646,7 @@ end = End(right.x(-8.5))
 HOLD_T, KICK_END_T, KICK_OPEN_T, COUNT_P_T = (end_track(index) for index in range(4))
 COUNT_N_T = KICK_OPEN_T  # beyond the window devices
 CKP_Y, CKN_Y = sum(VSS_RAIL) / 2, VDD_RAIL[1] + 0.15  # met4 over the rails, far apart
-CKP_TRIM = 17.0  # um
+CKP_TRIM = 10.0  # um
 
 
 def unit(slot, size_n, size_p, mirrored=False):
