@@ -646,7 +646,7 @@ end = End(right.x(-8.5))
 HOLD_T, KICK_END_T, KICK_OPEN_T, COUNT_P_T = (end_track(index) for index in range(4))
 COUNT_N_T = KICK_OPEN_T  # beyond the window devices
 CKP_Y, CKN_Y = sum(VSS_RAIL) / 2, VDD_RAIL[1] + 0.15  # met4 over the rails, far apart
-CKP_TRIM = 10.0  # um
+CKP_TRIM = 14.0  # um
 
 
 def unit(slot, size_n, size_p, mirrored=False):
@@ -747,13 +747,10 @@ end.bar(14, 21, N_PAD)
 via_stack(end.x(22), N_PAD, MET3)
 hold_b_stubs = [end.x(22)]
 
-# CKP delay chain and edge stack into count_p
-for slot in (24, 27, 30):
-    unit(slot, DELAY_N, DELAY_P)
-end.bar(25, 27, P_PAD)
-end.bar(28, 30, P_PAD)
+# CKP delay inverter and edge stack into count_p
+unit(30, DELAY_N, DELAY_P)
 end.bar(31, 33, N_PAD)
-clock_pad(24, CKP_Y)
+clock_pad(30, CKP_Y)
 edge = end.strip(33, 2, True, EDGE)
 end.gate([33.5], 33, True, edge)
 end.gate([34.5], 36, True, edge)
@@ -762,7 +759,7 @@ box(MET1, end.x(36) - 0.13, N_PAD - 0.145, end.x(36) + 0.13, N_PAD + 0.145)
 clock_pad(36, CKP_Y)
 end.column(35, edge[0], COUNT_P_T + 0.16, contacts=[edge], vias=[COUNT_P_T], narrow=True)
 
-# CKN edge stack into count_n and delay chain, mirrored
+# CKN edge stack into count_n and delay inverter, mirrored
 edge = end.strip(39, 2, True, EDGE)
 end.gate([39.5], 38, True, edge)
 end.gate([40.5], 41, True, edge)
@@ -771,12 +768,9 @@ box(MET1, end.x(38) - 0.13, N_PAD - 0.145, end.x(38) + 0.13, N_PAD + 0.145)
 end.column(38, N_PAD, P_PAD, narrow=True)
 clock_pad(38, CKN_Y, P_PAD)
 end.column(39, edge[0], COUNT_N_T + 0.16, contacts=[edge], vias=[COUNT_N_T], narrow=True)
-for slot in (44, 47, 50):
-    unit(slot, DELAY_N, DELAY_P, mirrored=True)
+unit(44, DELAY_N, DELAY_P, mirrored=True)
 end.bar(41, 44, N_PAD)
-end.bar(45, 47, P_PAD)
-end.bar(48, 50, P_PAD)
-clock_pad(51, CKN_Y, P_PAD)
+clock_pad(45, CKN_Y, P_PAD)
 
 # NOR of the counts: nmos swinging, VSS, swinging; pmos VDD, stack, swinging; count_p's gate
 # contacted on slot 53 and count_n's on slot 57
@@ -908,7 +902,7 @@ box(MET2, west + 0.2, REFERENCE_Y - 0.15, island[0] + 0.2, REFERENCE_Y + 0.15)
 # longer, so CKP's line runs on beyond its spur by CKP_TRIM to give both clocks the same load, as
 # extracted, and so the same edges.
 for y, spur, line_y, first, last in ((N_PAD, centre - PITCH, CKP_Y, centre - PITCH - CKP_TRIM, end.x(36)),
-                                     (P_PAD, centre + PITCH, CKN_Y, centre + PITCH, end.x(51))):
+                                     (P_PAD, centre + PITCH, CKN_Y, centre + PITCH, end.x(45))):
     square(VIA3, spur, y, 0.2)
     box(MET4, spur - 0.165, min(y, line_y) - 0.2, spur + 0.165, max(y, line_y) + 0.2)
     box(MET4, first - 0.165, line_y - 0.15, last + 0.165, line_y + 0.15)
