@@ -36,7 +36,9 @@ XMtail ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=10.58 
 Vvcp vcp 0 {vdd/2}
 
 * CLOCK PATH, MONITOR POWERED DOWN
-xclkgen ckp ckn low corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
+* EN is high, so qdiv is released by its swing detector once the clocks toggle, and the servo holds
+* its controls at mid-scale until the nodes do.
+xclkgen ckp ckn en corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
 + low low testp testn vdd vdd vdd vdd 0 clkgen
 
 * ESTIMATED WIRING, AS IN THE PLL LEVEL
@@ -72,7 +74,6 @@ cload_lq3 lq3 0 200f
 cload_lqb3 lqb3 0 200f
 
 * STARTING STATE
-.ic v(xclkgen.xqdiv.master_p)={vdd} v(xclkgen.xqdiv.master_n)=0 v(xclkgen.xqdiv.slave_p)={vdd} v(xclkgen.xqdiv.slave_n)=0
 .ic v(xpfd.up_set_n)={vdd} v(xpfd.dn_set_n)={vdd} v(xpfd.up_armed)={vdd} v(xpfd.dn_armed)={vdd}
 .option method=trap
 
@@ -82,7 +83,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 save v(xvcobuf.pre_first) v(xvcobuf.pre_second) v(xvcobuf.pre_third) v(xvcobuf.first_n) v(xvcobuf.second_n) v(xvcobuf.third_n) v(ckn) v(ckpre) v(xclkgen.xqdiv.master_p)
-+ v(xclkgen.xqdiv.xdriver_i_mid) v(xclkgen.phase_i) v(xclkgen.xlane0.xchain_i_middle) v(li0)
++ v(xclkgen.xqdiv.xdriver_i_first) v(xclkgen.xqdiv.xdriver_i_second) v(xclkgen.phase_i) v(li0) v(xclkgen.xqdiv.hold)
 + v(xprescaler.state_two_bar) v(xprescaler.state_two) v(xprescaler.out_bar) v(pre) v(xcounters.clock_bar)
 + v(xcounters.clock_feedback) v(xcounters.feedback_bar) v(xcounters.feedback_drive)
 + v(xcounters.feedback_gated_bar) v(fb) v(xpfd.dn_set_n) v(xpfd.xdn.state) v(xpfd.xdn.state_n)
@@ -90,7 +91,7 @@ save v(xvcobuf.pre_first) v(xvcobuf.pre_second) v(xvcobuf.pre_third) v(xvcobuf.f
 + v(upb)
 run
 wrdata wave.txt v(xvcobuf.pre_first) v(xvcobuf.pre_second) v(xvcobuf.pre_third) v(xvcobuf.first_n) v(xvcobuf.second_n) v(xvcobuf.third_n) v(ckn) v(ckpre) v(xclkgen.xqdiv.master_p)
-+ v(xclkgen.xqdiv.xdriver_i_mid) v(xclkgen.phase_i) v(xclkgen.xlane0.xchain_i_middle) v(li0)
++ v(xclkgen.xqdiv.xdriver_i_first) v(xclkgen.xqdiv.xdriver_i_second) v(xclkgen.phase_i) v(li0) v(xclkgen.xqdiv.hold)
 + v(xprescaler.state_two_bar) v(xprescaler.state_two) v(xprescaler.out_bar) v(pre) v(xcounters.clock_bar)
 + v(xcounters.clock_feedback) v(xcounters.feedback_bar) v(xcounters.feedback_drive)
 + v(xcounters.feedback_gated_bar) v(fb) v(xpfd.dn_set_n) v(xpfd.xdn.state) v(xpfd.xdn.state_n)
