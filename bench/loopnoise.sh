@@ -54,8 +54,8 @@ vcobuf clock_second xvcobuf.second_n falling xvcobuf.first_n=1
 vcobuf clock_third xvcobuf.third_n rising xvcobuf.second_n=0
 vcobuf clock_driver ckn falling xvcobuf.third_n=1
 clock clock_latch xclkgen.xqdiv.master_p rising ckn=0 ckp=1 xclkgen.xqdiv.slave_p=0 xclkgen.xqdiv.slave_n=1 xclkgen.xqdiv.master_n=0
-clock clock_first xclkgen.xqdiv.xdriver_i_first falling xclkgen.xqdiv.master_p=1
-clock clock_second xclkgen.xqdiv.xdriver_i_second rising xclkgen.xqdiv.xdriver_i_first=0
+clock clock_phase_first xclkgen.xqdiv.xdriver_i_first falling xclkgen.xqdiv.master_p=1
+clock clock_phase_second xclkgen.xqdiv.xdriver_i_second rising xclkgen.xqdiv.xdriver_i_first=0
 clock clock_node xclkgen.phase_i falling xclkgen.xqdiv.xdriver_i_second=1
 clock clock_lane_output li0 rising xclkgen.phase_i=0
 EOF
@@ -185,25 +185,28 @@ loop_noise() {
     [ -s "$tank" ] || fail "no tuning run $tank for the tank swing"
     offset=$("$meas" mean "$tank" --signal 'v(outp)' --from "$vco_from" --to "$vco_length" | value mean_v)
     amplitude=$(calc "$("$meas" clock "$tank" --signal 'v(outp)' --level "$offset" --from "$vco_from" | value swing_v)/2")
-    simulate edge_noise edgenoise.sp tran=5e-9 freq=4e9 amplitude="$amplitude" offset="$offset" treset=0.3e-9 \
+    simulate edge_noise edgenoise.sp tran=8e-9 freq=4e9 amplitude="$amplitude" offset="$offset" treset=0.3e-9 \
         tref=2.85e-9
     local group
     for group in vcobuf counters pfd clock; do
         group_run "$group"
     done
 
-    # The clock path's edges are taken from 3 ns, after qdiv at ss has left its start.
-    local path stages from
+    # The divider path's edges are taken from 1 to 5 ns, around the REF edge. qdiv is released only
+    # once both clocks have swung for a few periods (near 2.3 ns at ss) and its start kicks last up
+    # to 3 ns more, so the clock path's edges are taken from 6 ns.
+    local path stages from to
     for path in divider clock; do
         from=1e-9
-        [ "$path" = divider ] || from=3e-9
+        to=5e-9
+        [ "$path" = divider ] || { from=6e-9; to=8e-9; }
         stages=()
         while read -r group name output edge _; do
             stages+=(--stage "$name,$work/stages_$group/$name.txt,v($output),$edge")
         done < <(edge_stages | awk -v path="$path" '
             path == "clock" && $2 ~ /^clock_/ { print; next }
             path == "divider" && $2 !~ /^clock_/ { print }')
-        "$meas" edgenoise "$work/edge_noise/wave.txt" --vdd "$vdd" --from "$from" --to 5e-9 --band-from 1e8 \
+        "$meas" edgenoise "$work/edge_noise/wave.txt" --vdd "$vdd" --from "$from" --to "$to" --band-from 1e8 \
             --band-to 1e10 "${stages[@]}" > "$work/edge_noise/$path.txt"
     done
 
