@@ -178,3 +178,6 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The pump's on-state noise times the duty gave 1.7 ps of jitter at ss, over the 0.8 ps budget.** Most of that noise lies below 1/t_on, where the pulsed output carries it at the duty squared. The pump figure for the model is now the pulsed output's, from the on-state spectrum through the pulse train's coefficients, and gives about 0.4 ps.
 - **The ISF was refused at ss with a gap of 1.06 rad between kicks,** because the kicks covered only 0.89 of a cycle at the ss period. The kicks now step by 0.085 of a cycle beyond nine cycles each and cover 1.7 cycles.
 - **The oscillator's noise deck at ff fell back to a transient operating point** and gave another spectrum at the crossing point. It now starts from the vco deck's operating point, and the bench fails on a transient operating point.
+- **With EN high in the edge noise deck, today's qservo ran CORP to 1.56 V and CORN to 0 V from the operating point on**, and vcobuf's CKN stopped, so qdiv was never released. The deck holds CORP and CORN at mid-scale through 1 mOhm, as EN held them before.
+- **The two qdiv driver stages first named clock_first and clock_second clashed with vcobuf's clock stages** of the same names, and the edge noise measurement refused the path. They are clock_phase_first and clock_phase_second.
+- **At ss the extracted qdiv is not released in the edge noise deck within 12 ns.** Behind the tank's 0.41 V swing vcobuf's clocks reach only 0.38 to 1.56 V (0.14 to 1.70 V with the previous qdiv), and the swing detector's minimum delay inverters do not follow them, so its counts fall by about 0.2 V and stop. The drawn qdiv puts 11.9 fF of wiring on each clock against 2.2 fF before. With the schematic qdiv the detector releases at 2.3 ns and the path divides from 3.5 ns, and with 10 fF more on each clock it releases at 3.7 ns. The edge run is now 8 ns with the clock path read from 6 ns. This is open, and the jitter row is not measured at ss until qdiv divides there.
