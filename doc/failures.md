@@ -197,3 +197,6 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The loops do not settle within 30 ns of release.** In quad decks run by hand to 60 ns, the servo releases near 12 ns; without mismatch every figure is within 0.1 deg from about 45 ns at tt and 50 ns at ff, and still moves by 0.1 deg at 60 ns at ss. With mismatch at tt, samples with 1 to 2 deg to correct are still moving at 60 ns. The scratch offset of the final sizes is 0.48 / 0.37 / 0.50 deg sigma (balance / pair I / pair Q), mean +0.34 / -0.01 / -0.04 deg, worst +1.13 / +0.74 / +1.11 deg over 20 samples at tt. This is open.
 - **In the quad deck under mismatch the servo's own offset is larger than in the scratch deck.** Five samples at tt (seeds 201 to 205, run by hand to 120 ns, the search of the nominal run) settle by about 80 ns to a balance at the nodes of +0.79, -1.61, +0.12, -0.84 deg and pair figures up to 0.6 deg. The real nodes' falling edges differ from one another by up to 6 ps of 20-80 % time (71 to 77 ps in seed 202), and each squarer, like a lane, turns a different slope into a different delay. This is open.
 - **Enabled while the nodes already toggle, the servo releases before its bias and Miller nodes have settled,** and in the scratch deck the balance ran to +13 deg before it recovered 40 ns later. In the chip EN rises 30 to 120 ns before the tank swings and qdiv holds until then, which leaves about 20 ns for the servo. A hold through a pair in each integrator, in place of the switched Miller nodes, let the outputs drift by 0.1 V before release and was not kept. This is open.
+- **With EN high in the edge noise deck, today's qservo ran CORP to 1.56 V and CORN to 0 V from the operating point on**, and vcobuf's CKN stopped, so qdiv was never released. The deck holds CORP and CORN at mid-scale through 1 mOhm, as EN held them before.
+- **The two qdiv driver stages first named clock_first and clock_second clashed with vcobuf's clock stages** of the same names, and the edge noise measurement refused the path. They are clock_phase_first and clock_phase_second.
+- **At ss the extracted qdiv is not released in the edge noise deck within 12 ns.** Behind the tank's 0.41 V swing vcobuf's clocks reach only 0.38 to 1.56 V (0.14 to 1.70 V with the previous qdiv), and the swing detector's minimum delay inverters do not follow them, so its counts fall by about 0.2 V and stop. The drawn qdiv puts 11.9 fF of wiring on each clock against 2.2 fF before. With the schematic qdiv the detector releases at 2.3 ns and the path divides from 3.5 ns, and with 10 fF more on each clock it releases at 3.7 ns. The edge run is now 8 ns with the clock path read from 6 ns. This is open, and the jitter row is not measured at ss until qdiv divides there.
