@@ -207,3 +207,4 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Short averages (4.7 kOhm, about 1 ns) helped the scratch deck but the quad deck's operating point failed at ff** (gmin and source stepping, then a transient operating point running for over 10 CPU minutes). The same happened with the larger half capacitor and the longer delay. The averages stay at 9.3 kOhm, with which the operating point converges at ff.
 - **The balance still does not settle within 30 ns of release.** In quad decks run by hand to 50 ns (release near 9 ns at tt, 13 ns at ss, 5 ns at ff), the pairs are within 0.1 deg of their final values from about 25, 30 and 18 ns. The balance peaks at -0.84 deg (tt), -1.57 deg (ss) and -0.61 deg (ff) after release, and then leaves a slow wave of about 0.25 deg that has not settled within 0.1 deg by 46 ns at tt and ss. The scratch offset is unchanged, 0.48 / 0.37 / 0.50 deg sigma (balance / pair I / pair Q), mean +0.28 / +0.06 / +0.03 deg, worst +1.07 / +0.80 / +1.17 deg over 20 samples at tt. This is open.
 - **With the issue22 qdiv the quad bench's 32 ns span ends before the lanes settle.** At tt the nodes toggle near 9 ns with pair I at +1.4 deg. The balance then runs from -1.6 deg (18 ns) to +1.1 deg (30 ns), and sokmeas finds 2 of the 8 settled periods it needs after 30.6 ns. In the same deck run by hand to 50 ns the balance is within 0.2 deg from 38 ns, but pair I rises again to +0.4 deg near 40 ns and has not settled at 50 ns. The previous sizes in that deck reach +1.24 deg of balance at 42 ns and are still moving at 46 ns. This is open.
+- **At ss in the issue22 quad bench the nodes stop toggling near 25 ns while CKP runs on.** The falling-edge balance reads -18 to -44 deg between 14 and 24 ns and CORP swings from 0.80 to 0.94 V. The previous sizes in the same deck run to 32 ns by hand keep the nodes toggling until about 30 ns, with CORP falling to 0.75 V. Whether qdiv or the servo stops the nodes was not found. This is open.
