@@ -23,8 +23,9 @@ servo_release=7e-9
 # spacing and high time of the lanes and of the distribution nodes stays within settle_band degrees
 # of the run's last period, and at least settled_periods output periods must follow. The spacings
 # keep drifting by about 0.01 degrees a nanosecond after that, with the tank's swing, so a longer
-# run settles later.
-quad_to=32e-9
+# run settles later. The servo releases its loops about 12 ns in, once the nodes toggle, and its
+# balance loop takes up to about 40 ns from there at tt, so the run lasts 60 ns.
+quad_to=60e-9
 settle_band=0.2
 settled_periods=8
 

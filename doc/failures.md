@@ -54,6 +54,9 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **A swing detector coupled through 8 fF MIM capacitors did not release within 10 ns at ss** behind the clkpath deck's inverter drivers. A resistor to ground makes each pulse node a high-pass of its clock, so it swings about +-0.7 V around ground and the counting devices barely conduct. A larger detector of the same kind with a clamp on each pulse node released 8.2 ns after EN behind ideal clocks with 12 ps edges at tt, but had not released 40 ns after EN behind the 38 ps edges of the vcobuf-type drivers. The detector now has a count for each clock, discharged through a stack that each rising edge of that clock opens for three gate delays. It releases 1.1 to 1.4 ns after EN there at tt, ss and ss -40 C, and flips of both clocks every 3 ns leave each count above 1.4 V at ff.
 - **With today's qservo the clock path does not start reliably.** While qdiv is held, the servo runs CORP and CORN to the rails (1.65 and 0 V at tt), and vcobuf then swings CKP only from 0 to 1.1 V and CKN from 1.2 to 1.9 V at tt, and not at all at ss, 1.71 V and -40 C in two 400 ns spans. A detector that counts either clock released on CKP alone at tt, and the divider then fell into the other equal state; the detector now waits for both clocks, and with this servo it never releases at tt. With CORP and CORN held at mid-scale in a copy of the start deck, it releases as the tank's clocks swing in both starts and the lanes stay quiet until then. The servo must hold CORP and CORN at mid-scale until the nodes toggle.
 - **A regular-threshold pair trim device gave a one-sided range** (+4.8 / -10.7 ps at ss and +4.0 / -6.4 ps at ff for -0.3 / +0.3 V), because it nearly turns off 0.3 V below mid-scale. The trim device is lvt. Putting the trim device on the node side of the branch instead of the ground side doubled the movement of the rising edges and was dropped.
+- **The swing detector's chain of three minimum inverters did not follow a 5.5 GHz clock behind the extracted drivers,** so its count stopped near 1.35 V and qdiv stayed held: the drawn clock path read qdiv_speed 4.4 GHz at tt and the divider bench counted 51 errors at 1.1 times the bank top at tt. One inverter a clock now sets the pulse; a scratch deck with the clkpath bench's drivers released after 2.6 to 5.6 ns at tt, ss and ff from 3.5 to 8 GHz (not at ss and 125 C at 8 GHz, where CKP swings only 0.66 to 1.53 V) and held through single flips of both clocks every nanosecond.
+- **The clkpath bench tied EN to the monitor's select, which is low, so the new qdiv stayed held,** and it counted division from 3 ns, inside the detector's release (about 4.5 ns at tt) and start kick. EN is high, SKI and SKQ are held at mid-scale with the servo as a load, and division is judged from 9 ns.
+- **The first drawn qdiv with the detector at the far end put 11.4 fF of wiring on each clock (2.2 fF before) and did not divide at ss even at 3.5 to 4.0 GHz,** where the schematic divides at 5 GHz. The detector's clock inputs now sit beside the clock switches at the centre.
 
 ## qservo and the correction in vcobuf
 
