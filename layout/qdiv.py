@@ -132,7 +132,12 @@ top = layout.create_cell("qdiv")
 layers = {}
 
 
+MIRROR = None  # while set, every shape is mirrored from y to MIRROR - y
+
+
 def box(layer, x1, y1, x2, y2):
+    if MIRROR is not None:
+        y1, y2 = MIRROR - y1, MIRROR - y2
     if layer not in layers:
         layers[layer] = layout.layer(*layer)
     top.shapes(layers[layer]).insert(db.Box(
@@ -645,23 +650,21 @@ west = left.x(-7.5)
 end = End(right.x(-8.5))
 HOLD_T, KICK_END_T, KICK_OPEN_T, COUNT_P_T = (end_track(index) for index in range(4))
 COUNT_N_T = KICK_OPEN_T  # beyond the window devices
-CKP_Y, CKN_Y = sum(VSS_RAIL) / 2, VDD_RAIL[1] + 0.15  # met4 over the rails, far apart
-CKP_TRIM = 14.0  # um
 
 
-def unit(slot, size_n, size_p, mirrored=False):
+def unit(slot, size_n, size_p, mirrored=False, group=end):
     """A one-finger inverter: rail and gate contact on one slot, output on the other."""
     out, rail = (slot, slot + 1) if mirrored else (slot + 1, slot)
-    ndiff = end.strip(slot, 1, True, size_n) if size_n else None
-    pdiff = end.strip(slot, 1, False, size_p) if size_p else None
+    ndiff = group.strip(slot, 1, True, size_n) if size_n else None
+    pdiff = group.strip(slot, 1, False, size_p) if size_p else None
     if ndiff:
-        end.gate([slot + 0.5], rail, True, ndiff)
+        group.gate([slot + 0.5], rail, True, ndiff)
     if pdiff:
-        end.gate([slot + 0.5], rail, False, pdiff)
-    end.rail_columns([rail], ndiff=ndiff, pdiff=pdiff)
+        group.gate([slot + 0.5], rail, False, pdiff)
+    group.rail_columns([rail], ndiff=ndiff, pdiff=pdiff)
     if ndiff and pdiff:
-        end.gate_column(rail)
-        end.column(out, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
+        group.gate_column(rail)
+        group.column(out, ndiff[0], pdiff[1], contacts=[ndiff, pdiff], narrow=True)
     return ndiff, pdiff
 
 
@@ -676,13 +679,23 @@ def track(first, last, y):
     box(MET2, end.x(first) - 0.16, y - 0.07, end.x(last) + 0.16, y + 0.07)
 
 
-def clock_pad(slot, line_y, y=N_PAD):
-    """A clock gate contact taken up to met4 at a gate contact row and on to its line over a rail."""
-    x = end.x(slot)
+def clock_pad(group, slot, y):
+    """A clock gate contact taken up to met4 at a gate contact row."""
+    x = group.x(slot)
     via_stack(x, y, MET3)
     square(VIA3, x, y, 0.2)
     box(MET3, x - 0.2, y - 0.3, x + 0.2, y + 0.3)
-    box(MET4, x - 0.165, min(y, line_y) - 0.2, x + 0.165, max(y, line_y) + 0.2)
+    box(MET4, x - 0.165, y - 0.2, x + 0.165, y + 0.2)
+
+
+def lift(x, low, high):
+    """Met2 at low up to met2 at high over met4."""
+    for y in (low, high):
+        square(MET2, x, y, 0.37)
+        square(VIA2, x, y, 0.2)
+        box(MET3, x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+        square(VIA3, x, y, 0.2)
+    box(MET4, x - 0.165, min(low, high) - 0.2, x + 0.165, max(low, high) + 0.2)
 
 
 def long_pmos(drain, length, vss_slot):
@@ -746,31 +759,6 @@ for slot, diffusion in ((14, windows), (16, windows), (19, enable), (21, enable)
 end.bar(14, 21, N_PAD)
 via_stack(end.x(22), N_PAD, MET3)
 hold_b_stubs = [end.x(22)]
-
-# CKP delay inverter and edge stack into count_p
-unit(30, DELAY_N, DELAY_P)
-end.bar(31, 33, N_PAD)
-clock_pad(30, CKP_Y)
-edge = end.strip(33, 2, True, EDGE)
-end.gate([33.5], 33, True, edge)
-end.gate([34.5], 36, True, edge)
-end.rail_columns([33], ndiff=edge)
-box(MET1, end.x(36) - 0.13, N_PAD - 0.145, end.x(36) + 0.13, N_PAD + 0.145)
-clock_pad(36, CKP_Y)
-end.column(35, edge[0], COUNT_P_T + 0.16, contacts=[edge], vias=[COUNT_P_T], narrow=True)
-
-# CKN edge stack into count_n and delay inverter, mirrored
-edge = end.strip(39, 2, True, EDGE)
-end.gate([39.5], 38, True, edge)
-end.gate([40.5], 41, True, edge)
-end.rail_columns([41], ndiff=edge)
-box(MET1, end.x(38) - 0.13, N_PAD - 0.145, end.x(38) + 0.13, N_PAD + 0.145)
-end.column(38, N_PAD, P_PAD, narrow=True)
-clock_pad(38, CKN_Y, P_PAD)
-end.column(39, edge[0], COUNT_N_T + 0.16, contacts=[edge], vias=[COUNT_N_T], narrow=True)
-unit(44, DELAY_N, DELAY_P, mirrored=True)
-end.bar(41, 44, N_PAD)
-clock_pad(45, CKN_Y, P_PAD)
 
 # NOR of the counts: nmos swinging, VSS, swinging; pmos VDD, stack, swinging; count_p's gate
 # contacted on slot 53 and count_n's on slot 57
@@ -896,16 +884,84 @@ riser = top_low[0]
 box(MET2, riser - 0.15, reference_low, riser + 0.15, REFERENCE_Y + 0.15)
 box(MET2, west + 0.2, REFERENCE_Y - 0.15, island[0] + 0.2, REFERENCE_Y + 0.15)
 
-# CLOCKS TO THE DETECTOR
-# Met4 spurs leave the clock lines at the centre, CKP's down over the VSS rail and CKN's up over
-# the VDD rail, far apart, since the clocks switch in opposite directions. CKN's route is the
-# longer, so CKP's line runs on beyond its spur by CKP_TRIM to give both clocks the same load, as
-# extracted, and so the same edges.
-for y, spur, line_y, first, last in ((N_PAD, centre - PITCH, CKP_Y, centre - PITCH - CKP_TRIM, end.x(36)),
-                                     (P_PAD, centre + PITCH, CKN_Y, centre + PITCH, end.x(45))):
+# CLOCK INPUTS OF THE SWING DETECTOR
+# The delay inverters and edge stacks hang under the VSS rail at the centre, in the end group's rows
+# mirrored about the rail with a channel for the two count tracks only. The clocks reach them over
+# a few um of met4 from the clock switches, and only the slow counts run on to the end.
+rows = N_TOP, N_PAD, P_PAD, P_BOTTOM, VDD_RAIL, NTAP
+N_TOP = 1.0 + EDGE
+N_PAD = N_TOP + 0.3
+P_PAD = N_PAD + 1.42
+P_BOTTOM = P_PAD + 0.33
+VDD_RAIL = (P_BOTTOM + DELAY_P + 0.2, P_BOTTOM + DELAY_P + 1.0)
+NTAP = (P_BOTTOM + DELAY_P + 0.4, P_BOTTOM + DELAY_P + 0.81)
+BAND_COUNT_N, BAND_COUNT_P = N_PAD + 0.46, N_PAD + 0.96
+MIRROR = sum(VSS_RAIL)
+band = End(centre - 37 * PITCH)
+band_west, band_east = band.x(28.5), band.x(48)
+
+# CKP delay inverter and edge stack into count_p
+unit(30, DELAY_N, DELAY_P, group=band)
+band.bar(31, 33, N_PAD)
+clock_pad(band, 30, N_PAD)
+edge = band.strip(33, 2, True, EDGE)
+band.gate([33.5], 33, True, edge)
+band.gate([34.5], 36, True, edge)
+band.rail_columns([33], ndiff=edge)
+box(MET1, band.x(36) - 0.13, N_PAD - 0.145, band.x(36) + 0.13, N_PAD + 0.145)
+clock_pad(band, 36, N_PAD)
+band.column(35, edge[0], BAND_COUNT_P + 0.16, contacts=[edge], vias=[BAND_COUNT_P], narrow=True)
+
+# CKN edge stack into count_n and delay inverter, mirrored
+edge = band.strip(39, 2, True, EDGE)
+band.gate([39.5], 38, True, edge)
+band.gate([40.5], 41, True, edge)
+band.rail_columns([41], ndiff=edge)
+box(MET1, band.x(38) - 0.13, N_PAD - 0.145, band.x(38) + 0.13, N_PAD + 0.145)
+clock_pad(band, 38, N_PAD)
+band.column(39, edge[0], BAND_COUNT_N + 0.16, contacts=[edge], vias=[BAND_COUNT_N], narrow=True)
+unit(44, DELAY_N, DELAY_P, mirrored=True, group=band)
+band.bar(41, 44, N_PAD)
+clock_pad(band, 45, N_PAD)
+
+# count tracks, rail, tap, well and implants
+box(MET2, band.x(35) - 0.16, BAND_COUNT_P - 0.07, end.x(35) + 0.16, BAND_COUNT_P + 0.07)
+box(MET2, band.x(39) - 0.16, BAND_COUNT_N - 0.07, end.x(39) + 0.16, BAND_COUNT_N + 0.07)
+box(MET1, band_west, VDD_RAIL[0], band_east, VDD_RAIL[1])
+box(TAP, band_west + 0.3, NTAP[0], band_east - 0.3, NTAP[1])
+box(NSDM, band_west + 0.175, NTAP[0] - 0.125, band_east - 0.175, NTAP[1] + 0.125)
+box(LI, band_west + 0.25, NTAP[0] - 0.05, band_east - 0.25, NTAP[1] + 0.05)
+for x in spread(band_west + 0.4, band_east - 0.4, 0.17, PITCH):
+    square(LICON, x, sum(NTAP) / 2, 0.17)
+    square(MCON, x, sum(NTAP) / 2, 0.17)
+box(NWELL, band_west, P_BOTTOM - 0.2, band_east, NTAP[1] + 0.3)
+box(NSDM, band.x(30) - 0.4, N_TOP - EDGE - 0.125, band.x(45) + 0.4, N_TOP + 0.125)
+box(PSDM, band.x(30) - 0.4, P_BOTTOM - 0.125, band.x(45) + 0.4, P_BOTTOM + DELAY_P + 0.125)
+for y in (N_PAD, P_PAD):
+    box(NPC, band.x(30) - 0.4, y - 0.185, band.x(45) + 0.4, y + 0.185)
+band_clock_y = MIRROR - N_PAD
+band_count_p_y, band_count_n_y = MIRROR - BAND_COUNT_P, MIRROR - BAND_COUNT_N
+band_vdd_y = MIRROR - sum(VDD_RAIL) / 2
+MIRROR = None
+N_TOP, N_PAD, P_PAD, P_BOTTOM, VDD_RAIL, NTAP = rows
+
+# counts up to their tracks in the end group, and the band's VDD up to the cell's rail
+lift(end.x(35), band_count_p_y, COUNT_P_T)
+lift(end.x(39), band_count_n_y, COUNT_N_T)
+for y in (band_vdd_y, sum(VDD_RAIL) / 2):
+    via_stack(band.x(47), y, MET3)
+    square(VIA3, band.x(47), y, 0.2)
+    box(MET3, band.x(47) - 0.2, y - 0.3, band.x(47) + 0.2, y + 0.3)
+box(MET4, band.x(47) - 0.165, band_vdd_y - 0.3, band.x(47) + 0.165, sum(VDD_RAIL) / 2 + 0.3)
+
+# Met4 spurs drop from the clock lines at the centre to the band. CKN's is the longer by the
+# channel, so CKP's line in the band runs on by CKP_TRIM to give both clocks the same load.
+CKP_TRIM = P_PAD - N_PAD + PITCH
+for y, spur, first, last in ((N_PAD, centre - PITCH, band.x(30) - CKP_TRIM, band.x(36)),
+                             (P_PAD, centre + PITCH, band.x(38), band.x(45))):
     square(VIA3, spur, y, 0.2)
-    box(MET4, spur - 0.165, min(y, line_y) - 0.2, spur + 0.165, max(y, line_y) + 0.2)
-    box(MET4, first - 0.165, line_y - 0.15, last + 0.165, line_y + 0.15)
+    box(MET4, spur - 0.165, band_clock_y - 0.2, spur + 0.165, y + 0.2)
+    box(MET4, first - 0.165, band_clock_y - 0.15, last + 0.165, band_clock_y + 0.15)
 
 # HOLD LINES AND KICK TAILS
 box(MET3, west + 0.2, HOLD_Y - 0.15, end.x(0) + 0.2, HOLD_Y + 0.15)
