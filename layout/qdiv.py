@@ -156,6 +156,10 @@ def square(layer, x, y, size):
     box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def snap(value):
+    return round(value * 200) / 200
+
+
 def spread(low, high, size, pitch):
     """Centres of as many cuts of one size as fit between low and high, on the 5 nm grid."""
     count = int((high - low - size) / pitch + 1e-6) + 1
@@ -521,6 +525,17 @@ class End(Half):
 
     def x(self, slot):
         return self.x0 + PITCH * slot
+
+
+class Band(Half):
+    """The end group's slots drawn from right to left."""
+
+    def __init__(self, x0):
+        super().__init__(True)
+        self.x0 = x0
+
+    def x(self, slot):
+        return self.x0 - PITCH * slot
 
 
 def end_track(index):
@@ -897,8 +912,8 @@ VDD_RAIL = (P_BOTTOM + DELAY_P + 0.2, P_BOTTOM + DELAY_P + 1.0)
 NTAP = (P_BOTTOM + DELAY_P + 0.4, P_BOTTOM + DELAY_P + 0.81)
 BAND_COUNT_N, BAND_COUNT_P = N_PAD + 0.46, N_PAD + 0.96
 MIRROR = sum(VSS_RAIL)
-band = End(centre - 37 * PITCH)
-band_west, band_east = band.x(28.5), band.x(48)
+band = Band(centre + 2 * PITCH + 36 * PITCH)
+band_west, band_east = sorted((band.x(28.5), band.x(48)))
 
 # CKP delay inverter and edge stack into count_p
 unit(30, DELAY_N, DELAY_P, group=band)
@@ -935,10 +950,10 @@ for x in spread(band_west + 0.4, band_east - 0.4, 0.17, PITCH):
     square(LICON, x, sum(NTAP) / 2, 0.17)
     square(MCON, x, sum(NTAP) / 2, 0.17)
 box(NWELL, band_west, P_BOTTOM - 0.2, band_east, NTAP[1] + 0.3)
-box(NSDM, band.x(30) - 0.4, N_TOP - EDGE - 0.125, band.x(45) + 0.4, N_TOP + 0.125)
-box(PSDM, band.x(30) - 0.4, P_BOTTOM - 0.125, band.x(45) + 0.4, P_BOTTOM + DELAY_P + 0.125)
+box(NSDM, snap(band.x(29.1)), N_TOP - EDGE - 0.125, snap(band.x(45.9)), N_TOP + 0.125)
+box(PSDM, snap(band.x(29.1)), P_BOTTOM - 0.125, snap(band.x(45.9)), P_BOTTOM + DELAY_P + 0.125)
 for y in (N_PAD, P_PAD):
-    box(NPC, band.x(30) - 0.4, y - 0.185, band.x(45) + 0.4, y + 0.185)
+    box(NPC, snap(band.x(29.1)), y - 0.185, snap(band.x(45.9)), y + 0.185)
 band_clock_y = MIRROR - N_PAD
 band_count_p_y, band_count_n_y = MIRROR - BAND_COUNT_P, MIRROR - BAND_COUNT_N
 band_vdd_y = MIRROR - sum(VDD_RAIL) / 2
@@ -954,11 +969,12 @@ for y in (band_vdd_y, sum(VDD_RAIL) / 2):
     box(MET3, band.x(47) - 0.2, y - 0.3, band.x(47) + 0.2, y + 0.3)
 box(MET4, band.x(47) - 0.165, band_vdd_y - 0.3, band.x(47) + 0.165, sum(VDD_RAIL) / 2 + 0.3)
 
-# Met4 spurs drop from the clock lines at the centre to the band. CKN's is the longer by the
-# channel, so CKP's line in the band runs on by CKP_TRIM to give both clocks the same load.
+# Met4 spurs drop from the far ends of the two clock lines at the centre, so neither crosses the
+# other clock's line. CKN's is the longer by the channel, so CKP's line in the band runs on by
+# CKP_TRIM to give both clocks the same load.
 CKP_TRIM = P_PAD - N_PAD + PITCH
-for y, spur, first, last in ((N_PAD, centre - PITCH, band.x(30) - CKP_TRIM, band.x(36)),
-                             (P_PAD, centre + PITCH, band.x(38), band.x(45))):
+for y, spur, first, last in ((N_PAD, right.x(master_p_clock), band.x(30) + CKP_TRIM, band.x(36)),
+                             (P_PAD, left.x(master_p_clock), band.x(38), band.x(45))):
     square(VIA3, spur, y, 0.2)
     box(MET4, spur - 0.165, band_clock_y - 0.2, spur + 0.165, y + 0.2)
     box(MET4, first - 0.165, band_clock_y - 0.15, last + 0.165, band_clock_y + 0.15)
