@@ -826,18 +826,20 @@ for slot, y in ((62, leak_low - 1.2), (66, leak_low - 2.5)):
     box(MET3, x - 0.2, y - 0.3, x + 0.2, y + 0.3)
     count_lines[slot] = (x, y)
 
-# long kick delay nmos under the detector, gate on hold_b, kick_end drain on slot 61
-drain_x = end.x(61)
-source = drain_x - KICK_DELAY_N[1] - 0.31
+# Long kick delay nmos under the detector, gate on hold_b, source on slot 61. Its drain is the
+# west end, nearest the kick_end inverter, because every fF on kick_end lengthens the kick window,
+# which at ss is still open 9 ns after the clocks start.
+source = end.x(61)
+drain_x = source - KICK_DELAY_N[1] - 0.31
 low, high = N_TOP - N_HEIGHT, N_TOP - N_HEIGHT + KICK_DELAY_N[0]
-box(DIFF, source - 0.145, low, drain_x + 0.145, high)
+box(DIFF, drain_x - 0.145, low, source + 0.145, high)
 for x in (source, drain_x):
     box(LI, x - 0.085, low, x + 0.085, high)
     for y in spread(low + 0.08, high - 0.08, 0.17, 0.34):
         square(LICON, x, y, 0.17)
     for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
         square(MCON, x, y, 0.17)
-box(POLY, source + 0.155, low - 0.13, drain_x - 0.155, high + 0.13)
+box(POLY, drain_x + 0.155, low - 0.13, source - 0.155, high + 0.13)
 gate_pad = end.x(42), HOLD_B_Y
 box(POLY, gate_pad[0] - 0.135, high, gate_pad[0] + 0.135, gate_pad[1] + 0.165)
 poly_pad(*gate_pad)
