@@ -661,7 +661,7 @@ west = left.x(-7.5)
 # SWING DETECTOR, HOLD_B AND THE KICK WINDOW
 # Their own group beyond the right end of the drivers, in the same rows, with its own tracks in
 # the channel. Each inverter has its rail strip and gate contact on one slot and its output on
-# the next; the CKN side of the detector is drawn mirrored.
+# the next. The detector's clock inputs are drawn apart, in a band at the centre.
 end = End(right.x(-8.5))
 HOLD_T, KICK_END_T, KICK_OPEN_T, COUNT_P_T = (end_track(index) for index in range(4))
 COUNT_N_T = KICK_OPEN_T  # beyond the window devices
