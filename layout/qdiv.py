@@ -915,7 +915,7 @@ NTAP = (P_BOTTOM + DELAY_P + 0.4, P_BOTTOM + DELAY_P + 0.81)
 BAND_COUNT_N, BAND_COUNT_P = N_PAD + 0.46, N_PAD + 0.96
 MIRROR = sum(VSS_RAIL)
 band = Band(centre + 2 * PITCH + 36 * PITCH)
-band_west, band_east = sorted((band.x(28.5), band.x(48)))
+band_west, band_east = sorted((band.x(27), band.x(46.5)))
 
 # CKP delay inverter and edge stack into count_p
 unit(30, DELAY_N, DELAY_P, group=band)
@@ -966,17 +966,18 @@ N_TOP, N_PAD, P_PAD, P_BOTTOM, VDD_RAIL, NTAP = rows
 lift(end.x(35), band_count_p_y, COUNT_P_T)
 lift(end.x(39), band_count_n_y, COUNT_N_T)
 for y in (band_vdd_y, sum(VDD_RAIL) / 2):
-    via_stack(band.x(47), y, MET3)
-    square(VIA3, band.x(47), y, 0.2)
-    box(MET3, band.x(47) - 0.2, y - 0.3, band.x(47) + 0.2, y + 0.3)
-box(MET4, band.x(47) - 0.165, band_vdd_y - 0.3, band.x(47) + 0.165, sum(VDD_RAIL) / 2 + 0.3)
+    via_stack(band.x(28), y, MET3)
+    square(VIA3, band.x(28), y, 0.2)
+    box(MET3, band.x(28) - 0.2, y - 0.3, band.x(28) + 0.2, y + 0.3)
+box(MET4, band.x(28) - 0.165, band_vdd_y - 0.3, band.x(28) + 0.165, sum(VDD_RAIL) / 2 + 0.3)
 
 # Met4 spurs drop from the far ends of the two clock lines at the centre, so neither crosses the
-# other clock's line. CKN's is the longer by the channel, so CKP's line in the band runs on by
-# CKP_TRIM to give both clocks the same load.
-CKP_TRIM = P_PAD - N_PAD + PITCH
-for y, spur, first, last in ((N_PAD, right.x(master_p_clock), band.x(30) + CKP_TRIM, band.x(36)),
-                             (P_PAD, left.x(master_p_clock), band.x(38), band.x(45))):
+# other clock's line. With equal clock loads the I and Q pairs came out 1.4 degrees out of
+# balance at tt, so CKN's line runs on west by CKN_TRIM, which loads CKN about 0.7 fF more than
+# CKP, as extracted, and brings the balance within 0.1 degree.
+CKN_TRIM = 9.0  # um
+for y, spur, first, last in ((N_PAD, right.x(master_p_clock), band.x(30), band.x(36)),
+                             (P_PAD, left.x(master_p_clock), band.x(38), band.x(45) - CKN_TRIM)):
     square(VIA3, spur, y, 0.2)
     box(MET4, spur - 0.165, band_clock_y - 0.2, spur + 0.165, y + 0.2)
     box(MET4, first - 0.165, band_clock_y - 0.15, last + 0.165, band_clock_y + 0.15)
