@@ -28,15 +28,15 @@ phase_errors() {
 }
 
 # QUADRATURE AT 4.0 GHZ
-# qdiv holds until its swing detector has counted the clocks' edges, about 4.5 ns, and its start kick
-# ends up to 3 ns later, so division is judged from 9 ns and nine output periods are measured after
-# 13 ns. The figure from 9 ns on is printed apart as start_quad_error_deg.
+# Nine output periods are measured after 8 ns. The drawn qdiv at ss has been seen to leave about 0.7
+# of its phase error from one output period to the next after the start, 23 degrees at 3 ns and 3 at
+# 7 ns, so the same figure from 3 ns on is printed apart as start_quad_error_deg.
 quadrature() {
-    local wave=$work/quad/wave.txt from=13e-9 to=17.5e-9 errors
+    local wave=$work/quad/wave.txt from=8e-9 to=12.5e-9 errors
     clock_run quad 4e9 "$to"
-    errors=$(phase_errors quad 9e-9)
+    errors=$(phase_errors quad 3e-9)
     echo "divide_errors = $errors"
-    "$meas" quad "$wave" --vdd "$vdd" --from 9e-9 --to "$from" "${lane_outputs[@]}" \
+    "$meas" quad "$wave" --vdd "$vdd" --from 3e-9 --to "$from" "${lane_outputs[@]}" \
         | sed -n 's/^quad_error_deg /start_quad_error_deg /p'
     "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${lane_outputs[@]}"
     "$meas" quad "$wave" --vdd "$vdd" --from "$from" --to "$to" "${driven_phases[@]}" | sed 's/^/phase_/'
@@ -62,10 +62,11 @@ bank_top() {
 
 # SPEED OF QDIV
 # divide_at MHZ: whether all four driven phases divide the clock by two in every period of a short run
-# (sets divided to 1 or 0). Twenty clock periods are counted after 9 ns, once qdiv's hold and start
-# kick are over. It is never called as a condition, so that a failed run still stops the bench.
+# (sets divided to 1 or 0). Twenty clock periods are counted after 3 ns, because the drawn qdiv at ss
+# still skips an edge at 1 ns on its way from the start at 4.0 GHz. It is never called as a condition,
+# so that a failed run still stops the bench.
 divide_at() {
-    local run=speed_$1 freq from=9e-9 length errors
+    local run=speed_$1 freq from=3e-9 length errors
     freq=$(calc "$1*1e6")
     length=$(calc "$from+20/$freq")
     clock_run "$run" "$freq" "$length"

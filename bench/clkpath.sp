@@ -1,6 +1,7 @@
 * sokclk clkpath bench: qdiv, four lanebuf and the powered-down monitor driven by complementary clocks
 .include header.spice
 .include cells.spice
+.include clkgen.spice
 .include monitor.spice
 .include qservo.spice
 .include run.spice
@@ -29,27 +30,9 @@ xdrive_pn ckn drive_n vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 a
 xdrive_nn ckn drive_n 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as XDRIVENN of vcobuf
 
 * CLOCK PATH, MONITOR POWERED DOWN
-* The cells of clkgen with their estimated wires, but with SKI and SKQ at mid-scale and the servo held
-* as a load, so that the figures are those of the drawn cells alone. qdiv is enabled and starts once
-* the clocks toggle.
-.subckt clkpath_cells CKP CKN LI0 LIB0 LQ0 LQB0 LI1 LIB1 LQ1 LQB1 LI2 LIB2 LQ2 LQB2 LI3 LIB3 LQ3 LQB3
-+ TESTP TESTN VDD VDD_QDIV VDD_LANE VDD_MON VDD_SERVO VSS
-Vtrim trim VSS {vdd/2}
-xqdiv CKP CKN VDD trim trim phase_i phase_ib phase_q phase_qb VDD_QDIV VSS qdiv
-xlane0 phase_i phase_ib phase_q phase_qb LI0 LIB0 LQ0 LQB0 VDD_LANE VSS lanebuf
-xlane1 phase_i phase_ib phase_q phase_qb LI1 LIB1 LQ1 LQB1 VDD_LANE VSS lanebuf
-xlane2 phase_i phase_ib phase_q phase_qb LI2 LIB2 LQ2 LQB2 VDD_LANE VSS lanebuf
-xlane3 phase_i phase_ib phase_q phase_qb LI3 LIB3 LQ3 LQB3 VDD_LANE VSS lanebuf
-xmonitor phase_ib phase_i phase_qb phase_q VSS VSS TESTP TESTN VDD_MON VSS monitor
-xqservo phase_i phase_ib phase_q phase_qb VSS corp corn ski skq VDD_SERVO VSS qservo
-cwire_phase_i phase_i VSS 22.5f
-cwire_phase_ib phase_ib VSS 22.5f
-cwire_phase_q phase_q VSS 22.5f
-cwire_phase_qb phase_qb VSS 22.5f
-.ends clkpath_cells
-
-xclkgen ckp ckn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
-+ testp testn vdd vdd_qdiv vdd_lane vdd_monitor vdd_servo 0 clkpath_cells
+Vmsel msel 0 0
+xclkgen ckp ckn msel corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
++ msel msel testp testn vdd_qdiv vdd_lane vdd_monitor vdd_servo 0 clkgen
 
 * LANE LOADS
 cload_li0 li0 0 200f

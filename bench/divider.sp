@@ -25,15 +25,14 @@ Rtankn tankn inn 250
 xvcobuf inp inn corp corn ckp ckn ckpre vdd_vcobuf 0 vcobuf
 xprescaler ckpre mc pre vdd 0 prescaler
 xcounters pre mc fb fb8 low low low m3 low low low rstn vdd 0 counters
-Vtrim trim 0 {vdd/2}
-xqdiv ckp ckn vdd trim trim i ib q qb vdd 0 qdiv
+xqdiv ckp ckn i ib q qb vdd 0 qdiv
 
 * LOADS
-* Each distribution node carries four lane inverters, the monitor, the servo and 150 um of wire
-cload_i i 0 200f
-cload_ib ib 0 200f
-cload_q q 0 200f
-cload_qb qb 0 200f
+* Each driven phase carries four lane inputs, the monitor and 150 um of wire
+cload_i i 0 75f
+cload_ib ib 0 75f
+cload_q q 0 75f
+cload_qb qb 0 75f
 
 * PFD and logic inputs
 cload_fb fb 0 10f

@@ -36,16 +36,8 @@ XMtail ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=10.58 
 Vvcp vcp 0 {vdd/2}
 
 * CLOCK PATH, MONITOR POWERED DOWN
-* EN is high, so qdiv is released by its swing detector once the clocks toggle.
-xclkgen ckp ckn en corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
+xclkgen ckp ckn low corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
 + low low testp testn vdd vdd vdd vdd 0 clkgen
-
-* SERVO OUTPUTS AT MID-SCALE
-* qservo runs CORP and CORN to the rails while the nodes rest, which stops CKN, so both are held at
-* mid-scale through 1 mOhm, as they were while EN held the servo.
-Vservo_middle servo_middle 0 {vdd/2}
-Rservo_corp servo_middle corp 1m
-Rservo_corn servo_middle corn 1m
 
 * ESTIMATED WIRING, AS IN THE PLL LEVEL
 cwire_ref ref 0 6f
@@ -80,6 +72,7 @@ cload_lq3 lq3 0 200f
 cload_lqb3 lqb3 0 200f
 
 * STARTING STATE
+.ic v(xclkgen.xqdiv.master_p)={vdd} v(xclkgen.xqdiv.master_n)=0 v(xclkgen.xqdiv.slave_p)={vdd} v(xclkgen.xqdiv.slave_n)=0
 .ic v(xpfd.up_set_n)={vdd} v(xpfd.dn_set_n)={vdd} v(xpfd.up_armed)={vdd} v(xpfd.dn_armed)={vdd}
 .option method=trap
 
@@ -89,7 +82,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 save v(xvcobuf.pre_first) v(xvcobuf.pre_second) v(xvcobuf.pre_third) v(xvcobuf.first_n) v(xvcobuf.second_n) v(xvcobuf.third_n) v(ckn) v(ckpre) v(xclkgen.xqdiv.master_p)
-+ v(xclkgen.xqdiv.xdriver_i_first) v(xclkgen.xqdiv.xdriver_i_second) v(xclkgen.phase_i) v(li0) v(xclkgen.xqdiv.hold) v(corp) v(corn)
++ v(xclkgen.xqdiv.xdriver_i_mid) v(xclkgen.phase_i) v(xclkgen.xlane0.xchain_i_middle) v(li0)
 + v(xprescaler.state_two_bar) v(xprescaler.state_two) v(xprescaler.out_bar) v(pre) v(xcounters.clock_bar)
 + v(xcounters.clock_feedback) v(xcounters.feedback_bar) v(xcounters.feedback_drive)
 + v(xcounters.feedback_gated_bar) v(fb) v(xpfd.dn_set_n) v(xpfd.xdn.state) v(xpfd.xdn.state_n)
@@ -97,7 +90,7 @@ save v(xvcobuf.pre_first) v(xvcobuf.pre_second) v(xvcobuf.pre_third) v(xvcobuf.f
 + v(upb)
 run
 wrdata wave.txt v(xvcobuf.pre_first) v(xvcobuf.pre_second) v(xvcobuf.pre_third) v(xvcobuf.first_n) v(xvcobuf.second_n) v(xvcobuf.third_n) v(ckn) v(ckpre) v(xclkgen.xqdiv.master_p)
-+ v(xclkgen.xqdiv.xdriver_i_first) v(xclkgen.xqdiv.xdriver_i_second) v(xclkgen.phase_i) v(li0) v(xclkgen.xqdiv.hold) v(corp) v(corn)
++ v(xclkgen.xqdiv.xdriver_i_mid) v(xclkgen.phase_i) v(xclkgen.xlane0.xchain_i_middle) v(li0)
 + v(xprescaler.state_two_bar) v(xprescaler.state_two) v(xprescaler.out_bar) v(pre) v(xcounters.clock_bar)
 + v(xcounters.clock_feedback) v(xcounters.feedback_bar) v(xcounters.feedback_drive)
 + v(xcounters.feedback_gated_bar) v(fb) v(xpfd.dn_set_n) v(xpfd.xdn.state) v(xpfd.xdn.state_n)

@@ -21,8 +21,7 @@ noise_run() {
 # group name output edge inputs: each stage of the paths, its output node, the direction of the timed edge
 # there, and its inputs at their levels after the edge (1 for VDD). The divider path runs from the tank
 # to FB and through the PFD's down half to DN, and the REF edge through the up half to UPB. The clock
-# path runs from the tank through qdiv's I driver to the falling edge of node I and the rising edge
-# of lane 0's I output.
+# path runs from the tank to the rising edge of lane 0's I output.
 edge_stages() {
     cat <<'EOF'
 vcobuf divider_first xvcobuf.pre_first falling xvcobuf.pre_in=1
@@ -54,10 +53,10 @@ vcobuf clock_second xvcobuf.second_n falling xvcobuf.first_n=1
 vcobuf clock_third xvcobuf.third_n rising xvcobuf.second_n=0
 vcobuf clock_driver ckn falling xvcobuf.third_n=1
 clock clock_latch xclkgen.xqdiv.master_p rising ckn=0 ckp=1 xclkgen.xqdiv.slave_p=0 xclkgen.xqdiv.slave_n=1 xclkgen.xqdiv.master_n=0
-clock clock_phase_first xclkgen.xqdiv.xdriver_i_first falling xclkgen.xqdiv.master_p=1
-clock clock_phase_second xclkgen.xqdiv.xdriver_i_second rising xclkgen.xqdiv.xdriver_i_first=0
-clock clock_node xclkgen.phase_i falling xclkgen.xqdiv.xdriver_i_second=1
-clock clock_lane_output li0 rising xclkgen.phase_i=0
+clock clock_predriver xclkgen.xqdiv.xdriver_i_mid falling xclkgen.xqdiv.master_p=1
+clock clock_phase xclkgen.phase_i rising xclkgen.xqdiv.xdriver_i_mid=0
+clock clock_lane_input xclkgen.xlane0.xchain_i_middle falling xclkgen.phase_i=1
+clock clock_lane_output li0 rising xclkgen.xlane0.xchain_i_middle=0
 EOF
 }
 
@@ -67,14 +66,9 @@ EOF
 # stage that drives or holds one of them lets it go. With the count flops left floating, two operating
 # points at ff were found only by a transient. The other side of vcobuf, left at its own trip point, amplifies its
 # noise onto CKN through qdiv, which showed as a 700 MHz peak in the noise of CKN at ff.
-# With the clocks at DC the swing detector holds qdiv, so both groups with qdiv hold its hold net
-# released, as it is while the divider runs, and the hold devices stay off the latch nets.
 quiet_nodes() {
     case $1 in
-        vcobuf)
-            echo "xqdiv.hold=0 xqdiv.hold_b=1"
-            echo "xqdiv.slave_p=1 xqdiv.slave_n=0 xqdiv.master_p=1 xqdiv.master_n=0 xvcobuf.in_p=1 ckpre=0 xprescaler.state_one=1 xprescaler.state_two_bar=1 xprescaler.state_three=1"
-            ;;
+        vcobuf) echo "xqdiv.slave_p=1 xqdiv.slave_n=0 xqdiv.master_p=1 xqdiv.master_n=0 xvcobuf.in_p=1 ckpre=0 xprescaler.state_one=1 xprescaler.state_two_bar=1 xprescaler.state_three=1" ;;
         counters)
             echo "xcounters.clock=0 xcounters.feedback_bar=1 xcounters.reset_sync_bar=0 xcounters.copy_bar=1"
             echo "xcounters.program_bar0=1 xcounters.program_bar1=1 xcounters.program_bar2=1 xcounters.program_bar3=1"
@@ -82,7 +76,6 @@ quiet_nodes() {
             echo "xcounters.cycle_bar0=1 xcounters.cycle_bar1=1 xcounters.cycle_bar2=1"
             echo "xpfd.up_set_n=1 xpfd.dn_set_n=1 xpfd.up_armed=1 xpfd.dn_armed=1 xpfd.reset=0"
             ;;
-        clock) echo "xclkgen.xqdiv.hold=0 xclkgen.xqdiv.hold_b=1" ;;
         *) echo "" ;;
     esac
 }
@@ -185,28 +178,25 @@ loop_noise() {
     [ -s "$tank" ] || fail "no tuning run $tank for the tank swing"
     offset=$("$meas" mean "$tank" --signal 'v(outp)' --from "$vco_from" --to "$vco_length" | value mean_v)
     amplitude=$(calc "$("$meas" clock "$tank" --signal 'v(outp)' --level "$offset" --from "$vco_from" | value swing_v)/2")
-    simulate edge_noise edgenoise.sp tran=8e-9 freq=4e9 amplitude="$amplitude" offset="$offset" treset=0.3e-9 \
+    simulate edge_noise edgenoise.sp tran=5e-9 freq=4e9 amplitude="$amplitude" offset="$offset" treset=0.3e-9 \
         tref=2.85e-9
     local group
     for group in vcobuf counters pfd clock; do
         group_run "$group"
     done
 
-    # The divider path's edges are taken from 1 to 5 ns, around the REF edge. qdiv is released only
-    # once both clocks have swung for a few periods (near 2.3 ns at ss) and its start kicks last up
-    # to 3 ns more, so the clock path's edges are taken from 6 ns.
-    local path stages from to
+    # The clock path's edges are taken from 3 ns, after qdiv at ss has left its start.
+    local path stages from
     for path in divider clock; do
         from=1e-9
-        to=5e-9
-        [ "$path" = divider ] || { from=6e-9; to=8e-9; }
+        [ "$path" = divider ] || from=3e-9
         stages=()
         while read -r group name output edge _; do
             stages+=(--stage "$name,$work/stages_$group/$name.txt,v($output),$edge")
         done < <(edge_stages | awk -v path="$path" '
             path == "clock" && $2 ~ /^clock_/ { print; next }
             path == "divider" && $2 !~ /^clock_/ { print }')
-        "$meas" edgenoise "$work/edge_noise/wave.txt" --vdd "$vdd" --from "$from" --to "$to" --band-from 1e8 \
+        "$meas" edgenoise "$work/edge_noise/wave.txt" --vdd "$vdd" --from "$from" --to 5e-9 --band-from 1e8 \
             --band-to 1e10 "${stages[@]}" > "$work/edge_noise/$path.txt"
     done
 

@@ -1,4 +1,4 @@
-* sokclk monitor bench: four 2 GHz phases from kit inverters like the last stage of the phase drivers, loaded as the distribution nodes, into the monitor
+* sokclk monitor bench: four 2 GHz phases from kit inverters like the phase drivers into the monitor
 .include header.spice
 .include cells.spice
 .include run.spice
@@ -24,22 +24,21 @@ Rsource_q source_q drive_q 50
 Rsource_qb source_qb drive_qb 50
 
 * PHASE DRIVERS
-Xdriver_ni i drive_i 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=0.9715 as=1.45725 pd=7.86 ps=11.79 nf=4 $ as the last stage of a qdiv phase driver
-Xdriver_pi i drive_i vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=0.15 ad=2.552 as=3.828 pd=18.76 ps=28.14 nf=4 $ as the last stage of a qdiv phase driver
-Xdriver_nib ib drive_ib 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=0.9715 as=1.45725 pd=7.86 ps=11.79 nf=4 $ as the last stage of a qdiv phase driver
-Xdriver_pib ib drive_ib vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=0.15 ad=2.552 as=3.828 pd=18.76 ps=28.14 nf=4 $ as the last stage of a qdiv phase driver
-Xdriver_nq q drive_q 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=0.9715 as=1.45725 pd=7.86 ps=11.79 nf=4 $ as the last stage of a qdiv phase driver
-Xdriver_pq q drive_q vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=0.15 ad=2.552 as=3.828 pd=18.76 ps=28.14 nf=4 $ as the last stage of a qdiv phase driver
-Xdriver_nqb qb drive_qb 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=0.9715 as=1.45725 pd=7.86 ps=11.79 nf=4 $ as the last stage of a qdiv phase driver
-Xdriver_pqb qb drive_qb vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=0.15 ad=2.552 as=3.828 pd=18.76 ps=28.14 nf=4 $ as the last stage of a qdiv phase driver
+Xdriver_ni i drive_i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the qdiv phase driver
+Xdriver_pi i drive_i vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 nf=1 $ as the qdiv phase driver
+Xdriver_nib ib drive_ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the qdiv phase driver
+Xdriver_pib ib drive_ib vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 nf=1 $ as the qdiv phase driver
+Xdriver_nq q drive_q 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the qdiv phase driver
+Xdriver_pq q drive_q vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 nf=1 $ as the qdiv phase driver
+Xdriver_nqb qb drive_qb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the qdiv phase driver
+Xdriver_pqb qb drive_qb vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 nf=1 $ as the qdiv phase driver
 
 * LOADS
-* Each pin hangs on a distribution node: four lane inverters (160 fF), the servo and the 150 um route
-* of clkgen (22.5 fF)
-cload_i i 0 190f
-cload_ib ib 0 190f
-cload_q q 0 190f
-cload_qb qb 0 190f
+* Four lane inputs (about 37.5 fF) and the 150 um route of clkgen (22.5 fF) on each phase
+cload_i i 0 60f
+cload_ib ib 0 60f
+cload_q q 0 60f
+cload_qb qb 0 60f
 * Test pads
 cpad_p testp 0 1p
 cpad_n testn 0 1p

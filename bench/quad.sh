@@ -20,17 +20,12 @@ servo_release=7e-9
 
 # QUAD RUN
 # vcobuf, qdiv and the lanes start from rest, so the figures are read from the time at which every
-# spacing and high time of the lanes and of the distribution nodes stays within settle_band degrees
-# of the run's last period, and at least settled_periods output periods must follow. The spacings
-# keep drifting by about 0.01 degrees a nanosecond after that, with the tank's swing, so a longer
-# run settles later. The servo releases its loops about 12 ns in, once the nodes toggle, and its
-# balance loop takes up to about 40 ns from there at tt, so the run lasts 60 ns.
-quad_to=60e-9
+# spacing and high time of the lanes stays within settle_band degrees of the run's last period, and
+# at least settled_periods output periods must follow. The spacings keep drifting by about 0.01
+# degrees a nanosecond after that, with the tank's swing, so a longer run settles later.
+quad_to=32e-9
 settle_band=0.2
 settled_periods=8
-
-# Every servo control must hold within control_window of VDD/2 once the loops have settled.
-control_window=0.3
 
 # quad_run RUN CODE VCTRL LENGTH [DECK]: the quad deck, or DECK, from the tank state in cm and swing
 quad_run() {
@@ -118,28 +113,16 @@ bench_quad() {
     simulate quad quad.sp tran="$quad_to" vctrl="$vctrl" cm="$cm" swing="$swing" $(bits "$code") \
         trelease="$servo_release"
 
-    # Settling of the lanes and of the distribution nodes
-    local settling=(--from 0 --to "$quad_to" --band "$settle_band" --periods "$settled_periods") outputs
-    "$meas" quad "$wave" --vdd "$vdd" "${settling[@]}" "${lane_outputs[@]}" > "$work/lanes_settling.txt"
-    "$meas" quad "$wave" --vdd "$vdd" "${settling[@]}" "${driven_phases[@]}" > "$work/phases_settling.txt"
-    from=$(awk '$1 == "settle_ns" && $3 > latest { latest = $3 } END { printf "%.6g", latest * 1e-9 }' \
-        "$work/lanes_settling.txt" "$work/phases_settling.txt")
-    echo "lane_settle_ns = $(value settle_ns < "$work/lanes_settling.txt")"
-    echo "phase_settle_ns = $(value settle_ns < "$work/phases_settling.txt")"
-
-    # Both edges of the lanes and of the nodes, every period from there
-    local window=(--vdd "$vdd" --from "$from" --to "$quad_to" --periods "$settled_periods")
-    for outputs in lanes phases; do
-        local columns=("${lane_outputs[@]}")
-        [ "$outputs" = lanes ] || columns=("${driven_phases[@]}")
-        "$meas" quad "$wave" "${window[@]}" "${columns[@]}" > "$work/$outputs.txt"
-        "$meas" quad "$wave" "${window[@]}" "${columns[@]}" --falling > "$work/${outputs}_falling.txt"
-    done
+    # Lane outputs
+    local settling=(--from 0 --to "$quad_to" --band "$settle_band" --periods "$settled_periods")
+    "$meas" quad "$wave" --vdd "$vdd" "${settling[@]}" "${lane_outputs[@]}" > "$work/lanes.txt"
     cat "$work/lanes.txt"
-    sed '/^settle_ns /d; s/^/phase_/' "$work/phases.txt"
-    sed -n 's/^\(iq_balance_deg\|pair_i_deg\|pair_q_deg\) /fall_\1 /p' "$work/lanes_falling.txt"
-    sed -n 's/^\(iq_balance_deg\|pair_i_deg\|pair_q_deg\) /phase_fall_\1 /p' "$work/phases_falling.txt"
 
+    # Upstream of the lanes, to place an error
+    "$meas" quad "$wave" --vdd "$vdd" "${settling[@]}" "${driven_phases[@]}" > "$work/phases.txt"
+    sed 's/^/phase_/' "$work/phases.txt"
+    from=$(awk '$1 == "settle_ns" && $3 > latest { latest = $3 } END { printf "%.6g", latest * 1e-9 }' \
+        "$work/lanes.txt" "$work/phases.txt")
     "$meas" skew "$wave" --first 'v(ckp)' --second 'v(ckn)' --level "$vmid" --from "$from" --to "$quad_to" \
         | sed 's/^skew_/ckn_skew_/'
     "$meas" clock "$wave" --signal 'v(ckp)' --level "$vmid" --from "$from" --to "$quad_to" \
@@ -152,16 +135,11 @@ bench_quad() {
     "$meas" power "$wave" --vdd "$vdd" --from "$from" --to "$quad_to" \
         'i(vdd_vcobuf)=vcobuf' 'i(vdd_qdiv)=qdiv' 'i(vdd_lane)=lanes' 'i(vdd_mon)=monitor' 'i(vdd_servo)=servo'
 
-    # Servo: its own offset is what it leaves at the falling node edges that it senses, the lanes'
-    # rising edges behind one inverter each
-    awk '$1 == "iq_balance_deg" { print "servo_offset_deg = " $3 }
-        $1 == "pair_i_deg" { print "servo_pair_i_deg = " $3 }
-        $1 == "pair_q_deg" { print "servo_pair_q_deg = " $3 }' "$work/phases_falling.txt"
+    # Servo: its own offset is the balance left at the driven phases, which it senses
+    awk '$1 == "iq_balance_deg" { print "servo_offset_deg = " $3 }' "$work/phases.txt"
     corp=$("$meas" mean "$wave" --signal 'v(corp)' --from "$from" --to "$quad_to" | value mean_v)
     corn=$("$meas" mean "$wave" --signal 'v(corn)' --from "$from" --to "$quad_to" | value mean_v)
     echo "servo_held_v = $(calc "$corp - $corn")"
-    "$meas" controls "$wave" --vdd "$vdd" --window "$control_window" --from "$from" --to "$quad_to" \
-        'v(corp)=corp' 'v(corn)=corn' 'v(xclkgen.ski)=ski' 'v(xclkgen.skq)=skq'
 
     echo "code = $code"
     echo "vctrl_v = $vctrl"

@@ -14,8 +14,7 @@ Iprobe 0 probe dc 0 ac 1
 
 * The groups below hold each block with the loads it has in the loop. Clock and state nodes that are
 * off the edge path are held by run.spice at levels where no loop can oscillate, so that every group
-* has an operating point. qdiv is enabled, and run.spice holds its hold net released, because at DC
-* its swing detector would hold the divider.
+* has an operating point.
 
 * VCOBUF WITH THE PRESCALER AND QDIV AS LOADS
 .subckt noise_vcobuf
@@ -29,12 +28,11 @@ xvcobuf inp inn corp corn ckp ckn ckpre vdd 0 vcobuf
 Vcorp corp 0 {vdd/2}
 Vcorn corn 0 {vdd/2}
 xprescaler ckpre mc pre vdd 0 prescaler
-Vtrim trim 0 {vdd/2}
-xqdiv ckp ckn vdd trim trim i ib q qb vdd 0 qdiv
-cload_i i 0 200f $ four lane inverter gates, wire, the monitor and the servo
-cload_ib ib 0 200f
-cload_q q 0 200f
-cload_qb qb 0 200f
+xqdiv ckp ckn i ib q qb vdd 0 qdiv
+cload_i i 0 75f $ four lanes, the monitor and wire, as in the divider bench
+cload_ib ib 0 75f
+cload_q q 0 75f
+cload_qb qb 0 75f
 cwire_ckp ckp 0 5f
 cwire_ckn ckn 0 5f
 cwire_ckpre ckpre 0 3f
@@ -94,7 +92,7 @@ Vckpsource ckpsource 0 {vdd}
 Rckp ckpsource ckp 50
 Vcknsource cknsource 0 0
 Rckn cknsource ckn 50
-xclkgen ckp ckn vdd corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
+xclkgen ckp ckn low corp corn li0 lib0 lq0 lqb0 li1 lib1 lq1 lqb1 li2 lib2 lq2 lqb2 li3 lib3 lq3 lqb3
 + low low testp testn vdd vdd vdd vdd 0 clkgen
 cwire_ckp ckp 0 5f
 cwire_ckn ckn 0 5f

@@ -1,23 +1,15 @@
 # CLOCK PATH FROM REST
 # The calibration enables the oscillator at code 8 with VCTRL held at VDD/2, so both starts run there.
 # The deck has no initial condition: the oscillator, vcobuf, qdiv and the lanes start from the
-# operating point with EN low, as at power-up. EN rises at 10 ns, falls after one span and rises
+# operating point with EN low, as at power-up. EN rises at 1 ns, falls after one span and rises
 # again 20 ns later, and each span gives the lanes 20 ns after the tank reaches 90 % of its swing
-# and 10 ns to be judged in. The first 10 ns with EN low are long enough for a divider that runs
-# free without its clocks to show as lane transitions. The run feeds no other, so it takes twice the
-# default step.
+# and 10 ns to be judged in. The run feeds no other, so it takes twice the default step.
 start_code=8
-start_on=10e-9
+start_on=1e-9
 
-# The servo starts from mid-scale at each EN rise. Each of its controls (CORP - CORN and the pair
-# trims SKI and SKQ) has settled once it stays within servo_band of its mean over the last 5 ns of
-# the span, about 0.15 deg of I to Q for CORP - CORN. The controls are judged on their running mean
-# over one output period, because the trim inputs of qdiv's drivers couple a ripple at the clock
-# rate onto SKI and SKQ (0.14 V peak to peak behind today's qservo).
+# The servo starts from mid-scale at each EN rise, and it has settled once CORP - CORN stays within
+# servo_band of its mean over the last 5 ns of the span, about 0.15 deg of I to Q.
 servo_band=5e-3
-servo_average=500e-12
-servos=(--servo 'balance=v(corp),v(corn)' --servo 'ski=v(xclkgen.ski)' --servo 'skq=v(xclkgen.skq)'
-    --servo-band "$servo_band" --servo-average "$servo_average")
 
 # Where the tank starts too slowly for 100 ns spans (ss, 1.71 V and -40 C), the run is made once more
 # with spans of 400 ns.
@@ -54,27 +46,20 @@ start_run() {
 }
 
 # start_figures SPAN: the figures of that run. It returns 1 when a window does not fit its span, and
-# each step is checked, because a function called as a condition does not stop at a failure. A servo
-# control still moving at the end of a span leaves the servo figures out and keeps the others.
+# each step is checked, because a function called as a condition does not stop at a failure.
 start_figures() {
-    local off again stop wave lanes=() lane run
+    local off again stop wave lanes=() lane
     read -r off again stop <<< "$(start_times "$1")"
     wave=$work/start_$(calc "$1*1e9")ns/wave.txt
     for lane in 0 1 2 3; do
         lanes+=(--lane "v(li$lane),v(lq$lane),v(lib$lane),v(lqb$lane)")
     done
-    run=("$meas" start "$wave" --plus 'v(outp)' --minus 'v(outn)' --vdd "$vdd" "${lanes[@]}"
-        --span "$start_on:$off" --span "$again:$stop")
-    "${run[@]}" || return 1
-    if "${run[@]}" "${servos[@]}" > "$wave.servo" 2> "$wave.servo_error"; then
-        grep '^servo_' "$wave.servo"
-    else
-        echo "start: no servo figures: $(cat "$wave.servo_error")" >&2
-    fi
-    # The distribution nodes, where a divider that starts in a state with equal outputs shows first
+    "$meas" start "$wave" --plus 'v(outp)' --minus 'v(outn)' --vdd "$vdd" "${lanes[@]}" \
+        --span "$start_on:$off" --span "$again:$stop" \
+        --servo 'v(corp)' --servo-minus 'v(corn)' --servo-band "$servo_band" || return 1
+    # The driven phases, where a divider that starts in a state with equal outputs shows first
     "$meas" start "$wave" --plus 'v(outp)' --minus 'v(outn)' --vdd "$vdd" \
         --lane 'v(xclkgen.phase_i),v(xclkgen.phase_q),v(xclkgen.phase_ib),v(xclkgen.phase_qb)' \
         --span "$start_on:$off" --span "$again:$stop" > "$wave.phases" || return 1
-    sed -n -e 's/^\(start[12]\)_\(errors\|quad_error_deg\)/phases_\1_\2/p' \
-        -e 's/^idle_transitions/phases_idle_transitions/p' "$wave.phases"
+    sed -n 's/^\(start[12]\)_\(errors\|quad_error_deg\)/phases_\1_\2/p' "$wave.phases"
 }

@@ -22,12 +22,11 @@ Vcorn corn 0 {vdd/2}
 
 * DIVIDERS
 xprescaler ckpre mc pre vdd 0 prescaler
-Vtrim trim 0 {vdd/2}
-xqdiv ckp ckn en trim trim i ib q qb vdd 0 qdiv
+xqdiv ckp ckn i ib q qb vdd 0 qdiv
 
 * LOADS
-* Each distribution node carries four lane inverters, the monitor, the servo and 150 um of wire
-cload_i i 0 200f
-cload_ib ib 0 200f
-cload_q q 0 200f
-cload_qb qb 0 200f
+* Each driven phase carries four lane inputs, the monitor and 150 um of wire
+cload_i i 0 75f
+cload_ib ib 0 75f
+cload_q q 0 75f
+cload_qb qb 0 75f

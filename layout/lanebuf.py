@@ -4,16 +4,8 @@ import klayout.db as db
 
 from sky130_layers import (
     NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, MET1_LABEL, MET1_PIN, VIA1, MET2, MET2_LABEL,
-    MET2_PIN, VIA2, MET3, NSDM, PSDM, NPC,
+    MET2_PIN, VIA2, MET3, NSDM, PSDM, NPC, LVTN,
 )
-
-# DEVICE SIZES (nm), as in spice/lanebuf.spice
-N_WIDTH = 10000
-P_WIDTH = 22000
-FINGERS = 4  # even, so that both outer strips go to the rails
-N_FINGER = N_WIDTH // FINGERS
-P_FINGER = P_WIDTH // FINGERS
-assert N_FINGER % 5 == 0 and P_FINGER % 5 == 0 and FINGERS % 2 == 0
 
 # All sizes in nm.
 GATE = 150
@@ -23,31 +15,35 @@ CUT = 170  # licon and mcon
 VIA_CUT = 150
 STRAP = 360
 
+# Device widths of spice/lanebuf.spice, per finger
+INPUT_N = 2100
+INPUT_P = 4200
+OUTPUT_N = 8600 // 4
+OUTPUT_P = 18500 // 4
+
 # ROWS
 RAIL = 1000
 VSS_TAP = (290, 710)
 N_BOTTOM = 1000
-N_TOP = N_BOTTOM + N_FINGER
-N_STRAP_TOP = N_TOP - 70
-GAP_METAL = (N_TOP + 110, N_TOP + 750)  # output bar and input pad
-GATE_BAR = (N_TOP + 150, N_TOP + 500)
-GATE_CUT = (N_TOP + 240, N_TOP + 410)
-P_BOTTOM = N_TOP + 900
-P_TOP = P_BOTTOM + P_FINGER
-P_STRAP_BOTTOM = P_BOTTOM + 50
-OUT_STRAP_TOP = P_TOP - 175
-VDD_RAIL = (P_TOP - 35, P_TOP + 965)
-VDD_TAP = (P_TOP + 275, P_TOP + 695)
+N_STRAP_TOP = 3080
+GAP_METAL = (3260, 3900)  # middle and output bars, input pad
+GATE_BAR = (3300, 3650)
+GATE_CUT = (3390, 3560)
+P_BOTTOM = 4050
+P_STRAP_BOTTOM = 4100
+OUT_STRAP_TOP = 8500
+VDD_RAIL = (8640, 9640)
+VDD_TAP = (8950, 9370)
 HEIGHT = VDD_RAIL[1]
 
 # COLUMNS
-STAGE_WIDTH = (FINGERS + 1) * SD + FINGERS * GATE
-INPUT_STUB = (80, 530)  # from the left edge of a stage's diffusion
-CHAIN_PITCH = STAGE_WIDTH + 400
+# The output stage starts 1.45 um from the input stage, which leaves the lvt implant 0.64 um from
+# the regular input nfet (0.36 um needed) and room for the middle node's contacts in the gap.
+OUTPUT_START = 1450
+CHAIN_PITCH = 4900
 MARGIN = 700
 PHASES = [("I", "LI"), ("Q", "LQ"), ("IB", "LIB"), ("QB", "LQB")]  # in phase order, 90 degrees apart
-WIDTH = 2 * MARGIN + 3 * CHAIN_PITCH + STAGE_WIDTH
-OUTPUT_STUB = FINGERS // 2 * PITCH + SD // 2  # centre of the output stub, from the same edge
+WIDTH = 2 * MARGIN + 3 * CHAIN_PITCH + OUTPUT_START + 5 * SD + 4 * GATE
 
 
 def snap(value):
@@ -95,68 +91,82 @@ def contact_strip(cell, center, bottom, top, metal_bottom, metal_top):
     cuts(cell, MCON, left, low, left + CUT, high, CUT, 190)
 
 
-def strip_center(x, strip):
-    return x + strip * PITCH + SD // 2
-
-
-def stage(cell, x):
+def stage(cell, x, fingers, n_width, p_width, straps):
     """One inverter: fingers of poly across an nfet and a pfet row sharing source and drain strips.
-    Even strips are sources, strapped into the rails; odd strips are drains, strapped into the gap
-    between the two rows."""
-    box(cell, DIFF, x, N_BOTTOM, x + STAGE_WIDTH, N_TOP)
-    box(cell, DIFF, x, P_BOTTOM, x + STAGE_WIDTH, P_TOP)
-    for finger in range(FINGERS):
-        gate = x + SD + finger * PITCH
-        box(cell, POLY, gate, N_BOTTOM - 130, gate + GATE, P_TOP + 130)
 
-    for strip in range(FINGERS + 1):
-        center = strip_center(x, strip)
-        if strip % 2 == 0:
-            contact_strip(cell, center, N_BOTTOM, N_TOP, 0, N_STRAP_TOP)
-            contact_strip(cell, center, P_BOTTOM, P_TOP, P_STRAP_BOTTOM, VDD_RAIL[0] + 200)
+    straps names each strip from left to right: "rail" straps run down into the VSS rail on the
+    nfet side and up into the VDD rail on the pfet side, "drain" straps run on into the gap
+    between the two rows."""
+    right = x + fingers * PITCH + SD
+    n_top = N_BOTTOM + n_width
+    p_top = P_BOTTOM + p_width
+    box(cell, DIFF, x, N_BOTTOM, right, n_top)
+    box(cell, DIFF, x, P_BOTTOM, right, p_top)
+    for finger in range(fingers):
+        gate = x + SD + finger * PITCH
+        box(cell, POLY, gate, N_BOTTOM - 130, gate + GATE, p_top + 130)
+
+    for strip, kind in enumerate(straps):
+        center = x + strip * PITCH + SD // 2
+        if kind == "rail":
+            contact_strip(cell, center, N_BOTTOM, n_top, 0, N_STRAP_TOP)
+            contact_strip(cell, center, P_BOTTOM, p_top, P_STRAP_BOTTOM, VDD_RAIL[0] + 200)
         else:
-            contact_strip(cell, center, N_BOTTOM, N_TOP, N_BOTTOM + 150, GAP_METAL[0] + 200)
-            contact_strip(cell, center, P_BOTTOM, P_TOP, GAP_METAL[1] - 200, OUT_STRAP_TOP)
+            contact_strip(cell, center, N_BOTTOM, n_top, N_BOTTOM + 150, GAP_METAL[0] + 200)
+            contact_strip(cell, center, P_BOTTOM, p_top, GAP_METAL[1] - 200, OUT_STRAP_TOP)
+    return right
 
 
 def chain(cell, x, input_name, output_name):
-    stage(cell, x)
-    first = strip_center(x, 0)
-    last = strip_center(x, FINGERS)
-    drain_left = strip_center(x, 1) - STRAP // 2
-    drain_right = strip_center(x, FINGERS - 1) + STRAP // 2
+    # INPUT STAGE
+    stage(cell, x, 1, INPUT_N, INPUT_P, ["rail", "drain"])
+    middle = x + PITCH + SD // 2
 
-    # GATE BAR
-    # Poly joins the fingers in the gap and is contacted between every pair and at both ends,
-    # with li along it.
+    # input pad on the poly, to the left of the gate so that it stays clear of the middle strap
+    box(cell, POLY, x + 130, GATE_BAR[0], x + SD + GATE, GATE_BAR[1])
+    box(cell, LICON, x + 250, GATE_CUT[0], x + 420, GATE_CUT[1])
+    box(cell, NPC, x + 150, GATE_CUT[0] - 100, x + 520, GATE_CUT[1] + 100)
+    box(cell, LI, x + 170, GATE_CUT[0] - 30, x + 500, GATE_CUT[1] + 30)
+    box(cell, MCON, x + 250, GATE_CUT[0], x + 420, GATE_CUT[1])
+    box(cell, MET1, x + 175, GAP_METAL[0], x + 495, GAP_METAL[1])
+    cuts(cell, VIA1, x + 260, GAP_METAL[0] + 85, x + 410, GAP_METAL[1] - 85, VIA_CUT, 170)
+    box(cell, MET2, x + 85, GAP_METAL[0], x + 585, HEIGHT)
+    label(cell, MET2_LABEL, MET2_PIN, input_name, x + 85, HEIGHT - 500, x + 585, HEIGHT)
+
+    # OUTPUT STAGE
+    start = x + OUTPUT_START
+    right = stage(cell, start, 4, OUTPUT_N, OUTPUT_P, ["rail", "drain", "rail", "drain", "rail"])
+    box(cell, LVTN, start - 180, N_BOTTOM - 180, right + 180, N_BOTTOM + OUTPUT_N + 180)
+
+    # gate bar joining the four fingers, contacted between every pair and at both ends
+    first = start + SD // 2
+    last = start + 4 * PITCH + SD // 2
     box(cell, POLY, first - 135, GATE_BAR[0], last + 135, GATE_BAR[1])
-    for strip in range(FINGERS + 1):
-        center = strip_center(x, strip)
+    for strip in range(5):
+        center = start + strip * PITCH + SD // 2
         box(cell, LICON, center - 85, GATE_CUT[0], center + 85, GATE_CUT[1])
     box(cell, NPC, first - 185, GATE_CUT[0] - 100, last + 185, GATE_CUT[1] + 100)
-    box(cell, LI, first - 170, GATE_CUT[0] - 80, last + 135, GATE_CUT[1] + 80)
 
-    # INPUT
-    # A met1 pad on the gate bar's li, left of the output bar, and a met2 stub up to the top edge
-    pad_left, pad_right = x + INPUT_STUB[0] - 20, x + INPUT_STUB[1] + 20
-    box(cell, MET1, pad_left, GAP_METAL[0], pad_right, GAP_METAL[1])
-    cuts(cell, MCON, pad_left + 60, GATE_CUT[0], pad_right - 60, GATE_CUT[1], CUT, 190)
-    cuts(cell, VIA1, pad_left + 85, GAP_METAL[0] + 85, pad_right - 85, GAP_METAL[1] - 85, VIA_CUT, 170)
-    box(cell, MET2, x + INPUT_STUB[0], GAP_METAL[0], x + INPUT_STUB[1], HEIGHT)
-    label(cell, MET2_LABEL, MET2_PIN, input_name, x + INPUT_STUB[0], HEIGHT - 500, x + INPUT_STUB[1], HEIGHT)
+    # middle: the input drain strap, a met1 bar across the gap and li along the gate bar
+    drain_left = start + PITCH + SD // 2 - STRAP // 2
+    box(cell, LI, middle - 170, GATE_CUT[0] - 80, last + 135, GATE_CUT[1] + 80)
+    box(cell, MET1, middle - STRAP // 2, GAP_METAL[0], drain_left - 140, GAP_METAL[1])
+    cuts(cell, MCON, middle - 110, GATE_CUT[0], drain_left - 170, GATE_CUT[1], CUT, 190)
 
     # OUTPUT WIRES
-    # The drain straps are joined by a met1 bar in the gap and a met2 bar over it. Met2 doubles
-    # each drain strap, and a 0.6 um met2 stub takes the 4 mA edges to the lower edge.
+    # The two drain straps are joined by a met1 bar in the gap and a met2 bar over it with ten
+    # vias. Met2 doubles each drain strap, and a 0.6 um met2 stub takes the 4 mA edges to the
+    # lower edge.
+    drain_right = start + 3 * PITCH + SD // 2 + STRAP // 2
     box(cell, MET1, drain_left, GAP_METAL[0], drain_right, GAP_METAL[1])
     box(cell, MET2, drain_left, GAP_METAL[0], drain_right, GAP_METAL[1])
     cuts(cell, VIA1, drain_left + 85, GAP_METAL[0] + 85, drain_right - 85, GAP_METAL[1] - 85, VIA_CUT, 170)
-    for strip in range(1, FINGERS, 2):
-        center = strip_center(x, strip)
+    for strip in (1, 3):
+        center = start + strip * PITCH + SD // 2
         for bottom, top in ((N_BOTTOM + 150, GAP_METAL[0]), (GAP_METAL[1], OUT_STRAP_TOP)):
             box(cell, MET2, center - STRAP // 2, bottom, center + STRAP // 2, top)
             cuts(cell, VIA1, center - 75, bottom + 85, center + 75, top - 85, VIA_CUT, 170)
-    stub = x + OUTPUT_STUB
+    stub = start + 2 * PITCH + SD // 2
     box(cell, MET2, stub - 300, 0, stub + 300, GAP_METAL[0])
     label(cell, MET2_LABEL, MET2_PIN, output_name, stub - 300, 0, stub + 300, 500)
 
@@ -182,8 +192,6 @@ def shield(cell, x):
 
 
 def rails(cell):
-    chains = [MARGIN + index * CHAIN_PITCH for index in range(len(PHASES))]
-
     # VSS rail over the substrate tap
     box(cell, MET1, 0, 0, WIDTH, RAIL)
     box(cell, TAP, 200, VSS_TAP[0], WIDTH - 200, VSS_TAP[1])
@@ -192,8 +200,7 @@ def rails(cell):
     box(cell, LI, 220, VSS_TAP[0] + 20, WIDTH - 220, VSS_TAP[1] - 20)
     cuts(cell, MCON, 300, VSS_TAP[0] + 105, WIDTH - 300, VSS_TAP[1] - 105, CUT, 190)
     # rail pins sit between the phase stubs, apart from their labels
-    middle = snap((chains[1] + chains[2] + STAGE_WIDTH) // 2)
-    label(cell, MET1_LABEL, MET1_PIN, "VSS", middle - 500, 0, middle + 500, RAIL)
+    label(cell, MET1_LABEL, MET1_PIN, "VSS", 5000, 0, 6000, RAIL)
 
     # VDD rail over the well tap
     box(cell, MET1, 0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
@@ -202,18 +209,19 @@ def rails(cell):
     cuts(cell, LICON, 300, VDD_TAP[0] + 105, WIDTH - 300, VDD_TAP[1] - 105, CUT, CUT)
     box(cell, LI, 220, VDD_TAP[0] + 20, WIDTH - 220, VDD_TAP[1] - 20)
     cuts(cell, MCON, 300, VDD_TAP[0] + 105, WIDTH - 300, VDD_TAP[1] - 105, CUT, 190)
-    middle = snap((chains[0] + chains[1] + STAGE_WIDTH) // 2)
-    label(cell, MET1_LABEL, MET1_PIN, "VDD", middle - 500, VDD_RAIL[0], middle + 500, VDD_RAIL[1])
+    label(cell, MET1_LABEL, MET1_PIN, "VDD", 2000, VDD_RAIL[0], 3000, VDD_RAIL[1])
 
     # Met3 over both rails quarters their resistance and gives the level above a place to connect.
-    met3_rail(cell, 0, RAIL, [(x + OUTPUT_STUB - 300, x + OUTPUT_STUB + 300) for x in chains])
+    chains = [MARGIN + index * CHAIN_PITCH for index in range(len(PHASES))]
+    output_stub = OUTPUT_START + 2 * PITCH + SD // 2
+    met3_rail(cell, 0, RAIL, [(x + output_stub - 300, x + output_stub + 300) for x in chains])
     shields = [(x - 570, x - 250) for x in chains + [chains[-1] + CHAIN_PITCH]]
-    met3_rail(cell, VDD_RAIL[0], VDD_RAIL[1], [(x + INPUT_STUB[0], x + INPUT_STUB[1]) for x in chains] + shields)
+    met3_rail(cell, VDD_RAIL[0], VDD_RAIL[1], [(x + 85, x + 585) for x in chains] + shields)
 
     # wells and implants of the device rows
     box(cell, NWELL, 0, P_BOTTOM - 180, WIDTH, HEIGHT)
-    box(cell, NSDM, 0, N_BOTTOM - 125, WIDTH, N_TOP + 125)
-    box(cell, PSDM, 0, P_BOTTOM - 125, WIDTH, P_TOP + 125)
+    box(cell, NSDM, 0, N_BOTTOM - 125, WIDTH, N_BOTTOM + OUTPUT_N + 125)
+    box(cell, PSDM, 0, P_BOTTOM - 125, WIDTH, P_BOTTOM + OUTPUT_P + 125)
 
 
 layout = db.Layout()
@@ -223,9 +231,9 @@ rails(top)
 for index, (input_name, output_name) in enumerate(PHASES):
     chain(top, MARGIN + index * CHAIN_PITCH, input_name, output_name)
 
-# Each input stub would couple to the drain straps of the chain on its left, which switch with
-# the next phase, and the first chain would have none, so every chain gets a quiet VDD line on
-# its left and the last one on its right too.
+# Each input stub had 0.2 fF to the output of the chain on its left, which switches with the
+# next phase, and the first chain had none, so every chain gets a quiet VDD line on its left and
+# the last one on its right too.
 for index in range(len(PHASES) + 1):
     shield(top, MARGIN + index * CHAIN_PITCH)
 layout.write(sys.argv[1])

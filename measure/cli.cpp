@@ -90,7 +90,7 @@ public:
     std::vector<std::string> positional;
 
 private:
-    inline static const std::set<std::string> repeatable{"lane", "stage", "node", "point", "path", "span", "servo"};
+    inline static const std::set<std::string> repeatable{"lane", "stage", "node", "point", "path", "span"};
 
     std::map<std::string, std::vector<std::string>> values_;
     std::set<std::string> flags_;
@@ -419,49 +419,17 @@ std::string quad_command(const Options& options)
         settling.periods = int(periods);
     }
     return quad_text(options.file(), options.texts("lane"), options.number("vdd"), options.number("from"),
-                     options.number("to"), settling, options.has("falling") ? Slope::falling : Slope::rising);
+                     options.number("to"), settling);
 }
 
-// Each control is given as COLUMN=NAME, as the supplies of power are.
-std::string controls_command(const Options& options)
-{
-    double vdd = options.number("vdd");
-    double window = options.number("window");
-    double from = options.number("from");
-    double to = options.number("to");
-    if (options.positional.size() < 2)
-        throw MeasureError("a file and at least one COLUMN=NAME expected");
-
-    std::vector<std::pair<std::string, std::string>> columns;
-    for (auto word = options.positional.begin() + 1; word != options.positional.end(); ++word) {
-        auto split = word->rfind('=');
-        if (split == std::string::npos || split == 0 || !is_word(word->substr(split + 1)))
-            throw MeasureError("bad control " + *word + ", COLUMN=NAME expected");
-        auto name = word->substr(split + 1);
-        if (name == "control")
-            throw MeasureError("the control name control is taken by the smallest margin");
-        for (const auto& column : columns)
-            if (column.second == name)
-                throw MeasureError("control name " + name + " is given twice");
-        columns.emplace_back(word->substr(0, split), name);
-    }
-
-    WaveTable table(options.positional.front());
-    std::vector<Control> controls;
-    for (const auto& [column, name] : columns)
-        controls.push_back({name, table.signal(column)});
-    return print(measure_controls(controls, vdd, window, from, to));
-}
-
-// The servos are optional, but they need their band. Without --servo-average each is judged as it is.
+// The servo is optional, but its three options go together.
 std::string start_command(const Options& options)
 {
-    std::optional<ServoColumns> servos;
-    if (options.has("servo") || options.has("servo-band") || options.has("servo-average"))
-        servos = ServoColumns{options.texts("servo"), options.number("servo-band"),
-                              options.has("servo-average") ? options.number("servo-average") : 0};
+    std::optional<ServoColumns> servo;
+    if (options.has("servo") || options.has("servo-minus") || options.has("servo-band"))
+        servo = ServoColumns{options.text("servo"), options.text("servo-minus"), options.number("servo-band")};
     return start_text(options.file(), options.text("plus"), options.text("minus"), options.texts("lane"),
-                      options.number("vdd"), options.texts("span"), servos);
+                      options.number("vdd"), options.texts("span"), servo);
 }
 
 struct Subcommand {
@@ -493,10 +461,9 @@ const std::map<std::string, Subcommand>& subcommands()
         {"isf", {{"kicked", "reference", "plus", "minus", "current", "kicks", "table"}, {}, isf_command}},
         {"points", {{"plus", "minus", "from", "count", "node"}, {}, points_command}},
         {"phasenoise", {{"isf", "coil", "point", "path", "freq", "qmax", "swing", "temperature", "pushing"}, {}, phasenoise_command}},
-        {"quad", {{"vdd", "from", "to", "lane", "band", "periods"}, {"falling"}, quad_command}},
-        {"controls", {{"vdd", "window", "from", "to"}, {}, controls_command}},
+        {"quad", {{"vdd", "from", "to", "lane", "band", "periods"}, {}, quad_command}},
         {"skew", {{"first", "second", "level", "from", "to"}, {}, [](const Options& o) { return skew_text(o.file(), o.text("first"), o.text("second"), o.number("level"), o.number("from"), o.number("to")); }}},
-        {"start", {{"plus", "minus", "vdd", "lane", "span", "servo", "servo-band", "servo-average"}, {}, start_command}},
+        {"start", {{"plus", "minus", "vdd", "lane", "span", "servo", "servo-minus", "servo-band"}, {}, start_command}},
         {"pump", {{"up", "down"}, {}, pump_command<Options>}},
         {"hold", {{}, {}, hold_command<Options>}},
         {"port", {{"voltage", "current", "from", "step", "settle"}, {}, port_command<Options>}},
@@ -519,7 +486,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     std::string context;
     try {
         if (args.empty())
-            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|pulses|quad|controls|skew|start|isf|points|phasenoise|cpu ARGUMENTS");
+            throw MeasureError("usage: sokmeas freq|edges|lag|count|settle|tuning|solve|cycles|mean|power|tank|phase|response|offset|pulses|quad|skew|isf|points|phasenoise|cpu ARGUMENTS");
         auto found = subcommands().find(args.front());
         if (found == subcommands().end())
             throw MeasureError("unknown subcommand " + args.front());

@@ -26,11 +26,6 @@ void keep_worst(double& worst, double value, double centre)
         worst = value;
 }
 
-const char* slope_name(Slope slope)
-{
-    return slope == Slope::rising ? "rising" : "falling";
-}
-
 std::string where(std::size_t lane, int phase)
 {
     return "lane " + std::to_string(lane) + " " + phase_names[phase];
@@ -69,14 +64,11 @@ double settled_from(const std::vector<Record>& records, double band)
 // The lanes count as settled from the latest time at which any spacing or high time of any lane
 // settles, and only the periods that start there or later are judged, each spacing of each period
 // alone, not averaged.
-// On falling edges every period, spacing and settling record runs from falling edges instead, and the
-// high time becomes the low time, so the duty is still that of the high level.
 // The balance and pair figures come from each lane's spacings s1 (I to Q) to s4 (QB to I) averaged over
 // its settled periods. The I/Q balance (s1 + s3 - s2 - s4) / 4 is the part that moving CKN against CKP
 // corrects, positive when I to Q is too wide. The pairs (s1 + s2 - 180) / 2 and (s2 + s3 - 180) / 2
 // place IB against I and QB against Q, positive when IB or QB is late.
-Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, double to, const Settling& settling,
-                     Slope edge)
+Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, double to, const Settling& settling)
 {
     if (lanes.empty())
         throw MeasureError("no lane given");
@@ -90,33 +82,32 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
         throw MeasureError("at least " + std::to_string(fewest_periods) + " settled periods must be asked for");
     double level = vdd / 2;
 
-    auto other = edge == Slope::rising ? Slope::falling : Slope::rising;
     struct Edges {
-        std::array<std::vector<double>, 4> leading, trailing;  // rising and falling on rising edges
-        std::vector<Record> spacings;                          // errors from 90 degrees
-        std::array<std::vector<Record>, 4> highs;              // time from each leading edge to the next trailing one
+        std::array<std::vector<double>, 4> rising, falling;
+        std::vector<Record> spacings;              // errors from 90 degrees
+        std::array<std::vector<Record>, 4> highs;  // high time of each phase
     };
     std::vector<Edges> edges(lanes.size());
     double settled = -INFINITY;
     for (std::size_t lane = 0; lane < lanes.size(); ++lane) {
         auto& found = edges[lane];
         for (int phase = 0; phase < 4; ++phase) {
-            found.leading[phase] = crossings_between(lanes[lane][phase], level, edge, from, to);
-            found.trailing[phase] = crossings_between(lanes[lane][phase], level, other, from, to);
+            found.rising[phase] = crossings_between(lanes[lane][phase], level, Slope::rising, from, to);
+            found.falling[phase] = crossings_between(lanes[lane][phase], level, Slope::falling, from, to);
         }
 
         // Phase spacings
-        const auto& start = found.leading[0];
+        const auto& start = found.rising[0];
         for (std::size_t k = 0; k + 1 < start.size(); ++k) {
             double period = start[k + 1] - start[k];
-            double last = start[k];
+            double edge = start[k];
             Record record{start[k], {}};
             for (int phase = 1; phase <= 4; ++phase) {
-                double next = next_edge(found.leading[phase % 4], last);
-                record.value[phase - 1] = (next - last) / period * 360 - 90;
-                last = next;
+                double next = next_edge(found.rising[phase % 4], edge);
+                record.value[phase - 1] = (next - edge) / period * 360 - 90;
+                edge = next;
             }
-            if (std::isnan(last))
+            if (std::isnan(edge))
                 break;
             found.spacings.push_back(record);
         }
@@ -127,11 +118,11 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
 
         // High times
         for (int phase = 0; phase < 4; ++phase) {
-            const auto& up = found.leading[phase];
-            const auto& down = found.trailing[phase];
+            const auto& up = found.rising[phase];
+            const auto& down = found.falling[phase];
             if (up.size() < fewest_periods + 1)
-                throw MeasureError(std::to_string(fewest_periods + 1) + " " + slope_name(edge) + " edges needed in "
-                                   + where(lane, phase) + ", found " + std::to_string(up.size()));
+                throw MeasureError(std::to_string(fewest_periods + 1) + " rising edges needed in " + where(lane, phase)
+                                   + ", found " + std::to_string(up.size()));
             // A period with a runt pulse has no high time and never counts as settled.
             for (std::size_t k = 0; k + 1 < up.size(); ++k) {
                 auto first = std::lower_bound(down.begin(), down.end(), up[k]);
@@ -180,17 +171,16 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
         // Duty over the whole periods of each phase from the settling time. The other phases start
         // their periods after I, so they may hold one fewer.
         for (int phase = 0; phase < 4; ++phase) {
-            const auto& up = found.leading[phase];
+            const auto& up = found.rising[phase];
             auto first = std::lower_bound(up.begin(), up.end(), settled);
             if (up.end() - first < settling.periods)
                 throw MeasureError(std::to_string(settling.periods - 1) + " settled periods needed in "
                                    + where(lane, phase) + ", found " + std::to_string(std::max<long>(0, up.end() - first - 1)));
-            const auto& down = found.trailing[phase];
+            const auto& down = found.falling[phase];
             double high = 0;
-            for (auto start = first; start + 1 != up.end(); ++start)
-                high += *std::lower_bound(down.begin(), down.end(), *start) - *start;
-            double share = 100 * high / (up.back() - *first);
-            keep_worst(worst_duty, edge == Slope::rising ? share : 100 - share, 50);
+            for (auto edge = first; edge + 1 != up.end(); ++edge)
+                high += *std::lower_bound(down.begin(), down.end(), *edge) - *edge;
+            keep_worst(worst_duty, 100 * high / (up.back() - *first), 50);
         }
     }
 
@@ -209,33 +199,6 @@ Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, do
             {"iq_balance_deg", balance},
             {"pair_i_deg", pair_i},
             {"pair_q_deg", pair_q}};
-}
-
-// SERVO CONTROLS
-// Each control is judged by its mean over the window. Its margin is how far that mean stays inside
-// the window about VDD/2, negative once outside, and the smallest margin of all is the figure.
-Figures measure_controls(const std::vector<Control>& controls, double vdd, double window, double from, double to)
-{
-    if (controls.empty())
-        throw MeasureError("no control given");
-    if (!(vdd > 0))
-        throw MeasureError("the supply must be positive");
-    if (!(window > 0))
-        throw MeasureError("the control window must be positive");
-    if (!(to > from))
-        throw MeasureError("time window " + show(from) + " to " + show(to) + " s is empty");
-
-    Figures figures;
-    double smallest = INFINITY;
-    for (const auto& control : controls) {
-        double mean = integral(slice(control.level, from, to)) / (to - from);
-        double margin = window - std::abs(mean - vdd / 2);
-        smallest = std::min(smallest, margin);
-        figures.push_back({control.name + "_v", mean});
-        figures.push_back({control.name + "_margin_v", margin});
-    }
-    figures.push_back({"control_margin_v", smallest});
-    return figures;
 }
 
 // COMMAND
@@ -264,13 +227,13 @@ std::vector<Lane> read_lanes(const WaveTable& table, const std::vector<std::stri
 }
 
 std::string quad_text(const std::string& file, const std::vector<std::string>& lanes, double vdd, double from,
-                      double to, const Settling& settling, Slope edge)
+                      double to, const Settling& settling)
 {
     WaveTable table(file);
     auto signals = read_lanes(table, lanes);
 
     std::string text;
-    for (const auto& item : measure_quad(signals, vdd, from, to, settling, edge)) {
+    for (const auto& item : measure_quad(signals, vdd, from, to, settling)) {
         char value[32];
         std::snprintf(value, sizeof value, "%.10g", item.value);
         text += item.name + " = " + value + "\n";

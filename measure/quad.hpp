@@ -1,7 +1,6 @@
 #pragma once
 
 #include "measure/figures.hpp"
-#include "measure/signal.hpp"
 #include "measure/table.hpp"
 
 #include <array>
@@ -19,18 +18,11 @@ struct Settling {
 };
 
 Figures measure_quad(const std::vector<Lane>& lanes, double vdd, double from, double to,
-                     const Settling& settling = {}, Slope edge = Slope::rising);
-
-struct Control {
-    std::string name;
-    Signal level;
-};
-
-Figures measure_controls(const std::vector<Control>& controls, double vdd, double window, double from, double to);
+                     const Settling& settling = {});
 
 std::vector<Lane> read_lanes(const WaveTable& table, const std::vector<std::string>& lanes);
 
 std::string quad_text(const std::string& file, const std::vector<std::string>& lanes, double vdd, double from,
-                      double to, const Settling& settling, Slope edge = Slope::rising);
+                      double to, const Settling& settling);
 
 }  // namespace sokmeas

@@ -16,28 +16,21 @@ struct Span {
 };
 
 struct Servo {
-    std::string name;
-    Signal level;  // less its reference where it has one
-};
-
-struct Servos {
-    std::vector<Servo> levels;
-    double band;         // V about each final value
-    double average = 0;  // s of running mean before the band is judged, none at 0
+    Signal difference;  // servo less its reference
+    double band;        // V about the final value
 };
 
 Figures measure_start(const Signal& tank, const std::vector<Lane>& lanes, double vdd, const std::vector<Span>& spans,
-                      const std::optional<Servos>& servos = std::nullopt);
+                      const std::optional<Servo>& servo = std::nullopt);
 
-// Each servo is NAME=COLUMN or NAME=COLUMN,REFERENCE.
 struct ServoColumns {
-    std::vector<std::string> servos;
+    std::string plus;
+    std::string minus;
     double band;
-    double average = 0;
 };
 
 std::string start_text(const std::string& file, const std::string& plus, const std::string& minus,
                        const std::vector<std::string>& lanes, double vdd, const std::vector<std::string>& spans,
-                       const std::optional<ServoColumns>& servos = std::nullopt);
+                       const std::optional<ServoColumns>& servo = std::nullopt);
 
 }  // namespace sokmeas

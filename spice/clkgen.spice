@@ -1,8 +1,8 @@
 .subckt clkgen CKP CKN EN CORP CORN LI0 LIB0 LQ0 LQB0 LI1 LIB1 LQ1 LQB1 LI2 LIB2 LQ2 LQB2 LI3 LIB3 LQ3 LQB3
 + MSEL0 MSEL1 TESTP TESTN VDD_QDIV VDD_LANE VDD_MON VDD_SERVO VSS
 
-* DIVIDER, PHASE DRIVERS AND NODES
-xqdiv CKP CKN EN ski skq phase_i phase_ib phase_q phase_qb VDD_QDIV VSS qdiv
+* DIVIDER AND PHASE DRIVERS
+xqdiv CKP CKN phase_i phase_ib phase_q phase_qb VDD_QDIV VSS qdiv
 
 * LANES
 xlane0 phase_i phase_ib phase_q phase_qb LI0 LIB0 LQ0 LQB0 VDD_LANE VSS lanebuf
@@ -11,13 +11,12 @@ xlane2 phase_i phase_ib phase_q phase_qb LI2 LIB2 LQ2 LQB2 VDD_LANE VSS lanebuf
 xlane3 phase_i phase_ib phase_q phase_qb LI3 LIB3 LQ3 LQB3 VDD_LANE VSS lanebuf
 
 * MONITOR
-* The nodes carry the lanes' phases inverted, so the monitor's pins are crossed onto them (its I pin
-* on node IB) and it reads the lanes' own phases.
-xmonitor phase_ib phase_i phase_qb phase_q MSEL0 MSEL1 TESTP TESTN VDD_MON VSS monitor
+* The monitor hangs on the driven phases. Its pins load about 15 fF each, which on
+* the latch outputs would stop the divider at 4.7 GHz at ss.
+xmonitor phase_i phase_ib phase_q phase_qb MSEL0 MSEL1 TESTP TESTN VDD_MON VSS monitor
 
 * QUADRATURE SERVO
-* It senses the nodes beside the monitor, corrects CKN against CKP in vcobuf and trims the pairs
-* through SKI and SKQ in qdiv's drivers.
+* It senses the driven phases beside the monitor and corrects CKN against CKP in vcobuf.
 xqservo phase_i phase_ib phase_q phase_qb EN CORP CORN ski skq VDD_SERVO VSS qservo
 
 * ESTIMATED WIRING

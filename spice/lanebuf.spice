@@ -1,13 +1,21 @@
 .subckt lanebuf I IB Q QB LI LIB LQ LQB VDD VSS
 
-* INVERTERS
-xmn_i LI I VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.175 pd=11.16 ps=16.74 nf=4 $ regular threshold, a 92 ps falling edge into 200 fF at ss
-xmp_i LI I VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=4.785 pd=23.16 ps=34.74 nf=4 $ 2.2x the nmos, sets the rising edge (100 ps at ss) and its spread, 0.3 ps sigma on a 90 ps node edge at tt
-xmn_ib LIB IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.175 pd=11.16 ps=16.74 nf=4 $ as on I
-xmp_ib LIB IB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=4.785 pd=23.16 ps=34.74 nf=4 $ as on I
-xmn_q LQ Q VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.175 pd=11.16 ps=16.74 nf=4 $ as on I
-xmp_q LQ Q VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=4.785 pd=23.16 ps=34.74 nf=4 $ as on I
-xmn_qb LQB QB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.175 pd=11.16 ps=16.74 nf=4 $ as on I
-xmp_qb LQB QB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=4.785 pd=23.16 ps=34.74 nf=4 $ as on I
+* CHAINS
+xchain_i I LI VDD VSS lanebuf_chain
+xchain_ib IB LIB VDD VSS lanebuf_chain
+xchain_q Q LQ VDD VSS lanebuf_chain
+xchain_qb QB LQB VDD VSS lanebuf_chain
 
 .ends lanebuf
+
+.subckt lanebuf_chain IN OUT VDD VSS
+
+* INPUT STAGE
+xmn_input middle IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 nf=1 $ near full swing on the output stage gates at ss, fanout about 5
+xmp_input middle IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 nf=1 $ 2x the nmos, sets the lane duty together with the output stage
+
+* OUTPUT STAGE
+xmn_output OUT middle VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.15 ad=1.247 as=1.8705 pd=9.76 ps=14.64 nf=4 $ 200 fF to ground within a half period at ss, lvt for less gate load per mA
+xmp_output OUT middle VDD VDD sky130_fd_pr__pfet_01v8 w=18.5 l=0.15 ad=2.6825 as=4.02375 pd=19.66 ps=29.49 nf=4 $ 2.2x the nmos, duty centered between ss and ff, four fingers halve the drain load
+
+.ends lanebuf_chain

@@ -71,22 +71,6 @@ Figures quad(const std::vector<Lane>& lanes, const Settling& settling = {})
     return measure_quad(lanes, vdd, 0.2e-9, 4.9e-9, settling);
 }
 
-Figures falling(const std::vector<Lane>& lanes, const Settling& settling = {})
-{
-    return measure_quad(lanes, vdd, 0.2e-9, 4.9e-9, settling, Slope::falling);
-}
-
-// Duty of each phase in %, rising edges in quadrature
-Setup duties(double i, double q, double ib, double qb)
-{
-    Setup setup{};
-    setup[0].duty = i;
-    setup[1].duty = q;
-    setup[2].duty = ib;
-    setup[3].duty = qb;
-    return setup;
-}
-
 double run(const std::vector<Lane>& lanes, const std::string& name)
 {
     return figure(quad(lanes), name);
@@ -283,89 +267,6 @@ void test_duty()
     check::near(run({lane(high)}, "quad_error_deg"), 0, 0.02, "duty leaves quadrature alone");
 }
 
-void test_falling()
-{
-    // Q high for 52 %: its falling edge is 7.2 degrees late, the rising edges stay in quadrature
-    auto q_long = lane(duties(50, 52, 50, 50));
-    auto rising = quad({q_long});
-    auto down = falling({q_long});
-    check::near(figure(rising, "iq_balance_deg"), 0, 0.02, "rising edges untouched");
-    check::near(figure(down, "i_q_error_deg"), 7.2, 0.02, "I to Q on falling edges");
-    check::near(figure(down, "q_ib_error_deg"), -7.2, 0.02, "Q to IB on falling edges");
-    check::near(figure(down, "iq_balance_deg"), 3.6, 0.02, "balance on falling edges");
-    check::near(figure(down, "pair_i_deg"), 0, 0.02, "IB pair on falling edges");
-    check::near(figure(down, "pair_q_deg"), -3.6, 0.02, "QB pair on falling edges");
-    check::near(std::abs(figure(down, "quad_error_deg")), 7.2, 0.02, "worst falling spacing");
-    check::near(figure(down, "duty_pct"), 52, 0.02, "duty is still the high time");
-    check::near(figure(rising, "duty_pct"), 52, 0.02, "duty on rising edges");
-
-    // IB high for 47 %: its falling edge 10.8 degrees early. Balance +5.4 and IB pair -5.4 against
-    // the Q lane's +3.6 and 0, so each worst comes from its own lane, in both orders.
-    auto ib_short = lane(duties(50, 50, 47, 50));
-    for (const auto& lanes : {std::vector<Lane>{q_long, ib_short}, std::vector<Lane>{ib_short, q_long}}) {
-        auto both = falling(lanes);
-        check::near(figure(both, "iq_balance_deg"), 5.4, 0.02, "balance of the IB lane");
-        check::near(figure(both, "pair_i_deg"), -5.4, 0.02, "IB pair of the IB lane");
-        check::near(figure(both, "pair_q_deg"), -3.6, 0.02, "QB pair of the Q lane");
-        check::near(figure(both, "duty_pct"), 47, 0.02, "worst duty of the two lanes");
-        check::near(figure(quad(lanes), "iq_balance_deg"), 0, 0.02, "rising balance of both lanes");
-    }
-
-    // A rising skew moves both edges alike
-    auto q_late = falling({lane(skewed(2, 0.5))});
-    check::near(figure(q_late, "i_q_error_deg"), 2, 0.02, "Q late on falling edges");
-    check::near(figure(q_late, "iq_balance_deg"), 0.75, 0.02, "balance, Q late, falling edges");
-
-    // A duty transient of IB moves its falling edges, so its low time is within 1 degree of the last
-    // period's from its falling edge of the period at 2.85 ns, 3.1 ns plus 50 / 32 ps
-    Setup duty{};
-    duty[2].duty_start = 10;
-    check::near(figure(falling({lane(duty)}, {1, 2}), "settle_ns"), 3.1016, 0.002, "IB duty settled, falling edges");
-
-    auto stopped = lane(Setup{});
-    for (auto& value : stopped[2].value)
-        value = 0;
-    std::string message;
-    try {
-        falling({stopped});
-    } catch (const MeasureError& error) {
-        message = error.what();
-    }
-    check::that(message.find("falling edges needed") != std::string::npos || message.find("whole periods") != std::string::npos,
-                "IB stopped fails on falling edges: " + message);
-}
-
-void test_controls()
-{
-    auto flat = [&](double level) {
-        return synth::sample(grid(), [&](double) { return level; });
-    };
-    // A step from mid-scale to 1.2 V at 2.2 ns: over 1.2 to 4.2 ns the mean is 1.1 V, not the end value
-    auto step = synth::sample(grid(), [&](double t) { return t < 2.2e-9 ? 0.9 : 1.2; });
-    auto one = measure_controls({{"corp", step}}, vdd, 0.3, 1.2e-9, 4.2e-9);
-    check::near(figure(one, "corp_v"), 1.1, 1e-3, "mean over the window");
-    check::near(figure(one, "corp_margin_v"), 0.1, 1e-3, "margin of the mean");
-    check::near(figure(one, "control_margin_v"), 0.1, 1e-3, "one control is the smallest");
-
-    // Below mid-scale, inside and outside the window, in both orders
-    auto low = flat(0.75), outside = flat(1.25);
-    for (const auto& controls : {std::vector<Control>{{"ski", low}, {"skq", outside}},
-                                 std::vector<Control>{{"skq", outside}, {"ski", low}}}) {
-        auto both = measure_controls(controls, vdd, 0.3, 1e-9, 4e-9);
-        check::near(figure(both, "ski_margin_v"), 0.15, 1e-6, "below mid-scale");
-        check::near(figure(both, "skq_margin_v"), -0.05, 1e-6, "outside is negative");
-        check::near(figure(both, "control_margin_v"), -0.05, 1e-6, "smallest margin");
-    }
-    check::near(figure(measure_controls({{"corn", flat(0.9)}}, 1.2, 0.3, 1e-9, 4e-9), "corn_margin_v"), 0, 1e-6,
-                "mid-scale of another supply");
-
-    check::fails([&] { measure_controls({}, vdd, 0.3, 1e-9, 4e-9); }, "no control");
-    check::fails([&] { measure_controls({{"ski", low}}, vdd, 0, 1e-9, 4e-9); }, "zero window");
-    check::fails([&] { measure_controls({{"ski", low}}, vdd, 0.3, 4e-9, 1e-9); }, "time window backwards");
-    check::fails([&] { measure_controls({{"ski", low}}, vdd, 0.3, 1e-9, 9e-9); }, "time window past the run");
-    check::fails([&] { measure_controls({{"ski", low}}, 0, 0.3, 1e-9, 4e-9); }, "no supply");
-}
-
 void test_failures()
 {
     auto good = lane(Setup{});
@@ -418,16 +319,6 @@ void test_command()
     check::that(text.find("\npair_i_deg = ") != std::string::npos, "IB pair printed: " + text);
     check::that(text.find("\npair_q_deg = ") != std::string::npos, "QB pair printed: " + text);
 
-    // Falling edges: the second lane's rising skew moves its falling edges alike
-    auto [falling_status, falling_text] = [&] {
-        auto args = base;
-        args.insert(args.end(), {"--lane", "v(i1),v(q1),v(ib1),v(qb1)", "--falling"});
-        return call(args);
-    }();
-    check::that(falling_status == 0, "falling edges: " + falling_text);
-    std::sscanf(falling_text.c_str(), "quad_error_deg = %lf", &error);
-    check::near(error, 2, 0.02, "falling edges read");
-
     // Phases given out of order are measured as given
     auto [reorder_status, reordered] = with({"v(i1),v(ib1),v(q1),v(qb1)"});
     std::sscanf(reordered.c_str(), "quad_error_deg = %lf", &error);
@@ -448,8 +339,7 @@ int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{
         {"quad", test_quad},         {"spacings", test_spacings}, {"settling", test_settling},
-        {"balance", test_balance},   {"duty", test_duty},         {"falling", test_falling},
-        {"controls", test_controls}, {"failures", test_failures}, {"command", test_command}};
-    return check::run(argc, argv, cases,
-                      "quad_tests quad|spacings|settling|balance|duty|falling|controls|failures|command");
+        {"balance", test_balance},   {"duty", test_duty},         {"failures", test_failures},
+        {"command", test_command}};
+    return check::run(argc, argv, cases, "quad_tests quad|spacings|settling|balance|duty|failures|command");
 }

@@ -65,25 +65,6 @@ Signal phase(int index, double ratio = 2, double stop = INFINITY)
     });
 }
 
-// A lane that divides only from each on time to its off time and rests low between them
-Lane gated_lane(const std::vector<std::pair<double, double>>& runs)
-{
-    Lane signals;
-    for (int index = 0; index < 4; ++index) {
-        std::vector<double> rising;
-        for (const auto& [on, off] : runs)
-            for (double edge = on + 60e-12 + index * period / 2; edge < off; edge += 2 * period)
-                rising.push_back(edge);
-        signals[index] = synth::sample(grid(), [&](double t) {
-            for (const auto& [on, off] : runs)
-                if (t >= on && t < off)
-                    return vdd * synth::clock(t, rising, period, 20e-12);
-            return 0.0;
-        });
-    }
-    return signals;
-}
-
 Lane lane(double ratio = 2, int stopped_phase = -1, double stop = INFINITY)
 {
     Lane signals;
@@ -119,11 +100,6 @@ Signal servo(const std::vector<Settle>& settles)
         double decay = t < settle.release ? 1 : std::exp(-(t - settle.release) / settle.tau);
         return settle.final + settle.size * decay;
     });
-}
-
-Servos one(const Signal& level, double band)
-{
-    return {{{"balance", level}}, band};
 }
 
 // Time at which an exponential settling enters the band
@@ -170,128 +146,6 @@ void test_errors()
     check::near(figure(four, "start1_errors"), 4 * 18, 4, "a lane that divides by four");
 }
 
-void test_idle()
-{
-    // EN rises at 1 and 55 ns. The tank reaches 10 % of its swing in the cycle from 3 ns (amplitude
-    // 0.1125 against 0.0875 in the one before) and in the one from 59 ns, and it stops at once at 52 ns.
-    auto starts = tank(quick_then_slow, stop_first);
-    const std::vector<Span> enabled{{1e-9, 52e-9}, {55e-9, 110e-9}};
-
-    // A lane that runs only while the tank does and stops just before it
-    auto good = gated_lane({{3.5e-9, 51.9e-9}, {59.5e-9, 110e-9}});
-    auto quiet = measure_start(starts, {good}, vdd, enabled);
-    check::near(figure(quiet, "idle_transitions"), 0, 0, "a lane that rests while the tank does");
-    check::near(figure(quiet, "start1_wake_ns"), 2, 0.01, "10 % of the first swing");
-    check::near(figure(quiet, "start2_wake_ns"), 4, 0.01, "10 % of the second swing");
-    check::near(figure(quiet, "start1_stop_ns"), 0, 0.01, "the tank stops at once");
-    check::near(figure(quiet, "start1_stop_transitions"), 0, 0, "stopped with the tank");
-    check::near(figure(quiet, "phase_errors"), 0, 0, "and divides by two");
-
-    // A lane that runs throughout crosses every 125 ps from 60 ps (I), 185 ps (Q), 310 ps (IB) and
-    // 435 ps (QB): 14 crossings before 1 ns, 32 from 1 to 3 ns, 48 from 52 to 55 ns and 64 from 55 to 59 ns.
-    auto free = lane();
-    for (const auto& lanes : {std::vector<Lane>{good, free}, std::vector<Lane>{free, good}}) {
-        auto busy = measure_start(starts, lanes, vdd, enabled);
-        check::near(figure(busy, "start1_off_transitions"), 14, 0, "before the first EN rise");
-        check::near(figure(busy, "start1_wake_transitions"), 32, 0, "until the tank's first 10 %");
-        check::near(figure(busy, "start2_off_transitions"), 48, 0, "while EN is low");
-        check::near(figure(busy, "start2_wake_transitions"), 64, 0, "until the tank's second 10 %");
-        check::near(figure(busy, "idle_transitions"), 158, 0, "every idle window");
-        check::near(figure(busy, "start1_stop_transitions"), 0, 0, "no stop window");
-    }
-
-    // A lane that starts with EN, before the tank swings, only wakes too early: from 1.06 ns, 8 crossings
-    // of I and Q and 7 of IB and QB before 3 ns, and from 55.06 ns 16 and 15 before 59 ns
-    auto early = gated_lane({{1e-9, 51.9e-9}, {55e-9, 110e-9}});
-    auto woken = measure_start(starts, {early}, vdd, enabled);
-    check::near(figure(woken, "start1_off_transitions"), 0, 0, "rests while EN is low");
-    check::near(figure(woken, "start1_wake_transitions"), 30, 0, "runs from the first EN rise");
-    check::near(figure(woken, "start2_wake_transitions"), 62, 0, "runs from the second EN rise");
-    check::near(figure(woken, "idle_transitions"), 92, 0, "both wakes");
-
-    // A tank that rings down with 1 ns after EN falls rests once its cycles fall below 10 %, ln(10) ns
-    // later. A lane that runs on for 1 ns in that ring (16 crossings, and IB and QB falling to rest at
-    // 53 ns) is not counted.
-    auto ringing = synth::sample(grid(), [&](double t) {
-        double level = envelope(t, quick_then_slow, INFINITY);
-        if (t > stop_first && t < 55e-9)
-            level = swing * std::exp(-(t - stop_first) / 1e-9);
-        return level * std::sin(2 * synth::pi * t / period);
-    });
-    auto ring = measure_start(ringing, {gated_lane({{3.5e-9, 53e-9}, {59.5e-9, 110e-9}})}, vdd, enabled);
-    check::near(figure(ring, "start1_stop_ns"), std::log(10.0), 0.26, "ring down to 10 %");
-    check::near(figure(ring, "start1_stop_transitions"), 18, 0, "a lane running on into the ring");
-    check::near(figure(ring, "start2_off_transitions"), 0, 0, "rests after the ring");
-    check::near(figure(ring, "idle_transitions"), 0, 0, "no idle crossing");
-
-    check::fails([&] { measure_start(starts, {good}, vdd, {{1e-9, 56e-9}, {55e-9, 110e-9}}); }, "spans overlap");
-}
-
-void test_servos()
-{
-    // Three controls in two starts: the balance settles 3.2 ns after its release in the first start, a
-    // pair trim 6.4 ns after it, and the other trim never moves. The later sets each start, in both orders.
-    auto starts = tank(quick_then_slow, stop_first);
-    Settle quick1{0, 15e-9, 0.1, 2e-9, 0.45}, slow1{0, 15e-9, 0.1, 4e-9, 0.9};
-    Settle quick2{55e-9, 78e-9, 0.1, 2e-9, 0.4}, slow2{55e-9, 78e-9, 0.1, 4e-9, 0.9};
-    auto balance = servo({quick1, slow2});
-    auto trim = servo({slow1, quick2});
-    auto held = synth::sample(grid(), [](double) { return 0.9; });
-    double quick = 2 * std::log(0.1 / 0.005), slow = 4 * std::log(0.1 / 0.005);
-    for (const auto& levels : {std::vector<Servo>{{"balance", balance}, {"ski", trim}, {"skq", held}},
-                               std::vector<Servo>{{"skq", held}, {"ski", trim}, {"balance", balance}}}) {
-        auto both = measure_start(starts, {lane()}, vdd, spans, Servos{levels, 0.005});
-        double ninety1 = figure(both, "start1_ns"), ninety2 = figure(both, "start2_ns") + 55;
-        check::near(figure(both, "servo_balance_settle_ns1"), 15 + quick - ninety1, 0.5, "balance, first start");
-        check::near(figure(both, "servo_ski_settle_ns1"), 15 + slow - ninety1, 0.5, "trim, first start");
-        check::near(figure(both, "servo_skq_settle_ns1"), 0, 0, "held trim");
-        check::near(figure(both, "servo_settle_ns1"), 15 + slow - ninety1, 0.5, "later of the first start");
-        check::near(figure(both, "servo_balance_settle_ns2"), 78 + slow - ninety2, 0.5, "balance, second start");
-        check::near(figure(both, "servo_ski_settle_ns2"), 78 + quick - ninety2, 0.5, "trim, second start");
-        check::near(figure(both, "servo_settle_ns2"), 78 + slow - ninety2, 0.5, "later of the second start");
-        check::near(figure(both, "servo_balance_settle_ns"), 78 + slow - ninety2, 0.5, "balance, later start");
-        check::near(figure(both, "servo_ski_settle_ns"), 15 + slow - ninety1, 0.5, "trim, later start");
-        check::near(figure(both, "servo_settle_ns"),
-                    std::max(15 + slow - ninety1, 78 + slow - ninety2), 0.5, "latest of all");
-        check::near(figure(both, "servo_ski_final_v1"), 0.9, 1e-3, "trim final value");
-        check::near(figure(both, "servo_skq_final_v2"), 0.9, 1e-6, "held final value");
-    }
-
-    // A trim still moving fails and names itself
-    auto ramp = trim;
-    for (std::size_t i = 0; i < ramp.time.size(); ++i)
-        if (ramp.time[i] > 40e-9)
-            ramp.value[i] += 0.01e9 * (ramp.time[i] - 40e-9);
-    std::string message;
-    try {
-        measure_start(starts, {lane()}, vdd, spans, Servos{{{"balance", balance}, {"skq", ramp}}, 0.005});
-    } catch (const MeasureError& error) {
-        message = error.what();
-    }
-    check::that(message.find("start1 skq: the servo is still moving") != std::string::npos,
-                "a trim still moving fails, naming itself: " + message);
-    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servos{{}, 0.005}); }, "no servo");
-
-    // A ripple of 0.1 V peak to peak at 2 GHz on the trim fails as it is and settles on its running
-    // mean over one output period, about half a period later than the trim without it
-    auto rippled = trim;
-    for (std::size_t i = 0; i < rippled.time.size(); ++i)
-        rippled.value[i] += 0.05 * std::sin(2 * synth::pi * rippled.time[i] / (2 * period));
-    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servos{{{"ski", rippled}}, 0.005}); },
-                 "ripple judged as it is");
-    auto smooth = measure_start(starts, {lane()}, vdd, spans, Servos{{{"ski", rippled}}, 0.005, 2 * period});
-    auto plain = measure_start(starts, {lane()}, vdd, spans, Servos{{{"ski", trim}}, 0.005});
-    check::near(figure(smooth, "servo_ski_settle_ns1"), figure(plain, "servo_ski_settle_ns1") + 0.25, 0.05,
-                "ripple averaged out");
-    check::near(figure(smooth, "servo_ski_final_v1"), 0.9, 1e-3, "final value under ripple");
-    check::near(figure(smooth, "servo_ski_ripple_v1"), 0.1, 0.002, "ripple over the last 5 ns");
-    check::near(figure(plain, "servo_ski_ripple_v1"), 0, 1e-4, "no ripple beyond the settling tail");
-    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servos{{{"ski", trim}}, 0.005, -1e-9}); },
-                 "negative average");
-    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servos{{{"ski", trim}}, 0.005, 5e-9}); },
-                 "average as long as the final stretch");
-}
-
 void test_failures()
 {
     auto starts = tank(quick_then_slow, stop_first);
@@ -312,17 +166,17 @@ void test_servo()
     // constant of 10 ns. A band of 20 mV is reached 10 ln(15) = 27.1 ns later, at 42.1 ns.
     auto single = tank({{1e-9, 1e-9, 10e-9}}, INFINITY);
     Settle slow_servo{0, 15e-9, 0.3, 10e-9, 0.2};
-    auto alone = measure_start(single, {lane()}, vdd, {{0, 110e-9}}, one(servo({slow_servo}), 0.02));
+    auto alone = measure_start(single, {lane()}, vdd, {{0, 110e-9}}, Servo{servo({slow_servo}), 0.02});
     double ninety = figure(alone, "start1_ns");
     check::near(settled_at(slow_servo, 0.02), 42.08e-9, 0.01e-9, "exponential reaches the band");
     check::near(figure(alone, "servo_settle_ns1"), settled_at(slow_servo, 0.02) * 1e9 - ninety, 0.5,
                 "exponential settling from the 90 % time");
     check::near(figure(alone, "servo_settle_ns"), figure(alone, "servo_settle_ns1"), 0, "one start is the worst");
-    check::near(figure(alone, "servo_balance_final_v1"), 0.2, 1e-3, "final value");
+    check::near(figure(alone, "servo_final_v1"), 0.2, 1e-3, "final value");
 
     // Settled before the tank reaches 90 %
     Settle early{0, 5e-9, 0.3, 0.5e-9, 0.2};
-    auto before = measure_start(single, {lane()}, vdd, {{0, 110e-9}}, one(servo({early}), 0.02));
+    auto before = measure_start(single, {lane()}, vdd, {{0, 110e-9}}, Servo{servo({early}), 0.02});
     check::near(figure(before, "servo_settle_ns1"), 0, 0, "servo settled at the 90 % time");
 
     // Two starts, 90 % at 11 and 75 ns, and servos let go at 15 and 78 ns that reach the band 3.2 or
@@ -331,15 +185,15 @@ void test_servo()
     Settle quick1{0, 15e-9, 0.1, 2e-9, 0.45}, slow1{0, 15e-9, 0.1, 4e-9, 0.45};
     Settle quick2{55e-9, 78e-9, 0.1, 2e-9, 0.4}, slow2{55e-9, 78e-9, 0.1, 4e-9, 0.4};
     for (const auto& [first, second] : {std::pair{quick1, slow2}, std::pair{slow1, quick2}}) {
-        auto both = measure_start(starts, {lane()}, vdd, spans, one(servo({first, second}), 0.02));
+        auto both = measure_start(starts, {lane()}, vdd, spans, Servo{servo({first, second}), 0.02});
         double one = settled_at(first, 0.02) * 1e9 - figure(both, "start1_ns");
         double two = settled_at(second, 0.02) * 1e9 - 55 - figure(both, "start2_ns");
         check::near(figure(both, "servo_settle_ns1"), one, 0.5, "first servo");
         check::near(figure(both, "servo_settle_ns2"), two, 0.5, "second servo");
         check::near(figure(both, "servo_settle_ns"), std::max(one, two), 0.5, "slower servo");
         check::that(std::abs(one - two) > 2, "servos settle far apart");
-        check::near(figure(both, "servo_balance_final_v1"), 0.45, 1e-3, "first final value");
-        check::near(figure(both, "servo_balance_final_v2"), 0.4, 1e-3, "second final value");
+        check::near(figure(both, "servo_final_v1"), 0.45, 1e-3, "first final value");
+        check::near(figure(both, "servo_final_v2"), 0.4, 1e-3, "second final value");
     }
 
     // Still ramping at the end of the second span, 10 mV/ns through a band of 20 mV
@@ -349,22 +203,22 @@ void test_servo()
             ramp.value[i] += 0.01e9 * (ramp.time[i] - 80e-9);
     std::string message;
     try {
-        measure_start(starts, {lane()}, vdd, spans, one(ramp, 0.02));
+        measure_start(starts, {lane()}, vdd, spans, Servo{ramp, 0.02});
     } catch (const MeasureError& error) {
         message = error.what();
     }
-    check::that(message.find("start2 balance: the servo is still moving") != std::string::npos,
+    check::that(message.find("start2: the servo is still moving") != std::string::npos,
                 "a servo still moving fails, naming its start: " + message);
-    check::near(figure(measure_start(starts, {lane()}, vdd, {spans[0]}, one(ramp, 0.02)), "servo_settle_ns"),
+    check::near(figure(measure_start(starts, {lane()}, vdd, {spans[0]}, Servo{ramp, 0.02}), "servo_settle_ns"),
                 settled_at(quick1, 0.02) * 1e9 - 11, 0.5, "the first span alone has settled");
 
     Signal rising = ramp;
     for (std::size_t i = 0; i < rising.time.size(); ++i)
         rising.value[i] = 0.01e9 * rising.time[i];
-    check::fails([&] { measure_start(starts, {lane()}, vdd, {spans[0]}, one(rising, 0.02)); },
+    check::fails([&] { measure_start(starts, {lane()}, vdd, {spans[0]}, Servo{rising, 0.02}); },
                  "servo ramping throughout");
-    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, one(servo({quick1, quick2}), 0)); }, "zero band");
-    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, one(servo({quick1, quick2}), NAN)); },
+    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servo{servo({quick1, quick2}), 0}); }, "zero band");
+    check::fails([&] { measure_start(starts, {lane()}, vdd, spans, Servo{servo({quick1, quick2}), NAN}); },
                  "band not a number");
 }
 
@@ -405,15 +259,6 @@ void test_command()
 
     check::that(text.find("servo") == std::string::npos, "no servo figures without --servo: " + text);
 
-    // The lane runs throughout: 46 crossings from EN at 0 to the tank's 10 % at 3 ns, 48 from the stop
-    // at 52 ns to EN at 55 ns and 64 from there to 10 % at 59 ns
-    check::that(text.find("\nstart1_off_transitions = 0\nstart1_wake_transitions = 46\n") != std::string::npos,
-                "first windows printed: " + text);
-    auto idle = text.find("\nidle_transitions = ");
-    check::that(idle != std::string::npos, "idle transitions printed: " + text);
-    if (idle != std::string::npos)
-        check::near(std::stod(text.substr(idle + 20)), 46 + 48 + 64, 0, "idle transitions read");
-
     // Servo settling, the second start at 78 + 4 ln(5) ns against 90 % at 75 ns
     std::vector<std::string> span_options{"--span", "0:52e-9", "--span", "55e-9:110e-9"};
     auto with_servo = [&](std::vector<std::string> extra) {
@@ -421,46 +266,26 @@ void test_command()
         return with(extra);
     };
     auto [servo_status, servo_text] =
-        with_servo({"--servo", "balance=v(servo),v(vref)", "--servo-band", "0.02"});
+        with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)", "--servo-band", "0.02"});
     check::that(servo_status == 0, "servo: " + servo_text);
     auto worst = servo_text.find("servo_settle_ns = ");
     check::that(worst != std::string::npos, "servo settling printed: " + servo_text);
     if (worst != std::string::npos)
         check::near(std::stod(servo_text.substr(worst + 18)), 78 + 4 * std::log(5.0) - 75, 0.5, "slower servo read");
     check::that(servo_text.find("\nservo_settle_ns1 = ") != std::string::npos, "first servo printed");
-    check::that(servo_text.find("\nservo_balance_settle_ns1 = ") != std::string::npos, "named servo printed");
-    check::that(servo_text.find("\nservo_balance_final_v1 = 0.45") != std::string::npos,
-                "reference taken off: " + servo_text);
-    check::that(servo_text.find("\nservo_balance_final_v2 = 0.4") != std::string::npos, "second final value");
-
-    // A servo without a reference keeps its level, and the later of two sets the figure
-    auto [pair_status, pair_text] = with_servo(
-        {"--servo", "trim=v(servo)", "--servo", "balance=v(servo),v(vref)", "--servo-band", "0.02"});
-    check::that(pair_status == 0, "two servos: " + pair_text);
-    check::that(pair_text.find("\nservo_trim_final_v1 = 0.75") != std::string::npos, "level kept: " + pair_text);
-    check::that(pair_text.find("\nservo_balance_final_v1 = 0.45") != std::string::npos, "reference taken off");
-
-    auto fails = [&](std::vector<std::string> extra, const std::string& what) {
-        check::that(with_servo(extra).first == 2, what);
-    };
-    fails({"--servo", "balance=v(servox),v(vref)", "--servo-band", "0.02"}, "missing servo column");
-    fails({"--servo", "balance=v(servo),v(vrefx)", "--servo-band", "0.02"}, "missing servo reference column");
-    fails({"--servo", "balance=v(servo),v(vref)"}, "servo without a band");
-    fails({"--servo-band", "0.02"}, "band without a servo");
-    fails({"--servo", "v(servo)", "--servo-band", "0.02"}, "servo without a name");
-    fails({"--servo", "=v(servo)", "--servo-band", "0.02"}, "empty name");
-    fails({"--servo", "bal-ance=v(servo)", "--servo-band", "0.02"}, "name not a word");
-    fails({"--servo", "balance=", "--servo-band", "0.02"}, "no column");
-    fails({"--servo", "balance=v(servo),", "--servo-band", "0.02"}, "empty reference");
-    fails({"--servo", "trim=v(servo)", "--servo", "trim=v(vref)", "--servo-band", "0.02"}, "name given twice");
-    fails({"--servo", "balance=v(servo),v(vref)", "--servo-band", "20mV"}, "band with a unit");
-    fails({"--servo", "balance=v(servo),v(vref)", "--servo-band", "-0.02"}, "negative band");
-    fails({"--servo", "balance=v(servo),v(vref)", "--servo-band", "0.02", "--servo-average", "1ns"},
-          "average with a unit");
-    fails({"--servo-average", "1e-9", "--servo-band", "0.02"}, "average without a servo");
-    check::that(with_servo({"--servo", "balance=v(servo),v(vref)", "--servo-band", "0.02", "--servo-average", "0.5e-9"})
-                        .first == 0,
-                "average taken");
+    check::that(servo_text.find("\nservo_final_v1 = 0.45") != std::string::npos, "reference taken off: " + servo_text);
+    check::that(servo_text.find("\nservo_final_v2 = 0.4") != std::string::npos, "second final value");
+    check::that(with_servo({"--servo", "v(servox)", "--servo-minus", "v(vref)", "--servo-band", "0.02"}).first == 2,
+                "missing servo column");
+    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vrefx)", "--servo-band", "0.02"}).first == 2,
+                "missing servo reference column");
+    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)"}).first == 2, "servo without a band");
+    check::that(with_servo({"--servo", "v(servo)", "--servo-band", "0.02"}).first == 2, "servo without a reference");
+    check::that(with_servo({"--servo-minus", "v(vref)", "--servo-band", "0.02"}).first == 2, "band without a servo");
+    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)", "--servo-band", "20mV"}).first == 2,
+                "band with a unit");
+    check::that(with_servo({"--servo", "v(servo)", "--servo-minus", "v(vref)", "--servo-band", "-0.02"}).first == 2,
+                "negative band");
 
     check::that(with({}).first == 2, "no span");
     check::that(with({"--span", "0-52e-9"}).first == 2, "span without a colon");
@@ -480,7 +305,6 @@ int main(int argc, char** argv)
 {
     const std::map<std::string, void (*)()> cases{
         {"start", test_start},       {"errors", test_errors},   {"servo", test_servo},
-        {"idle", test_idle},         {"servos", test_servos},   {"failures", test_failures},
-        {"command", test_command}};
-    return check::run(argc, argv, cases, "start_tests start|errors|servo|idle|servos|failures|command");
+        {"failures", test_failures}, {"command", test_command}};
+    return check::run(argc, argv, cases, "start_tests start|errors|servo|failures|command");
 }

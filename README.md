@@ -198,8 +198,8 @@ Each block is one subcircuit in `spice/`, with the reason for each device size b
 | prescaler | 4/5 dual-modulus prescaler of TSPC flip-flops with the modulus gating merged into the latch | CK MC OUT VDD VSS |
 | counters | pulse-swallow counters at 1 GHz, N = 4M + A, FB and FB8 = FB/8 | CK MC FB FB8 M0 M1 M2 M3 A0 A1 A2 RSTN VDD VSS |
 | refdiv | toggle flip-flop, CLK62 = REF/2 | REF CLK62 VDD VSS |
-| qdiv | master-slave divide-by-two of two symmetric latches in a ring, with a shared clock switch on each rail; four three-stage phase drivers end in one distribution node a phase (I, IB, Q, QB, about 217 fF each), which drives all four lanes, the servo and the monitor; SKI and SKQ trim the falling edge of I against IB and of Q against QB through a pull-down branch in the last stage; a swing detector counts the edges of CKP and CKN and holds the latches in one static state (master nets low, slave nets high) while EN is low and until both clocks toggle, and a short kick after the release breaks an equal state | CKP CKN EN SKI SKQ I IB Q QB VDD VSS |
-| lanebuf | one lane: one regular-threshold inverter a phase into 200 fF (10 / 22 um), fed from the distribution nodes, so a lane's rising edge is its node's falling edge | I IB Q QB LI LIB LQ LQB VDD VSS |
+| qdiv | master-slave divide-by-two of two symmetric latches in a ring, with a shared clock switch on each rail, and four two-stage phase drivers whose quarter-size first stage keeps the latch nets light | CKP CKN I IB Q QB VDD VSS |
+| lanebuf | one lane: four two-stage inverter chains into 200 fF | I IB Q QB LI LIB LQ LQB VDD VSS |
 | qservo | quadrature servo, a continuous circuit with no stored code: each driven phase squared by a NAND gated by EN, four NOR products low-to-high from one phase's rising edge to the next one's, the I to Q and IB to QB products against the other two through RC sums, a pmos integrator whose outputs CORP and CORN move apart and whose common level a common-mode loop holds at VDD/2; every current off and both outputs at mid-scale while EN is low. SKI and SKQ, which are to trim the complementary pairs in qdiv, are held at mid-scale and not yet used | I IB Q QB EN CORP CORN SKI SKQ VDD VSS |
 | monitor | each phase squared by a gated NAND and an inverter; four tri-state NAND products (I.QB and IB.Q against Q.I and QB.IB) averaged by RC filters for quadrature; I and Q through tri-state inverter units against a matched VDD/2 reference for duty; powered down at MSEL = 00 | I IB Q QB MSEL0 MSEL1 TESTP TESTN VDD VSS |
 

@@ -146,25 +146,6 @@ The loop is judged in two parts, because a whole closed-loop transistor run from
 
 ## Power
 
-### Budget of the clock path
-
-The clock path was budgeted from counted capacitance before qdiv and lanebuf were redrawn for shared distribution nodes (design review case 55). Each node carries four lane inverters (39.9 fF of input charge over a full swing each, from a run of one inverter on a 90 ps edge into 200 fF at tt), 22.5 fF of estimated wire, the monitor (9.1 fF) and the servo's squarer (about 10 fF), and 12.3 fF of its own driver's drains, about 217 fF in all. At 2 GHz and 1.8 V every picofarad that swings rail to rail once a period costs 6.48 mW.
-
-| Part at tt | Counted capacitance | Counted | Budget | Measured (quad bench, schematic) |
-|---|---|---|---|---|
-| sixteen lane inverters into 200 fF, own drains 12 fF each | 3.39 pF | 22.0 mW, plus short-circuit current | 23.5 mW | 22.71 mW |
-| four distribution nodes | 0.87 pF | 5.6 mW | | |
-| second driver stages (last stage and trim gates) | 0.17 pF | 1.1 mW | | |
-| first driver stages | 0.06 pF | 0.4 mW | | |
-| latch nets, with the clock switches' tails | 0.13 pF | 0.8 mW | | |
-| qdiv with its drivers and nodes | | 7.9 mW | 8.0 mW | 7.95 mW |
-| qservo, three loops | | | 1.3 mW | 1.23 mW |
-| vcobuf with the CKPRE chain | | | 1.5 mW | 2.15 mW |
-
-With the rest of the deck as in the cycles run of ee9df11 (vco 2.66, prescaler and counters 0.78, bias, PFD, pump and refdiv 0.79 mW) the counted deck comes to about 38.3 mW against its 39.5 mW limit, so the scheme was kept and none of the named cuts (vcobuf's CKPRE chain, a lighter monitor input, smaller squarers) was needed. The one-stage lanes pay for the third driver stage, because the lane input stages, each with its own gate and drain load, are gone.
-
-### Measured
-
 Supply power of each block at tt in the cycles run with no error, monitor off, sixteen outputs loaded with 200 fF (schematic, qdiv and lanebuf extracted):
 
 | Block | mA | mW |
