@@ -47,16 +47,6 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The quad bench measured from 5 ns, inside the start of the clock path.** Started from rest at ss, the lane spacings read 23 degrees at 2.4 ns and still 4.44 degrees at 5.4 ns, against 4.21 once settled. The bench now reads its figures from the time at which every spacing and high time of every lane stays within 0.2 degrees of the run's last period, prints that time (settle_ns), and fails with fewer than eight output periods after it. The spacings still drift by about 0.01 degrees a nanosecond at tt and ff after that, while the tank's swing falls by about 0.2 mV a nanosecond, so the tank is not quite at its running state yet.
 - **Under mismatch the lane quadrature reaches 10.43 degrees and the duty 45.45 % at tt** (20 fixed-seed samples of the quad bench). vcobuf (its coupling capacitors and first two stages), qdiv and the lanebuf input stage each reach 5 to 8 degrees alone, because the edges after qdiv take 150 to 200 ps and every 10 mV of trip offset costs 1.2 to 1.5 ps. Wider vcobuf stages, cross-coupling between its two paths and a self-biased second stage did not bring it within 3 degrees. This is open.
 - **At ss the extracted clock path reads 4.49 degrees and 53.89 % behind the real vcobuf**, against 2.26 degrees behind the clkpath bench's inverters. vcobuf gives CKP a duty of 52.0 % and 1.58 V of swing at ss. Stronger vcobuf drivers moved CKP towards 50 % but the lanes further out (58.1 %), because the qdiv driver skew was trimmed against the old CKP duty. This is open.
-- **A hold with all four latch nets low drew 2.3 mW at tt with both clocks resting low.** The clocks rest at either rail, and a latch whose pmos switch is on then pulls its held nets up through its data pmos (they sat at 0.34 V). Even with both clocks high the keepers fought the hold devices (1.3 mW). The hold now sets the master nets low and the slave nets high, which is what each latch's data pair drives at any clock level, and the keepers' supply and return are cut while held. Held, qdiv draws 21 to 34 uW (the mid-scale divider) with the clocks at any of the four rail pairs at ss, ss -40 C and ff. Nodes I and IB rest high and Q and QB low, so lanes LQ and LQB rest high.
-- **Released from that equal state, the schematic divider kept it at ss for all of a 12 ns run** (master nets 0.1 to 0.5 V, slave nets 1.35 to 1.6 V). Neither a 1 fF imbalance nor releasing the n side two gate delays late broke it. A timed pull-down on slave_n did at ss, but at ss, 1.71 V and -40 C it went on to flip a legal state into the mirror equal state. The kick is now an extra keeper that pulls slave_n down only while slave_p is high, for 1.5 to 3 ns after the release, so it cannot act against a legal state.
-- **The first kick devices skewed I to Q by 10 degrees at tt**, because they loaded only the slave nets (about 3 fF on 15 fF). A disabled twin on slave_p and a disabled pair on the master nets give all four latch nets the same load, and 0.42 um hold devices keep the nmos and pmos hold drains close; the nodes' falling edges now sit within 0.6 degrees of quadrature at tt, ss and ff.
-- **A start on weak clocks left the divider in the other equal state** (master nets high, slave nets low) about 4 ns after the release at tt, once the kick window had closed, and it stayed there with both clocks swinging fully. A second kick pulls master_n down while master_p is high, in the same window. A kick that stayed on bent the legal edges by up to 10 degrees, and a window closed by a long nmos alone left a tail of the same size, so the window is squared by two inverters. Sharing one source node, the two kicks (and their twins) joined master_n to slave_n through two devices, which also cost 10 degrees; each has a node of its own.
-- **A swing detector coupled through 8 fF MIM capacitors did not release within 10 ns at ss** behind the clkpath deck's inverter drivers. A resistor to ground makes each pulse node a high-pass of its clock, so it swings about +-0.7 V around ground and the counting devices barely conduct. A larger detector of the same kind with a clamp on each pulse node released 8.2 ns after EN behind ideal clocks with 12 ps edges at tt, but had not released 40 ns after EN behind the 38 ps edges of the vcobuf-type drivers. The detector now has a count for each clock, discharged through a stack that each rising edge of that clock opens for three gate delays. It releases 1.1 to 1.4 ns after EN there at tt, ss and ss -40 C, and flips of both clocks every 3 ns leave each count above 1.4 V at ff.
-- **With today's qservo the clock path does not start reliably.** While qdiv is held, the servo runs CORP and CORN to the rails (1.65 and 0 V at tt), and vcobuf then swings CKP only from 0 to 1.1 V and CKN from 1.2 to 1.9 V at tt, and not at all at ss, 1.71 V and -40 C in two 400 ns spans. A detector that counts either clock released on CKP alone at tt, and the divider then fell into the other equal state; the detector now waits for both clocks, and with this servo it never releases at tt. With CORP and CORN held at mid-scale in a copy of the start deck, it releases as the tank's clocks swing in both starts and the lanes stay quiet until then. The servo must hold CORP and CORN at mid-scale until the nodes toggle.
-- **A regular-threshold pair trim device gave a one-sided range** (+4.8 / -10.7 ps at ss and +4.0 / -6.4 ps at ff for -0.3 / +0.3 V), because it nearly turns off 0.3 V below mid-scale. The trim device is lvt. Putting the trim device on the node side of the branch instead of the ground side doubled the movement of the rising edges and was dropped.
-- **The swing detector's chain of three minimum inverters did not follow a 5.5 GHz clock behind the extracted drivers,** so its count stopped near 1.35 V and qdiv stayed held: the drawn clock path read qdiv_speed 4.4 GHz at tt and the divider bench counted 51 errors at 1.1 times the bank top at tt. One inverter a clock now sets the pulse; a scratch deck with the clkpath bench's drivers released after 2.6 to 5.6 ns at tt, ss and ff from 3.5 to 8 GHz (not at ss and 125 C at 8 GHz, where CKP swings only 0.66 to 1.53 V) and held through single flips of both clocks every nanosecond.
-- **The clkpath bench tied EN to the monitor's select, which is low, so the new qdiv stayed held,** and it counted division from 3 ns, inside the detector's release (about 4.5 ns at tt) and start kick. EN is high, SKI and SKQ are held at mid-scale with the servo as a load, and division is judged from 9 ns.
-- **The first drawn qdiv with the detector at the far end put 11.4 fF of wiring on each clock (2.2 fF before) and did not divide at ss even at 3.5 to 4.0 GHz,** where the schematic divides at 5 GHz. The detector's clock inputs now sit beside the clock switches at the centre.
 
 ## qservo and the correction in vcobuf
 
@@ -182,8 +172,25 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The ISF was refused at ss with a gap of 1.06 rad between kicks,** because the kicks covered only 0.89 of a cycle at the ss period. The kicks now step by 0.085 of a cycle beyond nine cycles each and cover 1.7 cycles.
 - **The oscillator's noise deck at ff fell back to a transient operating point** and gave another spectrum at the crossing point. It now starts from the vco deck's operating point, and the bench fails on a transient operating point.
 
-## qservo on the distribution nodes (falling edges, three loops)
+## Clock path on shared distribution nodes (built, not kept)
 
+This path was built and drawn in commits 24d7c7c to 0262d88 and taken out again in ad16b25, so the
+product is still the clock path described above. It had three-stage phase drivers into one
+distribution node a phase, one regular-threshold inverter a lane, a divider held by a swing detector
+until the clocks toggle, pair trims SKI and SKQ in the drivers, and a servo with three loops on the
+nodes' falling edges. It was not kept, because the drawn qdiv divides only to 3.9 GHz at ss (5.2 GHz
+before) and the servo's balance loop does not settle within 30 ns. The notes below come from that work.
+
+- **A hold with all four latch nets low drew 2.3 mW at tt with both clocks resting low.** The clocks rest at either rail, and a latch whose pmos switch is on then pulls its held nets up through its data pmos (they sat at 0.34 V). Even with both clocks high the keepers fought the hold devices (1.3 mW). The hold now sets the master nets low and the slave nets high, which is what each latch's data pair drives at any clock level, and the keepers' supply and return are cut while held. Held, qdiv draws 21 to 34 uW (the mid-scale divider) with the clocks at any of the four rail pairs at ss, ss -40 C and ff. Nodes I and IB rest high and Q and QB low, so lanes LQ and LQB rest high.
+- **Released from that equal state, the schematic divider kept it at ss for all of a 12 ns run** (master nets 0.1 to 0.5 V, slave nets 1.35 to 1.6 V). Neither a 1 fF imbalance nor releasing the n side two gate delays late broke it. A timed pull-down on slave_n did at ss, but at ss, 1.71 V and -40 C it went on to flip a legal state into the mirror equal state. The kick is now an extra keeper that pulls slave_n down only while slave_p is high, for 1.5 to 3 ns after the release, so it cannot act against a legal state.
+- **The first kick devices skewed I to Q by 10 degrees at tt**, because they loaded only the slave nets (about 3 fF on 15 fF). A disabled twin on slave_p and a disabled pair on the master nets give all four latch nets the same load, and 0.42 um hold devices keep the nmos and pmos hold drains close; the nodes' falling edges now sit within 0.6 degrees of quadrature at tt, ss and ff.
+- **A start on weak clocks left the divider in the other equal state** (master nets high, slave nets low) about 4 ns after the release at tt, once the kick window had closed, and it stayed there with both clocks swinging fully. A second kick pulls master_n down while master_p is high, in the same window. A kick that stayed on bent the legal edges by up to 10 degrees, and a window closed by a long nmos alone left a tail of the same size, so the window is squared by two inverters. Sharing one source node, the two kicks (and their twins) joined master_n to slave_n through two devices, which also cost 10 degrees; each has a node of its own.
+- **A swing detector coupled through 8 fF MIM capacitors did not release within 10 ns at ss** behind the clkpath deck's inverter drivers. A resistor to ground makes each pulse node a high-pass of its clock, so it swings about +-0.7 V around ground and the counting devices barely conduct. A larger detector of the same kind with a clamp on each pulse node released 8.2 ns after EN behind ideal clocks with 12 ps edges at tt, but had not released 40 ns after EN behind the 38 ps edges of the vcobuf-type drivers. The detector now has a count for each clock, discharged through a stack that each rising edge of that clock opens for three gate delays. It releases 1.1 to 1.4 ns after EN there at tt, ss and ss -40 C, and flips of both clocks every 3 ns leave each count above 1.4 V at ff.
+- **With the earlier qservo (rising edges, released on EN) the clock path does not start reliably.** While qdiv is held, the servo runs CORP and CORN to the rails (1.65 and 0 V at tt), and vcobuf then swings CKP only from 0 to 1.1 V and CKN from 1.2 to 1.9 V at tt, and not at all at ss, 1.71 V and -40 C in two 400 ns spans. A detector that counts either clock released on CKP alone at tt, and the divider then fell into the other equal state; the detector now waits for both clocks, and with this servo it never releases at tt. With CORP and CORN held at mid-scale in a copy of the start deck, it releases as the tank's clocks swing in both starts and the lanes stay quiet until then. The servo must hold CORP and CORN at mid-scale until the nodes toggle.
+- **A regular-threshold pair trim device gave a one-sided range** (+4.8 / -10.7 ps at ss and +4.0 / -6.4 ps at ff for -0.3 / +0.3 V), because it nearly turns off 0.3 V below mid-scale. The trim device is lvt. Putting the trim device on the node side of the branch instead of the ground side doubled the movement of the rising edges and was dropped.
+- **The swing detector's chain of three minimum inverters did not follow a 5.5 GHz clock behind the extracted drivers,** so its count stopped near 1.35 V and qdiv stayed held: the drawn clock path read qdiv_speed 4.4 GHz at tt and the divider bench counted 51 errors at 1.1 times the bank top at tt. One inverter a clock now sets the pulse; a scratch deck with the clkpath bench's drivers released after 2.6 to 5.6 ns at tt, ss and ff from 3.5 to 8 GHz (not at ss and 125 C at 8 GHz, where CKP swings only 0.66 to 1.53 V) and held through single flips of both clocks every nanosecond.
+- **The clkpath bench tied EN to the monitor's select, which is low, so the new qdiv stayed held,** and it counted division from 3 ns, inside the detector's release (about 4.5 ns at tt) and start kick. EN is high, SKI and SKQ are held at mid-scale with the servo as a load, and division is judged from 9 ns.
+- **The first drawn qdiv with the detector at the far end put 11.4 fF of wiring on each clock (2.2 fF before) and did not divide at ss even at 3.5 to 4.0 GHz,** where the schematic divides at 5 GHz. The detector's clock inputs now sit beside the clock switches at the centre.
 - **CORP against CORN moves the falling node edges with the same sign as the rising ones.** The injectors in vcobuf change each clock's high time, not its delay, so a higher CORP makes CKP rise later and fall earlier. In the quad deck with the servo held, CORP - CORN at +0.2 V and -0.2 V gave a falling-edge balance of -4.59 and +4.28 deg (rising edges -5.35 and +5.78), which is -22.2 deg a volt, and a 0.2 V step settles with a time constant near 1.7 ns. The balance loop keeps the old sign, and the scratch model of vcobuf is 31 ps a volt with a 1.7 ns lag.
 - **Regular pmos mirrors left the integrators' nmos input pairs without headroom.** A pfet_01v8 diode at L = 2 to 8 um needs over 1.5 V at a few uA, so the mirror node sat near 0.3 to 0.6 V, below the pairs' tail. The mirrors and the second stages are lvt, 4/2 um and 8/1 um at the same current density.
 - **An output stage that sinks less than the first stage's tail current stalls the Miller integrator.** With a 10 uA tail and a 5 uA load, CORN stayed 0.4 V from its target while the first stage pushed its whole current through the capacitor. The load carries twice the tail current.
@@ -200,7 +207,7 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The loops do not settle within 30 ns of release.** In quad decks run by hand to 60 ns, the servo releases near 12 ns; without mismatch every figure is within 0.1 deg from about 45 ns at tt and 50 ns at ff, and still moves by 0.1 deg at 60 ns at ss. With mismatch at tt, samples with 1 to 2 deg to correct are still moving at 60 ns. The scratch offset of the final sizes is 0.48 / 0.37 / 0.50 deg sigma (balance / pair I / pair Q), mean +0.34 / -0.01 / -0.04 deg, worst +1.13 / +0.74 / +1.11 deg over 20 samples at tt. This is open.
 - **In the quad deck under mismatch the servo's own offset is larger than in the scratch deck.** Five samples at tt (seeds 201 to 205, run by hand to 120 ns, the search of the nominal run) settle by about 80 ns to a balance at the nodes of +0.79, -1.61, +0.12, -0.84 deg and pair figures up to 0.6 deg. The real nodes' falling edges differ from one another by up to 6 ps of 20-80 % time (71 to 77 ps in seed 202), and each squarer, like a lane, turns a different slope into a different delay. This is open.
 - **Enabled while the nodes already toggle, the servo releases before its bias and Miller nodes have settled,** and in the scratch deck the balance ran to +13 deg before it recovered 40 ns later. In the chip EN rises 30 to 120 ns before the tank swings and qdiv holds until then, which leaves about 20 ns for the servo. A hold through a pair in each integrator, in place of the switched Miller nodes, let the outputs drift by 0.1 V before release and was not kept. This is open.
-- **With EN high in the edge noise deck, today's qservo ran CORP to 1.56 V and CORN to 0 V from the operating point on**, and vcobuf's CKN stopped, so qdiv was never released. The deck holds CORP and CORN at mid-scale through 1 mOhm, as EN held them before.
+- **With EN high in the edge noise deck, the earlier qservo (rising edges, released on EN) ran CORP to 1.56 V and CORN to 0 V from the operating point on**, and vcobuf's CKN stopped, so qdiv was never released. The deck holds CORP and CORN at mid-scale through 1 mOhm, as EN held them before.
 - **The two qdiv driver stages first named clock_first and clock_second clashed with vcobuf's clock stages** of the same names, and the edge noise measurement refused the path. They are clock_phase_first and clock_phase_second.
 - **At ss the extracted qdiv is not released in the edge noise deck within 12 ns.** Behind the tank's 0.41 V swing vcobuf's clocks reach only 0.38 to 1.56 V (0.14 to 1.70 V with the previous qdiv), and the swing detector's minimum delay inverters do not follow them, so its counts fall by about 0.2 V and stop. The drawn qdiv puts 11.9 fF of wiring on each clock against 2.2 fF before. With the schematic qdiv the detector releases at 2.3 ns and the path divides from 3.5 ns, and with 10 fF more on each clock it releases at 3.7 ns. The edge run is now 8 ns with the clock path read from 6 ns. This is open, and the jitter row is not measured at ss until qdiv divides there.
 - **The pair loops rang with a period near 40 ns even with the balance loop open.** The output stage drives qdiv's 0.1 pF on SKI and SKQ, and 10 kOhm does not isolate it below about 140 MHz, so with the large 8/1 um output gate the integrator's second pole sat near 4 ns. In the scratch deck the output moved about 5 ns after its input. The output stages are 4/0.5 um at the same current (the replica 4.3/0.5 um), and each pair's Miller capacitor (50 fF) has 60 kOhm in series. The pairs now settle within about 15 ns of release at tt, ss and ff in the quad deck.
@@ -209,5 +216,5 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **CORN on its own divider kicked the balance at release.** The held outputs push about 2 uA into half, which sat 60 mV above VDD/2 with the short output stages, so CORP started 60 mV from CORN (1.3 deg at tt, 4 deg at ss). The same load made half, and CORN with it, drift by 16 mV for about 20 ns after release. CORN stays on half, the replica is a little wider so that half is held within about 10 mV, and half has 50 fF so that it recovers within about 1.5 ns.
 - **Short averages (4.7 kOhm, about 1 ns) helped the scratch deck but the quad deck's operating point failed at ff** (gmin and source stepping, then a transient operating point running for over 10 CPU minutes). The same happened with the larger half capacitor and the longer delay. The averages stay at 9.3 kOhm, with which the operating point converges at ff.
 - **The balance still does not settle within 30 ns of release.** In quad decks run by hand to 50 ns (release near 9 ns at tt, 13 ns at ss, 5 ns at ff), the pairs are within 0.1 deg of their final values from about 25, 30 and 18 ns. The balance peaks at -0.84 deg (tt), -1.57 deg (ss) and -0.61 deg (ff) after release, and then leaves a slow wave of about 0.25 deg that has not settled within 0.1 deg by 46 ns at tt and ss. The scratch offset is unchanged, 0.48 / 0.37 / 0.50 deg sigma (balance / pair I / pair Q), mean +0.28 / +0.06 / +0.03 deg, worst +1.07 / +0.80 / +1.17 deg over 20 samples at tt. This is open.
-- **With the issue22 qdiv the quad bench's 32 ns span ends before the lanes settle.** At tt the nodes toggle near 9 ns with pair I at +1.4 deg. The balance then runs from -1.6 deg (18 ns) to +1.1 deg (30 ns), and sokmeas finds 2 of the 8 settled periods it needs after 30.6 ns. In the same deck run by hand to 50 ns the balance is within 0.2 deg from 38 ns, but pair I rises again to +0.4 deg near 40 ns and has not settled at 50 ns. The previous sizes in that deck reach +1.24 deg of balance at 42 ns and are still moving at 46 ns. This is open.
-- **At ss in the issue22 quad bench the nodes stop toggling near 25 ns while CKP runs on.** The falling-edge balance reads -18 to -44 deg between 14 and 24 ns and CORP swings from 0.80 to 0.94 V. The previous sizes in the same deck run to 32 ns by hand keep the nodes toggling until about 30 ns, with CORP falling to 0.75 V. Whether qdiv or the servo stops the nodes was not found. This is open.
+- **With the new qdiv the quad bench's 32 ns span ends before the lanes settle.** At tt the nodes toggle near 9 ns with pair I at +1.4 deg. The balance then runs from -1.6 deg (18 ns) to +1.1 deg (30 ns), and sokmeas finds 2 of the 8 settled periods it needs after 30.6 ns. In the same deck run by hand to 50 ns the balance is within 0.2 deg from 38 ns, but pair I rises again to +0.4 deg near 40 ns and has not settled at 50 ns. The previous sizes in that deck reach +1.24 deg of balance at 42 ns and are still moving at 46 ns. This is open.
+- **At ss in the quad bench of this path the nodes stop toggling near 25 ns while CKP runs on.** The falling-edge balance reads -18 to -44 deg between 14 and 24 ns and CORP swings from 0.80 to 0.94 V. The previous sizes in the same deck run to 32 ns by hand keep the nodes toggling until about 30 ns, with CORP falling to 0.75 V. Whether qdiv or the servo stops the nodes was not found. This is open.
