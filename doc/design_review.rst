@@ -453,3 +453,62 @@ clean clone, and from short single-thread runs of a copy of a whole-deck run.
        by less than one point and were left as they were.
      - ``cycles.step_error_pct`` 4.94 / 4.43 / 5.14 % at tt / ss / ff in the whole CI run of
        ee9df11 (model against schematic, qdiv and lanebuf extracted)
+
+Review of the clock path under mismatch
+---------------------------------------
+
+The quad samples, the start bench at ss and the netlists of qdiv, lanebuf, qservo and vcobuf of
+a0fdefa were read against the kit's mismatch slopes. The fixes below were built and drawn as one
+clock path and taken out again, so every case is still open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 45
+     - Each lane's input stage lies behind the point that the servo senses, and adds about 1.3 ps
+       sigma a chain, which alone fails 3 degrees over sixteen outputs and twenty samples.
+     - critical
+     - One distribution node a phase in qdiv drives all four lanes, each lane one inverter a phase
+       (10 / 22 um, 0.30 ps sigma of a rising edge on a 90 ps node edge at tt in a Monte Carlo of
+       120 inverters).
+     - Open (rows ``quadrature`` and ``duty``): the path reached -0.32 / 0.27 degrees at tt / ff
+       without mismatch, but its drawn qdiv divides only to 3.9 GHz at ss, so it was not kept
+   * - 46
+     - The servo's own offset is 1.5 degrees sigma, mostly from its squarers.
+     - high
+     - Squarers of one inverter a node, NAND products each averaged on its own node.
+     - Open (row ``servo_offset``): 0.48 / 0.37 / 0.50 degrees sigma of balance and pairs over 20
+       samples at tt in a scratch deck, against 0.4
+   * - 48
+     - qdiv runs free on resting clocks, so the lanes carry a clock of the wrong frequency while EN
+       is low and before the tank swings.
+     - high
+     - A swing detector that counts the edges of CKP and CKN holds the latches until both toggle.
+     - Open (``idle_lanes``): 2420 lane transitions at tt on the kept path, 0 at tt and ff on the
+       path with the detector
+   * - 51
+     - The servo lines up the nodes' rising edges, but behind one-inverter lanes the lanes' rising
+       edges are the nodes' falling edges, which come from the other clock transition.
+     - critical
+     - The servo senses the nodes' falling edges; the quad bench prints balance and pairs for both
+       edges at the nodes and at the lanes.
+     - Open with case 45
+   * - 52
+     - EN rises 32 to 120 ns before the tank swings, so a divider and servo released on EN run
+       before the clocks do.
+     - high
+     - The divider is released by its swing detector and the servo by the nodes' toggling.
+     - Open with case 48
+   * - 55
+     - Counted by capacitance the new path could pass 39.5 mW.
+     - high
+     - Budget from counted capacitance first: about 217 fF a node, qdiv 7.9 mW and the lanes
+       22.0 mW plus short-circuit current, about 38.3 mW for the deck.
+     - Open with case 45: the quad bench read 7.95 and 22.71 mW at tt (schematic), and the drawn
+       qdiv 9.0 mW in the clkpath bench at tt
