@@ -116,7 +116,7 @@ XHOLDSKIN SKI hold half VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 XHOLDSKIP SKI run half VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as XHOLDCORPP
 XHOLDSKQN SKQ hold half VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as XHOLDCORPN
 XHOLDSKQP SKQ run half VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as XHOLDCORPP
-XREFP xref xref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=0.5 ad=1.247 as=1.247 pd=9.18 ps=9.18 nf=1 $ replica of an output stage, a little wider because its drain sits higher than the outputs
+XREFP xref xref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.5 ad=1.363 as=1.363 pd=9.98 ps=9.98 nf=1 $ replica of an output stage, wider because its drain sits higher than the outputs, so that the held outputs push little into half
 XREFN xref bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica of its load
 XRSTBN b_x hold xref VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ small, its charge at release is a few mV on the output
 XRSTBP b_x run xref VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as the nmos
@@ -151,8 +151,8 @@ XBINT b_zero b_x sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, sized for the l
 XBZERO CORP b_zero VSS sky130_fd_pr__res_high_po w=0.35 l=33 $ 30 kOhm, a zero near 7 ns, at ss vcobuf gives about 80 deg a volt against 33 at tt
 * The pair trims each move one node, so they move the balance too. SKI and SKQ reach the balance
 * integrator through capacitors, so that CORP follows them at once, and only at once.
-XBFFI ski_out b_mirror sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF on the diode side, a higher SKI raises CORP by about 0.2 of its step, between the 0.31 that tt needs and the 0.13 of ss
-XBFFQ skq_out b_x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ on the output side, a higher SKQ lowers CORP as much
+XBFFI ski_out b_mirror sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF on the diode side, a higher SKI raises CORP by about 0.25 of its step, against the 0.31 that tt needs and the 0.13 of ss
+XBFFQ skq_out b_x sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ on the output side, a higher SKQ lowers CORP as much
 
 * CORN stays at half and the balance moves CKP alone. A follower that drove CORN opposite to CORP
 * locked at the wrong point, and a second amplifier for it would spend the rest of the power budget.
@@ -168,8 +168,8 @@ XIMD i_mirror i_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.
 XIMO i_x i_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
 XIOUTP ski_out i_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XBOUTP, the output carries the trim capacitors through XIISO
 XIOUTN ski_out bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XIINT i_zero i_x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
-XIZERO ski_out i_zero VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ 60 kOhm, a zero near 3 ns against the second pole
+XIINT i_zero i_x sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 75 fF, 50 fF overshot by half the step at tt
+XIZERO ski_out i_zero VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ 60 kOhm, a zero near 4.5 ns against the second pole
 XIISO ski_out SKI VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ 10 kOhm, keeps qdiv's 0.1 pF out of the integrator's loop
 
 * pair Q: a late QB widens Q to IB and IB to QB and lowers SKQ, which makes Q fall later
@@ -182,7 +182,7 @@ XQMD q_mirror q_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.
 XQMO q_x q_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
 XQOUTP skq_out q_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XIOUTP
 XQOUTN skq_out bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XQINT q_zero q_x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as XIINT
+XQINT q_zero q_x sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ as XIINT
 XQZERO skq_out q_zero VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ as XIZERO
 XQISO skq_out SKQ VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ as XIISO
 

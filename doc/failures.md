@@ -211,3 +211,6 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The balance still does not settle within 30 ns of release.** In quad decks run by hand to 50 ns (release near 9 ns at tt, 13 ns at ss, 5 ns at ff), the pairs are within 0.1 deg of their final values from about 25, 30 and 18 ns. The balance peaks at -0.84 deg (tt), -1.57 deg (ss) and -0.61 deg (ff) after release, and then leaves a slow wave of about 0.25 deg that has not settled within 0.1 deg by 46 ns at tt and ss. The scratch offset is unchanged, 0.48 / 0.37 / 0.50 deg sigma (balance / pair I / pair Q), mean +0.28 / +0.06 / +0.03 deg, worst +1.07 / +0.80 / +1.17 deg over 20 samples at tt. This is open.
 - **With the issue22 qdiv the quad bench's 32 ns span ends before the lanes settle.** At tt the nodes toggle near 9 ns with pair I at +1.4 deg. The balance then runs from -1.6 deg (18 ns) to +1.1 deg (30 ns), and sokmeas finds 2 of the 8 settled periods it needs after 30.6 ns. In the same deck run by hand to 50 ns the balance is within 0.2 deg from 38 ns, but pair I rises again to +0.4 deg near 40 ns and has not settled at 50 ns. The previous sizes in that deck reach +1.24 deg of balance at 42 ns and are still moving at 46 ns. This is open.
 - **At ss in the issue22 quad bench the nodes stop toggling near 25 ns while CKP runs on.** The falling-edge balance reads -18 to -44 deg between 14 and 24 ns and CORP swings from 0.80 to 0.94 V. The previous sizes in the same deck run to 32 ns by hand keep the nodes toggling until about 30 ns, with CORP falling to 0.75 V. Whether qdiv or the servo stops the nodes was not found. This is open.
+- **Most of the balance wave at tt came from the pair loops, not from the balance loop.** Each trim moves one node, so it moves the balance by as much as its own pair, and with 50 fF the pair integrators overshot (pair I from -0.40 to +0.60 deg and pair Q from +0.50 to -0.29 deg about their final values) while CORP moved by only 10 mV. A faster balance integrator (0.16 pF) made this worse. The pair integrators are 75 fF, with which the pairs settle within about 12 ns of release at tt without overshoot in the quad deck run by hand.
+- **The held outputs pushed current into half, and half drifted for about 6 ns after release with CORN on it.** With the 4.3 um replica, CORP, SKI and SKQ were held 20 to 35 mV above the running level of half at tt and ss, and the recovery of half put 0.5 to 1.5 deg into the balance after release. A replica of 4.7 um holds them within 5 mV of it at tt and ss. At 5.0 um they were held 10 to 25 mV low at ss and the balance rang from +1.8 to -0.5 deg. A divider with eight times the current held half but took the servo to 1.42 mW at tt, and a 2 um CORP hold switch kicked CORP by 9 mV at release at ss. Neither was kept.
+- **No fixed feedforward from SKI and SKQ suits every corner.** The trims move the balance by about the same amount a volt at tt and at ss, while CORP moves it 2.5 times as much at ss. At 0.31 of each step, exact at tt, the balance at ss overshot by 0.67 deg and then undershot by 0.41 deg. The feedforward is 0.25 of each step.
