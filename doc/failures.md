@@ -214,3 +214,12 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **Most of the balance wave at tt came from the pair loops, not from the balance loop.** Each trim moves one node, so it moves the balance by as much as its own pair, and with 50 fF the pair integrators overshot (pair I from -0.40 to +0.60 deg and pair Q from +0.50 to -0.29 deg about their final values) while CORP moved by only 10 mV. A faster balance integrator (0.16 pF) made this worse. The pair integrators are 75 fF, with which the pairs settle within about 12 ns of release at tt without overshoot in the quad deck run by hand.
 - **The held outputs pushed current into half, and half drifted for about 6 ns after release with CORN on it.** With the 4.3 um replica, CORP, SKI and SKQ were held 20 to 35 mV above the running level of half at tt and ss, and the recovery of half put 0.5 to 1.5 deg into the balance after release. A replica of 4.7 um holds them within 5 mV of it at tt and ss. At 5.0 um they were held 10 to 25 mV low at ss and the balance rang from +1.8 to -0.5 deg. A divider with eight times the current held half but took the servo to 1.42 mW at tt, and a 2 um CORP hold switch kicked CORP by 9 mV at release at ss. Neither was kept.
 - **No fixed feedforward from SKI and SKQ suits every corner.** The trims move the balance by about the same amount a volt at tt and at ss, while CORP moves it 2.5 times as much at ss. At 0.31 of each step, exact at tt, the balance at ss overshot by 0.67 deg and then undershot by 0.41 deg. The feedforward is 0.25 of each step.
+- **The balance settles within 30 ns of release at every corner, but rings at ss and ff.** In the quad bench (60 ns, ss with the schematic qdiv), reading the nodes' falling edges at VDD/2 from the servo's release (12.8, 15.6 and 10.3 ns at tt, ss and ff in hand copies of the same decks), the figures are these:
+
+| Corner | Balance within 0.1 deg | Pairs within 0.1 deg | Balance about its final value | Lanes settled (bench) |
+|---|---|---|---|---|
+| tt | 8 ns | 12 ns | -0.47 to +0.13 deg, one overshoot | 35.0 ns |
+| ss | 29 ns | 14 ns | -0.36, +0.31, -0.16 deg | 45.4 ns |
+| ff | 23 ns | 11 ns | -1.29, +0.22, -0.17 deg | 31.2 ns |
+
+At ss and ff the balance follows pair I's correction, which the fixed feedforward does not cancel there, and then rings with a period near 20 ns. A 0.32 pF balance capacitor, with the feedforward scaled to it, raised the overshoot at tt and ss in hand copies. This is open.
