@@ -211,3 +211,10 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The balance still does not settle within 30 ns of release.** In quad decks run by hand to 50 ns (release near 9 ns at tt, 13 ns at ss, 5 ns at ff), the pairs are within 0.1 deg of their final values from about 25, 30 and 18 ns. The balance peaks at -0.84 deg (tt), -1.57 deg (ss) and -0.61 deg (ff) after release, and then leaves a slow wave of about 0.25 deg that has not settled within 0.1 deg by 46 ns at tt and ss. The scratch offset is unchanged, 0.48 / 0.37 / 0.50 deg sigma (balance / pair I / pair Q), mean +0.28 / +0.06 / +0.03 deg, worst +1.07 / +0.80 / +1.17 deg over 20 samples at tt. This is open.
 - **With the issue22 qdiv the quad bench's 32 ns span ends before the lanes settle.** At tt the nodes toggle near 9 ns with pair I at +1.4 deg. The balance then runs from -1.6 deg (18 ns) to +1.1 deg (30 ns), and sokmeas finds 2 of the 8 settled periods it needs after 30.6 ns. In the same deck run by hand to 50 ns the balance is within 0.2 deg from 38 ns, but pair I rises again to +0.4 deg near 40 ns and has not settled at 50 ns. The previous sizes in that deck reach +1.24 deg of balance at 42 ns and are still moving at 46 ns. This is open.
 - **At ss in the issue22 quad bench the nodes stop toggling near 25 ns while CKP runs on.** The falling-edge balance reads -18 to -44 deg between 14 and 24 ns and CORP swings from 0.80 to 0.94 V. The previous sizes in the same deck run to 32 ns by hand keep the nodes toggling until about 30 ns, with CORP falling to 0.75 V. Whether qdiv or the servo stops the nodes was not found. This is open.
+
+## qdiv speed after the hold and the kicks
+
+- **The extracted issue22 qdiv divided only to 3.9 GHz at ss because the held state is an equal state that the divider keeps.** Around the two latches the common mode passes two inversions, so master nets both low with slave nets both high (the hold) is stable, as is the reverse. The kicks broke it only while their window was open, which at ss lasts about 6 ns after release (in a 4.8 GHz copy of the clkpath deck released at 6.2 ns, kick_open fell near 12 ns), and while open they bent the edges so far that the count from 9 ns failed. With the window made short (l = 2 um) the latch fell back at 7.6 ns into master nets near 0.2 V and slave nets near 1.45 V and stayed there.
+- **The keeper supply switches cost more speed than the kick and hold devices.** In copies of the extracted netlist at 4.8 GHz at ss with the kicks and hold devices removed and the latch nets' wiring scaled to 0.7 (about 7 fF), switched keepers failed in every period and keepers tied to the rails divided cleanly. With the full wiring (9.8 to 10.2 fF) and tied keepers, 4 to 6 periods of 10 failed.
+- **Holding the phases instead, with the latches free, needs a strong NAND footer.** The first stages became NANDs of the latch net and hold_b, the kicks, hold devices and keeper switches were removed, and a stack on each latch that pulls one net down only while both nets are high breaks the equal state. With a stack of two 1.24 um nmos against the 1.98 um pmos, the extracted latches divided at 4.0 to 4.4 GHz at ss but first never fell and the nodes stayed high. A 3.72 um footer in a copy of that netlist divided at 4.0 GHz and failed at 4.4 GHz, and with the breakers at 0.42 um it failed at 4.4 GHz on I and IB only. The drawn cell now has a 2 um input and a 2 um footer.
+- **The latch nets' wiring still sets the speed.** Without the hold and kick slots the drawn tracks are 18.9 um long and carry 9.0 fF each (from 9.8 to 10.2). In netlist copies at ss with 0.42 um breakers, wiring scaled to 0.8 divided at 4.4 GHz and failed at 4.8 GHz, and the case with no breaker, tied keepers, plain inverters and wiring at 0.7 divided at 4.8 GHz. 4.8 GHz at ss needs about 3 fF less on each latch net than the present floorplan gives, which means shorter latch tracks (the four tracks are drawn out to the longest span) or fewer met1 columns crossing them.
