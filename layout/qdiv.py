@@ -14,23 +14,13 @@ LAST_N = (6.7, 4)
 LAST_P = (17.6, 4)
 SECOND_N = (3.0, 2)
 SECOND_P = (6.6, 2)
-FIRST_N = (1.24, 1)
+FIRST_N = (2.0, 1)  # the NAND input and its hold_b footer
 FIRST_P = (1.98, 1)
 TRIM = (7.0, 4)
 SKEW = (5.0, 4)  # lvt
 KEEP_N = 0.42
 KEEP_P = 1.26
-KEEP_SUPPLY = (2.52, 2)  # a finger beside each keeper pmos of the latch
-KEEP_RETURN = (0.84, 2)  # a finger beside each keeper nmos of the latch
-HOLD_N = 0.42  # master nets
-HOLD_P = 0.42  # slave nets
-BALANCE = 1.5  # both start pairs and their dummies' tails
-KICK_WINDOW = (3.0, 2)
-KICK_ENABLE = (3.0, 2)
-KICK_DELAY_N = (0.42, 16.0)  # width and length
-KICK_SHARP_N, KICK_SHARP_P = 0.42, 0.84
-KICK_OPEN_N, KICK_OPEN_P = 0.42, 0.84
-KICK_DELAY_P = 0.84
+BREAK = 1.5  # the equal state breakers and their dummies
 HOLD_B_N, HOLD_B_P = 0.84, 1.68
 DATA_N = (2.5, 2)
 DATA_P = (6.6, 2)
@@ -58,7 +48,7 @@ def finger(size):
 
 N_HEIGHT = 2.0  # the tallest nmos fingers
 assert max(finger(LAST_N), finger(SECOND_N), finger(DATA_N), finger(CLOCK_N), finger(TRIM), finger(SKEW),
-           BALANCE, finger(KICK_WINDOW), finger(KICK_ENABLE)) <= N_HEIGHT
+           BREAK) <= N_HEIGHT
 P_HEIGHT = max(finger(LAST_P), finger(SECOND_P), finger(DATA_P), finger(CLOCK_P))  # the tallest pmos fingers
 
 # Gate pitch: a 0.17 um contact between two gates 0.055 um away on each side
@@ -79,14 +69,11 @@ NTAP = (P_BOTTOM + P_HEIGHT + 0.4, P_BOTTOM + P_HEIGHT + 0.81)
 VDD_RAIL = (P_BOTTOM + P_HEIGHT + 0.2, P_BOTTOM + P_HEIGHT + 1.0)
 N_TAIL_Y = N_TOP - 0.6
 P_TAIL_Y = P_BOTTOM + 0.75
-KICK_Y, KICK_MASTER_Y = 1.1, 1.47  # met2 under the nmos row
-HOLD_Y = 2.6  # met3 over the nmos row
+BREAK_Y = 1.1  # met2 under the nmos row
 HOLD_B_Y = 1.95  # met3 under the nmos row
-KEEP_RETURN_Y = 2.45  # met2 under the keepers
+SKEW_C_Y = 3.95  # bottom of the SKI and SKQ capacitors' plates
 OUT_Y = N_TOP - 0.25  # met2 from the trim drains to the last stage
-KEEP_Y = P_BOTTOM + KEEP_P + 0.45  # met2 over the pmos row
 REFERENCE_Y = P_BOTTOM + 4.2  # met2 along the top of the pmos row
-assert finger(KEEP_SUPPLY) == KEEP_P and finger(KEEP_RETURN) == KEEP_N
 
 # Latch nets from the bottom of the channel. Master and slave alternate, so a net's
 # neighbours stand still while it switches, and the two outputs of one latch, which
@@ -100,11 +87,9 @@ def track_y(net):
 
 # SLOTS OF THE LEFT HALF
 # A driver's body is its skew and trim devices and its last two stages; its head, nearer the
-# latch, is the first stage and the keeper of its latch net with one finger each of the latch's
-# keeper switches. Between the heads and the data pair lie the hold devices of two latch nets
-# (nmos on the master's in the left half, pmos on the slave's in the right) and the cross pair
-# that starts the divider (balance on the left, kick on the right), so that the stretch where
-# the four latch tracks run side by side holds only the data pairs and the clock switches.
+# latch, is the first stage (a NAND with hold_b) and the keeper of its latch net. Between the
+# heads and the data pair lies the equal state breaker of the half's latch, so that the stretch
+# where the four latch tracks run side by side holds only the data pairs and the clock switches.
 SKEW_START = 0  # from the driver's first slot
 TRIM_START = SKEW_START + SKEW[1] + 2
 LAST_START = TRIM_START + TRIM[1] + 2
@@ -112,11 +97,10 @@ LAST_PAD = LAST_START + LAST_N[1] + 1
 SECOND_START = LAST_PAD + 1
 SECOND_PAD = SECOND_START + SECOND_N[1] + 1
 BODY = SECOND_PAD + 2
-HEAD_PAD, HEAD_KEEP, HEAD = 2, 3, 8  # first stage, its gate contact and the keeper, from the head's first slot
+HEAD_PAD, HEAD_KEEP, HEAD = 2, 3, 7  # first stage, its gate contact and the keeper, from the head's first slot
 BODY_OUTER, BODY_INNER = 0, BODY
 HEAD_OUTER, HEAD_INNER = 2 * BODY, 2 * BODY + HEAD
-HOLD_START = 2 * BODY + 2 * HEAD
-PAIR = HOLD_START + 5
+PAIR = 2 * BODY + 2 * HEAD
 DATA = PAIR + 9
 FIRST_OUTER_Y, FIRST_INNER_Y = P_BOTTOM + 2.4, P_BOTTOM + 2.9  # met2 over the pmos row
 FIRST_TRIM = 2.3  # um of the outer strap beyond its second stage, for the inner strap's load
@@ -185,7 +169,7 @@ class Half:
     def __init__(self, mirrored):
         self.mirrored = mirrored
         self.sign = -1 if mirrored else 1
-        self.hold_stubs = []
+        self.run_stubs = []
 
     def x(self, slot):
         return X0 + PITCH * (SLOTS - slot if self.mirrored else slot)
@@ -361,85 +345,57 @@ class Half:
         self.bar(v + LAST_PAD, drains[-1], N_PAD)
         self.bar(v + LAST_PAD, drains[-1], P_PAD)
 
-        # first stage and keeper near the latch, on one gate bar contacted between them; the
-        # first stage's drain goes back to the second stage on met2 over the pmos row
+        # first stage and keeper near the latch, on one gate bar contacted between them; the NAND
+        # input on hold_b is the outer finger of the first stage's strips, contacted in the channel
+        # and taken up to the hold_b line. The first stage's drains go back to the second stage on
+        # met2 over the pmos row.
         self.gate_column(v + SECOND_PAD)
         self.column(v + SECOND_PAD, P_PAD, first_y + 0.16, narrow=True, vias=[first_y])
         first = h
-        nfirst = self.strip(first, 1, True, finger(FIRST_N))
-        pfirst = self.strip(first, 1, False, finger(FIRST_P))
+        nfirst = self.strip(first - 1, 2, True, finger(FIRST_N))
+        pfirst = self.strip(first - 1, 2, False, finger(FIRST_P))
         keep = h + HEAD_KEEP
-        nkeep = self.strip(keep, 2, True, KEEP_N)
-        pkeep = self.strip(keep, 2, False, KEEP_P)
+        nkeep = self.strip(keep, 1, True, KEEP_N)
+        pkeep = self.strip(keep, 1, False, KEEP_P)
         for nmos, diffusion, keeper in ((True, nfirst, nkeep), (False, pfirst, pkeep)):
             self.gate([first + 0.5], h + HEAD_PAD, nmos, diffusion, more=[(keep + 0.5, keeper)])
-        self.rail_columns([first + 1], ndiff=nfirst, pdiff=pfirst)
+            self.gate([first - 0.5], first - 0.5, nmos, diffusion)
+        self.gate_column(first - 0.5)
+        via_stack(self.x(first - 0.5), N_PAD, MET3)
+        self.run_stubs.append(self.x(first - 0.5))
+        self.rail_columns([first - 1], ndiff=nfirst)
+        self.rail_columns([first], pdiff=pfirst)
         near_n = (nfirst[1] - 0.4, nfirst[1])
-        self.column(first, near_n[0], first_y + 0.16, contacts=[near_n, pfirst], vias=[first_y], narrow=True)
-        ends = [self.x(v + SECOND_PAD), self.x(first), self.x(first_from)]
+        self.column(first + 1, near_n[0], first_y + 0.16, contacts=[near_n, pfirst], vias=[first_y], narrow=True)
+        self.column(first - 1, pfirst[0], first_y + 0.16, contacts=[pfirst], vias=[first_y], narrow=True)
+        ends = [self.x(v + SECOND_PAD), self.x(first - 1), self.x(first + 1), self.x(first_from)]
         if v == BODY_OUTER:
             ends.append(self.x(v + SECOND_PAD) - FIRST_TRIM * self.sign)
         box(MET2, min(ends) - 0.16, first_y - 0.15, max(ends) + 0.16, first_y + 0.15)
         self.pad_column(h + HEAD_PAD, net_in)
         self.drain_column(keep, kept, nkeep, pkeep)
+        self.rail_columns([keep + 1], ndiff=nkeep, pdiff=pkeep)
 
-        # keeper switches: return on hold_b beside the nmos, supply on hold beside the pmos
-        self.gate([keep + 1.5], keep + 3, True, nkeep)
-        self.gate([keep + 1.5], keep + 2, False, pkeep)
-        self.rail_columns([keep + 2], ndiff=nkeep, pdiff=pkeep)
-        self.column(keep + 1, KEEP_RETURN_Y - 0.16, nkeep[1], contacts=[nkeep], vias=[KEEP_RETURN_Y])
-        self.column(keep + 1, pkeep[0], KEEP_Y + 0.16, contacts=[pkeep], vias=[KEEP_Y])
-        self.column(keep + 3, HOLD_B_Y, N_PAD + 0.145)
-        via_stack(self.x(keep + 3), HOLD_B_Y, MET3)
-        via_stack(self.x(keep + 2), P_PAD, MET3)
-        self.hold_stubs.append((self.x(keep + 2), P_PAD))
-
-    def p_tap_column(self, slot, net, pdiff):
-        """A pmos drain down to its latch track only."""
-        TAPS.setdefault(net, []).append(self.x(slot))
-        near_p = (pdiff[0], pdiff[0] + 0.4)
-        self.column(slot, track_y(net) - 0.16, near_p[1], contacts=[near_p], vias=[track_y(net)], narrow=True)
-
-    def hold(self, net_a, net_b, nmos):
-        """Two hold devices on one gate bar with the contact between them, over their rail."""
-        s = HOLD_START
-        diffusion = self.strip(s, 2, nmos, HOLD_N if nmos else HOLD_P)
-        self.gate([s + 0.5, s + 1.5], s + 1, nmos, diffusion)
-        x = self.x(s + 1)
-        if nmos:
-            self.rail_columns([s + 1], ndiff=diffusion)
-            self.tap_column(s, net_a, diffusion)
-            self.tap_column(s + 2, net_b, diffusion)
-            via_stack(x, N_PAD, MET3)
-            self.hold_stubs.append((x, N_PAD))
-        else:
-            self.rail_columns([s + 1], pdiff=diffusion)
-            self.p_tap_column(s, net_a, diffusion)
-            self.p_tap_column(s + 2, net_b, diffusion)
-            self.column(s + 1, HOLD_B_Y, P_PAD + 0.145)
-            via_stack(x, HOLD_B_Y, MET3)
-
-    def pair(self, net_x, net_y, kick_y):
-        """A start pair: x drains through a device gated by y into the kick tail, taken down to its
-        met2 line at kick_y, and y through one gated by x into a dummy tail that goes on to a
-        device with its gate on VSS. Each gate is contacted outward."""
+    def breaker(self, net_x, net_y):
+        """A stack from net_x to VSS, its upper device gated by net_y and its lower one by net_x, and
+        an off device with its drain on net_y. Each gate is contacted outward; the stack's middle
+        node runs on met2 under the nmos row."""
         b = PAIR
-        first = self.strip(b, 1, True, BALANCE)
-        second = self.strip(b + 3, 1, True, BALANCE)
-        self.gate([b + 0.5], b - 1, True, first)
-        self.gate([b + 3.5], b + 5, True, second)
+        upper = self.strip(b, 1, True, BREAK)
+        lower = self.strip(b + 3, 1, True, BREAK)
+        self.gate([b + 0.5], b - 1, True, upper)
+        self.gate([b + 3.5], b + 5, True, lower)
         self.pad_column(b - 1, net_y)
         self.pad_column(b + 5, net_x)
-        self.tap_column(b, net_x, first)
-        self.tap_column(b + 4, net_y, second)
-        off = self.strip(b + 6, 1, True, BALANCE)
+        self.tap_column(b, net_x, upper)
+        self.rail_columns([b + 3], ndiff=lower)
+        off = self.strip(b + 6, 1, True, BREAK)
         self.gate([b + 6.5], b + 7, True, off)
         self.column(b + 7, sum(VSS_RAIL) / 2, N_PAD + 0.145, contacts=[off])
-        self.column(b + 3, second[0], N_PAD + 0.145, contacts=[second], vias=[N_PAD])
-        self.column(b + 6, off[0], N_PAD + 0.145, contacts=[off], vias=[N_PAD])
-        self.strap(b + 3, b + 6, N_PAD)
-        self.column(b + 1, kick_y - 0.16, first[1], contacts=[first], vias=[kick_y])
-        self.kick_x = self.x(b + 1)
+        self.tap_column(b + 6, net_y, off)
+        for slot, diffusion in ((b + 1, upper), (b + 4, lower)):
+            self.column(slot, BREAK_Y - 0.16, diffusion[1], contacts=[diffusion], vias=[BREAK_Y])
+        self.strap(b + 1, b + 4, BREAK_Y)
 
     def latch(self, d, c, q, qb, data, data_b, flip=False):
         """A flipped data pair has its QB side outermost."""
@@ -595,11 +551,9 @@ for half, nets in ((left, ("master_p", "I", "master_n", "SKI", "master_n", "IB",
     half.driver(BODY_OUTER, HEAD_OUTER, *nets[:4], FIRST_OUTER_Y, HEAD_INNER)
     half.driver(BODY_INNER, HEAD_INNER, *nets[4:], None, FIRST_INNER_Y, SECOND_PAD)
 left.latch(DATA, CLOCK, "master_p", "master_n", "slave_n", "slave_p")
-left.hold("master_p", "master_n", True)
-left.pair("master_n", "master_p", KICK_MASTER_Y)
+left.breaker("master_n", "master_p")
 right.latch(DATA, CLOCK, "slave_p", "slave_n", "master_p", "master_n", flip=True)
-right.hold("slave_p", "slave_n", False)
-right.pair("slave_n", "slave_p", KICK_Y)
+right.breaker("slave_n", "slave_p")
 
 # CLOCK SWITCH DIFFUSIONS, shared by both halves at the centre
 centre = left.x(CENTRE)
@@ -641,7 +595,7 @@ for net, xs in TAPS.items():
 for half in (left, right):
     edge = half.x(0) - 0.5 * half.sign
     x1, x2 = sorted((edge, edge + (SKEW_C + 0.4) * half.sign))
-    low = HOLD_Y + 0.15 + 1.2
+    low = SKEW_C_Y
     mim(x1 + 0.2, low + 0.2, SKEW_C, (x1, low, x2, low + SKEW_C + 0.4))
     ground = edge - 0.3 * half.sign
     box(MET3, *sorted((ground - 0.3 * half.sign, edge))[:1], low, *sorted((ground - 0.3 * half.sign, edge))[1:], low + 1.0)
@@ -658,13 +612,12 @@ for half in (left, right):
     square(VIA1, half.x(0), N_PAD, 0.15)
 west = left.x(-7.5)
 
-# SWING DETECTOR, HOLD_B AND THE KICK WINDOW
+# SWING DETECTOR AND HOLD_B
 # Their own group beyond the right end of the drivers, in the same rows, with its own tracks in
 # the channel. Each inverter has its rail strip and gate contact on one slot and its output on
 # the next. The detector's clock inputs are drawn apart, in a band at the centre.
 end = End(right.x(-8.5))
-HOLD_T, KICK_END_T, KICK_OPEN_T, COUNT_P_T = (end_track(index) for index in range(4))
-COUNT_N_T = KICK_OPEN_T  # beyond the window devices
+HOLD_T, COUNT_N_T, COUNT_P_T = end_track(0), end_track(2), end_track(3)
 
 
 def unit(slot, size_n, size_p, mirrored=False, group=end):
@@ -738,42 +691,9 @@ def long_pmos(drain, length, vss_slot):
 
 # hold_b inverter, its gate on hold and its output on the hold_b line
 ndiff, pdiff = unit(0, HOLD_B_N, HOLD_B_P)
-via_stack(end.x(0), N_PAD, MET3)
-hold_stubs = left.hold_stubs + right.hold_stubs + [(end.x(0), N_PAD)]
 track_via(0, HOLD_T)
 end.column(1, HOLD_B_Y, ndiff[0])
 via_stack(end.x(1), HOLD_B_Y, MET3)
-
-# kick delay: its pmos here, its long nmos under the detector; then the two inverters that square
-# its slow edge into kick_open
-ndiff, pdiff = unit(3, None, KICK_DELAY_P)
-end.column(3, HOLD_B_Y, P_PAD + 0.145)
-via_stack(end.x(3), HOLD_B_Y, MET3)
-end.column(4, KICK_END_T - 0.16, pdiff[1], contacts=[pdiff], narrow=True)
-track_via(4, KICK_END_T)
-unit(6, KICK_SHARP_N, KICK_SHARP_P)
-track_via(6, KICK_END_T)
-unit(9, KICK_OPEN_N, KICK_OPEN_P)
-end.bar(7, 9, N_PAD)
-end.bar(7, 9, P_PAD)
-track_via(10, KICK_OPEN_T)
-
-# kick windows in one diffusion on the kick_open bar: kick, stack, kick_master, stack, kick; the
-# enable beside it drains both stack strips, which are joined along the gate contact row
-windows = end.strip(13, 4, True, finger(KICK_WINDOW))
-end.gate([13.5, 14.5, 15.5, 16.5], 12, True, windows)
-end.column(12, N_PAD - 0.145, KICK_OPEN_T, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], narrow=True)
-track_via(12, KICK_OPEN_T)
-for slot, y in ((13, KICK_Y), (17, KICK_Y), (15, KICK_MASTER_Y)):
-    end.column(slot, y - 0.16, windows[1], contacts=[windows], vias=[y])
-enable = end.strip(19, 2, True, finger(KICK_ENABLE))
-end.gate([19.5, 20.5], 22, True, enable)
-end.rail_columns([20], ndiff=enable)
-for slot, diffusion in ((14, windows), (16, windows), (19, enable), (21, enable)):
-    end.column(slot, diffusion[0], N_PAD + 0.145, contacts=[diffusion])
-end.bar(14, 21, N_PAD)
-via_stack(end.x(22), N_PAD, MET3)
-hold_b_stubs = [end.x(22)]
 
 # NOR of the counts: nmos swinging, VSS, swinging; pmos VDD, stack, swinging; count_p's gate
 # contacted on slot 53 and count_n's on slot 57
@@ -816,8 +736,6 @@ for slot, y in ((62, COUNT_P_T), (66, COUNT_N_T)):
     end.column(slot, y - 0.16, P_BOTTOM + P_HEIGHT, contacts=[diffusion, (leak_low, P_BOTTOM + P_HEIGHT)], vias=[y])
 track(35, 62, COUNT_P_T)
 track(39, 66, COUNT_N_T)
-track(4, 6, KICK_END_T)
-track(10, 12, KICK_OPEN_T)
 count_lines = {}
 for slot, y in ((62, leak_low - 1.2), (66, leak_low - 2.5)):
     x = end.x(slot)
@@ -826,29 +744,6 @@ for slot, y in ((62, leak_low - 1.2), (66, leak_low - 2.5)):
     box(MET3, x - 0.2, y - 0.3, x + 0.2, y + 0.3)
     count_lines[slot] = (x, y)
 
-# Long kick delay nmos under the detector, gate on hold_b, source on slot 61. Its drain is the
-# west end, nearest the kick_end inverter, because every fF on kick_end lengthens the kick window,
-# which at ss is still open 9 ns after the clocks start.
-source = end.x(61)
-drain_x = source - KICK_DELAY_N[1] - 0.31
-low, high = N_TOP - N_HEIGHT, N_TOP - N_HEIGHT + KICK_DELAY_N[0]
-box(DIFF, drain_x - 0.145, low, source + 0.145, high)
-for x in (source, drain_x):
-    box(LI, x - 0.085, low, x + 0.085, high)
-    for y in spread(low + 0.08, high - 0.08, 0.17, 0.34):
-        square(LICON, x, y, 0.17)
-    for y in spread(low + 0.06, high - 0.06, 0.17, 0.36):
-        square(MCON, x, y, 0.17)
-box(POLY, drain_x + 0.155, low - 0.13, source - 0.155, high + 0.13)
-gate_pad = end.x(42), HOLD_B_Y
-box(POLY, gate_pad[0] - 0.135, high, gate_pad[0] + 0.135, gate_pad[1] + 0.165)
-poly_pad(*gate_pad)
-box(NPC, gate_pad[0] - 0.185, gate_pad[1] - 0.185, gate_pad[0] + 0.185, gate_pad[1] + 0.185)
-via_stack(*gate_pad, MET3)
-hold_b_end = gate_pad[0]
-box(MET1, source - 0.13, sum(VSS_RAIL) / 2, source + 0.13, high)
-track_column(drain_x, low, KICK_END_T, contacts=[(low, high)])
-box(MET2, end.x(6) - 0.16, KICK_END_T - 0.07, drain_x + 0.16, KICK_END_T + 0.07)
 end_east = end.x(69) + 3.5
 
 # REFERENCE FIELD
@@ -982,20 +877,10 @@ for y, spur, first, last in ((N_PAD, right.x(master_p_clock), band.x(30), band.x
     box(MET4, spur - 0.165, band_clock_y - 0.2, spur + 0.165, y + 0.2)
     box(MET4, first - 0.165, band_clock_y - 0.15, last + 0.165, band_clock_y + 0.15)
 
-# HOLD LINES AND KICK TAILS
-box(MET3, west + 0.2, HOLD_Y - 0.15, end.x(0) + 0.2, HOLD_Y + 0.15)
-for x, y in hold_stubs:
-    box(MET3, x - 0.15, HOLD_Y - 0.15, x + 0.15, y)
-box(MET3, west + 0.2, HOLD_B_Y - 0.15, hold_b_end + 0.2, HOLD_B_Y + 0.15)
-for x in hold_b_stubs:
+# HOLD_B LINE
+box(MET3, west + 0.2, HOLD_B_Y - 0.15, end.x(1) + 0.2, HOLD_B_Y + 0.15)
+for x in left.run_stubs + right.run_stubs:
     box(MET3, x - 0.15, HOLD_B_Y - 0.15, x + 0.15, N_PAD)
-box(MET2, right.kick_x - 0.16, KICK_Y - 0.07, end.x(17) + 0.16, KICK_Y + 0.07)
-box(MET2, left.kick_x - 0.16, KICK_MASTER_Y - 0.07, end.x(15) + 0.16, KICK_MASTER_Y + 0.07)
-
-# KEEPER SWITCHES, one pair a latch, over both drivers of its half
-for half in (left, right):
-    half.strap(HEAD_OUTER + HEAD_KEEP + 1, HEAD_INNER + HEAD_KEEP + 1, KEEP_Y)
-    half.strap(HEAD_OUTER + HEAD_KEEP + 1, HEAD_INNER + HEAD_KEEP + 1, KEEP_RETURN_Y)
 
 # RAILS, TAPS AND WELLS
 box(MET1, west, VSS_RAIL[0], east, VSS_RAIL[1])

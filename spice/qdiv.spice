@@ -2,15 +2,15 @@
 
 * MASTER AND SLAVE
 * The slave feeds back crossed, so the master opens on CKP and inverts the slave state.
-xmaster slave_n slave_p master_p master_n CKP CKN hold hold_b VDD VSS qdiv_latch
-xslave master_p master_n slave_p slave_n CKN CKP hold hold_b VDD VSS qdiv_latch
+xmaster slave_n slave_p master_p master_n CKP CKN VDD VSS qdiv_latch
+xslave master_p master_n slave_p slave_n CKN CKP VDD VSS qdiv_latch
 
 * PHASE DRIVERS
 * Three inverting stages, so node I is the inverse of master_p and the lanes keep their phases.
-xdriver_i master_p I SKI VDD VSS qdiv_driver
-xdriver_ib master_n IB reference VDD VSS qdiv_driver
-xdriver_q slave_p Q SKQ VDD VSS qdiv_driver
-xdriver_qb slave_n QB reference VDD VSS qdiv_driver
+xdriver_i master_p I SKI hold_b VDD VSS qdiv_driver
+xdriver_ib master_n IB reference hold_b VDD VSS qdiv_driver
+xdriver_q slave_p Q SKQ hold_b VDD VSS qdiv_driver
+xdriver_qb slave_n QB reference hold_b VDD VSS qdiv_driver
 
 * MID-SCALE REFERENCE
 xres_reference_top VDD reference VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ 56 kOhm, 16 uA through the pair
@@ -28,41 +28,27 @@ xcap_skq SKQ VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as on SKI
 xswing CKP CKN EN hold VDD VSS qdiv_swing
 
 * HOLD
-* While held, the master's nets are low and the slave's high, which is what each latch's data pair
-* drives at any clock level, so the held state draws no current whether the clocks rest high or low.
-* Nodes I and IB rest high, Q and QB low.
-xmn_hold_b hold_b hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives four hold devices, the keeper switches and the kick
+* The phases are held, not the latches, so the latch nets carry no hold device. Each first driver
+* stage is a NAND of its latch net and hold_b, so every node rests high while held, and the latches
+* run free from the first clock edges on.
+xmn_hold_b hold_b hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives four footers and four headers
 xmp_hold_b hold_b hold VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ 2x the nmos
-xmn_hold_master_p master_p hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds its latch net against leakage only, about 0.5 fF on the net
-xmn_hold_master_n master_n hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on master_p, so the pair stays balanced
-xmp_hold_slave_p slave_p hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as the master side
-xmp_hold_slave_n slave_n hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on slave_p
 
-* START KICK
-* Released from equal outputs, or thrown into the other equal state by a start on weak clocks, the
-* divider can keep them for good at ss. For 1.5 to 3 ns after the release two extra keepers break
-* either state: one pulls slave_n down while slave_p is high, the other master_n while master_p is
-* high. Neither acts on a legal state, though both bend its edges while the window lasts. Their
-* disabled twins give all four latch nets the same load.
-xmn_kick_delay kick_end hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long and weak, ends the kick 1.5 to 3 ns after the release
-xmp_kick_delay kick_end hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ sets kick_end again at once while held
-xmn_kick_sharp kick_stop kick_end VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ squares the slow kick_end, so the window closes at once
-xmp_kick_sharp kick_stop kick_end VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_kick_open kick_open kick_stop VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, drives the two window gates
-xmp_kick_open kick_open kick_stop VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x the nmos
-xmn_kick slave_n slave_p kick VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 2 fF of drain and gate on the latch nets, breaks the held equal state at ss
-xmn_kick_master master_n master_p kick_master VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick, breaks the other equal state
-xmn_kick_window kick kick_open kick_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ 2x, so each path is near a 0.75 um device
-xmn_kick_window_master kick_master kick_open kick_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ as xmn_kick_window; a stack of its own, so the two kick devices never join master_n to slave_n
-xmn_kick_enable kick_stack hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ off while held, when the equal state is the hold
-xmn_kick_dummy slave_p slave_n kick_dummy VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick, the same load on the other net
-xmn_kick_dummy_master master_p master_n kick_dummy_master VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as xmn_kick_master, on the other master net
-xmn_kick_dummy_off kick_dummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ keeps the twin off
-xmn_kick_dummy_master_off kick_dummy_master VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ keeps the master twin off, on a node of its own, so the twins never join master_p to slave_p
+* EQUAL STATE BREAKERS
+* Started from equal outputs, or thrown into the other equal state by weak clocks, the divider keeps
+* that state for good at ss (master nets both low and slave nets both high, or the reverse). A stack
+* on each latch pulls one net down only while both of its nets are high, which no legal state
+* does. The off device gives the other net the same drain.
+xmn_break_slave slave_n slave_p break_slave VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ the size that broke the equal state at ss
+xmn_break_slave_stack break_slave slave_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as the upper device
+xmn_break_slave_dummy slave_p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ the same drain on slave_p
+xmn_break_master master_n master_p break_master VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as on the slave, breaks the other equal state
+xmn_break_master_stack break_master master_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as the upper device
+xmn_break_master_dummy master_p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ the same drain on master_p
 
 .ends qdiv
 
-.subckt qdiv_latch D DB Q QB CLK CLKB HOLD HOLD_B VDD VSS
+.subckt qdiv_latch D DB Q QB CLK CLKB VDD VSS
 
 * CLOCK SWITCHES
 * One switch per rail serves both halves, since only one data device conducts at a time.
@@ -77,20 +63,19 @@ xmp_data_qb QB D tail_p VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.9
 
 * KEEPERS
 * The latch is symmetric and rests with equal outputs while both clocks are high, so the first clock
-* edges must take it out of that state. The keepers' supply and return are cut while qdiv is
-* held, so that they do not fight the hold devices.
-xmn_keep_q Q QB keep_return VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
-xmp_keep_q Q QB keep_supply VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
-xmn_keep_qb QB Q keep_return VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
-xmp_keep_qb QB Q keep_supply VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
-xmp_keep_supply keep_supply HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=3.1 ps=6.2 nf=2 $ 2x a keeper pmos, only one of which conducts at a time
-xmn_keep_return keep_return HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x a keeper nmos
+* edges must take it out of that state.
+xmn_keep_q Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
+xmp_keep_q Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
+xmn_keep_qb QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the data pair overrides it
+xmp_keep_qb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x the keeper nmos, pulls the rising side once the other falls
 
 .ends qdiv_latch
 
-.subckt qdiv_driver IN OUT SKEW VDD VSS
-xmn_first first IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 nf=1 $ a quarter-size first stage, 3.2 um of gate on each latch net
-xmp_first first IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 nf=1 $ 1.6x the nmos, leans against the latch nets' short high time
+.subckt qdiv_driver IN OUT SKEW RUN VDD VSS
+xmn_first first IN footer VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 4 um of gate on each latch net with the pmos; a stack of two 1.24 um nmos did not pull first down at ss
+xmn_footer footer RUN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the input nmos, in its diffusion
+xmp_header first RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 nf=1 $ as the input pmos, in its diffusion; holds first high while held
+xmp_first first IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 nf=1 $ leans against the latch nets' short high time
 xmn_second second first VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ fan-out near 3 from the first stage
 xmp_second second first VDD VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=0.957 as=1.914 pd=7.18 ps=14.36 nf=2 $ 2.2x the nmos
 xmn_last OUT second VSS VSS sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=0.9715 as=1.45725 pd=7.86 ps=11.79 nf=4 $ with the trim branch, the node's falling edge (the lanes' rising edge) near 75 ps at tt into about 207 fF
@@ -133,6 +118,6 @@ xmn_swinging_p swinging count_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 xmn_swinging_n swinging count_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as on CKP
 xmp_swinging_p swinging_stack count_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ stack of two, 4x the nmos
 xmp_swinging_n swinging count_n swinging_stack VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ as the upper device
-xmn_release HOLD swinging VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives two hold devices, two keeper supplies and hold_b
+xmn_release HOLD swinging VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives hold_b only
 xmp_release HOLD swinging VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 1.5x the nmos
 .ends qdiv_swing
