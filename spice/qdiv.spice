@@ -72,8 +72,8 @@ xmp_keep_qb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 .ends qdiv_latch
 
 .subckt qdiv_driver IN OUT SKEW RUN VDD VSS
-xmn_first first IN footer VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 4 um of gate on each latch net with the pmos; a stack of two 1.24 um nmos did not pull first down at ss
-xmn_footer footer RUN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the input nmos, in its diffusion
+xmn_first first IN footer VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1 $ node duty near 47 % at ss; a stack of two 1.24 um nmos did not pull first down there, two 2 um gave 38 %
+xmn_footer footer RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1 $ as the input nmos, in its diffusion
 xmp_header first RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 nf=1 $ as the input pmos, in its diffusion; holds first high while held
 xmp_first first IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 nf=1 $ leans against the latch nets' short high time
 xmn_second second first VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 nf=2 $ fan-out near 3 from the first stage

@@ -218,3 +218,4 @@ Each entry is a failure met while the first-cut blocks and benches were built, w
 - **The keeper supply switches cost more speed than the kick and hold devices.** In copies of the extracted netlist at 4.8 GHz at ss with the kicks and hold devices removed and the latch nets' wiring scaled to 0.7 (about 7 fF), switched keepers failed in every period and keepers tied to the rails divided cleanly. With the full wiring (9.8 to 10.2 fF) and tied keepers, 4 to 6 periods of 10 failed.
 - **Holding the phases instead, with the latches free, needs a strong NAND footer.** The first stages became NANDs of the latch net and hold_b, the kicks, hold devices and keeper switches were removed, and a stack on each latch that pulls one net down only while both nets are high breaks the equal state. With a stack of two 1.24 um nmos against the 1.98 um pmos, the extracted latches divided at 4.0 to 4.4 GHz at ss but first never fell and the nodes stayed high. A 3.72 um footer in a copy of that netlist divided at 4.0 GHz and failed at 4.4 GHz, and with the breakers at 0.42 um it failed at 4.4 GHz on I and IB only. The drawn cell now has a 2 um input and a 2 um footer.
 - **The latch nets' wiring still sets the speed.** Without the hold and kick slots the drawn tracks are 18.9 um long and carry 9.0 fF each (from 9.8 to 10.2). In netlist copies at ss with 0.42 um breakers, wiring scaled to 0.8 divided at 4.4 GHz and failed at 4.8 GHz, and the case with no breaker, tied keepers, plain inverters and wiring at 0.7 divided at 4.8 GHz. 4.8 GHz at ss needs about 3 fF less on each latch net than the present floorplan gives, which means shorter latch tracks (the four tracks are drawn out to the longest span) or fewer met1 columns crossing them.
+- **The NAND's stack moved the node duty.** In the extracted clkpath deck at 4.0 GHz at ss, a 2 um input over a 2 um footer gave nodes 38 % high and lanes 75 % high (lane quadrature error -31 deg), against 56 % and 35 % (-15 deg) for the previous qdiv. 1.8 um for both, checked in a copy of that netlist, gives 47 % at the nodes and 43 % at the lanes (-12.5 deg), and is drawn. It divides at 4.0 GHz and fails at 4.4 GHz there.
