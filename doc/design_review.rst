@@ -478,7 +478,8 @@ clock path and taken out again, so every case is still open in ``signoff/pending
        (10 / 22 um, 0.30 ps sigma of a rising edge on a 90 ps node edge at tt in a Monte Carlo of
        120 inverters).
      - Open (rows ``quadrature`` and ``duty``): the path reached -0.32 / 0.27 degrees at tt / ff
-       without mismatch, but its drawn qdiv divides only to 3.9 GHz at ss, so it was not kept
+       without mismatch, but its drawn qdiv divides only to 3.9 GHz at ss (4.2 GHz with the
+       phases held instead of the latches), so it was not kept
    * - 46
      - The servo's own offset is 1.5 degrees sigma, mostly from its squarers.
      - high
