@@ -154,7 +154,7 @@ The project needs these tools on the machine:
 
 The whole CI run of ee9df11 in a clean clone (`.ci/run`, empty HOME) on an 8-core machine with an AMD EPYC processor (family 25 model 1, 2.45 GHz) passed in 34.3 minutes of wall time, with 213.8 CPU minutes in its ngspice runs (230.4 minutes of user time in all): 192.6 in the rows of `sokclk.toml`, 17.4 in its planted faults and 3.7 in `clkgen.toml`. The whole CI run of a0fdefa on the same machine took 48.0 minutes and 313.0 CPU minutes (331.6 of user time), so the run now takes 68 % of its CPU minutes. Other bench runs shared the machine for about the first 25 minutes of the a0fdefa run, which raised its CPU time too: the benches that did not change read 5 to 30 % more there (quad samples 25.3 against 23.6, start 9.5 against 7.2). With a0fdefa's figure taken 10 % lower the share is still 76 %. The run of ee9df11 is within the budget table of the architecture (about 250 CPU minutes and 40 minutes on the faster machine), where that of a0fdefa was not. Machines of this kind differ by up to 2.4 times, so a run of about 82 minutes is to be expected on the slowest.
 
-The whole CI run of ad16b25, which has the same netlists, layouts and benches as ee9df11, was made again at the end of the next session in a clean clone with an empty HOME on a machine of the same kind (AMD EPYC, family 25 model 1, 2.45 GHz, 8 cores), with `make` in a second clean clone and other simulations beside it for its first 45 minutes: it passed in 49.8 minutes with 212.9 CPU minutes in its ngspice runs (192.6 in the rows of `sokclk.toml`, 16.5 in its faults, 3.9 in clkgen), with the same verdicts and figures, and `make` ran through in 40.2 minutes beside it.
+The whole CI run of ad16b25, which has the same netlists, layouts and benches as ee9df11, was run again in a clean clone with an empty HOME on a machine of the same kind (AMD EPYC, family 25 model 1, 2.45 GHz, 8 cores), with `make` in a second clean clone and other simulations beside it for its first 45 minutes: it passed in 49.8 minutes with 212.9 CPU minutes in its ngspice runs (192.6 in the rows of `sokclk.toml`, 16.5 in its faults, 3.9 in clkgen), with the same verdicts and figures, and `make` ran through in 40.2 minutes beside it.
 
 `make test` ends with the CPU minutes of every bench and corner, summed over its ngspice runs from their cpu.txt files by `sokmeas cpu`. In CPU minutes, with the longest single run in brackets and a0fdefa's figure after the slash:
 
