@@ -78,11 +78,14 @@ REFERENCE_Y = P_BOTTOM + 4.2  # met2 along the top of the pmos row
 # Latch nets from the bottom of the channel. Master and slave alternate, so a net's
 # neighbours stand still while it switches, and the two outputs of one latch, which
 # switch together in opposite directions, never lie side by side.
+# Beyond its data pair a latch has the channel to itself, so its outer net jogs to the far track
+# there, to keep the two outputs of the latch apart over most of their length.
 TRACKS = ["master_n", "slave_p", "master_p", "slave_n"]
+OWN_TRACKS = {"master_n": 0, "master_p": 3, "slave_p": 0, "slave_n": 3}
 
 
-def track_y(net):
-    return TRACK_Y + TRACK_PITCH * TRACKS.index(net)
+def track_y(net, own=False):
+    return TRACK_Y + TRACK_PITCH * (OWN_TRACKS[net] if own else TRACKS.index(net))
 
 
 # SLOTS OF THE LEFT HALF
@@ -105,6 +108,7 @@ DATA = PAIR + 9
 FIRST_OUTER_Y, FIRST_INNER_Y = P_BOTTOM + 2.4, P_BOTTOM + 2.9  # met2 over the pmos row
 FIRST_TRIM = 2.3  # um of the outer strap beyond its second stage, for the inner strap's load
 CLOCK = DATA + 6
+JOG = DATA - 1  # the outer latch nets change tracks here
 CENTRE = CLOCK + 4
 SLOTS = 2 * CENTRE
 
@@ -240,8 +244,14 @@ class Half:
     def pad_column(self, slot, net):
         TAPS.setdefault(net, []).append(self.x(slot))
         self.column(slot, N_PAD - 0.145, P_PAD + 0.145, contacts=[(N_PAD - 0.145, N_PAD + 0.145)],
-                    vias=[track_y(net)], narrow=True)
+                    vias=[track_y(net, slot < JOG)], narrow=True)
         box(MET1, self.x(slot) - 0.13, P_PAD - 0.145, self.x(slot) + 0.13, P_PAD + 0.145)
+
+    def gate_tap(self, slot, net):
+        """An nmos gate contact up to its latch track only."""
+        TAPS.setdefault(net, []).append(self.x(slot))
+        y = track_y(net, slot < JOG)
+        self.column(slot, N_PAD - 0.145, y + 0.16, contacts=[(N_PAD - 0.145, N_PAD + 0.145)], vias=[y], narrow=True)
 
     def gate_column(self, slot):
         """A gate contact column across the channel, joining its nmos and pmos pads."""
@@ -254,13 +264,15 @@ class Half:
         TAPS.setdefault(net, []).append(self.x(slot))
         near_n = (ndiff[1] - 0.4, ndiff[1])
         near_p = (pdiff[0], pdiff[0] + 0.4)
-        self.column(slot, near_n[0], near_p[1], contacts=[near_n, near_p], vias=[track_y(net)], narrow=True)
+        self.column(slot, near_n[0], near_p[1], contacts=[near_n, near_p], vias=[track_y(net, slot < JOG)],
+                    narrow=True)
 
     def tap_column(self, slot, net, ndiff):
         """An nmos drain up to its latch track only."""
         TAPS.setdefault(net, []).append(self.x(slot))
         near_n = (ndiff[1] - 0.4, ndiff[1])
-        self.column(slot, near_n[0], track_y(net) + 0.16, contacts=[near_n], vias=[track_y(net)], narrow=True)
+        y = track_y(net, slot < JOG)
+        self.column(slot, near_n[0], y + 0.16, contacts=[near_n], vias=[y], narrow=True)
 
     def drain_stubs(self, slots, ndiff, pdiff, near=False):
         """Drains strapped to the gate contact rows beside their diffusions."""
@@ -373,29 +385,30 @@ class Half:
             ends.append(self.x(v + SECOND_PAD) - FIRST_TRIM * self.sign)
         box(MET2, min(ends) - 0.16, first_y - 0.15, max(ends) + 0.16, first_y + 0.15)
         self.pad_column(h + HEAD_PAD, net_in)
-        self.drain_column(keep, kept, nkeep, pkeep)
-        self.rail_columns([keep + 1], ndiff=nkeep, pdiff=pkeep)
+        self.drain_column(keep + 1, kept, nkeep, pkeep)
+        self.rail_columns([keep], ndiff=nkeep, pdiff=pkeep)
 
     def breaker(self, net_x, net_y):
         """A stack from net_x to VSS, its upper device gated by net_y and its lower one by net_x, and
-        an off device with its drain on net_y. Each gate is contacted outward; the stack's middle
+        an off device with its drain on net_y. The stack's gates reach only up to their tracks, and
+        its taps are ordered so that no tap of net_x stands beside one of net_y. The stack's middle
         node runs on met2 under the nmos row."""
         b = PAIR
         upper = self.strip(b, 1, True, BREAK)
         lower = self.strip(b + 3, 1, True, BREAK)
         self.gate([b + 0.5], b - 1, True, upper)
-        self.gate([b + 3.5], b + 5, True, lower)
-        self.pad_column(b - 1, net_y)
-        self.pad_column(b + 5, net_x)
-        self.tap_column(b, net_x, upper)
+        self.gate([b + 3.5], b + 2, True, lower)
+        self.gate_tap(b - 1, net_y)
+        self.gate_tap(b + 2, net_x)
+        self.tap_column(b + 1, net_x, upper)
         self.rail_columns([b + 3], ndiff=lower)
         off = self.strip(b + 6, 1, True, BREAK)
         self.gate([b + 6.5], b + 7, True, off)
         self.column(b + 7, sum(VSS_RAIL) / 2, N_PAD + 0.145, contacts=[off])
         self.tap_column(b + 6, net_y, off)
-        for slot, diffusion in ((b + 1, upper), (b + 4, lower)):
+        for slot, diffusion in ((b, upper), (b + 4, lower)):
             self.column(slot, BREAK_Y - 0.16, diffusion[1], contacts=[diffusion], vias=[BREAK_Y])
-        self.strap(b + 1, b + 4, BREAK_Y)
+        self.strap(b, b + 4, BREAK_Y)
 
     def latch(self, d, c, q, qb, data, data_b, flip=False):
         """A flipped data pair has its QB side outermost."""
@@ -580,14 +593,27 @@ for net, y, first, last in (("CKP", N_PAD, master_n_clock, master_p_clock),
 # A latch track is crossed by every column in its span, so it is minimum width between taps
 # and ends at its outermost taps. The slave's data pair is flipped and the drivers ordered so
 # that the four spans differ by two slots, and the shorter two are drawn out at their outer end.
+# The nets that jog reach their nmos taps from the far track, so the other two are drawn out by
+# INNER_TRIM more, which evens the extracted wiring of the four within 0.1 fF.
+INNER_TRIM = 2.3  # um
 length = max(max(xs) - min(xs) for xs in TAPS.values())
 for net, xs in TAPS.items():
     first, last = min(xs), max(xs)
+    extra = 0 if OWN_TRACKS[net] != TRACKS.index(net) else INNER_TRIM
     if abs(first - centre) > abs(last - centre):
-        first = last - length
+        first = last - length - extra
     else:
-        last = first + length
-    box(MET2, first - 0.16, track_y(net) - 0.07, last + 0.16, track_y(net) + 0.07)
+        last = first + length + extra
+    shared, own = track_y(net), track_y(net, True)
+    if own == shared:
+        box(MET2, first - 0.16, shared - 0.07, last + 0.16, shared + 0.07)
+        continue
+    half = left if net.startswith("master") else right
+    jog = half.x(JOG)
+    outer, inner = (first, last) if half is left else (last, first)
+    box(MET2, outer - 0.16 * half.sign, own - 0.07, jog, own + 0.07)
+    box(MET2, jog, shared - 0.07, inner + 0.16 * half.sign, shared + 0.07)
+    box(MET2, jog - 0.07, min(own, shared) - 0.07, jog + 0.07, max(own, shared) + 0.07)
 
 # SKI AND SKQ CAPACITORS
 # Each lies over the skew, trim and last stage of its outer driver. Beyond the driver's end its

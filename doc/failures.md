@@ -231,3 +231,11 @@ At ss and ff the balance follows pair I's correction, which the fixed feedforwar
 - **Holding the phases instead, with the latches free, needs a strong NAND footer.** The first stages became NANDs of the latch net and hold_b, the kicks, hold devices and keeper switches were removed, and a stack on each latch that pulls one net down only while both nets are high breaks the equal state. With a stack of two 1.24 um nmos against the 1.98 um pmos, the extracted latches divided at 4.0 to 4.4 GHz at ss but first never fell and the nodes stayed high. A 3.72 um footer in a copy of that netlist divided at 4.0 GHz and failed at 4.4 GHz, and with the breakers at 0.42 um it failed at 4.4 GHz on I and IB only. The drawn cell now has a 2 um input and a 2 um footer.
 - **The latch nets' wiring still sets the speed.** Without the hold and kick slots the drawn tracks are 18.9 um long and carry 9.0 fF each (from 9.8 to 10.2). In netlist copies at ss with 0.42 um breakers, wiring scaled to 0.8 divided at 4.4 GHz and failed at 4.8 GHz, and the case with no breaker, tied keepers, plain inverters and wiring at 0.7 divided at 4.8 GHz. 4.8 GHz at ss needs about 3 fF less on each latch net than the present floorplan gives, which means shorter latch tracks (the four tracks are drawn out to the longest span) or fewer met1 columns crossing them.
 - **The NAND's stack moved the node duty.** In the extracted clkpath deck at 4.0 GHz at ss, a 2 um input over a 2 um footer gave nodes 38 % high and lanes 75 % high (lane quadrature error -31 deg), against 56 % and 35 % (-15 deg) for the previous qdiv. 1.8 um for both, checked in a copy of that netlist, gives 47 % at the nodes and 43 % at the lanes (-12.5 deg), and is drawn. It divides at 4.0 GHz and fails at 4.4 GHz there.
+
+## qdiv latch tracks
+
+- **The partner coupling of the latch nets came mostly from their taps, not from the parallel tracks.** With the outer net of each latch moved to the far track beyond its data pair (1.5 um from its partner there instead of 1.0 um), the partner coupling fell only from 1.78 to 1.71 fF. Each keeper's drain stood beside the gate contact of its own first stage, and the breaker's gate contacts stood beside taps of the other net. The keeper's drain is now on the far side of its rail, and the breaker's taps are ordered so that no tap of one net stands beside one of the other, which leaves 1.21 to 1.24 fF. The breaker's gates are nmos only, and their contacts now stop at their tracks instead of running on to the pmos row.
+- **A wider track pitch gave nothing.** With 0.6 um between tracks and a channel 0.3 um taller, each latch net carried 8.63 to 8.86 fF against 8.53 to 8.83 fF, because every column across the channel grew with it. Moving the data gate contacts one slot out, away from the other latch's drains, left the coupling between master and slave nets at 1.25 fF and raised the ground part. Neither was kept, so the coupling between the two latches comes from the tracks and crossings where all four tracks run, not from neighbouring columns.
+- **A latch track costs about 0.12 fF a micron where only two tracks run.** Drawing the two shorter tracks out to the longest span (2.76 um) added 0.34 fF to each. At that rate the 3 fF asked of each net cannot come from shorter tracks alone, because the whole stretch that a latch has to itself is about 9 um. The drawn tracks now give 8.74, 8.64, 8.66 and 8.69 fF of wiring (master_p, master_n, slave_p, slave_n), against 9.16, 8.97, 9.16 and 9.00 fF before, with the partner at 1.21 to 1.24 fF and each neighbour on the other latch at 1.0 to 1.3 fF. The nets that jog reach their breaker taps from the far track, so the other two are drawn out by 2.3 um more to even the four within 0.1 fF.
+- **At the highest speeds the phase drivers fail before the latches.** In the extracted clkpath bench the drawn cell divides to 4.3 GHz at ss, 5.5 GHz at tt and 7.1 GHz at ff, against 4.2, 5.4 and 7.0 GHz with the previous tracks. From 9 ns at 4.4 GHz at ss, every latch net rises 10 times in 20 periods of CKP with a swing of 0.18 to 1.42 V, while I and IB rise only 7 times and Q and QB follow. At 5.6 GHz at tt and 7.2 GHz at ff the latches also divide cleanly, and one or two of the phases stop swinging above 0.9 V. The previous tracks fail the same way at 4.3 GHz at ss, where IB rises 7 times. This is open. The next steps are to place the clock switches beyond the data pairs, so that the data pairs meet at the centre and the stretch with four tracks shrinks to about half, and to look at the first stage's drive on the reduced latch swing.
+- **The new floorplan moved the lanes' quadrature.** The worst lane quadrature error is 4.52 / 14.38 / 2.48 deg at tt / ss / ff, against 3.75 / -12.40 / 1.98 deg with the previous tracks, so the 3 deg row is still missed at tt and ss. This is open.
