@@ -149,10 +149,9 @@ XBOUTP CORP b_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd
 XBOUTN CORP bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
 XBINT b_zero b_x sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, sized for the loop gain at ss
 XBZERO CORP b_zero VSS sky130_fd_pr__res_high_po w=0.35 l=33 $ 30 kOhm, a zero near 7 ns, at ss vcobuf gives about 80 deg a volt against 33 at tt
-* The pair trims each move one node, so they move the balance too. SKI and SKQ reach the balance
-* integrator through capacitors, so that CORP follows them at once, and only at once.
-XBFFI ski_out b_mirror sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF on the diode side, a higher SKI raises CORP by about 0.25 of its step, against the 0.31 that tt needs and the 0.13 of ss
-XBFFQ skq_out b_x sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ on the output side, a higher SKQ lowers CORP as much
+* There is no feedforward from SKI and SKQ into the balance integrator. Each trim moves the balance
+* as far as its own pair, and capacitors from the pair outputs loaded the pair integrators and left the
+* balance ringing at every corner in the quad bench.
 
 * CORN stays at half and the balance moves CKP alone. A follower that drove CORN opposite to CORP
 * locked at the wrong point, and a second amplifier for it would spend the rest of the power budget.
@@ -168,7 +167,7 @@ XIMD i_mirror i_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.
 XIMO i_x i_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
 XIOUTP ski_out i_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XBOUTP, the output carries the trim capacitors through XIISO
 XIOUTN ski_out bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XIINT i_zero i_x sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 75 fF, 50 fF overshot by half the step at tt
+XIINT i_zero i_x sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 0.1 pF, with 75 fF pair I undershot and pulled the balance over at tt
 XIZERO ski_out i_zero VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ 60 kOhm, a zero near 4.5 ns against the second pole
 XIISO ski_out SKI VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ 10 kOhm, keeps qdiv's 0.1 pF out of the integrator's loop
 
@@ -182,7 +181,7 @@ XQMD q_mirror q_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.
 XQMO q_x q_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as the diode
 XQOUTP skq_out q_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XIOUTP
 XQOUTN skq_out bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as the mirror side
-XQINT q_zero q_x sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ as XIINT
+XQINT q_zero q_x sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ as XIINT
 XQZERO skq_out q_zero VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ as XIZERO
 XQISO skq_out SKQ VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ as XIISO
 

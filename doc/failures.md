@@ -231,3 +231,20 @@ At ss and ff the balance follows pair I's correction, which the fixed feedforwar
 - **Holding the phases instead, with the latches free, needs a strong NAND footer.** The first stages became NANDs of the latch net and hold_b, the kicks, hold devices and keeper switches were removed, and a stack on each latch that pulls one net down only while both nets are high breaks the equal state. With a stack of two 1.24 um nmos against the 1.98 um pmos, the extracted latches divided at 4.0 to 4.4 GHz at ss but first never fell and the nodes stayed high. A 3.72 um footer in a copy of that netlist divided at 4.0 GHz and failed at 4.4 GHz, and with the breakers at 0.42 um it failed at 4.4 GHz on I and IB only. The drawn cell now has a 2 um input and a 2 um footer.
 - **The latch nets' wiring still sets the speed.** Without the hold and kick slots the drawn tracks are 18.9 um long and carry 9.0 fF each (from 9.8 to 10.2). In netlist copies at ss with 0.42 um breakers, wiring scaled to 0.8 divided at 4.4 GHz and failed at 4.8 GHz, and the case with no breaker, tied keepers, plain inverters and wiring at 0.7 divided at 4.8 GHz. 4.8 GHz at ss needs about 3 fF less on each latch net than the present floorplan gives, which means shorter latch tracks (the four tracks are drawn out to the longest span) or fewer met1 columns crossing them.
 - **The NAND's stack moved the node duty.** In the extracted clkpath deck at 4.0 GHz at ss, a 2 um input over a 2 um footer gave nodes 38 % high and lanes 75 % high (lane quadrature error -31 deg), against 56 % and 35 % (-15 deg) for the previous qdiv. 1.8 um for both, checked in a copy of that netlist, gives 47 % at the nodes and 43 % at the lanes (-12.5 deg), and is drawn. It divides at 4.0 GHz and fails at 4.4 GHz there.
+
+## Balance ringing on the merged clock path
+
+- **With the phase hold merged, the balance rang at every corner, not only at ss and ff.** In the quad bench (60 ns, ss with the schematic qdiv), reading the nodes' falling edges from the servo's own release (11.3, 14.4 and 8.9 ns at tt, ss and ff, read from its run net in hand copies of the same decks), the balance swung about its final value by -0.85, +0.77, -0.10 deg at tt, +0.08, -1.13, +0.31 deg at ss and -0.69, +0.40, -0.16 deg at ff, and was within 0.1 deg after 21.7, 31.6 and 23.1 ns. The pairs start 0.7 to 1.9 deg off and pair I undershot by 0.3 deg at tt. Each trim moves the balance as far as its own pair, so the balance followed the difference of the two pair transients.
+- **A balance tail that falls at ss, as the injector's gain rises, did not help.** The tail was the difference of a saturated lvt pmos and a copy of bias, 6.4 uA at tt with 0.51 of that at ss and 1.78 at ff in a DC deck (the tail from bias gives 0.78 and 1.33). At tt and ff the ringing did not change, and at ss the balance took 33.6 ns instead of 31.6 (29.6 instead of 16.6 without the feedforward). The balance loop's own gain at ss is not what limits it on this branch, and the tail stays on bias.
+- **The feedforward from SKI and SKQ caused most of the ringing.** Its capacitors load the pair outputs, so that the pairs settled later and the balance followed them longer. Without them the balance is within 0.1 deg after 17.7, 16.6 and 16.1 ns at tt, ss and ff in hand copies. At 30 fF, ss dipped by -0.87 deg and tt rang as at 60 fF. The feedforward is removed.
+- **Pair I still undershot at tt and pulled the balance over,** from -0.48 to +0.74 deg. Pair integrators of 0.1 pF (from 75 fF) give a single swing from -0.43 to +0.62 deg, and the pairs settle sooner.
+
+The bench figures of these sizes (qservo 1.22 mW at tt, unchanged) are these:
+
+| Corner | Balance within 0.1 deg | Pairs within 0.1 deg | Balance about its final value | Lanes settled (bench), before |
+|---|---|---|---|---|
+| tt | 17.7 ns | 7.7 / 10.7 ns | -0.43, +0.62 deg | 29.5 ns, 40.5 ns |
+| ss | 9.6 ns | 6.6 / 12.6 ns | +0.13, -0.63, +0.09 deg | 47.1 ns, 45.9 ns |
+| ff | 13.1 ns | 2.1 / 8.1 ns | +0.26, -0.11 deg | 25.2 ns, 30.7 ns |
+
+- **The balance moves before the servo's release.** The held outputs follow the integrators through the 0.5 um hold switches. After the bench lets CORP go at 7 ns, CORP runs to 0.874 V against 0.84 V of half at ss (10 ns) and the balance to -0.93 deg (12 ns), and at tt CORP runs from 17 mV above half (8 ns) to 10 mV below it (11 ns) while half itself moves by 20 mV. The feedforward capacitors had slowed this. At ss the pairs then creep by about 0.08 deg between 30 and 55 ns, and the lanes settle at 47.1 ns. This is open, as is the single +0.62 deg swing at tt. The servo's offset under mismatch was not measured again with these sizes.
