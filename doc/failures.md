@@ -248,3 +248,4 @@ The bench figures of these sizes (qservo 1.22 mW at tt, unchanged) are these:
 | ff | 13.1 ns | 2.1 / 8.1 ns | +0.26, -0.11 deg | 25.2 ns, 30.7 ns |
 
 - **The balance moves before the servo's release.** The held outputs follow the integrators through the 0.5 um hold switches. After the bench lets CORP go at 7 ns, CORP runs to 0.874 V against 0.84 V of half at ss (10 ns) and the balance to -0.93 deg (12 ns), and at tt CORP runs from 17 mV above half (8 ns) to 10 mV below it (11 ns) while half itself moves by 20 mV. The feedforward capacitors had slowed this. At ss the pairs then creep by about 0.08 deg between 30 and 55 ns, and the lanes settle at 47.1 ns. This is open, as is the single +0.62 deg swing at tt. The servo's offset under mismatch was not measured again with these sizes.
+- **A 40 kOhm balance zero and 0.12 pF pair integrators were no better across corners** (hand copies). The zero brought tt to -0.27, +0.58 deg within 14.7 ns, but ss rang at +0.48, -0.80, +0.23, -0.12 deg for 21.6 ns. The larger pair capacitors left the balance at tt within 16.7 ns (-0.41, +0.56 deg), but pair Q took 19.7 ns. Neither was kept.
