@@ -513,3 +513,22 @@ clock path and taken out again, so every case is still open in ``signoff/pending
        22.0 mW plus short-circuit current, about 38.3 mW for the deck.
      - Open with case 45: the quad bench read 7.95 and 22.71 mW at tt (schematic), and the drawn
        qdiv 9.0 mW in the clkpath bench at tt
+
+Review of the supply ramp
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 57
+     - A 100 us supply ramp with EN_BIAS high leaves the bias at a third of its current (ss,
+       1.71 V, -40 C).
+     - high
+     - EN_BIAS only once every supply is in range (datasheet).
+     - None: no bench ramps the supply

@@ -23,7 +23,7 @@ The FB8 domain has its own reset synchroniser, held in reset while the counters 
 
 After reset CTRL.enable is 1, and the sequence runs on its own:
 
-1. `en_bias` is set and the logic waits BIAS_WAIT cycles (10 us).
+1. `en_bias` is set on the third CLK62 edge after the reset pin rises, and the logic waits BIAS_WAIT cycles (10 us). EN_BIAS must rise only after every supply pin is within 1.71 to 1.89 V, so the reset of `ctrl` is released only then. With EN_BIAS high while the supply ramps slowly, the bias can settle in a low-current state that its start-up does not leave; a 100 us ramp fails this way with slow transistors and high res and cap at 1.71 V and -40 C, where the pump and the oscillator tail then run at about a third of their current through the bank search (the sokclk datasheet gives the runs under Operating conditions).
 2. `en_vco`, `div_rstn` and `hold` are set, and the bank search starts with a fresh window.
 3. The binary search tries codes 8, then 4 or 12, and so on, one window each, and keeps the largest code c whose count reaches TARGET. The count falls as the code rises.
 4. Codes c and c + 1 are counted for two windows each, and the one whose two-window sum is nearer 2 TARGET is applied.

@@ -20,6 +20,10 @@ sokclk is a 4.0 GHz integer-N LC charge-pump PLL on SKY130 for four SerDes recei
 | Load on each of the 16 outputs | | 200 | | fF |
 | Reference edges (20 to 80 %), source impedance | | 30, 50 | | ps, ohm |
 
+EN_BIAS must rise only after every supply pin is within 1.71 to 1.89 V, so the reset of `ctrl` is released only then (`ctrl` raises `en_bias` on the third CLK62 edge after its reset pin rises). With EN_BIAS high while the supply ramps slowly, the bias can settle in a low-current state that its start-up does not leave; a 100 us ramp fails this way with slow transistors and high res and cap at 1.71 V and -40 C.
+
+In that failing case IBCP settles at 6.4 uA and IBVCO at 15.9 uA, about a third of the 18.1 and 45 uA that the same corner gives from a fast ramp, and IBCP stays within 6.35 to 6.9 uA for the 400 us after the ramp, longer than the calibration takes, so the pump and the oscillator tail would run at a third of their current through the bank search. EN_BIAS raised at 30, 60 or 75 % of the ramp (0.51 to 1.28 V) fails the same way; raised at 88 % of it or 1 us after its end, the bias starts. The core nodes rest at 0.42 V, below the pnp's turn-on, where both R1 strings carry equal currents at any level and the amplifier has nothing to correct, and the start-up node rests at 0.67 V, below the nmos threshold at that corner, so the long start-up devices pull too little to lift the core. Enabled at full supply, the start-up node first rises to the supply and starts the core. At tt, ss and ff and at every other crossing of the supply and temperature ranges that was run, the bias had started 20 us after the ramp in both orders. These figures come from schematic runs of the bias alone as wired in `pll`, VDD_BIAS ramped from 0 in 100 us with no initial conditions, IBCP and IBVCO each into a 0.6 V load. They are not a bench and CI does not repeat them: every bench takes the bias from an operating point at full supply.
+
 The corners of the results are tt (1.80 V, 27 C, typical res and cap), ss (1.71 V, 125 C, slow transistors with high res and cap) and ff (1.89 V, -40 C, fast transistors with low res and cap).
 
 ## Ports
@@ -146,7 +150,7 @@ The loop is judged in two parts, because a whole closed-loop transistor run from
 
 ## Power
 
-Supply power of each block at tt in the cycles run with no error, monitor off, sixteen outputs loaded with 200 fF (schematic, qdiv and lanebuf extracted):
+Supply power of each block at tt in the cycles run with no error of the whole run of df52330, monitor off, sixteen outputs loaded with 200 fF (schematic, qdiv and lanebuf extracted). That run came before the quadrature servo and before CKPRE got its own input chain in vcobuf, and the block currents of the whole run of ee9df11, which gives the power row, are not recorded in the project, so the table is older than the power row. Since CKPRE got its own chain vcobuf has drawn 2.28 mW at tt (a single cycles bench run at tt, before bc086fa), and the servo draws 0.99 mW on VDD_SERVO (quad bench); the two make up 1.33 of the 1.39 mW between the table's total of 37.32 mW and the power row's 38.71 mW.
 
 | Block | mA | mW |
 |---|---|---|
