@@ -85,22 +85,23 @@ At every corner CKP and CKN have the same duty within 0.05 %. At ss the IB to QB
 
 The settling run is a schematic run with transistor bias, PFD, pump and filter around an event-driven oscillator and divider fitted to the vco deck at the same corner. The reference cycles with the phase step and the quad bench are on transistors alone.
 
-Supply power of each block in the cycles run with no error at tt of the whole run of df52330 (schematic, qdiv and lanebuf extracted), averaged over eight reference cycles. That run came before the quadrature servo and before CKPRE got its own input chain in vcobuf, and the block currents of the whole run of ee9df11, which gives the power row, are not recorded in the project, so the table is older than the power row. Since CKPRE got its own chain vcobuf has drawn 2.28 mW at tt (a single cycles bench run at tt, before bc086fa), and the servo draws 0.99 mW on VDD_SERVO (quad bench); the two make up 1.33 of the 1.39 mW between the table's total of 37.32 mW and the power row's 38.71 mW.
+Supply power of each block in the cycles run with no error at tt of the whole CI run of 77d0826 in a clean clone (schematic, qdiv and lanebuf extracted), averaged over the last eight of its ten reference cycles. Its total is the power row's 38.71 mW, which the whole run of ee9df11 gave to the same digits.
 
 | Block | mA | mW |
 |---|---|---|
-| lanes (16 chains into 200 fF) | 15.26 | 27.47 |
-| qdiv with its phase drivers | 2.044 | 3.680 |
-| vco | 1.476 | 2.657 |
-| vcobuf | 1.080 | 1.943 |
+| lanes (16 chains into 200 fF) | 15.25 | 27.46 |
+| qdiv with its phase drivers | 2.085 | 3.753 |
+| vco | 1.475 | 2.655 |
+| vcobuf | 1.269 | 2.285 |
+| qservo | 0.549 | 0.988 |
 | counters | 0.283 | 0.509 |
 | cp | 0.222 | 0.400 |
-| prescaler | 0.151 | 0.271 |
-| pfd | 0.119 | 0.215 |
+| prescaler | 0.151 | 0.272 |
+| pfd | 0.120 | 0.215 |
 | bias | 0.089 | 0.161 |
 | refdiv | 0.007 | 0.012 |
 | monitor (off) | 0.000 | 0.000 |
-| total | | 37.32 |
+| total | | 38.71 |
 
 The control logic adds an estimated 0.72 mW at tt (flow bench, routed logic, inputs toggling 0.1 times a cycle), inside the 40 mW of the specification with the deck. vcobuf is over its 1.2 mW budget because of the third stage that the prescaler clock needs at ss and CKPRE's own input chain, and qdiv with its two-stage phase drivers is over the 3.3 mW of qdiv and drivers.
 

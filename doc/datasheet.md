@@ -150,22 +150,23 @@ The loop is judged in two parts, because a whole closed-loop transistor run from
 
 ## Power
 
-Supply power of each block at tt in the cycles run with no error of the whole run of df52330, monitor off, sixteen outputs loaded with 200 fF (schematic, qdiv and lanebuf extracted). That run came before the quadrature servo and before CKPRE got its own input chain in vcobuf, and the block currents of the whole run of ee9df11, which gives the power row, are not recorded in the project, so the table is older than the power row. Since CKPRE got its own chain vcobuf has drawn 2.28 mW at tt (a single cycles bench run at tt, before bc086fa), and the servo draws 0.99 mW on VDD_SERVO (quad bench); the two make up 1.33 of the 1.39 mW between the table's total of 37.32 mW and the power row's 38.71 mW.
+Supply power of each block at tt in the cycles run with no error of the whole CI run of 77d0826 in a clean clone, monitor off, sixteen outputs loaded with 200 fF (schematic, qdiv and lanebuf extracted), averaged over the last eight of its ten reference cycles. Its total is the power row's 38.71 mW, which the whole run of ee9df11 gave to the same digits.
 
 | Block | mA | mW |
 |---|---|---|
-| lanes (16 chains into 200 fF) | 15.26 | 27.47 |
-| qdiv with its phase drivers | 2.044 | 3.680 |
-| vco | 1.476 | 2.657 |
-| vcobuf | 1.080 | 1.943 |
+| lanes (16 chains into 200 fF) | 15.25 | 27.46 |
+| qdiv with its phase drivers | 2.085 | 3.753 |
+| vco | 1.475 | 2.655 |
+| vcobuf | 1.269 | 2.285 |
+| qservo | 0.549 | 0.988 |
 | counters | 0.283 | 0.509 |
 | cp | 0.222 | 0.400 |
-| prescaler | 0.151 | 0.271 |
-| pfd | 0.119 | 0.215 |
+| prescaler | 0.151 | 0.272 |
+| pfd | 0.120 | 0.215 |
 | bias | 0.089 | 0.161 |
 | refdiv | 0.007 | 0.012 |
 | monitor (off) | 0.000 | 0.000 |
-| total | | 37.32 |
+| total | | 38.71 |
 
 The control logic adds an estimated 0.72 mW (flow bench, routed logic, tt Liberty, inputs toggling 0.1 times a CLK62 cycle).
 
